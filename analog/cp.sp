@@ -1,0 +1,135 @@
+.subckt cp vdd12 vss up upb dn dnb ib icp1 icp0 hold1 hold0 vc
+
+* bias input, 1.25 ua a finger
+xmb0 ib ib vss vss sg13_lv_nmos w=17.5u l=2u ng=8 ad=3.17p as=3.17p pd=24.8u ps=24.8u ; 10 ua, fingers 10 % wide to offset the output conductance of the code mirror
+xmbp vbp ib vss vss sg13_lv_nmos w=16u l=2u ng=8 ad=2.9p as=2.9p pd=22.9u ps=22.9u ; 10 ua to the pmos bias
+xmbc vcp ib vss vss sg13_lv_nmos w=16u l=2u ng=8 ad=2.9p as=2.9p pd=22.9u ps=22.9u ; 10 ua to the pmos cascode bias
+xmpb vbp vbp vdd12 vdd12 sg13_lv_pmos w=6u l=1u ng=2 ad=1.74p as=1.74p pd=13.2u ps=13.2u ; pmos bias diode near 0.6 v
+xmvcp vcp vcp vdd12 vdd12 sg13_lv_pmos w=1.2u l=0.5u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u ; weak diode, sets 0.15 v across the pmos sources
+xmcn vcn vbp vdd12 vdd12 sg13_lv_pmos w=6u l=1u ng=2 ad=1.74p as=1.74p pd=13.2u ps=13.2u ; 10 ua to the nmos cascode bias
+xmvcn vcn vcn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; weak diode, sets 0.15 v across the nmos sources
+
+* current code, half the pump current
+xmbase sum ib vss vss sg13_lv_nmos w=60u l=2u ng=30 ad=9.28p as=9.28p pd=73.3u ps=73.3u ; 37.5 ua base
+xmsa sa ib vss vss sg13_lv_nmos w=20u l=2u ng=10 ad=3.48p as=3.48p pd=27.5u ps=27.5u ; 12.5 ua for codes 01 10 11
+xmsb sb ib vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=1.74p as=1.74p pd=13.7u ps=13.7u ; 6.25 ua for codes 10 11
+xmsc sc ib vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=1.74p as=1.74p pd=13.7u ps=13.7u ; 6.25 ua for code 11
+xmwa sum ena sa vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch, small drop at 12.5 ua
+xmwb sum icp1 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as xmwa
+xmwc sum enc sc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as xmwa
+xena ena icp1 icp0 vdd12 vss sg13g2_or2_1
+xenc enc icp1 icp0 vdd12 vss sg13g2_and2_1
+xmwh pin free sum vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; stops the pump while held
+
+* pmos master, low-voltage cascode
+xmpm pm1 pin vdd12 vdd12 sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.25p as=7.25p pd=52.9u ps=52.9u ; half of the up source, long for matching
+xmpmc pin vcp pm1 vdd12 sg13_lv_pmos w=20u l=0.13u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; half of the up cascode
+xmpx px1 pin vdd12 vdd12 sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.25p as=7.25p pd=52.9u ps=52.9u ; copy to the nmos master
+xmpxc nin vcp px1 vdd12 sg13_lv_pmos w=20u l=0.13u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; as xmpmc
+
+* nmos master, low-voltage cascode
+xmnm nm1 nin vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; half of the down source, long for matching
+xmnmc nin vcn nm1 vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; half of the down cascode
+
+* up source and steering
+xmp1 pu1 pin vdd12 vdd12 sg13_lv_pmos w=80u l=0.5u ng=16 ad=13p as=13p pd=95.2u ps=95.2u ; 125 ua at 0.15 v saturation, long for 3 % up to down sigma
+xmp2 su vcp pu1 vdd12 sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.25p as=7.25p pd=52.9u ps=52.9u ; cascode, short for headroom
+xmp3 vc upb su vdd12 sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.32p as=2.32p pd=17.2u ps=17.2u ; under 50 mv at 125 ua
+xmp4 vdum up su vdd12 sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.32p as=2.32p pd=17.2u ps=17.2u ; dummy, equal to xmp3
+
+* down source and steering
+xmn1 nd1 nin vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.25p as=7.25p pd=52.9u ps=52.9u ; 125 ua at 0.15 v saturation, long for 3 % up to down sigma
+xmn2 sd vcn nd1 vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; cascode, short for headroom
+xmn3 vc dn sd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; under 50 mv at 125 ua
+xmn4 vdum dnb sd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; dummy, equal to xmn3
+
+* dummy follower, complementary input
+* the nmos pair covers the top of the range and the pmos pair the bottom
+xmatn tn ib vss vss sg13_lv_nmos w=80u l=2u ng=40 ad=12.2p as=12.2p pd=96.2u ps=96.2u ; 50 ua tail
+xma1 na vc tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; gm, so 5 ua of pump mismatch moves the dummy by a few mv
+xma2 vdum vdum tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; pair to xma1
+xma5 na na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; under 0.55 v so xma1 stays saturated at the top
+xma6 vdum na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; mirror of xma5
+xmatp tp vbp vdd12 vdd12 sg13_lv_pmos w=30u l=1u ng=10 ad=5.22p as=5.22p pd=39.5u ps=39.5u ; 50 ua tail
+xma3 pa vc tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; own well, lower threshold near the top
+xma4 vdum vdum tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; pair to xma3
+xma7 pa pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; low enough for xma3 at the bottom
+xma8 vdum pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; mirror of xma7
+xcdum vdum vss cap_cmim w=20u l=20u ; 0.6 pf holds the dummy through a pulse
+
+* hold decode
+xh1n h1n hold1 vdd12 vss sg13g2_inv_1
+xh0n h0n hold0 vdd12 vss sg13g2_inv_1
+xfree free hold1 hold0 vdd12 vss sg13g2_nor2_1
+xsell sell hold1 h0n vdd12 vss sg13g2_nor2_1
+xselm selm h1n hold0 vdd12 vss sg13g2_nor2_1
+xselh selh h1n h0n vdd12 vss sg13g2_nor2_1
+xsellb sellb sell vdd12 vss sg13g2_inv_1
+xselmb selmb selm vdd12 vss sg13g2_inv_1
+xselhb selhb selh vdd12 vss sg13g2_inv_1
+
+* hold levels, 7 5 5 7 divider, on only while held
+* The string draws 1 ma while held, so the filter current through it moves vc
+* by a few mv only. The band search holds vc for a few microseconds.
+xmden dtop free vdd12 vdd12 sg13_lv_pmos w=100u l=0.13u ng=20 ad=15.9p as=15.9p pd=116u ps=116u ; about 25 ohm, taken off the top segment
+xrh dtop taph vss rppd w=6u l=7.6u ; 7 units less the enable switch
+xrm2 taph tapm vss rppd w=6u l=5.7u ; 5 units, 250 ohm
+xrm1 tapm tapl vss rppd w=6u l=5.7u ; 5 units
+xrl tapl vss vss rppd w=6u l=8.1u ; 7 units, 350 ohm, 6 um wide for 1 ma
+
+* hold switches
+* The taps reach vc through one series switch, and while the pump runs the
+* node between is held at the dummy level. The series switch then sees no
+* voltage, so no tap leakage reaches the filter at ff and 125 c.
+xany held free vdd12 vss sg13g2_inv_1
+xmsn vc held hnode vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.64p as=4.64p pd=34.3u ps=34.3u ; series switch, about 60 ohm
+xmsp vc free hnode vdd12 sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.12p as=8.12p pd=60.1u ps=60.1u ; twice xmsn, pmos half as strong
+xmbn hnode free vdum vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries only tap leakage
+xmbp hnode held vdum vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as xmbn
+xmtln hnode sell tapl vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; about 100 ohm against the filter
+xmtlp hnode sellb tapl vdd12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; nmos does most of the work at 0.35 v
+xmtmn hnode selm tapm vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; as xmtln
+xmtmp hnode selmb tapm vdd12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; wider, pmos weak at mid supply
+xmthn hnode selh taph vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; as xmtln
+xmthp hnode selhb taph vdd12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; pmos does most of the work at the top
+
+* wire loads
+cw_pin pin vss 5f
+cw_nin nin vss 5f
+cw_pm1 pm1 vss 2f
+cw_px1 px1 vss 2f
+cw_nm1 nm1 vss 2f
+cw_pu1 pu1 vss 3f
+cw_su su vss 3f
+cw_nd1 nd1 vss 3f
+cw_sd sd vss 3f
+cw_vdum vdum vss 5f
+cw_na na vss 1f
+cw_pa pa vss 1f
+cw_tn tn vss 1f
+cw_tp tp vss 1f
+cw_vbp vbp vss 3f
+cw_vcp vcp vss 3f
+cw_vcn vcn vss 3f
+cw_sum sum vss 3f
+cw_sa sa vss 1f
+cw_sb sb vss 1f
+cw_sc sc vss 1f
+cw_ena ena vss 1f
+cw_enc enc vss 1f
+cw_free free vss 2f
+cw_h1n h1n vss 1f
+cw_h0n h0n vss 1f
+cw_sell sell vss 1f
+cw_selm selm vss 1f
+cw_selh selh vss 1f
+cw_sellb sellb vss 1f
+cw_selmb selmb vss 1f
+cw_selhb selhb vss 1f
+cw_dtop dtop vss 2f
+cw_taph taph vss 2f
+cw_tapm tapm vss 2f
+cw_tapl tapl vss 2f
+cw_held held vss 2f
+cw_hnode hnode vss 5f
+.ends cp

@@ -1,0 +1,45 @@
+Crossings
+=========
+
+The specification's ranges allow corners that the three sign-off corners do not cover. Each
+block's shortest bench is run once at these crossings, outside CI, and the results are kept
+here. All figures below are from the schematic, run through ``signoff sim`` with a private
+configuration that added the crossing as a corner. The crossings are:
+
+* ss cold: ss process, 1.14 V and 3.135 V, -40 C, wcs passives and HBTs.
+* ff hot: ff process at low supply (1.14 V and 3.135 V), 125 C, bcs passives and HBTs.
+* passives against transistors: tt process, 1.2 V and 3.3 V, 27 C, wcs resistors with bcs HBTs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - Figure
+     - ss cold
+     - ff hot, low supply
+     - passives against transistors
+   * - ``ldo``
+     - vbg, vdd27 at 0 and 30 mA, dropout, soft start
+     - 1.2038 V, 2.710 and 2.708 V, 0.188 V, 4.33 us
+     - 1.1915 V, 2.697 and 2.681 V, 0.184 V, 1.95 us
+     - 1.1905 V, 2.681 and 2.679 V, 0.175 V, 4.22 us
+   * - ``vco_buf``
+     - duty cycle at 2.0 to 3.1 GHz
+     - 46.9 to 47.6 %
+     - 50.6 to 50.7 %
+     - 49.3 to 49.8 %
+   * - ``pfdcp``
+     - static phase error, worst of three control voltages
+     - 57.6 ps
+     - 87.9 ps
+     - 46.8 ps
+   * - ``prescaler``
+     - shortest pout pulse, count errors, largest Vce
+     - 1.914 periods, 0, 1.099 V
+     - not run
+     - not run
+
+The pump's middle hold level reads 0.594 V after 1 us at ss cold, against 0.57 V, because the
+middle-tap switches are weak when cold. It is listed in ``signoff/pending``. The oscillator's
+``bands`` bench and the divider's bench have not been run at any crossing.

@@ -1,0 +1,223 @@
+Design failures
+===============
+
+Each failure met while the first transistor loop was built, with its cause and the fix that
+went in. They are grouped by block. Runs were at tt unless a corner is named.
+
+Oscillator
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The ring latched and did not oscillate.
+     - All three stages were non-inverting.
+     - Stage 1's inputs are crossed.
+   * - The ring ran at 5 to 20 GHz.
+     - Node capacitance was far below the hand estimate.
+     - 120 fF of cap_cmim across each stage's collectors.
+   * - At ss, band 15 reached only 2.81 GHz and adjacent bands overlapped by 21 %.
+     - The replica amplifier sat at its output floor with 60 um loads at 125 C.
+     - Loads widened to 100 um.
+   * - The swing was only 0.10 to 0.16 V.
+     - An RC ring reaches only about 0.6 of its IR drop.
+     - The replica holds the load drop at 0.45 V.
+   * - A singular matrix at ff stopped the bands bench.
+     - A cut-off V-to-I input starved its cascode when cold.
+     - A 1 uA bleed in ``v2i``, and ``rshunt`` in the benches.
+   * - The V-to-I input device had 44 mV across it at ff.
+     - The cascode gate sat too low with bcs rhigh.
+     - Cascode bias resistor raised from 90 to 120 kOhm.
+   * - Adjacent bands overlapped by 26.7 % at ss.
+     - The tuning span shrinks by a quarter at ss.
+     - Tuning gain raised by 6.5 %.
+   * - Under mismatch some frequency measures never settled.
+     - HBT area mismatch moves the whole band plan by up to 25 %.
+     - The bands bench sizes its run length from a first short run and measures after 5 cycles.
+
+Prescaler
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The operating point with the divider behind the prescaler did not converge.
+     - The pout, divctl and step loop passes mid-level clocks.
+     - The prescaler bench ramps its supplies, and the loop decks go straight to gmin stepping.
+   * - ``.op`` left every latch balanced, and nodesets broke convergence.
+     - Symmetric bistable latches.
+     - Vce is read from held-input DC states in a transient, and one load in every latch is 1 % long.
+   * - pout never switched.
+     - The hv NMOS pair at follower level had its sources above its drains.
+     - A resistive shift to 0.9 V into an lv NMOS pair with a resistor tail.
+   * - Follower current sinks saw 1.5 to 1.75 V Vce.
+     - npn sinks sat at the shifted level.
+     - rppd pull-downs.
+   * - The lower npn of the AND gate saw 1.38 V Vce.
+     - Its collector went straight to the load.
+     - A cascode npn.
+   * - The DC solution failed with a NaN in the self-heating limiter.
+     - A cascode base was tied straight to vdd27.
+     - The base is fed through a resistor.
+   * - Start-up took 6 ns.
+     - 10 uA charged the hv mirror gates.
+     - An initial condition on ``ib`` in the bench.
+   * - A run at ss and 1.2 GHz stalled at a source edge.
+     - 16.7 ps steps across 40 ps edges in the HBT model.
+     - The step is capped at 10 ps.
+
+Divider
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - 15 of 35 cycles issued the wrong number of steps at ss and 1.125 GHz.
+     - k was loaded through a mux select taken from ``mo``, which moves at the falling pout
+       edge and left half a cycle.
+     - The select comes from the registered boundary, so k loads one cycle later with a
+       whole cycle of margin.
+
+Detector and pump
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - Net charge per cycle moved by 1 to 2 fC between runs.
+     - Trap ringing and a loose tolerance.
+     - ``reltol=1e-4``, a 20 ps maximum step and one steady offset a run.
+   * - The pump current was 9 % high.
+     - Output conductance of the lv NMOS code mirror, even at 2 um.
+     - Bias diode fingers made 10 % wider.
+   * - Static phase error of -84 ps at ss with the control voltage low.
+     - About 1 ns of reset delay from two gates, and skew between the Q and Q_N drivers.
+     - One delay gate and matched drivers.
+   * - Charge that depended on the control voltage was dumped at each switching.
+     - Both PMOS switches were briefly off together.
+     - NOR and NAND latches in the detector make the pump branch turn on before the dummy
+       branch turns off.
+   * - One sample had 30 mV of control voltage error and 9 mV of ripple.
+     - The operating point left a detector flip-flop set.
+     - ``en`` is held low for the first nanosecond of the bench.
+   * - A mismatch sigma of 55 ps.
+     - 0.26 um mirrors gave a 5.5 % up/down sigma.
+     - 0.5 um devices at twice the width, about 3 %.
+   * - The high hold level reached only 0.817 V after 1 us.
+     - The divider's source resistance of about 1 kOhm against the filter.
+     - A 1.2 kOhm string enabled only while held, and wider switches.
+   * - 120 ps of static phase error at ff and 125 C.
+     - Hold-switch leakage from the control voltage to the taps at 0 V.
+     - A series switch whose middle node is tied to the dummy level.
+   * - The dummy branch sat 33 mV off with the control voltage high.
+     - Too little follower transconductance.
+     - 50 uA tails and wider pairs (about 23 mV remains).
+
+Bias and supply
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - vbg toggled between 0.7 and 1.17 V after start-up.
+     - A strong start-up current was released on vbg before the slow amplifier took over.
+     - The start-up current is kept below the working current and released by an npn copy
+       of Q1.
+   * - vbg latched at 3.1 V.
+     - A start-up current above the working current drove the core past balance.
+     - As above.
+   * - vbg parked at 0.2 V with both npn off.
+     - The release followed the amplifier output, which sat balanced near the zero state.
+     - The release is keyed to Q1 conducting.
+   * - At ss and -40 C the bandgap started only after 50 us.
+     - The amplifier output slewed slowly near the zero state.
+     - A weak follower lifts the amplifier output during start-up.
+   * - The bandgap oscillated after start-up at ff.
+     - A larger input pair added a pole.
+     - Compensation raised to 4 pF.
+   * - vbg spread by 11 % under mismatch.
+     - Single small npn instances and a small input pair and mirrors.
+     - Q1 as four instances, Q2 as ten of ten emitters, larger pair and mirrors (1.8 % now).
+   * - vdd27 had a sigma of 37 mV under mismatch.
+     - The second stage's current did not track the first stage's tail.
+     - The second-stage sink copies the other first-stage load.
+   * - The LDO had 38 to 45 degrees of margin at no load.
+     - The output pole is low at small load.
+     - A larger Miller capacitor with a 4.2 kOhm series resistor.
+   * - A dropout sweep showed vbg at 2.3 V.
+     - An ngspice DC sweep run after a transient converged to a false state.
+     - The bench runs its sweep before any transient.
+   * - The buffer did not toggle at 2.8 GHz at ss.
+     - 300 mV into an inverter at its trip point had too little gain.
+     - An npn preamplifier gives 0.6 V ahead of the coupling capacitors.
+   * - The buffer's duty cycle drifted from 13 to 50 % over 10 ns.
+     - A 100 kOhm self-bias settled slowly.
+     - 25 kOhm, and duty is measured from 10 ns.
+   * - The duty cycle was 23 to 38 % at 3.1 GHz at ss and -40 C.
+     - The first inverter sat near its threshold.
+     - A wider first stage and 63 fF coupling.
+   * - The duty cycle was 53.8 % at 1.7 V input common mode at ss.
+     - The preamplifier npn was softly saturated.
+     - A smaller common drop resistor.
+
+Modulator and co-simulation
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The co-simulated modulus advanced twice a clock.
+     - An ``adc_bridge`` passes X between its thresholds, so 0, X, 1 gives two rising edges.
+     - The wrapper passes only known levels to the clock, and the bridges use equal thresholds.
+   * - The modulus stayed unknown.
+     - A reset low from time zero gives the flip-flops no edge.
+     - The wrapper gives itself a 1 ps power-on reset pulse.
+   * - The integer part led its fraction by 10 cycles after a word change.
+     - The integer part was not delayed with the pipeline.
+     - An integer delay line.
+   * - The loop deck's modulator stayed in reset and gave 24 every cycle, with only a warning.
+     - The co-simulation instance had one input where the wrapper has two.
+     - The instance takes ``rst_n``, and the bench fails on a mismatched port count and on a
+       modulus whose mean is not the word.
+
+Closed loop
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The loop's operating point failed with a NaN in the HBT self-heating.
+     - The first Newton step from the initial guess overshot, and gmin and source stepping
+       started from that state.
+     - The loop decks go straight to gmin stepping (``noopiter``).
+   * - The operating point failed once the ring was kicked.
+     - The initial condition put the first stage 300 mV apart, beyond its swing.
+     - The kick is 80 mV about the stage's own level.

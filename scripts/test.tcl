@@ -1,0 +1,84 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set passed 0
+set failed 0
+set failures {}
+
+proc step {name script} {
+    upvar #0 passed passed failed failed failures failures
+    puts "== $name"
+    if {[catch {uplevel #0 $script} message]} {
+        puts "FAILED: $name: $message"
+        incr failed
+        lappend failures $name
+    } else {
+        incr passed
+    }
+}
+
+proc run {args} {
+    set status [catch {exec {*}$args >@ stdout 2>@ stderr} message]
+    if {$status} {
+        error "'[join $args]' exited with an error: $message"
+    }
+}
+
+# sign-off on every configuration
+foreach config [lsort [glob -nocomplain signoff/*.toml]] {
+    if {[string match *.limits.toml $config]} {
+        continue
+    }
+    step "signoff run $config" {
+        set log [file join build [file rootname [file tail $config]].signoff.log]
+        file mkdir build
+        set status [catch {exec signoff run $config 2>@1 | tee $log >@ stdout} message]
+        set handle [open $log r]
+        set lines [split [string trim [read $handle]] \n]
+        close $handle
+        set verdict [lindex $lines end]
+        if {$status || ![regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
+            error "verdict: $verdict"
+        }
+    }
+}
+
+# own measurement code
+foreach suite [lsort [glob -nocomplain tests/*.test]] {
+    step "tcltest $suite" {
+        run tclsh $suite
+    }
+}
+
+# modulator bench in Icarus
+step "mash2 bench" {
+    file mkdir build/rtl
+    run iverilog -g2012 -Wall -o build/rtl/mash2_tb.vvp rtl/mash2.sv tb/mash2_tb.sv
+    set output [exec vvp -n build/rtl/mash2_tb.vvp 2>@1]
+    puts $output
+    if {![regexp -line {^(\d+) passed, 0 failed$} $output]} {
+        error "the bench did not close with zero failures"
+    }
+}
+
+# modulator synthesis, no latch
+step "mash2 synthesis" {
+    file mkdir build/rtl
+    run yosys -q -l build/rtl/mash2_synth.log -p "read_slang rtl/mash2.sv; synth -top mash2; select -assert-none t:\$_DLATCH* t:\$dlatch*; stat"
+}
+
+puts "== signoff/pending"
+if {[file exists signoff/pending]} {
+    set handle [open signoff/pending r]
+    puts [read $handle]
+    close $handle
+} else {
+    puts "signoff/pending is missing"
+    incr failed
+}
+
+if {[llength $failures]} {
+    puts "failed: [join $failures {; }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

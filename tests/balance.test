@@ -1,0 +1,70 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts balance.tcl]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+test fit-exact {a line through three exact points} -body {
+    lassign [balance::line_fit {0 1 1 3 2 5}] slope intercept
+    list [near $slope 2 1e-12] [near $intercept 1 1e-12]
+} -result {1 1}
+
+test fit-falling {a falling line keeps its sign} -body {
+    lassign [balance::line_fit {-10e-12 1e-15 10e-12 -1e-15}] slope intercept
+    list [near $slope -100e-6 1e-12] [near $intercept 0 1e-24]
+} -result {1 1}
+
+test fit-one-point {one point fails} -body {
+    balance::line_fit {1 2}
+} -returnCodes error -match glob -result {*did not move*}
+
+test fit-same-offset {points at one offset fail} -body {
+    balance::line_fit {1 2 1 3}
+} -returnCodes error -match glob -result {*did not move*}
+
+test fit-garbled {a coordinate that is no number fails} -body {
+    balance::line_fit {0 1 1 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test fit-odd {an odd list fails} -body {
+    balance::line_fit {0 1 1}
+} -returnCodes error -match glob -result {*odd*}
+
+# pump of 100 uA: charge 1 fC at 40 ps, so zero charge at 30 ps
+test zero-known {zero crossing from one point and the slope} -body {
+    near [balance::zero 40e-12 1e-15 100e-6] 30e-12 1e-18
+} -result 1
+
+test zero-sign {a negative charge puts the zero later} -body {
+    near [balance::zero 40e-12 -1e-15 100e-6] 50e-12 1e-18
+} -result 1
+
+test zero-flat {a flat charge fails} -body {
+    balance::zero 40e-12 1e-15 0
+} -returnCodes error -match glob -result {*zero charge slope*}
+
+test step-first {the first step follows the nominal slope} -body {
+    lassign [balance::next_step {0 -5e-15} 100e-6 20e-12] step slope
+    list [near $step 50e-12 1e-18] [expr {$slope == 100e-6}]
+} -result {1 1}
+
+test step-first-minimum {a short first step grows to the minimum, keeping its sign} -body {
+    lassign [balance::next_step {0 0.1e-15} 100e-6 20e-12] down
+    lassign [balance::next_step {0 -0.1e-15} 100e-6 20e-12] up
+    list [near $down -20e-12 1e-18] [near $up 20e-12 1e-18]
+} -result {1 1}
+
+test step-fitted {later steps use the fitted slope} -body {
+    lassign [balance::next_step {0 -2e-15 20e-12 2e-15} 100e-6 20e-12] step slope
+    list [near $step -10e-12 1e-18] [near $slope 200e-6 1e-12]
+} -result {1 1}
+
+test step-empty {no point fails} -body {
+    balance::next_step {} 100e-6 20e-12
+} -returnCodes error -match glob -result {*no point*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
