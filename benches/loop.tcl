@@ -1,6 +1,7 @@
 set root [pwd]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts spicerun.tcl]
+source [file join $root scripts lockmeasure.tcl]
 
 set word 24.37
 set f_ref 100e6
@@ -233,48 +234,21 @@ set stop [expr {$ref_delay + ($cycles - 0.5) / $f_ref}]
 set saves {v(ref) v(fdiv) v(xdut.vc) i(vsup33) i(vsup12) v(n4) v(n3) v(n2) v(n1) v(n0)}
 spicerun::ngspice $folder [loop_deck loop $band $vc_start $stop $ref_delay $pfd_start $saves]
 set table [waveform::read_table [file join $folder loop.txt]]
-set times [waveform::column $table time]
-set ref_edges [waveform::crossings $times [waveform::column $table v(ref)] [expr {$vdd / 2}] rise]
-set fb_edges [waveform::crossings $times [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
-set ref_edges [lmap edge $ref_edges {expr {$edge >= $ref_delay ? $edge : [continue]}}]
-set fb_edges [lmap edge $fb_edges {expr {$edge >= $pfd_start ? $edge : [continue]}}]
-set errors [waveform::phase_errors $ref_edges $fb_edges]
-
-set index 0
-set moduli {}
-foreach ref $ref_edges error $errors {
-    set sample [lsearch -sorted -real -bisect $times $ref]
-    set modulus 0
-    foreach bit {4 3 2 1 0} {
-        set level [lindex [waveform::column $table v(n$bit)] $sample]
-        set modulus [expr {$modulus * 2 + ($level > $vdd / 2)}]
-    }
-    set vc_now [lindex [waveform::column $table v(xdut.vc)] $sample]
-    if {$modulus < 19 || $modulus > 30} {
-        error "modulus $modulus at cycle $index lies outside 19 to 30: the modulator is not running"
-    }
-    lappend moduli $modulus
-    puts [format "cycle %2d  t_ref %8.3f ns  error %8.1f ps  vc %.4f V  n %d" $index [expr {$ref * 1e9}] [expr {$error * 1e12}] $vc_now $modulus]
-    incr index
+set result [lockmeasure::evaluate $table $vdd [dict create i(vsup33) $vdd33 i(vsup12) $vdd] $word $judged $lock_limit]
+set errors [dict get $result errors]
+foreach ref [dict get $result ref_edges] error $errors vc_now [dict get $result vc] modulus [dict get $result moduli] {
+    puts [format "t_ref %8.3f ns  error %8.1f ps  vc %.4f V  n %s" [expr {$ref * 1e9}] [expr {$error * 1e12}] $vc_now $modulus]
 }
-if {[llength $errors] < $cycles - 1} {
+if {[llength $errors] < $cycles} {
     error "only [llength $errors] reference cycles measured of $cycles"
 }
 
-set mean_modulus [expr {[tcl::mathop::+ {*}$moduli] / double([llength $moduli])}]
-if {abs($mean_modulus - $word) > 0.1} {
-    error "mean modulus [format %.3f $mean_modulus] over [llength $moduli] cycles is not the word $word"
-}
-
-set worst [waveform::worst_of_last $errors $judged]
 puts "band = $band"
 puts "vc_start_v = [format %.4f $vc_start]"
-puts "phase_err_max_ps = [format %.1f [expr {abs($worst) * 1e12}]]"
-if {abs($worst) <= $lock_limit} {
-    set window_start [lindex $ref_edges end-$judged]
-    set window_stop [lindex $ref_edges end]
-    set power [waveform::supply_power $table [dict create i(vsup33) $vdd33 i(vsup12) $vdd] $window_start $window_stop]
-    puts "power_mw = [format %.2f [expr {$power * 1e3}]]"
+puts "mean_modulus = [format %.4f [dict get $result mean_modulus]]"
+puts "phase_err_max_ps = [format %.1f [expr {abs([dict get $result worst]) * 1e12}]]"
+if {[dict exists $result power]} {
+    puts "power_mw = [format %.2f [expr {[dict get $result power] * 1e3}]]"
 } else {
     puts "no lock: power is not measured"
 }

@@ -32,7 +32,8 @@ First review
      - high
      - Bands sized at tt from the ss ceiling: band 0 at 0.35 V at most 1.55 GHz, band 15 at
        0.79 V at least 3.7 GHz, 125 MHz steps.
-     - ``bands`` at every corner. See the results table in the README.
+     - ``bands`` at every corner. At tt band 0 reads 1.514 GHz at 0.35 V and band 15 reads
+       4.056 GHz at 0.79 V. Met at tt and ss, but band 0 reads 2.079 GHz at ff, listed.
    * - R3
      - At ff and 20.0 band 0 reads 4 counts fast with the control voltage held mid-range, and a
        fixed count limit raised a false calibration failure.
@@ -54,7 +55,7 @@ First review
        first rating.
      - high
      - The dividers count from 1.2 to 4.5 GHz, and the search divides with no phase steps.
-     - ``prescaler`` bench counting at 1.2 and 4.5 GHz.
+     - ``prescaler`` bench counting at 1.2 and 4.5 GHz: no count error at tt, ss and ff.
    * - R6
      - With the reference stopped, ``locked`` stayed high and the status could not be read.
      - medium
@@ -70,7 +71,8 @@ First review
        which grows the start error of the transistor loop past its margin.
      - medium
      - The modulator state is preset and the loop starts with a 1 ns phase error.
-     - ``loop`` bench, which logs the modulus seen at the divider from the first cycle.
+     - ``loop`` bench (``make loop``), which reads the modulus at the divider every cycle from
+       the first. At tt the mean over 40 cycles was 24.375.
    * - R9
      - The plan's noise total left out most of the modulator's quantisation noise.
      - medium
@@ -80,8 +82,8 @@ First review
      - A 50 uA pump code with low oscillator gain at 28.0 gives 54 degrees of margin.
      - medium
      - Pump codes run from 75 to 125 uA.
-     - ``cp`` has codes of 75, 100, 112 and 125 uA. The model's margin at the lowest code is
-       open, the model is not built.
+     - ``cp`` gives 76, 100, 112 and 123 uA at tt for its four codes. The model's margin at
+       the lowest code is open, the model is not built.
    * - R11
      - The plan named rows that do not exist and a fallback that cannot form two rows.
      - medium
@@ -92,7 +94,9 @@ First review
        at -40 C against a breakdown of 1.4 to 1.6 V.
      - high
      - Every npn13G2 is kept within 1.4 V in DC by a common-mode drop at the loads.
-     - ``bands`` and ``prescaler`` print their largest Vce from ``.op``.
+     - ``bands`` prints its largest Vce from ``.op`` (1.21, 1.19 and 1.28 V at tt, ss, ff).
+       ``prescaler`` reads it from held DC states in a transient, because ``.op`` leaves its
+       latches balanced (1.09 V at every corner).
 
 Second review
 -------------
@@ -111,13 +115,14 @@ Second review
        range, lock drops and a band search runs on a clock in use.
      - medium
      - A drift budget over temperature at fixed process, held by band span or bias.
-     - Open. The oscillator's drift is not yet measured across temperature.
+     - Open. Band 4 at vc 0.6 V drifts by about -1430 ppm/C at tt (2.679 GHz at -40 C,
+       2.110 GHz at 125 C), so the case holds and is listed.
    * - S2
      - At ff and 20.0 the recount must hold the control voltage at the low end, but the pump
        could only hold vdd12/2, so a reachable word failed calibration.
      - high
      - The pump's hold has two bits: free, low end, middle and high end, from a vdd12 divider.
-     - ``cp`` holds three levels.
+     - Fixed. ``pfdcp`` reads 0.357, 0.605 and 0.845 V for the three hold codes at tt.
    * - S3
      - With the reference dead at reset release, the LDO never starts, ``wclk`` never runs and
        ``lor`` is never raised.

@@ -22,13 +22,30 @@ filter close the loop at a 1.5 MHz bandwidth.
 
 ## Results
 
-Every figure below names the run that made it. *Schematic* means hand-written transistor
-netlists with estimated wire loads; nothing has been extracted yet.
+Every figure below is from the schematic: hand-written transistor netlists with estimated wire
+loads, nothing extracted yet. The block rows come from `signoff run signoff/ortus.toml`, which
+CI repeats on every landing. The loop rows come from one run of `make loop CORNER=tt` (the bench
+`loop` in `benches/design.toml`), which took about 76 minutes and so runs outside CI. Its
+figures were taken from the run's saved waveform by `scripts/lockmeasure.tcl`.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| loop_lock_typical | <= 1000 ps | see `signoff/pending` and CI | schematic, `loop` bench at tt |
-| power | <= 120 mW | see CI | schematic, `loop` bench at tt |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| fout_low | <= 2.0 GHz | 1.514 | 1.074 | **2.079** | `bands` |
+| fout_high | >= 2.8 GHz | 4.083 | 2.818 | 5.675 | `bands` |
+| band_overlap | >= 25 % | 46.6 | 36.2 | 53.6 | `bands` |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | 42.9 to 46.8 in 7 samples, **3 failed to run** | | | `bands` |
+| static_phase_error | within +-200 ps | 46.8 | 72.7 | 44.9 | `pfdcp` |
+| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 157.2 | **216.9** | 142.8 | `pfdcp` |
+| prescaler_pulse | >= 1 period | 1.852 | 1.891 | 1.740 | `prescaler` |
+| loop_lock_typical | <= 1000 ps | 307 | | | `make loop` |
+| power | <= 120 mW | 47.2 | | | `make loop` |
+
+Bold figures miss their limit and are listed in `signoff/pending` with their reasons, as are
+the rows whose bench is not built yet (model, logic, flow, noise budget, spurs). The loop at tt
+started 1 ns late at band 4 and vc 0.570 V and settled within about 15 reference cycles; the
+modulator's mean modulus over the 40 cycles read 24.375.
+
+![Lock transient at tt](doc/plots/loop_tt.png)
 
 ## Use
 
@@ -36,7 +53,7 @@ A fresh clone needs two commands:
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | runs the transistor loop at one corner (tt, ss or ff) through `signoff sim` and plots its lock transient into `doc/plots/` |
+| `make loop CORNER=tt` | runs the transistor loop at one corner (tt, ss or ff) through `signoff sim` and plots its lock transient into `doc/plots/`; it takes over an hour |
 | `make test` | runs `signoff run` on every configuration in `signoff/`, the measurement code's tests and the modulator bench, and prints `signoff/pending` |
 
 Both need the tool `signoff`, the project's sign-off command, installed on the machine beside
@@ -59,5 +76,6 @@ The targets `make model`, `make budget`, `make logic`, `make datasheet`, `make s
 | `model/` | behavioural stand-ins of the blocks, which seed the behavioural loop |
 | `scripts/` | measurement code, the test runner and plot scripts |
 | `signoff/` | the locked limits, the configuration and the pending list |
+| `benches/design.toml` | the configuration of the benches that run outside CI: the transistor loop and the design benches `ldo`, `vco_buf` and `divider` |
 | `doc/` | design review table, design failures, plots |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
