@@ -38,6 +38,24 @@ proc bits {value count} {
     return $result
 }
 
+# trap at 50 steps an oscillator cycle, straight to gmin stepping for the operating point
+proc transient {name stop saves} {
+    global step
+    return "
+.options method=trap rshunt=1e12 noopiter
+.tran $step $stop 0 $step
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata $name.txt [join $saves]
+.endc
+.end
+"
+}
+
 # deck of the whole analog top; pfd_start < 0 keeps the detector off
 proc loop_deck {name band vc stop ref_delay pfd_start saves} {
     global root corner folder vdd step vvp ring_kick ring_kick_other kick_high kick_low filter_node
@@ -101,18 +119,8 @@ xdut vdd33 vdd12 0 ref ldo_en pg b0 b1 b2 b3 icp1 icp0 hold1 hold0 pfd_en
 xload out 0 cap_cmim w=8.16u l=8.16u
 
 .ic v(xdut.vc)=$vc v($filter_node)=$vc v($ring_kick)=$kick_high v($ring_kick_other)=$kick_low
-.options method=trap rshunt=1e12 noopiter
-.tran $step $stop 0 $step
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata $name.txt [join $saves]
-.endc
-.end
 "
+    append text [transient $name $stop $saves]
     spicerun::write_file [file join $folder $name.sp] $text
     return $name.sp
 }
@@ -147,18 +155,8 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 xcp_bias ib_cp 0 ib_cp 0 sg13_lv_nmos w=2u l=1u
 
 .ic v(xvco.xring.o1a)=$kick_high v(xvco.xring.o1b)=$kick_low
-.options method=trap rshunt=1e12 noopiter
-.tran $step $stop 0 $step
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata $name.txt v(out)
-.endc
-.end
 "
+    append text [transient $name $stop v(out)]
     spicerun::write_file [file join $folder $name.sp] $text
     return $name.sp
 }
