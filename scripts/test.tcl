@@ -30,13 +30,15 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
         continue
     }
     step "signoff run $config" {
-        set log [file join build [file rootname [file tail $config]].signoff.log]
-        file mkdir build
-        set status [catch {exec signoff run $config 2>@1 | tee $log >@ stdout} message]
-        set handle [open $log r]
-        set lines [split [string trim [read $handle]] \n]
-        close $handle
-        set verdict [lindex $lines end]
+        set channel [open |[list signoff run $config 2>@1] r]
+        set verdict {}
+        while {[gets $channel line] >= 0} {
+            puts $line
+            if {[string trim $line] ne {}} {
+                set verdict $line
+            }
+        }
+        set status [catch {close $channel} message]
         if {$status || ![regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
             error "verdict: $verdict"
         }
