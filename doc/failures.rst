@@ -221,3 +221,8 @@ Closed loop
    * - The operating point failed once the ring was kicked.
      - The initial condition put the first stage 300 mV apart, beyond its swing.
      - The kick is 80 mV about the stage's own level.
+   * - The first loop run at tt failed its modulator check with a mean modulus of 24.175.
+     - The bench read the modulus at the reference edges, which fall on either side of the
+       divider edge where the modulus changes, so neighbouring cycles were mixed.
+     - The modulus is read once a divider cycle, 3 ns after the divider edge. The same run's
+       saved waveform then gave 24.375.
