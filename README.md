@@ -24,9 +24,11 @@ filter close the loop at a 1.5 MHz bandwidth.
 
 Every figure below is from the schematic: hand-written transistor netlists with estimated wire
 loads, nothing extracted yet. The block rows come from `signoff run signoff/ortus.toml`, which
-CI repeats on every landing. The loop rows come from one run of `make loop CORNER=tt` (the bench
-`loop` in `benches/design.toml`), which took about 76 minutes of wall time on a loaded machine (65 for the 40-cycle run itself) and so runs outside CI. Its
-figures were taken from the run's saved waveform by `scripts/lockmeasure.tcl`.
+CI repeats on every landing. The loop rows come from one run of the bench
+`loop` at tt through `signoff sim`, made while the bench still sat in `signoff/ortus.toml`; it is
+the bench that `make loop` now runs from `benches/design.toml`. The run took about 76 minutes of
+wall time on a loaded machine (65 for the 40-cycle transient itself), so the bench runs outside
+CI. Its figures were taken from the run's saved waveform by `scripts/lockmeasure.tcl`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
