@@ -1,88 +1,109 @@
-# Behavioural stand-ins
+# Behavioural model
 
-Every analog block has a behavioural stand-in with exactly the ports of its transistor
-version, so the loop can be closed on stand-ins first and each block swapped for transistors
-one at a time. The stand-ins are the subcircuits `<block>_bhv` in `blocks_bhv.sp`. The
-oscillator core is the Verilog-A module `vco_table` in `vco.va`, built by OpenVAF.
+The model is the Ortus loop in ngspice with every block reduced to the equation that the loop
+needs, each fitted at one corner to short transistor runs of that block. The bench `model` measures
+the blocks, writes the fitted parameter set and runs the model from reset release to lock and
+through a loss of reference. The bench `loop` uses the same model, started in lock, as the
+settling run and as the reference for the transistor loop.
 
-| Subcircuit | Behaviour |
+| Part | File | Behaviour |
+|---|---|---|
+| oscillator and prescaler | `vco.va` | phase integrator `phase = idt(f(band, vc))`, with `pout` at a quarter of the rate and at a fifth while `step` is high; `out` with the buffer's duty cycle; draws `osc_idd` from `vdd27` and runs once `vdd27` is up |
+| divider | `divider.sp` | XSPICE copy of the two 2/3 cells and `divctl`, gate for gate |
+| detector | `pfd.sp` | two XSPICE flops, cleared `pfd_reset_delay` after both are set |
+| pump | `pump.sp` | up and down currents of the code, each scaled by its shape over vc; hold levels through `cp_hold_r` |
+| filter | `filter.sp` | R, C1 and C2 |
+| regulator | `regulator.sp` | `vdd27` ramps to `ldo_vout` over `ldo_ramp`, starting `ldo_delay` after `ldo_en`; `pg` above `ldo_pg_level` |
+| logic | the wrapper | the RTL through `d_cosim` in Icarus |
+
+The band table gives each band a quadratic in vc about `osc_vc_mid`:
+f = `osc_f_NN` + `osc_k_NN` u + `osc_c_NN` u², with u = vc - `osc_vc_mid`, held between
+`osc_vc_low` and `osc_vc_high` and continued on the end slopes outside. The band code is read from
+b3..b0 as smooth levels, so a band code in transit gives a weighted mix of its neighbours.
+
+A stepped prescaler cycle must take exactly one oscillator cycle more, and in the model it does
+so only when `step` rises and falls at the same phase of their prescaler edges. The divider's
+`step` flop therefore falls a quarter of its delay later than it rises, which makes up for the
+slower phase while stepping. The divider also raises `watch` before each prescaler edge that
+launches fdiv or moves `step`; the oscillator then shortens its time steps to reach that edge
+within 2 ps, and takes five steps a prescaler cycle elsewhere. The output `out` is resolved
+only from `fine_from` on, at 50 steps an oscillator cycle. Every edge inside the XSPICE parts
+carries a delay written in ps.
+
+## Parameter sets
+
+A parameter set is a text file with one `name = value` a line in SI units; `#` starts a comment.
+The bench `model` writes its set as `model.txt` in its run folder, each group under a comment
+that names the run that measured it. A set may leave out bands of the table; a band that is left
+out does not oscillate.
+
+| Names | Meaning | Measured by |
+|---|---|---|
+| `vdd`, `vdd33` | supplies of the corner | |
+| `osc_f_NN`, `osc_k_NN`, `osc_c_NN` | band NN at `osc_vc_mid`: Hz, Hz/V, Hz/V² | oscillator with regulator, bandgap, buffer and prescaler |
+| `osc_vc_low`, `osc_vc_mid`, `osc_vc_high` | range of the band table | |
+| `osc_prescaler_delay` | oscillator crossing to `pout` rising | same run |
+| `osc_duty`, `osc_duty_slope` | `out` high share at 2.5 GHz, and its change per GHz | same run |
+| `osc_idd` | current from `vdd27` | same run |
+| `div_fdiv_delay`, `div_step_delay`, `div_wclk_delay` | `pout` rising to each output rising | divider chain on a `pout` source |
+| `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn | detector and pump |
+| `pfd_reset_delay` | overlap of up and dn | same run |
+| `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held |
+| `cp_up_shape_00`..`12`, `cp_dn_shape_00`..`12` | current at vc = j vdd/12 over the current at vdd/2, default code | same run |
+| `cp_hold_low`, `cp_hold_mid`, `cp_hold_high`, `cp_hold_r` | hold levels and their source resistance | same run |
+| `lpf_r`, `lpf_c1`, `lpf_c2` | filter | small-signal run of `lpf` |
+| `ldo_delay`, `ldo_ramp`, `ldo_vout`, `ldo_pg_level` | regulator start after `en` | bandgap and regulator |
+
+## Building and running a deck
+
+`model.tcl` builds a deck from a parameter set and a logic wrapper and runs it. A wrapper
+with the logic's ports (table below) is compiled by Icarus with its sources. The example runs
+the start-up at the word 24.37 for 40 us:
+
+    source model/model.tcl
+    set parameters [model::read_parameters tests/cases/model_tt.txt]
+    set folder [file normalize build/model/startup]
+    set osdi [model::build_oscillator $folder]
+    set logic [model::build_logic $folder logic_cosim [concat [glob rtl/*.sv] model/logic_cosim.sv]]
+    model::deck $folder startup $parameters -logic $logic -stop 40e-6 \
+        -writes {{100e-9 0 60293} {200e-9 1 389}}
+    set result [model::run $folder startup $osdi]
+    set table [dict get $result table]
+
+`model::run` runs ngspice in one thread and fails on any error line in the log, which also
+holds what the wrapper prints. It returns a dict of `table` (the saved vectors, as
+`scripts/waveform.tcl` reads them), `log` and `cpu` (seconds). Options of `model::deck`:
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-logic` | | compiled wrapper (required) |
+| `-stop` | | length of the run in seconds (required) |
+| `-wrapper` | `full` | `full` for the logic's wrapper, `mash` for `benches/mash2_cosim.sv` |
+| `-resets` | `{0 0 50e-9 1}` | rst_n as time and level pairs |
+| `-writes` | none | register writes `{time address data}`, each put on the bus at the next falling `reg_clk` edge and held one cycle |
+| `-reg_period` | 20e-9 | `reg_clk` period |
+| `-reference` | `{0 end}` | start and stop pairs of the times in which the 100 MHz reference runs; it is cut only in its low half |
+| `-ref_delay` | 5e-9 | first reference edge |
+| `-fine_from` | 1 | time from which `out` is resolved |
+| `-plusargs` | none | more `sim_args` for the wrapper |
+| `-saves` | none | vectors saved beside the default ones |
+| `-word`, `-band`, `-vc`, `-icp`, `-pfd_start` | 24.37, 0, required, 1, 0 | the modulator's run: the preset word, fixed controls, the start vc and when the detector is enabled |
+| `-corner` | none | with `mash`: detector, pump, filter, bandgap and regulator as transistors from `spicerun::corner` |
+
+Every run saves `v(ref)`, `v(fdiv)`, `v(vc)` and `v(cycles)` (the oscillator's phase in
+cycles), `v(out)` once resolved, and with the logic's wrapper also `v(vdd27)`, `v(pg)`,
+`v(locked)`, `v(lor)`, `v(cal_fail)`, `v(ldo_en)`, `v(pfd_en)`, `v(b3)`..`v(b0)`, `v(hold1)` and
+`v(hold0)`. The modulus (`v(n4)`..`v(n0)`) and the read data (`v(rdata15)`..`v(rdata0)`) reach
+analog nodes only when saved, because they change every cycle. The modulus of each cycle can
+also be read from `v(cycles)` between fdiv edges.
+
+The wrapper's module is `logic_cosim`, with these ports in this order:
+
+| Direction | Ports |
 |---|---|
-| `vco_bhv` | phase integrator, f = 1.55 GHz + 125 MHz x band + 500 MHz/V x (vc - 0.35 V); band from b3..b0 read against vdd12/2; op and on a smooth differential wave, 300 mV single-ended swing about 1.5 V; draws 8 mA from vdd27; ib_dac and ib_v2i sink their 10 uA into 70 kOhm |
-| `vco_buf_bhv` | CMOS level of ip - in behind 150 Ohm |
-| `prescaler_bhv` | divides by 4, pout high for 2 input periods; step high at the fourth input edge of a pout cycle stretches that cycle to 5 input periods |
-| `divider_bhv` | divides pout by 4 + P (P = n3 n2), step high for the first k (k = n1 n0) pout periods of a cycle, n loaded at the cycle boundary, fdiv high for the first two pout periods, wclk = pout/2 |
-| `pfd_bhv` | tri-state, reset delay 150 ps, en low holds it reset |
-| `cp_bhv` | 75, 100, 112 or 125 uA for icp1 icp0 = 00, 01, 10, 11, soft compliance 0.1 V from either rail; hold1 hold0 = 01, 10, 11 pull vc through 1 kOhm to 0.35 V, vdd12/2 and vdd12 - 0.35 V |
-| `ldo_bhv` | 2.7 V x vbg/1.2 V while en is high, 0.3 Ohm out, load current drawn from vdd33 plus 250 uA; pg high above 2.55 V |
-| `bandgap_bhv` | vbg 1.2 V behind 1 kOhm, four 10 uA sources from vdd33 |
+| input | `rst_n`, `ref`, `fdiv`, `wclk`, `pg`, `up`, `dn`, `reg_clk`, `reg_we`, `reg_addr[2:0]`, `reg_wdata[15:0]` |
+| output | `ldo_en`, `pfd_en`, `band[3:0]`, `icp[1:0]`, `hold[1:0]`, `n[4:0]`, `locked`, `lor`, `cal_fail`, `reg_rdata[15:0]` |
 
-The digital stand-ins are XSPICE gates and flip-flops with every delay written in ps.
-An `adc_bridge` switches at the first time point past its threshold, so every edge that enters
-the XSPICE logic can move by up to one time step (8 ps at 2.44 GHz and 50 steps a cycle).
-ngspice allows one Icarus co-simulation a run, and the modulator takes it, so no stand-in uses
-`d_cosim`.
-
-## Loop deck
-
-`loop_bhv.sp` closes the loop on the stand-ins with the filter of kit devices (`analog/lpf.sp`),
-a 100 MHz reference through a kit buffer and the modulator co-simulated in Icarus. `run_loop.tcl` builds the oscillator and the modulator,
-writes the deck with whole paths, runs ngspice with one thread and prints the detector phase
-error t_fb - t_ref of every reference cycle.
-
-    tclsh model/run_loop.tcl ?--word 24.37? ?--dir build/loop_bhv? ?--cycles 40? ?--judged 8?
-        ?--error 1e-9? ?--transistor {cp pfd ...}? ?--mash auto|rtl|own?
-
-The run starts near lock. Band and vc come from the stand-in's band table, the modulator
-starts from its preset state, and a short pilot run without the detector places the first
-compared reference edge 1 ns ahead of the divider edge. Outside signoff the models are those of
-the typical corner, loaded by the same `.lib` lines as signoff's header. Under signoff the
-script takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`.
-
-| Figure | Meaning |
-|---|---|
-| `phase_err_max_ps` | largest magnitude of t_fb - t_ref over the last 8 reference cycles |
-| `fdiv_period_error_ppm` | mean divider period over the last 8 cycles against 10 ns |
-| `power_mw` | vdd33 and vdd12 power over the last 8 cycles |
-| `cpu_s` | CPU time of the closed-loop run |
-
-The modulator is `benches/mash2_cosim.sv` around `rtl/mash2.sv` when it exists and the word
-is 24.37 (the wrapper holds that word). Otherwise `mash_bhv.v`, an unpipelined MASH 1-1 with
-21-bit accumulators and the same forced lsb, stands in for it.
-
-## Swapping a block
-
-Each block is one instance line in `loop_bhv.sp` that ends in `<block>_bhv`. To take a block
-as transistors, end the line in `<block>` and include its files. `--transistor` does both.
-
-| Block | Files |
-|---|---|
-| `vco` | `analog/ring.sp`, `replica.sp`, `band_dac.sp`, `v2i.sp`, `vco.sp` |
-| `divider` | `analog/div23.sp`, `divctl.sp`, `divider.sp` |
-| any other | `analog/<block>.sp` |
-
-Under signoff the leaves come from `$SIGNOFF_NETLIST` and only the levels `vco.sp` and
-`divider.sp` are included. The band table holds for the stand-in only, so a transistor
-oscillator needs its own band and vc (`--band`, `--vc`), and the script starts its ring with a
-0.5 mA, 100 ps pulse drawn from `op`.
-
-In a deck built around `analog/ortus.sp`, which names the transistor blocks, a stand-in takes
-a block's place through a subcircuit of the block's name placed before the transistor netlist:
-
-    .include model/blocks_bhv.sp
-    .subckt cp vdd12 vss up upb dn dnb ib icp1 icp0 hold1 hold0 vc
-    xstand_in vdd12 vss up upb dn dnb ib icp1 icp0 hold1 hold0 vc cp_bhv
-    .ends cp
-
-ngspice keeps the first definition of a subcircuit and warns of the later one
-("redefinition of .subckt cp, ignored"). The oscillator stand-in also needs its compiled model
-in `.spiceinit`, and `.ic` lines on nodes inside the transistor ring must go.
-
-## Building the oscillator
-
-    openvaf model/vco.va -o build/model/vco.osdi
-
-ngspice loads it from `.spiceinit` with `osdi <path>/vco.osdi`, or in a signoff configuration
-through `[spice] osdi = ["build/model/vco.osdi"]`. Only continuous expressions and `idt` are
-used, because OpenVAF compiles `cross`, `timer`, `transition`, `idtmod` and `absdelay` but
-ngspice runs them wrongly. The phase is `idt(freq, 0) + phase0`, since the initial condition of
-`idt` is not applied in the transient here.
+`d_cosim` holds rst_n low from time zero, which gives the wrapper's flops no edge, so the
+wrapper must reset itself on a pulse of its own at the start, as `benches/mash2_cosim.sv` does.
+ngspice allows one Icarus co-simulation a run.
