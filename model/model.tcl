@@ -10,9 +10,9 @@ namespace eval ::model {
     # every name a parameter set must hold; a band of the table may be left out whole
     variable required {
         vdd vdd33
-        osc_vc_low osc_vc_mid osc_vc_high osc_prescaler_delay osc_duty osc_duty_slope osc_idd
+        osc_vc_low osc_vc_mid osc_vc_high osc_duty osc_duty_slope osc_idd
         div_fdiv_delay div_step_delay div_wclk_delay
-        pfd_up_delay pfd_dn_delay pfd_reset_delay
+        pfd_up_delay pfd_dn_delay pfd_up_reset pfd_dn_reset
         cp_up_0 cp_up_1 cp_up_2 cp_up_3 cp_dn_0 cp_dn_1 cp_dn_2 cp_dn_3
         cp_hold_low cp_hold_mid cp_hold_high cp_hold_r
         lpf_r lpf_c1 lpf_c2
@@ -91,11 +91,17 @@ proc ::model::check_parameters {parameters {source {the parameter set}}} {
     }
 }
 
-# a parameter set, each group under the comment that names the run it came from
-proc ::model::write_parameters {path parameters {groups {}}} {
+# a parameter set under a title, each group under the comment that names the run it came from
+proc ::model::write_parameters {path parameters {groups {}} {title {}}} {
     check_parameters $parameters
     set written {}
     set text {}
+    foreach line [split $title \n] {
+        append text "# $line\n"
+    }
+    if {$title ne {}} {
+        append text \n
+    }
     foreach {comment names} $groups {
         append text "# $comment\n"
         foreach name $names {
@@ -167,6 +173,9 @@ proc ::model::reference_gate {windows period delay} {
             append term " - u(time - [number $cut_stop])"
         }
         lappend terms "($term)"
+    }
+    if {[llength $terms] == 0} {
+        return 0
     }
     return [join $terms " + "]
 }
@@ -267,8 +276,8 @@ proc ::model::deck {folder name parameters args} {
 * oscillator and prescaler
 nosc vdd27 0 vc b3 b2 b1 b0 step watch pout out cycles oscillator_model
 .model oscillator_model oscillator $card
-+ vc_low={osc_vc_low} vc_mid={osc_vc_mid} vc_high={osc_vc_high} prescaler_delay={osc_prescaler_delay}
-+ duty={osc_duty} duty_slope={osc_duty_slope} vdd={vdd} idd={osc_idd} fine_from=[number $fine_from]
++ vc_low={osc_vc_low} vc_mid={osc_vc_mid} vc_high={osc_vc_high} duty={osc_duty}
++ duty_slope={osc_duty_slope} vdd={vdd} idd={osc_idd} fine_from=[number $fine_from]
 
 * divider
 xdivider pout n3_d n2_d n1_d n0_d step watch fdiv fdiv_d wclk_d divider

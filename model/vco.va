@@ -28,9 +28,6 @@ module oscillator(vdd27, vss, vc, b3, b2, b1, b0, step, watch, pout, out, cycles
     parameter real vc_mid = 0.6;
     parameter real vc_high = 0.85;
 
-    // prescaler folded in: divide by 4, a step stretches a cycle to 5
-    parameter real prescaler_delay = 0 from [0:inf);
-
     // output buffer duty cycle, and its change per GHz
     parameter real duty = 0.5 from (0:1);
     parameter real duty_slope = 0;
@@ -109,7 +106,7 @@ module oscillator(vdd27, vss, vc, b3, b2, b1, b0, step, watch, pout, out, cycles
         stepping = level(V(step, vss), vdd / 2);
         freq_pout = freq / (4 + stepping);
         phase = idt(freq, 0);
-        phase_pout = idt(freq_pout, 0) - freq / 4 * prescaler_delay;
+        phase_pout = idt(freq_pout, 0);
 
         V(cycles, vss) <+ phase;
         V(pout, vss) <+ 0.5 * vdd * (1 + tanh(8 * sin(2 * `M_PI * phase_pout)) / tanh(8));

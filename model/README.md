@@ -10,7 +10,7 @@ settling run and as the reference for the transistor loop.
 |---|---|---|
 | oscillator and prescaler | `vco.va` | phase integrator `phase = idt(f(band, vc))`, with `pout` at a quarter of the rate and at a fifth while `step` is high; `out` with the buffer's duty cycle; draws `osc_idd` from `vdd27` and runs once `vdd27` is up |
 | divider | `divider.sp` | XSPICE copy of the two 2/3 cells and `divctl`, gate for gate |
-| detector | `pfd.sp` | two XSPICE flops, cleared `pfd_reset_delay` after both are set |
+| detector | `pfd.sp` | two XSPICE flops; once both are set, up stays set for `pfd_up_reset` and dn for `pfd_dn_reset` |
 | pump | `pump.sp` | up and down currents of the code, each scaled by its shape over vc; hold levels through `cp_hold_r` |
 | filter | `filter.sp` | R, C1 and C2 |
 | regulator | `regulator.sp` | `vdd27` ramps to `ldo_vout` over `ldo_ramp`, starting `ldo_delay` after `ldo_en`; `pg` above `ldo_pg_level` |
@@ -28,7 +28,8 @@ slower phase while stepping. The divider also raises `watch` before each prescal
 launches fdiv or moves `step`; the oscillator then shortens its time steps to reach that edge
 within 2 ps, and takes five steps a prescaler cycle elsewhere. The output `out` is resolved
 only from `fine_from` on, at 50 steps an oscillator cycle. Every edge inside the XSPICE parts
-carries a delay written in ps.
+carries a delay written in ps. The prescaler's own delay is left out, because it only moves
+every fdiv edge by the same time.
 
 ## Parameter sets
 
@@ -42,12 +43,11 @@ out does not oscillate.
 | `vdd`, `vdd33` | supplies of the corner | |
 | `osc_f_NN`, `osc_k_NN`, `osc_c_NN` | band NN at `osc_vc_mid`: Hz, Hz/V, Hz/V² | oscillator with regulator, bandgap, buffer and prescaler |
 | `osc_vc_low`, `osc_vc_mid`, `osc_vc_high` | range of the band table | |
-| `osc_prescaler_delay` | oscillator crossing to `pout` rising | same run |
 | `osc_duty`, `osc_duty_slope` | `out` high share at 2.5 GHz, and its change per GHz | same run |
 | `osc_idd` | current from `vdd27` | same run |
 | `div_fdiv_delay`, `div_step_delay`, `div_wclk_delay` | `pout` rising to each output rising | divider chain on a `pout` source |
 | `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn | detector and pump |
-| `pfd_reset_delay` | overlap of up and dn | same run |
+| `pfd_up_reset`, `pfd_dn_reset` | width of up with fb leading, and of dn with ref leading | same run |
 | `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held |
 | `cp_up_shape_00`..`12`, `cp_dn_shape_00`..`12` | current at vc = j vdd/12 over the current at vdd/2, default code | same run |
 | `cp_hold_low`, `cp_hold_mid`, `cp_hold_high`, `cp_hold_r` | hold levels and their source resistance | same run |
