@@ -1,0 +1,115 @@
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts waveform.tcl]
+source [file join $here .. scripts fit.tcl]
+
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}
+}
+
+# admittance of R + 1/sC1 in parallel with C2, as {re im}
+proc admittance {frequency r c1 c2} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    set x [expr {$w * $r * $c1}]
+    return [list [expr {$w * $c1 * $x / (1 + $x * $x)}] [expr {$w * $c1 / (1 + $x * $x) + $w * $c2}]]
+}
+
+test lagrange-cubic {a cubic through four points is exact between them} -body {
+    set points {}
+    foreach x {0 5 10 15} {
+        lappend points $x [expr {2.0 + 0.3 * $x - 0.01 * $x * $x + 0.0004 * $x ** 3}]
+    }
+    near [fit::lagrange $points 7] [expr {2.0 + 2.1 - 0.49 + 0.1372}]
+} -result 1
+
+test lagrange-repeat {a repeated x fails} -body {
+    fit::lagrange {0 1 0 2} 1
+} -returnCodes error -match glob -result {*repeat*}
+
+test quadratic-exact {three points give the quadratic about the centre} -body {
+    lassign [fit::quadratic {0.35 1.0 0.6 1.5 0.85 2.2} 0.6] a b c
+    list [near $a 1.5] [near $b 2.4] [near $c 1.6]
+} -result {1 1 1}
+
+test quadratic-short {two points are not a quadratic} -body {
+    fit::quadratic {0.35 1.0 0.85 2.0} 0.6
+} -returnCodes error -match glob -result {*three*}
+
+test band-table-lines {two vc a band give its line, and bands between follow the measured ones} -body {
+    set points [dict create]
+    foreach band {0 5 10 15} {
+        dict set points $band [list 0.35 [expr {1.5e9 + 0.15e9 * $band}] 0.85 [expr {1.8e9 + 0.16e9 * $band}]]
+    }
+    set table [fit::band_table $points 0.6]
+    lassign [dict get $table 4] f k c
+    list [dict size $table] [near $f [expr {1.65e9 + 0.155e9 * 4}]] [near $k [expr {(0.3e9 + 0.01e9 * 4) / 0.5}]] $c
+} -result {16 1 1 0.0}
+
+test band-table-grid {bands measured at different vc fail} -body {
+    fit::band_table {0 {0.35 1.5e9 0.85 1.8e9} 5 {0.3 2.2e9 0.85 2.6e9}} 0.6
+} -returnCodes error -match glob -result {*measured at vc*}
+
+test band-vc-gain {vc and gain where a band reaches a frequency} -body {
+    set table {4 {2.4e9 6e8 0.0}}
+    set vc [fit::band_vc $table 4 2.46e9 0.35 0.85 0.6]
+    list [near $vc 0.7 1e-6] [near [fit::band_gain $table 4 $vc 0.35 0.85 0.6] 6e8]
+} -result {1 1}
+
+test band-vc-out-of-reach {a frequency beyond the band's range gives nothing} -body {
+    fit::band_vc {4 {2.4e9 6e8 0.0}} 4 2.6e9 0.35 0.85 0.6
+} -result {}
+
+test search-nearer {the band nearer at mid range, either way round} -body {
+    set table {3 {2.30e9 6e8 0.0} 4 {2.45e9 6e8 0.0} 5 {2.60e9 6e8 0.0}}
+    list [fit::search_band $table 2.50e9 0.35 0.85 0.6] [fit::search_band $table 2.40e9 0.35 0.85 0.6] \
+        [fit::search_band [dict create 5 {2.60e9 6e8 0.0} 4 {2.45e9 6e8 0.0} 3 {2.30e9 6e8 0.0}] 2.50e9 0.35 0.85 0.6]
+} -result {4 4 4}
+
+test search-unreachable {no band reaching the frequency fails} -body {
+    fit::search_band {4 {2.45e9 6e8 0.0}} 3.0e9 0.35 0.85 0.6
+} -returnCodes error -match glob -result {*no band reaches*}
+
+test line-slope {a line through noisy-free points} -body {
+    lassign [fit::line {1 2.5 2 2.0 3 1.5}] intercept slope
+    list [near $intercept 3.0] [near $slope -0.5]
+} -result {1 1}
+
+test filter-known {R, C1 and C2 back from their own admittance} -body {
+    lassign [fit::filter 1e4 [admittance 1e4 3742 121.9e-12 6.97e-12] 1e8 [admittance 1e8 3742 121.9e-12 6.97e-12]] r c1 c2
+    list [near $r 3742 1e-6] [near $c1 121.9e-12 1e-6] [near $c2 6.97e-12 1e-6]
+} -result {1 1 1}
+
+test filter-doubled {a doubled resistor reads doubled} -body {
+    lassign [fit::filter 1e4 [admittance 1e4 7484 121.9e-12 6.97e-12] 1e8 [admittance 1e8 7484 121.9e-12 6.97e-12]] r
+    near $r 7484 1e-6
+} -result 1
+
+test filter-swapped {frequencies given the wrong way round fail} -body {
+    fit::filter 1e8 [admittance 1e8 3742 121.9e-12 6.97e-12] 1e4 [admittance 1e4 3742 121.9e-12 6.97e-12]
+} -returnCodes error -match glob -result {*not that of*}
+
+test filter-garbled {an admittance that is no number fails} -body {
+    fit::filter 1e4 {0 x} 1e8 {1e-4 3e-3}
+} -returnCodes error -match glob -result {*not a number*}
+
+test ramp-known {a supply ramping from 1 us for 2 us after an enable at 0.5 us} -body {
+    set times {0 0.5e-6 1e-6 3e-6 5e-6}
+    set values {0 0 0 2.7 2.7}
+    lassign [fit::ramp $times $values 2.7 0.5e-6] delay ramp
+    list [near $delay 0.5e-6 1e-6] [near $ramp 2e-6 1e-6]
+} -result {1 1}
+
+test ramp-never {a supply that stays low fails} -body {
+    fit::ramp {0 1e-6 2e-6} {0 0.1 0.1} 2.7 0
+} -returnCodes error -match glob -result {*does not rise*}
+
+test pwl-between {straight lines between points, held beyond} -body {
+    list [near [fit::pwl {0 1.0 0.6 1.0 1.2 0.0} 0.9] 0.5] [fit::pwl {0 1.0 0.6 1.0 1.2 0.0} 2.0] [fit::pwl {0 1.0 0.6 1.0 1.2 0.0} -1]
+} -result {1 0.0 1.0}
+
+test pwl-falling-x {points out of order fail} -body {
+    fit::pwl {0 1 1 2 0.5 3} 0.8
+} -returnCodes error -match glob -result {*rise in x*}
+
+cleanupTests
