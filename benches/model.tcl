@@ -1,0 +1,856 @@
+set root [pwd]
+foreach script {spicerun waveform bands fit loopgain settling} {
+    source [file join $root scripts $script.tcl]
+}
+source [file join $root model model.tcl]
+
+# bench model by default; --loop for the bench loop; --word and --icp for recorded runs
+set options [dict create --loop 0 --word 24.37 --icp 1]
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set key [lindex $argv $index]
+    if {$key eq "--loop"} {
+        dict set options --loop 1
+    } elseif {[dict exists $options $key] && $index + 1 < [llength $argv]} {
+        dict set options $key [lindex $argv [incr index]]
+    } else {
+        puts stderr "usage: tclsh benches/model.tcl ?--loop? ?--word W? ?--icp CODE?"
+        exit 2
+    }
+}
+set loop [dict get $options --loop]
+set word [dict get $options --word]
+set icp [dict get $options --icp]
+
+set corner [spicerun::corner]
+set folder [dict get $corner dir]
+set corner_name [dict get $corner corner]
+set vdd [dict get $corner vdd]
+set vdd33 [dict get $corner vdd33]
+set netlist [dict get $corner netlist]
+set f_ref 100e6
+set vc_low 0.35
+set vc_high [expr {$vdd - 0.35}]
+set vc_mid [expr {$vdd / 2}]
+set start_error 3e-9
+set bench [expr {$loop ? "loop" : "model"}]
+spicerun::spiceinit $folder
+
+proc cpu_note {what before} {
+    puts [format "%s: %.1f cpu s" $what [expr {[model::cpu_seconds] - $before}]]
+}
+
+proc run_deck {name text} {
+    global folder
+    spicerun::write_file [file join $folder $name.sp] $text
+    spicerun::ngspice $folder $name.sp {{no such vector} {measure.*failed}}
+    return [waveform::read_table [file join $folder $name.txt]]
+}
+
+proc deck_head {title cells} {
+    global corner netlist
+    set text "* $title\n.include [dict get $corner header]\n.include $netlist\n"
+    append text [spicerun::kit_cells $cells $netlist]
+    return $text
+}
+
+proc wrdata {name vectors} {
+    return "set wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata $name.txt [join $vectors]\n"
+}
+
+# static logic levels through kit buffers; values is a dict of pin to 0 or 1
+proc levels {values} {
+    set text {}
+    dict for {pin value} $values {
+        append text "vs_$pin s_$pin 0 [expr {$value ? {{vdd}} : 0}]\nxs_$pin $pin s_$pin vbench 0 sg13g2_buf_1\n"
+    }
+    return $text
+}
+
+# oscillator
+
+# frequency range of a band not yet measured, from the corner's speed or from the bands
+# measured so far ({band {f_low f_high}} at the ends of vc), widened so that no point runs
+# short of steps or of cycles
+proc frequency_guess {band measured} {
+    if {[dict size $measured] == 0} {
+        set speed [dict get {tt 1.0 ss 0.7 ff 1.4} $::corner_name]
+        set middle [expr {$speed * (1.65 + 0.17 * $band) * 1e9}]
+        return [list [expr {0.75 * $middle}] [expr {1.3 * $middle}]]
+    }
+    set known [lsort -integer [dict keys $measured]]
+    set last [lindex $known end]
+    lassign [dict get $measured $last] low high
+    if {[llength $known] == 1} {
+        set low [expr {$low * (1 + 0.12 * ($band - $last))}]
+        set high [expr {$high * (1 + 0.12 * ($band - $last))}]
+    } else {
+        set first [lindex $known end-1]
+        lassign [dict get $measured $first] low_first high_first
+        set low [expr {$low + ($low - $low_first) * ($band - $last) / double($last - $first)}]
+        set high [expr {$high + ($high - $high_first) * ($band - $last) / double($last - $first)}]
+    }
+    return [list [expr {0.85 * $low}] [expr {1.15 * $high}]]
+}
+
+# one deck a band, each vc from its own operating point: frequency and duty of out,
+# and the oscillator's current, over four cycles once the ring has settled to about 0.1 %
+proc oscillator_band {band vcs guess} {
+    global vdd root
+    lassign $guess slowest fastest
+    set step [expr {1.0 / (50 * $fastest)}]
+    set settle [expr {max(2e-9, 5 / $slowest)}]
+    set stop [expr {$settle + 4.5 / $slowest}]
+    set name [format osc_b%02d $band]
+    set text [deck_head "oscillator at band $band" {sg13g2_buf_1}]
+    append text ".include [file join $root analog vco.sp]
+vsup33 vdd33 0 {vdd33}
+vsup12 vdd12 0 {vdd}
+vbench vbench 0 {vdd}
+[levels [dict create b3 [expr {($band >> 3) & 1}] b2 [expr {($band >> 2) & 1}] b1 [expr {($band >> 1) & 1}] b0 [expr {$band & 1}] ldo_en 1 step 0]]
+vs_vc s_vc 0 [lindex $vcs 0]
+xvc_source s_vc vc 0 rppd w=1u l=4u
+xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+xldo vdd33 vdd12 0 vbg ldo_en vdd27 pg ldo
+vmeter vdd27 ring_supply 0
+xvco ring_supply 0 vc ib_dac ib_v2i b0 b1 b2 b3 op on vco
+xbuf ring_supply vdd12 0 op on out vco_buf
+xprescaler ring_supply vdd12 0 op on step ib_pre pout prescaler
+xload out 0 cap_cmim w=8.16u l=8.16u
+xcp_bias ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+cw_op op 0 12f
+cw_on on 0 12f
+cw_pout pout 0 6f
+cw_pg pg 0 2f
+ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
+.options method=trap rshunt=1e12 noopiter
+.control
+"
+    foreach vc $vcs index [lsearch -all $vcs *] {
+        append text "alter vs_vc dc = $vc\ntran $step $stop 0 $step\n"
+        append text [wrdata ${name}_$index {v(out) i(vmeter)}]
+        append text "destroy all\n"
+    }
+    append text ".endc\n.end\n"
+    spicerun::write_file [file join $::folder $name.sp] $text
+    spicerun::ngspice $::folder $name.sp
+
+    set result {}
+    foreach vc $vcs index [lsearch -all $vcs *] {
+        set table [waveform::read_table [file join $::folder ${name}_$index.txt]]
+        set times [waveform::column $table time]
+        set out [waveform::column $table v(out)]
+        set edges [waveform::crossings $times $out [expr {$vdd / 2}] rise]
+        set edges [lmap edge $edges {expr {$edge > $settle ? $edge : [continue]}}]
+        if {[llength $edges] < 5} {
+            error "oscillator band $band vc $vc: [llength $edges] output edges after [format %.1f [expr {$settle * 1e9}]] ns"
+        }
+        lassign [lrange $edges 0 4] e0 e1 e2 e3 e4
+        set frequency [bands::frequency $settle $e0 $e2 $e4 2 0.005]
+        if {$step * $frequency * 50 > 1.0 + 1e-9} {
+            error "oscillator band $band vc $vc: [format %.1f [expr {1 / ($step * $frequency)}]] steps a cycle at [format %.3f [expr {$frequency / 1e9}]] GHz"
+        }
+        set cycles [waveform::cycles $times $out [expr {$vdd / 2}] $e0]
+        set duty [expr {[tcl::mathop::+ {*}[lmap cycle [lrange $cycles 0 3] {dict get $cycle high}]] / ($e4 - $e0)}]
+        set current [waveform::window_mean $times [waveform::column $table i(vmeter)] $e0 $e4]
+        lappend result [dict create vc $vc frequency $frequency duty $duty current $current]
+        puts [format "oscillator band %2d vc %.3f V: %.4f GHz, duty %.3f, %.2f mA" $band $vc \
+            [expr {$frequency / 1e9}] $duty [expr {$current * 1e3}]]
+    }
+    return $result
+}
+
+# divider chain on a pout source: delays from pout rising to fdiv, step and wclk rising
+proc divider_delays {} {
+    global vdd word f_ref
+    set period [expr {4 / ($word * $f_ref)}]
+    set text [deck_head "divider delays" {sg13g2_buf_1 sg13g2_buf_2}]
+    append text ".include [file join $::root analog divider.sp]
+vsup12 vdd12 0 {vdd}
+vbench vbench 0 {vdd}
+vs_pout s_pout 0 pulse(0 {vdd} 1n 40p 40p [expr {$period / 2 - 40e-12}] $period)
+xs_pout pout s_pout vbench 0 sg13g2_buf_2
+[levels {n4 1 n3 0 n2 1 n1 1 n0 1}]
+xdivider vdd12 0 pout n4 n3 n2 n1 n0 step fdiv wclk divider
+xfdiv_load fdiv_load fdiv vbench 0 sg13g2_buf_1
+xstep_load step_load step vbench 0 sg13g2_buf_1
+xwclk_load wclk_load wclk vbench 0 sg13g2_buf_1
+cw_pout pout 0 6f
+cw_step step 0 4f
+cw_fdiv fdiv 0 5f
+cw_wclk wclk 0 5f
+.options method=trap
+.control
+tran 20p 22n 0 20p
+[wrdata divider {v(pout) v(fdiv) v(step) v(wclk)}].endc
+.end
+"
+    set table [run_deck divider $text]
+    set times [waveform::column $table time]
+    set level [expr {$vdd / 2}]
+    set pout [waveform::crossings $times [waveform::column $table v(pout)] $level rise]
+    set result {}
+    foreach output {fdiv step wclk} {
+        set delays {}
+        foreach edge [waveform::crossings $times [waveform::column $table v($output)] $level rise] {
+            if {$edge < 10e-9} {
+                continue
+            }
+            set index [lsearch -sorted -real -bisect $pout $edge]
+            if {$index < 0} {
+                continue
+            }
+            lappend delays [expr {$edge - [lindex $pout $index]}]
+        }
+        if {[llength $delays] < 1} {
+            error "divider: [llength $delays] rising edges of $output after 10 ns"
+        }
+        set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+        if {$delay <= 0 || $delay >= $period / 2} {
+            error "divider: $output rises [format %.1f [expr {$delay * 1e12}]] ps after pout"
+        }
+        dict set result $output $delay
+        puts [format "divider: pout to %s %.1f ps" $output [expr {$delay * 1e12}]]
+    }
+    return $result
+}
+
+# detector driving the pump: delays from ref and fb to up and dn, and the short pulses
+proc detector_timing {} {
+    global vdd
+    set text [deck_head "detector timing" {sg13g2_buf_1}]
+    append text "vsup33 vdd33 0 {vdd33}
+vsup12 vdd12 0 {vdd}
+vbench vbench 0 {vdd}
+vs_ref s_ref 0 pwl(0 0 2n 0 2.04n {vdd} 7n {vdd} 7.04n 0 12n 0 12.04n {vdd} 17n {vdd} 17.04n 0)
+vs_fb s_fb 0 pwl(0 0 3n 0 3.04n {vdd} 8n {vdd} 8.04n 0 11n 0 11.04n {vdd} 16n {vdd} 16.04n 0)
+vs_en s_en 0 pwl(0 0 1n 0 1.04n {vdd})
+xs_ref ref s_ref vbench 0 sg13g2_buf_1
+xs_fb fb s_fb vbench 0 sg13g2_buf_1
+xs_en en s_en vbench 0 sg13g2_buf_1
+[levels {icp1 0 icp0 1 hold1 0 hold0 0}]
+xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+xpfd vdd12 0 ref fb en up upb dn dnb pfd
+xcp vdd12 0 up upb dn dnb ib_cp icp1 icp0 hold1 hold0 vc cp
+xlpf vc 0 lpf
+rib_dac ib_dac 0 70k
+rib_v2i ib_v2i 0 70k
+rib_pre ib_pre 0 70k
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+.ic v(vc)={vdd/2} v(xlpf.zero)={vdd/2}
+.options method=trap reltol=1e-4 rshunt=1e12 noopiter
+.control
+tran 10p 20n 0 10p
+[wrdata detector {v(ref) v(fb) v(up) v(dn)}].endc
+.end
+"
+    set table [run_deck detector $text]
+    set times [waveform::column $table time]
+    set level [expr {$vdd / 2}]
+    foreach name {ref fb up dn} {
+        foreach direction {rise fall} {
+            set $name.$direction [waveform::crossings $times [waveform::column $table v($name)] $level $direction]
+        }
+    }
+    if {[llength ${ref.rise}] != 2 || [llength ${fb.rise}] != 2 || [llength ${up.rise}] != 2 || [llength ${dn.rise}] != 2} {
+        error "detector: [llength ${ref.rise}] ref, [llength ${fb.rise}] fb, [llength ${up.rise}] up and [llength ${dn.rise}] dn edges, 2 each expected"
+    }
+    # ref leads in the first cycle, fb in the second
+    set up_delay [expr {[lindex ${up.rise} 0] - [lindex ${ref.rise} 0]}]
+    set dn_delay [expr {[lindex ${dn.rise} 1] - [lindex ${fb.rise} 1]}]
+    set up_reset [expr {[lindex ${up.fall} 1] - [lindex ${up.rise} 1]}]
+    set dn_reset [expr {[lindex ${dn.fall} 0] - [lindex ${dn.rise} 0]}]
+    foreach value [list $up_delay $dn_delay $up_reset $dn_reset] {
+        if {$value <= 0 || $value > 2e-9} {
+            error "detector: delays [format %.3e $up_delay] and [format %.3e $dn_delay], pulses [format %.3e $up_reset] and [format %.3e $dn_reset] s"
+        }
+    }
+    puts [format "detector: ref to up %.1f ps, fb to dn %.1f ps, up pulse %.1f ps with fb leading, dn pulse %.1f ps with ref leading" \
+        [expr {$up_delay * 1e12}] [expr {$dn_delay * 1e12}] [expr {$up_reset * 1e12}] [expr {$dn_reset * 1e12}]]
+    return [dict create up $up_delay dn $dn_delay up_reset $up_reset dn_reset $dn_reset]
+}
+
+# pump with up or dn held: each code at vdd/2, the default code over vc, and the hold levels
+proc pump_currents {} {
+    global vdd
+    set text [deck_head "pump currents" {sg13g2_buf_1}]
+    append text "vsup33 vdd33 0 {vdd33}
+vsup12 vdd12 0 {vdd}
+vbench vbench 0 {vdd}
+[levels {up 0 upb 1 dn 0 dnb 1 icp1 0 icp0 1 hold1 0 hold0 0}]
+xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+xcp vdd12 0 up upb dn dnb ib_cp icp1 icp0 hold1 hold0 vc cp
+rib_dac ib_dac 0 70k
+rib_v2i ib_v2i 0 70k
+rib_pre ib_pre 0 70k
+vvc vc 0 {vdd/2}
+.options rshunt=1e12
+.control
+"
+    foreach side {up dn} {
+        set on [expr {$side eq "up" ? {up 1 upb 0 dn 0 dnb 1} : {up 0 upb 1 dn 1 dnb 0}}]
+        dict for {pin value} $on {
+            append text "alter vs_$pin dc = [expr {$value ? $vdd : 0}]\n"
+        }
+        foreach high {0 1} {
+            append text "alter vs_icp1 dc = [expr {$high * $vdd}]\n"
+            append text "dc vs_icp0 0 $vdd $vdd\n[wrdata pump_${side}_codes$high {i(vvc)}]destroy all\n"
+        }
+        append text "alter vs_icp1 dc = 0\nalter vs_icp0 dc = $vdd\n"
+        append text "dc vvc 0 $vdd [expr {$vdd / 12}]\n[wrdata pump_$side {i(vvc)}]destroy all\n"
+    }
+    append text "alter vs_up dc = 0\nalter vs_upb dc = $vdd\nalter vs_dn dc = 0\nalter vs_dnb dc = $vdd\n"
+    foreach {hold bits} {low {0 1} mid {1 0} high {1 1}} {
+        append text "alter vs_hold1 dc = [expr {[lindex $bits 0] ? $vdd : 0}]\nalter vs_hold0 dc = [expr {[lindex $bits 1] ? $vdd : 0}]\n"
+        append text "dc vvc [expr {0.3 * $vdd}] [expr {0.9 * $vdd}] [expr {0.6 * $vdd}]\n[wrdata pump_hold_$hold {i(vvc)}]destroy all\n"
+    }
+    append text ".endc\n.end\n"
+    spicerun::write_file [file join $::folder pump.sp] $text
+    spicerun::ngspice $::folder pump.sp
+
+    set result [dict create]
+    foreach side {up dn} {
+        set sign [expr {$side eq "up" ? 1 : -1}]
+        set currents {}
+        foreach high {0 1} {
+            lappend currents {*}[waveform::column [waveform::read_table [file join $::folder pump_${side}_codes$high.txt]] i(vvc)]
+        }
+        if {[llength $currents] != 4} {
+            error "pump: [llength $currents] $side currents over the codes, 4 expected"
+        }
+        foreach code {0 1 2 3} current $currents {
+            if {$sign * $current <= 0} {
+                error "pump: $side current of code $code reads $current A"
+            }
+            dict set result $side $code [expr {$sign * $current}]
+        }
+        set currents [waveform::column [waveform::read_table [file join $::folder pump_$side.txt]] i(vvc)]
+        if {[llength $currents] != 13} {
+            error "pump: the $side sweep has [llength $currents] points, 13 expected"
+        }
+        set middle [lindex $currents 6]
+        dict set result shape_$side [lmap current $currents {expr {$current / $middle}}]
+    }
+    foreach hold {low mid high} {
+        set currents [waveform::column [waveform::read_table [file join $::folder pump_hold_$hold.txt]] i(vvc)]
+        if {[llength $currents] != 2} {
+            error "pump: [llength $currents] points of the $hold hold, 2 expected"
+        }
+        dict set result hold $hold 0.3 [lindex $currents 0]
+        dict set result hold $hold 0.9 [lindex $currents 1]
+    }
+    foreach hold {low mid high} {
+        set i1 [dict get $result hold $hold 0.3]
+        set i2 [dict get $result hold $hold 0.9]
+        set resistance [expr {-(0.6 * $vdd) / ($i2 - $i1)}]
+        if {$resistance <= 0} {
+            error "pump: the $hold hold does not pull vc toward a level"
+        }
+        dict set result level_$hold [expr {0.3 * $vdd + $i1 * $resistance}]
+        dict set result resistance_$hold $resistance
+    }
+    puts [format "pump: up %s uA, dn %s uA at vdd/2; hold %.3f %.3f %.3f V through %.0f ohm" \
+        [join [lmap code {0 1 2 3} {format %.1f [expr {[dict get $result up $code] * 1e6}]}] /] \
+        [join [lmap code {0 1 2 3} {format %.1f [expr {[dict get $result dn $code] * 1e6}]}] /] \
+        [dict get $result level_low] [dict get $result level_mid] [dict get $result level_high] \
+        [dict get $result resistance_mid]]
+    return $result
+}
+
+# filter admittance at 10 kHz and 100 MHz, about vdd/2
+proc filter_values {} {
+    global vdd
+    set text [deck_head "loop filter" {}]
+    append text "iin 0 vc dc 0 ac 1
+xlpf vc 0 lpf
+rbias vc middle 1e12
+vmiddle middle 0 {vdd/2}
+.control
+ac lin 1 1e4 1e4
+let zre = real(v(vc))
+let zim = imag(v(vc))
+echo \"@filter low \$&zre \$&zim\"
+destroy all
+ac lin 1 1e8 1e8
+let zre = real(v(vc))
+let zim = imag(v(vc))
+echo \"@filter high \$&zre \$&zim\"
+.endc
+.end
+"
+    spicerun::write_file [file join $::folder filter.sp] $text
+    set log [spicerun::ngspice $::folder filter.sp]
+    foreach side {low high} {
+        if {![regexp -line "^@filter $side (\\S+) (\\S+)\$" $log -> re im]} {
+            error "filter: no $side impedance in the log"
+        }
+        fit::numbers [list $re $im] "filter impedance"
+        set magnitude [expr {$re * $re + $im * $im}]
+        set $side [list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]]
+    }
+    lassign [fit::filter 1e4 $low 1e8 $high] r c1 c2
+    puts [format "filter: R %.1f ohm, C1 %.2f pF, C2 %.3f pF" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
+    return [dict create r $r c1 $c1 c2 $c2]
+}
+
+# regulator started by en, loaded by the oscillator's current
+proc regulator_start {load} {
+    global vdd
+    set length [expr {max(1.0, 20.0 * 2.7 / $load / 260.0)}]
+    set text [deck_head "regulator start" {sg13g2_buf_1}]
+    append text "vsup33 vdd33 0 {vdd33}
+vsup12 vdd12 0 {vdd}
+vbench vbench 0 {vdd}
+vs_en s_en 0 pwl(0 0 1u 0 1.00004u {vdd})
+xs_en en s_en vbench 0 sg13g2_buf_1
+xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+xldo vdd33 vdd12 0 vbg en vdd27 pg ldo
+* the oscillator, prescaler and buffer as the current they draw at 2.7 V
+xload vdd27 0 0 rppd w=20u l=[format %.2f $length]u
+rib_dac ib_dac 0 70k
+rib_v2i ib_v2i 0 70k
+rib_cp ib_cp 0 70k
+rib_pre ib_pre 0 70k
+cw_pg pg 0 2f
+.options method=trap
+.control
+tran 2n 14u 0 5n
+[wrdata regulator {v(en) v(vdd27) v(pg)}].endc
+.end
+"
+    set table [run_deck regulator $text]
+    set times [waveform::column $table time]
+    set supply [waveform::column $table v(vdd27)]
+    set final [waveform::value_at $times $supply 14e-6]
+    set earlier [waveform::value_at $times $supply 12e-6]
+    if {abs($final - $earlier) > 0.005 || $final < 2.0} {
+        error "regulator: vdd27 reads [format %.4f $earlier] V at 12 us and [format %.4f $final] V at 14 us"
+    }
+    set enable [settling::first_rise $times [waveform::column $table v(en)] [expr {$vdd / 2}] 0]
+    if {$enable eq {}} {
+        error "regulator: en never rose"
+    }
+    lassign [fit::ramp $times $supply $final $enable] delay ramp
+    set good [settling::first_rise $times [waveform::column $table v(pg)] [expr {$vdd / 2}] $enable]
+    if {$good eq {}} {
+        error "regulator: pg never rose"
+    }
+    set level [waveform::interpolate $times $supply $good]
+    puts [format "regulator: %.3f V, delay %.2f us, ramp %.2f us, pg at %.3f V after %.2f us" \
+        $final [expr {$delay * 1e6}] [expr {$ramp * 1e6}] $level [expr {($good - $enable) * 1e6}]]
+    return [dict create vout $final delay $delay ramp $ramp pg_level $level]
+}
+
+# pump current of a code at vc: its current at vdd/2 times the measured shape
+proc pump_at {parameters side code vc} {
+    global vdd
+    set shape {}
+    for {set point 0} {$point <= 12} {incr point} {
+        lappend shape [expr {$point * $vdd / 12}] [dict get $parameters [format cp_%s_shape_%02d $side $point]]
+    }
+    return [expr {[dict get $parameters cp_${side}_$code] * [fit::pwl $shape $vc]}]
+}
+
+# the loop at a word and code: band from the search, vc and gain there, mean pump current
+proc loop_at {parameters table word code} {
+    global f_ref vc_low vc_high vc_mid
+    set frequency [expr {$word * $f_ref}]
+    set band [fit::search_band $table $frequency $vc_low $vc_high $vc_mid]
+    set vc [fit::band_vc $table $band $frequency $vc_low $vc_high $vc_mid]
+    set gain [fit::band_gain $table $band $vc $vc_low $vc_high $vc_mid]
+    set current [expr {([pump_at $parameters up $code $vc] + [pump_at $parameters dn $code $vc]) / 2}]
+    return [dict create band $band vc $vc icp $current kvco $gain n $word \
+        r [dict get $parameters lpf_r] c1 [dict get $parameters lpf_c1] c2 [dict get $parameters lpf_c2] \
+        delay [expr {0.5 / $f_ref}]]
+}
+
+# blocks that both benches measure, and their part of the parameter set
+proc common_parameters {} {
+    global vdd vdd33
+    set parameters [dict create vdd $vdd vdd33 $vdd33]
+    set groups {}
+
+    set before [model::cpu_seconds]
+    set divider [divider_delays]
+    foreach output {fdiv step wclk} {
+        dict set parameters div_${output}_delay [dict get $divider $output]
+    }
+    lappend groups "divider chain on a pout source, run divider" {div_fdiv_delay div_step_delay div_wclk_delay}
+    cpu_note divider $before
+
+    set before [model::cpu_seconds]
+    set detector [detector_timing]
+    foreach {name key} {pfd_up_delay up pfd_dn_delay dn pfd_up_reset up_reset pfd_dn_reset dn_reset} {
+        dict set parameters $name [dict get $detector $key]
+    }
+    lappend groups "detector into the pump, run detector" {pfd_up_delay pfd_dn_delay pfd_up_reset pfd_dn_reset}
+    cpu_note detector $before
+
+    set before [model::cpu_seconds]
+    set pump [pump_currents]
+    set names {}
+    foreach side {up dn} {
+        foreach code {0 1 2 3} {
+            dict set parameters cp_${side}_$code [dict get $pump $side $code]
+            lappend names cp_${side}_$code
+        }
+        foreach point [lsearch -all [dict get $pump shape_$side] *] value [dict get $pump shape_$side] {
+            dict set parameters [format cp_%s_shape_%02d $side $point] $value
+            lappend names [format cp_%s_shape_%02d $side $point]
+        }
+    }
+    foreach hold {low mid high} {
+        dict set parameters cp_hold_$hold [dict get $pump level_$hold]
+        lappend names cp_hold_$hold
+    }
+    dict set parameters cp_hold_r [dict get $pump resistance_mid]
+    lappend names cp_hold_r
+    lappend groups "pump with up or dn held and with each hold code, run pump" $names
+    cpu_note pump $before
+
+    set before [model::cpu_seconds]
+    lassign [dict values [filter_values]] r c1 c2
+    dict set parameters lpf_r $r
+    dict set parameters lpf_c1 $c1
+    dict set parameters lpf_c2 $c2
+    lappend groups "loop filter at 10 kHz and 100 MHz, run filter" {lpf_r lpf_c1 lpf_c2}
+    cpu_note filter $before
+    return [list $parameters $groups]
+}
+
+# oscillator: bands 0, 5, 10 and 15 for the model, the start band alone for the loop
+proc oscillator_parameters {bands {guess {}}} {
+    global vc_low vc_high vc_mid corner_name
+    set points [dict create]
+    set measured [dict create]
+    set duties {}
+    set currents {}
+    set runs {}
+    foreach band $bands {
+        set before [model::cpu_seconds]
+        if {$guess eq {}} {
+            set range [frequency_guess $band $measured]
+        } else {
+            set range $guess
+        }
+        set result [oscillator_band $band [list $vc_low $vc_high] $range]
+        foreach point $result {
+            dict lappend points $band [dict get $point vc] [dict get $point frequency]
+            lappend duties [expr {[dict get $point frequency] / 1e9 - 2.5}] [dict get $point duty]
+            lappend currents [dict get $point current]
+        }
+        dict set measured $band [lmap point $result {dict get $point frequency}]
+        lappend runs [format osc_b%02d $band]
+        cpu_note "oscillator band $band" $before
+    }
+    set table [fit::band_table $points $vc_mid]
+    set parameters [dict create osc_vc_low $vc_low osc_vc_mid $vc_mid osc_vc_high $vc_high]
+    set names {osc_vc_low osc_vc_mid osc_vc_high}
+    dict for {band row} $table {
+        foreach name [model::band_names $band] value $row {
+            dict set parameters $name $value
+            lappend names $name
+        }
+    }
+    lassign [fit::line $duties] duty slope
+    dict set parameters osc_duty $duty
+    dict set parameters osc_duty_slope $slope
+    dict set parameters osc_idd [expr {[tcl::mathop::+ {*}$currents] / [llength $currents]}]
+    lappend names osc_duty osc_duty_slope osc_idd
+    set comment "oscillator with regulator, bandgap, buffer and prescaler, runs [join $runs {, }]"
+    if {[llength $bands] > 1} {
+        append comment "; the bands between are interpolated"
+    }
+    return [list $parameters [list $comment $names] $table]
+}
+
+# the logic's sources, as rtl/ortus_logic.f lists them, and its wrapper; {} while either is missing
+proc logic_sources {} {
+    global root
+    set wrapper [file join $root model logic_cosim.sv]
+    set list [file join $root rtl ortus_logic.f]
+    if {![file exists $wrapper] || ![file exists $list]} {
+        return {}
+    }
+    set sources {}
+    foreach line [split [spicerun::read_file $list] \n] {
+        set line [string trim $line]
+        if {$line ne {}} {
+            lappend sources [file join $root $line]
+        }
+    }
+    return [concat $sources [list $wrapper]]
+}
+
+# register writes for a word, a pump code and the highest park band
+proc setting_writes {word code} {
+    set integer [expr {int(floor($word))}]
+    set fraction [expr {int(round(($word - $integer) * (1 << 20)))}]
+    set high [expr {($integer << 4) | ($fraction >> 16)}]
+    set low [expr {$fraction & 0xffff}]
+    return [list [list 100e-9 0 $low] [list 150e-9 1 $high] [list 200e-9 2 $code] [list 250e-9 3 15]]
+}
+
+# From reset release at the word to lock, then the reference stops. Lock time is the later of
+# locked rising and the end of the first 64-period window from which every later window's
+# mean oscillator frequency lies within 100 ppm of the word, both from reset release.
+proc startup_run {parameters} {
+    global folder word icp f_ref vdd
+    set release 50e-9
+    set reference_stop 36e-6
+    set stop [expr {$reference_stop + 1.2e-6}]
+    set sources [logic_sources]
+    if {$sources eq {}} {
+        puts "start-up run: model/logic_cosim.sv or rtl/ortus_logic.f is missing, so lock_time_us, lor_flag_periods and park_min_pulse_ps are not measured"
+        return
+    }
+    set runs [file join $folder model_runs]
+    set osdi [model::build_oscillator $runs]
+    set logic [model::build_logic $runs logic_cosim $sources]
+    model::deck $runs startup $parameters -logic $logic -stop $stop -resets [list 0 0 $release 1] \
+        -writes [setting_writes $word $icp] -reference [list 0 $reference_stop] \
+        -fine_from [expr {$reference_stop - 20e-9}]
+    set result [model::run $runs startup $osdi]
+    set table [dict get $result table]
+    puts [format "start-up run (model, W %s, code %d): %.1f us simulated in %.1f cpu s" $word $icp \
+        [expr {$stop * 1e6}] [dict get $result cpu]]
+    set times [waveform::column $table time]
+    set level [expr {$vdd / 2}]
+
+    set ref_edges [waveform::crossings $times [waveform::column $table v(ref)] $level rise]
+    set last_ref [lindex $ref_edges end]
+    if {$last_ref > $reference_stop} {
+        error "start-up run: a reference edge at [format %.4f [expr {$last_ref * 1e6}]] us, after the stop"
+    }
+    set band [band_at $table $last_ref]
+    puts "start-up run: band $band when the reference stops"
+
+    # the model's own divider must count whole cycles
+    set fb_edges [waveform::crossings $times [waveform::column $table v(fdiv)] $level rise]
+    set fb_edges [lmap edge $fb_edges {expr {$edge > $last_ref - 1e-6 && $edge < $last_ref ? $edge : [continue]}}]
+    set cycles [waveform::column $table v(cycles)]
+    set phases [lmap edge $fb_edges {waveform::interpolate $times $cycles $edge}]
+    foreach a [lrange $phases 0 end-1] b [lrange $phases 1 end] {
+        if {abs(($b - $a) - round($b - $a)) > 0.02} {
+            error "start-up run: the divider counted [format %.4f [expr {$b - $a}]] cycles between two fdiv edges"
+        }
+    }
+
+    set windows [settling::windows $times $cycles $release [expr {64 / $f_ref}] $last_ref [expr {$word * $f_ref}]]
+    foreach window $windows index [lsearch -all $windows *] {
+        lassign $window a b error
+        puts [format "window %3d: %7.3f to %7.3f us, %+9.1f ppm" $index [expr {($a - $release) * 1e6}] \
+            [expr {($b - $release) * 1e6}] $error]
+    }
+    set settled [settling::settled $windows 100]
+    set locked [settling::first_rise $times [waveform::column $table v(locked)] $level $release]
+    if {$settled eq {} || $locked eq {} || $locked > $last_ref} {
+        puts "start-up run: no lock before the reference stops (frequency settled at [expr {$settled eq {} ? {no window} : [format %.3f [expr {($settled - $release) * 1e6}]]}],\
+            locked rising at [expr {$locked eq {} ? {never} : [format %.3f [expr {($locked - $release) * 1e6}]]}] us), so lock_time_us is not given"
+    } else {
+        puts [format "start-up run: frequency settled at %.3f us, locked at %.3f us" \
+            [expr {($settled - $release) * 1e6}] [expr {($locked - $release) * 1e6}]]
+        puts [format "lock_time_us = %.3f" [expr {(max($settled, $locked) - $release) * 1e6}]]
+    }
+
+    set flagged [settling::first_rise $times [waveform::column $table v(lor)] $level $last_ref]
+    if {$flagged eq {}} {
+        puts "start-up run: lor never rose after the reference stopped, so lor_flag_periods is not given"
+    } else {
+        puts [format "lor_flag_periods = %.2f" [expr {($flagged - $last_ref) * $f_ref}]]
+    }
+    set pulses [settling::pulses $times [waveform::column $table v(out)] $level $last_ref $stop]
+    set shortest [expr {min([tcl::mathop::min {*}[dict get $pulses high]], [tcl::mathop::min {*}[dict get $pulses low]])}]
+    puts "start-up run: band [band_at $table $stop] at the end, [llength [dict get $pulses high]] output pulses after the last reference edge"
+    puts [format "park_min_pulse_ps = %.1f" [expr {$shortest * 1e12}]]
+}
+
+proc band_at {table time} {
+    set times [waveform::column $table time]
+    set band 0
+    foreach bit {3 2 1 0} {
+        set band [expr {2 * $band + ([waveform::value_at $times [waveform::column $table v(b$bit)] $time] > $::vdd / 2)}]
+    }
+    return $band
+}
+
+# first fdiv edge after 15 ns of a model run started at band and vc with the detector off
+proc first_fdiv {runs osdi logic parameters band vc} {
+    global vdd
+    model::deck $runs pilot $parameters -logic $logic -wrapper mash -stop 30e-9 -band $band -vc $vc \
+        -reference {} -pfd_start 1
+    set table [dict get [model::run $runs pilot $osdi] table]
+    set edges [waveform::crossings [waveform::column $table time] [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
+    set edges [lmap edge $edges {expr {$edge > 15e-9 ? $edge : [continue]}}]
+    if {[llength $edges] == 0} {
+        error "pilot run: no fdiv edge after 15 ns"
+    }
+    return [lindex $edges 0]
+}
+
+# detector phase errors t_fb - t_ref of each reference cycle, fb taken at node
+proc phase_errors {table fb_node} {
+    global vdd
+    set times [waveform::column $table time]
+    set ref_edges [waveform::crossings $times [waveform::column $table v(ref)] [expr {$vdd / 2}] rise]
+    set fb_edges [waveform::crossings $times [waveform::column $table v($fb_node)] [expr {$vdd / 2}] rise]
+    return [waveform::phase_errors $ref_edges $fb_edges]
+}
+
+# the settling run, the ten transistor cycles and their model, and the power run at tt
+proc loop_runs {parameters groups} {
+    global folder corner corner_name word root start_error f_ref vdd
+    set cycles 40
+    set judged 8
+
+    # start band from the transistor oscillator, then the model's own band row there
+    if {![file exists [file join $root scripts tloop.tcl]]} {
+        puts "loop bench: scripts/tloop.tcl is missing, so no loop figure is measured"
+        return
+    }
+    source [file join $root scripts tloop.tcl]
+    set before [model::cpu_seconds]
+    set start [tloop::start $corner $word]
+    cpu_note "transistor start (tloop::start)" $before
+    set band [dict get $start band]
+    set frequency [expr {$word * $f_ref}]
+    set guess [lmap vc [list $::vc_low $::vc_high] {expr {$frequency + [dict get $start gain] * ($vc - [dict get $start vc])}}]
+    lassign [oscillator_parameters [list $band] [list [expr {0.85 * [lindex $guess 0]}] [expr {1.15 * [lindex $guess 1]}]]] \
+        oscillator group table
+    set parameters [dict merge $parameters $oscillator]
+    lappend groups {*}$group
+    foreach {name value} {ldo_delay 0 ldo_ramp 0 ldo_pg_level 2.55} {
+        dict set parameters $name $value
+    }
+    dict set parameters ldo_vout 2.7
+    lappend groups "a run that starts in lock starts with the regulator up, so its start is not measured here" \
+        {ldo_delay ldo_ramp ldo_vout ldo_pg_level}
+    model::write_parameters [file join $folder model.txt] $parameters \
+        [concat [list "supplies of corner $corner_name" {vdd vdd33}] $groups] \
+        "written by benches/model.tcl (bench loop) at corner $corner_name, fitted to schematic runs"
+    set vc [fit::band_vc $table $band $frequency [dict get $parameters osc_vc_low] \
+        [dict get $parameters osc_vc_high] [dict get $parameters osc_vc_mid]]
+    if {$vc eq {}} {
+        error "loop bench: band $band of the model does not reach [format %.4f [expr {$frequency / 1e9}]] GHz"
+    }
+    puts [format "start: band %d; transistors at vc %.4f V (gain %.1f MHz/V), model at vc %.4f V" $band \
+        [dict get $start vc] [expr {[dict get $start gain] / 1e6}] $vc]
+
+    set runs [file join $folder model_runs]
+    set osdi [model::build_oscillator $runs]
+    set mash [model::build_logic $runs mash2_cosim [list [file join $root rtl mash2.sv] [file join $root benches mash2_cosim.sv]]]
+    set fb [first_fdiv $runs $osdi $mash $parameters $band $vc]
+    set ref_delay [expr {$fb - $start_error}]
+    set pfd_start [expr {$ref_delay - 4e-9}]
+
+    # settling run: oscillator and dividers from the model, the rest as transistors
+    set before [model::cpu_seconds]
+    set stop [expr {$ref_delay + ($cycles - 0.5) / $f_ref}]
+    model::deck $runs settling $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
+        -word $word -ref_delay $ref_delay -pfd_start $pfd_start -corner $corner
+    set table [dict get [model::run $runs settling $osdi] table]
+    set errors [phase_errors $table fdiv_pfd]
+    if {[llength $errors] != $cycles} {
+        error "settling run: [llength $errors] reference cycles, $cycles expected"
+    }
+    puts [format "settling run (model oscillator and dividers, transistor pfd, cp, lpf, bandgap and ldo): %d cycles from %.0f ps" \
+        $cycles [expr {[lindex $errors 0] * 1e12}]]
+    puts "settling run errors (ps): [lmap error $errors {format %.0f [expr {$error * 1e12}]}]"
+    puts [format "phase_err_max_ps = %.1f" [expr {abs([waveform::worst_of_last $errors $judged]) * 1e12}]]
+    cpu_note "settling run" $before
+
+    # ten cycles on transistors, and the model started the same way
+    set before [model::cpu_seconds]
+    set transistor [tloop::run $corner ten $word $band [dict get $start vc] 10 $start_error]
+    cpu_note "ten transistor cycles (tloop::run)" $before
+    set count_errors [dict get $transistor count_errors]
+    if {[llength $count_errors] > 1 || ![string is integer -strict $count_errors]} {
+        set count_errors [llength $count_errors]
+    }
+    puts "ten transistor cycles, errors (ps): [lmap error [dict get $transistor errors] {format %.0f [expr {$error * 1e12}]}]"
+    puts "ten transistor cycles, moduli: [dict get $transistor moduli]"
+    puts "count_errors = $count_errors"
+    puts [format "correction_pct = %.2f" [tloop::correction [dict get $transistor errors] [dict get $transistor moduli] $word $start_error]]
+
+    set before [model::cpu_seconds]
+    set stop [expr {$ref_delay + 9.5 / $f_ref}]
+    model::deck $runs ten $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
+        -word $word -ref_delay $ref_delay -pfd_start $pfd_start
+    set model_errors [phase_errors [dict get [model::run $runs ten $osdi] table] fdiv]
+    puts "ten model cycles, errors (ps): [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
+    puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] $start_error]]
+    cpu_note "ten model cycles" $before
+
+    # power, locked at 28.0, at the typical corner only
+    if {$corner_name eq "tt"} {
+        set before [model::cpu_seconds]
+        set high [tloop::start $corner 28.0]
+        set run [tloop::run $corner power 28.0 [dict get $high band] [dict get $high vc] 4 0 -power 1]
+        puts [format "power run (transistors, W 28.0, band %d, 4 cycles from lock)" [dict get $high band]]
+        puts [format "power_mw = %.2f" [expr {[dict get $run power] * 1e3}]]
+        cpu_note "power run (tloop::run)" $before
+    }
+}
+
+proc main {} {
+    global loop folder corner_name table parameters groups
+    set bench_start [model::cpu_seconds]
+    puts "corner $corner_name: every figure below is from the model fitted to schematic runs at this corner"
+    lassign [common_parameters] parameters groups
+
+    if {!$loop} {
+        lassign [oscillator_parameters {0 5 10 15}] oscillator group table
+        set parameters [dict merge $parameters $oscillator]
+        lappend groups {*}$group
+
+        set before [model::cpu_seconds]
+        set regulator [regulator_start [dict get $parameters osc_idd]]
+        foreach {name key} {ldo_delay delay ldo_ramp ramp ldo_vout vout ldo_pg_level pg_level} {
+            dict set parameters $name [dict get $regulator $key]
+        }
+        lappend groups "bandgap and regulator started by en into the oscillator's current, run regulator" \
+            {ldo_delay ldo_ramp ldo_vout ldo_pg_level}
+        cpu_note regulator $before
+
+        model::write_parameters [file join $folder model.txt] $parameters \
+            [concat [list "supplies of corner $corner_name" {vdd vdd33}] $groups] \
+            "written by benches/model.tcl (bench model) at corner $corner_name, fitted to schematic runs"
+        puts "parameter set: [file join $folder model.txt]"
+
+        # margin over the words and codes, and the crossover at 24.37 with the default code
+        set margins [dict create]
+        foreach target {20.0 24.37 28.0} {
+            foreach code {0 1 2 3} {
+                set loop_gain [loop_at $parameters $table $target $code]
+                set margin [loopgain::margin $loop_gain]
+                set crossover [loopgain::crossover $loop_gain]
+                dict set margins "W $target code $code" $margin
+                set label [format w%s_code%d [string map {. p} $target] $code]
+                puts [format "loop at W %s code %d: band %d, vc %.3f V, %.1f MHz/V, %.1f uA, crossover %.3f MHz, margin %.1f deg" \
+                    $target $code [dict get $loop_gain band] [dict get $loop_gain vc] [expr {[dict get $loop_gain kvco] / 1e6}] \
+                    [expr {[dict get $loop_gain icp] * 1e6}] [expr {$crossover / 1e6}] $margin]
+                if {$target == 24.37 && $code == 1} {
+                    set bandwidth $crossover
+                }
+            }
+        }
+        lassign [waveform::smallest $margins] worst_case worst_margin
+        puts "smallest margin at $worst_case, with the detector's sampling delay of half a reference period"
+        puts [format "pm_deg = %.2f" $worst_margin]
+        puts [format "bw_mhz = %.4f" [expr {$bandwidth / 1e6}]]
+
+        set before [model::cpu_seconds]
+        startup_run $parameters
+        cpu_note "start-up, lock and loss of reference" $before
+    } else {
+        loop_runs $parameters $groups
+    }
+    cpu_note "bench $::bench" $bench_start
+}
+
+# the bench runs when started, and only defines its procs when sourced
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    main
+}
