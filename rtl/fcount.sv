@@ -176,28 +176,38 @@ module fcount
     end
   end
 
-  // after closing: a loop that has not locked for 16 windows cannot pull in,
-  // which means vc sits at a rail
+  // after closing: a loop held at a rail keeps slipping, so lock comes and
+  // goes. 16 windows of 64 periods without lock, with no stretch of 64 locked
+  // windows between them, mean that vc sits at a rail.
   logic [$clog2(LockWindow)-1:0] watch_period;
   logic [$clog2(RailWindows+1)-1:0] unlocked_windows;
+  logic [$clog2(SettledWindows+1)-1:0] locked_windows;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       watch_period <= '0;
       unlocked_windows <= '0;
+      locked_windows <= '0;
       railed <= 1'b0;
     end else if (!watch) begin
       watch_period <= '0;
       unlocked_windows <= '0;
+      locked_windows <= '0;
       railed <= 1'b0;
     end else begin
       watch_period <= watch_period + 1'b1;
-      if (locked)
-        unlocked_windows <= '0;
-      else if (watch_period == LockWindow - 1 && !railed) begin
-        unlocked_windows <= unlocked_windows + 1'b1;
-        if (unlocked_windows == RailWindows - 1)
-          railed <= 1'b1;
+      if (watch_period == LockWindow - 1) begin
+        if (!locked) begin
+          locked_windows <= '0;
+          if (unlocked_windows == RailWindows - 1)
+            railed <= 1'b1;
+          else
+            unlocked_windows <= unlocked_windows + 1'b1;
+        end else if (locked_windows == SettledWindows - 1) begin
+          unlocked_windows <= '0;
+        end else begin
+          locked_windows <= locked_windows + 1'b1;
+        end
       end
     end
   end

@@ -151,7 +151,7 @@ module ortus_logic
     .band(search_band),
     .hold(search_hold),
     .last_count(search_count),
-    .watch(closed && state != ortus_pkg::StateLocked),
+    .watch(closed && state != ortus_pkg::StateFail),
     .locked(lock_seen),
     .railed(railed)
   );

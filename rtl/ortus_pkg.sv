@@ -37,6 +37,7 @@ package ortus_pkg;
   localparam int HoldSettle = 100;
   localparam int LockWindow = 64;
   localparam int RailWindows = 16;
+  localparam int SettledWindows = 64;
 
   // wclk cycles and reference edges
   localparam int QuietCycles = 16;

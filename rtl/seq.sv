@@ -107,7 +107,10 @@ module seq
             end
 
           StateLocked:
-            if (!locked)
+            if (railed) begin
+              state <= StateFail;
+              cal_fail <= 1'b1;
+            end else if (!locked)
               state <= StateClose;
 
           default: ;
