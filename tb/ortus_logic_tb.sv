@@ -19,7 +19,6 @@ module ortus_logic_tb;
   real reg_period = 21.37;
   int passed = 0;
   int failed = 0;
-  real worst_flag_periods = 0.0;
   string cases = "/work/none";
 
   ortus_logic dut (
@@ -236,8 +235,6 @@ module ortus_logic_tb;
     wait (lor === 1'b1);
     flagged = $realtime;
     periods = (flagged - stopped) / 10.0;
-    if (periods > worst_flag_periods)
-      worst_flag_periods = periods;
     $display("lor_flag_periods = %.2f", periods);
     check(periods <= 16.0, $sformatf("%s: lor raised %.2f periods after the last edge", name, periods));
     #1;
@@ -508,7 +505,6 @@ module ortus_logic_tb;
     long_lock(24.37);
     long_lock(20.5);
 
-    $display("lor_flag_periods_worst = %.2f", worst_flag_periods);
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
   end
