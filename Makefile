@@ -1,7 +1,7 @@
 CORNER ?= tt
 TCLSH ?= tclsh
 
-.PHONY: all loop test rtl logic model budget datasheet sweep-frac prescaler-layout clean
+.PHONY: all loop test rtl logic logic-power model budget datasheet sweep-frac prescaler-layout clean
 
 all: rtl
 
@@ -19,7 +19,13 @@ loop:
 test: rtl
 	$(TCLSH) scripts/test.tcl
 
-logic model budget datasheet sweep-frac prescaler-layout:
+logic:
+	$(TCLSH) tb/logic.tcl
+
+logic-power:
+	$(TCLSH) scripts/logic_power.tcl
+
+model budget datasheet sweep-frac prescaler-layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -55,3 +55,25 @@ proc logicbench::worst {results name} {
     }
     return [tcl::mathfunc::max {*}$values]
 }
+
+# total of an OpenSTA power report, in mW
+proc logicbench::power_total_mw {report} {
+    set totals [regexp -all -inline -line {^Total\s.*$} $report]
+    if {[llength $totals] != 1} {
+        error "[llength $totals] total lines in the power report"
+    }
+    set fields [lindex $totals 0]
+    if {[llength $fields] != 6 || [lindex $fields 5] ne "100.0%"} {
+        error "unparsed total line: [lindex $totals 0]"
+    }
+    foreach value [lrange $fields 1 4] {
+        if {![regexp {^[0-9]+(\.[0-9]+)?(e[-+]?[0-9]+)?$} $value]} {
+            error "unparsed total line: [lindex $totals 0]"
+        }
+    }
+    lassign [lrange $fields 1 4] internal switching leakage total
+    if {$total <= 0 || abs($internal + $switching + $leakage - $total) > 0.01 * $total} {
+        error "total $total W does not add up from its parts"
+    }
+    return [expr {$total * 1e3}]
+}

@@ -69,6 +69,15 @@ step "mash2 synthesis" {
     run yosys -q -l build/rtl/mash2_synth.log -p "read_slang rtl/mash2.sv; synth -top mash2; select -assert-none t:\$_DLATCH* t:\$dlatch*; stat"
 }
 
+# whole logic synthesis, no latch
+step "logic synthesis" {
+    file mkdir build/rtl
+    set channel [open rtl/ortus_logic.f]
+    set sources [lmap line [split [read $channel] \n] {expr {[string trim $line] eq {} ? [continue] : [string trim $line]}}]
+    close $channel
+    run yosys -q -l build/rtl/ortus_logic_synth.log -p "read_slang [join $sources]; synth -top ortus_logic; select -assert-none t:\$_DLATCH* t:\$dlatch*; stat"
+}
+
 puts "== signoff/pending"
 if {[file exists signoff/pending]} {
     set handle [open signoff/pending r]

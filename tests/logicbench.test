@@ -48,6 +48,22 @@ test missing-figure {no figure under the name fails} -body {
     logicbench::worst [list $result] lor_flag_periods
 } -returnCodes error -result {no lor_flag_periods figure}
 
+test power-total {the total of a power report in mW} -body {
+    format %.3f [logicbench::power_total_mw [case power_report.log]]
+} -result {4.945}
+
+test power-no-total {a report without its total fails} -body {
+    logicbench::power_total_mw [case power_no_total.log]
+} -returnCodes error -result {0 total lines in the power report}
+
+test power-garbled {a total that is not a number fails} -body {
+    logicbench::power_total_mw [case power_garbled.log]
+} -returnCodes error -match glob -result {unparsed total line*}
+
+test power-parts {a total twice its parts fails} -body {
+    logicbench::power_total_mw [case power_parts.log]
+} -returnCodes error -match glob -result {total 9.88e-03 W does not add up*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
