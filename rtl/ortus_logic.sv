@@ -105,7 +105,7 @@ module ortus_logic
   logic [3:0] search_band, seq_band;
   logic [1:0] search_hold, seq_hold;
   logic [3:0] state;
-  logic seq_pfd_en, searching, closed, lock_seen;
+  logic seq_pfd_en, searching, closed, judging, lock_seen;
   logic [CountBits-1:0] search_count, lock_count;
 
   sync_bit pg_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(pg), .q(pg_ref));
@@ -151,7 +151,7 @@ module ortus_logic
     .band(search_band),
     .hold(search_hold),
     .last_count(search_count),
-    .watch(closed && state != ortus_pkg::StateFail),
+    .watch(judging),
     .locked(lock_seen),
     .railed(railed)
   );
@@ -160,13 +160,16 @@ module ortus_logic
     .ref_clk(ref_clk),
     .rst_n(ref_rst_n),
     .lor(lor),
-    .enable(closed),
+    .enable(judging),
     .gray(gray),
     .up(up),
     .dn(dn),
     .locked(lock_seen),
     .last_count(lock_count)
   );
+
+  // lock is judged while closed, and no longer once calibration failed
+  assign judging = closed && state != ortus_pkg::StateFail;
 
   // lor acts at once, without the reference
   assign band = lor ? ref_park_band : seq_band;
