@@ -232,7 +232,7 @@ module ortus_logic
   ) status_to_reg (
     .source_clk(ref_clk),
     .source_rst_n(ref_rst_n),
-    .d({state, band, search_count}),
+    .d({state, seq_band, search_count}),
     .target_clk(reg_clk),
     .target_rst_n(reg_rst_n),
     .q({reg_state, reg_band, reg_count})
