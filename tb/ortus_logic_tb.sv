@@ -237,6 +237,13 @@ module ortus_logic_tb;
     periods = (flagged - stopped) / 10.0;
     $display("lor_flag_periods = %.2f", periods);
     check(periods <= 16.0, $sformatf("%s: lor raised %.2f periods after the last edge", name, periods));
+
+    // with wclk forced, lor comes 18 or 19 wclk cycles after the toggle: two
+    // synchroniser flops, one for the change, then 16 quiet cycles
+    if (wclk_period > 0.0)
+      check(flagged - stopped > 18.0 * wclk_period && flagged - stopped <= 19.0 * wclk_period + 0.01,
+            $sformatf("%s: lor after %.2f wclk cycles, 18 to 19 expected", name,
+                      (flagged - stopped) / wclk_period));
     #1;
     check(locked === 1'b0 && pfd_en === 1'b0 && hold === HoldMiddle && band == dut.ref_park_band,
           $sformatf("%s: locked low, pump held mid, detector off, park band %0d", name, band));
