@@ -171,8 +171,10 @@ module ortus_logic
   // lock is judged while closed, and no longer once calibration failed
   assign judging = closed && state != ortus_pkg::StateFail;
 
-  // lor acts at once, without the reference
-  assign band = lor ? ref_park_band : seq_band;
+  // lor acts at once, without the reference. the park band comes straight
+  // from the register, so a band written while the reference is missing
+  // still reaches the oscillator.
+  assign band = lor ? reg_park_band : seq_band;
   assign hold = lor ? HoldMiddle : seq_hold;
   assign pfd_en = seq_pfd_en & ~lor;
   assign locked = lock_seen & ~lor;

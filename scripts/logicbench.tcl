@@ -77,3 +77,84 @@ proc logicbench::power_total_mw {report} {
     }
     return [expr {$total * 1e3}]
 }
+
+# first crossing of a saved logic level upwards after a time, or {} if none
+proc logicbench::first_rise {table name after} {
+    set times [waveform::column $table time]
+    set values [waveform::column $table $name]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$values]}]
+    if {$level <= 0} {
+        return {}
+    }
+    foreach time [waveform::crossings $times $values $level rise] {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    return {}
+}
+
+# reference periods from the last rising reference edge at or before stop to
+# the first rise of lor after that edge, or {} if lor never rises
+proc logicbench::flag_periods {table stop period} {
+    set times [waveform::column $table time]
+    set values [waveform::column $table v(ref)]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$values]}]
+    set last {}
+    foreach edge [waveform::crossings $times $values $level rise] {
+        if {$edge <= $stop} {
+            set last $edge
+        }
+    }
+    if {$last eq {}} {
+        error "no reference edge before [format %.3g $stop] s"
+    }
+    set flagged [first_rise $table v(lor) $last]
+    if {$flagged eq {}} {
+        return {}
+    }
+    return [expr {($flagged - $last) / $period}]
+}
+
+# every sample of a vector between two times on the given side of a level
+proc logicbench::holds {table name from to side level} {
+    set times [waveform::column $table time]
+    set values [waveform::column $table $name]
+    if {$side ni {above below}} {
+        error "side must be above or below, not '$side'"
+    }
+    set seen 0
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        incr seen
+        if {$side eq "above" ? $value <= $level : $value >= $level} {
+            return 0
+        }
+    }
+    if {!$seen} {
+        error "no sample of $name between $from and $to"
+    }
+    return 1
+}
+
+# band code at a time from b3..b0
+proc logicbench::band_at {table time vdd} {
+    set times [waveform::column $table time]
+    set band 0
+    foreach bit {3 2 1 0} {
+        set band [expr {2 * $band + ([waveform::value_at $times [waveform::column $table v(b$bit)] $time] > $vdd / 2)}]
+    }
+    return $band
+}
+
+# mean output frequency between two times from the oscillator's phase in cycles
+proc logicbench::frequency {table from to} {
+    set times [waveform::column $table time]
+    set cycles [waveform::column $table v(cycles)]
+    if {$to <= $from || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window $from to $to lies outside the run"
+    }
+    return [expr {([waveform::interpolate $times $cycles $to] - [waveform::interpolate $times $cycles $from]) / ($to - $from)}]
+}

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 
-# Logic bench. Every case of the Icarus benches runs the RTL against placed
-# edges (tb/loop_env.sv), not against the ngspice model; the reset test
-# checks every output for unknown values.
+# Logic bench. The closed-loop cases run the RTL co-simulated in the model's
+# ngspice deck with fixed parameter sets. The long and many short cases run
+# in Icarus alone against edges placed as the model places them
+# (tb/loop_env.sv), and the reset test checks every output for unknowns.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -28,18 +29,8 @@ proc sources {} {
     return $files
 }
 
-proc bench {name top args} {
+proc report {name output seconds} {
     global dir
-    set image [file join $dir $name.vvp]
-    file delete $image
-    if {[catch {exec iverilog -g2012 -Wall -s $top -o $image {*}[sources] {*}$args 2>@1} message]} {
-        fail "iverilog $name: $message"
-    }
-    set start [clock milliseconds]
-    if {[catch {exec vvp -n $image +cases=[file join [pwd] tests cases] 2>@1} output]} {
-        fail "vvp $name: $output"
-    }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set channel [open [file join $dir $name.log] w]
     puts $channel $output
     close $channel
@@ -54,9 +45,29 @@ proc bench {name top args} {
     return $result
 }
 
+proc bench {name top args} {
+    global dir
+    set image [file join $dir $name.vvp]
+    file delete $image
+    if {[catch {exec iverilog -g2012 -Wall -s $top -o $image {*}[sources] {*}$args 2>@1} message]} {
+        fail "iverilog $name: $message"
+    }
+    set start [clock milliseconds]
+    if {[catch {exec vvp -n $image +cases=[file join [pwd] tests cases] 2>@1} output]} {
+        fail "vvp $name: $output"
+    }
+    return [report $name $output [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
 set results {}
 lappend results [bench placed_edges ortus_logic_tb tb/loop_env.sv tb/ortus_logic_tb.sv]
 lappend results [bench reset ortus_logic_reset_tb tb/ortus_logic_reset_tb.sv]
+
+set start [clock milliseconds]
+if {[catch {exec tclsh tb/closed_loop.tcl [file join $dir closed_loop] 2>@1} output]} {
+    fail "closed loop: $output"
+}
+lappend results [report closed_loop $output [expr {([clock milliseconds] - $start) / 1000.0}]]
 
 set failures 0
 foreach result $results {

@@ -245,7 +245,7 @@ module ortus_logic_tb;
             $sformatf("%s: lor after %.2f wclk cycles, 18 to 19 expected", name,
                       (flagged - stopped) / wclk_period));
     #1;
-    check(locked === 1'b0 && pfd_en === 1'b0 && hold === HoldMiddle && band == dut.ref_park_band,
+    check(locked === 1'b0 && pfd_en === 1'b0 && hold === HoldMiddle && band == dut.reg_park_band,
           $sformatf("%s: locked low, pump held mid, detector off, park band %0d", name, band));
 
     // status is still read with no reference, once it crossed into reg_clk
@@ -424,6 +424,9 @@ module ortus_logic_tb;
               && locked === 1'b0 && wclk !== 1'bx;
     end
     check(held, $sformatf("%s: oscillator running, lor set, parked, detector off", name));
+    reg_write(AddrPark, 16'd15);
+    #(4.0 * reg_period);
+    check(band == ParkHigh, $sformatf("%s: park band written as 15 reaches the oscillator as %0d", name, band));
     read_status(state, status_band, is_locked, is_lor, is_fail);
     check(is_lor && !is_locked, $sformatf("%s: status reads lor", name));
     env.reference_on = 1'b1;

@@ -1,7 +1,35 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts waveform.tcl]
 source [file join $here .. scripts logicbench.tcl]
+
+# a table of 1.2 V logic levels sampled every 0.5 ns from 0 to 200 ns: each
+# vector is a list of {time level} changes, so a crossing falls a quarter of
+# a nanosecond before its change
+proc logic_table {vectors} {
+    set table [dict create time {}]
+    for {set step 0} {$step <= 400} {incr step} {
+        dict lappend table time [expr {$step * 0.5e-9}]
+    }
+    dict for {name changes} $vectors {
+        set values {}
+        foreach time [dict get $table time] {
+            set level 0.0
+            foreach {at to} $changes {
+                if {$time >= $at} {
+                    set level [expr {$to * 1.2}]
+                }
+            }
+            lappend values $level
+        }
+        dict set table $name $values
+    }
+    return $table
+}
+
+# reference rising every 10 ns from 10 ns up to 30 ns, then stopped low
+set reference {10e-9 1 15e-9 0 20e-9 1 25e-9 0 30e-9 1 35e-9 0}
 
 proc case {name} {
     set channel [open [file join $::here cases $name]]
@@ -63,6 +91,58 @@ test power-garbled {a total that is not a number fails} -body {
 test power-parts {a total twice its parts fails} -body {
     logicbench::power_total_mw [case power_parts.log]
 } -returnCodes error -match glob -result {total 9.88e-03 W does not add up*}
+
+test first-rise {the first rise after a time} -body {
+    set table [logic_table {v(locked) {3e-9 1 5e-9 0 7e-9 1}}]
+    lmap time [list [logicbench::first_rise $table v(locked) 0] [logicbench::first_rise $table v(locked) 4e-9] \
+        [logicbench::first_rise $table v(locked) 8e-9]] {
+        if {$time eq {}} {string cat none} else {format %.3e $time}
+    }
+} -result {2.750e-09 6.750e-09 none}
+
+test first-rise-missing {a vector that was not saved fails} -body {
+    logicbench::first_rise [logic_table {v(lor) {3e-9 1}}] v(locked) 0
+} -returnCodes error -match glob -result {waveform: no vector 'v(locked)'*}
+
+test flag-periods {periods from the last rising reference edge to lor} -body {
+    set table [logic_table [list v(ref) $reference v(lor) {95e-9 1}]]
+    list [format %.2f [logicbench::flag_periods $table 100e-9 10e-9]] \
+        [format %.2f [logicbench::flag_periods $table 25e-9 10e-9]]
+} -result {6.50 7.50}
+
+test flag-periods-never {lor that never rises gives no figure} -body {
+    logicbench::flag_periods [logic_table [list v(ref) $reference v(lor) {}]] 100e-9 10e-9
+} -result {}
+
+test flag-periods-no-edge {no reference edge before the stop fails} -body {
+    logicbench::flag_periods [logic_table [list v(ref) $reference v(lor) {95e-9 1}]] 5e-9 10e-9
+} -returnCodes error -match glob -result {no reference edge before*}
+
+test holds {a level held, and a dip that breaks it} -body {
+    set table [logic_table {v(pfd_en) {10e-9 1 50e-9 0 51e-9 1}}]
+    list [logicbench::holds $table v(pfd_en) 12e-9 48e-9 above 0.6] \
+        [logicbench::holds $table v(pfd_en) 12e-9 60e-9 above 0.6] \
+        [logicbench::holds $table v(pfd_en) 0 9e-9 below 0.6]
+} -result {1 0 1}
+
+test holds-empty {a window with no sample fails} -body {
+    logicbench::holds [logic_table {v(pfd_en) {}}] v(pfd_en) 300e-9 400e-9 above 0.6
+} -returnCodes error -match glob -result {no sample of v(pfd_en)*}
+
+test band-order {b3 is the top bit} -body {
+    set table [logic_table {v(b3) {} v(b2) {0 1} v(b1) {} v(b0) {0 1}}]
+    logicbench::band_at $table 100e-9 1.2
+} -result {5}
+
+test frequency {cycles over time} -body {
+    set table [dict create time {0 1e-6 2e-6} v(cycles) {0 2400 4800}]
+    format %.4g [logicbench::frequency $table 0.5e-6 1.5e-6]
+} -result {2.4e+09}
+
+test frequency-outside {a window beyond the run fails} -body {
+    set table [dict create time {0 1e-6 2e-6} v(cycles) {0 2400 4800}]
+    logicbench::frequency $table 1.5e-6 2.5e-6
+} -returnCodes error -match glob -result {window*outside the run}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
