@@ -235,6 +235,9 @@ A word below 20.0 or above 28.0 is replaced by the nearer limit. A park band abo
 replaced by the clamp. Either case sets ``cfg_err`` in ``FLAGS``, which stays set until 1 is
 written to its bit. Writes to ``STATUS``, ``COUNT`` and address 7 are ignored.
 
+While ``lor`` is set the oscillator takes its band straight from ``PARK``, so a park band written
+while the reference is missing reaches it at once.
+
 The park band's default (1) and clamp (0 to 2) are constants of the package ``ortus_pkg``, taken
 from the measured ff band table so that the parked output keeps high and low times above 150 ps
 with the pump holding vc at the middle of its range.

@@ -1,13 +1,10 @@
 `timescale 1ns / 1ps
 
-// Behavioural loop around the logic for Icarus. It places the reference,
-// divider and watchdog edges as the model does: the oscillator runs from a
-// band table f(band, vc) with vc linear between the ends of its range, the
-// divider counts the modulus that the logic set during the cycle before,
-// and a closed loop that can reach the word pulls vc in and then phase
-// locks, with every fdiv edge at its reference edge plus a fixed offset plus
-// the modulator's own quantisation phase. It is a stand-in for the
-// behavioural loop and says nothing about the analog blocks.
+// Edges placed as the model places them, for the long cases in Icarus. The
+// oscillator follows a band table f(band, vc), and a closed loop that can
+// reach the word pulls vc in and then puts each fdiv edge at its reference
+// edge plus an offset plus the modulator's own quantisation phase. It is a
+// stand-in for the loop and says nothing about the analog blocks.
 module loop_env (
   output logic ref_clk,
   output logic fdiv,
