@@ -1,7 +1,7 @@
 CORNER ?= tt
 TCLSH ?= tclsh
 
-.PHONY: all loop test rtl logic model model-tools budget datasheet sweep-frac prescaler-layout clean
+.PHONY: all loop test rtl logic logic-power model model-tools budget datasheet sweep-frac prescaler-layout clean
 
 all: rtl
 
@@ -34,7 +34,13 @@ build/model/vco.osdi: model/vco.va
 test: rtl
 	$(TCLSH) scripts/test.tcl
 
-logic budget datasheet sweep-frac prescaler-layout:
+logic:
+	$(TCLSH) tb/logic.tcl
+
+logic-power:
+	$(TCLSH) scripts/logic_power.tcl
+
+budget datasheet sweep-frac prescaler-layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 
