@@ -150,18 +150,23 @@ proc ::fit::band_gain {table band vc low high centre} {
     return [expr {$k + 2 * $c * ($clamped - $centre)}]
 }
 
-# vc at which band runs at frequency, by bisection over the table's range; {} if out of reach
-proc ::fit::band_vc {table band frequency low high centre} {
-    set bottom [band_frequency $table $band $low $low $high $centre]
-    set top [band_frequency $table $band $high $low $high $centre]
+# vc at which band runs at frequency, by bisection over the table's range or over from..to
+# on the table's end slopes; {} if out of reach
+proc ::fit::band_vc {table band frequency low high centre {from {}} {to {}}} {
+    if {$from eq {}} {
+        set from $low
+        set to $high
+    }
+    set bottom [band_frequency $table $band $from $low $high $centre]
+    set top [band_frequency $table $band $to $low $high $centre]
     if {$top <= $bottom} {
         error "fit: band $band does not rise with vc"
     }
     if {$frequency < $bottom || $frequency > $top} {
         return {}
     }
-    set a $low
-    set b $high
+    set a $from
+    set b $to
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {0.5 * ($a + $b)}]
         if {[band_frequency $table $band $middle $low $high $centre] < $frequency} {

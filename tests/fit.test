@@ -60,6 +60,11 @@ test band-vc-out-of-reach {a frequency beyond the band's range gives nothing} -b
     fit::band_vc {4 {2.4e9 6e8 0.0}} 4 2.6e9 0.35 0.85 0.6
 } -result {}
 
+test band-vc-beyond {on the end slope beyond the table when the bisection may go there} -body {
+    set table {0 {2.2e9 1e9 0.0}}
+    list [fit::band_vc $table 0 1.9e9 0.35 0.85 0.6] [near [fit::band_vc $table 0 1.9e9 0.35 0.85 0.6 0.1 1.1] 0.3 1e-6]
+} -result {{} 1}
+
 test search-nearer {the band nearer at mid range, either way round} -body {
     set table {3 {2.30e9 6e8 0.0} 4 {2.45e9 6e8 0.0} 5 {2.60e9 6e8 0.0}}
     list [fit::search_band $table 2.50e9 0.35 0.85 0.6] [fit::search_band $table 2.40e9 0.35 0.85 0.6] \
