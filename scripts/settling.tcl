@@ -99,3 +99,31 @@ proc ::settling::difference {errors reference scale} {
     }
     return [expr {100.0 * $worst / $scale}]
 }
+
+# Shortest high or low time of the output between start and stop, from the mean frequency over
+# each step of the phase in cycles and the duty cycle at that frequency (duty + slope per GHz
+# from 2.5 GHz), as the model's output has them.
+proc ::settling::shortest_half {times cycles start stop duty slope} {
+    set shortest {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] c0 [lrange $cycles 0 end-1] c1 [lrange $cycles 1 end] {
+        if {$t1 <= $start || $t0 >= $stop || $t1 <= $t0} {
+            continue
+        }
+        set frequency [expr {($c1 - $c0) / ($t1 - $t0)}]
+        if {$frequency <= 0} {
+            error "settling: the output stops between [format %.4e $t0] and [format %.4e $t1]"
+        }
+        set high [expr {$duty + $slope * ($frequency / 1e9 - 2.5)}]
+        if {$high <= 0 || $high >= 1} {
+            error "settling: duty cycle [format %.3f $high] at [format %.3f [expr {$frequency / 1e9}]] GHz"
+        }
+        set half [expr {min($high, 1 - $high) / $frequency}]
+        if {$shortest eq {} || $half < $shortest} {
+            set shortest $half
+        }
+    }
+    if {$shortest eq {}} {
+        error "settling: no step between [format %.4e $start] and [format %.4e $stop]"
+    }
+    return $shortest
+}

@@ -78,4 +78,20 @@ test difference-garbled {an error that is no number fails} -body {
     settling::difference {1e-9 x} {1e-9 2e-9} 3e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+test shortest-half {a 2.5 GHz output stepping to 3.125 GHz, 45 % duty, both directions of duty} -body {
+    set times {0 1e-9 2e-9 3e-9}
+    set cycles {0 2.5 5.0 8.125}
+    list [format %.2f [expr {[settling::shortest_half $times $cycles 0 3e-9 0.45 0.0] * 1e12}]] \
+        [format %.2f [expr {[settling::shortest_half $times $cycles 0 3e-9 0.55 0.0] * 1e12}]] \
+        [format %.2f [expr {[settling::shortest_half $times $cycles 0 2e-9 0.45 0.0] * 1e12}]]
+} -result {144.00 144.00 180.00}
+
+test shortest-half-slope {a duty slope per GHz counts from 2.5 GHz} -body {
+    format %.2f [expr {[settling::shortest_half {0 1e-9} {0 3.5} 0 1e-9 0.5 -0.05] * 1e12}]
+} -result 128.57
+
+test shortest-half-stopped {an output that stops fails} -body {
+    settling::shortest_half {0 1e-9 2e-9} {0 2.5 2.5} 0 2e-9 0.5 0.0
+} -returnCodes error -match glob -result {*stops*}
+
 cleanupTests
