@@ -227,7 +227,7 @@ proc ::model::deck {folder name parameters args} {
     variable logic_outputs
     set options [dict create -logic {} -wrapper full -stop {} -reference {0 end} -ref_delay 5e-9 \
         -resets {0 0 50e-9 1} -writes {} -reg_period 20e-9 -word 24.37 -band 0 -vc {} -icp 1 \
-        -pfd_start 0 -fine_from 1 -plusargs {} -saves {} -corner {}]
+        -pfd_start 0 -fine_from 1 -interp 0 -plusargs {} -saves {} -corner {}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "model: unknown deck option $key"
@@ -358,9 +358,13 @@ cw_pg pg 0 2f
         lappend vectors v(fdiv_pfd)
     }
     lappend vectors {*}$saves
+    set options [expr {$corner eq {} ? {} : {rshunt=1e12 noopiter}}]
+    if {$interp > 0} {
+        lappend options interp
+    }
     append text "
-.options method=trap [expr {$corner eq {} ? {} : {rshunt=1e12 noopiter}}]
-.tran 1n [number $stop]
+.options method=trap [join $options]
+.tran [expr {$interp > 0 ? [number $interp] : {1n}}] [number $stop]
 .control
 run
 set wr_singlescale

@@ -36,7 +36,8 @@ every fdiv edge by the same time.
 A parameter set is a text file with one `name = value` a line in SI units; `#` starts a comment.
 The bench `model` writes its set as `model.txt` in its run folder, each group under a comment
 that names the run that measured it. A set may leave out bands of the table; a band that is left
-out does not oscillate.
+out does not oscillate. `tests/cases/model_tt.txt`, `model_ss.txt` and `model_ff.txt` are sets
+that the bench wrote at each corner from the schematic, kept as fixed inputs.
 
 | Names | Meaning | Measured by |
 |---|---|---|
@@ -64,7 +65,8 @@ the start-up at the word 24.37 for 40 us:
     set parameters [model::read_parameters tests/cases/model_tt.txt]
     set folder [file normalize build/model/startup]
     set osdi [model::build_oscillator $folder]
-    set logic [model::build_logic $folder logic_cosim [concat [glob rtl/*.sv] model/logic_cosim.sv]]
+    set sources [split [string trim [read [open rtl/ortus_logic.f]]] \n]
+    set logic [model::build_logic $folder logic_cosim [concat $sources model/logic_cosim.sv]]
     model::deck $folder startup $parameters -logic $logic -stop 40e-6 \
         -writes {{100e-9 0 60293} {200e-9 1 389}}
     set result [model::run $folder startup $osdi]
@@ -85,6 +87,7 @@ holds what the wrapper prints. It returns a dict of `table` (the saved vectors, 
 | `-reference` | `{0 end}` | start and stop pairs of the times in which the 100 MHz reference runs; it is cut only in its low half |
 | `-ref_delay` | 5e-9 | first reference edge |
 | `-fine_from` | 1 | time from which `out` is resolved |
+| `-interp` | 0 | when above 0, every vector is saved on a grid of this step instead of at every time point, for long runs |
 | `-plusargs` | none | more `sim_args` for the wrapper |
 | `-saves` | none | vectors saved beside the default ones |
 | `-word`, `-band`, `-vc`, `-icp`, `-pfd_start` | 24.37, 0, required, 1, 0 | the modulator's run: the preset word, fixed controls, the start vc and when the detector is enabled |
