@@ -453,12 +453,23 @@ proc pump_at {parameters side code vc} {
     return [expr {[dict get $parameters cp_${side}_$code] * [fit::pwl $shape $vc]}]
 }
 
-# the loop at a word and code: band from the search, vc and gain there, mean pump current
+# The loop at a word and code: band from the search, vc and gain there, mean pump current.
+# A word beyond every band's range is taken on the end band's line, as far as the pump reaches.
 proc loop_at {parameters table word code} {
-    global f_ref vc_low vc_high vc_mid
+    global f_ref vc_low vc_high vc_mid vdd
     set frequency [expr {$word * $f_ref}]
-    set band [fit::search_band $table $frequency $vc_low $vc_high $vc_mid]
-    set vc [fit::band_vc $table $band $frequency $vc_low $vc_high $vc_mid]
+    if {[catch {fit::search_band $table $frequency $vc_low $vc_high $vc_mid} band]} {
+        set ends [lsort -integer [dict keys $table]]
+        set band [expr {$frequency < [fit::band_frequency $table [lindex $ends 0] $vc_low $vc_low $vc_high $vc_mid] \
+            ? [lindex $ends 0] : [lindex $ends end]}]
+        set vc [fit::band_vc $table $band $frequency $vc_low $vc_high $vc_mid [expr {$vdd / 12}] [expr {$vdd * 11 / 12}]]
+        if {$vc eq {}} {
+            error "loop at W $word: no band reaches [format %.4f [expr {$frequency / 1e9}]] GHz even beyond the control range"
+        }
+        puts [format "loop at W %s: beyond every band's control range, taken on band %d at vc %.3f V" $word $band $vc]
+    } else {
+        set vc [fit::band_vc $table $band $frequency $vc_low $vc_high $vc_mid]
+    }
     set gain [fit::band_gain $table $band $vc $vc_low $vc_high $vc_mid]
     set current [expr {([pump_at $parameters up $code $vc] + [pump_at $parameters dn $code $vc]) / 2}]
     return [dict create band $band vc $vc icp $current kvco $gain n $word \
@@ -595,12 +606,15 @@ proc setting_writes {word code} {
 
 # From reset release at the word to lock, then the reference stops. Lock time is the later of
 # locked rising and the end of the first 64-period window from which every later window's
-# mean oscillator frequency lies within 100 ppm of the word, both from reset release.
+# mean oscillator frequency lies within 100 ppm of the word, both from reset release. The run
+# is saved on a 2 ns grid, so the output's half periods come from its frequency and duty.
 proc startup_run {parameters} {
     global folder word icp f_ref vdd
     set release 50e-9
+    set ref_delay 5e-9
     set reference_stop 36e-6
     set stop [expr {$reference_stop + 1.2e-6}]
+    set grid 2e-9
     set sources [logic_sources]
     if {$sources eq {}} {
         puts "start-up run: model/logic_cosim.sv or rtl/ortus_logic.f is missing, so lock_time_us, lor_flag_periods and park_min_pulse_ps are not measured"
@@ -610,33 +624,21 @@ proc startup_run {parameters} {
     set osdi [model::build_oscillator $runs]
     set logic [model::build_logic $runs logic_cosim $sources]
     model::deck $runs startup $parameters -logic $logic -stop $stop -resets [list 0 0 $release 1] \
-        -writes [setting_writes $word $icp] -reference [list 0 $reference_stop] \
-        -fine_from [expr {$reference_stop - 20e-9}]
+        -writes [setting_writes $word $icp] -reference [list 0 $reference_stop] -ref_delay $ref_delay \
+        -interp $grid
     set result [model::run $runs startup $osdi]
     set table [dict get $result table]
     puts [format "start-up run (model, W %s, code %d): %.1f us simulated in %.1f cpu s" $word $icp \
         [expr {$stop * 1e6}] [dict get $result cpu]]
     set times [waveform::column $table time]
+    set cycles [waveform::column $table v(cycles)]
     set level [expr {$vdd / 2}]
 
-    set ref_edges [waveform::crossings $times [waveform::column $table v(ref)] $level rise]
-    set last_ref [lindex $ref_edges end]
-    if {$last_ref > $reference_stop} {
-        error "start-up run: a reference edge at [format %.4f [expr {$last_ref * 1e6}]] us, after the stop"
-    }
+    # the last reference edge before the stop, as the source places it
+    set period [expr {1 / $f_ref}]
+    set last_ref [expr {$ref_delay + (ceil(($reference_stop - $ref_delay) / $period) - 1) * $period}]
     set band [band_at $table $last_ref]
-    puts "start-up run: band $band when the reference stops"
-
-    # the model's own divider must count whole cycles
-    set fb_edges [waveform::crossings $times [waveform::column $table v(fdiv)] $level rise]
-    set fb_edges [lmap edge $fb_edges {expr {$edge > $last_ref - 1e-6 && $edge < $last_ref ? $edge : [continue]}}]
-    set cycles [waveform::column $table v(cycles)]
-    set phases [lmap edge $fb_edges {waveform::interpolate $times $cycles $edge}]
-    foreach a [lrange $phases 0 end-1] b [lrange $phases 1 end] {
-        if {abs(($b - $a) - round($b - $a)) > 0.02} {
-            error "start-up run: the divider counted [format %.4f [expr {$b - $a}]] cycles between two fdiv edges"
-        }
-    }
+    puts [format "start-up run: band %d when the reference stops after its edge at %.4f us" $band [expr {$last_ref * 1e6}]]
 
     set windows [settling::windows $times $cycles $release [expr {64 / $f_ref}] $last_ref [expr {$word * $f_ref}]]
     foreach window $windows index [lsearch -all $windows *] {
@@ -661,9 +663,10 @@ proc startup_run {parameters} {
     } else {
         puts [format "lor_flag_periods = %.2f" [expr {($flagged - $last_ref) * $f_ref}]]
     }
-    set pulses [settling::pulses $times [waveform::column $table v(out)] $level $last_ref $stop]
-    set shortest [expr {min([tcl::mathop::min {*}[dict get $pulses high]], [tcl::mathop::min {*}[dict get $pulses low]])}]
-    puts "start-up run: band [band_at $table $stop] at the end, [llength [dict get $pulses high]] output pulses after the last reference edge"
+    set shortest [settling::shortest_half $times $cycles $last_ref $stop \
+        [dict get $parameters osc_duty] [dict get $parameters osc_duty_slope]]
+    puts [format "start-up run: band %d and vc %.3f V at the end; the output's shortest half period from its frequency over %.0f ns steps and its duty" \
+        [band_at $table $stop] [waveform::value_at $times [waveform::column $table v(vc)] $stop] [expr {$grid * 1e9}]]
     puts [format "park_min_pulse_ps = %.1f" [expr {$shortest * 1e12}]]
 }
 
@@ -688,6 +691,20 @@ proc first_fdiv {runs osdi logic parameters band vc} {
         error "pilot run: no fdiv edge after 15 ns"
     }
     return [lindex $edges 0]
+}
+
+# the model's own divider must count whole oscillator cycles between fdiv edges
+proc count_check {table} {
+    global vdd
+    set times [waveform::column $table time]
+    set cycles [waveform::column $table v(cycles)]
+    set edges [waveform::crossings $times [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
+    set phases [lmap edge $edges {waveform::interpolate $times $cycles $edge}]
+    foreach a [lrange $phases 0 end-1] b [lrange $phases 1 end] {
+        if {abs(($b - $a) - round($b - $a)) > 0.02} {
+            error "model: the divider counted [format %.4f [expr {$b - $a}]] oscillator cycles between two fdiv edges"
+        }
+    }
 }
 
 # detector phase errors t_fb - t_ref of each reference cycle, fb taken at node
@@ -778,7 +795,9 @@ proc loop_runs {parameters groups} {
     set stop [expr {$ref_delay + 9.5 / $f_ref}]
     model::deck $runs ten $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
         -word $word -ref_delay $ref_delay -pfd_start $pfd_start
-    set model_errors [phase_errors [dict get [model::run $runs ten $osdi] table] fdiv]
+    set table [dict get [model::run $runs ten $osdi] table]
+    count_check $table
+    set model_errors [phase_errors $table fdiv]
     puts "ten model cycles, errors (ps): [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
     puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] $start_error]]
     cpu_note "ten model cycles" $before
