@@ -1,0 +1,75 @@
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. model model.tcl]
+set cases [file join $here cases]
+
+test read-set {a fitted set reads whole, with every band} -body {
+    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    list [dict get $parameters vdd] [llength [lsearch -all [dict keys $parameters] osc_f_*]]
+} -result {1.2 16}
+
+test read-garbled {a value that is no number fails} -body {
+    model::read_parameters [file join $cases model_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-missing {a set without C2 fails} -body {
+    model::read_parameters [file join $cases model_missing.txt]
+} -returnCodes error -match glob -result {*has no lpf_c2*}
+
+test read-no-file {a set that is not there fails} -body {
+    model::read_parameters [file join $cases no_such_set.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test band-in-part {a band given without its curvature fails} -body {
+    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    model::check_parameters [dict remove $parameters osc_c_07]
+} -returnCodes error -match glob -result {*band 7 only in part*}
+
+test write-read {a set written reads back the same} -body {
+    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    set path [makeFile {} model_round_trip.txt]
+    model::write_parameters $path $parameters {{supplies} {vdd vdd33}}
+    set back [model::read_parameters $path]
+    set differ {}
+    dict for {name value} $parameters {
+        if {abs([dict get $back $name] - $value) > 1e-5 * abs($value)} {
+            lappend differ $name
+        }
+    }
+    set differ
+} -result {}
+
+test stimulus-write {a write lands on the falling reg_clk edge after its time and holds one cycle} -body {
+    set path [makeFile {} model_stimulus.txt]
+    model::register_stimulus $path {0 0 50e-9 1} {{100e-9 1 0x0185}} 20e-9
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    lmap line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        list [format %.0f [expr {[lindex $fields 0] * 1e9}]] [string map {s {}} [join [lrange $fields 1 end] {}]]
+    }
+} -result {{0 000000000000000000000} {50 100000000000000000000} {110 110010000000110000101} {130 100010000000110000101}}
+
+test stimulus-bad-address {an address beyond 7 fails} -body {
+    model::register_stimulus [makeFile {} model_bad.txt] {0 0} {{100e-9 8 1}} 20e-9
+} -returnCodes error -match glob -result {*address 0 to 7*}
+
+test gate-always {a reference that always runs is cut in once, in its low half} -body {
+    model::reference_gate {0 end} 10e-9 5e-9
+} -result {(u(time - 2.5e-09))}
+
+test gate-stop {a reference that stops is cut in the low half before its first edge at the stop} -body {
+    model::reference_gate {0 36e-6} 10e-9 5e-9
+} -result {(u(time - 2.5e-09) - u(time - 3.60025e-05))}
+
+test gate-never {no window gives no reference} -body {
+    model::reference_gate {} 10e-9 5e-9
+} -result 0
+
+test deck-option {an unknown option fails} -body {
+    model::deck [makeDirectory model_deck] x [model::read_parameters [file join $cases model_tt.txt]] -stopp 1e-6
+} -returnCodes error -match glob -result {*unknown deck option -stopp*}
+
+cleanupTests
