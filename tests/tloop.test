@@ -1,0 +1,340 @@
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts tloop.tcl]
+
+proc read_case {name} {
+    set handle [open [file join $::here cases $name] r]
+    set case {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*([a-z_]+)\s+(.*)$} $line -> key value]} {
+            dict set case $key [string trim $value]
+        }
+    }
+    close $handle
+    return $case
+}
+
+set record [read_case tloop_record.txt]
+set period_ps [expr {round([dict get $record period] * 1e12)}]
+set delay_ps [expr {round([dict get $record delay] * $period_ps)}]
+set set_moduli [dict get $record moduli]
+set case_errors [dict get $record errors]
+
+# output edges every period, and fdiv edges that follow the launching edge of each cycle
+# at the usual delay plus an offset in periods; times in ps
+proc edges_ps {lengths {offsets {}}} {
+    set launch 5
+    set launches [list $launch]
+    foreach length $lengths {
+        lappend launches [incr launch $length]
+    }
+    set out {}
+    for {set index 0} {$index <= $launch + 8} {incr index} {
+        lappend out [expr {2000 + $index * $::period_ps}]
+    }
+    set fb {}
+    foreach index $launches offset [lrange [concat $offsets [lrepeat [llength $launches] 0]] 0 [llength $launches]-1] {
+        lappend fb [expr {[lindex $out $index] + $::delay_ps + round($offset * $::period_ps)}]
+    }
+    return [list $out $fb]
+}
+
+proc seconds {edges} {
+    lmap edge $edges {expr {$edge * 1e-12}}
+}
+
+# a 1.2 V square on a 10 ps grid, rising through 0.6 V at each edge with 20 ps ramps
+proc square {count edges high} {
+    set values {}
+    set index -1
+    for {set sample 0} {$sample < $count} {incr sample} {
+        set time [expr {$sample * 10}]
+        while {$index + 1 < [llength $edges] && [lindex $edges $index+1] - 10 <= $time} {
+            incr index
+        }
+        if {$index < 0} {
+            lappend values 0.0
+            continue
+        }
+        set edge [lindex $edges $index]
+        if {$time < $edge + $high - 10} {
+            lappend values [expr {1.2 * min(1.0, ($time - $edge + 10) / 20.0)}]
+        } else {
+            lappend values [expr {1.2 * max(0.0, 1.0 - ($time - $edge - $high + 10) / 20.0)}]
+        }
+    }
+    return $values
+}
+
+# closed-loop record: cycle j lasts the modulus loaded at its first fdiv edge, which the
+# modulator set one edge earlier (latency 1), or, for a divider that loads too late, the
+# modulus set on that same edge (latency 0)
+proc loop_record {latency {drop_fb {}}} {
+    set initial [dict get $::record initial]
+    set lengths {}
+    for {set cycle 0} {$cycle < [llength $::set_moduli]} {incr cycle} {
+        if {$latency == 1} {
+            lappend lengths [expr {$cycle == 0 ? $initial : [lindex $::set_moduli $cycle-1]}]
+        } else {
+            lappend lengths [lindex $::set_moduli $cycle]
+        }
+    }
+    lassign [edges_ps $lengths] out fb
+    set ref {}
+    foreach error $::case_errors edge [lrange $fb 0 [llength $::case_errors]-1] {
+        lappend ref [expr {$edge - round($error * 1e12)}]
+    }
+    set changes [concat 0 [lmap edge [lrange $fb 0 [llength $::set_moduli]-1] {expr {$edge + 100}}]]
+    set values [concat $initial $::set_moduli]
+    if {$drop_fb ne {}} {
+        set fb [lreplace $fb $drop_fb $drop_fb]
+    }
+    set count [expr {[lindex $out end] / 10 + 50}]
+
+    set table [dict create]
+    set times {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        lappend times [expr {$sample * 10e-12}]
+    }
+    dict set table time $times
+    dict set table v(ref) [square $count $ref 5000]
+    dict set table v(fdiv) [square $count $fb 3000]
+    dict set table v(out) [square $count $out [expr {$::period_ps / 2}]]
+    dict set table v(xdut.vc) [lrepeat $count 0.6]
+    dict set table i(vsup33) [lrepeat $count -0.01]
+    dict set table i(vsup12) [lrepeat $count -0.002]
+
+    # pins move 100 ps after each fdiv edge
+    foreach bit {4 3 2 1 0} {
+        set column {}
+        set index 0
+        for {set sample 0} {$sample < $count} {incr sample} {
+            while {$index + 1 < [llength $changes] && [lindex $changes $index+1] <= $sample * 10} {
+                incr index
+            }
+            lappend column [expr {([lindex $values $index] >> $bit) & 1 ? 1.2 : 0.0}]
+        }
+        dict set table v(n$bit) $column
+    }
+    return $table
+}
+
+proc near {a b {tolerance 1e-12}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# counts
+
+test counts-known {each count is the number of output periods of its cycle} -body {
+    lassign [edges_ps $set_moduli] out fb
+    expr {[tloop::counts [seconds $out] [seconds $fb]] eq $set_moduli}
+} -result 1
+
+test counts-straddle {fdiv edges on either side of an output edge still count whole cycles} -body {
+    set ::delay_ps [expr {round(0.99 * $period_ps)}]
+    set offsets {}
+    foreach modulus $set_moduli {
+        lappend offsets [expr {[llength $offsets] % 2 ? 0.02 : -0.02}]
+    }
+    lassign [edges_ps $set_moduli $offsets] out fb
+    expr {[tloop::counts [seconds $out] [seconds $fb]] eq $set_moduli}
+} -cleanup {
+    set ::delay_ps [expr {round([dict get $record delay] * $period_ps)}]
+} -result 1
+
+test counts-dropped-step {a cycle one period short is counted short, in its own place} -body {
+    set lengths [lreplace $set_moduli 4 4 [expr {[lindex $set_moduli 4] - 1}]]
+    lassign [edges_ps $lengths] out fb
+    set wrong {}
+    foreach count [tloop::counts [seconds $out] [seconds $fb]] modulus $set_moduli {
+        lappend wrong [expr {$count - $modulus}]
+    }
+    set wrong
+} -result {0 0 0 0 -1 0 0 0 0 0 0 0 0 0}
+
+test counts-undecided {an fdiv edge 0.4 of a period from its usual place fails} -body {
+    lassign [edges_ps $set_moduli {0 0 0 0.4}] out fb
+    tloop::counts [seconds $out] [seconds $fb]
+} -returnCodes error -match glob -result {*undecided*}
+
+test counts-garbled {a field that is not a number fails} -body {
+    lassign [edges_ps $set_moduli] out fb
+    tloop::counts [lreplace [seconds $out] 3 3 1.2e-9x] [seconds $fb]
+} -returnCodes error -match glob -result {*not a number*}
+
+test counts-order {fdiv edges out of time order fail} -body {
+    lassign [edges_ps $set_moduli] out fb
+    tloop::counts [seconds $out] [lreverse [seconds $fb]]
+} -returnCodes error -match glob -result {*time order*}
+
+test counts-one-edge {a single fdiv edge fails} -body {
+    lassign [edges_ps $set_moduli] out fb
+    tloop::counts [seconds $out] [seconds [lrange $fb 0 0]]
+} -returnCodes error -match glob -result {*two needed*}
+
+test counts-beyond {fdiv edges past the last output edge fail} -body {
+    lassign [edges_ps $set_moduli] out fb
+    tloop::counts [seconds [lrange $out 0 end-12]] [seconds $fb]
+} -returnCodes error -match glob -result {*beyond*}
+
+# a whole record through the measurement
+
+test record-aligned {counts meet the moduli loaded one edge after the modulator set them} -body {
+    set result [tloop::measure [loop_record 1] 1.2 12]
+    list [dict get $result count_errors] [dict get $result moduli] [dict get $result counts]
+} -result {0 {24 25 24 24 26 23 25 24 25 24 23 26} {24 25 24 24 26 23 25 24 25 24 23 26}}
+
+test record-late-load {a divider that loads the modulus set on the same edge gives count errors} -body {
+    dict get [tloop::measure [loop_record 0] 1.2 12] count_errors
+} -result 11
+
+test record-errors {errors are t_fb - t_ref, positive while fdiv is late} -body {
+    set result [tloop::measure [loop_record 1] 1.2 12]
+    set matched 0
+    foreach error [dict get $result errors] expected $case_errors {
+        incr matched [near $error $expected 0.5e-12]
+    }
+    set matched
+} -result 12
+
+test record-missing-fdiv {a missing fdiv edge fails the pairing} -body {
+    tloop::measure [loop_record 1 6] 1.2 12
+} -returnCodes error -match glob -result {*fdiv edge*}
+
+test record-midlevel-pin {a modulus bit between the levels when read fails} -body {
+    set table [loop_record 1]
+    dict set table v(n2) [lrepeat [llength [dict get $table time]] 0.6]
+    tloop::measure $table 1.2 12
+} -returnCodes error -match glob -result {*neither low nor high*}
+
+test record-missing-vector {a record without the output fails} -body {
+    set table [loop_record 1]
+    dict unset table v(out)
+    tloop::measure $table 1.2 12
+} -returnCodes error -match glob -result {*no vector*}
+
+test record-short {fewer reference edges than cycles fails} -body {
+    tloop::measure [loop_record 1] 1.2 13
+} -returnCodes error -match glob -result {*reference edges of 13*}
+
+# correction
+
+set word 24.37
+set start 3e-9
+
+# errors of a loop whose phase, less the quantization phase, follows ratios of the start error
+proc loop_errors {ratios moduli {frequency {}}} {
+    if {$frequency eq {}} {
+        set frequency [expr {$::word * 100e6}]
+    }
+    set quantization 0.0
+    set errors {}
+    foreach ratio $ratios modulus [lrange $moduli 0 [llength $ratios]-1] {
+        lappend errors [expr {$::start * $ratio + $quantization}]
+        set quantization [expr {$quantization + $modulus / $frequency - 10e-9}]
+    }
+    return $errors
+}
+
+set dead [lrepeat 10 1.0]
+set settling {1.0 0.9 0.8 0.7 0.6 0.55 0.5 0.5 0.45 0.4}
+
+test correction-dead {a dead loop removes nothing once the quantization phase is taken off} -body {
+    near [tloop::correction [loop_errors $dead $set_moduli] $set_moduli $word $start] 0.0 1e-9
+} -result 1
+
+test correction-settling {net errors of 0.5, 0.45 and 0.4 of the start in cycles 8 to 10 give 55 %} -body {
+    near [tloop::correction [loop_errors $settling $set_moduli] $set_moduli $word $start] 55.0 1e-9
+} -result 1
+
+test correction-wrong-way {a loop that pushes the error to 1.2 of the start reads -20 %} -body {
+    set ratios {1.0 1.05 1.1 1.1 1.15 1.15 1.2 1.2 1.2 1.2}
+    near [tloop::correction [loop_errors $ratios $set_moduli] $set_moduli $word $start] -20.0 1e-9
+} -result 1
+
+test correction-later-moduli {moduli after cycle 9 do not enter} -body {
+    set longer [concat [lrange $set_moduli 0 8] 30 30 30]
+    near [tloop::correction [loop_errors $settling $set_moduli] $longer $word $start] 55.0 1e-9
+} -result 1
+
+test correction-start-frequency {a fast start is no correction once its frequency is given} -body {
+    set fast [expr {$word * 100e6 * (1 + 200e-6)}]
+    set errors [loop_errors $dead $set_moduli $fast]
+    set given [tloop::correction $errors $set_moduli $word $start $fast]
+    set assumed [tloop::correction $errors $set_moduli $word $start]
+    list [near $given 0.0 1e-9] [expr {$assumed > 0.4 && $assumed < 0.7}]
+} -result {1 1}
+
+test correction-swapped-sign {errors taken as t_ref - t_fb fail} -body {
+    set errors [lmap error [loop_errors $settling $set_moduli] {expr {-$error}}]
+    tloop::correction $errors $set_moduli $word $start
+} -returnCodes error -match glob -result {*not the start error*}
+
+test correction-few-cycles {nine reference cycles fail} -body {
+    tloop::correction [lrange [loop_errors $settling $set_moduli] 0 8] $set_moduli $word $start
+} -returnCodes error -match glob -result {*10 needed*}
+
+test correction-few-moduli {eight moduli fail} -body {
+    tloop::correction [loop_errors $settling $set_moduli] [lrange $set_moduli 0 7] $word $start
+} -returnCodes error -match glob -result {*9 needed*}
+
+test correction-garbled {an error that is not a number fails} -body {
+    tloop::correction [lreplace [loop_errors $settling $set_moduli] 5 5 2.1e-9ps] $set_moduli $word $start
+} -returnCodes error -match glob -result {*not a number*}
+
+test correction-modulus-range {a modulus outside 16 to 31 fails} -body {
+    tloop::correction [loop_errors $settling $set_moduli] [lreplace $set_moduli 2 2 40] $word $start
+} -returnCodes error -match glob -result {*outside 16 to 31*}
+
+# power
+
+# supplies of -10 mA at 3.3 V and -2 mA at 1.2 V, with a further -20 mA on vdd33 for 2 ns in
+# every 10 ns reference cycle and -50 mA from 6 to 8 ns while the loop settles
+proc power_table {} {
+    set table [dict create]
+    foreach name {time i(vsup33) i(vsup12)} {
+        dict set table $name {}
+    }
+    for {set sample 0} {$sample <= 5400} {incr sample} {
+        set current -0.01
+        if {$sample % 1000 >= 200 && $sample % 1000 < 400} {
+            set current [expr {$current - 0.02}]
+        }
+        if {$sample >= 600 && $sample < 800} {
+            set current [expr {$current - 0.05}]
+        }
+        dict lappend table time [expr {$sample * 10e-12}]
+        dict lappend table i(vsup33) $current
+        dict lappend table i(vsup12) -0.002
+    }
+    return $table
+}
+set supplies {i(vsup33) 3.3 i(vsup12) 1.2}
+set reference {5e-9 15e-9 25e-9 35e-9 45e-9}
+
+test power-settled {three whole cycles after the first hold three pulses, 48.6 mW} -body {
+    near [tloop::average_power [power_table] $supplies $reference 1] 0.0486 1e-7
+} -result 1
+
+test power-from-first {from the first edge the settling surge adds 8.25 mW} -body {
+    near [tloop::average_power [power_table] $supplies $reference 0] 0.05685 1e-7
+} -result 1
+
+test power-no-cycle {no whole cycle from the last edge fails} -body {
+    tloop::average_power [power_table] $supplies $reference 4
+} -returnCodes error -match glob -result {*no whole reference cycle*}
+
+test power-missing-supply {a record without a supply current fails} -body {
+    set table [power_table]
+    dict unset table i(vsup12)
+    tloop::average_power $table $supplies $reference 1
+} -returnCodes error -match glob -result {*no vector*}
+
+test power-outside {reference edges beyond the record fail} -body {
+    tloop::average_power [power_table] $supplies {5e-9 15e-9 25e-9 35e-9 45e-9 55e-9} 1
+} -returnCodes error -match glob -result {*outside the run*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
