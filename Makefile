@@ -11,10 +11,20 @@ build/rtl/mash2_cosim.vvp: rtl/mash2.sv benches/mash2_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s mash2_cosim -o $@ rtl/mash2.sv benches/mash2_cosim.sv
 
-# the transistor loop takes over an hour a corner, so it sits with the design benches outside CI
+# the 40-cycle transistor loop takes about an hour of cpu a corner, so it runs outside CI. Its
+# tools are checked first, so that a missing one stops it at once and not after the run.
+LOOP_TOOLS = signoff ngspice iverilog vvp gnuplot $(TCLSH)
+LOOP_RUN = build/signoff/design.sim.tloop/spec/tloop/$(CORNER)
+
 loop:
-	signoff sim benches/design.toml loop --corner $(CORNER)
-	$(TCLSH) scripts/plot_loop.tcl build/signoff/design.sim.loop/spec/loop/$(CORNER) doc/plots/loop_$(CORNER).png
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "make loop: CORNER must be tt, ss or ff, not '$(CORNER)'" >&2; exit 1 ;; esac
+	@for tool in $(LOOP_TOOLS); do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "make loop: $$tool is not installed (see Set-up in the README)" >&2; exit 1; }; \
+	done
+	@gnuplot -e 'set terminal png' >/dev/null 2>&1 || { echo "make loop: gnuplot has no png terminal (install gnuplot-nox)" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "make loop: PDK_ROOT does not hold the IHP SG13G2 PDK" >&2; exit 1; }
+	$(if $(LOOP_CYCLES),LOOP_CYCLES=$(LOOP_CYCLES)) signoff sim benches/design.toml tloop --corner $(CORNER)
+	$(TCLSH) scripts/plot_loop.tcl $(LOOP_RUN) doc/plots/loop_$(CORNER).png
 
 test: rtl
 	$(TCLSH) scripts/test.tcl
