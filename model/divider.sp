@@ -35,14 +35,18 @@ awclk wclk_n ck null null wclk_d wclk_n divider_wclk_flop
 * the oscillator resolves the next pout edge finely when it launches fdiv or moves step
 amoves [busy step_d] moves divider_xor
 awatch [bound moves] watch_d divider_or
-aout [fdiv_d step_d watch_d] [fdiv step watch] divider_drive
+aout [fdiv_d watch_d] [fdiv watch] divider_drive
 .model divider_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+
+* step ramps over 200 ps, so the oscillator's rate changes smoothly between its time steps
+astep_out [step_d] [step] divider_step_drive
+.model divider_step_drive dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 .model divider_flop d_dff clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 .model divider_fdiv_flop d_dff clk_delay={div_fdiv_delay - 12p} set_delay=30p reset_delay=30p
 + rise_delay=1p fall_delay=1p ic=0
-.model divider_step_flop d_dff clk_delay={div_step_delay - 12p} set_delay=30p reset_delay=30p
-+ rise_delay=1p fall_delay={1p + div_step_delay/4} ic=0
+.model divider_step_flop d_dff clk_delay={max(div_step_delay, 103p) - 102p} set_delay=30p reset_delay=30p
++ rise_delay=1p fall_delay={1p + max(div_step_delay, 103p)/4} ic=0
 .model divider_wclk_flop d_dff clk_delay={div_wclk_delay - 2p} set_delay=30p reset_delay=30p
 + rise_delay=1p fall_delay=1p ic=0
 .model divider_or d_or rise_delay=15p fall_delay=15p

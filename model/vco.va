@@ -102,9 +102,10 @@ module oscillator(vdd27, vss, vc, b3, b2, b1, b0, step, watch, pout, out, cycles
         freq = running * max(band_f, 0);
 
         // phase in oscillator cycles, and in prescaler cycles, which run at a fifth of
-        // the oscillator while step is high
-        stepping = level(V(step, vss), vdd / 2);
-        freq_pout = freq / (4 + stepping);
+        // the oscillator while step is high. The rate is linear in step's level, so a ramp
+        // of step counts as a switch at its middle.
+        stepping = min(max(V(step, vss) / vdd, 0), 1);
+        freq_pout = freq * (0.25 - 0.05 * stepping);
         phase = idt(freq, 0);
         phase_pout = idt(freq_pout, 0);
 
