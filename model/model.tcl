@@ -12,7 +12,7 @@ namespace eval ::model {
         vdd vdd33
         osc_vc_low osc_vc_mid osc_vc_high osc_duty osc_duty_slope osc_idd
         div_fdiv_delay div_step_delay div_wclk_delay
-        pfd_up_delay pfd_dn_delay pfd_up_reset pfd_dn_reset
+        pfd_up_delay pfd_dn_delay pfd_up_end pfd_dn_end pfd_set_skew
         cp_up_0 cp_up_1 cp_up_2 cp_up_3 cp_dn_0 cp_dn_1 cp_dn_2 cp_dn_3
         cp_hold_low cp_hold_mid cp_hold_high cp_hold_r
         lpf_r lpf_c1 lpf_c2
@@ -331,7 +331,7 @@ xfilter vc zero filter
 * detector, pump, filter, bias and regulator as transistors
 vsup33 vdd33 0 {vdd33}
 vsup12 vdd12 0 {vdd}
-xfdiv_buffer fdiv_pfd fdiv vbench 0 sg13g2_buf_1
+xfdiv_buffer fdiv_pfd fdiv vbench 0 sg13g2_buf_2
 xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
 xldo vdd33 vdd12 0 vbg ldo_en vdd27 pg ldo
 xpfd vdd12 0 ref fdiv_pfd pfd_en up upb dn dnb pfd

@@ -10,7 +10,7 @@ settling run and as the reference for the transistor loop.
 |---|---|---|
 | oscillator and prescaler | `vco.va` | phase integrator `phase = idt(f(band, vc))`, with `pout` at a quarter of the rate and at a fifth while `step` is high; `out` with the buffer's duty cycle; draws `osc_idd` from `vdd27` and runs once `vdd27` is up |
 | divider | `divider.sp` | XSPICE copy of the two 2/3 cells and `divctl`, gate for gate |
-| detector | `pfd.sp` | two XSPICE flops; once both are set, up stays set for `pfd_up_reset` and dn for `pfd_dn_reset` |
+| detector | `pfd.sp` | two XSPICE flops, cleared once both are set, with output buffers that place the edges of up and dn as the transistor detector does |
 | pump | `pump.sp` | up and down currents of the code, each scaled by its shape over vc; hold levels through `cp_hold_r` |
 | filter | `filter.sp` | R, C1 and C2 |
 | regulator | `regulator.sp` | `vdd27` ramps to `ldo_vout` over `ldo_ramp`, starting `ldo_delay` after `ldo_en`; `pg` above `ldo_pg_level` |
@@ -48,7 +48,8 @@ that the bench wrote at each corner from the schematic, kept as fixed inputs.
 | `osc_idd` | current from `vdd27` | same run |
 | `div_fdiv_delay`, `div_step_delay`, `div_wclk_delay` | `pout` rising to each output rising | divider chain on a `pout` source |
 | `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn | detector and pump |
-| `pfd_up_reset`, `pfd_dn_reset` | width of up with fb leading, and of dn with ref leading | same run |
+| `pfd_up_end`, `pfd_dn_end` | up and dn fall after the fb edge that ends a cycle led by ref | same run |
+| `pfd_set_skew` | ref's flop sets this much later than fb's, from the ends of a cycle led by fb | same run |
 | `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held |
 | `cp_up_shape_00`..`12`, `cp_dn_shape_00`..`12` | current at vc = j vdd/12 over the current at vdd/2, default code | same run |
 | `cp_hold_low`, `cp_hold_mid`, `cp_hold_high`, `cp_hold_r` | hold levels and their source resistance | same run |
