@@ -5,21 +5,23 @@ foreach script {spicerun waveform bands fit loopgain settling} {
 source [file join $root model model.tcl]
 
 # bench model by default; --loop for the bench loop; --word and --icp for recorded runs
-set options [dict create --loop 0 --word 24.37 --icp 1]
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set key [lindex $argv $index]
-    if {$key eq "--loop"} {
-        dict set options --loop 1
-    } elseif {[dict exists $options $key] && $index + 1 < [llength $argv]} {
-        dict set options $key [lindex $argv [incr index]]
-    } else {
-        puts stderr "usage: tclsh benches/model.tcl ?--loop? ?--word W? ?--icp CODE?"
-        exit 2
+set loop 0
+set word 24.37
+set icp 1
+proc read_options {arguments} {
+    global loop word icp
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set key [lindex $arguments $index]
+        if {$key eq "--loop"} {
+            set loop 1
+        } elseif {$key in {--word --icp} && $index + 1 < [llength $arguments]} {
+            set [string range $key 2 end] [lindex $arguments [incr index]]
+        } else {
+            puts stderr "usage: tclsh benches/model.tcl ?--loop? ?--word W? ?--icp CODE?"
+            exit 2
+        }
     }
 }
-set loop [dict get $options --loop]
-set word [dict get $options --word]
-set icp [dict get $options --icp]
 
 set corner [spicerun::corner]
 set folder [dict get $corner dir]
@@ -32,7 +34,6 @@ set vc_low 0.35
 set vc_high [expr {$vdd - 0.35}]
 set vc_mid [expr {$vdd / 2}]
 set start_error 3e-9
-set bench [expr {$loop ? "loop" : "model"}]
 spicerun::spiceinit $folder
 
 proc cpu_note {what before} {
@@ -214,18 +215,18 @@ tran 20p 22n 0 20p
     return $result
 }
 
-# detector driving the pump: delays from ref and fb to up and dn, and the short pulses
+# detector driving the pump: delays from ref and fb to up and dn, and where both end in either order
 proc detector_timing {} {
     global vdd
-    set text [deck_head "detector timing" {sg13g2_buf_1}]
+    set text [deck_head "detector timing" {sg13g2_buf_1 sg13g2_buf_2}]
     append text "vsup33 vdd33 0 {vdd33}
 vsup12 vdd12 0 {vdd}
 vbench vbench 0 {vdd}
 vs_ref s_ref 0 pwl(0 0 2n 0 2.04n {vdd} 7n {vdd} 7.04n 0 12n 0 12.04n {vdd} 17n {vdd} 17.04n 0)
 vs_fb s_fb 0 pwl(0 0 3n 0 3.04n {vdd} 8n {vdd} 8.04n 0 11n 0 11.04n {vdd} 16n {vdd} 16.04n 0)
 vs_en s_en 0 pwl(0 0 1n 0 1.04n {vdd})
-xs_ref ref s_ref vbench 0 sg13g2_buf_1
-xs_fb fb s_fb vbench 0 sg13g2_buf_1
+xs_ref ref s_ref vbench 0 sg13g2_buf_2
+xs_fb fb s_fb vbench 0 sg13g2_buf_2
 xs_en en s_en vbench 0 sg13g2_buf_1
 [levels {icp1 0 icp0 1 hold1 0 hold0 0}]
 xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
@@ -260,16 +261,22 @@ tran 10p 20n 0 10p
     # ref leads in the first cycle, fb in the second
     set up_delay [expr {[lindex ${up.rise} 0] - [lindex ${ref.rise} 0]}]
     set dn_delay [expr {[lindex ${dn.rise} 1] - [lindex ${fb.rise} 1]}]
-    set up_reset [expr {[lindex ${up.fall} 1] - [lindex ${up.rise} 1]}]
-    set dn_reset [expr {[lindex ${dn.fall} 0] - [lindex ${dn.rise} 0]}]
-    foreach value [list $up_delay $dn_delay $up_reset $dn_reset] {
+    set up_end [expr {[lindex ${up.fall} 0] - [lindex ${fb.rise} 0]}]
+    set dn_end [expr {[lindex ${dn.fall} 0] - [lindex ${fb.rise} 0]}]
+    set up_end_late [expr {[lindex ${up.fall} 1] - [lindex ${ref.rise} 1]}]
+    set dn_end_late [expr {[lindex ${dn.fall} 1] - [lindex ${ref.rise} 1]}]
+    set skew [expr {($up_end_late - $up_end + $dn_end_late - $dn_end) / 2}]
+    foreach value [list $up_delay $dn_delay $up_end $dn_end $up_end_late $dn_end_late] {
         if {$value <= 0 || $value > 2e-9} {
-            error "detector: delays [format %.3e $up_delay] and [format %.3e $dn_delay], pulses [format %.3e $up_reset] and [format %.3e $dn_reset] s"
+            error "detector: delays [format %.3e $up_delay] and [format %.3e $dn_delay], ends [format %.3e $up_end] [format %.3e $dn_end] [format %.3e $up_end_late] [format %.3e $dn_end_late] s"
         }
     }
-    puts [format "detector: ref to up %.1f ps, fb to dn %.1f ps, up pulse %.1f ps with fb leading, dn pulse %.1f ps with ref leading" \
-        [expr {$up_delay * 1e12}] [expr {$dn_delay * 1e12}] [expr {$up_reset * 1e12}] [expr {$dn_reset * 1e12}]]
-    return [dict create up $up_delay dn $dn_delay up_reset $up_reset dn_reset $dn_reset]
+    puts [format "detector: ref to up %.1f ps, fb to dn %.1f ps; with ref leading up and dn fall %.1f and %.1f ps after fb, with fb leading %.1f and %.1f ps after ref" \
+        [expr {$up_delay * 1e12}] [expr {$dn_delay * 1e12}] [expr {$up_end * 1e12}] [expr {$dn_end * 1e12}] \
+        [expr {$up_end_late * 1e12}] [expr {$dn_end_late * 1e12}]]
+    puts [format "detector: ref's flop sets %.1f ps later than fb's; the model puts the ends with fb leading %.1f ps off" \
+        [expr {$skew * 1e12}] [expr {abs($up_end_late - $up_end - $skew) * 1e12}]]
+    return [dict create up $up_delay dn $dn_delay up_end $up_end dn_end $dn_end skew $skew]
 }
 
 # pump with up or dn held: each code at vdd/2, the default code over vc, and the hold levels
@@ -493,10 +500,10 @@ proc common_parameters {} {
 
     set before [model::cpu_seconds]
     set detector [detector_timing]
-    foreach {name key} {pfd_up_delay up pfd_dn_delay dn pfd_up_reset up_reset pfd_dn_reset dn_reset} {
+    foreach {name key} {pfd_up_delay up pfd_dn_delay dn pfd_up_end up_end pfd_dn_end dn_end pfd_set_skew skew} {
         dict set parameters $name [dict get $detector $key]
     }
-    lappend groups "detector into the pump, run detector" {pfd_up_delay pfd_dn_delay pfd_up_reset pfd_dn_reset}
+    lappend groups "detector into the pump, run detector" {pfd_up_delay pfd_dn_delay pfd_up_end pfd_dn_end pfd_set_skew}
     cpu_note detector $before
 
     set before [model::cpu_seconds]
@@ -693,13 +700,14 @@ proc first_fdiv {runs osdi logic parameters band vc} {
     return [lindex $edges 0]
 }
 
-# the model's own divider must count whole oscillator cycles between fdiv edges
-proc count_check {table} {
+# The model's own divider must count whole oscillator cycles between the pout edges that launch
+# fdiv, which come one fdiv delay before the fdiv edges.
+proc count_check {table delay} {
     global vdd
     set times [waveform::column $table time]
     set cycles [waveform::column $table v(cycles)]
     set edges [waveform::crossings $times [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
-    set phases [lmap edge $edges {waveform::interpolate $times $cycles $edge}]
+    set phases [lmap edge $edges {waveform::interpolate $times $cycles [expr {$edge - $delay}]}]
     foreach a [lrange $phases 0 end-1] b [lrange $phases 1 end] {
         if {abs(($b - $a) - round($b - $a)) > 0.02} {
             error "model: the divider counted [format %.4f [expr {$b - $a}]] oscillator cycles between two fdiv edges"
@@ -716,33 +724,34 @@ proc phase_errors {table fb_node} {
     return [waveform::phase_errors $ref_edges $fb_edges]
 }
 
-# the settling run, the ten transistor cycles and their model, and the power run at tt
+# The ten transistor cycles first, whose start gives the band; then the model's row of that band,
+# the settling run, the model started as the transistors were, and the power run at tt.
 proc loop_runs {parameters groups} {
-    global folder corner corner_name word root start_error f_ref vdd
+    global folder corner corner_name word root start_error f_ref vdd vc_low vc_high
     set cycles 40
     set judged 8
-
-    # start band from the transistor oscillator, then the model's own band row there
     if {![file exists [file join $root scripts tloop.tcl]]} {
         puts "loop bench: scripts/tloop.tcl is missing, so no loop figure is measured"
         return
     }
     source [file join $root scripts tloop.tcl]
+
     set before [model::cpu_seconds]
-    set start [tloop::start $corner $word]
-    cpu_note "transistor start (tloop::start)" $before
+    set transistor [tloop::ten_cycles $corner]
+    cpu_note "ten transistor cycles with their start (tloop::ten_cycles)" $before
+    set start [dict get $transistor start]
     set band [dict get $start band]
+
     set frequency [expr {$word * $f_ref}]
-    set guess [lmap vc [list $::vc_low $::vc_high] {expr {$frequency + [dict get $start gain] * ($vc - [dict get $start vc])}}]
+    set guess [lmap vc [list $vc_low $vc_high] {expr {$frequency + [dict get $start gain] * ($vc - [dict get $start vc])}}]
     lassign [oscillator_parameters [list $band] [list [expr {0.85 * [lindex $guess 0]}] [expr {1.15 * [lindex $guess 1]}]]] \
         oscillator group table
     set parameters [dict merge $parameters $oscillator]
     lappend groups {*}$group
-    foreach {name value} {ldo_delay 0 ldo_ramp 0 ldo_pg_level 2.55} {
+    foreach {name value} {ldo_delay 0 ldo_ramp 0 ldo_vout 2.7 ldo_pg_level 2.55} {
         dict set parameters $name $value
     }
-    dict set parameters ldo_vout 2.7
-    lappend groups "a run that starts in lock starts with the regulator up, so its start is not measured here" \
+    lappend groups "not measured here: a run that starts in lock starts with the regulator up" \
         {ldo_delay ldo_ramp ldo_vout ldo_pg_level}
     model::write_parameters [file join $folder model.txt] $parameters \
         [concat [list "supplies of corner $corner_name" {vdd vdd33}] $groups] \
@@ -752,8 +761,7 @@ proc loop_runs {parameters groups} {
     if {$vc eq {}} {
         error "loop bench: band $band of the model does not reach [format %.4f [expr {$frequency / 1e9}]] GHz"
     }
-    puts [format "start: band %d; transistors at vc %.4f V (gain %.1f MHz/V), model at vc %.4f V" $band \
-        [dict get $start vc] [expr {[dict get $start gain] / 1e6}] $vc]
+    puts [format "start: band %d; transistors at vc %s V, model at vc %.4f V" $band [dict get $start vc] $vc]
 
     set runs [file join $folder model_runs]
     set osdi [model::build_oscillator $runs]
@@ -772,49 +780,37 @@ proc loop_runs {parameters groups} {
     if {[llength $errors] != $cycles} {
         error "settling run: [llength $errors] reference cycles, $cycles expected"
     }
-    puts [format "settling run (model oscillator and dividers, transistor pfd, cp, lpf, bandgap and ldo): %d cycles from %.0f ps" \
+    puts [format "settling run (model oscillator and dividers; pfd, cp, lpf, bandgap and ldo transistors, schematic): %d cycles from %.0f ps" \
         $cycles [expr {[lindex $errors 0] * 1e12}]]
     puts "settling run errors (ps): [lmap error $errors {format %.0f [expr {$error * 1e12}]}]"
     puts [format "phase_err_max_ps = %.1f" [expr {abs([waveform::worst_of_last $errors $judged]) * 1e12}]]
     cpu_note "settling run" $before
 
-    # ten cycles on transistors, and the model started the same way
-    set before [model::cpu_seconds]
-    set transistor [tloop::run $corner ten $word $band [dict get $start vc] 10 $start_error]
-    cpu_note "ten transistor cycles (tloop::run)" $before
-    set count_errors [dict get $transistor count_errors]
-    if {[llength $count_errors] > 1 || ![string is integer -strict $count_errors]} {
-        set count_errors [llength $count_errors]
-    }
-    puts "ten transistor cycles, errors (ps): [lmap error [dict get $transistor errors] {format %.0f [expr {$error * 1e12}]}]"
-    puts "ten transistor cycles, moduli: [dict get $transistor moduli]"
-    puts "count_errors = $count_errors"
-    puts [format "correction_pct = %.2f" [tloop::correction [dict get $transistor errors] [dict get $transistor moduli] $word $start_error]]
-
+    # the model started as the transistors were: same word, modulator preset and start error
     set before [model::cpu_seconds]
     set stop [expr {$ref_delay + 9.5 / $f_ref}]
     model::deck $runs ten $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
         -word $word -ref_delay $ref_delay -pfd_start $pfd_start
     set table [dict get [model::run $runs ten $osdi] table]
-    count_check $table
+    count_check $table [dict get $parameters div_fdiv_delay]
     set model_errors [phase_errors $table fdiv]
-    puts "ten model cycles, errors (ps): [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
+    puts "ten cycles, transistors (ps): [lmap error [dict get $transistor errors] {format %.0f [expr {$error * 1e12}]}]"
+    puts "ten cycles, model (ps):       [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
     puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] $start_error]]
     cpu_note "ten model cycles" $before
 
-    # power, locked at 28.0, at the typical corner only
+    # power locked at 28.0, at the typical corner only
     if {$corner_name eq "tt"} {
         set before [model::cpu_seconds]
-        set high [tloop::start $corner 28.0]
-        set run [tloop::run $corner power 28.0 [dict get $high band] [dict get $high vc] 4 0 -power 1]
-        puts [format "power run (transistors, W 28.0, band %d, 4 cycles from lock)" [dict get $high band]]
-        puts [format "power_mw = %.2f" [expr {[dict get $run power] * 1e3}]]
-        cpu_note "power run (tloop::run)" $before
+        tloop::power $corner
+        cpu_note "power run (tloop::power)" $before
     }
 }
 
 proc main {} {
-    global loop folder corner_name table parameters groups
+    global loop folder corner_name table parameters groups bench
+    read_options $::argv
+    set bench [expr {$loop ? "loop" : "model"}]
     set bench_start [model::cpu_seconds]
     puts "corner $corner_name: every figure below is from the model fitted to schematic runs at this corner"
     lassign [common_parameters] parameters groups
