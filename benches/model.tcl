@@ -686,18 +686,13 @@ proc band_at {table time} {
     return $band
 }
 
-# first fdiv edge after 15 ns of a model run started at band and vc with the detector off
-proc first_fdiv {runs osdi logic parameters band vc} {
+# fdiv edges of a model run started at band and vc with the detector off
+proc fdiv_edges {runs osdi logic parameters band vc} {
     global vdd
     model::deck $runs pilot $parameters -logic $logic -wrapper mash -stop 30e-9 -band $band -vc $vc \
         -reference {} -pfd_start 1
     set table [dict get [model::run $runs pilot $osdi] table]
-    set edges [waveform::crossings [waveform::column $table time] [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
-    set edges [lmap edge $edges {expr {$edge > 15e-9 ? $edge : [continue]}}]
-    if {[llength $edges] == 0} {
-        error "pilot run: no fdiv edge after 15 ns"
-    }
-    return [lindex $edges 0]
+    return [waveform::crossings [waveform::column $table time] [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
 }
 
 # The model's own divider must count whole oscillator cycles between the pout edges that launch
@@ -766,9 +761,16 @@ proc loop_runs {parameters groups} {
     set runs [file join $folder model_runs]
     set osdi [model::build_oscillator $runs]
     set mash [model::build_logic $runs mash2_cosim [list [file join $root rtl mash2.sv] [file join $root benches mash2_cosim.sv]]]
-    set fb [first_fdiv $runs $osdi $mash $parameters $band $vc]
-    set ref_delay [expr {$fb - $start_error}]
-    set pfd_start [expr {$ref_delay - 4e-9}]
+    # the first fdiv edge after the lead that the transistor runs take, so that the modulator has
+    # been clocked as often as theirs by the first compared cycle
+    set lead [expr {2 * $::tloop::pfd_lead + $start_error}]
+    set edges [fdiv_edges $runs $osdi $mash $parameters $band $vc]
+    set edges [lmap edge $edges {expr {$edge > $lead ? $edge : [continue]}}]
+    if {[llength $edges] == 0} {
+        error "loop bench: no fdiv edge in the model after [format %.2f [expr {$lead * 1e9}]] ns"
+    }
+    set ref_delay [expr {[lindex $edges 0] - $start_error}]
+    set pfd_start [expr {$ref_delay - $::tloop::pfd_lead}]
 
     # settling run: oscillator and dividers from the model, the rest as transistors
     set before [model::cpu_seconds]
@@ -790,10 +792,16 @@ proc loop_runs {parameters groups} {
     set before [model::cpu_seconds]
     set stop [expr {$ref_delay + 9.5 / $f_ref}]
     model::deck $runs ten $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
-        -word $word -ref_delay $ref_delay -pfd_start $pfd_start
+        -word $word -ref_delay $ref_delay -pfd_start $pfd_start -saves {v(n4) v(n3) v(n2) v(n1) v(n0)}
     set table [dict get [model::run $runs ten $osdi] table]
     count_check $table [dict get $parameters div_fdiv_delay]
     set model_errors [phase_errors $table fdiv]
+    set fb_edges [waveform::crossings [waveform::column $table time] [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
+    set fb_edges [lmap edge $fb_edges {expr {$edge > $ref_delay ? $edge : [continue]}}]
+    set moduli [lrange [tloop::moduli $table $fb_edges $vdd] 0 9]
+    if {$moduli ne [dict get $transistor moduli]} {
+        error "loop bench: the model's moduli {$moduli} are not the transistors' {[dict get $transistor moduli]}, so the two runs did not start the same way"
+    }
     puts "ten cycles, transistors (ps): [lmap error [dict get $transistor errors] {format %.0f [expr {$error * 1e12}]}]"
     puts "ten cycles, model (ps):       [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
     puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] $start_error]]
