@@ -1,6 +1,6 @@
 * Gate-level copy of the two 2/3 cells and divctl, clocked by the oscillator's
-* prescaler output. Only the three output flops carry fitted delays (div_*_delay,
-* from pout crossing to output crossing); the rest keep short fixed ones.
+* prescaler output. The fdiv and wclk flops carry fitted delays (div_*_delay, from
+* pout crossing to output crossing); the rest keep short fixed ones.
 .subckt divider pout n3 n2 n1 n0 step watch fdiv fdiv_d wclk_d
 asense [pout] [ck] divider_sense
 .model divider_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -38,15 +38,18 @@ awatch [bound moves] watch_d divider_or
 aout [fdiv_d watch_d] [fdiv watch] divider_drive
 .model divider_drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
-* step ramps over 200 ps, so the oscillator's rate changes smoothly between its time steps
+* step ramps over 40 ps, which the oscillator resolves in steps of 10 ps
 astep_out [step_d] [step] divider_step_drive
-.model divider_step_drive dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+.model divider_step_drive dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
 
 .model divider_flop d_dff clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0
 .model divider_fdiv_flop d_dff clk_delay={div_fdiv_delay - 12p} set_delay=30p reset_delay=30p
 + rise_delay=1p fall_delay=1p ic=0
-.model divider_step_flop d_dff clk_delay={max(div_step_delay, 103p) - 102p} set_delay=30p reset_delay=30p
-+ rise_delay=1p fall_delay={1p + max(div_step_delay, 103p)/4} ic=0
+* The stepped cycle is stretched from 26 ps after its pout edge, not after divctl's own
+* step delay: only the stretch's sum reaches fdiv, and a window that starts late would
+* take in a different vc at each end. The window closes a quarter later after the next
+* edge, because the prescaler runs at a fifth of the oscillator in between.
+.model divider_step_flop d_dff clk_delay=5p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=7.5p ic=0
 .model divider_wclk_flop d_dff clk_delay={div_wclk_delay - 2p} set_delay=30p reset_delay=30p
 + rise_delay=1p fall_delay=1p ic=0
 .model divider_or d_or rise_delay=15p fall_delay=15p

@@ -11,7 +11,7 @@ namespace eval ::model {
     variable required {
         vdd vdd33
         osc_vc_low osc_vc_mid osc_vc_high osc_duty osc_duty_slope osc_idd
-        div_fdiv_delay div_step_delay div_wclk_delay
+        div_fdiv_delay div_wclk_delay
         pfd_up_delay pfd_dn_delay pfd_up_end pfd_dn_end pfd_set_skew
         cp_up_0 cp_up_1 cp_up_2 cp_up_3 cp_dn_0 cp_dn_1 cp_dn_2 cp_dn_3
         cp_hold_low cp_hold_mid cp_hold_high cp_hold_r

@@ -36,12 +36,14 @@ module oscillator(vdd27, vss, vc, b3, b2, b1, b0, step, watch, pout, out, cycles
     parameter real idd = 0 from [0:inf);
     parameter real vdd27_run = 2.2;
 
-    // time steps: points a prescaler cycle, the step at a watched prescaler edge, and
-    // approach, the share of the time left to that edge taken in one step; from
-    // fine_from on 50 points an oscillator cycle for the output
+    // time steps: points a prescaler cycle, the step at a watched prescaler edge,
+    // approach, the share of the time left to that edge taken in one step, and the
+    // step while step ramps; from fine_from on 50 points an oscillator cycle for the
+    // output
     parameter real points = 5 from [2:inf);
     parameter real edge_step = 2e-12 from (0:inf);
-    parameter real approach = 0.5 from (0:1);
+    parameter real approach = 0.3 from (0:1);
+    parameter real ramp_step = 10e-12 from (0:inf);
     parameter real fine_from = 1 from [0:inf);
 
     real u, clamped, running, band_f, freq, freq_pout, phase, phase_pout, stepping;
@@ -122,6 +124,8 @@ module oscillator(vdd27, vss, vc, b3, b2, b1, b0, step, watch, pout, out, cycles
         bound = 1 / (points * max(freq_pout, 1e6));
         if (V(watch, vss) > vdd / 2)
             bound = max(edge_step, min(bound, approach * to_edge));
+        if (stepping > 1e-6 && stepping < 1 - 1e-6)
+            bound = min(bound, ramp_step);
         if ($abstime >= fine_from)
             bound = min(bound, 1 / (50 * max(freq, 1e6)));
         $bound_step(bound);

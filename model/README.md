@@ -21,15 +21,18 @@ f = `osc_f_NN` + `osc_k_NN` u + `osc_c_NN` u², with u = vc - `osc_vc_mid`, held
 `osc_vc_low` and `osc_vc_high` and continued on the end slopes outside. The band code is read from
 b3..b0 as smooth levels, so a band code in transit gives a weighted mix of its neighbours.
 
-A stepped prescaler cycle must take exactly one oscillator cycle more, and in the model it does
-so only when `step` rises and falls at the same phase of their prescaler edges. The divider's
-`step` flop therefore falls a quarter of its delay later than it rises, which makes up for the
-slower phase while stepping. The divider also raises `watch` before each prescaler edge that
-launches fdiv or moves `step`; the oscillator then shortens its time steps to reach that edge
-within 2 ps, and takes five steps a prescaler cycle elsewhere. The output `out` is resolved
-only from `fine_from` on, at 50 steps an oscillator cycle. Every edge inside the XSPICE parts
-carries a delay written in ps. The prescaler's own delay is left out, because it only moves
-every fdiv edge by the same time.
+A stepped prescaler cycle must take exactly one oscillator cycle more. In the model the
+prescaler's rate falls to a fifth of the oscillator's while `step` is high, and is linear in
+its level, so the stretch is exact when `step` rises and falls at the same prescaler phase. The
+divider therefore raises `step` 26 ps after the first prescaler edge of a stepped cycle and drops
+it a quarter later after the last, which makes up for the slower phase in between; it does not
+use divctl's own step delay, because only the stretch's sum reaches fdiv, and a window that
+starts late takes in a different vc at each end. The divider also raises `watch` before each
+prescaler edge that launches fdiv or moves `step`, and the oscillator then shortens its time
+steps to reach that edge within 2 ps. Elsewhere it takes five steps a prescaler cycle. The
+output `out` is resolved only from `fine_from` on, at 50 steps an oscillator cycle. Every edge
+inside the XSPICE parts carries a delay written in ps. The prescaler's own delay is left out,
+because it only moves every fdiv edge by the same time.
 
 ## Parameter sets
 
@@ -46,7 +49,7 @@ that the bench wrote at each corner from the schematic, kept as fixed inputs.
 | `osc_vc_low`, `osc_vc_mid`, `osc_vc_high` | range of the band table | |
 | `osc_duty`, `osc_duty_slope` | `out` high share at 2.5 GHz, and its change per GHz | same run |
 | `osc_idd` | current from `vdd27` | same run |
-| `div_fdiv_delay`, `div_step_delay`, `div_wclk_delay` | `pout` rising to each output rising | divider chain on a `pout` source |
+| `div_fdiv_delay`, `div_wclk_delay` | `pout` rising to fdiv and wclk rising | divider chain on a `pout` source |
 | `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn | detector and pump |
 | `pfd_up_end`, `pfd_dn_end` | up and dn fall after the fb edge that ends a cycle led by ref | same run |
 | `pfd_set_skew` | ref's flop sets this much later than fb's, from the ends of a cycle led by fb | same run |
