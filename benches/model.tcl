@@ -492,10 +492,10 @@ proc common_parameters {} {
 
     set before [model::cpu_seconds]
     set divider [divider_delays]
-    foreach output {fdiv step wclk} {
+    foreach output {fdiv wclk} {
         dict set parameters div_${output}_delay [dict get $divider $output]
     }
-    lappend groups "divider chain on a pout source, run divider" {div_fdiv_delay div_step_delay div_wclk_delay}
+    lappend groups "divider chain on a pout source, run divider" {div_fdiv_delay div_wclk_delay}
     cpu_note divider $before
 
     set before [model::cpu_seconds]
