@@ -604,11 +604,7 @@ proc logic_sources {} {
 
 # register writes for a word, a pump code and the highest park band
 proc setting_writes {word code} {
-    set integer [expr {int(floor($word))}]
-    set fraction [expr {int(round(($word - $integer) * (1 << 20)))}]
-    set high [expr {($integer << 4) | ($fraction >> 16)}]
-    set low [expr {$fraction & 0xffff}]
-    return [list [list 100e-9 0 $low] [list 150e-9 1 $high] [list 200e-9 2 $code] [list 250e-9 3 15]]
+    return [concat [model::word_writes 100e-9 $word] [list [list 200e-9 2 $code] [list 250e-9 3 15]]]
 }
 
 # From reset release at the word to lock, then the reference stops. Lock time is the later of

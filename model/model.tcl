@@ -180,6 +180,22 @@ proc ::model::reference_gate {windows period delay} {
     return [join $terms " + "]
 }
 
+# the two writes that set a word, low half first, as {time address data}: addresses 0 and 1
+# hold the word times 2^20, the high one its bits 31 to 16
+proc ::model::word_writes {time word} {
+    if {![string is double -strict $word] || $word < 0 || $word >= 32} {
+        error "model: '$word' is no word"
+    }
+    set whole [expr {int(floor($word))}]
+    set fraction [expr {int(round(($word - $whole) * (1 << 20)))}]
+    if {$fraction == (1 << 20)} {
+        incr whole
+        set fraction 0
+    }
+    return [list [list $time 0 [expr {$fraction & 0xffff}]] \
+        [list [expr {$time + 50e-9}] 1 [expr {($whole << 4) | ($fraction >> 16)}]]]
+}
+
 # rst_n and the register port for d_source. Writes are {time address data}; each is put on
 # the bus at the falling reg_clk edge after its time and held for one reg_clk cycle.
 proc ::model::register_stimulus {path resets writes period} {

@@ -72,4 +72,16 @@ test deck-option {an unknown option fails} -body {
     model::deck [makeDirectory model_deck] x [model::read_parameters [file join $cases model_tt.txt]] -stopp 1e-6
 } -returnCodes error -match glob -result {*unknown deck option -stopp*}
 
+test word-writes {24.37 is 24 and round(0.37 * 2^20), low half first} -body {
+    model::word_writes 100e-9 24.37
+} -result {{100e-9 0 60293} {1.5e-7 1 389}}
+
+test word-writes-integer {an integer word has a zero low half} -body {
+    model::word_writes 0 20.0
+} -result {{0 0 0} {5e-8 1 320}}
+
+test word-writes-garbled {a word that is no number fails} -body {
+    model::word_writes 0 24.3x
+} -returnCodes error -match glob -result {*no word*}
+
 cleanupTests
