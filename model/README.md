@@ -72,11 +72,12 @@ the start-up at the word 24.37 for 40 us:
     set sources [split [string trim [read [open rtl/ortus_logic.f]]] \n]
     set logic [model::build_logic $folder logic_cosim [concat $sources model/logic_cosim.sv]]
     model::deck $folder startup $parameters -logic $logic -stop 40e-6 \
-        -writes {{100e-9 0 60293} {200e-9 1 389}}
+        -writes [model::word_writes 100e-9 24.37]
     set result [model::run $folder startup $osdi]
     set table [dict get $result table]
 
-`model::run` runs ngspice in one thread and fails on any error line in the log, which also
+`model::word_writes` gives the two register writes of a word (addresses 0 and 1, low half
+first). `model::run` runs ngspice in one thread and fails on any error line in the log, which also
 holds what the wrapper prints. It returns a dict of `table` (the saved vectors, as
 `scripts/waveform.tcl` reads them), `log` and `cpu` (seconds). Options of `model::deck`:
 
