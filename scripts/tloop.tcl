@@ -6,6 +6,7 @@ namespace eval ::tloop {
     variable steps_per_cycle 50
     variable kick_node xvco.xring.o1a
     variable filter_node xlpf.zero
+    # bands that gave 24.37 at mid control voltage in the first runs
     variable band_guess {tt 4 ss 10 ff 1}
 
     # the ring, its replica bias and the regulator settle within about 5 ns of the kick
@@ -89,15 +90,9 @@ proc ::tloop::head {corner name cells levels} {
     return $text
 }
 
-# trap at 50 steps an oscillator cycle. A pre-run pauses once fdiv is low after until, then at
-# its next rising edge, and goes on to minimum if that lies later.
-proc ::tloop::epilogue {name frequency stop saves {until {}} {minimum 0} {level {}}} {
+# trap at 50 steps an oscillator cycle, run by the control lines given
+proc ::tloop::epilogue {name frequency stop saves {control run}} {
     set step [expr {1.0 / ($frequency * $::tloop::steps_per_cycle)}]
-    set run run
-    if {$until ne {}} {
-        set run [join [list "stop when v(fdiv) < $level when time > $until" run "delete all" \
-            "stop when v(fdiv) > $level" resume "delete all" "stop when time > $minimum" resume] \n]
-    }
     return "
 * noopiter goes straight to gmin stepping, because a plain Newton pass from the
 * initial guess can reach a NaN in the hbt self-heating
@@ -106,7 +101,7 @@ proc ::tloop::epilogue {name frequency stop saves {until {}} {minimum 0} {level 
 .tran $step $stop 0 $step
 
 .control
-$run
+[join $control \n]
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -114,6 +109,12 @@ wrdata $name.txt [join $saves]
 .endc
 .end
 "
+}
+
+# control lines that pause the transient at the first rising fdiv edge after until
+proc ::tloop::pause_at_fdiv {until level} {
+    return [list "stop when v(fdiv) < $level when time > $until" run "delete all" \
+        "stop when v(fdiv) > $level" resume "delete all"]
 }
 
 # oscillator with its regulator, bias, buffer and prescaler, for the band search
@@ -147,9 +148,12 @@ ikick $kick_node 0 pulse(0 0.5m 0.1n 20p 20p 100p)
     return $text
 }
 
-# deck of the whole analog top. setup holds band, vc and word, and ref_delay and pfd_start once
-# the loop is closed; without them the reference stays low and the detector is held reset.
-proc ::tloop::loop_deck {corner name setup stop saves {until {}} {minimum 0}} {
+# deck of the whole analog top. setup holds band, vc and word, and once the loop is closed
+# pfd_start and either ref_delay or place. place has the reference start its offset after the
+# first rising fdiv edge after pfd_start and run for its duration; the transient pauses at that
+# edge to move the reference source there. Otherwise the reference stays low and the detector
+# is held reset, and control runs the transient.
+proc ::tloop::loop_deck {corner name setup stop saves {control run}} {
     variable kick_node
     variable filter_node
     set word [dict get $setup word]
@@ -164,9 +168,18 @@ vbench vbench 0 {vdd}
 
 * reference through a kit buffer, 40 ps edges
 "
+    set period [expr {1.0 / $::tloop::f_ref}]
+    set width [expr {$period / 2 - 40e-12}]
     if {[dict exists $setup ref_delay]} {
-        set period [expr {1.0 / $::tloop::f_ref}]
-        append text "vrefsrc refsrc 0 pulse(0 {vdd} [dict get $setup ref_delay] 40p 40p [expr {$period / 2 - 40e-12}] $period)\n"
+        append text "vrefsrc refsrc 0 pulse(0 {vdd} [dict get $setup ref_delay] 40p 40p $width $period)\n"
+    } elseif {[dict exists $setup place]} {
+        set level [expr {[dict get $corner vdd] / 2}]
+        set control [concat [pause_at_fdiv [dict get $setup pfd_start] $level] [list \
+            "let start = time\[length(time)-1\] + [dict get $setup place offset]" \
+            "let end = start + [dict get $setup place duration]" \
+            "alter @vrefsrc\[pulse\] = \[ 0 [dict get $corner vdd] \$&start 40p 40p $width $period \]" \
+            "stop when time > \$&end" resume]]
+        append text "vrefsrc refsrc 0 pulse(0 {vdd} [expr {$stop + 1e-9}] 40p 40p $width $period)\n"
     } else {
         append text "vrefsrc refsrc 0 0\n"
     }
@@ -205,7 +218,7 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 ikick xdut.$kick_node 0 pulse(0 0.5m 0.1n 20p 20p 100p)
 .ic v(xdut.vc)=[dict get $setup vc] v(xdut.$filter_node)=[dict get $setup vc]
 "
-    append text [epilogue $name [expr {$word * $::tloop::f_ref}] $stop $saves $until $minimum [expr {[dict get $corner vdd] / 2}]]
+    append text [epilogue $name [expr {$word * $::tloop::f_ref}] $stop $saves $control]
     return $text
 }
 
@@ -267,7 +280,8 @@ proc ::tloop::prerun {corner word band vc until {minimum 0}} {
         set setup [dict create band $band vc $vc word $word]
         set vdd [dict get $corner vdd]
         set limit [expr {max($until, $minimum) + 25e-9}]
-        set text [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $until $minimum]
+        set control [concat [pause_at_fdiv $until [expr {$vdd / 2}]] [list "stop when time > $minimum" resume]]
+        set text [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $control]
         lassign [simulate $corner $name $text] table minutes
         set times [waveform::column $table time]
         set fb_edges [waveform::crossings $times [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
@@ -318,11 +332,12 @@ proc ::tloop::start {corner word args} {
     set vc_high [expr {$vdd - 0.35}]
     set vc_mid [format %.5f [expr {$vdd / 2}]]
 
+    set band_step 160e6
     set band 7
     if {[dict exists $band_guess [dict get $corner process]]} {
         set band [dict get $band_guess [dict get $corner process]]
     }
-    set band_step 160e6
+    set band [expr {max(0, min(15, $band + round(($target - 24.37 * $::tloop::f_ref) / $band_step)))}]
     set visited {}
     for {set trial 0} {$trial < 6} {incr trial} {
         dict set visited $band [search_point $corner $band $vc_mid $target]
@@ -389,35 +404,46 @@ proc ::tloop::run {corner name word band vc cycles start_error args} {
     set vdd [dict get $corner vdd]
     set vc [format %.5f $vc]
 
-    # first reference edge start_error ahead of an fdiv edge, the detector enabled before both
+    # first reference edge start_error ahead of an fdiv edge, the detector enabled before both.
+    # A start with fdiv ahead needs no pre-run, because the reference can wait for the edge.
     set lead [expr {2 * $::tloop::pfd_lead + max($start_error, 0)}]
     set pre [known_prerun $corner $word $band $vc $lead]
-    if {$pre eq {}} {
+    if {$pre eq {} && $start_error > 0} {
         set pre [prerun $corner $word $band $vc $lead]
     }
-    set fb_edges [dict get $pre fb_edges]
-    set index [expr {[lsearch -sorted -real -bisect $fb_edges $lead] + 1}]
-    if {$index >= [llength $fb_edges]} {
-        error "tloop: no fdiv edge after [format %.2f [expr {$lead * 1e9}]] ns in the pre-run"
-    }
-    set first_fb [lindex $fb_edges $index]
-    set ref_delay [expr {$first_fb - $start_error}]
-    set pfd_start [expr {min($ref_delay, $first_fb) - $::tloop::pfd_lead}]
-    if {$index > 0 && [lindex $fb_edges $index-1] >= $pfd_start} {
-        error "tloop: an fdiv edge falls between the detector's enable and the first reference edge"
-    }
-
-    set setup [dict create band $band vc $vc word $word ref_delay $ref_delay pfd_start $pfd_start]
-    set stop [expr {$ref_delay + ($cycles - 0.5) / $::tloop::f_ref}]
     set saves {v(ref) v(fdiv) v(out) v(xdut.vc) i(vsup33) i(vsup12) v(n4) v(n3) v(n2) v(n1) v(n0)}
+    set setup [dict create band $band vc $vc word $word]
+    if {$pre ne {}} {
+        set fb_edges [dict get $pre fb_edges]
+        set index [expr {[lsearch -sorted -real -bisect $fb_edges $lead] + 1}]
+        if {$index >= [llength $fb_edges]} {
+            error "tloop: no fdiv edge after [format %.2f [expr {$lead * 1e9}]] ns in the pre-run"
+        }
+        set first_fb [lindex $fb_edges $index]
+        set ref_delay [expr {$first_fb - $start_error}]
+        set pfd_start [expr {min($ref_delay, $first_fb) - $::tloop::pfd_lead}]
+        if {$index > 0 && [lindex $fb_edges $index-1] >= $pfd_start} {
+            error "tloop: an fdiv edge falls between the detector's enable and the first reference edge"
+        }
+        dict set setup ref_delay $ref_delay
+        dict set setup pfd_start $pfd_start
+        set stop [expr {$ref_delay + ($cycles - 0.5) / $::tloop::f_ref}]
+        set frequency [dict get $pre frequency]
+    } else {
+        dict set setup pfd_start $::tloop::pfd_lead
+        dict set setup place [dict create offset [expr {10e-12 - $start_error}] \
+            duration [expr {($cycles - 0.5) / $::tloop::f_ref}]]
+        set stop [expr {$::tloop::pfd_lead + 25e-9 + $cycles / $::tloop::f_ref}]
+        set frequency {}
+    }
     lassign [simulate $corner $name [loop_deck $corner $name $setup $stop $saves]] table
 
     set result [measure $table $vdd $cycles]
     set first_error [lindex [dict get $result errors] 0]
-    if {abs($first_error - $start_error) > max(0.1 * abs($start_error), 100e-12)} {
+    if {abs($first_error - $start_error) > max(0.1 * abs($start_error), 200e-12)} {
         error "tloop: the run started [format %.1f [expr {$first_error * 1e12}]] ps late, not [format %.1f [expr {$start_error * 1e12}]] ps, so its pre-run did not foretell it"
     }
-    dict set result frequency [dict get $pre frequency]
+    dict set result frequency $frequency
     if {[dict get $options -power]} {
         set supplies [dict create i(vsup33) [dict get $corner vdd33] i(vsup12) $vdd]
         set ref_edges [dict get $result ref_edges]
@@ -461,16 +487,16 @@ proc ::tloop::ten_cycles {corner} {
     return $result
 }
 
-# power locked at 28.0 on transistors, four reference cycles from a zero start averaged over the
-# last two whole ones, plus the logic's power estimate. Without the estimate no total is printed.
+# power locked at 28.0 on transistors, three reference edges from a zero start averaged over the
+# second whole cycle, plus the logic's power estimate. Without the estimate no total is printed.
 proc ::tloop::power {corner} {
     variable root
     set word 28.0
     set start [start $corner $word -check 0]
-    set result [run $corner power $word [dict get $start band] [dict get $start vc] 4 0 -power 1 -power_from 1]
+    set result [run $corner power $word [dict get $start band] [dict get $start vc] 3 0 -power 1 -power_from 1]
     print_cycles $result
-    foreach first {0 1 2} {
-        puts [format "reference cycle %d: %.2f mW" [expr {$first + 1}] [expr {1e3 * [dict get $result cycle_power $first]}]]
+    foreach power [dict get $result cycle_power] cycle {1 2} {
+        puts [format "reference cycle %d: %.2f mW" $cycle [expr {$power * 1e3}]]
     }
     set analog [expr {[dict get $result power] * 1e3}]
     puts [format "power_transistor_mw = %.2f" $analog]

@@ -218,6 +218,41 @@ test record-short {fewer reference edges than cycles fails} -body {
     tloop::measure [loop_record 1] 1.2 13
 } -returnCodes error -match glob -result {*reference edges of 13*}
 
+# free-running frequency
+
+# output record with rising edges every period_ps from 1 ns, every early_ps before 6 ns
+proc output_record {period_ps stop_ps {early_ps {}}} {
+    if {$early_ps eq {}} {
+        set early_ps $period_ps
+    }
+    set edges {}
+    for {set edge 1000} {$edge < $stop_ps - 500} {incr edge [expr {$edge < 6000 ? $early_ps : $period_ps}]} {
+        lappend edges $edge
+    }
+    set count [expr {$stop_ps / 10}]
+    set times {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        lappend times [expr {$sample * 10e-12}]
+    }
+    return [dict create time $times v(out) [square $count $edges [expr {$period_ps / 2}]]]
+}
+
+test frequency-known {edges every 400 ps read 2.5 GHz} -body {
+    near [tloop::frequency_of [output_record 400 20000] 1.2] 2.5e9 1.0
+} -result 1
+
+test frequency-settling {the slower cycles before 6 ns are left out} -body {
+    near [tloop::frequency_of [output_record 400 20000 450] 1.2] 2.5e9 1.0
+} -result 1
+
+test frequency-short {a record with too few edges after 6 ns fails} -body {
+    tloop::frequency_of [output_record 400 8500] 1.2
+} -returnCodes error -match glob -result {*too few*}
+
+test frequency-missing {a record without the output fails} -body {
+    tloop::frequency_of [dict remove [output_record 400 20000] v(out)] 1.2
+} -returnCodes error -match glob -result {*no vector*}
+
 # correction
 
 set word 24.37
