@@ -226,3 +226,19 @@ Closed loop
        divider edge where the modulus changes, so neighbouring cycles were mixed.
      - The modulus is read once a divider cycle, 3 ns after the divider edge. The same run's
        saved waveform then gave 24.375.
+   * - The whole loop ran about 400 ppm fast at band 4 at the control voltage that the
+       oscillator deck gave for 24.37.
+     - The oscillator deck loads the ring and its bias otherwise: its prescaler drives no
+       divider and takes no phase steps, and a diode stands in for the pump's bias.
+     - The start search checks the free-running frequency in the whole loop and moves vc by the
+       measured gain, and the correction is taken against that frequency.
+   * - A pre-run 1.6 mV of vc away from the first gave no rising fdiv edge within 15 ns, where
+       the first had one at 3.9 ns.
+     - The operating point leaves the divider's flip-flops in either state, and a millivolt of vc
+       flips them, so the first rising fdiv edge came at 3.9 ns in one deck and 16.6 ns in the
+       other.
+     - A closed run places its reference only from a pre-run of the same deck, which lasts until
+       the first rising fdiv edge after the detector can be enabled.
+   * - A pre-run meant to end at the first fdiv edge stopped at once.
+     - ngspice's stop condition tests a level, and fdiv sat high at that time.
+     - The transient pauses once fdiv is low, then once it is high again.
