@@ -55,7 +55,7 @@ A fresh clone needs two commands:
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | runs the transistor loop at one corner (tt, ss or ff) through `signoff sim` and plots its lock transient into `doc/plots/`; it takes over an hour |
+| `make loop CORNER=tt` | runs the 40-cycle transistor loop at one corner (tt, ss or ff) as bench `tloop` of `benches/design.toml` through `signoff sim`, and plots its control voltage and phase error into `doc/plots/`; it takes about an hour of CPU |
 | `make test` | runs `signoff run` on every configuration in `signoff/`, the measurement code's tests and the modulator bench, and prints `signoff/pending` |
 
 Both need the tool `signoff`, the project's sign-off command, installed on the machine beside
@@ -63,6 +63,24 @@ ngspice 45, Icarus Verilog, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. `.
 them and installs the Debian packages it can. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, each row with its reason.
+
+### Set-up
+
+ngspice 45, `signoff` and the PDK are taken as installed. The Debian packages that the make
+targets use are installed as root by
+
+```
+apt-get update
+apt-get install -y tcl tcllib make iverilog gnuplot-nox
+```
+
+`make loop` checks for `signoff`, `ngspice`, `iverilog`, `vvp`, `tclsh`, gnuplot with its png
+terminal and the PDK before it starts, and stops at once when one is missing. A new set-up can be
+tried on four reference cycles, which run the same path and draw the same plot:
+
+```
+make loop CORNER=tt LOOP_CYCLES=4
+```
 
 The targets `make model`, `make budget`, `make logic`, `make datasheet`, `make sweep-frac` and
 `make prescaler-layout` are not built yet. Each says so and exits non-zero.
