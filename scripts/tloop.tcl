@@ -439,6 +439,7 @@ proc ::tloop::run {corner name word band vc cycles start_error args} {
     lassign [simulate $corner $name [loop_deck $corner $name $setup $stop $saves]] table
 
     set result [measure $table $vdd $cycles]
+    check_moduli [dict get $result all_moduli] $word
     set first_error [lindex [dict get $result errors] 0]
     if {abs($first_error - $start_error) > max(0.1 * abs($start_error), 200e-12)} {
         error "tloop: the run started [format %.1f [expr {$first_error * 1e12}]] ps late, not [format %.1f [expr {$start_error * 1e12}]] ps, so its pre-run did not foretell it"
@@ -561,7 +562,8 @@ proc ::tloop::measure {table vdd cycles} {
 
     set first [lindex $paired 0]
     set fb_edges [lrange $all_fb $first end]
-    set moduli [lrange [moduli $table $all_fb $vdd] $first [expr {$first + $cycles - 1}]]
+    set all_moduli [moduli $table $all_fb $vdd]
+    set moduli [lrange $all_moduli $first [expr {$first + $cycles - 1}]]
     set counts [lrange [counts $out_edges $fb_edges] 0 [expr {$cycles - 1}]]
     set count_errors 0
     foreach count $counts modulus $moduli {
@@ -572,7 +574,7 @@ proc ::tloop::measure {table vdd cycles} {
     set vc_column [waveform::column $table v(xdut.vc)]
     set vc [lmap edge $ref_edges {waveform::value_at $times $vc_column $edge}]
     return [dict create ref_edges $ref_edges fb_edges [lrange $fb_edges 0 [expr {$cycles - 1}]] errors $errors \
-        moduli $moduli counts $counts count_errors $count_errors vc $vc]
+        moduli $moduli counts $counts count_errors $count_errors vc $vc all_moduli $all_moduli]
 }
 
 # rising edges of the output between consecutive fdiv edges. fdiv is retimed from the output,
@@ -665,6 +667,49 @@ proc ::tloop::moduli {table fb_edges vdd} {
         set previous $fb
     }
     return $result
+}
+
+# moduli of a plain MASH 1-1 started from zero, which the preset modulator gives from its
+# first clock; the fraction is rounded to 20 bits with a forced lsb, as in the co-simulation
+proc ::tloop::mash_sequence {word count} {
+    set whole [expr {int(floor($word))}]
+    set step [expr {2 * int(floor(($word - $whole) * 1048576.0 + 0.5)) + 1}]
+    set size [expr {1 << 21}]
+    set first 0
+    set second 0
+    set carry_before 0
+    set result {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        set first [expr {$first + $step}]
+        set carry1 [expr {$first >= $size}]
+        set first [expr {$first % $size}]
+        set second [expr {$second + $first}]
+        set carry2 [expr {$second >= $size}]
+        set second [expr {$second % $size}]
+        lappend result [expr {$whole + $carry1 + $carry2 - $carry_before}]
+        set carry_before $carry2
+    }
+    return $result
+}
+
+# the moduli read before each fdiv edge must be the MASH sequence, or the word's integer part
+# and then the sequence where the record's first fdiv edge is the modulator's first clock, so
+# that a modulator held in reset, clocked twice or fed the wrong word fails
+proc ::tloop::check_moduli {moduli word} {
+    if {[llength $moduli] < 3} {
+        error "tloop: [llength $moduli] moduli, too few to check the modulator"
+    }
+    foreach modulus $moduli {
+        if {![string is integer -strict $modulus]} {
+            error "tloop: modulus '$modulus' is not a whole number"
+        }
+    }
+    set count [llength $moduli]
+    set whole [expr {int(floor($word))}]
+    if {$moduli ne [mash_sequence $word $count]
+        && $moduli ne [concat $whole [mash_sequence $word [expr {$count - 1}]]]} {
+        error "tloop: moduli [join $moduli] are not a MASH 1-1 sequence at $word from its preset"
+    }
 }
 
 # share of the start error removed by reference cycles 8 to 10, in percent. The quantization

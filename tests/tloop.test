@@ -253,6 +253,48 @@ test frequency-missing {a record without the output fails} -body {
     tloop::frequency_of [dict remove [output_record 400 20000] v(out)] 1.2
 } -returnCodes error -match glob -result {*no vector*}
 
+# modulator sequence
+
+test mash-half {24.5 steps 24 25 25 24 from zero} -body {
+    tloop::mash_sequence 24.5 8
+} -result {24 25 25 24 24 25 25 24}
+
+test mash-word {24.37 with its 20-bit fraction and forced lsb} -body {
+    tloop::mash_sequence 24.37 8
+} -result {24 25 24 24 25 24 25 24}
+
+test mash-integer {28.0 keeps 28 for the first thousand samples} -body {
+    lsort -unique [tloop::mash_sequence 28.0 1000]
+} -result 28
+
+test check-after-integer {the integer part before the first clock, then the sequence, passes} -body {
+    tloop::check_moduli {24 24 25 24 24 25 24 25 24} 24.37
+} -result {}
+
+test check-from-first {the sequence from the first edge passes} -body {
+    tloop::check_moduli {24 25 24 24 25 24 25 24} 24.37
+} -result {}
+
+test check-held {a modulator held at the integer part fails} -body {
+    tloop::check_moduli [lrepeat 9 24] 24.37
+} -returnCodes error -match glob -result {*not a MASH 1-1 sequence*}
+
+test check-clocked-twice {a sequence that skips a sample fails} -body {
+    tloop::check_moduli {24 24 24 24 25 24 25 24} 24.37
+} -returnCodes error -match glob -result {*not a MASH 1-1 sequence*}
+
+test check-other-word {the sequence of 24.5 fails against 24.37} -body {
+    tloop::check_moduli [concat 24 [tloop::mash_sequence 24.5 8]] 24.37
+} -returnCodes error -match glob -result {*not a MASH 1-1 sequence*}
+
+test check-few {two moduli fail} -body {
+    tloop::check_moduli {24 24} 24.37
+} -returnCodes error -match glob -result {*too few*}
+
+test check-garbled {a modulus that is not a whole number fails} -body {
+    tloop::check_moduli {24 24 25.5 24 24} 24.37
+} -returnCodes error -match glob -result {*not a whole number*}
+
 # correction
 
 set word 24.37
