@@ -24,11 +24,9 @@ filter close the loop at a 1.5 MHz bandwidth.
 
 Every figure below is from the schematic: hand-written transistor netlists with estimated wire
 loads, nothing extracted yet. The block rows come from `signoff run signoff/ortus.toml`, which
-CI repeats on every landing. The loop rows come from one run of the bench
-`loop` at tt through `signoff sim`, made while the bench still sat in `signoff/ortus.toml`; it is
-the bench that `make loop` now runs from `benches/design.toml`. The run took about 76 minutes of
-wall time on a loaded machine (65 for the 40-cycle transient itself), so the bench runs outside
-CI. Its figures were taken from the run's saved waveform by `scripts/lockmeasure.tcl`.
+CI repeats on every landing. The loop rows come from one run of `make loop CORNER=tt`, the bench
+`tloop` of `benches/design.toml`, which took 66 CPU minutes (6 for the start search, 60 for the
+40-cycle transient), so it runs outside CI.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -39,13 +37,17 @@ CI. Its figures were taken from the run's saved waveform by `scripts/lockmeasure
 | static_phase_error | within +-200 ps | 46.8 | 72.7 | 44.9 | `pfdcp` |
 | static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 157.2 | **216.9** | 142.8 | `pfdcp` |
 | prescaler_pulse | >= 1 period | 1.852 | 1.891 | 1.740 | `prescaler` |
-| loop_lock_typical | <= 1000 ps | 307 | | | `make loop` |
-| power | <= 120 mW | 47.2 | | | `make loop` |
+| loop_lock_typical | <= 1000 ps | 576.5 | | | `make loop`, 40 cycles |
+| loop_count | 0 cycles | 0 | | | `make loop`, 40 cycles |
+| loop_correction | >= 0 % | 56.0 | | | `make loop`, 40 cycles |
 
 Bold figures miss their limit and are listed in `signoff/pending` with their reasons, as are
 the rows whose bench is not built yet (model, logic, flow, noise budget, spurs). The loop at tt
-started 1 ns late at band 4 and vc 0.570 V and settled within about 15 reference cycles; the
-modulator's mean modulus over the 40 cycles read 24.375.
+started 3 ns late at band 4 and vc 0.568 V, 11 ppm from the word in the whole loop, and its error
+crossed zero after about 15 reference cycles. In all 39 whole divider cycles the count of output
+edges matched the modulus that the modulator set, and the modulus pins in the run's saved
+waveform, checked afterwards, follow the MASH sequence from its preset. The 40-cycle bench also prints 47.2 mW from both supplies over the
+last 8 cycles at 24.37; the power row itself is judged at 28.0 with the logic added.
 
 ![Lock transient at tt](doc/plots/loop_tt.png)
 
@@ -76,7 +78,8 @@ apt-get install -y tcl tcllib make iverilog gnuplot-nox
 
 `make loop` checks for `signoff`, `ngspice`, `iverilog`, `vvp`, `tclsh`, gnuplot with its png
 terminal and the PDK before it starts, and stops at once when one is missing. A new set-up can be
-tried on four reference cycles, which run the same path and draw the same plot:
+tried on four reference cycles, which run the same path and draw the same plot in about 14 CPU
+minutes:
 
 ```
 make loop CORNER=tt LOOP_CYCLES=4
