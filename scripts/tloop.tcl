@@ -48,7 +48,7 @@ proc ::tloop::bits {value count} {
     return $result
 }
 
-# static pins held through a kit resistor, which costs far less simulation time than a buffer
+# static pins held through a kit resistor, which saves a buffer's four MOS a pin
 proc ::tloop::static_controls {controls} {
     set text {}
     dict for {pin value} $controls {
@@ -75,6 +75,17 @@ proc ::tloop::cosim {folder} {
             [file join $root benches mash2_cosim.sv]
     }
     return $vvp
+}
+
+# the kick and the filter's initial condition name nodes inside blocks, which must still exist
+proc ::tloop::require_node {block node} {
+    variable root
+    foreach line [split [spicerun::read_file [file join $root analog $block.sp]] \n] {
+        if {[string index [string trim $line] 0] ni {* .} && $node in [regexp -all -inline {\S+} $line]} {
+            return
+        }
+    }
+    error "tloop: analog/$block.sp has no node $node"
 }
 
 proc ::tloop::head {corner name cells levels} {
@@ -120,6 +131,7 @@ proc ::tloop::pause_at_fdiv {until level} {
 # oscillator with its regulator, bias, buffer and prescaler, for the band search
 proc ::tloop::oscillator_deck {corner name band vc frequency stop} {
     variable kick_node
+    require_node ring [lindex [split $kick_node .] end]
     set text [head $corner "oscillator, $name" {} vco]
     append text "
 vsup33 vdd33 0 {vdd33}
@@ -156,6 +168,8 @@ ikick $kick_node 0 pulse(0 0.5m 0.1n 20p 20p 100p)
 proc ::tloop::loop_deck {corner name setup stop saves {control run}} {
     variable kick_node
     variable filter_node
+    require_node ring [lindex [split $kick_node .] end]
+    require_node lpf [lindex [split $filter_node .] end]
     set word [dict get $setup word]
     set vvp [cosim [dict get $corner dir]]
 

@@ -412,6 +412,16 @@ test power-outside {reference edges beyond the record fail} -body {
     tloop::average_power [power_table] $supplies {5e-9 15e-9 25e-9 35e-9 45e-9 55e-9} 1
 } -returnCodes error -match glob -result {*outside the run*}
 
+# deck guards
+
+test require-node-present {the filter's inner node is found} -body {
+    tloop::require_node lpf zero
+} -result {}
+
+test require-node-missing {a node that the block does not have fails} -body {
+    tloop::require_node lpf no_such_node
+} -returnCodes error -match glob -result {*has no node no_such_node*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
