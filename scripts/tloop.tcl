@@ -456,7 +456,7 @@ proc ::tloop::run {corner name word band vc cycles start_error args} {
     check_moduli [dict get $result all_moduli] $word
     set first_error [lindex [dict get $result errors] 0]
     if {abs($first_error - $start_error) > max(0.1 * abs($start_error), 200e-12)} {
-        error "tloop: the run started [format %.1f [expr {$first_error * 1e12}]] ps late, not [format %.1f [expr {$start_error * 1e12}]] ps, so its pre-run did not foretell it"
+        error "tloop: the run started [format %.1f [expr {$first_error * 1e12}]] ps late, not [format %.1f [expr {$start_error * 1e12}]] ps, so its reference was not placed as meant"
     }
     dict set result frequency $frequency
     if {[dict get $options -power]} {
