@@ -218,6 +218,83 @@ test record-short {fewer reference edges than cycles fails} -body {
     tloop::measure [loop_record 1] 1.2 13
 } -returnCodes error -match glob -result {*reference edges of 13*}
 
+# free-running frequency
+
+# output record with rising edges every period_ps from 1 ns, every early_ps before 6 ns
+proc output_record {period_ps stop_ps {early_ps {}}} {
+    if {$early_ps eq {}} {
+        set early_ps $period_ps
+    }
+    set edges {}
+    for {set edge 1000} {$edge < $stop_ps - 500} {incr edge [expr {$edge < 6000 ? $early_ps : $period_ps}]} {
+        lappend edges $edge
+    }
+    set count [expr {$stop_ps / 10}]
+    set times {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        lappend times [expr {$sample * 10e-12}]
+    }
+    return [dict create time $times v(out) [square $count $edges [expr {$period_ps / 2}]]]
+}
+
+test frequency-known {edges every 400 ps read 2.5 GHz} -body {
+    near [tloop::frequency_of [output_record 400 20000] 1.2] 2.5e9 1.0
+} -result 1
+
+test frequency-settling {the slower cycles before 6 ns are left out} -body {
+    near [tloop::frequency_of [output_record 400 20000 450] 1.2] 2.5e9 1.0
+} -result 1
+
+test frequency-short {a record with too few edges after 6 ns fails} -body {
+    tloop::frequency_of [output_record 400 8500] 1.2
+} -returnCodes error -match glob -result {*too few*}
+
+test frequency-missing {a record without the output fails} -body {
+    tloop::frequency_of [dict remove [output_record 400 20000] v(out)] 1.2
+} -returnCodes error -match glob -result {*no vector*}
+
+# modulator sequence
+
+test mash-half {24.5 steps 24 25 25 24 from zero} -body {
+    tloop::mash_sequence 24.5 8
+} -result {24 25 25 24 24 25 25 24}
+
+test mash-word {24.37 with its 20-bit fraction and forced lsb} -body {
+    tloop::mash_sequence 24.37 8
+} -result {24 25 24 24 25 24 25 24}
+
+test mash-integer {28.0 keeps 28 for the first thousand samples} -body {
+    lsort -unique [tloop::mash_sequence 28.0 1000]
+} -result 28
+
+test check-after-integer {the integer part before the first clock, then the sequence, passes} -body {
+    tloop::check_moduli {24 24 25 24 24 25 24 25 24} 24.37
+} -result {}
+
+test check-from-first {the sequence from the first edge passes} -body {
+    tloop::check_moduli {24 25 24 24 25 24 25 24} 24.37
+} -result {}
+
+test check-held {a modulator held at the integer part fails} -body {
+    tloop::check_moduli [lrepeat 9 24] 24.37
+} -returnCodes error -match glob -result {*not a MASH 1-1 sequence*}
+
+test check-clocked-twice {a sequence that skips a sample fails} -body {
+    tloop::check_moduli {24 24 24 24 25 24 25 24} 24.37
+} -returnCodes error -match glob -result {*not a MASH 1-1 sequence*}
+
+test check-other-word {the sequence of 24.5 fails against 24.37} -body {
+    tloop::check_moduli [concat 24 [tloop::mash_sequence 24.5 8]] 24.37
+} -returnCodes error -match glob -result {*not a MASH 1-1 sequence*}
+
+test check-few {two moduli fail} -body {
+    tloop::check_moduli {24 24} 24.37
+} -returnCodes error -match glob -result {*too few*}
+
+test check-garbled {a modulus that is not a whole number fails} -body {
+    tloop::check_moduli {24 24 25.5 24 24} 24.37
+} -returnCodes error -match glob -result {*not a whole number*}
+
 # correction
 
 set word 24.37
@@ -334,6 +411,16 @@ test power-missing-supply {a record without a supply current fails} -body {
 test power-outside {reference edges beyond the record fail} -body {
     tloop::average_power [power_table] $supplies {5e-9 15e-9 25e-9 35e-9 45e-9 55e-9} 1
 } -returnCodes error -match glob -result {*outside the run*}
+
+# deck guards
+
+test require-node-present {the filter's inner node is found} -body {
+    tloop::require_node lpf zero
+} -result {}
+
+test require-node-missing {a node that the block does not have fails} -body {
+    tloop::require_node lpf no_such_node
+} -returnCodes error -match glob -result {*has no node no_such_node*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
