@@ -715,22 +715,24 @@ proc phase_errors {table fb_node} {
     return [waveform::phase_errors $ref_edges $fb_edges]
 }
 
-# The ten transistor cycles first, whose start gives the band; then the model's row of that band,
-# the settling run, the model started as the transistors were, and the power run at tt.
+# The transistor start gives the band. The model's row of that band, the settling run and the
+# model's ten cycles come first, then the ten cycles on transistors, the comparison and, at tt,
+# the power run. A part that fails prints why and leaves its figures out, the later parts still
+# run, and the bench then exits with an error.
 proc loop_runs {parameters groups} {
     global folder corner corner_name word root start_error f_ref vdd vc_low vc_high
     set cycles 40
     set judged 8
     if {![file exists [file join $root scripts tloop.tcl]]} {
         puts "loop bench: scripts/tloop.tcl is missing, so no loop figure is measured"
-        return
+        return 1
     }
     source [file join $root scripts tloop.tcl]
+    set failed 0
 
     set before [model::cpu_seconds]
-    set transistor [tloop::ten_cycles $corner]
-    cpu_note "ten transistor cycles with their start (tloop::ten_cycles)" $before
-    set start [dict get $transistor start]
+    set start [tloop::start $corner $word]
+    cpu_note "transistor start (tloop::start)" $before
     set band [dict get $start band]
 
     set frequency [expr {$word * $f_ref}]
@@ -754,11 +756,11 @@ proc loop_runs {parameters groups} {
     }
     puts [format "start: band %d; transistors at vc %s V, model at vc %.4f V" $band [dict get $start vc] $vc]
 
+    # the first fdiv edge after the lead that the transistor runs take, so that the modulator has
+    # been clocked as often as theirs by the first compared cycle
     set runs [file join $folder model_runs]
     set osdi [model::build_oscillator $runs]
     set mash [model::build_logic $runs mash2_cosim [list [file join $root rtl mash2.sv] [file join $root benches mash2_cosim.sv]]]
-    # the first fdiv edge after the lead that the transistor runs take, so that the modulator has
-    # been clocked as often as theirs by the first compared cycle
     set lead [expr {2 * $::tloop::pfd_lead + $start_error}]
     set edges [fdiv_edges $runs $osdi $mash $parameters $band $vc]
     set edges [lmap edge $edges {expr {$edge > $lead ? $edge : [continue]}}]
@@ -784,7 +786,7 @@ proc loop_runs {parameters groups} {
     puts [format "phase_err_max_ps = %.1f" [expr {abs([waveform::worst_of_last $errors $judged]) * 1e12}]]
     cpu_note "settling run" $before
 
-    # the model started as the transistors were: same word, modulator preset and start error
+    # the model started as the transistors will be: same word, modulator preset and start error
     set before [model::cpu_seconds]
     set stop [expr {$ref_delay + 9.5 / $f_ref}]
     model::deck $runs ten $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
@@ -794,21 +796,40 @@ proc loop_runs {parameters groups} {
     set model_errors [phase_errors $table fdiv]
     set fb_edges [waveform::crossings [waveform::column $table time] [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
     set fb_edges [lmap edge $fb_edges {expr {$edge > $ref_delay ? $edge : [continue]}}]
-    set moduli [lrange [tloop::moduli $table $fb_edges $vdd] 0 9]
-    if {$moduli ne [dict get $transistor moduli]} {
-        error "loop bench: the model's moduli {$moduli} are not the transistors' {[dict get $transistor moduli]}, so the two runs did not start the same way"
-    }
-    puts "ten cycles, transistors (ps): [lmap error [dict get $transistor errors] {format %.0f [expr {$error * 1e12}]}]"
-    puts "ten cycles, model (ps):       [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
-    puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] $start_error]]
+    set model_moduli [lrange [tloop::moduli $table $fb_edges $vdd] 0 9]
+    puts "ten cycles, model (ps): [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
     cpu_note "ten model cycles" $before
+
+    # ten cycles on transistors, and the comparison
+    set before [model::cpu_seconds]
+    if {[catch {tloop::run $corner ten $word $band [dict get $start vc] 10 $start_error} transistor]} {
+        puts "ten transistor cycles failed: $transistor"
+        set failed 1
+    } else {
+        tloop::print_cycles $transistor
+        puts "count_errors = [dict get $transistor count_errors]"
+        puts [format "correction_pct = %.1f" [tloop::correction [dict get $transistor errors] \
+            [dict get $transistor moduli] $word $start_error [dict get $transistor frequency]]]
+        puts "ten cycles, transistors (ps): [lmap error [dict get $transistor errors] {format %.0f [expr {$error * 1e12}]}]"
+        if {$model_moduli ne [dict get $transistor moduli]} {
+            puts "the model's moduli {$model_moduli} are not the transistors' {[dict get $transistor moduli]}, so the two runs did not start the same way and step_err_pct is not given"
+            set failed 1
+        } else {
+            puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] $start_error]]
+        }
+    }
+    cpu_note "ten transistor cycles (tloop::run)" $before
 
     # power locked at 28.0, at the typical corner only
     if {$corner_name eq "tt"} {
         set before [model::cpu_seconds]
-        tloop::power $corner
+        if {[catch {tloop::power $corner} message]} {
+            puts "power run failed: $message"
+            set failed 1
+        }
         cpu_note "power run (tloop::power)" $before
     }
+    return $failed
 }
 
 proc main {} {
@@ -863,10 +884,14 @@ proc main {} {
         set before [model::cpu_seconds]
         startup_run $parameters
         cpu_note "start-up, lock and loss of reference" $before
+        cpu_note "bench $::bench" $bench_start
     } else {
-        loop_runs $parameters $groups
+        set failed [loop_runs $parameters $groups]
+        cpu_note "bench $::bench" $bench_start
+        if {$failed} {
+            exit 1
+        }
     }
-    cpu_note "bench $::bench" $bench_start
 }
 
 # the bench runs when started, and only defines its procs when sourced
