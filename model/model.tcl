@@ -66,6 +66,21 @@ proc ::model::read_parameters {path} {
         }
         dict set parameters $name $value
     }
+
+    # Sets written before the detector had its ends in both orders give one reset delay after
+    # the later of up and dn; that is the same detector with both ends there.
+    if {[dict exists $parameters pfd_reset_delay] && ![dict exists $parameters pfd_up_end]} {
+        foreach name {pfd_up_delay pfd_dn_delay} {
+            if {![dict exists $parameters $name]} {
+                error "model: $path has no $name"
+            }
+        }
+        set end [expr {[dict get $parameters pfd_dn_delay] + [dict get $parameters pfd_reset_delay]}]
+        dict set parameters pfd_up_end $end
+        dict set parameters pfd_dn_end $end
+        dict set parameters pfd_set_skew [expr {[dict get $parameters pfd_up_delay] - [dict get $parameters pfd_dn_delay]}]
+        set parameters [dict remove $parameters pfd_reset_delay]
+    }
     check_parameters $parameters $path
     return $parameters
 }

@@ -84,4 +84,16 @@ test word-writes-garbled {a word that is no number fails} -body {
     model::word_writes 0 24.3x
 } -returnCodes error -match glob -result {*no word*}
 
+test read-old-detector {a set with one reset delay reads as both ends after the later edge} -body {
+    set handle [open [file join $cases model_tt.txt]]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^pfd_(up_end|dn_end|set_skew) = .*$} $text {} text
+    regsub -line {^pfd_up_delay = .*$} $text "pfd_up_delay = 150e-12\npfd_reset_delay = 200e-12" text
+    regsub -line {^pfd_dn_delay = .*$} $text "pfd_dn_delay = 100e-12" text
+    set path [makeFile $text model_old_detector.txt]
+    set parameters [model::read_parameters $path]
+    lmap name {pfd_up_end pfd_dn_end pfd_set_skew} {format %.0f [expr {[dict get $parameters $name] * 1e12}]}
+} -result {300 300 50}
+
 cleanupTests

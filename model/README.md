@@ -53,6 +53,10 @@ that the bench wrote at each corner from the schematic, kept as fixed inputs.
 | `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn | detector and pump |
 | `pfd_up_end`, `pfd_dn_end` | up and dn fall after the fb edge that ends a cycle led by ref | same run |
 | `pfd_set_skew` | ref's flop sets this much later than fb's, from the ends of a cycle led by fb | same run |
+
+A set that gives `pfd_reset_delay` in place of the three detector ends, as the first sets did,
+reads as a detector whose up and dn both end `pfd_reset_delay` after the later of the two
+rose.
 | `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held |
 | `cp_up_shape_00`..`12`, `cp_dn_shape_00`..`12` | current at vc = j vdd/12 over the current at vdd/2, default code | same run |
 | `cp_hold_low`, `cp_hold_mid`, `cp_hold_high`, `cp_hold_r` | hold levels and their source resistance | same run |
