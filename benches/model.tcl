@@ -770,17 +770,14 @@ proc loop_runs {parameters groups} {
     set ref_delay [expr {[lindex $edges 0] - $start_error}]
     set pfd_start [expr {$ref_delay - $::tloop::pfd_lead}]
 
-    # Settling run: oscillator and dividers from the model, the rest as transistors. Its
-    # detector is enabled 2 ns ahead, because at ss the transistor detector leaves reset too
-    # late for a reference edge 0.3 ns after en and would start with a long dn pulse.
+    # settling run: oscillator and dividers from the model, the rest as transistors
     set before [model::cpu_seconds]
     set stop [expr {$ref_delay + ($cycles - 0.5) / $f_ref}]
-    set enable [expr {max(0.1e-9, $ref_delay - 2e-9)}]
-    if {[llength [lmap edge $all_edges {expr {$edge > $enable && $edge < $ref_delay ? $edge : [continue]}}]]} {
+    if {[llength [lmap edge $all_edges {expr {$edge > $pfd_start && $edge < $ref_delay ? $edge : [continue]}}]]} {
         error "settling run: an fdiv edge falls between the detector's enable and the first reference edge"
     }
     model::deck $runs settling $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
-        -word $word -ref_delay $ref_delay -pfd_start $enable -corner $corner
+        -word $word -ref_delay $ref_delay -pfd_start $pfd_start -corner $corner
     set table [dict get [model::run $runs settling $osdi] table]
     set errors [phase_errors $table fdiv_pfd]
     if {[llength $errors] != $cycles} {

@@ -15,9 +15,10 @@ namespace eval ::tloop {
     variable check_stop 15e-9
     variable largest_start 3e-9
 
-    # the detector is enabled 0.3 ns ahead of the first edge that it sees, and no sooner than
-    # 0.3 ns, so that it starts from reset whatever the operating point left in its flip-flops
-    variable pfd_lead 0.3e-9
+    # the detector is enabled 2 ns ahead of the first edge that it sees, and no sooner than 2 ns,
+    # so that it starts from reset whatever the operating point left in its flip-flops. At ss
+    # 0.3 ns was too short: the first reference edge came while the reset was still held.
+    variable pfd_lead 2e-9
 
     # results of this process by corner folder, so that runs share their pre-runs
     variable frequencies {}
@@ -578,7 +579,17 @@ proc ::tloop::measure {table vdd cycles} {
     set fb_edges [lrange $all_fb $first end]
     set all_moduli [moduli $table $all_fb $vdd]
     set moduli [lrange $all_moduli $first [expr {$first + $cycles - 1}]]
-    set counts [lrange [counts $out_edges $fb_edges] 0 [expr {$cycles - 1}]]
+
+    # a cycle is counted only when the record holds its closing fdiv edge and an output edge after
+    # it, so the last cycle of a run that stops just past an fdiv edge is left uncounted
+    set counted [lrange $fb_edges 0 $cycles]
+    while {[llength $counted] > 2 && [lindex $counted end] >= [lindex $out_edges end-1]} {
+        set counted [lrange $counted 0 end-1]
+    }
+    if {[llength $counted] < $cycles} {
+        error "tloop: only [expr {[llength $counted] - 1}] of $cycles cycles lie whole within the output's edges"
+    }
+    set counts [counts $out_edges $counted]
     set count_errors 0
     foreach count $counts modulus $moduli {
         if {$count ne {} && $count != $modulus} {

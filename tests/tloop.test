@@ -185,6 +185,30 @@ test record-aligned {counts meet the moduli loaded one edge after the modulator 
     list [dict get $result count_errors] [dict get $result moduli] [dict get $result counts]
 } -result {0 {24 25 24 24 26 23 25 24 25 24 23 26} {24 25 24 24 26 23 25 24 25 24 23 26}}
 
+test record-cut-after-fdiv {a record that stops just past an fdiv edge leaves that cycle uncounted} -body {
+    set table [loop_record 1]
+    set times [dict get $table time]
+    set fb [waveform::crossings $times [dict get $table v(fdiv)] 0.6 rise]
+    set last [lsearch -sorted -real -bisect $times [expr {[lindex $fb 12] + 20e-12}]]
+    foreach key [dict keys $table] {
+        dict set table $key [lrange [dict get $table $key] 0 $last]
+    }
+    set result [tloop::measure $table 1.2 12]
+    list [dict get $result count_errors] [llength [dict get $result counts]]
+} -result {0 11}
+
+test record-cut-short {a record that holds too few whole cycles fails} -body {
+    set table [loop_record 1]
+    set times [dict get $table time]
+    set fb [waveform::crossings $times [dict get $table v(fdiv)] 0.6 rise]
+    set ref [waveform::crossings $times [dict get $table v(ref)] 0.6 rise]
+    set last [lsearch -sorted -real -bisect $times [expr {max([lindex $fb 11], [lindex $ref 11]) + 20e-12}]]
+    foreach key [dict keys $table] {
+        dict set table $key [lrange [dict get $table $key] 0 $last]
+    }
+    tloop::measure $table 1.2 12
+} -returnCodes error -result {tloop: only 10 of 12 cycles lie whole within the output's edges}
+
 test record-late-load {a divider that loads the modulus set on the same edge gives count errors} -body {
     dict get [tloop::measure [loop_record 0] 1.2 12] count_errors
 } -result 11
