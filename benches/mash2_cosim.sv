@@ -39,12 +39,16 @@ module mash2_cosim (
   always @(rst_n or started or power_on_n)
     reset_n = started ? rst_n === 1'b1 : power_on_n;
 
-  // an extra sim_args entry such as "+word=20.5" picks another word
+  // an extra sim_args entry such as "+word=20.5" picks another word, and "+sample=2" starts
+  // the sequence at that sample of the plain modulator
+  int sample = 0;
+
   initial begin
     if ($value$plusargs("word=%f", requested))
       word = {5'($rtoi($floor(requested))),
               20'($rtoi((requested - $floor(requested)) * 1048576.0 + 0.5))};
-    image = preset_image(word, 0);
+    void'($value$plusargs("sample=%d", sample));
+    image = preset_image(word, sample);
   end
 
   // load on the first edge after reset

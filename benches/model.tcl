@@ -683,10 +683,10 @@ proc band_at {table time} {
 }
 
 # fdiv edges of a model run started at band and vc with the detector off
-proc fdiv_edges {runs osdi logic parameters band vc} {
+proc fdiv_edges {runs osdi logic parameters band vc {sample 0}} {
     global vdd
     model::deck $runs pilot $parameters -logic $logic -wrapper mash -stop 30e-9 -band $band -vc $vc \
-        -reference {} -pfd_start 1
+        -reference {} -pfd_start 1 -plusargs [list +sample=$sample]
     set table [dict get [model::run $runs pilot $osdi] table]
     return [waveform::crossings [waveform::column $table time] [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
 }
@@ -756,18 +756,37 @@ proc loop_runs {parameters groups} {
     }
     puts [format "start: band %d; transistors at vc %s V, model at vc %.4f V" $band [dict get $start vc] $vc]
 
-    # the first fdiv edge after the lead that the transistor runs take, so that the modulator has
-    # been clocked as often as theirs by the first compared cycle
+    # The model compares from its first fdiv edge after the lead that the transistor runs take.
+    # Its divider starts from another state than theirs, so it can reach that edge after another
+    # count of edges, and its modulator then starts that many samples further on, so that both
+    # compare the same moduli from the first cycle.
     set runs [file join $folder model_runs]
     set osdi [model::build_oscillator $runs]
     set mash [model::build_logic $runs mash2_cosim [list [file join $root rtl mash2.sv] [file join $root benches mash2_cosim.sv]]]
     set lead [expr {2 * $::tloop::pfd_lead + $start_error}]
-    set all_edges [fdiv_edges $runs $osdi $mash $parameters $band $vc]
-    set edges [lmap edge $all_edges {expr {$edge > $lead ? $edge : [continue]}}]
-    if {[llength $edges] == 0} {
-        error "loop bench: no fdiv edge in the model after [format %.2f [expr {$lead * 1e9}]] ns"
+    set transistor_index [dict get [tloop::placement $corner $word $band [dict get $start vc] $start_error] index]
+    set sample 0
+    for {set trial 0} {$trial < 3} {incr trial} {
+        set all_edges [fdiv_edges $runs $osdi $mash $parameters $band $vc $sample]
+        set index [lsearch -sorted -real -bisect $all_edges $lead]
+        incr index
+        if {$index >= [llength $all_edges]} {
+            error "loop bench: no fdiv edge in the model after [format %.2f [expr {$lead * 1e9}]] ns"
+        }
+        set needed [expr {$transistor_index - $index}]
+        if {$needed == $sample} {
+            break
+        }
+        if {$needed < 0} {
+            error "loop bench: the model's first compared fdiv edge is edge $index, after the transistors' edge $transistor_index, so the model's modulator cannot start where theirs does"
+        }
+        set sample $needed
     }
-    set ref_delay [expr {[lindex $edges 0] - $start_error}]
+    if {$needed != $sample} {
+        error "loop bench: no modulator start found that lines the model's moduli up with the transistors'"
+    }
+    puts "model compares from its fdiv edge $index with the modulator started at sample $sample, the transistors from their edge $transistor_index"
+    set ref_delay [expr {[lindex $all_edges $index] - $start_error}]
     set pfd_start [expr {$ref_delay - $::tloop::pfd_lead}]
 
     # settling run: oscillator and dividers from the model, the rest as transistors
@@ -777,7 +796,7 @@ proc loop_runs {parameters groups} {
         error "settling run: an fdiv edge falls between the detector's enable and the first reference edge"
     }
     model::deck $runs settling $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
-        -word $word -ref_delay $ref_delay -pfd_start $pfd_start -corner $corner
+        -word $word -ref_delay $ref_delay -pfd_start $pfd_start -corner $corner -plusargs [list +sample=$sample]
     set table [dict get [model::run $runs settling $osdi] table]
     set errors [phase_errors $table fdiv_pfd]
     if {[llength $errors] != $cycles} {
@@ -793,7 +812,8 @@ proc loop_runs {parameters groups} {
     set before [model::cpu_seconds]
     set stop [expr {$ref_delay + 9.5 / $f_ref}]
     model::deck $runs ten $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
-        -word $word -ref_delay $ref_delay -pfd_start $pfd_start -saves {v(n4) v(n3) v(n2) v(n1) v(n0)}
+        -word $word -ref_delay $ref_delay -pfd_start $pfd_start -saves {v(n4) v(n3) v(n2) v(n1) v(n0)} \
+        -plusargs [list +sample=$sample]
     set table [dict get [model::run $runs ten $osdi] table]
     count_check $table [dict get $parameters div_fdiv_delay]
     set model_errors [phase_errors $table fdiv]

@@ -408,6 +408,29 @@ proc ::tloop::start {corner word args} {
     return $result
 }
 
+# where a run from start_error compares first: its pre-run, and the index among the pre-run's
+# fdiv edges of the first edge after the lead, which is also how often the modulator has been
+# clocked before that cycle. The first reference edge comes start_error ahead of that edge and
+# the detector is enabled before both. A start with fdiv ahead needs no pre-run, because the
+# reference can wait for the edge, and gives an empty dict.
+proc ::tloop::placement {corner word band vc start_error} {
+    set vc [format %.5f $vc]
+    set lead [expr {2 * $::tloop::pfd_lead + max($start_error, 0)}]
+    set pre [known_prerun $corner $word $band $vc $lead]
+    if {$pre eq {} && $start_error > 0} {
+        set pre [prerun $corner $word $band $vc $lead]
+    }
+    if {$pre eq {}} {
+        return {}
+    }
+    set fb_edges [dict get $pre fb_edges]
+    set index [expr {[lsearch -sorted -real -bisect $fb_edges $lead] + 1}]
+    if {$index >= [llength $fb_edges]} {
+        error "tloop: no fdiv edge after [format %.2f [expr {$lead * 1e9}]] ns in the pre-run"
+    }
+    return [dict create pre $pre index $index]
+}
+
 # closed loop from a start error, on transistors. options: -power 1 adds the mean supply power
 # over whole reference cycles from reference edge -power_from (default 1) to the last.
 proc ::tloop::run {corner name word band vc cycles start_error args} {
@@ -419,21 +442,13 @@ proc ::tloop::run {corner name word band vc cycles start_error args} {
     set vdd [dict get $corner vdd]
     set vc [format %.5f $vc]
 
-    # first reference edge start_error ahead of an fdiv edge, the detector enabled before both.
-    # A start with fdiv ahead needs no pre-run, because the reference can wait for the edge.
-    set lead [expr {2 * $::tloop::pfd_lead + max($start_error, 0)}]
-    set pre [known_prerun $corner $word $band $vc $lead]
-    if {$pre eq {} && $start_error > 0} {
-        set pre [prerun $corner $word $band $vc $lead]
-    }
     set saves {v(ref) v(fdiv) v(out) v(xdut.vc) i(vsup33) i(vsup12) v(n4) v(n3) v(n2) v(n1) v(n0)}
     set setup [dict create band $band vc $vc word $word]
-    if {$pre ne {}} {
+    set place [placement $corner $word $band $vc $start_error]
+    if {$place ne {}} {
+        set pre [dict get $place pre]
         set fb_edges [dict get $pre fb_edges]
-        set index [expr {[lsearch -sorted -real -bisect $fb_edges $lead] + 1}]
-        if {$index >= [llength $fb_edges]} {
-            error "tloop: no fdiv edge after [format %.2f [expr {$lead * 1e9}]] ns in the pre-run"
-        }
+        set index [dict get $place index]
         set first_fb [lindex $fb_edges $index]
         set ref_delay [expr {$first_fb - $start_error}]
         set pfd_start [expr {min($ref_delay, $first_fb) - $::tloop::pfd_lead}]
