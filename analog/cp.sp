@@ -43,19 +43,27 @@ xmn2 sd vcn nd1 vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.35p as=4.35p pd=31.7u p
 xmn3 vc dn sd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; under 50 mv at 125 ua
 xmn4 vdum dnb sd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; dummy, equal to xmn3
 
-* dummy follower, complementary input
-* the nmos pair covers the top of the range and the pmos pair the bottom
+* dummy servo, complementary input
+* Nothing drives the dummy node but the two sources. The transconductor adds
+* its output to the down master, so the down current settles where it equals
+* the up current with the dummy at vc, at every vc and in every sample, and
+* no dummy offset is left to share charge at the switching. The nmos pair
+* covers the top of the range and the pmos pair the bottom. Both pair currents
+* that must leave nin are summed in one nmos mirror, because nin sits too low
+* for the nmos pair's own drain.
 xmatn tn ib vss vss sg13_lv_nmos w=80u l=2u ng=40 ad=12.2p as=12.2p pd=96.2u ps=96.2u ; 50 ua tail
-xma1 na vc tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; gm, so 5 ua of pump mismatch moves the dummy by a few mv
-xma2 vdum vdum tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; pair to xma1
-xma5 na na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; under 0.55 v so xma1 stays saturated at the top
-xma6 vdum na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; mirror of xma5
+xma1 na vc tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u
+xma2 nb vdum tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; pair to xma1
+xma5 na na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; under 0.55 v so the pair stays saturated at the top
+xma6 pa na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; mirror of xma5 into the sink
+xma9 nb nb vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; as xma5
+xma10 nin nb vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; sources the dummy side into nin
 xmatp tp vbp vdd12 vdd12 sg13_lv_pmos w=30u l=1u ng=10 ad=5.22p as=5.22p pd=39.5u ps=39.5u ; 50 ua tail
-xma3 pa vc tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; own well, lower threshold near the top
-xma4 vdum vdum tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; pair to xma3
-xma7 pa pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; low enough for xma3 at the bottom
-xma8 vdum pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; mirror of xma7
-xcdum vdum vss cap_cmim w=20u l=20u ; 0.6 pf holds the dummy through a pulse
+xma3 nin vc tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; own well, lower threshold near the top
+xma4 pa vdum tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; pair to xma3
+xma7 pa pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; sink diode, low enough for xma4 at the bottom
+xma8 nin pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; takes the vc side out of nin
+xcdum vdum vss cap_cmim w=37u l=37u ; 2 pf, puts the servo's unity gain well below the master's pole
 
 * hold decode
 xh1n h1n hold1 vdd12 vss sg13g2_inv_1
@@ -106,6 +114,7 @@ cw_sd sd vss 3f
 cw_vdum vdum vss 5f
 cw_na na vss 1f
 cw_pa pa vss 1f
+cw_nb nb vss 1f
 cw_tn tn vss 1f
 cw_tp tp vss 1f
 cw_vbp vbp vss 3f
