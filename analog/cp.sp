@@ -63,7 +63,7 @@ xma3 nin vc tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=3
 xma4 pa vdum tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; pair to xma3
 xma7 pa pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; sink diode, low enough for xma4 at the bottom
 xma8 nin pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; takes the vc side out of nin
-xcdum vdum vss cap_cmim w=37u l=37u ; 2 pf, puts the servo's unity gain well below the master's pole
+xcdum vdum vss cap_cmim w=52u l=52u ; 4 pf, puts the servo's unity gain well below the master's pole
 
 * hold decode
 xh1n h1n hold1 vdd12 vss sg13g2_inv_1
