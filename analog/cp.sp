@@ -14,11 +14,11 @@ xmbase sum ib vss vss sg13_lv_nmos w=60u l=2u ng=30 ad=9.28p as=9.28p pd=73.3u p
 xmsa sa ib vss vss sg13_lv_nmos w=20u l=2u ng=10 ad=3.48p as=3.48p pd=27.5u ps=27.5u ; 12.5 ua for codes 01 10 11
 xmsb sb ib vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=1.74p as=1.74p pd=13.7u ps=13.7u ; 6.25 ua for codes 10 11
 xmsc sc ib vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=1.74p as=1.74p pd=13.7u ps=13.7u ; 6.25 ua for code 11
-xmwa sum ena sa vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch, small drop at 12.5 ua
+xmwa sum icp1 sa vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch, small drop at 12.5 ua
+xmwa0 sum icp0 sa vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; with xmwa, on for any code but 00
 xmwb sum icp1 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as xmwa
-xmwc sum enc sc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as xmwa
-xena ena icp1 icp0 vdd12 vss sg13g2_or2_1
-xenc enc icp1 icp0 vdd12 vss sg13g2_and2_1
+xmwc sum icp1 swc vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; in series with xmwc0, on for code 11 only
+xmwc0 swc icp0 sc vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmwh pin free sum vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; stops the pump while held
 
 * pmos master, low-voltage cascode
@@ -66,15 +66,34 @@ xma8 nin pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10
 xcdum vdum vss cap_cmim w=52u l=52u ; 4 pf, puts the servo's unity gain well below the master's pole
 
 * hold decode
-xh1n h1n hold1 vdd12 vss sg13g2_inv_1
-xh0n h0n hold0 vdd12 vss sg13g2_inv_1
-xfree free hold1 hold0 vdd12 vss sg13g2_nor2_1
-xsell sell hold1 h0n vdd12 vss sg13g2_nor2_1
-xselm selm h1n hold0 vdd12 vss sg13g2_nor2_1
-xselh selh h1n h0n vdd12 vss sg13g2_nor2_1
-xsellb sellb sell vdd12 vss sg13g2_inv_1
-xselmb selmb selm vdd12 vss sg13g2_inv_1
-xselhb selhb selh vdd12 vss sg13g2_inv_1
+* The low tap needs only its nmos switch and the high tap only its pmos, so
+* sell and selhb are the only selects they take.
+xmh1p h1n hold1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmh1n h1n hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmh0p h0n hold0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmh0n h0n hold0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmfp1 fr1 hold1 vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; free = nor(hold1, hold0)
+xmfp2 free hold0 fr1 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmfn1 free hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmfn2 free hold0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmhp held free vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhn held free vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmlp1 sl1 hold1 vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; sell = nor(hold1, h0n)
+xmlp2 sell h0n sl1 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmln1 sell hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmln2 sell h0n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmmp1 sm1 h1n vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; selm = nor(h1n, hold0)
+xmmp2 selm hold0 sm1 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmmn1 selm h1n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmmn2 selm hold0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmbp1 selmb hold1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; selmb = nand(hold1, h0n)
+xmbp2 selmb h0n vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmbn1 selmb hold1 sb1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmbn2 sb1 h0n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhp1 selhb hold1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; selhb = nand(hold1, hold0)
+xmhp2 selhb hold0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhn1 selhb hold1 sh1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhn2 sh1 hold0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * hold levels, 7 5 5 7 divider, on only while held
 * The string draws 1 ma while held, so the filter current through it moves vc
@@ -88,18 +107,17 @@ xrl tapl vss vss rppd w=6u l=8.1u ; 7 units, 350 ohm, 6 um wide for 1 ma
 * hold switches
 * The taps reach vc through one series switch, and while the pump runs the
 * node between is held at the dummy level. The series switch then sees no
-* voltage, so no tap leakage reaches the filter at ff and 125 c.
-xany held free vdd12 vss sg13g2_inv_1
-xmsn vc held hnode vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.64p as=4.64p pd=34.3u ps=34.3u ; series switch, about 60 ohm
-xmsp vc free hnode vdd12 sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.12p as=8.12p pd=60.1u ps=60.1u ; twice xmsn, pmos half as strong
+* voltage, so no tap leakage reaches the filter at ff and 125 c. The pmos
+* bodies sit on that node, which takes the body effect off the middle level
+* where both switch types are weakest (ss and -40 c).
+xmsn vc held hnode vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=8.12p as=8.12p pd=60.1u ps=60.1u ; series switch
+xmsp vc free hnode hnode sg13_lv_pmos w=96u l=0.13u ng=24 ad=15.1p as=15.1p pd=112u ps=112u ; twice xmsn, pmos half as strong
 xmbn hnode free vdum vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries only tap leakage
 xmbp hnode held vdum vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as xmbn
 xmtln hnode sell tapl vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; about 100 ohm against the filter
-xmtlp hnode sellb tapl vdd12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; nmos does most of the work at 0.35 v
-xmtmn hnode selm tapm vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; as xmtln
-xmtmp hnode selmb tapm vdd12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; wider, pmos weak at mid supply
-xmthn hnode selh taph vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; as xmtln
-xmthp hnode selhb taph vdd12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; pmos does most of the work at the top
+xmtmn hnode selm tapm vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; under 1 kohm for the whole middle path at ss and -40 c
+xmtmp hnode selmb tapm hnode sg13_lv_pmos w=64u l=0.13u ng=16 ad=10.4p as=10.4p pd=77.2u ps=77.2u ; twice xmtmn
+xmthp hnode selhb taph hnode sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; as xmtln for the top
 
 * wire loads
 cw_pin pin vss 5f
@@ -124,15 +142,12 @@ cw_sum sum vss 3f
 cw_sa sa vss 1f
 cw_sb sb vss 1f
 cw_sc sc vss 1f
-cw_ena ena vss 1f
-cw_enc enc vss 1f
+cw_swc swc vss 1f
 cw_free free vss 2f
 cw_h1n h1n vss 1f
 cw_h0n h0n vss 1f
 cw_sell sell vss 1f
 cw_selm selm vss 1f
-cw_selh selh vss 1f
-cw_sellb sellb vss 1f
 cw_selmb selmb vss 1f
 cw_selhb selhb vss 1f
 cw_dtop dtop vss 2f
