@@ -1,39 +1,142 @@
 .subckt divctl vdd12 vss ck mo n4 n3 n2 n1 n0 step fdiv wclk
 
-* cycle boundary
-xbound bound bound_n ck mo vdd12 vdd12 vss sg13g2_dfrbp_1
-xtail tail tail_n ck bound vdd12 vdd12 vss sg13g2_dfrbp_1
-xwide wide bound tail vdd12 vss sg13g2_or2_1
+* Every flip-flop is a c2mos master and slave without reset, and each master
+* computes the next state itself. The masters are transparent while ck is low
+* and the slaves while it is high, so each stage samples on the rising pout
+* edge. Slave outputs float while ck is low, which is at most 1.7 ns at the
+* lowest pout rate.
+
+* clock phase
+xmckp ckb ck vdd12 vdd12 sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.87p as=0.87p pd=7.16u ps=7.16u ; drives fourteen clocked gates
+xmckn ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+
+* cycle boundary, bound = mo one cycle late
+xmbm1 bm1 mo vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmbm2 bm ck bm1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmbm3 bm ckb bm2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmbm4 bm2 mo vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmbs1 bs1 bm vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmbs2 bound ckb bs1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmbs3 bound ck bs2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmbs4 bs2 bm vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmbip bound_n bound vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmbin bound_n bound vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+
+* tail = bound one cycle late
+xmtm1 tm1 bound vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmtm2 tm ck tm1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmtm3 tm ckb tm2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmtm4 tm2 bound vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmts1 ts1 tm vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmts2 tail ckb ts1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmts3 tail ck ts2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmts4 ts2 tm vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmtip tail_n tail vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmtin tail_n tail vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
 
 * divided output, high for two pout cycles
-xfdiv fdiv fdiv_n ck wide vdd12 vdd12 vss sg13g2_dfrbp_2
+* the master is a clocked nand of bound_n and tail_n, so fdiv = bound or tail
+xmfm1 fm bound_n fm1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmfm2 fm tail_n fm1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmfm3 fm1 ck vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xmfm4 fm ckb fm2 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmfm5 fm2 bound_n fm3 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmfm6 fm3 tail_n vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmfs1 fs1 fm vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xmfs2 fdiv_n ckb fs1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xmfs3 fdiv_n ck fs2 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmfs4 fs2 fm vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmfop fdiv fdiv_n vdd12 vdd12 sg13_lv_pmos w=3.36u l=0.13u ng=2 ad=0.974p as=0.974p pd=7.88u ps=7.88u ; drives the detector and the logic
+xmfon fdiv fdiv_n vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.429p as=0.429p pd=3.54u ps=3.54u
 
 * phase step counter
 * k is loaded on the pout edge that launches fdiv, one cycle after the 2/3 cells took p, so the
-* load select has a whole cycle at 1.125 GHz. n must hold until fdiv has risen.
-xdec1 dec1 c1 c0 vdd12 vss sg13g2_and2_1
-xdec0 dec0 c1 c0_n vdd12 vss sg13g2_and2_1
-xload1 next1 dec1 n1 bound vdd12 vss sg13g2_mux2_1
-xload0 next0 dec0 n0 bound vdd12 vss sg13g2_mux2_1
-xcount1 c1 c1_n ck next1 vdd12 vdd12 vss sg13g2_dfrbp_1
-xcount0 c0 c0_n ck next0 vdd12 vdd12 vss sg13g2_dfrbp_1
-xbusy busy c1 c0 vdd12 vss sg13g2_or2_1
-xstep step step_n ck busy vdd12 vdd12 vss sg13g2_dfrbp_2
+* load select has a whole cycle at 1.125 GHz. n must hold until fdiv has risen. Each master is a
+* clocked and-or-invert of the load mux and the down count 3, 2, 1, 0:
+* c1 = bound ? n1 : c1 and c0, c0 = bound ? n0 : c1 and not c0.
+xm1m1 a1 bound vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm1m2 a1 n1 vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm1m3 a2 bound_n a1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm1m4 a2 c1 a1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm1m5 a2 c0 a1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm1m6 m1 ck a2 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm1m7 m1 ckb a3 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u ; four high
+xm1m8 a3 bound a4 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm1m9 a4 n1 vss vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm1m10 a3 bound_n a5 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm1m11 a5 c1 a6 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm1m12 a6 c0 vss vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm1s1 s11 m1 vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xm1s2 c1 ckb s11 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xm1s3 c1 ck s12 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xm1s4 s12 m1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xm1ip c1_n c1 vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xm1in c1_n c1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
 
-* watchdog clock
-xhalf wclk wclk_n ck wclk_n vdd12 vdd12 vss sg13g2_dfrbp_1
+xm0m1 b1 bound vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u ; as the c1 master
+xm0m2 b1 n0 vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm0m3 b2 bound_n b1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm0m4 b2 c1 b1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm0m5 b2 c0_n b1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm0m6 m0 ck b2 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xm0m7 m0 ckb b3 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm0m8 b3 bound b4 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm0m9 b4 n0 vss vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm0m10 b3 bound_n b5 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm0m11 b5 c1 b6 vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm0m12 b6 c0_n vss vss sg13_lv_nmos w=1.26u l=0.13u ng=1 ad=0.365p as=0.365p pd=3.1u ps=3.1u
+xm0s1 s01 m0 vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xm0s2 c0 ckb s01 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xm0s3 c0 ck s02 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xm0s4 s02 m0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xm0ip c0_n c0 vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xm0in c0_n c0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+
+* step while the count is not zero
+* the master is a clocked nand of c1_n and c0_n, so step = c1 or c0
+xmsm1 sm c1_n sm1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmsm2 sm c0_n sm1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmsm3 sm1 ck vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xmsm4 sm ckb sm2 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmsm5 sm2 c1_n sm3 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmsm6 sm3 c0_n vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmss1 ss1 sm vdd12 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xmss2 step_n ckb ss1 vdd12 sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.487p as=0.487p pd=3.94u ps=3.94u
+xmss3 step_n ck ss2 vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmss4 ss2 sm vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmsop step step_n vdd12 vdd12 sg13_lv_pmos w=3.36u l=0.13u ng=2 ad=0.974p as=0.974p pd=7.88u ps=7.88u ; drives the prescaler's step input
+xmson step step_n vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=0.429p as=0.429p pd=3.54u ps=3.54u
+
+* watchdog clock, pout divided by two
+xmwm1 wm1 wclk vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmwm2 wm ck wm1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmwm3 wm ckb wm2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmwm4 wm2 wclk vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmws1 ws1 wm vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmws2 wclk_n ckb ws1 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmws3 wclk_n ck ws2 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmws4 ws2 wm vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
+xmwop wclk wclk_n vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmwon wclk wclk_n vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
 
 * wire loads
-cw_bound bound vss 2f
+cw_ckb ckb vss 4f
+cw_bm bm vss 1f
+cw_bound bound vss 3f
+cw_bound_n bound_n vss 2f
+cw_tm tm vss 1f
 cw_tail tail vss 1f
-cw_wide wide vss 1f
-cw_dec1 dec1 vss 1f
-cw_dec0 dec0 vss 1f
-cw_next1 next1 vss 1f
-cw_next0 next0 vss 1f
+cw_tail_n tail_n vss 1f
+cw_fm fm vss 1f
+cw_fdiv_n fdiv_n vss 1f
+cw_m1 m1 vss 1f
+cw_m0 m0 vss 1f
 cw_c1 c1 vss 2f
 cw_c0 c0 vss 2f
+cw_c1_n c1_n vss 1f
 cw_c0_n c0_n vss 1f
-cw_busy busy vss 1f
+cw_sm sm vss 1f
+cw_step_n step_n vss 1f
+cw_wm wm vss 1f
 cw_wclk_n wclk_n vss 1f
 .ends
