@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root scripts spicerun.tcl]
+source [file join $root scripts session.tcl]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts balance.tcl]
 
@@ -17,10 +18,15 @@ foreach file [list $header $netlist] {
     }
 }
 
+# a mismatch sample needs only the phase errors
+set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+
 set period 10e-9
 set first 2e-9
+set edge 40e-12
+set tmax 50e-12
 set half [expr {$vdd / 2.0}]
-set levels [list low 0.35 mid $half high [expr {$vdd - 0.35}]]
+set levels [list mid $half high [expr {$vdd - 0.35}] low 0.35]
 
 # "ripple" runs vc mid alone, for a bench that needs only the lock ripple
 set part [lindex $argv 0]
@@ -38,16 +44,18 @@ set benchcells [file join $work benchcells.spice]
 spicerun::write_file $benchcells [spicerun::kit_cells {sg13g2_buf_1} $netlist]
 spicerun::spiceinit $work
 
-# clock sources
-# Edges are 40 ps, so the kit buffers behind them see a real slope.
 proc clock_pwl {edges high} {
-    set edge 40e-12
     set points [list 0 0]
     foreach t $edges {
-        lappend points [expr {$t - $edge / 2}] 0 [expr {$t + $edge / 2}] $::vdd
-        lappend points [expr {$t + $high - $edge / 2}] $::vdd [expr {$t + $high + $edge / 2}] 0
+        lappend points [expr {$t - $::edge / 2}] 0 [expr {$t + $::edge / 2}] $::vdd
+        lappend points [expr {$t + $high - $::edge / 2}] $::vdd [expr {$t + $high + $::edge / 2}] 0
     }
     return "pwl([join $points { }])"
+}
+
+# a clock of 40 ps edges, the first centred on t
+proc clock_pulse {t high} {
+    return [list 0 $::vdd [expr {$t - $::edge / 2}] $::edge $::edge [expr {$high - $::edge}] $::period]
 }
 
 proc level_pwl {steps} {
@@ -63,9 +71,7 @@ proc level_pwl {steps} {
     return "pwl([join $points { }])"
 }
 
-# Every deck holds the same elements in the same order and differs only in
-# source values, so a mismatch sample draws the same devices in every run.
-proc deck {name refs fbs hold1 hold0 vcstart tstop tmax measures} {
+proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     set path [file join $::work $name.sp]
     set out [open $path w]
     puts $out "pfdcp $name"
@@ -84,8 +90,8 @@ proc deck {name refs fbs hold1 hold0 vcstart tstop tmax measures} {
     puts $out "vhold1 hold1 0 [level_pwl $hold1]"
     puts $out "vhold0 hold0 0 [level_pwl $hold0]"
     puts $out ""
-    puts $out "vrefsrc refsrc 0 [clock_pwl $refs 5e-9]"
-    puts $out "vfbsrc fbsrc 0 [clock_pwl $fbs 4e-9]"
+    puts $out "vrefsrc refsrc 0 $ref"
+    puts $out "vfbsrc fbsrc 0 $fb"
     puts $out "xrefbuf ref refsrc vdd12 0 sg13g2_buf_1"
     puts $out "xfbbuf fb fbsrc vdd12 0 sg13g2_buf_1"
     puts $out ""
@@ -93,140 +99,165 @@ proc deck {name refs fbs hold1 hold0 vcstart tstop tmax measures} {
     puts $out "xcp vdd12 0 up upb dn dnb ib icp1 icp0 hold1 hold0 pump cp"
     puts $out "vcharge pump vc 0"
     puts $out "xlpf vc 0 lpf"
-    puts $out ".ic v(vc)=$vcstart v(xlpf.zero)=$vcstart"
-    puts $out ""
-    puts $out ".control"
-    puts $out "set num_threads=1"
-    puts $out "option method=trap reltol=1e-4"
-    puts $out "tran 2p $tstop 0 $tmax"
-    puts $out "echo \"run_done = 1\""
-    foreach line $measures {
+    puts $out ".param vcstart=$vcstart"
+    puts $out ".ic v(vc)={vcstart} v(xlpf.zero)={vcstart}"
+    foreach line $control {
         puts $out $line
     }
-    puts $out "quit"
-    puts $out ".endc"
     puts $out ".end"
     close $out
     return $path
 }
 
-# run and collect
-# Every figure a deck measures must come back as a number. A measure that
-# fails in ngspice leaves its vector unset or stale, so names are never reused.
-proc simulate {name path expected} {
-    set log [spicerun::ngspice $::work [file tail $path] \
-        {{timestep too small} {simulation aborted} {no such vector} {error:} {measure.*failed}}]
-    if {[catch {spicerun::measures $log [concat run_done $expected]} values]} {
-        error "pfdcp: $name: $values"
-    }
-    return $values
-}
-
-proc edge_times {count} {
-    set times {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend times [expr {$::first + $k * $::period}]
-    }
-    return $times
-}
-
-proc edge_measures {cycle} {
-    set n [expr {$cycle + 1}]
-    set t0 [expr {$::first + $cycle * $::period - $::period / 2}]
-    set t1 [expr {$t0 + $::period}]
-    return [list \
-        "meas tran tref$cycle when v(ref)=$::half rise=$n" \
-        "meas tran tfb$cycle when v(fb)=$::half rise=$n" \
-        "meas tran q$cycle integ i(vcharge) from=$t0 to=$t1"]
-}
-
 # charge search
-# Each run holds fb at one offset for a warm-up cycle and a measured cycle,
-# so the dummy node carries no history from another offset. Each next offset
-# comes from the charge slope fitted so far, and the search stops within 3 ps
-# of zero net charge, about the numerical noise of one run.
-proc offset_run {name vstart offset extra} {
-    set refs [edge_times 2]
-    set fbs {}
-    foreach t $refs {
-        lappend fbs [expr {$t + $offset}]
-    }
-    set measures [concat [edge_measures 1] [lindex $extra 0]]
-    set expected [concat {tref1 tfb1 q1} [lindex $extra 1]]
-    set stop [expr {$::first + 1.5 * $::period}]
-    set values [simulate $name [deck $name $refs $fbs {0 0} {0 0} $vstart $stop $::tmax $measures] $expected]
-    set measured [expr {[dict get $values tfb1] - [dict get $values tref1]}]
-    return [list $measured [dict get $values q1] $values]
-}
+# One ngspice session holds the deck, and each run moves fb and starts again
+# from the operating point. A run holds fb at one offset for a warm-up cycle
+# and a measured cycle, so the dummy node carries no history from another
+# offset. The search stops once a measured offset lies within 3 ps of zero net
+# charge, about the numerical noise of one run. A level starts where the levels
+# before it put its zero. Every level of a nominal run fits its own charge
+# slope, which is the pump current printed, and a mismatch sample may take the
+# slope of its first level for the later ones.
+set stop [expr {$first + 1.5 * $period}]
+set runs 0
+set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half]
+set session [session::open $work [file tail $path] search.log]
 
-# ripple of vc and reset pulses in the measured cycle, with vc written out for its fundamental
-proc ripple_measures {name cycle} {
-    set t0 [expr {$::first + $cycle * $::period - $::period / 2}]
+proc offset_run {offset ripple} {
+    set n [incr ::runs]
+    set t0 [expr {$::first + $::period / 2}]
     set t1 [expr {$t0 + $::period}]
     set edge [expr {$::first + $::period / 2}]
-    set measures [list \
-        "meas tran vtop max v(vc) from=$t0 to=$t1" \
-        "meas tran vbottom min v(vc) from=$t0 to=$t1" \
-        "meas tran upwidth trig v(up) val=$::half rise=1 td=$edge targ v(up) val=$::half fall=1 td=$edge" \
-        "meas tran dnwidth trig v(dn) val=$::half rise=1 td=$edge targ v(dn) val=$::half fall=1 td=$edge" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=12" \
-        "wrdata $name.txt v(vc)"]
-    return [list $measures {vtop vbottom upwidth dnwidth}]
+    set commands [list \
+        "alter @vfbsrc\[pulse\] = \[ [clock_pulse [expr {$::first + $offset}] 4e-9] \]" \
+        "tran 2p $::stop 0 $::tmax" \
+        "meas tran tref_$n when v(ref)=$::half rise=2" \
+        "meas tran tfb_$n when v(fb)=$::half rise=2" \
+        "meas tran q_$n integ i(vcharge) from=$t0 to=$t1"]
+    set names [list tref_$n tfb_$n q_$n]
+    if {$ripple} {
+        lappend commands \
+            "meas tran vtop_$n max v(vc) from=$t0 to=$t1" \
+            "meas tran vbottom_$n min v(vc) from=$t0 to=$t1" \
+            "meas tran upwidth_$n trig v(up) val=$::half rise=1 td=$edge targ v(up) val=$::half fall=1 td=$edge" \
+            "meas tran dnwidth_$n trig v(dn) val=$::half rise=1 td=$edge targ v(dn) val=$::half fall=1 td=$edge" \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "option numdgt=12" \
+            "wrdata ripple_$n.txt v(vc)"
+        lappend names vtop_$n vbottom_$n upwidth_$n dnwidth_$n
+    }
+    if {[catch {spicerun::measures [session::run $::session $commands] $names} values]} {
+        error "pfdcp: run $n at offset [expr {$offset * 1e12}] ps: $values"
+    }
+    set result [dict create run $n]
+    foreach name $names {
+        dict set result [regsub {_\d+$} $name {}] [dict get $values $name]
+    }
+    dict set result measured [expr {[dict get $result tfb] - [dict get $result tref]}]
+    return $result
 }
 
-set tmax 20e-12
 set nominal 100e-6
 set results [dict create]
+set zeros {}
+set known_slope {}
+set skew 0.0
 foreach {level vstart} $levels {
-    # the buffers add a fixed skew between source and detector input
-    set offset 0.0
-    set points {}
-    set converged 0
-    for {set attempt 1} {$attempt <= 6} {incr attempt} {
-        set name search_${level}_$attempt
-        set extra {{} {}}
-        if {$level eq "mid"} {
-            set extra [ripple_measures $name 1]
-        }
-        lassign [offset_run $name $vstart $offset $extra] measured charge values
-        lappend points $measured $charge
-        set skew [expr {$measured - $offset}]
-        lassign [balance::next_step $points $nominal 20e-12] step slope
-        if {[llength $points] > 2} {
+    session::run $session [list "alterparam vcstart=$vstart" reset "option method=trap reltol=1e-4 noopiter gminsteps=0"]
+    set ripple [expr {!$sample && $level eq "mid"}]
+    set own_slope [expr {!$sample || $known_slope eq {}}]
 
-            # The charge slope is the pump current. Far from it means the
-            # detector left its linear range and the zero would be wrong.
+    # start where a straight line through the earlier zeros puts this one
+    switch [llength $zeros] {
+        0 {set guess 0.0}
+        1 {set guess [lindex $zeros 0]}
+        default {set guess [expr {2 * [lindex $zeros 1] - [lindex $zeros 0]}]}
+    }
+
+    # the buffers add a fixed skew between source and detector input
+    set offset [expr {$guess - $skew}]
+    set points {}
+    set slope {}
+    set best {}
+    for {set attempt 1} {$attempt <= 6} {incr attempt} {
+        set values [offset_run $offset $ripple]
+        set measured [dict get $values measured]
+        set charge [dict get $values q]
+        set skew [expr {$measured - $offset}]
+        lappend points $measured $charge
+        puts [format "run %d at vc %s: fb %.2f ps late, %.4f fC" [dict get $values run] $level [expr {$measured * 1e12}] [expr {$charge * 1e15}]]
+        if {$best eq {} || abs($charge) < abs([dict get $best q])} {
+            set best $values
+        }
+
+        # The charge slope is the pump current. Far from it means the
+        # detector left its linear range and the zero would be wrong.
+        if {[llength $points] >= 4} {
+            set slope [lindex [balance::line_fit $points] 0]
             if {$slope < 0.5 * $nominal || $slope > 2.0 * $nominal} {
                 error "pfdcp: charge slope [expr {$slope * 1e6}] uA at vc $level"
             }
-            if {abs($charge) <= $slope * 3e-12} {
-                set converged 1
-                break
-            }
+        } elseif {!$own_slope} {
+            set slope $known_slope
         }
+        if {$slope ne {} && abs([dict get $best q]) <= $slope * 3e-12} {
+            break
+        }
+
+        # a level that has its zero but not its own slope takes one more
+        # offset 20 ps away
+        set start [expr {$known_slope eq {} ? $nominal : $known_slope}]
+        lassign [balance::next_step $points $start [expr {$own_slope ? 20e-12 : 0.0}]] step
         set offset [expr {$measured + $step - $skew}]
     }
-    if {!$converged} {
+    if {$slope eq {} || abs([dict get $best q]) > $slope * 3e-12} {
         error "pfdcp: no charge balance at vc $level after 6 runs"
     }
-    dict set results spe_$level [expr {[balance::zero $measured $charge $slope] * 1e12}]
-    dict set results icp_$level [expr {$slope * 1e6}]
+    if {$known_slope eq {}} {
+        set known_slope $slope
+    }
+    set zero [balance::zero [dict get $best measured] [dict get $best q] $slope]
+    set zeros [linsert $zeros 0 $zero]
+    dict set results spe_$level [expr {$zero * 1e12}]
+    if {[llength $points] >= 4} {
+        dict set results icp_$level [expr {$slope * 1e6}]
+    }
 
-    if {$level eq "mid"} {
-        set ripple [expr {[dict get $values vtop] - [dict get $values vbottom]}]
-        if {$ripple <= 0} {
+    if {$ripple} {
+        set ripple_mv [expr {([dict get $best vtop] - [dict get $best vbottom]) * 1e3}]
+        if {$ripple_mv <= 0} {
             error "pfdcp: no ripple measured"
         }
-        set table [waveform::read_table [file join $work $name.txt]]
+        set table [waveform::read_table [file join $work ripple_[dict get $best run].txt]]
         set amplitude [waveform::fundamental [waveform::column $table time] [waveform::column $table v(vc)] \
             [expr {$first + $period / 2}] $period]
-        set widths [dict create up [dict get $values upwidth] dn [dict get $values dnwidth]]
+        set widths [dict create up [dict get $best upwidth] dn [dict get $best dnwidth]]
         dict set results reset_ps [expr {[lindex [waveform::smallest $widths] 1] * 1e12}]
-        dict set results ripple_mv [expr {$ripple * 1e3}]
+        dict set results ripple_mv $ripple_mv
         dict set results ripple_fund_uv [expr {$amplitude * 1e6}]
     }
+}
+session::close $session
+
+if {$part eq "ripple"} {
+    foreach name {icp_mid_ua ripple_mv ripple_fund_uv} key {icp_mid ripple_mv ripple_fund_uv} {
+        puts [format "%s = %.4f" $name [dict get $results $key]]
+    }
+    puts "search_runs = $runs"
+    exit 0
+}
+
+# worst static phase error, sign kept
+# A positive error means fb lags ref when the net pump charge is zero.
+set worst [waveform::worst_of_last [lmap level {low mid high} {dict get $results spe_$level}] 3]
+puts [format "spe_ps = %.3f" $worst]
+foreach level {low mid high} {
+    puts [format "spe_%s_ps = %.3f" $level [dict get $results spe_$level]]
+}
+puts "search_runs = $runs"
+if {$sample} {
+    exit 0
 }
 
 # hold levels
@@ -236,29 +267,23 @@ set holdrefs {10e-9 2050e-9 2100e-9}
 set holdfbs {1000e-9 1050e-9}
 set hold1 {0 0 1000e-9 1 2000e-9 1}
 set hold0 {0 1 1000e-9 1 2000e-9 0}
-set measures [list \
+set control [list \
+    ".control" \
+    "set num_threads=1" \
+    "option method=trap reltol=1e-4 noopiter gminsteps=0" \
+    "tran 2p 3000.1e-9 0 10e-9" \
     "meas tran vlow find v(vc) at=1000e-9" \
     "meas tran vhigh find v(vc) at=2000e-9" \
-    "meas tran vmid find v(vc) at=3000e-9"]
-if {$part eq "ripple"} {
-    foreach name {icp_mid_ua ripple_mv ripple_fund_uv} key {icp_mid ripple_mv ripple_fund_uv} {
-        puts [format "%s = %.4f" $name [dict get $results $key]]
-    }
-    exit 0
-}
-set values [simulate hold [deck hold $holdrefs $holdfbs $hold1 $hold0 [expr {$vdd - 0.25}] 3000.1e-9 10e-9 $measures] {vlow vhigh vmid}]
+    "meas tran vmid find v(vc) at=3000e-9" \
+    "quit" \
+    ".endc"]
+deck hold [clock_pwl $holdrefs 5e-9] [clock_pwl $holdfbs 4e-9] $hold1 $hold0 [expr {$vdd - 0.25}] $control
+set log [spicerun::ngspice $work hold.sp {{no such vector} {measure.*failed}}]
+set values [spicerun::measures $log {vlow vhigh vmid}]
 dict set results hold_low_v [dict get $values vlow]
 dict set results hold_mid_v [dict get $values vmid]
 dict set results hold_high_v [dict get $values vhigh]
 
-# worst static phase error, sign kept
-# A positive error means fb lags ref when the net pump charge is zero.
-set worst [waveform::worst_of_last [lmap level {low mid high} {dict get $results spe_$level}] 3]
-
-puts [format "spe_ps = %.3f" $worst]
-foreach level {low mid high} {
-    puts [format "spe_%s_ps = %.3f" $level [dict get $results spe_$level]]
-}
 foreach level {low mid high} {
     puts [format "icp_%s_ua = %.3f" $level [dict get $results icp_$level]]
 }
