@@ -17,6 +17,14 @@ set settle_cycles 8
 set judged_cycles 16
 set counted_cycles 8
 
+# "count" runs the counting at the rating's ends alone, as a bench of its own
+# beside the phase steps
+set part [lindex $argv 0]
+if {$part ni {{} count}} {
+    puts stderr "prescaler: unknown part $part"
+    exit 2
+}
+
 spicerun::spiceinit $folder
 
 # ports of the block, from its own file
@@ -226,6 +234,39 @@ proc judge {name frequency cycles} {
     return [expr {[llength $wrong] / 3}]
 }
 
+# counting alone, no steps
+if {$part eq "count"} {
+    set count_errors 0
+    set runs 0
+    set begin [expr {$ramp + $startup}]
+    foreach frequency $counted_runs {
+        set name [format count_%03.0f [expr {$frequency / 1e7}]]
+        set stop [expr {$begin + ($counted_cycles + 2) * 4 / $frequency}]
+        spicerun::ngspice $folder [tran_deck $name $frequency 0 $stop]
+        set cycles [pout_cycles [waveform::read_table [file join $folder $name.txt]] $begin]
+        if {[llength $cycles] < $counted_cycles} {
+            error "$name: [llength $cycles] cycles of $counted_cycles"
+        }
+        set errors [judge $name $frequency $cycles]
+
+        # The step counter has no reset and issues what it held at power-up
+        # until the first cycle boundary loads k, so steps count from the
+        # second divider cycle on.
+        set steps [tcl::mathop::+ {*}[lmap cycle [lrange $cycles 4 end] {dict get $cycle stepped}]]
+        if {$steps != 0} {
+            error "$name: step was high at $steps pout edges with k = 0"
+        }
+        puts "$name: [llength $cycles] cycles, $errors count errors"
+        incr count_errors $errors
+        incr runs
+    }
+    if {$runs != [llength $counted_runs]} {
+        error "not every run was judged"
+    }
+    puts "count_errors = $count_errors"
+    exit 0
+}
+
 # rest states
 set rest [run_rest]
 set vce [dict create]
@@ -281,26 +322,7 @@ foreach frequency $stepped_runs {
     incr runs
 }
 
-# counting alone, no steps
-foreach frequency $counted_runs {
-    set name [format count_%03.0f [expr {$frequency / 1e7}]]
-    set stop [expr {$begin + ($counted_cycles + 1) * 4 / $frequency}]
-    spicerun::ngspice $folder [tran_deck $name $frequency 0 $stop]
-    set cycles [pout_cycles [waveform::read_table [file join $folder $name.txt]] $begin]
-    if {[llength $cycles] < $counted_cycles} {
-        error "$name: [llength $cycles] cycles of $counted_cycles"
-    }
-    set errors [judge $name $frequency $cycles]
-    set steps [tcl::mathop::+ {*}[lmap cycle $cycles {dict get $cycle stepped}]]
-    if {$steps != 0} {
-        error "$name: step was high at $steps pout edges with k = 0"
-    }
-    puts "$name: [llength $cycles] cycles, $errors count errors"
-    incr count_errors $errors
-    incr runs
-}
-
-if {$runs != [llength $stepped_runs] + [llength $counted_runs] || [dict size $shortest_pulses] != [llength $stepped_runs]} {
+if {$runs != [llength $stepped_runs] || [dict size $shortest_pulses] != [llength $stepped_runs]} {
     error "not every run was judged"
 }
 
