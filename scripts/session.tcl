@@ -9,6 +9,7 @@ namespace eval ::session {
         {mismatched xspice}
         {unable to open}
         {singular matrix}
+        {no such file}
         {no such vector}
         {measure.*failed}
         {^\s*\S+\s*=\s*failed}

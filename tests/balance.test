@@ -56,6 +56,11 @@ test step-first-minimum {a short first step grows to the minimum, keeping its si
     list [near $down -20e-12 1e-18] [near $up 20e-12 1e-18]
 } -result {1 1}
 
+test step-first-free {with no minimum a short first step stays short} -body {
+    lassign [balance::next_step {0 0.1e-15} 100e-6 0.0] step
+    near $step -1e-12 1e-18
+} -result 1
+
 test step-fitted {later steps use the fitted slope} -body {
     lassign [balance::next_step {0 -2e-15 20e-12 2e-15} 100e-6 20e-12] step slope
     list [near $step -10e-12 1e-18] [near $slope 200e-6 1e-12]
