@@ -4,24 +4,37 @@
 * Each side is a flip-flop with its input tied high: y is precharged while the
 * clock is low and pulled down by rst, and qb falls on a rising clock edge
 * while y is high. An edge that arrives during reset is lost, as in any
-* tri-state detector.
-xmupr au rst vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u ; off in reset, so the precharge never fights xmunr
-xmupc yu ref au vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+* tri-state detector. Weak keepers hold y and qb, so that a clock stopped
+* at either level leaves no node floating at ff and 125 c.
+xmupr pcu rst vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u ; off in reset, so the precharge never fights xmunr
+xmupc yu ref pcu vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
 xmunr yu rst vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
 xmupo qbu yu vdd12 vdd12 sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.325p as=0.325p pd=2.82u ps=2.82u ; ends the pulse
 xmunc qbu ref bu vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u ; starts the pulse
 xmuny bu yu vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u
 xmuqp qu qbu vdd12 vdd12 sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.325p as=0.325p pd=2.82u ps=2.82u
 xmuqn qu qbu vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u
+xmuyp yku yu vdd12 vdd12 sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xmuyn yku yu vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+xmukp yu yku vdd12 vdd12 sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to the reset
+xmukn yu yku vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to the precharge
+xmuqkp qbu qu vdd12 vdd12 sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to the clocked pull-down
+xmuqkn qbu qu vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to xmupo
 
-xmdpr ad rst vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u ; as the up side
-xmdpc yd fb ad vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
+xmdpr pcd rst vdd12 vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u ; as the up side
+xmdpc yd fb pcd vdd12 sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.244p as=0.244p pd=2.26u ps=2.26u
 xmdnr yd rst vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.122p as=0.122p pd=1.42u ps=1.42u
 xmdpo qbd yd vdd12 vdd12 sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.325p as=0.325p pd=2.82u ps=2.82u
 xmdnc qbd fb bd vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u
 xmdny bd yd vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u
 xmdqp qd qbd vdd12 vdd12 sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.325p as=0.325p pd=2.82u ps=2.82u
 xmdqn qd qbd vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u
+xmdyp ykd yd vdd12 vdd12 sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xmdyn ykd yd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+xmdkp yd ykd vdd12 vdd12 sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to the reset
+xmdkn yd ykd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to the precharge
+xmdqkp qbd qd vdd12 vdd12 sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to the clocked pull-down
+xmdqkn qbd qd vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u ; weak, loses to xmdpo
 
 * reset with delay
 * Both states set gives r. The three slow inverters keep both pump halves on
@@ -73,6 +86,8 @@ xmle4 le1 dn vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2 ad=0.418p as=0.418p pd=4.
 * wire loads
 cw_yu yu vss 1f
 cw_yd yd vss 1f
+cw_yku yku vss 0.5f
+cw_ykd ykd vss 0.5f
 cw_qbu qbu vss 2f
 cw_qbd qbd vss 2f
 cw_qu qu vss 2f
