@@ -99,8 +99,11 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     puts $out "xcp vdd12 0 up upb dn dnb ib icp1 icp0 hold1 hold0 pump cp"
     puts $out "vcharge pump vc 0"
     puts $out "xlpf vc 0 lpf"
-    puts $out ".param vcstart=$vcstart"
-    puts $out ".ic v(vc)={vcstart} v(xlpf.zero)={vcstart}"
+    puts $out "* vc is set through 1 Mohm from a bench source, so that the operating point"
+    puts $out "* fixes it however it converges. While vc ripples by a millivolt the path"
+    puts $out "* carries a few pA, far below the charge the search resolves."
+    puts $out "vset set 0 $vcstart"
+    puts $out "xrset vc set 0 rhigh w=0.5u l=368u"
     foreach line $control {
         puts $out $line
     }
@@ -122,8 +125,9 @@ set stop [expr {$first + 1.5 * $period}]
 set runs 0
 set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half]
 set session [session::open $work [file tail $path] search.log]
+session::run $session {{option method=trap reltol=1e-4}}
 
-proc offset_run {offset ripple} {
+proc offset_run {offset ripple vstart} {
     set n [incr ::runs]
     set t0 [expr {$::first + $::period / 2}]
     set t1 [expr {$t0 + $::period}]
@@ -133,8 +137,9 @@ proc offset_run {offset ripple} {
         "tran 2p $::stop 0 $::tmax" \
         "meas tran tref_$n when v(ref)=$::half rise=2" \
         "meas tran tfb_$n when v(fb)=$::half rise=2" \
-        "meas tran q_$n integ i(vcharge) from=$t0 to=$t1"]
-    set names [list tref_$n tfb_$n q_$n]
+        "meas tran q_$n integ i(vcharge) from=$t0 to=$t1" \
+        "meas tran vstart_$n find v(vc) at=0"]
+    set names [list tref_$n tfb_$n q_$n vstart_$n]
     if {$ripple} {
         lappend commands \
             "meas tran vtop_$n max v(vc) from=$t0 to=$t1" \
@@ -155,6 +160,9 @@ proc offset_run {offset ripple} {
         dict set result [regsub {_\d+$} $name {}] [dict get $values $name]
     }
     dict set result measured [expr {[dict get $result tfb] - [dict get $result tref]}]
+    if {abs([dict get $result vstart] - $vstart) > 5e-3} {
+        error "pfdcp: run $n started at vc [dict get $result vstart] V, not $vstart V"
+    }
     return $result
 }
 
@@ -164,7 +172,7 @@ set zeros {}
 set known_slope {}
 set skew 0.0
 foreach {level vstart} $levels {
-    session::run $session [list "alterparam vcstart=$vstart" reset "option method=trap reltol=1e-4 noopiter gminsteps=0"]
+    session::run $session [list "alter vset = $vstart"]
     set ripple [expr {!$sample && $level eq "mid"}]
     set own_slope [expr {!$sample || $known_slope eq {}}]
 
@@ -181,7 +189,7 @@ foreach {level vstart} $levels {
     set slope {}
     set best {}
     for {set attempt 1} {$attempt <= 6} {incr attempt} {
-        set values [offset_run $offset $ripple]
+        set values [offset_run $offset $ripple $vstart]
         set measured [dict get $values measured]
         set charge [dict get $values q]
         set skew [expr {$measured - $offset}]
@@ -205,10 +213,13 @@ foreach {level vstart} $levels {
             break
         }
 
-        # a level that has its zero but not its own slope takes one more
-        # offset 20 ps away
+        # A level that needs its own slope takes its second offset at least
+        # 20 ps from the first, so that the printed pump current is fitted
+        # over a span well above the noise, or 5 ps in a sample, which prints
+        # no current and needs the slope only for the last few picoseconds.
         set start [expr {$known_slope eq {} ? $nominal : $known_slope}]
-        lassign [balance::next_step $points $start [expr {$own_slope ? 20e-12 : 0.0}]] step
+        set minimum [expr {!$own_slope ? 0.0 : $sample ? 5e-12 : 20e-12}]
+        lassign [balance::next_step $points $start $minimum] step
         set offset [expr {$measured + $step - $skew}]
     }
     if {$slope eq {} || abs([dict get $best q]) > $slope * 3e-12} {
@@ -261,20 +272,21 @@ if {$sample} {
 }
 
 # hold levels
-# Each code starts from a wrong vc and is read 1 us later. up or dn is held
-# asserted against the hold all the while, so the pump must be ignored.
-set holdrefs {10e-9 2050e-9 2100e-9}
-set holdfbs {1000e-9 1050e-9}
-set hold1 {0 0 1000e-9 1 2000e-9 1}
-set hold0 {0 1 1000e-9 1 2000e-9 0}
+# The pump runs free for 10 ns from a wrong vc, then each code is read 1 us
+# after it is set. up or dn is held asserted against the hold all the while,
+# so the pump must be ignored.
+set holdrefs {10e-9 2060e-9 2110e-9}
+set holdfbs {1010e-9 1060e-9}
+set hold1 {0 0 1010e-9 1 2010e-9 1}
+set hold0 {0 0 10e-9 1 1010e-9 1 2010e-9 0}
 set control [list \
     ".control" \
     "set num_threads=1" \
-    "option method=trap reltol=1e-4 noopiter gminsteps=0" \
-    "tran 2p 3000.1e-9 0 10e-9" \
-    "meas tran vlow find v(vc) at=1000e-9" \
-    "meas tran vhigh find v(vc) at=2000e-9" \
-    "meas tran vmid find v(vc) at=3000e-9" \
+    "option method=trap reltol=1e-4" \
+    "tran 2p 3010.1e-9 0 10e-9" \
+    "meas tran vlow find v(vc) at=1010e-9" \
+    "meas tran vhigh find v(vc) at=2010e-9" \
+    "meas tran vmid find v(vc) at=3010e-9" \
     "quit" \
     ".endc"]
 deck hold [clock_pwl $holdrefs 5e-9] [clock_pwl $holdfbs 4e-9] $hold1 $hold0 [expr {$vdd - 0.25}] $control
@@ -284,12 +296,20 @@ dict set results hold_low_v [dict get $values vlow]
 dict set results hold_mid_v [dict get $values vmid]
 dict set results hold_high_v [dict get $values vhigh]
 
+# largest distance from the string's own taps, 7, 12 and 17 of 24 units
+set errors [dict create]
+foreach level {low mid high} units {7 12 17} {
+    dict set errors $level [expr {abs([dict get $results hold_${level}_v] - $units / 24.0 * $vdd) * 1e3}]
+}
+dict set results hold_err_mv [lindex [waveform::largest $errors] 1]
+
 foreach level {low mid high} {
     puts [format "icp_%s_ua = %.3f" $level [dict get $results icp_$level]]
 }
 foreach level {low mid high} {
     puts [format "hold_%s_v = %.4f" $level [dict get $results hold_${level}_v]]
 }
+puts [format "hold_err_mv = %.2f" [dict get $results hold_err_mv]]
 puts [format "reset_ps = %.1f" [dict get $results reset_ps]]
 puts [format "ripple_mv = %.4f" [dict get $results ripple_mv]]
 puts [format "ripple_fund_uv = %.3f" [dict get $results ripple_fund_uv]]
