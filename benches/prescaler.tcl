@@ -297,7 +297,7 @@ set running [dict create 27 {} 12p {}]
 set begin [expr {$ramp + $startup}]
 foreach frequency $stepped_runs {
     set name [format step_%03.0f [expr {$frequency / 1e7}]]
-    set stop [expr {$begin + ($settle_cycles + $judged_cycles + 3) * 4.375 / $frequency}]
+    set stop [expr {$begin + ($settle_cycles + $judged_cycles + 2) * 4.375 / $frequency}]
     spicerun::ngspice $folder [tran_deck $name $frequency 1 $stop]
     set table [waveform::read_table [file join $folder $name.txt]]
     set cycles [pout_cycles $table $begin]
