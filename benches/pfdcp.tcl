@@ -176,15 +176,8 @@ foreach {level vstart} $levels {
     set ripple [expr {!$sample && $level eq "mid"}]
     set own_slope [expr {!$sample || $known_slope eq {}}]
 
-    # start where a straight line through the earlier zeros puts this one
-    switch [llength $zeros] {
-        0 {set guess 0.0}
-        1 {set guess [lindex $zeros 0]}
-        default {set guess [expr {2 * [lindex $zeros 1] - [lindex $zeros 0]}]}
-    }
-
     # the buffers add a fixed skew between source and detector input
-    set offset [expr {$guess - $skew}]
+    set offset [expr {[balance::start $zeros] - $skew}]
     set points {}
     set slope {}
     set best {}
@@ -229,7 +222,7 @@ foreach {level vstart} $levels {
         set known_slope $slope
     }
     set zero [balance::zero [dict get $best measured] [dict get $best q] $slope]
-    set zeros [linsert $zeros 0 $zero]
+    lappend zeros $zero
     dict set results spe_$level [expr {$zero * 1e12}]
     if {[llength $points] >= 4} {
         dict set results icp_$level [expr {$slope * 1e6}]

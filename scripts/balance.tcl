@@ -56,3 +56,29 @@ proc ::balance::next_step {points nominal minimum} {
     set slope [lindex [line_fit $points] 0]
     return [list [expr {-$charge / $slope}] $slope]
 }
+
+# where a level's search starts, from the zeros found so far; the levels are
+# visited at the middle of the range, then one end, then the other end, which
+# a straight line through the first two puts at twice the middle less the end
+proc ::balance::start {zeros} {
+    switch [llength $zeros] {
+        0 {return 0.0}
+        1 {return [lindex $zeros 0]}
+        2 {return [expr {2 * [lindex $zeros 0] - [lindex $zeros 1]}]}
+        default {error "balance: [llength $zeros] earlier zeros, at most 2 expected"}
+    }
+}
+
+# the point of {x y x y ...} nearest to zero charge, as {x y}
+proc ::balance::nearest {points} {
+    if {[llength $points] < 2 || [llength $points] % 2} {
+        error "balance: no points, or an odd number of coordinates"
+    }
+    set best {}
+    foreach {x y} $points {
+        if {$best eq {} || abs($y) < abs([lindex $best 1])} {
+            set best [list $x $y]
+        }
+    }
+    return $best
+}

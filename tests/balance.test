@@ -70,6 +70,30 @@ test step-empty {no point fails} -body {
     balance::next_step {} 100e-6 20e-12
 } -returnCodes error -match glob -result {*no point*}
 
+test start-none {the first level starts at zero offset} -body {
+    balance::start {}
+} -result 0.0
+
+test start-second {the second level starts at the first zero} -body {
+    balance::start {12e-12}
+} -result 12e-12
+
+test start-third {the third level starts on the line through the first two, on the far side} -body {
+    list [near [balance::start {10e-12 25e-12}] -5e-12 1e-18] [near [balance::start {25e-12 10e-12}] 40e-12 1e-18]
+} -result {1 1}
+
+test start-too-many {three earlier zeros fail} -body {
+    balance::start {1 2 3}
+} -returnCodes error -match glob -result {*at most 2*}
+
+test nearest-either-order {the smallest charge is picked whether it comes first or last, sign ignored} -body {
+    list [balance::nearest {0 -3e-15 10e-12 1e-16 20e-12 2e-15}] [balance::nearest {20e-12 2e-15 10e-12 -1e-16 0 -3e-15}]
+} -result {{10e-12 1e-16} {10e-12 -1e-16}}
+
+test nearest-garbled {an odd list fails} -body {
+    balance::nearest {0 1 2}
+} -returnCodes error -match glob -result {*odd*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
