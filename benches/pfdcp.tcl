@@ -180,17 +180,16 @@ foreach {level vstart} $levels {
     set offset [expr {[balance::start $zeros] - $skew}]
     set points {}
     set slope {}
-    set best {}
+    set tried [dict create]
     for {set attempt 1} {$attempt <= 6} {incr attempt} {
         set values [offset_run $offset $ripple $vstart]
         set measured [dict get $values measured]
         set charge [dict get $values q]
         set skew [expr {$measured - $offset}]
         lappend points $measured $charge
+        dict set tried $measured $values
+        set best [dict get $tried [lindex [balance::nearest $points] 0]]
         puts [format "run %d at vc %s: fb %.2f ps late, %.4f fC" [dict get $values run] $level [expr {$measured * 1e12}] [expr {$charge * 1e15}]]
-        if {$best eq {} || abs($charge) < abs([dict get $best q])} {
-            set best $values
-        }
 
         # The charge slope is the pump current. Far from it means the
         # detector left its linear range and the zero would be wrong.
