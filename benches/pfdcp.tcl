@@ -24,7 +24,7 @@ set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 set period 10e-9
 set first 2e-9
 set edge 40e-12
-set tmax 50e-12
+set tmax 100e-12
 set half [expr {$vdd / 2.0}]
 set levels [list mid $half high [expr {$vdd - 0.35}] low 0.35]
 
@@ -117,7 +117,7 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
 # from the operating point. A run holds fb at one offset for a warm-up cycle
 # and a measured cycle, so the dummy node carries no history from another
 # offset. The search stops once a measured offset lies within 3 ps of zero net
-# charge, about the numerical noise of one run. A level starts where the levels
+# charge. A level starts where the levels
 # before it put its zero. Every level of a nominal run fits its own charge
 # slope, which is the pump current printed, and a mismatch sample may take the
 # slope of its first level for the later ones.
@@ -125,7 +125,11 @@ set stop [expr {$first + 1.5 * $period}]
 set runs 0
 set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half]
 set session [session::open $work [file tail $path] search.log]
-session::run $session {{option method=trap reltol=1e-4}}
+
+# The charge of a run moved by up to 0.35 fC with the offset at reltol 1e-4,
+# as the time steps fell differently about the two edges. At 1e-5 it stays
+# within 0.03 fC of a run at 10 ps steps, and the step may then grow to 100 ps.
+session::run $session {{option method=trap reltol=1e-5}}
 
 proc offset_run {offset ripple vstart} {
     set n [incr ::runs]
