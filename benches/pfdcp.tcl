@@ -24,7 +24,7 @@ set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 set period 10e-9
 set first 2e-9
 set edge 40e-12
-set tmax 100e-12
+set tmax 25e-12
 set half [expr {$vdd / 2.0}]
 set levels [list mid $half high [expr {$vdd - 0.35}] low 0.35]
 
@@ -126,9 +126,9 @@ set runs 0
 set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half]
 set session [session::open $work [file tail $path] search.log]
 
-# The charge of a run moved by up to 0.35 fC with the offset at reltol 1e-4,
-# as the time steps fell differently about the two edges. At 1e-5 it stays
-# within 0.03 fC of a run at 10 ps steps, and the step may then grow to 100 ps.
+# A run's charge moved by up to 0.35 fC with where the time steps fell about
+# the two edges, at reltol 1e-4 or at 100 ps steps (ff). reltol 1e-5 and
+# 25 ps steps keep it within 0.07 fC of a run at reltol 1e-6.
 session::run $session {{option method=trap reltol=1e-5}}
 
 proc offset_run {offset ripple vstart} {
