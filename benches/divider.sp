@@ -159,7 +159,9 @@ foreach mhz 700 1125
       if vf[i] >= th
         let edge_time = t[i-1] + (th - vf[i-1])/(vf[i] - vf[i-1])*dt
         let fdivs = fdivs + 1
-        if fdivs > 2
+        * The step counter has no reset, and its power-up count can run into the second divider
+        * cycle before the first boundary loads k, so only cycles after the third edge are judged.
+        if fdivs > 3
           let cycles = cycles + 1
           if ticks - ticks_rise <> 4 + code_p
             let count_errors = count_errors + 1
