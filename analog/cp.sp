@@ -14,11 +14,11 @@ xmbase sum ib vss vss sg13_lv_nmos w=60u l=2u ng=30 ad=9.28p as=9.28p pd=73.3u p
 xmsa sa ib vss vss sg13_lv_nmos w=20u l=2u ng=10 ad=3.48p as=3.48p pd=27.5u ps=27.5u ; 12.5 ua for codes 01 10 11
 xmsb sb ib vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=1.74p as=1.74p pd=13.7u ps=13.7u ; 6.25 ua for codes 10 11
 xmsc sc ib vss vss sg13_lv_nmos w=10u l=2u ng=5 ad=1.74p as=1.74p pd=13.7u ps=13.7u ; 6.25 ua for code 11
-xmwa sum ena sa vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch, small drop at 12.5 ua
+xmwa sum icp1 sa vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; switch, small drop at 12.5 ua
+xmwa0 sum icp0 sa vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; with xmwa, on for any code but 00
 xmwb sum icp1 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as xmwa
-xmwc sum enc sc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; as xmwa
-xena ena icp1 icp0 vdd12 vss sg13g2_or2_1
-xenc enc icp1 icp0 vdd12 vss sg13g2_and2_1
+xmwc sum icp1 swc vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; in series with xmwc0, on for code 11 only
+xmwc0 swc icp0 sc vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmwh pin free sum vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; stops the pump while held
 
 * pmos master, low-voltage cascode
@@ -43,30 +43,57 @@ xmn2 sd vcn nd1 vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=4.35p as=4.35p pd=31.7u p
 xmn3 vc dn sd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; under 50 mv at 125 ua
 xmn4 vdum dnb sd vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; dummy, equal to xmn3
 
-* dummy follower, complementary input
-* the nmos pair covers the top of the range and the pmos pair the bottom
+* dummy servo, complementary input
+* Nothing drives the dummy node but the two sources. The transconductor adds
+* its output to the down master, so the down current settles where it equals
+* the up current with the dummy at vc, at every vc and in every sample, and
+* no dummy offset is left to share charge at the switching. The nmos pair
+* covers the top of the range and the pmos pair the bottom. Both pair currents
+* that must leave nin are summed in one nmos mirror, because nin sits too low
+* for the nmos pair's own drain.
 xmatn tn ib vss vss sg13_lv_nmos w=80u l=2u ng=40 ad=12.2p as=12.2p pd=96.2u ps=96.2u ; 50 ua tail
-xma1 na vc tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; gm, so 5 ua of pump mismatch moves the dummy by a few mv
-xma2 vdum vdum tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; pair to xma1
-xma5 na na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; under 0.55 v so xma1 stays saturated at the top
-xma6 vdum na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; mirror of xma5
+xma1 na vc tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u
+xma2 nb vdum tn vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; pair to xma1
+xma5 na na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; under 0.55 v so the pair stays saturated at the top
+xma6 pa na vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; mirror of xma5 into the sink
+xma9 nb nb vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; as xma5
+xma10 nin nb vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u ; sources the dummy side into nin
 xmatp tp vbp vdd12 vdd12 sg13_lv_pmos w=30u l=1u ng=10 ad=5.22p as=5.22p pd=39.5u ps=39.5u ; 50 ua tail
-xma3 pa vc tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; own well, lower threshold near the top
-xma4 vdum vdum tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; pair to xma3
-xma7 pa pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; low enough for xma3 at the bottom
-xma8 vdum pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; mirror of xma7
-xcdum vdum vss cap_cmim w=20u l=20u ; 0.6 pf holds the dummy through a pulse
+xma3 nin vc tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; own well, lower threshold near the top
+xma4 pa vdum tp tp sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.35p as=4.35p pd=31.7u ps=31.7u ; pair to xma3
+xma7 pa pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; sink diode, low enough for xma4 at the bottom
+xma8 nin pa vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u ; takes the vc side out of nin
+xcdum vdum vss cap_cmim w=52u l=52u ; 4 pf, puts the servo's unity gain well below the master's pole
 
 * hold decode
-xh1n h1n hold1 vdd12 vss sg13g2_inv_1
-xh0n h0n hold0 vdd12 vss sg13g2_inv_1
-xfree free hold1 hold0 vdd12 vss sg13g2_nor2_1
-xsell sell hold1 h0n vdd12 vss sg13g2_nor2_1
-xselm selm h1n hold0 vdd12 vss sg13g2_nor2_1
-xselh selh h1n h0n vdd12 vss sg13g2_nor2_1
-xsellb sellb sell vdd12 vss sg13g2_inv_1
-xselmb selmb selm vdd12 vss sg13g2_inv_1
-xselhb selhb selh vdd12 vss sg13g2_inv_1
+* The low tap needs only its nmos switch and the high tap only its pmos, so
+* sell and selhb are the only selects they take.
+xmh1p h1n hold1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmh1n h1n hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmh0p h0n hold0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmh0n h0n hold0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmfp1 fr1 hold1 vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; free = nor(hold1, hold0)
+xmfp2 free hold0 fr1 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmfn1 free hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmfn2 free hold0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmhp held free vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhn held free vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmlp1 sl1 hold1 vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; sell = nor(hold1, h0n)
+xmlp2 sell h0n sl1 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmln1 sell hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmln2 sell h0n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmmp1 sm1 h1n vdd12 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; selm = nor(h1n, hold0)
+xmmp2 selm hold0 sm1 vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmmn1 selm h1n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmmn2 selm hold0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmbp1 selmb hold1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; selmb = nand(hold1, h0n)
+xmbp2 selmb h0n vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmbn1 selmb hold1 sb1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmbn2 sb1 h0n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhp1 selhb hold1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; selhb = nand(hold1, hold0)
+xmhp2 selhb hold0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhn1 selhb hold1 sh1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhn2 sh1 hold0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * hold levels, 7 5 5 7 divider, on only while held
 * The string draws 1 ma while held, so the filter current through it moves vc
@@ -80,18 +107,17 @@ xrl tapl vss vss rppd w=6u l=8.1u ; 7 units, 350 ohm, 6 um wide for 1 ma
 * hold switches
 * The taps reach vc through one series switch, and while the pump runs the
 * node between is held at the dummy level. The series switch then sees no
-* voltage, so no tap leakage reaches the filter at ff and 125 c.
-xany held free vdd12 vss sg13g2_inv_1
-xmsn vc held hnode vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.64p as=4.64p pd=34.3u ps=34.3u ; series switch, about 60 ohm
-xmsp vc free hnode vdd12 sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.12p as=8.12p pd=60.1u ps=60.1u ; twice xmsn, pmos half as strong
+* voltage, so no tap leakage reaches the filter at ff and 125 c. The pmos
+* bodies sit on that node, which takes the body effect off the middle level
+* where both switch types are weakest (ss and -40 c).
+xmsn vc held hnode vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=8.12p as=8.12p pd=60.1u ps=60.1u ; series switch
+xmsp vc free hnode hnode sg13_lv_pmos w=96u l=0.13u ng=24 ad=15.1p as=15.1p pd=112u ps=112u ; twice xmsn, pmos half as strong
 xmbn hnode free vdum vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries only tap leakage
 xmbp hnode held vdum vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as xmbn
 xmtln hnode sell tapl vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; about 100 ohm against the filter
-xmtlp hnode sellb tapl vdd12 sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; nmos does most of the work at 0.35 v
-xmtmn hnode selm tapm vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; as xmtln
-xmtmp hnode selmb tapm vdd12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; wider, pmos weak at mid supply
-xmthn hnode selh taph vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; as xmtln
-xmthp hnode selhb taph vdd12 sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; pmos does most of the work at the top
+xmtmn hnode selm tapm vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; under 1 kohm for the whole middle path at ss and -40 c
+xmtmp hnode selmb tapm hnode sg13_lv_pmos w=64u l=0.13u ng=16 ad=10.4p as=10.4p pd=77.2u ps=77.2u ; twice xmtmn
+xmthp hnode selhb taph hnode sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; as xmtln for the top
 
 * wire loads
 cw_pin pin vss 5f
@@ -106,6 +132,7 @@ cw_sd sd vss 3f
 cw_vdum vdum vss 5f
 cw_na na vss 1f
 cw_pa pa vss 1f
+cw_nb nb vss 1f
 cw_tn tn vss 1f
 cw_tp tp vss 1f
 cw_vbp vbp vss 3f
@@ -115,15 +142,12 @@ cw_sum sum vss 3f
 cw_sa sa vss 1f
 cw_sb sb vss 1f
 cw_sc sc vss 1f
-cw_ena ena vss 1f
-cw_enc enc vss 1f
+cw_swc swc vss 1f
 cw_free free vss 2f
 cw_h1n h1n vss 1f
 cw_h0n h0n vss 1f
 cw_sell sell vss 1f
 cw_selm selm vss 1f
-cw_selh selh vss 1f
-cw_sellb sellb vss 1f
 cw_selmb selmb vss 1f
 cw_selhb selhb vss 1f
 cw_dtop dtop vss 2f
