@@ -50,9 +50,21 @@ xqs qs a vss vss npn13G2 Nx=8 ; copies q1, twice its current
 xms gp x vss vss sg13_hv_nmos w=0.5u l=30u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u ; 3 to 9 ua injection
 xmsy vdd33 x y vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u ; also lifts the amplifier output, which is slow near the zero state
 
+* oscillator band bias, ptat, because the ring slows by about 1500 ppm/c at a fixed tail current
+xqp pc a vss vss npn13G2 Nx=10 ; copies q1, 9.3 ua
+xmpc pd cg pc vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; cascode holds xqp near the vce of q1
+xmpd pd pd vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+xmo1 ib_dac pd vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+* 0.45 ua flat taken back, which steepens the ptat share by 5 %
+xmsf sf gp vdd33 vdd33 sg13_hv_pmos w=0.5u l=22u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xnsd sf sf vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+xnso ib_dac sf vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+xmcg cg gp vdd33 vdd33 sg13_hv_pmos w=1u l=8u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u ; 2.5 ua into two vbe for the cascode gate
+xqg1 cg cg g1 vss npn13G2 Nx=1
+xqg2 g1 g1 vss vss npn13G2 Nx=1
+
 * bias outputs
-xmo1 ib_dac gp vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; 10 ua, vbg over r3
-xmo2 ib_v2i gp vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
+xmo2 ib_v2i gp vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; 10 ua, vbg over r3
 xmo3 ib_cp gp vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 xmo4 ib_pre gp vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 
@@ -66,4 +78,8 @@ cw_da da vss 1f
 cw_tail tail vss 1f
 cw_x x vss 1f
 cw_qs qs vss 1f
+cw_pc pc vss 1f
+cw_pd pd vss 1f
+cw_cg cg vss 1f
+cw_sf sf vss 1f
 .ends bandgap

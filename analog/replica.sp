@@ -2,6 +2,7 @@
 
 * tail mirror input
 xqd vtb vtb vss vss npn13G2 Nx=1 ; one emitter, an eighth of a ring tail
+xcb vtb vss cap_cmim w=57.7u l=57.7u ; 5 pf, holds the tails while the ring starts, which would otherwise ring the load loop for 10 ns
 
 * replica half stage at a quarter of the ring current
 xqh vdd27 vdd27 hi vss npn13G2 Nx=1 ; gives the high input level of a switched pair
@@ -11,11 +12,14 @@ xrc2 vcas vss vss rhigh w=1u l=80u ; rest of the cascode divider, 20 ua
 xqt tail vtb vss vss npn13G2 Nx=2 ; a quarter of a ring tail
 xqa col hi tail vss npn13G2 Nx=1 ; the conducting half of a pair
 xqc rep vcas col vss npn13G2 Nx=1 ; same cascode as the ring
-xml rep vgp vdd27 vdd27 sg13_hv_pmos w=25u l=0.4u ng=5 ad=5.8p as=5.8p pd=32.3u ps=32.3u ; a quarter of a ring load
+xml rep vgp vdd27 vdd27 sg13_hv_pmos w=15u l=0.4u ng=3 ad=3p as=3p pd=17u ps=17u ; a quarter of a ring load
 
-* swing reference, 0.45 V under the supply
-xrr1 vdd27 ref vss rhigh w=1u l=14.4u ; 0.45 v drop over 2.7 v
-xrr2 ref vss vss rhigh w=1u l=72u ; rest of the reference divider, 20 ua
+* swing reference, 0.45 V under the supply at 27 c
+* rhigh in the lower leg makes the swing grow about 1000 ppm/c, which slows the upper bands
+* more than the lower ones when hot, so that one ptat bias holds every band
+xrr1 vdd27 ref vss rppd w=1u l=86.5u ; 22.5 kohm, 0.45 v at 20 ua
+xrr2 ref mref vss rhigh w=1u l=37.5u
+xrr3 mref vss vss rppd w=0.5u l=108u ; about half the lower leg, sets the share of rhigh
 
 * level shift into the amplifier
 xqsa vdd27 rep sa vss npn13G2 Nx=1 ; shifts both inputs down one vbe
@@ -38,6 +42,7 @@ cw_tail tail vss 1f
 cw_col col vss 1f
 cw_rep rep vss 2f
 cw_ref ref vss 1f
+cw_mref mref vss 1f
 cw_sa sa vss 1f
 cw_sb sb vss 1f
 cw_st st vss 1f

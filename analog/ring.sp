@@ -12,9 +12,9 @@ xq1a c1a n3 t1 vss npn13G2 Nx=2 ; two emitters, 1 ma each at the top band
 xq1b c1b p3 t1 vss npn13G2 Nx=2 ; matches its partner
 xq1c o1a vcas c1a vss npn13G2 Nx=2 ; cascode splits the 2 vbe stack under 1.4 v
 xq1d o1b vcas c1b vss npn13G2 Nx=2 ; matches its partner
-xm1a o1a vgp vdd27 vdd27 sg13_hv_pmos w=100u l=0.4u ng=20 ad=20p as=20p pd=113u ps=113u ; wide enough to hold the drop at the top band at ss
-xm1b o1b vgp vdd27 vdd27 sg13_hv_pmos w=100u l=0.4u ng=20 ad=20p as=20p pd=113u ps=113u ; matches its partner
-xc1 o1a o1b cap_cmim w=9u l=9u ; 120 ff across the pair sets the band plan
+xm1a o1a vgp vdd27 vdd27 sg13_hv_pmos w=60u l=0.4u ng=12 ad=12p as=12p pd=68u ps=68u ; narrow enough to stay in triode at band 0, so the stage keeps its gain
+xm1b o1b vgp vdd27 vdd27 sg13_hv_pmos w=60u l=0.4u ng=12 ad=12p as=12p pd=68u ps=68u ; matches its partner
+xc1 o1a o1b cap_cmim w=8.2u l=8.2u ; 100 ff across the pair sets the band plan
 xq1e vdd27 o1a n1 vss npn13G2 Nx=1 ; follower, 0.3 ma
 xq1f vdd27 o1b p1 vss npn13G2 Nx=1 ; matches its partner
 xr1e n1 vss vss rppd w=1u l=21u ; 5.6 kohm, 0.3 ma follower current
@@ -26,9 +26,9 @@ xq2a c2a p1 t2 vss npn13G2 Nx=2 ; two emitters, 1 ma each at the top band
 xq2b c2b n1 t2 vss npn13G2 Nx=2 ; matches its partner
 xq2c o2a vcas c2a vss npn13G2 Nx=2 ; cascode splits the 2 vbe stack under 1.4 v
 xq2d o2b vcas c2b vss npn13G2 Nx=2 ; matches its partner
-xm2a o2a vgp vdd27 vdd27 sg13_hv_pmos w=100u l=0.4u ng=20 ad=20p as=20p pd=113u ps=113u ; wide enough to hold the drop at the top band at ss
-xm2b o2b vgp vdd27 vdd27 sg13_hv_pmos w=100u l=0.4u ng=20 ad=20p as=20p pd=113u ps=113u ; matches its partner
-xc2 o2a o2b cap_cmim w=9u l=9u ; 120 ff across the pair sets the band plan
+xm2a o2a vgp vdd27 vdd27 sg13_hv_pmos w=60u l=0.4u ng=12 ad=12p as=12p pd=68u ps=68u ; narrow enough to stay in triode at band 0, so the stage keeps its gain
+xm2b o2b vgp vdd27 vdd27 sg13_hv_pmos w=60u l=0.4u ng=12 ad=12p as=12p pd=68u ps=68u ; matches its partner
+xc2 o2a o2b cap_cmim w=8.2u l=8.2u ; 100 ff across the pair sets the band plan
 xq2e vdd27 o2a n2 vss npn13G2 Nx=1 ; follower, 0.3 ma
 xq2f vdd27 o2b p2 vss npn13G2 Nx=1 ; matches its partner
 xr2e n2 vss vss rppd w=1u l=21u ; 5.6 kohm, 0.3 ma follower current
@@ -40,9 +40,9 @@ xq3a c3a p2 t3 vss npn13G2 Nx=2 ; two emitters, 1 ma each at the top band
 xq3b c3b n2 t3 vss npn13G2 Nx=2 ; matches its partner
 xq3c o3a vcas c3a vss npn13G2 Nx=2 ; cascode splits the 2 vbe stack under 1.4 v
 xq3d o3b vcas c3b vss npn13G2 Nx=2 ; matches its partner
-xm3a o3a vgp vdd27 vdd27 sg13_hv_pmos w=100u l=0.4u ng=20 ad=20p as=20p pd=113u ps=113u ; wide enough to hold the drop at the top band at ss
-xm3b o3b vgp vdd27 vdd27 sg13_hv_pmos w=100u l=0.4u ng=20 ad=20p as=20p pd=113u ps=113u ; matches its partner
-xc3 o3a o3b cap_cmim w=9u l=9u ; 120 ff across the pair sets the band plan
+xm3a o3a vgp vdd27 vdd27 sg13_hv_pmos w=60u l=0.4u ng=12 ad=12p as=12p pd=68u ps=68u ; narrow enough to stay in triode at band 0, so the stage keeps its gain
+xm3b o3b vgp vdd27 vdd27 sg13_hv_pmos w=60u l=0.4u ng=12 ad=12p as=12p pd=68u ps=68u ; matches its partner
+xc3 o3a o3b cap_cmim w=8.2u l=8.2u ; 100 ff across the pair sets the band plan
 xq3e vdd27 o3a n3 vss npn13G2 Nx=1 ; follower, 0.3 ma
 xq3f vdd27 o3b p3 vss npn13G2 Nx=1 ; matches its partner
 xr3e n3 vss vss rppd w=1u l=21u ; 5.6 kohm, 0.3 ma follower current
