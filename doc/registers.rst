@@ -102,9 +102,9 @@ as 1 is cleared). Bits not listed read as 0.
      - ``PARK``
      - ``park_band``
      - 3:0
-     - 1
+     - 4
      - RW
-     - Band the oscillator is parked on while ``lor`` is set. Clamped to 0 to 2.
+     - Band the oscillator is parked on while ``lor`` is set. Clamped to 0 to 6.
    * - 4
      - ``STATUS``
      - ``state``
@@ -238,9 +238,11 @@ written to its bit. Writes to ``STATUS``, ``COUNT`` and address 7 are ignored.
 While ``lor`` is set the oscillator takes its band straight from ``PARK``, so a park band written
 while the reference is missing reaches it at once.
 
-The park band's default (1) and clamp (0 to 2) are constants of the package ``ortus_pkg``, taken
-from the measured ff band table so that the parked output keeps high and low times above 150 ps
-with the pump holding vc at the middle of its range.
+The park band's default (4) and clamp (0 to 6) are constants of the package ``ortus_pkg``, taken
+from the ff band table that the ``bands`` bench measured at -40 C with the pump's middle hold
+level (0.63 V). There band 4 runs at 2.42 GHz and band 6 at 2.74 GHz, whose shorter output half
+period after ``vco_buf`` is 199 ps and 176 ps, against at least 150 ps. Bands above 8 give
+less than 150 ps at ff.
 
 Calibration failure
 -------------------

@@ -4,9 +4,9 @@ package ortus_pkg;
 
   // park band, from the ff band table at the pump's middle hold level. the
   // band at the clamp must keep the output's high and low times above 150 ps.
-  localparam logic [3:0] ParkDefault = 4'd1;
+  localparam logic [3:0] ParkDefault = 4'd4;
   localparam logic [3:0] ParkLow = 4'd0;
-  localparam logic [3:0] ParkHigh = 4'd2;
+  localparam logic [3:0] ParkHigh = 4'd6;
 
   // words: five integer bits, twenty fraction bits
   localparam logic [24:0] WordLow = {5'd20, 20'd0};

@@ -16,6 +16,19 @@ if {$dir eq {}} {
 }
 file mkdir $dir
 
+# park band constants, as the RTL has them
+proc package_constant {name} {
+    set channel [open rtl/ortus_pkg.sv]
+    set text [read $channel]
+    close $channel
+    if {![regexp "localparam logic \\\[3:0\\\] $name = 4'd(\\d+);" $text -> value]} {
+        error "$name is not found in rtl/ortus_pkg.sv"
+    }
+    return $value
+}
+set park_default [package_constant ParkDefault]
+set park_high [package_constant ParkHigh]
+
 set period 10e-9
 set release 50e-9
 set passed 0
@@ -95,11 +108,11 @@ if {$periods ne {}} {
     check [logicbench::holds $table v(locked) [expr {$flagged + 1e-9}] 18e-6 below [expr {$vdd / 2}]] \
         "$name: locked low from lor to the return"
     set parked [expr {$flagged + 50e-9}]
-    check [expr {[logicbench::band_at $table $parked $vdd] == 1
+    check [expr {[logicbench::band_at $table $parked $vdd] == $park_default
                   && [logicbench::holds $table v(pfd_en) $parked 18e-6 below [expr {$vdd / 2}]]
                   && [logicbench::holds $table v(hold1) $parked 18e-6 above [expr {$vdd / 2}]]
                   && [logicbench::holds $table v(hold0) $parked 18e-6 below [expr {$vdd / 2}]]}] \
-        "$name: parked on band 1 with vc held mid and the detector off"
+        "$name: parked on band $park_default with vc held mid and the detector off"
 }
 check [logicbench::holds $table v(rdata0) 21.5e-6 22e-6 above [expr {$vdd / 2}]] \
     "$name: sticky lor read after the return"
@@ -129,10 +142,10 @@ check [expr {$up ne {} && $up < 8e-6}] "$name: regulator up without the referenc
 if {$up ne {}} {
     set from [expr {$up + 1e-6}]
     check [expr {[logicbench::holds $table v(lor) 100e-9 8e-6 above [expr {$vdd / 2}]]
-                  && [logicbench::band_at $table $from $vdd] == 2
+                  && [logicbench::band_at $table $from $vdd] == $park_high
                   && [logicbench::holds $table v(pfd_en) $from 8e-6 below [expr {$vdd / 2}]]
                   && [logicbench::holds $table v(hold1) $from 8e-6 above [expr {$vdd / 2}]]}] \
-        "$name: lor set, parked on the clamped band 2, detector off"
+        "$name: lor set, parked on the clamped band $park_high, detector off"
 }
 check [logicbench::holds $table v(rdata2) 1e-6 7e-6 above [expr {$vdd / 2}]] "$name: cfg_err read after the park band 15"
 set locked [logicbench::first_rise $table v(locked) 8e-6]

@@ -222,28 +222,37 @@ module ortus_logic_tb;
   // loss and return of the reference, R6
   task automatic lose_reference(input real stop_periods, input real wclk_period, input string name);
     real stopped, flagged, periods;
+    int wclk_edges;
     bit ok;
     logic [3:0] state, status_band;
     bit is_locked, is_lor, is_fail;
     logic [15:0] flags;
 
     @(posedge ref_clk);
+    wclk_edges = 0;
+    fork
+      begin : count_wclk
+        forever @(posedge wclk) wclk_edges++;
+      end
+    join_none
     #1;
     env.reference_on = 1'b0;
     stopped = env.last_ref_rise;
     env.wclk_period_forced = wclk_period;
     wait (lor === 1'b1);
     flagged = $realtime;
+    disable count_wclk;
     periods = (flagged - stopped) / 10.0;
     $display("lor_flag_periods = %.2f", periods);
     check(periods <= 16.0, $sformatf("%s: lor raised %.2f periods after the last edge", name, periods));
 
-    // with wclk forced, lor comes 18 or 19 wclk cycles after the toggle: two
-    // synchroniser flops, one for the change, then 16 quiet cycles
+    // with wclk forced, lor comes 18 or 19 wclk edges after the toggle: two
+    // synchroniser flops, one for the change, then 16 quiet cycles. edges are
+    // counted, because those before the forced rate takes over are shorter
     if (wclk_period > 0.0)
-      check(flagged - stopped > 18.0 * wclk_period && flagged - stopped <= 19.0 * wclk_period + 0.01,
-            $sformatf("%s: lor after %.2f wclk cycles, 18 to 19 expected", name,
-                      (flagged - stopped) / wclk_period));
+      check(wclk_edges >= 18 && wclk_edges <= 19,
+            $sformatf("%s: lor after %0d wclk edges (%.2f forced periods), 18 to 19 expected",
+                      name, wclk_edges, (flagged - stopped) / wclk_period));
     #1;
     check(locked === 1'b0 && pfd_en === 1'b0 && hold === HoldMiddle && band == dut.reg_park_band,
           $sformatf("%s: locked low, pump held mid, detector off, park band %0d", name, band));
