@@ -242,3 +242,38 @@ Closed loop
    * - A pre-run meant to end at the first fdiv edge stopped at once.
      - ngspice's stop condition tests a level, and fdiv sat high at that time.
      - The transient pauses once fdiv is low, then once it is high again.
+   * - In the ten-cycle transistor run at ss the first compared cycle lost its up pulse, so
+       the first error did not match the 3 ns start.
+     - The detector was enabled 0.3 ns ahead of the first reference edge, and at ss the
+       enable's buffer and the detector's reset release took longer than that.
+     - Every loop run enables the detector 2 ns ahead of the first reference edge.
+   * - A divider cycle read one output edge short of its modulus at the end of a run.
+     - The record ended after an fdiv edge but before the next, so the last cycle was cut
+       off and still counted.
+     - A cycle that the end of the record cuts off is left uncounted. The tests
+       ``record-cut-after-fdiv`` and ``record-cut-short`` hold it.
+   * - The model's ten cycles differed from the transistors' by more than the modulator's
+       own wander, though both loops had the same start.
+     - The model's modulator started from its preset at its own first fdiv edge, while the
+       transistors' modulator had already stepped through the cycles before the first
+       compared edge.
+     - The model's co-simulated modulator is started at the sample that the transistors'
+       modulator had reached by their first compared fdiv edge (``+sample``).
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - After the park band moved to 4, the logic bench's case with ``wclk`` forced to
+       140 MHz read ``lor`` after 17.71 forced periods against 18 to 19.
+     - The bench timed the flag from the last reference edge, and the ``wclk`` cycles that
+       ran before the forced rate took over were shorter. The case's timing had moved with
+       the band that the loop relocked on.
+     - The bench counts ``wclk`` rising edges from the last reference edge to ``lor`` (19).
+   * - The closed-loop cases of the logic bench expected park band 1 and clamp 2 after the
+       package moved them to 4 and 6.
+     - The expected bands were written into the bench as numbers.
+     - The bench reads ``ParkDefault`` and ``ParkHigh`` from ``ortus_pkg``.
