@@ -242,11 +242,11 @@ Closed loop
    * - A pre-run meant to end at the first fdiv edge stopped at once.
      - ngspice's stop condition tests a level, and fdiv sat high at that time.
      - The transient pauses once fdiv is low, then once it is high again.
-   * - In the ten-cycle transistor run at ss the first compared cycle lost its up pulse, so
-       the first error did not match the 3 ns start.
+   * - At ss a loop run could start with a long dn pulse in place of the 3 ns up pulse.
      - The detector was enabled 0.3 ns ahead of the first reference edge, and at ss the
-       enable's buffer and the detector's reset release took longer than that.
-     - Every loop run enables the detector 2 ns ahead of the first reference edge.
+       transistor detector leaves reset later than that.
+     - Every loop run, the settling run included, enables the detector 2 ns ahead of the
+       first reference edge.
    * - A divider cycle read one output edge short of its modulus at the end of a run.
      - The record ended after an fdiv edge but before the next, so the last cycle was cut
        off and still counted.
