@@ -4,22 +4,34 @@ source [file join $root scripts waveform.tcl]
 source [file join $root scripts bands.tcl]
 
 set vc_margin 0.35
-set start_cycles 5
-set cycles 4
+set review_vc 0.79
+set kick_time 0.1e-9
+set start_cycles 2
+set span 2
 set steps_per_cycle 50
 set settle_limit 0.005
 set swing_floor 0.06
-set target 2.44e9
-set review_vc 0.79
+set gain_floor 2.0
+set pulse_limit 3.4e9
+set reference 100e6
+set words {20.0 24.37 28.0}
+set word_low 20.0
+set word_high 28.0
+set cold -40
+set hot 125
 
 set corner [spicerun::corner]
 set folder [dict get $corner dir]
 set vdd [dict get $corner vdd]
+set temperature [dict get $corner temp]
 set netlist [dict get $corner netlist]
 set netlist_text [spicerun::read_file $netlist]
+set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne {}}]
 spicerun::spiceinit $folder
-set vc_ends [list $vc_margin [expr {$vdd - $vc_margin}]]
-set vc_of [dict create lo [lindex $vc_ends 0] hi [lindex $vc_ends 1] review $review_vc]
+
+# the middle is the pump's middle hold level, half of vdd12
+set vc_of [dict create lo $vc_margin mid [expr {$vdd / 2.0}] hi [expr {$vdd - $vc_margin}] review $review_vc]
+set review_side [expr {abs([dict get $vc_of hi] - $review_vc) < 1e-6 ? "hi" : "review"}]
 
 # npn collector and emitter nets of one cell, as seen from the bench
 proc npn_nets {text cell ports instance} {
@@ -60,40 +72,25 @@ proc npn_nets {text cell ports instance} {
 }
 set npns [concat \
     [npn_nets $netlist_text ring {vdd27 vss xvco.vgp xvco.vtb op on} xvco.xring] \
-    [npn_nets $netlist_text replica {vdd27 vss xvco.vtb xvco.vgp} xvco.xreplica]]
+    [npn_nets $netlist_text replica {vdd27 vss xvco.vtb xvco.vgp} xvco.xreplica] \
+    [npn_nets $netlist_text v2i {vdd27 vss vc ib_v2i xvco.vtb} xvco.xv2i] \
+    [npn_nets $netlist_text bandgap {vdd33 vss vbg ib_dac ib_v2i ib_cp ib_pre} xbandgap] \
+    [npn_nets $netlist_text ldo {vdd33 vlogic vss vbg en regulated pg} xldo] \
+    [npn_nets $netlist_text vco_buf {vload vlogic vss op on out} xbuf]]
 
 # next stages, as drawn where they exist
 set has_buffer [regexp -nocase -line {^\.subckt\s+vco_buf\s} $netlist_text]
 set has_prescaler [regexp -nocase -line {^\.subckt\s+prescaler\s} $netlist_text]
-set loads "* next stages\n"
-if {$has_buffer} {
-    append loads "xbuf vload vlogic vss op on out vco_buf\n"
-    append loads "xout out vss cap_cmim w=8.16u l=8.16u\n"
-} else {
-    append loads "* vco_buf input pair stands in for the buffer\n"
-    append loads "xlb1 lb1 op lbt vss npn13G2 Nx=2\nxlb2 lb2 on lbt vss npn13G2 Nx=2\n"
-    append loads "xrlb1 vload lb1 vss rsil w=1u l=8u\nxrlb2 vload lb2 vss rsil w=1u l=8u\n"
-    append loads "ilbt lbt vss 1m\n"
-}
-if {$has_prescaler} {
-    append loads "xpre vload vlogic vss op on step ib_pre pout prescaler\n"
-    append loads "vs_step s_step 0 0\nxs_step step s_step vlogic vss sg13g2_buf_1\n"
-    append loads "cw_pout pout vss 6f\n"
-} else {
-    append loads "xpre_bias ib_pre ib_pre vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u\n"
-    append loads "* prescaler input pair stands in for the prescaler\n"
-    append loads "xlp1 lp1 op lpt vss npn13G2 Nx=2\nxlp2 lp2 on lpt vss npn13G2 Nx=2\n"
-    append loads "xrlp1 vload lp1 vss rsil w=1u l=8u\nxrlp2 vload lp2 vss rsil w=1u l=8u\n"
-    append loads "ilpt lpt vss 1m\n"
+if {!$has_buffer || !$has_prescaler} {
+    error "the oscillator's loads vco_buf and prescaler must both be in the netlist"
 }
 
-# deck head: every point is kicked from its operating point, which is the
-# first sample of each transient
+# deck head: every point is kicked from its operating point, which is the first sample of
+# each transient
 set head "* vco bands at corner [dict get $corner corner]
 .include [dict get $corner header]
 .include $netlist
 .include [file join $root analog vco.sp]
-[spicerun::kit_cells {sg13g2_buf_1} $netlist]
 
 * regulator and bandgap
 * the next stages hang on their own ammeter, so isup is the oscillator's alone
@@ -101,7 +98,7 @@ vsup33 vdd33 0 [dict get $corner vdd33]
 vgnd vss 0 0
 vlogic vlogic 0 {vdd}
 vs_en s_en 0 {vdd}
-xs_en en s_en vlogic vss sg13g2_buf_1
+xs_en s_en en vss rppd w=1u l=3.85u
 xbandgap vdd33 vss vbg ib_dac ib_v2i ib_cp ib_pre bandgap
 xldo vdd33 vlogic vss vbg en regulated pg ldo
 cw_pg pg vss 2f
@@ -110,160 +107,538 @@ vsup vdd27 regulated 0
 vload vload regulated 0
 vvc vc 0 $vc_margin
 
-* band code through kit buffers
+* band code, enable and step are static in every point, which starts from its own operating
+* point, so each comes through a 1 kohm source resistor
 "
 foreach bit {0 1 2 3} {
-    append head "vs_b$bit s_b$bit 0 0\nxs_b$bit b$bit s_b$bit vlogic vss sg13g2_buf_1\n"
+    append head "vs_b$bit s_b$bit 0 0\nxs_b$bit s_b$bit b$bit vss rppd w=1u l=3.85u\n"
 }
 append head "
 xvco vdd27 vss vc ib_dac ib_v2i b0 b1 b2 b3 op on vco
 cw_op op vss 12f
 cw_on on vss 12f
 
-$loads
-* start-up kick
-ikick xvco.xring.o1a vss pulse(0 0.5m 0.1n 20p 20p 100p)
+* next stages
+xbuf vload vlogic vss op on out vco_buf
+xout out vss cap_cmim w=8.16u l=8.16u
+xpre vload vlogic vss op on step ib_pre pout prescaler
+vs_step s_step 0 0
+xs_step s_step step vss rppd w=1u l=3.85u
+cw_pout pout vss 6f
+
+* start-up kick, differential so that it leaves the bias undisturbed
+ikick xvco.xring.o1a xvco.xring.o1b pulse(0 0.2m [expr {$kick_time * 1e9}]n 20p 20p 100p)
+
+* small-signal probes of the ring's loop, zero except in the ac runs
+iprobe2 xvco.xring.o2a xvco.xring.o2b dc 0 ac 0
+iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a 1 Tohm shunt on every node lets the cold operating point converge without a
 * singular-matrix warning in the first Newton pass
-* noopiter goes straight to gmin stepping, because a plain Newton pass can reach a
-* NaN in the hbt self-heating
-.options method=trap rshunt=1e12 noopiter
-.control
-set noaskquit
+.options method=trap rshunt=1e12 OPITER
 "
 
-# runs a list of {band side step start stop} and returns frequencies, supply
-# currents and the largest vce
-proc run_points {name plan} {
-    global head folder npns vdd vc_of cycles settle_limit swing_floor steps_per_cycle
-    set deck $head
-    foreach point $plan {
-        lassign $point band side step start stop
-        foreach bit {0 1 2 3} {
-            append deck "alter vs_b$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
-        }
-        append deck "alter vvc dc = [dict get $vc_of $side]\ntran $step $stop 0 $step\n"
-        foreach device $npns {
-            lassign $device device_name collector emitter
-            append deck "let vce = v($collector)\[0\] - v($emitter)\[0\]\necho \"@vce $device_name \$&vce\"\n"
-        }
-        append deck "meas tran ta when v(op)=v(on) rise=1 td=$start
-meas tran tb when v(op)=v(on) rise=[expr {1 + $cycles}] td=$start
-meas tran tc when v(op)=v(on) rise=[expr {1 + 2 * $cycles}] td=$start
-meas tran swing pp v(op) from=$start to=$stop
-meas tran isup avg i(vsup) from=$start to=$stop
-echo \"@point $band $side $step $start \$&ta \$&tb \$&tc \$&swing \$&isup\"
-destroy all
-"
+proc set_point {band side temperature} {
+    global vdd vc_of
+    set text {}
+    foreach bit {0 1 2 3} {
+        append text "alter vs_b$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
     }
-    append deck ".endc\n.end\n"
-    spicerun::write_file [file join $folder $name.sp] $deck
-    set log [spicerun::ngspice $folder $name.sp]
+    append text "alter vvc dc = [dict get $vc_of $side]\noption temp=$temperature\n"
+}
 
-    set vce [dict create]
-    set result [dict create frequency {} current {}]
+proc vce_lines {tag index} {
+    global npns
+    set text {}
+    foreach device $npns {
+        lassign $device device_name collector emitter
+        append text "let vce = v($collector)$index - v($emitter)$index\necho \"@vce $tag $device_name \$&vce\"\n"
+    }
+    return $text
+}
+
+# a point is {band side temperature guess}, with guess the expected frequency in Hz: the step
+# holds 50 steps a cycle up to step_margin above it, and the windows hold their cycles down to
+# slow_margin below it
+proc point_window {guess step_margin slow_margin} {
+    global steps_per_cycle kick_time start_cycles span
+    set step [expr {1.0 / ($steps_per_cycle * $step_margin * $guess)}]
+    set slow [expr {$slow_margin * $guess}]
+    set start [expr {$kick_time + $start_cycles / $slow}]
+    set stop [expr {$start + (2 * $span + 1) / $slow}]
+    return [list $step $start $stop]
+}
+
+# Every deck but the seeds starts each operating point from the nodes of a seed's, because a
+# plain Newton pass from zero can reach a NaN in the hbt self-heating, and gmin stepping costs
+# as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
+# operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
+# it is {band side temperature name}.
+proc run_deck {name points probes seeds} {
+    global head folder span vdd pulse_limit kick_time anchor_margins point_margins
+    if {$seeds eq {}} {
+        set deck [string map {OPITER noopiter} $head]
+    } else {
+        set deck [string map {OPITER {}} $head]
+        append deck ".include [file join $folder $seeds]\n"
+    }
+    append deck ".control\nset noaskquit\n"
+
+    foreach probe $probes {
+        lassign $probe band side temperature label
+        append deck [set_point $band $side $temperature]
+        append deck "op\nprint all > nodes_$label.txt\n[vce_lines probe\[$label\] {}]"
+        foreach source {2 3} ratio {{o1 o2} {o2 o1}} {
+            lassign $ratio top bottom
+            append deck "alter iprobe$source ac = 1u\n"
+            append deck "ac dec 200 0.2g 8g\n"
+            append deck "let ratio = (v(xvco.xring.${top}a) - v(xvco.xring.${top}b)) / (v(xvco.xring.${bottom}a) - v(xvco.xring.${bottom}b))\n"
+            append deck "let ratio_re = real(ratio)\nlet ratio_im = imag(ratio)\n"
+            append deck "wrdata gain_${label}_$source.txt ratio_re ratio_im\n"
+            append deck "alter iprobe$source ac = 0\n"
+        }
+        append deck "echo \"@gain $band $side $temperature $label\"\ndestroy all\n"
+    }
+    # The first point of a deck, the anchor, is sized with wide margins. Every later point's
+    # guess is scaled by the anchor's measured frequency over its guess, so a sample or a
+    # corner that shifts the whole band plan keeps the tight margins.
+    append deck "set scale = 1\n"
+    set first 1
+    foreach point $points {
+        lassign $point band side temperature guess
+        lassign [point_window $guess {*}[expr {$first ? $anchor_margins : $point_margins}]] step start stop
+        append deck "echo \"@begin $band $side $temperature\"\n"
+        append deck [set_point $band $side $temperature]
+        foreach quantity {step start stop} value [list $step [expr {$start - $kick_time}] [expr {$stop - $kick_time}]] offset [list 0 $kick_time $kick_time] {
+            append deck "let sized = $offset + $value / \$scale\nset point_$quantity = \"\$&sized\"\n"
+        }
+        append deck "tran \$point_step \$point_stop 0 \$point_step\n"
+        append deck [vce_lines point {[0]}]
+        append deck "meas tran ta when v(op)=v(on) rise=1 td=\$point_start
+meas tran tb when v(op)=v(on) rise=[expr {1 + $span}] td=\$point_start
+meas tran tc when v(op)=v(on) rise=[expr {1 + 2 * $span}] td=\$point_start
+meas tran swing pp v(op) from=\$point_start to=\$point_stop
+meas tran isup avg i(vsup) from=\$point_start to=\$point_stop
+echo \"@point $band $side $temperature \$point_step \$point_start \$&ta \$&tb \$&tc \$&swing \$&isup\"
+"
+        if {$first} {
+            append deck "let ratio = $span / (tc - tb) / $guess\nset scale = \"\$&ratio\"\n"
+            set first 0
+        }
+        # output high and low times where the loop can park or lock
+        if {$side eq "mid" && $guess < $pulse_limit} {
+            append deck "meas tran ua when v(out)=[expr {$vdd / 2}] rise=1 td=\$point_start
+set edge = \"\$&ua\"
+meas tran ub when v(out)=[expr {$vdd / 2}] fall=1 td=\$edge
+set edge = \"\$&ub\"
+meas tran uc when v(out)=[expr {$vdd / 2}] rise=1 td=\$edge
+echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
+"
+        }
+        append deck "destroy all\n"
+    }
+    append deck "echo \"@begin end\"\n.endc\n.end\n"
+    spicerun::write_file [file join $folder $name.sp] $deck
+    if {![catch {spicerun::ngspice $folder $name.sp} log]} {
+        return [list $log {}]
+    }
+
+    # A transient that stops on a time step too small, or ends before its measures have all
+    # their edges, is run again; any other error fails the bench. The point's whole stretch of
+    # the log is dropped.
+    set message $log
+    set path [file join $folder $name.log]
+    if {![file exists $path]} {
+        error $message
+    }
+    set kept {}
+    set failed {}
+    set stretch {}
+    set current {}
+    foreach line [split [spicerun::read_file $path] \n] {
+        if {[regexp {^@begin (.*)$} $line -> next]} {
+            set reason [expr {$current eq {} ? {} : [stretch_failure $stretch]}]
+            if {$reason ne {}} {
+                set index [lsearch -exact [lmap point $points {lrange $point 0 2}] $current]
+                lappend failed [list [lindex $points $index] $reason]
+            } else {
+                append kept $stretch
+            }
+            set stretch {}
+            set current [expr {$next eq "end" ? {} : $next}]
+        }
+        append stretch $line \n
+    }
+    append kept $stretch
+    foreach line [split $kept \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation\(s\) aborted|Timestep too small|mismatched XSPICE|Unable to open|singular matrix} $line]} {
+            error $message
+        }
+    }
+    if {$failed eq {}} {
+        error $message
+    }
+    return [list $kept $failed]
+}
+
+# why a point's stretch of the log failed: stopped on a time step, short of edges, or neither
+proc stretch_failure {stretch} {
+    if {[regexp {Timestep too small} $stretch]} {
+        return stopped
+    }
+    set errors [regexp -all -inline -line {^\s*Error.*$} $stretch]
+    if {$errors eq {}} {
+        return {}
+    }
+    foreach line $errors {
+        if {![regexp {out of interval|no such variable} $line]} {
+            return {}
+        }
+    }
+    return short
+}
+
+# points of one deck, with one more run for those that stopped on a time step (at finer
+# steps), ended short of edges (sized for a slower oscillator), or ran faster than their guess
+# allowed for (at steps from the measured frequency)
+proc measure {name points probes seeds} {
+    lassign [run_deck $name $points $probes $seeds] log failed
+    set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
+    set done {}
+    foreach point $points {
+        if {[lrange $point 0 2] ni $redo} {
+            lappend done $point
+        }
+    }
+    set result [read_results $log $done $probes]
+    set again {}
+    foreach entry $failed {
+        lassign $entry point reason
+        lassign $point band side temperature guess
+        lappend again [list $band $side $temperature [expr {$reason eq "short" ? 0.7 * $guess : 0.8 * $guess}]]
+    }
+    dict for {key frequency} [dict get $result coarse] {
+        lappend again [list {*}$key $frequency]
+    }
+    if {$again eq {}} {
+        return $result
+    }
+    puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
+    lassign [run_deck ${name}_again $again {} $seeds] log twice
+    if {$twice ne {}} {
+        error "band [lrange [lindex $twice 0 0] 0 2] failed twice ([lindex $twice 0 1])"
+    }
+    set second [read_results $log $again {}]
+    if {[dict size [dict get $second coarse]] > 0} {
+        error "band [lindex [dict keys [dict get $second coarse]] 0] is still short of 50 steps a cycle"
+    }
+    dict set result coarse {}
+    return [merge $result $second]
+}
+
+# results of a deck: frequencies (Hz), swings, currents by {band side temperature}, the
+# largest vce, and the ring's loop gain by temperature
+proc read_results {log points probes} {
+    global span settle_limit swing_floor steps_per_cycle folder
+    set result [dict create frequency {} swing {} current {} vce {} gain {} pulse {} coarse {}]
     foreach line [split $log \n] {
-        if {[regexp {^@vce (\S+) (\S+)$} $line -> device_name value]} {
-            dict set vce $device_name $value
-        } elseif {[regexp {^@point (\d+) (\w+) (.*)$} $line -> band side values]} {
+        if {[regexp {^@vce \S+ (\S+) (\S+)$} $line -> device_name value]} {
+            if {![string is double -strict $value]} {
+                error "vce of $device_name reads '$value'"
+            }
+            if {![dict exists $result vce $device_name] || $value > [dict get $result vce $device_name]} {
+                dict set result vce $device_name $value
+            }
+        } elseif {[regexp {^@point (\d+) (\w+) (\S+) (.*)$} $line -> band side temperature values]} {
             set values [regexp -all -inline {\S+} $values]
+            set where "band $band $side at $temperature C"
             if {[llength $values] != 7} {
-                error "band $band $side: measurements missing in '$line'"
+                error "$where: measurements missing in '$line'"
             }
             foreach value $values {
                 if {![string is double -strict $value]} {
-                    error "band $band $side: '$value' is not a number"
+                    error "$where: '$value' is not a number"
                 }
             }
             lassign $values step start ta tb tc swing isup
-            if {[catch {bands::frequency $start $ta $tb $tc $cycles $settle_limit} frequency]} {
-                error "band $band $side: $frequency"
+            if {[catch {bands::frequency $start $ta $tb $tc $span $settle_limit} frequency]} {
+                error "$where: $frequency"
             }
             if {$swing < $swing_floor} {
-                error "band $band $side: output swing [format %.3f $swing] V"
+                error "$where: output swing [format %.3f $swing] V"
             }
+            set key [list $band $side $temperature]
             if {$step * $frequency * $steps_per_cycle > 1.0 + 1e-9} {
-                error "band $band $side: [format %.1f [expr {1.0 / ($step * $frequency)}]] steps a cycle"
+                dict set result coarse $key $frequency
+                continue
             }
-            dict set result frequency $band $side [expr {$frequency / 1e9}]
-            dict set result current $band $side [expr {-$isup}]
+            dict set result frequency $key $frequency
+            dict set result swing $key $swing
+            dict set result current $key [expr {-$isup}]
+        } elseif {[regexp {^@pulse (\d+) (\w+) (\S+) (\S+) (\S+) (\S+)$} $line -> band side temperature rise fall next]} {
+            foreach value [list $rise $fall $next] {
+                if {![string is double -strict $value]} {
+                    error "band $band $side at $temperature C: output edge '$value' is not a number"
+                }
+            }
+            if {!($fall > $rise && $next > $fall)} {
+                error "band $band $side at $temperature C: output edges $rise $fall $next out of order"
+            }
+            dict set result pulse [list $band $side $temperature] [expr {min($fall - $rise, $next - $fall)}]
+        } elseif {[regexp {^@gain (\d+) (\w+) (\S+) (\S+)$} $line -> band side temperature label]} {
+            set tables [lmap source {2 3} {bands::read_ratio [file join $folder gain_${label}_$source.txt]}]
+            dict set result gain [list $band $side $temperature] [bands::loop_gain {*}$tables]
         }
     }
-    foreach point $plan {
-        lassign $point band side
-        if {![dict exists $result frequency $band $side]} {
-            error "band $band has no $side measurement"
+    foreach point $points {
+        set key [lrange $point 0 2]
+        if {![dict exists $result frequency $key] && ![dict exists $result coarse $key]} {
+            error "no measurement of band [lindex $key 0] [lindex $key 1] at [lindex $key 2] C"
         }
     }
-    if {[dict size $vce] == 0} {
+    foreach probe $probes {
+        if {![dict exists $result gain [lrange $probe 0 2]]} {
+            error "no loop gain at band [lrange $probe 0 2]"
+        }
+    }
+    if {[dict size [dict get $result vce]] == 0} {
         error "no Vce was read from the operating points"
     }
-    lassign [waveform::largest $vce] device_name value
-    dict set result vce_max $value
-    dict set result vce_device $device_name
     return $result
 }
 
-# band edges guessed as a linear plan, scaled by speed, in Hz
-proc edge_guess {band side speed} {
-    if {$side eq "lo"} {
-        return [expr {$speed * (1.5 + 0.15 * $band) * 1e9}]
+# Nodesets from the nodes of an operating point that a deck printed. The band code, vc and
+# the dac's switched sources are left out: a nodeset there holds a bit at the seed's level,
+# and Newton then fails at every other band and falls back on gmin stepping.
+proc seed_file {name} {
+    global folder
+    set text {}
+    foreach line [split [spicerun::read_file [file join $folder nodes_$name.txt]] \n] {
+        if {[regexp {^\s*([^\s#=]+)\s*=\s*(\S+)\s*$} $line -> node value] && ![string match *(* $node]
+                && ![regexp {^((s_)?b[0-3]|vc|xvco\.xband_dac\.s[0-3])$} $node]} {
+            if {![string is double -strict $value]} {
+                error "node $node reads '$value' in nodes_$name.txt"
+            }
+            append text ".nodeset v($node)=$value\n"
+        }
     }
-    return [expr {$speed * (1.8 + 0.14 * $band) * 1e9}]
-}
-proc plan_point {band side slow_speed fast_speed} {
-    global steps_per_cycle start_cycles cycles
-    set slow [expr {0.9 * [edge_guess $band $side $slow_speed]}]
-    set step [expr {1.0 / ($steps_per_cycle * 1.2 * [edge_guess $band $side $fast_speed])}]
-    set start [expr {1e-9 + $start_cycles / $slow}]
-    set stop [expr {$start + (2 * $cycles + 1.5) / $slow}]
-    return [list $band $side $step $start $stop]
+    if {$text eq {}} {
+        error "no node voltages in nodes_$name.txt"
+    }
+    spicerun::write_file [file join $folder seeds_$name.sp] $text
+    return seeds_$name.sp
 }
 
-# the extreme points, with room for any corner or sample, fix the speed of this run
-set calibration [run_points calibrate [list [plan_point 0 lo 0.6 1.6] [plan_point 15 hi 0.6 1.6]]]
-set slow_speed [expr {[dict get $calibration frequency 0 lo] * 1e9 / [edge_guess 0 lo 1.0]}]
-set fast_speed [expr {[dict get $calibration frequency 15 hi] * 1e9 / [edge_guess 15 hi 1.0]}]
-set plan {}
-for {set band 0} {$band < 16} {incr band} {
-    foreach side {lo hi} {
-        lappend plan [plan_point $band $side $slow_speed $fast_speed]
+# Above about 80 C a Newton pass from the nodesets fails at once and the gmin stepping that
+# follows costs about four times as much as stepping from zero, so hot decks go without them.
+proc seeds_for {temperature name} {
+    if {$temperature > 80} {
+        return {}
+    }
+    return [seed_file $name]
+}
+
+proc merge {into from} {
+    foreach kind {frequency swing current vce gain pulse} {
+        dict for {key value} [dict get $from $kind] {
+            if {$kind eq "vce" && [dict exists $into vce $key] && [dict get $into vce $key] > $value} {
+                continue
+            }
+            dict set into $kind $key $value
+        }
+    }
+    return $into
+}
+
+# Probes at band 0 and the low end of vc, where the ring's loop gain is smallest, and at
+# band 12 in the middle. Their operating points seed the other decks, and the frequencies where
+# their loops' phase passes zero give the first guesses of the band plan.
+set anchor_margins {1.15 0.85}
+set point_margins {1.05 0.93}
+set tuning [dict get {tt 1.2 ss 1.15 ff 1.26} [dict get $corner process]]
+set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} coarse {}]
+proc probe {temperature} {
+    global results
+    set probes [list [list 0 lo $temperature ${temperature}_low] [list 12 mid $temperature ${temperature}_high]]
+    set results [merge $results [measure probe_$temperature {} $probes {}]]
+}
+
+# a geometric plan through the two probes
+proc guess {band side temperature} {
+    global results tuning vc_of
+    set low [lindex [dict get $results gain [list 0 lo $temperature]] 1]
+    set high [lindex [dict get $results gain [list 12 mid $temperature]] 1]
+    set share {}
+    foreach name [list mid $side] {
+        lappend share [expr {([dict get $vc_of $name] - [dict get $vc_of lo]) / ([dict get $vc_of hi] - [dict get $vc_of lo])}]
+    }
+    set ratio [expr {pow($high / ($low * pow($tuning, [lindex $share 0])), 1.0 / 12)}]
+    return [expr {$low * pow($ratio, $band) * pow($tuning, [lindex $share 1])}]
+}
+
+# the lower and upper bands each start from their own seed, with the probe's point as anchor
+proc half_plan {temperature sides half} {
+    set anchor [expr {$half ? {12 mid} : [list 0 [lindex $sides 0]]}]
+    set points [list [list {*}$anchor $temperature [guess {*}$anchor $temperature]]]
+    for {set band [expr {8 * $half}]} {$band < 8 * $half + 8} {incr band} {
+        foreach side $sides {
+            if {($side eq "review" && $band != 15) || [list $band $side] eq $anchor} {
+                continue
+            }
+            lappend points [list $band $side $temperature [guess $band $side $temperature]]
+        }
+    }
+    return $points
+}
+
+set sides [expr {$sample ? {lo hi} : {lo mid hi}}]
+if {$review_side eq "review" && !$sample} {
+    lappend sides review
+}
+probe $temperature
+foreach half {0 1} seed {low high} {
+    set results [merge $results [measure bands_$seed [half_plan $temperature $sides $half] {} \
+        [seeds_for $temperature ${temperature}_$seed]]]
+}
+
+# the hold over temperature is judged at the typical corner without mismatch
+set sweep [expr {!$sample && [dict get $corner corner] eq "tt"}]
+if {$sweep} {
+    set point_margins {1.08 0.9}
+    foreach other [list $cold $hot] {
+        probe $other
+        foreach half {0 1} seed {low high} {
+            set results [merge $results [measure sweep_${other}_$seed [half_plan $other mid $half] {} \
+                [seeds_for $other ${other}_$seed]]]
+        }
     }
 }
-set review_point [expr {abs([dict get $vc_of hi] - $review_vc) < 1e-6 ? "hi" : "review"}]
-if {$review_point eq "review"} {
-    lappend plan [plan_point 15 review $slow_speed $fast_speed]
+
+# band tables at the corner's temperature, in GHz
+foreach side [lsearch -all -inline -not $sides review] {
+    set table($side) [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        dict set table($side) $band [expr {[dict get $results frequency [list $band $side $temperature]] / 1e9}]
+    }
 }
-set result [run_points bands $plan]
-set vce_max [dict get $result vce_max]
-set vce_device [dict get $result vce_device]
-set supply_current [dict get $result current]
 set bands [dict create]
 for {set band 0} {$band < 16} {incr band} {
-    dict set bands $band [list [dict get $result frequency $band lo] [dict get $result frequency $band hi]]
+    dict set bands $band [list [dict get $table(lo) $band] [dict get $table(hi) $band]]
+}
+set overlap [bands::overlap $bands]
+set band_target [bands::nearest $bands 2.44]
+lassign [dict get $bands $band_target] f_lo f_hi
+set kvco [expr {1e3 * ($f_hi - $f_lo) / ([dict get $vc_of hi] - [dict get $vc_of lo])}]
+
+# largest vce and smallest swing over every run
+set vce_max {}
+dict for {device_name value} [dict get $results vce] {
+    if {$vce_max eq {} || $value > $vce_max} {
+        set vce_max $value
+        set vce_device $device_name
+    }
+}
+set swing_min {}
+dict for {key value} [dict get $results swing] {
+    if {$swing_min eq {} || $value < $swing_min} {
+        set swing_min $value
+        set swing_point $key
+    }
+}
+set gain_min {}
+dict for {key value} [dict get $results gain] {
+    lassign $key band side gain_at
+    if {$band == 0 && ($gain_min eq {} || [lindex $value 0] < [lindex $gain_min 0])} {
+        set gain_min $value
+        set gain_temperature $gain_at
+    }
+}
+if {[lindex $gain_min 0] < $gain_floor} {
+    error "the ring's small-signal loop gain at band 0 and the low end of vc is [format %.2f [lindex $gain_min 0]] at $gain_temperature C"
 }
 
-set overlap [bands::overlap $bands]
-set band_target [bands::nearest $bands [expr {$target / 1e9}]]
-lassign [dict get $bands $band_target] f_lo f_hi
-set kvco [expr {1e3 * ($f_hi - $f_lo) / ([lindex $vc_ends 1] - [lindex $vc_ends 0])}]
-
-puts "loads: [expr {$has_buffer ? {vco_buf} : {buffer input pair}}], [expr {$has_prescaler ? {prescaler} : {prescaler input pair}}]"
+puts "loads: vco_buf, prescaler"
 puts "largest vce at [format %.3f $vce_max] V in $vce_device"
+puts "smallest swing at band [lindex $swing_point 0], [lindex $swing_point 1] vc, [lindex $swing_point 2] C"
+puts "smallest loop gain at $gain_temperature C, phase zero at [format %.3f [expr {[lindex $gain_min 1] / 1e9}]] GHz"
 puts "kvco band: $band_target"
-puts "fmin_ghz = [format %.4f [lindex [dict get $bands 0] 0]]"
-puts "fmax_ghz = [format %.4f [lindex [dict get $bands 15] 1]]"
+puts "fmin_ghz = [format %.4f [dict get $table(lo) 0]]"
+puts "fmax_ghz = [format %.4f [dict get $table(hi) 15]]"
 puts "overlap_pct = [format %.2f $overlap]"
 puts "kvco_mhz_per_v = [format %.1f $kvco]"
 puts "vce_max_v = [format %.4f $vce_max]"
-puts "f_b00_035_ghz = [format %.4f [dict get $result frequency 0 lo]]"
-puts "f_b15_079_ghz = [format %.4f [dict get $result frequency 15 $review_point]]"
-for {set band 0} {$band < 16} {incr band} {
-    lassign [dict get $bands $band] f_lo f_hi
-    puts [format "f_lo_%02d_ghz = %.4f" $band $f_lo]
-    puts [format "f_hi_%02d_ghz = %.4f" $band $f_hi]
+puts "swing_min_mv = [format %.1f [expr {1e3 * $swing_min}]]"
+puts "ring_gain = [format %.2f [lindex $gain_min 0]]"
+puts "f_b00_035_ghz = [format %.4f [dict get $table(lo) 0]]"
+if {!$sample} {
+    puts "f_b15_079_ghz = [format %.4f [expr {[dict get $results frequency [list 15 $review_side $temperature]] / 1e9}]]"
 }
-set i_lo [dict get $supply_current $band_target lo]
-set i_hi [dict get $supply_current $band_target hi]
+for {set band 0} {$band < 16} {incr band} {
+    foreach side [lsearch -all -inline -not $sides review] {
+        puts [format "f_%s_%02d_ghz = %.4f" $side $band [dict get $table($side) $band]]
+    }
+}
+if {!$sample} {
+    for {set band 0} {$band < 16} {incr band} {
+        set key [list $band mid $temperature]
+        if {[dict exists $results pulse $key]} {
+            puts [format "pulse_mid_%02d_ps = %.1f" $band [expr {1e12 * [dict get $results pulse $key]}]]
+        }
+    }
+}
+set i_lo [dict get $results current [list $band_target lo $temperature]]
+set i_hi [dict get $results current [list $band_target hi $temperature]]
 puts "ivco_ma = [format %.3f [expr {1e3 * max($i_lo, $i_hi)}]]"
+
+# where the words land, and what the search visits on the way
+if {!$sample} {
+    set search_low {}
+    set search_high {}
+    for {set word $word_low} {$word <= $word_high + 1e-9} {set word [expr {$word + 0.05}]} {
+        foreach probe [bands::probes $table(mid) [expr {$word * $reference / 1e9}]] {
+            lassign $probe band side
+            set frequency [dict get $table($side) $band]
+            if {$search_low eq {} || $frequency < $search_low} {
+                set search_low $frequency
+            }
+            if {$search_high eq {} || $frequency > $search_high} {
+                set search_high $frequency
+            }
+        }
+    }
+    puts "search_fmin_ghz = [format %.4f $search_low]"
+    puts "search_fmax_ghz = [format %.4f $search_high]"
+    foreach word $words {
+        set target [expr {$word * $reference / 1e9}]
+        set band [bands::search $table(mid) $target]
+        lassign [bands::lock_point [lmap side {lo mid hi} {dict get $vc_of $side}] \
+            [lmap side {lo mid hi} {dict get $table($side) $band}] $target] vc slope
+        set name [string map {. {}} [format %g $word]]
+        puts "band_w${name} = $band"
+        puts "vc_w${name}_v = [format %.4f $vc]"
+        puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
+    }
+}
+
+# hold over temperature at fixed process: the largest drift of any band at the middle
+# control voltage against the control range that the search leaves for a word
+if {$sweep} {
+    set tables [dict create]
+    foreach other [list $cold $temperature $hot] {
+        for {set band 0} {$band < 16} {incr band} {
+            dict set tables $other $band [dict get $results frequency [list $band mid $other]]
+        }
+    }
+    lassign [bands::drift $tables $temperature] drift drift_band
+    set edges {}
+    foreach side {lo mid hi} {
+        dict set edges $side [dict map {band frequency} $table($side) {expr {$frequency * 1e9}}]
+    }
+    lassign [bands::hold_window [dict get $edges lo] [dict get $edges mid] [dict get $edges hi] \
+        [expr {$word_low * $reference}] [expr {$word_high * $reference}] [expr {$reference / 4}]] \
+        window window_band window_side
+    puts "largest drift in band $drift_band, tightest window in band $window_band going $window_side"
+    puts "temp_drift_pct = [format %.3f $drift]"
+    puts "hold_window_pct = [format %.3f $window]"
+    puts "temp_hold_pct = [format %.3f [expr {$window - $drift}]]"
+}

@@ -69,3 +69,233 @@ proc ::bands::frequency {start first middle last cycles settle} {
     }
     return $late
 }
+
+# band that the search settles on for a frequency, from the band frequencies at the middle
+# control voltage: binary search over the bits keeping each band at or below the target, then
+# the nearer of that band and the next
+proc ::bands::search {mid frequency} {
+    set code 0
+    foreach bit {3 2 1 0} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {![dict exists $mid $trial]} {
+            error "bands: search needs band $trial"
+        }
+        if {[dict get $mid $trial] <= $frequency} {
+            set code $trial
+        }
+    }
+    if {$code == 0 && [dict get $mid 0] > $frequency} {
+        return 0
+    }
+    if {$code < 15 && [dict get $mid [expr {$code + 1}]] - $frequency < $frequency - [dict get $mid $code]} {
+        incr code
+    }
+    return $code
+}
+
+# bands that the search probes for a frequency, with the control voltage side of each probe
+proc ::bands::probes {mid frequency} {
+    set code 0
+    set result {}
+    foreach bit {3 2 1 0} {
+        set trial [expr {$code | (1 << $bit)}]
+        lappend result [list $trial mid]
+        if {[dict get $mid $trial] <= $frequency} {
+            set code $trial
+        }
+    }
+    if {$code == 0 && [dict get $mid 0] > $frequency} {
+        lappend result {0 mid} {0 lo}
+    } elseif {$code == 15 && [dict get $mid 15] < $frequency} {
+        lappend result {15 hi}
+    }
+    return $result
+}
+
+# hold window in percent: for every band that a word between low and high can reach, the
+# control range left above the highest and below the lowest frequency that the search can
+# leave there, with resolution (Hz) of slack on the search's choice; returns the smallest,
+# its band and its side
+proc ::bands::hold_window {low_edge mid high_edge low high resolution} {
+    if {$low >= $high} {
+        error "bands: the word range $low to $high is empty"
+    }
+    set keys [lsort -integer [dict keys $mid]]
+    set best {}
+    foreach band $keys {
+        foreach table [list $low_edge $high_edge] {
+            if {![dict exists $table $band]} {
+                error "bands: band $band has no edge frequency"
+            }
+        }
+        set lower $low
+        set upper $high
+        if {[dict exists $mid [expr {$band - 1}]]} {
+            set boundary [expr {([dict get $mid [expr {$band - 1}]] + [dict get $mid $band]) / 2.0}]
+            set lower [expr {max($lower, $boundary - $resolution)}]
+        }
+        if {[dict exists $mid [expr {$band + 1}]]} {
+            set boundary [expr {([dict get $mid $band] + [dict get $mid [expr {$band + 1}]]) / 2.0}]
+            set upper [expr {min($upper, $boundary + $resolution)}]
+        }
+        if {$lower > $upper} {
+            continue
+        }
+        set up [expr {100.0 * ([dict get $high_edge $band] - $upper) / $upper}]
+        set down [expr {100.0 * ($lower - [dict get $low_edge $band]) / $lower}]
+        foreach room [list $up $down] side {up down} {
+            if {$best eq {} || $room < [lindex $best 0]} {
+                set best [list $room $band $side]
+            }
+        }
+    }
+    if {$best eq {}} {
+        error "bands: no band reaches the words from $low to $high"
+    }
+    return $best
+}
+
+# largest spread of a band's frequency over temperature, in percent of its frequency at the
+# reference temperature; tables is a dict of temperature to a dict of band to frequency
+proc ::bands::drift {tables reference} {
+    if {![dict exists $tables $reference]} {
+        error "bands: no table at the reference temperature $reference"
+    }
+    if {[dict size $tables] < 2} {
+        error "bands: drift needs at least two temperatures"
+    }
+    set nominal [dict get $tables $reference]
+    set worst {}
+    dict for {band frequency} $nominal {
+        set values {}
+        dict for {temperature table} $tables {
+            if {![dict exists $table $band]} {
+                error "bands: band $band has no frequency at $temperature C"
+            }
+            lappend values [dict get $table $band]
+        }
+        set values [lsort -real $values]
+        set spread [expr {100.0 * ([lindex $values end] - [lindex $values 0]) / $frequency}]
+        if {$worst eq {} || $spread > [lindex $worst 0]} {
+            set worst [list $spread $band]
+        }
+    }
+    return $worst
+}
+
+# control voltage and local gain where the parabola through three points reaches a frequency
+proc ::bands::lock_point {voltages frequencies frequency} {
+    if {[llength $voltages] != 3 || [llength $frequencies] != 3} {
+        error "bands: lock_point needs three points"
+    }
+    foreach value [concat $voltages $frequencies [list $frequency]] {
+        if {![string is double -strict $value]} {
+            error "bands: lock_point got '$value', not a number"
+        }
+    }
+    lassign [lsort -real -index 0 [lmap v $voltages f $frequencies {list $v $f}]] p0 p1 p2
+    lassign $p0 x0 y0
+    lassign $p1 x1 y1
+    lassign $p2 x2 y2
+    if {$x0 == $x1 || $x1 == $x2} {
+        error "bands: lock_point needs three different voltages"
+    }
+    set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set a [expr {($d12 - $d01) / ($x2 - $x0)}]
+    set b [expr {$d01 - $a * ($x0 + $x1)}]
+    set c [expr {$y0 - $a * $x0 * $x0 - $b * $x0}]
+    if {$frequency < min($y0, $y2) || $frequency > max($y0, $y2)} {
+        error "bands: [format %.4g $frequency] lies outside [format %.4g $y0] to [format %.4g $y2]"
+    }
+
+    # the root that lies inside the range
+    if {abs($a) < 1e-12 * abs($b)} {
+        set x [expr {($frequency - $c) / $b}]
+    } else {
+        set discriminant [expr {$b * $b - 4.0 * $a * ($c - $frequency)}]
+        if {$discriminant < 0} {
+            error "bands: the parabola does not reach [format %.4g $frequency]"
+        }
+        set x {}
+        foreach sign {1 -1} {
+            set root [expr {(-$b + $sign * sqrt($discriminant)) / (2.0 * $a)}]
+            if {$root >= $x0 - 1e-9 && $root <= $x2 + 1e-9} {
+                set x $root
+            }
+        }
+        if {$x eq {}} {
+            error "bands: the parabola reaches [format %.4g $frequency] outside $x0 to $x2"
+        }
+    }
+    set slope [expr {2.0 * $a * $x + $b}]
+    if {$slope <= 0} {
+        error "bands: the frequency does not rise with the control voltage at $x"
+    }
+    return [list $x $slope]
+}
+
+# small-signal loop gain of the ring where the phase of the loop passes zero going down;
+# rows are {frequency re im} of two partial loop transfers whose product is the loop
+proc ::bands::loop_gain {first second} {
+    if {[llength $first] != [llength $second] || [llength $first] < 2} {
+        error "bands: loop_gain needs two tables of equal length, got [llength $first] and [llength $second] rows"
+    }
+    set previous {}
+    foreach a $first b $second {
+        if {[llength $a] != 3 || [llength $b] != 3} {
+            error "bands: loop_gain rows need frequency, real and imaginary parts"
+        }
+        foreach value [concat $a $b] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "bands: loop_gain table holds '$value', not a number"
+            }
+        }
+        lassign $a frequency a_re a_im
+        lassign $b other b_re b_im
+        if {abs($frequency - $other) > 1e-6 * abs($frequency)} {
+            error "bands: loop_gain tables differ in frequency at $frequency"
+        }
+        set re [expr {$a_re * $b_re - $a_im * $b_im}]
+        set im [expr {$a_re * $b_im + $a_im * $b_re}]
+        set phase [expr {atan2($im, $re)}]
+        set magnitude [expr {hypot($re, $im)}]
+        if {$previous ne {}} {
+            lassign $previous last_frequency last_phase last_magnitude
+            if {$last_phase > 0 && $phase <= 0 && $last_phase - $phase < acos(-1) / 2} {
+                set share [expr {$last_phase / ($last_phase - $phase)}]
+                return [list [expr {$last_magnitude + $share * ($magnitude - $last_magnitude)}] \
+                    [expr {$last_frequency + $share * ($frequency - $last_frequency)}]]
+            }
+        }
+        set previous [list $frequency $phase $magnitude]
+    }
+    error "bands: the loop phase never passes zero, so the ring cannot oscillate"
+}
+
+# rows {frequency re im} of an ngspice wrdata file of one complex vector's real and imaginary parts
+proc ::bands::read_ratio {path} {
+    if {![file exists $path]} {
+        error "bands: no such file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            error "bands: $path has the line '$line', expected four columns"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                error "bands: $path holds '$field', not a number"
+            }
+        }
+        lappend rows [list [lindex $fields 0] [lindex $fields 1] [lindex $fields 3]]
+    }
+    if {[llength $rows] < 2} {
+        error "bands: $path holds fewer than two rows"
+    }
+    return $rows
+}

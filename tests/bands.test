@@ -83,6 +83,186 @@ test frequency-garbled {a failed measure fails} -body {
     list [catch {bands::frequency 0 1e-9 nan 5e-9 4 0.005} message] [string match *number* $message] [catch {bands::frequency 0 1e-9 failed 5e-9 4 0.005}]
 } -result {1 1 1}
 
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# band tables for the search and hold tests: band b sits at 1.0 + 0.1 b GHz at the middle and
+# spans 80 MHz either side
+proc linear_table {offset} {
+    set table {}
+    for {set band 0} {$band < 16} {incr band} {
+        dict set table $band [expr {(1.0 + 0.1 * $band + $offset) * 1e9}]
+    }
+    return $table
+}
+set mid [linear_table 0]
+set low_edge [linear_table -0.08]
+set high_edge [linear_table 0.08]
+
+test search-nearer-low {a target nearer the lower band keeps it} -body {
+    bands::search $mid 1.54e9
+} -result 5
+
+test search-nearer-high {a target nearer the upper band takes it} -body {
+    bands::search $mid 1.56e9
+} -result 6
+
+test search-ends {targets beyond the table land on the end bands} -body {
+    list [bands::search $mid 0.5e9] [bands::search $mid 3.0e9]
+} -result {0 15}
+
+test search-missing {a table without band 8 fails} -body {
+    bands::search [dict remove $mid 8] 1.5e9
+} -returnCodes error -match glob -result {*band 8*}
+
+test probes-binary {the search probes 8, 4, 6 and 5 for 1.54 GHz} -body {
+    bands::probes $mid 1.54e9
+} -result {{8 mid} {4 mid} {6 mid} {5 mid}}
+
+test probes-ends {beyond the table the end band is counted again at its end of vc} -body {
+    list [lrange [bands::probes $mid 0.5e9] end-1 end] [lindex [bands::probes $mid 3.0e9] end]
+} -result {{{0 mid} {0 lo}} {15 hi}}
+
+test hold-window-known {room above the band that words up to 1.56 GHz can land on} -body {
+    lassign [bands::hold_window $low_edge $mid $high_edge 1.42e9 1.58e9 0.01e9] room band side
+    list [near $room [expr {100.0 * (1.58 - 1.56) / 1.56}] 1e-9] $band $side
+} -result {1 5 up}
+
+test hold-window-no-slack {without slack the room is to the boundary half way between bands} -body {
+    lassign [bands::hold_window $low_edge $mid $high_edge 1.42e9 1.58e9 0] room
+    near $room [expr {100.0 * (1.58 - 1.55) / 1.55}] 1e-9
+} -result 1
+
+test hold-window-narrow-first {a narrow band below the others is the worst} -body {
+    set narrow [dict replace $high_edge 4 1.455e9]
+    lassign [bands::hold_window $low_edge $mid $narrow 1.42e9 1.58e9 0.01e9] room band side
+    list [near $room [expr {100.0 * (1.455 - 1.46) / 1.46}] 1e-9] $band $side
+} -result {1 4 up}
+
+test hold-window-narrow-last {a narrow band above the others is the worst} -body {
+    set narrow [dict replace $low_edge 6 1.535e9]
+    lassign [bands::hold_window $low_edge $mid $high_edge 1.42e9 1.58e9 0.01e9] room_plain
+    lassign [bands::hold_window $narrow $mid $high_edge 1.42e9 1.58e9 0.01e9] room band side
+    list [near $room [expr {100.0 * (1.54 - 1.535) / 1.54}] 1e-9] $band $side [expr {$room < $room_plain}]
+} -result {1 6 down 1}
+
+test hold-window-empty {an empty word range fails} -body {
+    bands::hold_window $low_edge $mid $high_edge 1.58e9 1.42e9 0
+} -returnCodes error -match glob -result {*empty*}
+
+test hold-window-missing-edge {a band without an edge fails} -body {
+    bands::hold_window [dict remove $low_edge 3] $mid $high_edge 1.42e9 1.58e9 0
+} -returnCodes error -match glob -result {*band 3*}
+
+test drift-known {the spread of the worst band over three temperatures} -body {
+    lassign [bands::drift {-40 {0 1.0 1 2.0} 27 {0 1.01 1 2.0} 125 {0 1.0 1 1.9}} 27] spread band
+    list [near $spread 5.0 1e-9] $band
+} -result {1 1}
+
+test drift-worst-first {the worst band first reads the same} -body {
+    lassign [bands::drift {-40 {0 1.9 1 1.0} 27 {0 2.0 1 1.01} 125 {0 2.0 1 1.0}} 27] spread band
+    list [near $spread 5.0 1e-9] $band
+} -result {1 0}
+
+test drift-no-reference {no table at the reference temperature fails} -body {
+    bands::drift {-40 {0 1.0} 125 {0 1.1}} 27
+} -returnCodes error -match glob -result {*reference*}
+
+test drift-missing-band {a band missing at one temperature fails} -body {
+    bands::drift {-40 {0 1.0} 27 {0 1.0 1 2.0}} 27
+} -returnCodes error -match glob -result {*band 1*}
+
+test drift-one-temperature {a single temperature fails} -body {
+    bands::drift {27 {0 1.0}} 27
+} -returnCodes error -match glob -result {*two temperatures*}
+
+# f = 1 + 2 x + x^2 GHz with x = vc - 0.35: 1.3 GHz at x = sqrt(1.3) - 1, slope 2 sqrt(1.3)
+proc parabola {vc} {
+    set x [expr {$vc - 0.35}]
+    expr {1.0 + 2.0 * $x + $x * $x}
+}
+test lock-point-known {control voltage and slope on a parabola} -body {
+    lassign [bands::lock_point {0.35 0.6 0.85} [lmap vc {0.35 0.6 0.85} {parabola $vc}] 1.3] vc slope
+    list [near $vc [expr {0.35 + sqrt(1.3) - 1.0}] 1e-9] [near $slope [expr {2.0 * sqrt(1.3)}] 1e-9]
+} -result {1 1}
+
+test lock-point-order {points given high to low read the same} -body {
+    lassign [bands::lock_point {0.85 0.6 0.35} [lmap vc {0.85 0.6 0.35} {parabola $vc}] 1.3] vc slope
+    list [near $vc [expr {0.35 + sqrt(1.3) - 1.0}] 1e-9] [near $slope [expr {2.0 * sqrt(1.3)}] 1e-9]
+} -result {1 1}
+
+test lock-point-outside {a frequency beyond the band fails} -body {
+    bands::lock_point {0.35 0.6 0.85} [lmap vc {0.35 0.6 0.85} {parabola $vc}] 2.5
+} -returnCodes error -match glob -result {*outside*}
+
+test lock-point-falling {a band that falls with vc fails} -body {
+    bands::lock_point {0.35 0.6 0.85} {1.5 1.3 1.0} 1.2
+} -returnCodes error -match glob -result {*does not rise*}
+
+test lock-point-garbled {a frequency that is no number fails} -body {
+    bands::lock_point {0.35 0.6 0.85} {1.0 x 1.5} 1.2
+} -returnCodes error -match glob -result {*not a number*}
+
+# three equal stages of gain 4 and a pole at 1 GHz, inverting overall: the phase passes zero
+# at sqrt(3) GHz, where the loop gain is 4^3 / 2^3 = 8
+proc stages {gain count sign} {
+    set rows {}
+    for {set step 1} {$step <= 400} {incr step} {
+        set frequency [expr {$step * 1e7}]
+        set re [expr {$sign * $gain ** $count}]
+        set im 0.0
+        set s [expr {$frequency / 1e9}]
+        for {set k 0} {$k < $count} {incr k} {
+            set next_re [expr {($re + $im * $s) / (1.0 + $s * $s)}]
+            set im [expr {($im - $re * $s) / (1.0 + $s * $s)}]
+            set re $next_re
+        }
+        lappend rows [list $frequency $re $im]
+    }
+    return $rows
+}
+
+test loop-gain-known {three stages of gain 4 give 8 at sqrt(3) GHz} -body {
+    lassign [bands::loop_gain [stages 4.0 2 -1] [stages 4.0 1 1]] gain frequency
+    list [near $gain 8.0 0.05] [near $frequency [expr {sqrt(3.0) * 1e9}] 5e6]
+} -result {1 1}
+
+test loop-gain-order {the two partial loops in either order read the same} -body {
+    lassign [bands::loop_gain [stages 4.0 1 1] [stages 4.0 2 -1]] gain
+    near $gain 8.0 0.05
+} -result 1
+
+test loop-gain-latch {a loop that does not invert at dc cannot oscillate and fails} -body {
+    bands::loop_gain [stages 4.0 2 1] [stages 4.0 1 1]
+} -returnCodes error -match glob -result {*never passes zero*}
+
+test loop-gain-lengths {tables of unequal length fail} -body {
+    bands::loop_gain [lrange [stages 4.0 2 -1] 0 10] [stages 4.0 1 1]
+} -returnCodes error -match glob -result {*equal length*}
+
+test loop-gain-garbled {a value that is no number fails} -body {
+    bands::loop_gain [lreplace [stages 4.0 2 -1] 5 5 {6e7 nan 0.0}] [stages 4.0 1 1]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-ratio-good {real and imaginary parts from the second and fourth columns} -body {
+    bands::read_ratio [file join $cases ratio_good.txt]
+} -result {{1.0000000000e+09 2.0000000000e+00 -1.0000000000e+00} {2.0000000000e+09 1.5000000000e+00 -2.0000000000e+00} {3.0000000000e+09 1.0000000000e+00 -2.5000000000e+00}}
+
+test read-ratio-garbled {a nan fails} -body {
+    bands::read_ratio [file join $cases ratio_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-ratio-one-row {a single row fails} -body {
+    bands::read_ratio [file join $cases ratio_one_row.txt]
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test read-ratio-columns {three columns fail} -body {
+    bands::read_ratio [file join $cases ratio_three_columns.txt]
+} -returnCodes error -match glob -result {*four columns*}
+
+test read-ratio-missing {a missing file fails} -body {
+    bands::read_ratio [file join $cases no_such_ratio.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
