@@ -6,8 +6,8 @@ source [file join $root scripts bands.tcl]
 set vc_margin 0.35
 set review_vc 0.79
 set kick_time 0.1e-9
-set start_cycles 2
-set span 2
+set start_cycles 1
+set span 1
 set steps_per_cycle 50
 set settle_limit 0.005
 set swing_floor 0.06
@@ -205,8 +205,11 @@ proc run_deck {name points probes seeds} {
     append deck "set scale = 1\n"
     set first 1
     foreach point $points {
-        lassign $point band side temperature guess
+        lassign $point band side temperature guess fine
         lassign [point_window $guess {*}[expr {$first ? $anchor_margins : $point_margins}]] step start stop
+        if {$fine ne {}} {
+            set step [expr {$step / $fine}]
+        }
         append deck "echo \"@begin $band $side $temperature\"\n"
         append deck [set_point $band $side $temperature]
         foreach quantity {step start stop} value [list $step [expr {$start - $kick_time}] [expr {$stop - $kick_time}]] offset [list 0 $kick_time $kick_time] {
@@ -298,9 +301,9 @@ proc stretch_failure {stretch} {
     return short
 }
 
-# points of one deck, with one more run for those that stopped on a time step (at finer
-# steps), ended short of edges (sized for a slower oscillator), or ran faster than their guess
-# allowed for (at steps from the measured frequency)
+# points of one deck, with up to two more runs for those that stopped on a time step (at
+# finer steps), ended short of edges (sized for a slower oscillator), or ran faster than their
+# guess allowed for (at steps from the measured frequency)
 proc measure {name points probes seeds} {
     lassign [run_deck $name $points $probes $seeds] log failed
     set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
@@ -311,29 +314,44 @@ proc measure {name points probes seeds} {
         }
     }
     set result [read_results $log $done $probes]
-    set again {}
-    foreach entry $failed {
-        lassign $entry point reason
-        lassign $point band side temperature guess
-        lappend again [list $band $side $temperature [expr {$reason eq "short" ? 0.7 * $guess : 0.8 * $guess}]]
+    foreach fine {1.5 2.0} suffix {again third} {
+        set again {}
+        foreach entry $failed {
+            lassign $entry point reason
+            lassign $point band side temperature guess
+            if {$reason eq "short"} {
+                lappend again [list $band $side $temperature [expr {0.7 * $guess}]]
+            } else {
+                lappend again [list $band $side $temperature $guess $fine]
+            }
+        }
+        dict for {key frequency} [dict get $result coarse] {
+            lappend again [list {*}$key $frequency]
+        }
+        dict set result coarse {}
+        if {$again eq {}} {
+            return $result
+        }
+        puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
+        lassign [run_deck ${name}_$suffix $again {} $seeds] log failed
+        set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
+        set done {}
+        foreach point $again {
+            if {[lrange $point 0 2] ni $redo} {
+                lappend done $point
+            }
+        }
+        set second [read_results $log $done {}]
+        set result [merge $result $second]
+        dict set result coarse [dict get $second coarse]
     }
-    dict for {key frequency} [dict get $result coarse] {
-        lappend again [list {*}$key $frequency]
+    if {$failed ne {}} {
+        error "band [lrange [lindex $failed 0 0] 0 2] failed three times ([lindex $failed 0 1])"
     }
-    if {$again eq {}} {
-        return $result
+    if {[dict size [dict get $result coarse]] > 0} {
+        error "band [lindex [dict keys [dict get $result coarse]] 0] is still short of 50 steps a cycle"
     }
-    puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
-    lassign [run_deck ${name}_again $again {} $seeds] log twice
-    if {$twice ne {}} {
-        error "band [lrange [lindex $twice 0 0] 0 2] failed twice ([lindex $twice 0 1])"
-    }
-    set second [read_results $log $again {}]
-    if {[dict size [dict get $second coarse]] > 0} {
-        error "band [lindex [dict keys [dict get $second coarse]] 0] is still short of 50 steps a cycle"
-    }
-    dict set result coarse {}
-    return [merge $result $second]
+    return $result
 }
 
 # results of a deck: frequencies (Hz), swings, currents by {band side temperature}, the
@@ -459,8 +477,9 @@ set tuning [dict get {tt 1.2 ss 1.15 ff 1.26} [dict get $corner process]]
 set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} coarse {}]
 proc probe {temperature} {
     global results
-    set probes [list [list 0 lo $temperature ${temperature}_low] [list 12 mid $temperature ${temperature}_high]]
-    set results [merge $results [measure probe_$temperature {} $probes {}]]
+    set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {}]]
+    set results [merge $results [measure probe_${temperature}_high {} [list [list 12 mid $temperature ${temperature}_high]] \
+        [seeds_for $temperature ${temperature}_low]]]
 }
 
 # a geometric plan through the two probes
