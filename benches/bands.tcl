@@ -216,6 +216,10 @@ proc run_deck {name points probes seeds} {
             append deck "let sized = $offset + $value / \$scale\nset point_$quantity = \"\$&sized\"\n"
         }
         append deck "tran \$point_step \$point_stop 0 \$point_step\n"
+        # a failed measure keeps its old value, so an anchor that stops leaves the scale at 1
+        if {$first} {
+            append deck "let tb = 0\nlet tc = 0\n"
+        }
         append deck [vce_lines point {[0]}]
         append deck "meas tran ta when v(op)=v(on) rise=1 td=\$point_start
 meas tran tb when v(op)=v(on) rise=[expr {1 + $span}] td=\$point_start
@@ -225,7 +229,7 @@ meas tran isup avg i(vsup) from=\$point_start to=\$point_stop
 echo \"@point $band $side $temperature \$point_step \$point_start \$&ta \$&tb \$&tc \$&swing \$&isup\"
 "
         if {$first} {
-            append deck "let ratio = $span / (tc - tb) / $guess\nset scale = \"\$&ratio\"\n"
+            append deck "let ratio = 1\nif tc > tb\nlet ratio = $span / (tc - tb) / $guess\nend\nset scale = \"\$&ratio\"\n"
             set first 0
         }
         # output high and low times where the loop can park or lock
