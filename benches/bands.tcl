@@ -277,7 +277,12 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
         append stretch $line \n
     }
     append kept $stretch
+
+    # ngspice ends with "incomplete or empty netlist" when the deck's last transient stopped
     foreach line [split $kept \n] {
+        if {$failed ne {} && [regexp {^Error: incomplete or empty netlist} $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation\(s\) aborted|Timestep too small|mismatched XSPICE|Unable to open|singular matrix} $line]} {
             error $message
         }

@@ -41,5 +41,31 @@ configuration that added the crossing as a corner. The crossings are:
      - not run
 
 The pump's middle hold level reads 0.594 V after 1 us at ss cold, against 0.57 V, because the
-middle-tap switches are weak when cold. It is listed in ``signoff/pending``. The oscillator's
-``bands`` bench and the divider's bench have not been run at any crossing.
+middle-tap switches are weak when cold. It is listed in ``signoff/pending``. The divider's bench
+has not been run at any crossing.
+
+Oscillator bands
+----------------
+
+The ``bands`` bench was run once at four crossings through ``signoff sim
+benches/crossings.toml bands --corner NAME --samples 0``, which adds them as corners. Passives
+against transistors is split in two here: ss devices with bcs passives (ss_bcs) and ff devices
+with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss cold
+     - ff hot, low supply
+     - ss_bcs
+     - ff_wcs
+@ROWS@
+
+Every crossing meets ``fout_low``, ``fout_high`` and ``band_overlap``, and every band that the
+search can visit lies between 1.2 and 4.5 GHz. The shortest output pulses that the bench prints
+for the upper bands at ss cold (57.6 ps at band 15) are taken about 1.5 ns after the ring is
+kicked, before the AC coupling at the input of ``vco_buf`` has settled. The ``vco_buf`` bench
+itself gives 46.9 to 47.6 % duty cycle at ss cold from 2.0 to 3.1 GHz, so these pulses are not
+used for the park band, which is chosen from the ff table.
