@@ -174,7 +174,7 @@ proc point_window {guess step_margin slow_margin} {
 # as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
 # operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
 # it is {band side temperature name}.
-proc run_deck {name points probes seeds} {
+proc run_deck {name points probes seeds {anchored 1}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
     if {$seeds eq {}} {
         set deck [string map {OPITER noopiter} $head]
@@ -201,12 +201,13 @@ proc run_deck {name points probes seeds} {
     }
     # The first point of a deck, the anchor, is sized with wide margins. Every later point's
     # guess is scaled by the anchor's measured frequency over its guess, so a sample or a
-    # corner that shifts the whole band plan keeps the tight margins.
+    # corner that shifts the whole band plan keeps the tight margins. A retry deck, whose guesses
+    # are off on purpose, has no anchor.
     append deck "set scale = 1\n"
-    set first 1
+    set first $anchored
     foreach point $points {
         lassign $point band side temperature guess fine
-        lassign [point_window $guess {*}[expr {$first ? $anchor_margins : $point_margins}]] step start stop
+        lassign [point_window $guess {*}[expr {$first || !$anchored ? $anchor_margins : $point_margins}]] step start stop
         if {$fine ne {}} {
             set step [expr {$step / $fine}]
         }
@@ -311,8 +312,8 @@ proc stretch_failure {stretch} {
 }
 
 # points of one deck, with up to two more runs for those that stopped on a time step (at
-# finer steps), ended short of edges (sized for a slower oscillator), or ran faster than their
-# guess allowed for (at steps from the measured frequency)
+# finer steps), ended short of edges (sized for a slower oscillator), were still settling, or
+# ran faster than their guess allowed for (at steps from the measured frequency)
 proc measure {name points probes seeds} {
     lassign [run_deck $name $points $probes $seeds] log failed
     set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
@@ -334,15 +335,15 @@ proc measure {name points probes seeds} {
                 lappend again [list $band $side $temperature $guess $fine]
             }
         }
-        dict for {key frequency} [dict get $result coarse] {
-            lappend again [list {*}$key $frequency]
+        dict for {key retry} [dict get $result coarse] {
+            lappend again [list {*}$key {*}$retry]
         }
         dict set result coarse {}
         if {$again eq {}} {
             return $result
         }
         puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
-        lassign [run_deck ${name}_$suffix $again {} $seeds] log failed
+        lassign [run_deck ${name}_$suffix $again {} $seeds 0] log failed
         set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
         set done {}
         foreach point $again {
@@ -358,7 +359,7 @@ proc measure {name points probes seeds} {
         error "band [lrange [lindex $failed 0 0] 0 2] failed three times ([lindex $failed 0 1])"
     }
     if {[dict size [dict get $result coarse]] > 0} {
-        error "band [lindex [dict keys [dict get $result coarse]] 0] is still short of 50 steps a cycle"
+        error "band [lindex [dict keys [dict get $result coarse]] 0] is still unsettled or short of 50 steps a cycle"
     }
     return $result
 }
@@ -388,15 +389,23 @@ proc read_results {log points probes} {
                 }
             }
             lassign $values step start ta tb tc swing isup
+            set key [list $band $side $temperature]
+
+            # a point still settling is run again over a window 1.7 times as long, at the
+            # same steps a cycle
             if {[catch {bands::frequency $start $ta $tb $tc $span $settle_limit} frequency]} {
-                error "$where: $frequency"
+                if {![string match {*not settled*} $frequency]} {
+                    error "$where: $frequency"
+                }
+                set late [expr {$span / ($tc - $tb)}]
+                dict set result coarse $key [list [expr {0.6 * $late}] [expr {1 / 0.6}]]
+                continue
             }
             if {$swing < $swing_floor} {
                 error "$where: output swing [format %.3f $swing] V"
             }
-            set key [list $band $side $temperature]
             if {$step * $frequency * $steps_per_cycle > 1.0 + 1e-9} {
-                dict set result coarse $key $frequency
+                dict set result coarse $key [list $frequency 1.0]
                 continue
             }
             dict set result frequency $key $frequency
