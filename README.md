@@ -2,12 +2,16 @@
 
 Ortus is a fractional-N clock generator IP in IHP SG13G2. From a 100 MHz reference it
 synthesises 2.0 to 2.8 GHz for an SoC's clock dividers. An HBT CML ring oscillator with 16
-current bands runs from an on-chip 2.7 V regulator. Its output is divided by a phase-switching
-prescaler (two CML divide-by-2 stages, four quadrature phases, one glitch-free 90 degree step
-per prescaler cycle) and two CMOS 2/3 cells, so the moduli run from 16 to 31. A pipelined
-second-order MASH modulator in SystemVerilog, clocked by the divided output, sets the modulus
-each reference cycle. A tri-state detector, a cascoded charge pump and a passive second-order
-filter close the loop at a 1.5 MHz bandwidth.
+current bands runs from an on-chip 2.7 V regulator. Its tail current has a PTAT share, and its
+tuning is relative (the V-to-I adds a share of the band current per volt), so the gain is
+proportional to the frequency and K_vco/N hardly depends on the word. Its output is divided by a
+phase-switching prescaler (two CML divide-by-2 stages, four quadrature phases, one glitch-free
+90 degree step per prescaler cycle) and two CMOS 2/3 cells, so the moduli run from 16 to 31. A
+pipelined second-order MASH modulator, clocked by the divided output, sets the modulus each
+reference cycle. A tri-state detector, a cascoded charge pump with a servoed dummy branch and a
+passive second-order filter close the loop at a 1.5 MHz bandwidth. The logic (`ortus_logic`)
+starts the regulator, searches the band, detects lock and loss of reference, parks the
+oscillator when the reference is lost, and holds the registers of `doc/registers.rst`.
 
 ```
               vdd33 ──► bandgap ──► ldo ──► vdd27
@@ -17,88 +21,115 @@ filter close the loop at a 1.5 MHz bandwidth.
           │                                   ▼
           └── fdiv ◄── divider (divctl, 2 x div23) ◄── pout ── prescaler (/2, /2, 4:1 phase mux)
                  │            ▲ n[4:0]                                 ▲ step
-                 └──► mash2 ──┘                                        └── divctl
+                 └──► ortus_logic (mash2, seq, fcount, lockdet, lordet, regs)
 ```
 
 ## Results
 
-Every figure below is from the schematic: hand-written transistor netlists with estimated wire
-loads, nothing extracted yet. The block rows come from `signoff run signoff/ortus.toml`, which
-CI repeats on every landing. The loop rows come from one run of `make loop CORNER=tt`, the bench
-`tloop` of `benches/design.toml`, which took 66 CPU minutes (6 for the start search, 60 for the
-40-cycle transient), so it runs outside CI.
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire
+loads, nothing extracted yet) or from the behavioural model fitted to it, as the Source column
+says. The rows are judged by `signoff run signoff/ortus.toml`, which CI repeats on every landing.
+Bold figures miss their limit and are listed in `signoff/pending` with their reasons, as are the
+rows whose bench is not built yet (the logic's flow, the noise budget and the spurs).
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| fout_low | <= 2.0 GHz | 1.514 | 1.074 | **2.079** | `bands` |
-| fout_high | >= 2.8 GHz | 4.083 | 2.818 | 5.675 | `bands` |
-| band_overlap | >= 25 % | 46.6 | 36.2 | 53.6 | `bands` |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | 42.9 to 46.8 in 7 samples, **3 failed to run** | | | `bands` |
-| static_phase_error | within +-200 ps | 46.8 | 72.7 | 44.9 | `pfdcp` |
-| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 157.2 | **216.9** | 142.8 | `pfdcp` |
-| prescaler_pulse | >= 1 period | 1.852 | 1.891 | 1.740 | `prescaler` |
-| loop_lock_typical | <= 1000 ps | 576.5 | | | `make loop`, 40 cycles |
-| loop_count | 0 cycles | 0 | | | `make loop`, 40 cycles |
-| loop_correction | >= 0 % | 56.0 | | | `make loop`, 40 cycles |
+RESULTS_TABLE
 
-Bold figures miss their limit and are listed in `signoff/pending` with their reasons, as are
-the rows whose bench is not built yet (model, logic, flow, noise budget, spurs). The loop at tt
-started 3 ns late at band 4 and vc 0.568 V, 11 ppm from the word in the whole loop, and its error
-crossed zero after about 15 reference cycles. In all 39 whole divider cycles the count of output
-edges matched the modulus that the modulator set, and the modulus pins in the run's saved
-waveform, checked afterwards, follow the MASH sequence from its preset. The 40-cycle bench also prints 47.2 mW from both supplies over the
-last 8 cycles at 24.37; the power row itself is judged at 28.0 with the logic added.
+### Loop runs
 
-![Lock transient at tt](doc/plots/loop_tt.png)
+The transistor loop costs about 65 CPU minutes a corner for 40 reference cycles, so CI judges
+the loop by two shorter runs of bench `loop` in its place, and the 40-cycle loop runs outside CI
+by `make loop`.
+
+| Run | What it is | Rows |
+|---|---|---|
+| settling | 40 reference cycles at W = 24.37 from a 3 ns start, oscillator and dividers from the model fitted at the corner, bandgap, regulator, detector, pump and filter as transistors | `loop_lock_typical`, `loop_lock` |
+| ten cycles | 10 reference cycles on transistors alone from the same start, with the model started the same way beside it | `loop_count`, `loop_correction`, `model_agreement` |
+| W = 28.0 | a short locked run on transistors at tt, plus the logic's power | `power` |
+| 40 cycles | `make loop CORNER=...`, the whole transistor loop, outside CI | recorded below |
+
+RECORDED_RUNS
+
+The power row adds two parts. The transistor part is the mean power from both supplies,
+regulator loss included, over whole reference cycles of the locked run at W = 28.0. The logic's
+part is an estimate from its synthesised netlist at typical Liberty with the clocks at their
+rates (`make logic-power`, 2496 cells, 717 flip-flops, 53,617 um2), without wires, until the
+routed flow gives one.
+
+### Time
+
+CI_TIME
 
 ## Use
 
-A fresh clone needs two commands:
-
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | runs the 40-cycle transistor loop at one corner (tt, ss or ff) as bench `tloop` of `benches/design.toml` through `signoff sim`, and plots its control voltage and phase error into `doc/plots/`; it takes about an hour of CPU |
-| `make test` | runs `signoff run` on every configuration in `signoff/`, the measurement code's tests and the modulator bench, and prints `signoff/pending` |
+| `make test` | runs `signoff run` on every configuration in `signoff/`, the measurement code's tests, the modulator bench and the logic's synthesis checks, and prints `signoff/pending` |
+| `make loop CORNER=tt` | runs the 40-cycle transistor loop at one corner (tt, ss or ff) as bench `tloop` of `benches/design.toml` through `signoff sim`, and plots its control voltage and phase error into `doc/plots/`; it takes about 70 CPU minutes |
+| `make model CORNER=ff` | runs bench `model` at one corner: block runs, fit, margin, start-up and loss of reference on the behavioural model |
+| `make logic` | runs the logic bench: the Icarus benches and the closed-loop cases on the model |
+| `make logic-power` | estimates the logic's power from its synthesised netlist |
 
-Both need the tool `signoff`, the project's sign-off command, installed on the machine beside
-ngspice 45, Icarus Verilog, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` checks for
-them and installs the Debian packages it can. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, each row with its reason.
+`make budget`, `make datasheet`, `make sweep-frac` and `make prescaler-layout` are not built yet.
+Each says so and exits non-zero.
+
+Every target needs `signoff`, the project's sign-off command, installed on the machine beside
+ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenSTA, Tcl 8.6 and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, each row with its reason.
 
 ### Set-up
 
-ngspice 45, `signoff` and the PDK are taken as installed. The Debian packages that the make
-targets use are installed as root by
+ngspice 45, OpenVAF, Yosys, OpenSTA, `signoff` and the PDK are taken as installed. The Debian
+packages that the make targets use are installed as root by
 
 ```
 apt-get update
 apt-get install -y tcl tcllib make iverilog gnuplot-nox
 ```
 
-`make loop` checks for `signoff`, `ngspice`, `iverilog`, `vvp`, `tclsh`, gnuplot with its png
-terminal and the PDK before it starts, and stops at once when one is missing. A new set-up can be
-tried on four reference cycles, which run the same path and draw the same plot in about 14 CPU
-minutes:
+`.ci/run` checks for its tools and installs the packages it can. `make loop` checks for
+`signoff`, `ngspice`, `iverilog`, `vvp`, `tclsh`, gnuplot with its png terminal and the PDK
+before it starts, and stops at once when one is missing. A new set-up can be tried on four
+reference cycles, which run the same path and draw the same plot in about 15 CPU minutes:
 
 ```
 make loop CORNER=tt LOOP_CYCLES=4
 ```
 
-The targets `make model`, `make budget`, `make logic`, `make datasheet`, `make sweep-frac` and
-`make prescaler-layout` are not built yet. Each says so and exits non-zero.
+## Departures from the plan
+
+The plan builds `pfd` from kit flip-flops and `divctl` from kit standard cells. Both are
+hand-written transistor cells here, with the same ports: the detector's flip-flops have their
+data tied high and weak keepers on both latch nodes (48 devices against 106), and the divider
+control uses c2mos flip-flops whose masters compute the next state, with keepers on every latch
+node (92 devices against 286). The transistor loop spent about 70 % of its CPU time in these
+two blocks and the pump at 50 steps an oscillator cycle, and the hand-written cells keep the
+detector's reset above 150 ps (`pfd_reset`) and the divider's counts at every corner
+(`divider_count`, `prescaler_step_count`). The logic's co-simulated outputs still reach the
+transistors through kit buffer cells.
+
+The pump's dummy branch is a servo on the down master in place of the plan's follower, so that
+up and down currents match at every control voltage (`static_phase_error_mismatch`).
+
+In the logic, a word may be written as its two halves in either order, and the second write
+checks and moves all 25 bits at once. While `lor` is set the oscillator takes the park band
+straight from its register. Lock is not judged after `cal_fail`. The plan's rail case (vc at a
+rail for 16 windows after closing) is detected without measuring vc, as 16 windows of 64
+reference periods without lock, unless the loop had stayed locked for 64 windows in a row in
+between (`doc/registers.rst`, Calibration failure).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block, and the levels above (`vco`, `divider`, `ortus`) |
-| `rtl/` | synthesisable SystemVerilog (`mash2`) |
+| `rtl/` | synthesisable SystemVerilog: the modulator and the logic |
 | `tb/` | logic testbenches |
+| `model/` | the behavioural model: OpenVAF oscillator, XSPICE divider and detector, pump, filter and regulator, and the deck builder |
 | `benches/` | ngspice decks and Tcl command benches that `signoff` runs |
-| `model/` | behavioural stand-ins of the blocks, which seed the behavioural loop |
-| `scripts/` | measurement code, the test runner and plot scripts |
+| `benches/design.toml` | the configuration of the benches that run outside CI: the 40-cycle loop and the design benches `ldo`, `vco_buf` and `divider` |
+| `benches/crossings.toml` | the crossing corners, run once outside CI (`doc/crossings.rst`) |
+| `scripts/` | measurement code, the test runner, the loop library and plot scripts |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `benches/design.toml` | the configuration of the benches that run outside CI: the transistor loop and the design benches `ldo`, `vco_buf` and `divider` |
-| `doc/` | design review table, design failures, plots |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | design review table, design failures, crossings, registers, plots |
+| `tests/` | tests of the measurement code with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
