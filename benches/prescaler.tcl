@@ -114,13 +114,27 @@ proc expression {collector emitter} {
     return [expr {$emitter eq "0" ? "v($collector)" : "v($collector)-v($emitter)"}]
 }
 
-proc run_rest {} {
+# A run that stalls in the hbt model at 10 ps steps is run once more at 5 ps,
+# which it needed at 125 C with bcs passives. Any other error stands.
+proc with_finer_steps {name script} {
+    foreach cap {10e-12 5e-12} {
+        if {![catch {uplevel 1 [list apply [list cap $script] $cap]} result options]} {
+            return $result
+        }
+        if {$cap < 10e-12 || ![string match -nocase "*timestep too small*" $result]} {
+            return -options $options $result
+        }
+        puts "$name: the hbt model stalled at 10 ps steps, run again at 5 ps"
+    }
+}
+
+proc run_rest {{cap 10e-12}} {
     global folder rest_times
     set name rest
     set devices [vce_list]
     set text [rest_deck $name]
     append text "\n.control\nset num_threads=1\n"
-    append text "tran 10p [expr {[lindex $rest_times end] + 0.1e-9}] 0 10p\n"
+    append text "tran $cap [expr {[lindex $rest_times end] + 0.1e-9}] 0 $cap\n"
     foreach {device collector emitter} $devices {
         append text "let vce_$device = [expression $collector $emitter]\n"
     }
@@ -157,11 +171,11 @@ proc run_rest {} {
 # transient with the divider issuing the steps. n4 n3 n2 are fixed at 1 0 0 (P = 0, a divider
 # cycle of four pout cycles); with counting set, n1 n0 come from a 2-bit counter clocked by fdiv,
 # so k runs 0, 1, 2, 3 in turn, one divider cycle each, as the modulator would change it
-proc tran_deck {name frequency counting stop} {
+proc tran_deck {name frequency counting stop {cap 10e-12}} {
     global root folder ramp
     # 50 steps an input cycle, and no more than 10 ps a step, because longer steps across the
     # 40 ps source edges stalled the hbt model at ss
-    set step [expr {min(1.0 / ($frequency * 50), 10e-12)}]
+    set step [expr {min(1.0 / ($frequency * 50), $cap)}]
     set text "* prescaler at [expr {$frequency / 1e9}] GHz, $name\n"
     append text [header_lines {sg13g2_buf_1 sg13g2_dfrbp_1 sg13g2_xor2_1}]
     append text ".include [file join $root analog divider.sp]\n"
@@ -242,7 +256,7 @@ if {$part eq "count"} {
     foreach frequency $counted_runs {
         set name [format count_%03.0f [expr {$frequency / 1e7}]]
         set stop [expr {$begin + ($counted_cycles + 2) * 4 / $frequency}]
-        spicerun::ngspice $folder [tran_deck $name $frequency 0 $stop]
+        with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 0 $::stop $cap]}
         set cycles [pout_cycles [waveform::read_table [file join $folder $name.txt]] $begin]
         if {[llength $cycles] < $counted_cycles} {
             error "$name: [llength $cycles] cycles of $counted_cycles"
@@ -268,7 +282,7 @@ if {$part eq "count"} {
 }
 
 # rest states
-set rest [run_rest]
+set rest [with_finer_steps rest {run_rest $cap}]
 set vce [dict create]
 set supply27 [dict create]
 dict for {key value} $rest {
@@ -298,7 +312,7 @@ set begin [expr {$ramp + $startup}]
 foreach frequency $stepped_runs {
     set name [format step_%03.0f [expr {$frequency / 1e7}]]
     set stop [expr {$begin + ($settle_cycles + $judged_cycles + 2) * 4.375 / $frequency}]
-    spicerun::ngspice $folder [tran_deck $name $frequency 1 $stop]
+    with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 1 $::stop $cap]}
     set table [waveform::read_table [file join $folder $name.txt]]
     set cycles [pout_cycles $table $begin]
     set errors [judge $name $frequency $cycles]
