@@ -73,6 +73,10 @@ Prescaler
    * - A run at ss and 1.2 GHz stalled at a source edge.
      - 16.7 ps steps across 40 ps edges in the HBT model.
      - The step is capped at 10 ps.
+   * - At 125 C with bcs passives the rest run and the 1.2 GHz count stalled in the source
+       follower's HBT at 10 ps steps.
+     - The HBT model's step control near the 40 ps source edges.
+     - A run that stalls with a step too small is run once more at 5 ps. Any other error stands.
 
 Divider
 -------
@@ -89,6 +93,11 @@ Divider
        edge and left half a cycle.
      - The select comes from the registered boundary, so k loads one cycle later with a
        whole cycle of margin.
+   * - At ss and -40 C the 1.125 GHz run missed cycles.
+     - The c2mos stages of the divider control were too slow cold, and the step counter's
+       power-up count ran into the second divider cycle.
+     - Wider stages, weak keepers on every latch node, and the bench judges from the third
+       divider edge.
 
 Detector and pump
 -----------------
@@ -128,6 +137,18 @@ Detector and pump
    * - The dummy branch sat 33 mV off with the control voltage high.
      - Too little follower transconductance.
      - 50 uA tails and wider pairs (about 23 mV remains).
+   * - The mismatch run gave 216.9 ps (mean and 3 sigma) at ss against 200.
+     - About 3 % sigma between the up and down mirrors, and the dummy follower's offset with
+       the control voltage high.
+     - The follower became a servo that adds its output to the down master, so the down
+       current matches the up current with the dummy at vc in every sample.
+   * - At ss and -40 C the middle hold level read 0.594 V after 1 us against 0.57 V.
+     - Both switch types of the middle tap are weakest there, and the PMOS switch carried
+       body effect.
+     - Stronger middle switches with their bodies on the switch node.
+   * - The charge of one run moved by up to 0.35 fC with where the time steps fell.
+     - ``reltol=1e-4`` and 100 ps steps at ff.
+     - ``reltol=1e-5`` and 25 ps steps.
 
 Bias and supply
 ---------------
