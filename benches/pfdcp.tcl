@@ -121,6 +121,10 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
 # before it put its zero. Every level of a nominal run fits its own charge
 # slope, which is the pump current printed, and a mismatch sample may take the
 # slope of its first level for the later ones.
+# A sample stops within 12 ps instead. The levels' slopes differ by under 5 %
+# at every corner, so a zero taken 12 ps away on a borrowed slope moves by
+# under 0.6 ps, and most levels then need one run and not two.
+set tolerance [expr {$sample ? 12e-12 : 3e-12}]
 set stop [expr {$first + 1.5 * $period}]
 set runs 0
 set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half]
@@ -205,7 +209,7 @@ foreach {level vstart} $levels {
         } elseif {!$own_slope} {
             set slope $known_slope
         }
-        if {$slope ne {} && abs([dict get $best q]) <= $slope * 3e-12} {
+        if {$slope ne {} && abs([dict get $best q]) <= $slope * $tolerance} {
             break
         }
 
@@ -218,7 +222,7 @@ foreach {level vstart} $levels {
         lassign [balance::next_step $points $start $minimum] step
         set offset [expr {$measured + $step - $skew}]
     }
-    if {$slope eq {} || abs([dict get $best q]) > $slope * 3e-12} {
+    if {$slope eq {} || abs([dict get $best q]) > $slope * $tolerance} {
         error "pfdcp: no charge balance at vc $level after 6 runs"
     }
     if {$known_slope eq {}} {
