@@ -125,7 +125,13 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
 # at every corner, so a zero taken 12 ps away on a borrowed slope moves by
 # under 0.6 ps, and most levels then need one run and not two.
 set tolerance [expr {$sample ? 12e-12 : 3e-12}]
-set stop [expr {$first + 1.5 * $period}]
+
+# The measured period opens 2 ns after the warm-up edge, once its pulse is
+# over, and closes 2 ns after the measured edge, so the run is 3 ns shorter.
+# Against a period centred on the measured edge this moved the zeros by at
+# most 0.5 ps at tt and the charge by under 0.01 fC at ss.
+set window [expr {$first + 2e-9}]
+set stop [expr {$window + $period}]
 set runs 0
 set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half]
 set session [session::open $work [file tail $path] search.log]
@@ -137,8 +143,8 @@ session::run $session {{option method=trap reltol=1e-5}}
 
 proc offset_run {offset ripple vstart} {
     set n [incr ::runs]
-    set t0 [expr {$::first + $::period / 2}]
-    set t1 [expr {$t0 + $::period}]
+    set t0 $::window
+    set t1 $::stop
     set edge [expr {$::first + $::period / 2}]
     set commands [list \
         "alter @vfbsrc\[pulse\] = \[ [clock_pulse [expr {$::first + $offset}] 4e-9] \]" \
@@ -242,7 +248,7 @@ foreach {level vstart} $levels {
         }
         set table [waveform::read_table [file join $work ripple_[dict get $best run].txt]]
         set amplitude [waveform::fundamental [waveform::column $table time] [waveform::column $table v(vc)] \
-            [expr {$first + $period / 2}] $period]
+            $window $period]
         set widths [dict create up [dict get $best upwidth] dn [dict get $best dnwidth]]
         dict set results reset_ps [expr {[lindex [waveform::smallest $widths] 1] * 1e12}]
         dict set results ripple_mv $ripple_mv
