@@ -96,13 +96,15 @@ xmhn1 selhb hold1 sh1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.
 xmhn2 sh1 hold0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * hold levels, 7 5 5 7 divider, on only while held
-* The string draws 1 ma while held, so the filter current through it moves vc
-* by a few mv only. The band search holds vc for a few microseconds.
-xmden dtop free vdd12 vdd12 sg13_lv_pmos w=100u l=0.13u ng=20 ad=15.9p as=15.9p pd=116u ps=116u ; about 25 ohm, taken off the top segment
-xrh dtop taph vss rppd w=6u l=7.6u ; 7 units less the enable switch
-xrm2 taph tapm vss rppd w=6u l=5.7u ; 5 units, 250 ohm
-xrm1 tapm tapl vss rppd w=6u l=5.7u ; 5 units
-xrl tapl vss vss rppd w=6u l=8.1u ; 7 units, 350 ohm, 6 um wide for 1 ma
+* The string draws 2 ma while held, so the filter current through it moves vc
+* by a few mv only. C1 charges through R1 with a 456 ns time constant, and
+* its current flows through the tap's source resistance, which sets the hold
+* error 1 us after a code is set. The band search holds vc for a few microseconds.
+xmden dtop free vdd12 vdd12 sg13_lv_pmos w=200u l=0.13u ng=40 ad=31.8p as=31.8p pd=232u ps=232u ; about 12 ohm, taken off the top segment
+xrh dtop taph vss rppd w=12u l=7.6u ; 7 units less the enable switch
+xrm2 taph tapm vss rppd w=12u l=5.7u ; 5 units, 125 ohm
+xrm1 tapm tapl vss rppd w=12u l=5.7u ; 5 units
+xrl tapl vss vss rppd w=12u l=8.1u ; 7 units, 175 ohm, 12 um wide for 2 ma
 
 * hold switches
 * The taps reach vc through one series switch, and while the pump runs the
@@ -110,14 +112,14 @@ xrl tapl vss vss rppd w=6u l=8.1u ; 7 units, 350 ohm, 6 um wide for 1 ma
 * voltage, so no tap leakage reaches the filter at ff and 125 c. The pmos
 * bodies sit on that node, which takes the body effect off the middle level
 * where both switch types are weakest (ss and -40 c).
-xmsn vc held hnode vss sg13_lv_nmos w=48u l=0.13u ng=12 ad=8.12p as=8.12p pd=60.1u ps=60.1u ; series switch
-xmsp vc free hnode hnode sg13_lv_pmos w=96u l=0.13u ng=24 ad=15.1p as=15.1p pd=112u ps=112u ; twice xmsn, pmos half as strong
+xmsn vc held hnode vss sg13_lv_nmos w=96u l=0.13u ng=24 ad=15.1p as=15.1p pd=112u ps=112u ; series switch
+xmsp vc free hnode hnode sg13_lv_pmos w=192u l=0.13u ng=48 ad=29.5p as=29.5p pd=216u ps=216u ; twice xmsn, pmos half as strong
 xmbn hnode free vdum vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; carries only tap leakage
 xmbp hnode held vdum vdd12 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; as xmbn
-xmtln hnode sell tapl vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.48p as=3.48p pd=25.7u ps=25.7u ; about 100 ohm against the filter
-xmtmn hnode selm tapm vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; under 1 kohm for the whole middle path at ss and -40 c
-xmtmp hnode selmb tapm hnode sg13_lv_pmos w=64u l=0.13u ng=16 ad=10.4p as=10.4p pd=77.2u ps=77.2u ; twice xmtmn
-xmthp hnode selhb taph hnode sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; as xmtln for the top
+xmtln hnode sell tapl vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.8p as=5.8p pd=42.9u ps=42.9u ; about 50 ohm against the filter
+xmtmn hnode selm tapm vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=10.4p as=10.4p pd=77.2u ps=77.2u ; under 500 ohm for the whole middle path at ss and -40 c
+xmtmp hnode selmb tapm hnode sg13_lv_pmos w=128u l=0.13u ng=32 ad=19.7p as=19.7p pd=145u ps=145u ; twice xmtmn
+xmthp hnode selhb taph hnode sg13_lv_pmos w=64u l=0.13u ng=16 ad=10.4p as=10.4p pd=77.2u ps=77.2u ; as xmtln for the top
 
 * wire loads
 cw_pin pin vss 5f
