@@ -146,6 +146,11 @@ Detector and pump
      - Both switch types of the middle tap are weakest there, and the PMOS switch carried
        body effect.
      - Stronger middle switches with their bodies on the switch node.
+   * - With the refitted filter the low hold level at ss and -40 C was 17.8 mV off its tap 1 us
+       after the code was set.
+     - C1 of 174 pF charges through R1 for about 0.5 us, and its current crosses the tap's source
+       resistance.
+     - Hold string and tap switches at half the resistance (2 mA while held), 8.4 mV.
    * - The charge of one run moved by up to 0.35 fC with where the time steps fell.
      - ``reltol=1e-4`` and 100 ps steps at ff.
      - ``reltol=1e-5`` and 25 ps steps.
