@@ -29,20 +29,6 @@ configuration that added the crossing as a corner. The crossings are:
      - 46.9 to 47.6 %
      - 50.6 to 50.7 %
      - 49.3 to 49.8 %
-   * - ``pfdcp``
-     - static phase error, worst of three control voltages
-     - 57.6 ps
-     - 87.9 ps
-     - 46.8 ps
-   * - ``prescaler``
-     - shortest pout pulse, count errors, largest Vce
-     - 1.914 periods, 0, 1.099 V
-     - not run
-     - not run
-
-The pump's middle hold level reads 0.594 V after 1 us at ss cold, against 0.57 V, because the
-middle-tap switches are weak when cold. It is listed in ``signoff/pending``. The divider's bench
-has not been run at any crossing.
 
 Oscillator bands
 ----------------
@@ -115,3 +101,115 @@ settled, and they read low. At ss cold and at ss_bcs the top bands show 57.6 ps 
 from 2.0 to 3.1 GHz. The park band is chosen from the ff table, where the same early reading
 errs low by a few picoseconds (band 4 at ff reads 195.8 ps, and 199.4 ps in a run that started
 measuring one cycle later).
+
+Divider, detector and pump
+--------------------------
+
+The divider chain, the detector and the pump were run at the same four crossings through
+``signoff sim benches/crossings.toml BENCH --corner NAME``, whose configuration adds them as
+corners to the benches of ``benches/design.toml`` (``divider``) and ``signoff/ortus.toml``
+(``prescaler``, ``prescaler_count`` and ``pfdcp``), without mismatch samples. All figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 15 15 15 15
+
+   * - Bench
+     - Figure
+     - ss cold
+     - ff hot, low supply
+     - ss_bcs
+     - ff_wcs
+   * - ``divider``
+     - count, step, fdiv width and wclk errors
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+   * - ``divider``
+     - least modulus setup and hold
+     - 0.99 and 0.97 ns
+     - 1.20 and 0.78 ns
+     - 1.06 and 0.91 ns
+     - 1.33 and 0.65 ns
+   * - ``divider``
+     - fdiv delay, and its spread over the moduli
+     - 193 ps, 5.1 ps
+     - 135 ps, 2.7 ps
+     - 173 ps, 4.5 ps
+     - 119 ps, 2.4 ps
+   * - ``prescaler``
+     - shortest pout pulse at 2.0 and 3.1 GHz
+     - 1.907 periods
+     - 1.826 periods
+     - 1.877 periods
+     - 1.825 periods
+   * - ``prescaler``
+     - count errors with phase steps
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``prescaler``
+     - largest npn13G2 Vce in DC
+     - 1.099 V
+     - 1.097 V
+     - 1.106 V
+     - 1.123 V
+   * - ``prescaler_count``
+     - count errors at 1.2 and 4.5 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``pfdcp``
+     - static phase error, worst of three control voltages
+     - 13.2 ps
+     - 31.8 ps
+     - 10.9 ps
+     - 14.0 ps
+   * - ``pfdcp``
+     - shortest up or down pulse
+     - 420 ps
+     - 288 ps
+     - 384 ps
+     - 250 ps
+   * - ``pfdcp``
+     - largest hold level error
+     - 8.41 mV
+     - 4.28 mV
+     - 6.48 mV
+     - 9.44 mV
+   * - ``divider``
+     - CPU time (min)
+     - 16.2
+     - 11.6
+     - 10.0
+     - 9.9
+   * - ``prescaler``
+     - CPU time (min)
+     - 7.8
+     - 9.8
+     - 6.7
+     - 8.8
+   * - ``prescaler_count``
+     - CPU time (min)
+     - 2.7
+     - 3.1
+     - 2.1
+     - 2.9
+   * - ``pfdcp``
+     - CPU time (min)
+     - 1.1
+     - 1.0
+     - 1.0
+     - 0.9
+
+Every block counted, stepped and held its levels at every crossing, and every project row on
+these benches was met there. At ff hot the prescaler bench's rest run, its 2.0 GHz run and the
+1.2 GHz count, and at ff_wcs the 2.0 GHz run, stalled in the source follower's HBT at 10 ps
+steps and completed at 5 ps. The pump's figures are from its hold string at half the first
+resistance. With the first string and the refitted filter the low hold level at ss cold was
+17.8 mV off its tap 1 us after the code was set. The middle level reads 0.575 V at ss cold
+against its tap of 0.570 V.
