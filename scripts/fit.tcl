@@ -96,9 +96,11 @@ proc ::fit::solve {matrix vector} {
 }
 
 # Band table from measured bands: points is a dict of band to {vc f ...}, every band at the
-# same vc. Bands in between are interpolated at each vc through all measured bands, then each
-# band gets its line (two vc) or quadratic (three or more) about centre. Returns a dict of band to {f k c}, for the bands
-# from the lowest to the highest measured.
+# same vc. The bands are geometric and the gain is proportional to the frequency, so bands in
+# between are interpolated in log frequency at each vc through all measured bands, and two vc
+# give a band the exponential through them, kept as its quadratic about centre. Three or more
+# vc give the quadratic through them. Returns a dict of band to {f k c}, for the bands from the
+# lowest to the highest measured.
 proc ::fit::band_table {points centre} {
     set measured [lsort -integer [dict keys $points]]
     if {[llength $measured] == 0} {
@@ -110,6 +112,11 @@ proc ::fit::band_table {points centre} {
         if {$vcs ne $grid} {
             error "fit: band $band is measured at vc {$vcs}, band [lindex $measured 0] at {$grid}"
         }
+        foreach {vc f} [dict get $points $band] {
+            if {![string is double -strict $f] || [regexp -nocase {nan|inf} $f] || $f <= 0} {
+                error "fit: band $band reads '$f' Hz at vc $vc"
+            }
+        }
     }
     set table [dict create]
     for {set band [lindex $measured 0]} {$band <= [lindex $measured end]} {incr band} {
@@ -120,16 +127,17 @@ proc ::fit::band_table {points centre} {
             } else {
                 set across {}
                 foreach known $measured {
-                    lappend across $known [lindex [dict get $points $known] [expr {2 * $index + 1}]]
+                    lappend across $known [expr {log([lindex [dict get $points $known] [expr {2 * $index + 1}]])}]
                 }
-                set f [lagrange $across $band]
+                set f [expr {exp([lagrange $across $band])}]
             }
             lappend curve $vc $f
         }
         if {[llength $curve] == 4} {
             lassign $curve x0 y0 x1 y1
-            set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
-            dict set table $band [list [expr {$y0 + $slope * ($centre - $x0)}] $slope 0.0]
+            set rate [expr {log($y1 / $y0) / ($x1 - $x0)}]
+            set middle [expr {$y0 * exp($rate * ($centre - $x0))}]
+            dict set table $band [list $middle [expr {$rate * $middle}] [expr {$rate * $rate * $middle / 2}]]
         } else {
             dict set table $band [quadratic $curve $centre]
         }

@@ -36,15 +36,26 @@ test quadratic-short {two points are not a quadratic} -body {
     fit::quadratic {0.35 1.0 0.85 2.0} 0.6
 } -returnCodes error -match glob -result {*three*}
 
-test band-table-lines {two vc a band give its line, and bands between follow the measured ones} -body {
+test band-table-geometric {geometric bands with exponential tuning are taken exactly, two vc a band} -body {
     set points [dict create]
     foreach band {0 5 10 15} {
-        dict set points $band [list 0.35 [expr {1.5e9 + 0.15e9 * $band}] 0.85 [expr {1.8e9 + 0.16e9 * $band}]]
+        set low [expr {1.5e9 * 1.07 ** $band}]
+        dict set points $band [list 0.35 $low 0.85 [expr {$low * exp(0.37 * 0.5)}]]
     }
     set table [fit::band_table $points 0.6]
-    lassign [dict get $table 4] f k c
-    list [dict size $table] [near $f [expr {1.65e9 + 0.155e9 * 4}]] [near $k [expr {(0.3e9 + 0.01e9 * 4) / 0.5}]] $c
-} -result {16 1 1 0.0}
+    lassign [dict get $table 7] f k c
+    set middle [expr {1.5e9 * 1.07 ** 7 * exp(0.37 * 0.25)}]
+    list [dict size $table] [near $f $middle] [near $k [expr {0.37 * $middle}]] [near $c [expr {0.37 * 0.37 * $middle / 2}]]
+} -result {16 1 1 1}
+
+test band-table-gain-sign {a band falling with vc gives a negative gain, not a rising one} -body {
+    set table [fit::band_table {3 {0.35 2.2e9 0.85 2.0e9}} 0.6]
+    expr {[lindex [dict get $table 3] 1] < 0}
+} -result 1
+
+test band-table-garbled {a band that reads no positive frequency fails} -body {
+    fit::band_table {0 {0.35 1.5e9 0.85 1.8e9} 5 {0.35 nan 0.85 2.6e9}} 0.6
+} -returnCodes error -match glob -result {*band 5 reads*}
 
 test band-table-grid {bands measured at different vc fail} -body {
     fit::band_table {0 {0.35 1.5e9 0.85 1.8e9} 5 {0.3 2.2e9 0.85 2.6e9}} 0.6
