@@ -69,37 +69,39 @@ proc levels {values} {
 
 # oscillator
 
-# frequency range of a band not yet measured, from the corner's speed or from the bands
+# Frequency range of a band not yet measured, from the corner's speed or from the bands
 # measured so far ({band {f_low f_high}} at the ends of vc), widened so that no point runs
-# short of steps or of cycles
+# short of steps or of cycles. The bands are geometric, about 7.5 % apart.
 proc frequency_guess {band measured} {
     if {[dict size $measured] == 0} {
-        set speed [dict get {tt 1.0 ss 0.7 ff 1.4} $::corner_name]
-        set middle [expr {$speed * (1.65 + 0.17 * $band) * 1e9}]
+        set speed [dict get {tt 1.0 ss 0.7 ff 1.2} $::corner_name]
+        set middle [expr {$speed * 1.65e9 * 1.075 ** $band}]
         return [list [expr {0.75 * $middle}] [expr {1.3 * $middle}]]
     }
     set known [lsort -integer [dict keys $measured]]
     set last [lindex $known end]
     lassign [dict get $measured $last] low high
     if {[llength $known] == 1} {
-        set low [expr {$low * (1 + 0.12 * ($band - $last))}]
-        set high [expr {$high * (1 + 0.12 * ($band - $last))}]
+        set low [expr {$low * 1.075 ** ($band - $last)}]
+        set high [expr {$high * 1.075 ** ($band - $last)}]
     } else {
         set first [lindex $known end-1]
         lassign [dict get $measured $first] low_first high_first
-        set low [expr {$low + ($low - $low_first) * ($band - $last) / double($last - $first)}]
-        set high [expr {$high + ($high - $high_first) * ($band - $last) / double($last - $first)}]
+        set share [expr {($band - $last) / double($last - $first)}]
+        set low [expr {$low * ($low / $low_first) ** $share}]
+        set high [expr {$high * ($high / $high_first) ** $share}]
     }
     return [list [expr {0.85 * $low}] [expr {1.15 * $high}]]
 }
 
-# one deck a band, each vc from its own operating point: frequency and duty of out,
-# and the oscillator's current, over four cycles once the ring has settled to about 0.1 %
+# One deck a band, each vc from its own operating point: frequency and duty of out, and the
+# oscillator's current, over four cycles once the ring has settled. The tail mirror's 5 pF
+# rings for about 12 cycles after the start, at every band.
 proc oscillator_band {band vcs guess} {
     global vdd root
     lassign $guess slowest fastest
     set step [expr {1.0 / (50 * $fastest)}]
-    set settle [expr {max(2e-9, 5 / $slowest)}]
+    set settle [expr {max(2e-9, 12 / $slowest)}]
     set stop [expr {$settle + 4.5 / $slowest}]
     set name [format osc_b%02d $band]
     set text [deck_head "oscillator at band $band" {sg13g2_buf_1}]
@@ -279,11 +281,15 @@ tran 10p 20n 0 10p
     return [dict create up $up_delay dn $dn_delay up_end $up_end dn_end $dn_end skew $skew]
 }
 
-# pump with up or dn held: each code at vdd/2, the default code over vc, and the hold levels
+# Pump with up or dn held: each code at vdd/2, the default code over vc, and the hold levels.
+# The pump's servo sets the down current from the dummy node, which the pump leaves at the
+# level where down equals up while neither is on. The first deck finds that idle level at each
+# point, and the second holds the dummy there while dn is on; left free, the dummy runs to a
+# rail and the servo to its limit.
 proc pump_currents {} {
     global vdd
-    set text [deck_head "pump currents" {sg13g2_buf_1}]
-    append text "vsup33 vdd33 0 {vdd33}
+    set head [deck_head "pump currents" {sg13g2_buf_1}]
+    append head "vsup33 vdd33 0 {vdd33}
 vsup12 vdd12 0 {vdd}
 vbench vbench 0 {vdd}
 [levels {up 0 upb 1 dn 0 dnb 1 icp1 0 icp0 1 hold1 0 hold0 0}]
@@ -294,51 +300,90 @@ rib_v2i ib_v2i 0 70k
 rib_pre ib_pre 0 70k
 vvc vc 0 {vdd/2}
 .options rshunt=1e12
-.control
 "
-    foreach side {up dn} {
-        set on [expr {$side eq "up" ? {up 1 upb 0 dn 0 dnb 1} : {up 0 upb 1 dn 1 dnb 0}}]
-        dict for {pin value} $on {
-            append text "alter vs_$pin dc = [expr {$value ? $vdd : 0}]\n"
-        }
-        foreach high {0 1} {
-            append text "alter vs_icp1 dc = [expr {$high * $vdd}]\n"
-            append text "dc vs_icp0 0 $vdd $vdd\n[wrdata pump_${side}_codes$high {i(vvc)}]destroy all\n"
-        }
-        append text "alter vs_icp1 dc = 0\nalter vs_icp0 dc = $vdd\n"
-        append text "dc vvc 0 $vdd [expr {$vdd / 12}]\n[wrdata pump_$side {i(vvc)}]destroy all\n"
+    set sweep "dc vvc 0 $vdd [expr {$vdd / 12}]\n"
+
+    # idle levels of the dummy
+    set text $head
+    append text ".control\n"
+    foreach high {0 1} {
+        append text "alter vs_icp1 dc = [expr {$high * $vdd}]\ndc vs_icp0 0 $vdd $vdd\n[wrdata pump_idle_codes$high {v(xcp.vdum)}]destroy all\n"
     }
-    append text "alter vs_up dc = 0\nalter vs_upb dc = $vdd\nalter vs_dn dc = 0\nalter vs_dnb dc = $vdd\n"
+    append text "alter vs_icp1 dc = 0\nalter vs_icp0 dc = $vdd\n$sweep[wrdata pump_idle_vc {v(xcp.vdum)}].endc\n.end\n"
+    spicerun::write_file [file join $::folder pump_idle.sp] $text
+    spicerun::ngspice $::folder pump_idle.sp
+    set idle {}
+    foreach high {0 1} {
+        lappend idle {*}[waveform::column [waveform::read_table [file join $::folder pump_idle_codes$high.txt]] v(xcp.vdum)]
+    }
+    set idle_vc [waveform::column [waveform::read_table [file join $::folder pump_idle_vc.txt]] v(xcp.vdum)]
+    if {[llength $idle] != 4 || [llength $idle_vc] != 13} {
+        error "pump: [llength $idle] idle levels over the codes and [llength $idle_vc] over vc, 4 and 13 expected"
+    }
+    fit::numbers [concat $idle $idle_vc] "pump idle levels"
+    set shaped {}
+    foreach level $idle_vc point [lsearch -all $idle_vc *] {
+        lappend shaped [expr {$point * $vdd / 12}] $level
+    }
+
+    # currents
+    set text $head
+    append text "vforce forced 0 {vdd/2}
+rforce xcp.vdum forced 1e15
+bshaped shaped 0 v=pwl(v(vc), [join $shaped {, }])
+rshaped xcp.vdum shaped 1e15
+.control
+alter vs_up dc = $vdd\nalter vs_upb dc = 0
+"
+    foreach high {0 1} {
+        append text "alter vs_icp1 dc = [expr {$high * $vdd}]\ndc vs_icp0 0 $vdd $vdd\n[wrdata pump_up_codes$high {i(vvc)}]destroy all\n"
+    }
+    append text "alter vs_icp1 dc = 0\nalter vs_icp0 dc = $vdd\n$sweep[wrdata pump_up {i(vvc)}]destroy all\n"
+    append text "alter vs_up dc = 0\nalter vs_upb dc = $vdd\nalter vs_dn dc = $vdd\nalter vs_dnb dc = 0\nalter rforce = 1\n"
+    foreach code {0 1 2 3} level $idle {
+        append text "alter vs_icp1 dc = [expr {($code >> 1) * $vdd}]\nalter vs_icp0 dc = [expr {($code & 1) * $vdd}]\n"
+        append text "alter vforce dc = $level\nop\nlet current = i(vvc)\necho \"@pump dn $code \$&current\"\ndestroy all\n"
+    }
+    append text "alter rforce = 1e15\nalter rshaped = 1\nalter vs_icp1 dc = 0\nalter vs_icp0 dc = $vdd\n"
+    append text "$sweep[wrdata pump_dn {i(vvc)}]destroy all\n"
+    append text "alter rshaped = 1e15\nalter vs_dn dc = 0\nalter vs_dnb dc = $vdd\n"
     foreach {hold bits} {low {0 1} mid {1 0} high {1 1}} {
         append text "alter vs_hold1 dc = [expr {[lindex $bits 0] ? $vdd : 0}]\nalter vs_hold0 dc = [expr {[lindex $bits 1] ? $vdd : 0}]\n"
         append text "dc vvc [expr {0.3 * $vdd}] [expr {0.9 * $vdd}] [expr {0.6 * $vdd}]\n[wrdata pump_hold_$hold {i(vvc)}]destroy all\n"
     }
     append text ".endc\n.end\n"
     spicerun::write_file [file join $::folder pump.sp] $text
-    spicerun::ngspice $::folder pump.sp
+    set log [spicerun::ngspice $::folder pump.sp]
 
     set result [dict create]
-    foreach side {up dn} {
-        set sign [expr {$side eq "up" ? 1 : -1}]
-        set currents {}
-        foreach high {0 1} {
-            lappend currents {*}[waveform::column [waveform::read_table [file join $::folder pump_${side}_codes$high.txt]] i(vvc)]
+    set currents {}
+    foreach high {0 1} {
+        lappend currents {*}[waveform::column [waveform::read_table [file join $::folder pump_up_codes$high.txt]] i(vvc)]
+    }
+    set down {}
+    foreach code {0 1 2 3} {
+        if {![regexp -line "^\\s*@pump dn $code (\\S+)\\s*\$" $log -> current]} {
+            error "pump: no down current of code $code in the log"
         }
-        if {[llength $currents] != 4} {
-            error "pump: [llength $currents] $side currents over the codes, 4 expected"
+        fit::numbers [list $current] "pump down current of code $code"
+        lappend down $current
+    }
+    foreach side {up dn} sign {1 -1} values [list $currents $down] {
+        if {[llength $values] != 4} {
+            error "pump: [llength $values] $side currents over the codes, 4 expected"
         }
-        foreach code {0 1 2 3} current $currents {
+        foreach code {0 1 2 3} current $values {
             if {$sign * $current <= 0} {
                 error "pump: $side current of code $code reads $current A"
             }
             dict set result $side $code [expr {$sign * $current}]
         }
-        set currents [waveform::column [waveform::read_table [file join $::folder pump_$side.txt]] i(vvc)]
-        if {[llength $currents] != 13} {
-            error "pump: the $side sweep has [llength $currents] points, 13 expected"
+        set sweep_currents [waveform::column [waveform::read_table [file join $::folder pump_$side.txt]] i(vvc)]
+        if {[llength $sweep_currents] != 13} {
+            error "pump: the $side sweep has [llength $sweep_currents] points, 13 expected"
         }
-        set middle [lindex $currents 6]
-        dict set result shape_$side [lmap current $currents {expr {$current / $middle}}]
+        set middle [lindex $sweep_currents 6]
+        dict set result shape_$side [lmap current $sweep_currents {expr {$current / $middle}}]
     }
     foreach hold {low mid high} {
         set currents [waveform::column [waveform::read_table [file join $::folder pump_hold_$hold.txt]] i(vvc)]
