@@ -333,7 +333,8 @@ bref_gate ref_source 0 v=v(ref_free)*($gate)
 "
 
     if {$wrapper eq "full"} {
-        append text [logic_part $folder $name $logic $resets $writes $reg_period $stop $plusargs $saves]
+        set step [expr {$interp > 0 ? $interp : 1e-9}]
+        append text [logic_part $folder $name $logic $resets $writes $reg_period $stop $plusargs $saves $step]
         set vc_start 0
     } else {
         if {$vc eq {}} {
@@ -395,7 +396,7 @@ cw_pg pg 0 2f
     }
     append text "
 .options method=trap [join $options]
-.tran [expr {$interp > 0 ? [number $interp] : {1n}}] [number $stop]
+.tran [number [expr {$interp > 0 ? $interp : 1e-9}]] [number $stop]
 .control
 run
 set wr_singlescale
@@ -412,8 +413,11 @@ wrdata $name.txt [join $vectors]
     return $path
 }
 
-# the logic's wrapper: rst_n and the register port from a stimulus file, reg_clk free
-proc ::model::logic_part {folder name logic resets writes reg_period stop plusargs saves} {
+# The logic's wrapper: rst_n and the register port from a stimulus file, reg_clk free.
+# d_cosim loses an output change that it must send back through a shortened time step, as
+# happened to lor at ff, so the logic's outputs take a delay longer than the longest step.
+# The divider reads the modulus about one cycle after fdiv, which leaves room for it.
+proc ::model::logic_part {folder name logic resets writes reg_period stop plusargs saves step} {
     variable logic_inputs
     variable logic_outputs
     register_stimulus [file join $folder ${name}_stimulus.txt] $resets $writes $reg_period
@@ -425,7 +429,7 @@ astimulus \[rst_n reg_we reg_addr2 reg_addr1 reg_addr0 [lmap bit {15 14 13 12 11
 vreg_clock reg_clock 0 pulse(0 {vdd} [number $reg_period] 2p 2p [number [expr {$reg_period / 2 - 2e-12}]] [number $reg_period])
 areg_clock \[reg_clock\] \[reg_clk\] model_sense
 alogic \[[join $logic_inputs]\] \[[join [lmap pin $logic_outputs {string cat ${pin}_d}]]\] model_logic
-.model model_logic d_cosim simulation=\"ivlng\" sim_args=\[[join [lmap argument $arguments {string cat \" $argument \"}]]\] delay=100p
+.model model_logic d_cosim simulation=\"ivlng\" sim_args=\[[join [lmap argument $arguments {string cat \" $argument \"}]]\] delay=[number [expr {1.25 * $step}]]
 "
     # the modulus and the read data change often, so they reach analog nodes only when saved
     set bridged [lmap pin [concat $logic_outputs pg] {
