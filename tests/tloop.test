@@ -345,6 +345,14 @@ test correction-dead {a dead loop removes nothing once the quantization phase is
     near [tloop::correction [loop_errors $dead $set_moduli] $set_moduli $word $start] 0.0 1e-9
 } -result 1
 
+test correction-still-integer {at a whole word a loop that does not move keeps every error at the start and reads 0 %} -body {
+    near [tloop::correction [lrepeat 10 $start] [lrepeat 9 24] 24.0 $start] 0.0 1e-9
+} -result 1
+
+test correction-held-fractional {errors held at the start at 24.37 read the quantization phase of cycles 8 to 10, 290 ps or 9.67 %} -body {
+    near [tloop::correction [lrepeat 10 $start] $set_moduli $word $start] 9.6658 1e-4
+} -result 1
+
 test correction-settling {net errors of 0.5, 0.45 and 0.4 of the start in cycles 8 to 10 give 55 %} -body {
     near [tloop::correction [loop_errors $settling $set_moduli] $set_moduli $word $start] 55.0 1e-9
 } -result 1
