@@ -20,6 +20,10 @@ The band table gives each band a quadratic in vc about `osc_vc_mid`:
 f = `osc_f_NN` + `osc_k_NN` u + `osc_c_NN` u², with u = vc - `osc_vc_mid`, held between
 `osc_vc_low` and `osc_vc_high` and continued on the end slopes outside. The band code is read from
 b3..b0 as smooth levels, so a band code in transit gives a weighted mix of its neighbours.
+The bench measures bands 0, 5, 10 and 15 at both ends of vc. The bands are geometric and the
+gain is proportional to the frequency, so the bands between are interpolated in log frequency,
+and each band's two points give the exponential through them, kept as its quadratic (the
+third-order term is below 2e-4 of the frequency over the range).
 
 A stepped prescaler cycle must take exactly one oscillator cycle more. In the model the
 prescaler's rate falls to a fifth of the oscillator's while `step` is high, and is linear in
@@ -57,7 +61,7 @@ that the bench wrote at each corner from the schematic, kept as fixed inputs.
 A set that gives `pfd_reset_delay` in place of the three detector ends, as the first sets did,
 reads as a detector whose up and dn both end `pfd_reset_delay` after the later of the two
 rose.
-| `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held |
+| `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held, the dummy held at its idle level |
 | `cp_up_shape_00`..`12`, `cp_dn_shape_00`..`12` | current at vc = j vdd/12 over the current at vdd/2, default code | same run |
 | `cp_hold_low`, `cp_hold_mid`, `cp_hold_high`, `cp_hold_r` | hold levels and their source resistance | same run |
 | `lpf_r`, `lpf_c1`, `lpf_c2` | filter | small-signal run of `lpf` |
@@ -119,3 +123,10 @@ The wrapper's module is `logic_cosim`, with these ports in this order:
 `d_cosim` holds rst_n low from time zero, which gives the wrapper's flops no edge, so the
 wrapper must reset itself on a pulse of its own at the start, as `benches/mash2_cosim.sv` does.
 ngspice allows one Icarus co-simulation a run.
+
+The logic's outputs reach the deck 1.25 transient steps (`.tran` step) after the logic sets
+them. `d_cosim` loses an output change that it has to send back through a shortened time step,
+which happened to `lor` at ff and W = 20.0 with 100 ps. The divider reads the modulus about one
+divider cycle after fdiv, so the longer delay does not move any count. The modulator's wrapper
+keeps 100 ps, because its runs are compared with the transistors' moduli, which shows a lost
+modulus at once.
