@@ -128,5 +128,5 @@ The logic's outputs reach the deck 1.25 transient steps (`.tran` step) after the
 them. `d_cosim` loses an output change that it has to send back through a shortened time step,
 which happened to `lor` at ff and W = 20.0 with 100 ps. The divider reads the modulus about one
 divider cycle after fdiv, so the longer delay does not move any count. The modulator's wrapper
-keeps 100 ps, because its runs are compared with the transistors' moduli, which shows a lost
-modulus at once.
+keeps 100 ps. In its ten-cycle run every count is checked and the moduli are compared with the
+transistors', so a lost modulus there fails the bench; the settling run has no such check.
