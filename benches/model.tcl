@@ -583,7 +583,9 @@ proc common_parameters {} {
     return [list $parameters $groups]
 }
 
-# oscillator: bands 0, 5, 10 and 15 for the model, the start band alone for the loop
+# Oscillator: bands 0, 7 and 15 for the model, the start band alone for the loop, each at the
+# ends and the middle of vc. The bands are geometric to within 0.5 % of a step, so three
+# bands give the rest, and three vc give each band the gain where it locks.
 proc oscillator_parameters {bands {guess {}}} {
     global vc_low vc_high vc_mid corner_name
     set points [dict create]
@@ -598,13 +600,13 @@ proc oscillator_parameters {bands {guess {}}} {
         } else {
             set range $guess
         }
-        set result [oscillator_band $band [list $vc_low $vc_high] $range]
+        set result [oscillator_band $band [list $vc_low $vc_mid $vc_high] $range]
         foreach point $result {
             dict lappend points $band [dict get $point vc] [dict get $point frequency]
             lappend duties [expr {[dict get $point frequency] / 1e9 - 2.5}] [dict get $point duty]
             lappend currents [dict get $point current]
         }
-        dict set measured $band [lmap point $result {dict get $point frequency}]
+        dict set measured $band [lmap point [lreplace $result 1 1] {dict get $point frequency}]
         lappend runs [format osc_b%02d $band]
         cpu_note "oscillator band $band" $before
     }
@@ -909,7 +911,7 @@ proc main {} {
     lassign [common_parameters] parameters groups
 
     if {!$loop} {
-        lassign [oscillator_parameters {0 5 10 15}] oscillator group table
+        lassign [oscillator_parameters {0 7 15}] oscillator group table
         set parameters [dict merge $parameters $oscillator]
         lappend groups {*}$group
 

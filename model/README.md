@@ -20,10 +20,11 @@ The band table gives each band a quadratic in vc about `osc_vc_mid`:
 f = `osc_f_NN` + `osc_k_NN` u + `osc_c_NN` u², with u = vc - `osc_vc_mid`, held between
 `osc_vc_low` and `osc_vc_high` and continued on the end slopes outside. The band code is read from
 b3..b0 as smooth levels, so a band code in transit gives a weighted mix of its neighbours.
-The bench measures bands 0, 5, 10 and 15 at both ends of vc. The bands are geometric and the
-gain is proportional to the frequency, so the bands between are interpolated in log frequency,
-and each band's two points give the exponential through them, kept as its quadratic (the
-third-order term is below 2e-4 of the frequency over the range).
+The bench measures bands 0, 7 and 15 at both ends and the middle of vc. The bands are
+geometric and the gain is proportional to the frequency, so the bands between are interpolated
+in log frequency, and each band gets the quadratic through its three points. A band measured
+at two vc only gets the exponential through them, kept as its quadratic (the third-order term
+is below 2e-4 of the frequency over the range).
 
 A stepped prescaler cycle must take exactly one oscillator cycle more. In the model the
 prescaler's rate falls to a fifth of the oscillator's while `step` is high, and is linear in
