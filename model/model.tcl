@@ -374,7 +374,11 @@ rib_dac ib_dac 0 70k
 rib_v2i ib_v2i 0 70k
 rib_pre ib_pre 0 70k
 cw_pg pg 0 2f
-.ic v(vc)=[number $vc_start] v(xlpf.zero)=[number $vc_start]
+* the filter held at the start through 1 ohm for the operating point and opened after
+* 10 ps, because an initial condition there left the operating point without a solution
+vstart start 0 [number $vc_start]
+rstart_vc start vc 1
+rstart_zero start xlpf.zero 1
 "
     }
 
@@ -390,7 +394,7 @@ cw_pg pg 0 2f
         lappend vectors v(fdiv_pfd)
     }
     lappend vectors {*}$saves
-    set options [expr {$corner eq {} ? {} : {rshunt=1e12 noopiter}}]
+    set options [expr {$corner eq {} ? {} : {rshunt=1e12}}]
     if {$interp > 0} {
         lappend options interp
     }
@@ -398,7 +402,7 @@ cw_pg pg 0 2f
 .options method=trap [join $options]
 .tran [number [expr {$interp > 0 ? $interp : 1e-9}]] [number $stop]
 .control
-run
+[expr {$corner eq {} ? {run} : "stop when time > 1e-11\nrun\nalter rstart_vc = 1e12\nalter rstart_zero = 1e12\ndelete all\nresume"}]
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

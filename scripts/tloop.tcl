@@ -7,7 +7,7 @@ namespace eval ::tloop {
     variable kick_node xvco.xring.o1a
     variable filter_node xlpf.zero
     # bands that gave 24.37 at mid control voltage in the first runs
-    variable band_guess {tt 4 ss 10 ff 1}
+    variable band_guess {tt 7 ss 11 ff 4}
 
     # the ring, its replica bias and the regulator settle within about 5 ns of the kick
     variable oscillator_settle 6e-9
@@ -102,13 +102,14 @@ proc ::tloop::head {corner name cells levels} {
     return $text
 }
 
-# trap at 50 steps an oscillator cycle, run by the control lines given
-proc ::tloop::epilogue {name frequency stop saves {control run}} {
+# Trap at 50 steps an oscillator cycle, run by the control lines given. The oscillator's own
+# decks skip the plain Newton pass (noopiter), because it can reach a NaN in the hbt
+# self-heating. The whole loop's operating point needs that pass: gmin stepping alone does not
+# converge there since the detector and divider control have latches with keepers.
+proc ::tloop::epilogue {name frequency stop saves {control run} {newton 0}} {
     set step [expr {1.0 / ($frequency * $::tloop::steps_per_cycle)}]
     return "
-* noopiter goes straight to gmin stepping, because a plain Newton pass from the
-* initial guess can reach a NaN in the hbt self-heating
-.options method=trap rshunt=1e12 noopiter
+.options method=trap rshunt=1e12[expr {$newton ? {} : { noopiter}}]
 .save [join $saves]
 .tran $step $stop 0 $step
 
@@ -229,11 +230,21 @@ xdut vdd33 vdd12 0 ref ldo_en pg b0 b1 b2 b3 icp1 icp0 hold1 hold0 pfd_en
 + n4 n3 n2 n1 n0 fdiv wclk out ortus
 xload out 0 cap_cmim w=8.16u l=8.16u
 
-* start-up kick, and the filter charged to the start voltage
+* Start-up kick, and the filter held at the start voltage through 1 ohm for the operating
+* point and opened to 1 Tohm after 10 ps. An initial condition on the filter, or a held
+* current source in its place, left the whole loop's operating point without a solution.
 ikick xdut.$kick_node 0 pulse(0 0.5m 0.1n 20p 20p 100p)
-.ic v(xdut.vc)=[dict get $setup vc] v(xdut.$filter_node)=[dict get $setup vc]
+vstart start 0 [dict get $setup vc]
+rstart_vc start xdut.vc 1
+rstart_zero start xdut.$filter_node 1
 "
-    append text [epilogue $name [expr {$word * $::tloop::f_ref}] $stop $saves $control]
+    set release {"stop when time > 1e-11" run "alter rstart_vc = 1e12" "alter rstart_zero = 1e12" "delete all"}
+    set first [lsearch -exact $control run]
+    if {$first < 0} {
+        error "tloop: the loop deck's control lines hold no run"
+    }
+    set control [concat $release [lreplace $control $first $first resume]]
+    append text [epilogue $name [expr {$word * $::tloop::f_ref}] $stop $saves $control 1]
     return $text
 }
 
