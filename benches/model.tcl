@@ -69,40 +69,40 @@ proc levels {values} {
 
 # oscillator
 
-# Frequency range of a band not yet measured, from the corner's speed or from the bands
-# measured so far ({band {f_low f_high}} at the ends of vc), widened so that no point runs
-# short of steps or of cycles. The bands are geometric, about 7.5 % apart.
-proc frequency_guess {band measured} {
+# Frequency range of a band not yet measured at each of its vc, from the corner's speed or from
+# the bands measured so far (band to the frequencies at its vc), widened so that no point runs
+# short of steps or of cycles. The bands are geometric, about 6.5 % apart.
+proc frequency_guess {band vcs measured} {
     if {[dict size $measured] == 0} {
         set speed [dict get {tt 1.0 ss 0.7 ff 1.2} $::corner_name]
-        set middle [expr {$speed * 1.65e9 * 1.075 ** $band}]
-        return [list [expr {0.75 * $middle}] [expr {1.3 * $middle}]]
+        return [lmap vc $vcs {
+            set middle [expr {$speed * 1.65e9 * 1.065 ** $band * exp(0.37 * ($vc - $::vc_mid))}]
+            list [expr {0.8 * $middle}] [expr {1.25 * $middle}]
+        }]
     }
     set known [lsort -integer [dict keys $measured]]
     set last [lindex $known end]
-    lassign [dict get $measured $last] low high
-    if {[llength $known] == 1} {
-        set low [expr {$low * 1.075 ** ($band - $last)}]
-        set high [expr {$high * 1.075 ** ($band - $last)}]
-    } else {
-        set first [lindex $known end-1]
-        lassign [dict get $measured $first] low_first high_first
-        set share [expr {($band - $last) / double($last - $first)}]
-        set low [expr {$low * ($low / $low_first) ** $share}]
-        set high [expr {$high * ($high / $high_first) ** $share}]
+    set ranges {}
+    foreach frequency [dict get $measured $last] index [lsearch -all $vcs *] {
+        if {[llength $known] == 1} {
+            set frequency [expr {$frequency * 1.065 ** ($band - $last)}]
+        } else {
+            set first [lindex $known end-1]
+            set earlier [lindex [dict get $measured $first] $index]
+            set frequency [expr {$frequency * ($frequency / $earlier) ** (($band - $last) / double($last - $first))}]
+        }
+        lappend ranges [list [expr {0.85 * $frequency}] [expr {1.15 * $frequency}]]
     }
-    return [list [expr {0.85 * $low}] [expr {1.15 * $high}]]
+    return $ranges
 }
 
 # One deck a band, each vc from its own operating point: frequency and duty of out, and the
-# oscillator's current, over four cycles once the ring has settled. The tail mirror's 5 pF
-# rings for about 12 cycles after the start, at every band.
-proc oscillator_band {band vcs guess} {
+# oscillator's current, over eight cycles once the ring has settled. The tail mirror's 5 pF
+# rings for about ten cycles after the start, and at ff by up to 1 % for longer, so the
+# frequency is the mean of all eight cycles and the two halves need only agree within 1 %.
+# ranges gives each vc its slowest and fastest frequency.
+proc oscillator_band {band vcs ranges} {
     global vdd root
-    lassign $guess slowest fastest
-    set step [expr {1.0 / (50 * $fastest)}]
-    set settle [expr {max(2e-9, 12 / $slowest)}]
-    set stop [expr {$settle + 4.5 / $slowest}]
     set name [format osc_b%02d $band]
     set text [deck_head "oscillator at band $band" {sg13g2_buf_1}]
     append text ".include [file join $root analog vco.sp]
@@ -128,7 +128,13 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
 .options method=trap rshunt=1e12 noopiter
 .control
 "
-    foreach vc $vcs index [lsearch -all $vcs *] {
+    set plan {}
+    foreach vc $vcs index [lsearch -all $vcs *] range $ranges {
+        lassign $range slowest fastest
+        set step [expr {1.0 / (50 * $fastest)}]
+        set settle [expr {max(2e-9, 10 / $slowest)}]
+        set stop [expr {$settle + 8.5 / $slowest}]
+        lappend plan [list $step $settle]
         append text "alter vs_vc dc = $vc\ntran $step $stop 0 $step\n"
         append text [wrdata ${name}_$index {v(out) i(vmeter)}]
         append text "destroy all\n"
@@ -138,23 +144,27 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
     spicerun::ngspice $::folder $name.sp
 
     set result {}
-    foreach vc $vcs index [lsearch -all $vcs *] {
+    foreach vc $vcs index [lsearch -all $vcs *] point $plan {
+        lassign $point step settle
         set table [waveform::read_table [file join $::folder ${name}_$index.txt]]
         set times [waveform::column $table time]
         set out [waveform::column $table v(out)]
         set edges [waveform::crossings $times $out [expr {$vdd / 2}] rise]
         set edges [lmap edge $edges {expr {$edge > $settle ? $edge : [continue]}}]
-        if {[llength $edges] < 5} {
-            error "oscillator band $band vc $vc: [llength $edges] output edges after [format %.1f [expr {$settle * 1e9}]] ns"
+        if {[llength $edges] < 9} {
+            error "oscillator band $band vc $vc: [llength $edges] output edges after [format %.1f [expr {$settle * 1e9}]] ns, 9 needed"
         }
-        lassign [lrange $edges 0 4] e0 e1 e2 e3 e4
-        set frequency [bands::frequency $settle $e0 $e2 $e4 2 0.005]
+        set e0 [lindex $edges 0]
+        set e4 [lindex $edges 4]
+        set e8 [lindex $edges 8]
+        bands::frequency $settle $e0 $e4 $e8 4 0.01
+        set frequency [expr {8 / ($e8 - $e0)}]
         if {$step * $frequency * 50 > 1.0 + 1e-9} {
             error "oscillator band $band vc $vc: [format %.1f [expr {1 / ($step * $frequency)}]] steps a cycle at [format %.3f [expr {$frequency / 1e9}]] GHz"
         }
         set cycles [waveform::cycles $times $out [expr {$vdd / 2}] $e0]
-        set duty [expr {[tcl::mathop::+ {*}[lmap cycle [lrange $cycles 0 3] {dict get $cycle high}]] / ($e4 - $e0)}]
-        set current [waveform::window_mean $times [waveform::column $table i(vmeter)] $e0 $e4]
+        set duty [expr {[tcl::mathop::+ {*}[lmap cycle [lrange $cycles 0 7] {dict get $cycle high}]] / ($e8 - $e0)}]
+        set current [waveform::window_mean $times [waveform::column $table i(vmeter)] $e0 $e8]
         lappend result [dict create vc $vc frequency $frequency duty $duty current $current]
         puts [format "oscillator band %2d vc %.3f V: %.4f GHz, duty %.3f, %.2f mA" $band $vc \
             [expr {$frequency / 1e9}] $duty [expr {$current * 1e3}]]
@@ -595,18 +605,19 @@ proc oscillator_parameters {bands {guess {}}} {
     set runs {}
     foreach band $bands {
         set before [model::cpu_seconds]
+        set vcs [list $vc_low $vc_mid $vc_high]
         if {$guess eq {}} {
-            set range [frequency_guess $band $measured]
+            set ranges [frequency_guess $band $vcs $measured]
         } else {
-            set range $guess
+            set ranges [lrepeat [llength $vcs] $guess]
         }
-        set result [oscillator_band $band [list $vc_low $vc_mid $vc_high] $range]
+        set result [oscillator_band $band $vcs $ranges]
         foreach point $result {
             dict lappend points $band [dict get $point vc] [dict get $point frequency]
             lappend duties [expr {[dict get $point frequency] / 1e9 - 2.5}] [dict get $point duty]
             lappend currents [dict get $point current]
         }
-        dict set measured $band [lmap point [lreplace $result 1 1] {dict get $point frequency}]
+        dict set measured $band [lmap point $result {dict get $point frequency}]
         lappend runs [format osc_b%02d $band]
         cpu_note "oscillator band $band" $before
     }
