@@ -248,6 +248,48 @@ rstart_zero start xdut.$filter_node 1
     return $text
 }
 
+# The whole loop's operating point with the filter held fails to converge at some corners,
+# words and bands, while the same deck with the filter left free converges. The free deck's
+# operating point therefore seeds every node of the held one through .nodeset.
+proc ::tloop::seeded {corner name text} {
+    set folder [dict get $corner dir]
+    set lines [split $text \n]
+    set hold [lsearch -regexp $lines {^vstart }]
+    set control [lsearch -exact $lines .control]
+    if {$hold < 0 || $control < 0} {
+        error "tloop: deck $name has no filter hold or no control block to seed"
+    }
+    set level [lindex [split [lindex $lines $hold]] end]
+    set free [lmap line [lrange $lines 0 $control-1] {
+        expr {[regexp {^(vstart |rstart_|\.save )} $line] ? [continue] : $line}
+    }]
+    lappend free .control op "set noaskquit" "print all > ${name}_seed.txt" .endc .end
+    spicerun::write_file [file join $folder ${name}_seed.sp] [join $free \n]
+    set before [cpu_seconds]
+    spicerun::ngspice $folder ${name}_seed.sp
+    puts [format "%s_seed: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
+
+    set nodes {}
+    foreach line [split [spicerun::read_file [file join $folder ${name}_seed.txt]] \n] {
+        if {![regexp {^\s*([A-Za-z0-9_.]+) = (\S+)\s*$} $line -> node value]} {
+            continue
+        }
+        if {$node in {start xdut.vc} || [string match *.xlpf.zero $node]} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "tloop: the free operating point of $name gives $node = $value"
+        }
+        lappend nodes "+ v($node)=$value"
+    }
+    if {[llength $nodes] < 100} {
+        error "tloop: the free operating point of $name gave [llength $nodes] node voltages"
+    }
+    set seed [file join $folder ${name}_nodeset.inc]
+    spicerun::write_file $seed ".nodeset v(xdut.vc)=$level v(xdut.$::tloop::filter_node)=$level\n[join $nodes \n]\n"
+    return [join [linsert $lines $hold ".include $seed"] \n]
+}
+
 # one deck through ngspice; returns its table and cpu minutes
 proc ::tloop::simulate {corner name text} {
     set folder [dict get $corner dir]
@@ -307,7 +349,7 @@ proc ::tloop::prerun {corner word band vc until {minimum 0}} {
         set vdd [dict get $corner vdd]
         set limit [expr {max($until, $minimum) + 25e-9}]
         set control [concat [pause_at_fdiv $until [expr {$vdd / 2}]] [list "stop when time > $minimum" resume]]
-        set text [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $control]
+        set text [seeded $corner $name [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $control]]
         lassign [simulate $corner $name $text] table minutes
         set times [waveform::column $table time]
         set fb_edges [waveform::crossings $times [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
@@ -477,7 +519,7 @@ proc ::tloop::run {corner name word band vc cycles start_error args} {
         set stop [expr {$::tloop::pfd_lead + 25e-9 + $cycles / $::tloop::f_ref}]
         set frequency {}
     }
-    lassign [simulate $corner $name [loop_deck $corner $name $setup $stop $saves]] table
+    lassign [simulate $corner $name [seeded $corner $name [loop_deck $corner $name $setup $stop $saves]]] table
 
     set result [measure $table $vdd $cycles]
     check_moduli [dict get $result all_moduli] $word
