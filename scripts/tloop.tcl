@@ -251,7 +251,7 @@ rstart_zero start xdut.$filter_node 1
 # The whole loop's operating point with the filter held fails to converge at some corners,
 # words and bands, while the same deck with the filter left free converges. The free deck's
 # operating point therefore seeds every node of the held one through .nodeset.
-proc ::tloop::seeded {corner name text} {
+proc ::tloop::seeded {corner name text {setup {}}} {
     set folder [dict get $corner dir]
     set lines [split $text \n]
     set hold [lsearch -regexp $lines {^vstart }]
@@ -266,8 +266,15 @@ proc ::tloop::seeded {corner name text} {
     lappend free .control op "set noaskquit" "print all > ${name}_seed.txt" .endc .end
     spicerun::write_file [file join $folder ${name}_seed.sp] [join $free \n]
     set before [cpu_seconds]
-    spicerun::ngspice $folder ${name}_seed.sp
+    set failed [catch {spicerun::ngspice $folder ${name}_seed.sp} message]
     puts [format "%s_seed: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
+    if {$failed} {
+        if {$setup eq {}} {
+            error $message
+        }
+        puts "$name: the free operating point failed ($message), so the oscillator's is forced on its nodes"
+        return [forced $corner $name $lines $hold $setup]
+    }
 
     set nodes {}
     foreach line [split [spicerun::read_file [file join $folder ${name}_seed.txt]] \n] {
@@ -288,6 +295,45 @@ proc ::tloop::seeded {corner name text} {
     set seed [file join $folder ${name}_nodeset.inc]
     spicerun::write_file $seed ".nodeset v(xdut.vc)=$level v(xdut.$::tloop::filter_node)=$level\n[join $nodes \n]\n"
     return [join [linsert $lines $hold ".include $seed"] \n]
+}
+
+# At ss (125 C) neither the held nor the free whole loop converges, though the oscillator
+# deck does. Its operating point is forced by .ic on the nodes of the oscillator, bias,
+# regulator, buffer and prescaler, which the whole loop loads almost alike, and released when
+# the transient starts. ib_cp is left out, because the pump biases it otherwise.
+proc ::tloop::forced {corner name lines hold setup} {
+    set folder [dict get $corner dir]
+    set frequency [expr {[dict get $setup word] * $::tloop::f_ref}]
+    set deck [split [oscillator_deck $corner ${name}_osc [dict get $setup band] [dict get $setup vc] $frequency 1e-9] \n]
+    set cut [lsearch -regexp $deck {^\.save }]
+    if {$cut < 0} {
+        error "tloop: the oscillator deck of $name has no .save line to cut at"
+    }
+    set deck [concat [lrange $deck 0 $cut-1] [list .control op "set noaskquit" "print all > ${name}_osc.txt" .endc .end]]
+    spicerun::write_file [file join $folder ${name}_osc.sp] [join $deck \n]
+    set before [cpu_seconds]
+    spicerun::ngspice $folder ${name}_osc.sp
+    puts [format "%s_osc: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
+
+    set nodes {}
+    foreach line [split [spicerun::read_file [file join $folder ${name}_osc.txt]] \n] {
+        if {![regexp {^\s*([A-Za-z0-9_.]+) = (\S+)\s*$} $line -> node value]} {
+            continue
+        }
+        if {![regexp {^(x(bandgap|ldo|vco|buf|prescaler)\.|(vdd27|vbg|ib_dac|ib_v2i|ib_pre|op|on|pout)$)} $node]} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "tloop: the oscillator's operating point for $name gives $node = $value"
+        }
+        lappend nodes "+ v(xdut.$node)=$value"
+    }
+    if {[llength $nodes] < 100} {
+        error "tloop: the oscillator's operating point for $name gave [llength $nodes] node voltages"
+    }
+    set forced [file join $folder ${name}_ic.inc]
+    spicerun::write_file $forced ".ic\n[join $nodes \n]\n"
+    return [join [linsert $lines $hold ".include $forced"] \n]
 }
 
 # one deck through ngspice; returns its table and cpu minutes
@@ -349,7 +395,7 @@ proc ::tloop::prerun {corner word band vc until {minimum 0}} {
         set vdd [dict get $corner vdd]
         set limit [expr {max($until, $minimum) + 25e-9}]
         set control [concat [pause_at_fdiv $until [expr {$vdd / 2}]] [list "stop when time > $minimum" resume]]
-        set text [seeded $corner $name [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $control]]
+        set text [seeded $corner $name [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $control] $setup]
         lassign [simulate $corner $name $text] table minutes
         set times [waveform::column $table time]
         set fb_edges [waveform::crossings $times [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
@@ -519,7 +565,7 @@ proc ::tloop::run {corner name word band vc cycles start_error args} {
         set stop [expr {$::tloop::pfd_lead + 25e-9 + $cycles / $::tloop::f_ref}]
         set frequency {}
     }
-    lassign [simulate $corner $name [seeded $corner $name [loop_deck $corner $name $setup $stop $saves]]] table
+    lassign [simulate $corner $name [seeded $corner $name [loop_deck $corner $name $setup $stop $saves] $setup]] table
 
     set result [measure $table $vdd $cycles]
     check_moduli [dict get $result all_moduli] $word
