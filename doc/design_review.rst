@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before any circuit existed. Each finding below was worked as a
-concrete failing case by reading the plan and the specification; none was simulated at the time.
-The table keeps the fix that was made and the test or run that covers it. A state of *open* means
-that the covering run does not exist yet or does not pass yet, and the finding is then also listed
-in ``signoff/pending``.
+The plan was reviewed twice before any circuit existed, and the first transistor loop once
+more. Each finding below was worked as a concrete failing case by reading the plan, the
+specification and, for the third review, the netlists, benches and logs; none of the first two
+was simulated at the time. The table keeps the fix that was made and the test or run that
+covers it. A state of *open* means that the covering run does not exist yet or does not pass
+yet, and the finding is then also listed in ``signoff/pending``. Bench names are those of
+``signoff/ortus.toml``, run at tt, ss and ff in CI unless a corner is named.
 
 First review
 ------------
@@ -25,7 +27,9 @@ First review
      - high
      - Frequency is judged over 64-period windows against 100 ppm, and lock time is the later
        of that and ``locked``.
-     - Model bench at 24.37 and 24.0. Open, the model is not built.
+     - Bench ``model`` prints each window's error beside ``model.lock_time_us`` at 24.37
+       (10.88 us at tt). A run at 24.0 outside CI on the tt parameter set gave 10.24 us, with
+       window errors of +633, +84.0, +17.2 and +0.1 ppm. Met.
    * - R2
      - At ss the control voltage tops out at 0.79 V, so band 15 barely reaches 2.8 GHz with the
        plan's spread.
@@ -40,32 +44,38 @@ First review
      - high
      - An end band is recounted with the control voltage held at that end of its range, and the
        pump holds three levels.
-     - Logic bench cases at ff 20.0 and ss 28.0. Open, the logic is not built. The pump's
-       three hold levels exist.
+     - Logic bench cases ``fast bands, 20.0`` and ``slow bands, 28.0`` on the model, and a word
+       beyond every band (``cal_fail``). A start-up run outside CI on the ff parameter set at
+       20.0 locked on band 1 in 8.96 us. Met. The run at ss and 28.0 outside CI was not made.
    * - R4
      - Locked at 24.37, feedback edges sit within 410 ps of the reference edges, so sampling the
        reference on fdiv misses toggles and a count read on reference edges wanders by one.
      - high
      - ``lordet`` samples a ref/2 toggle on ``wclk``, and ``lockdet`` reads its count on
        reference falling edges with a tolerance of one.
-     - Logic bench lock case of 10,000 periods. Open, the logic is not built. ``wclk`` exists
-       in ``divctl``.
+     - Logic bench ``long lock`` cases of 10,000 periods with fixed phase offsets: no ``lor``
+       and no drop of ``locked``. Met.
    * - R5
      - At ff band 15 reaches 4.4 GHz and the search can visit it, beyond the prescaler's
        first rating.
      - high
      - The dividers count from 1.2 to 4.5 GHz, and the search divides with no phase steps.
-     - ``prescaler`` bench counting at 1.2 and 4.5 GHz: no count error at tt, ss and ff.
+     - ``prescaler_count`` (row ``divider_count``) counts at 1.2 and 4.5 GHz, and the divider
+       bench at 700 and 1125 MHz of ``pout``: no error at tt, ss, ff and the four crossings.
+       Met.
    * - R6
      - With the reference stopped, ``locked`` stayed high and the status could not be read.
      - medium
      - ``lor`` clears ``locked`` at once, flags are sticky, and registers have their own clock.
-     - Logic bench. Open, the logic is not built.
+     - Logic bench ``reference lost`` cases: ``locked`` low at once, sticky ``lor`` read
+       without the reference and cleared by writing 1. Met.
    * - R7
      - At ff a park band of 9 gives a 138 ps high time.
      - medium
-     - The park band is clamped to 0 to 5 with a sticky ``cfg_err``.
-     - Logic bench and model ``lor_park_pulse``. Open, neither is built.
+     - The park band is clamped with a sticky ``cfg_err``. The clamp now comes from the
+       measured ff band table (T4).
+     - Logic bench (park band 15 written reaches the oscillator as the clamp, with
+       ``cfg_err``) and ``model.park_min_pulse_ps``. Met.
    * - R8
      - A pipelined modulator started from reset emits a constant modulus for about 12 cycles,
        which grows the start error of the transistor loop past its margin.
@@ -82,8 +92,8 @@ First review
      - A 50 uA pump code with low oscillator gain at 28.0 gives 54 degrees of margin.
      - medium
      - Pump codes run from 75 to 125 uA.
-     - ``cp`` gives 76, 100, 112 and 123 uA at tt for its four codes. The model's margin at
-       the lowest code is open, the model is not built.
+     - Bench ``model`` judges the margin at every pump code and word, the lowest code at 28.0
+       included: 60.7, 60.7 and 60.4 degrees at tt, ss and ff. Met.
    * - R11
      - The plan named rows that do not exist and a fallback that cannot form two rows.
      - medium
@@ -94,9 +104,10 @@ First review
        at -40 C against a breakdown of 1.4 to 1.6 V.
      - high
      - Every npn13G2 is kept within 1.4 V in DC by a common-mode drop at the loads.
-     - ``bands`` prints its largest Vce from ``.op`` (1.21, 1.19 and 1.28 V at tt, ss, ff).
-       ``prescaler`` reads it from held DC states in a transient, because ``.op`` leaves its
-       latches balanced (1.09 V at every corner).
+     - ``bands`` prints its largest Vce from ``.op`` (1.258, 1.257 and 1.281 V at tt, ss,
+       ff). ``prescaler`` reads it from held DC states in a transient, because ``.op`` leaves
+       its latches balanced (1.091 V at every corner, row ``prescaler_vce``). Both stay below
+       1.4 V at the four crossings. Met.
 
 Second review
 -------------
@@ -115,8 +126,7 @@ Second review
        range, lock drops and a band search runs on a clock in use.
      - medium
      - A drift budget over temperature at fixed process, held by band span or bias.
-     - Open. Band 4 at vc 0.6 V drifts by about -1430 ppm/C at tt (2.679 GHz at -40 C,
-       2.110 GHz at 125 C), so the case holds and is listed.
+     - Raised to high by the third review, see there.
    * - S2
      - At ff and 20.0 the recount must hold the control voltage at the low end, but the pump
        could only hold vdd12/2, so a reachable word failed calibration.
@@ -129,16 +139,87 @@ Second review
      - high
      - The LDO is enabled from ``rst_n`` and ``lor`` is set during reset until ``wclk`` runs
        and four reference edges arrive.
-     - Open, the logic is not built.
+     - Logic bench cases ``reference missing at reset release`` (Icarus and model): the
+       regulator starts, ``lor`` is set and the oscillator parks, and the loop locks once the
+       reference comes. Met.
    * - S4
      - The 25-bit word needs two 16-bit writes, and either order can pass through a clamped
        value or a false ``cfg_err``.
      - medium
      - The low half waits in a shadow register and the high-half write checks and moves all
        25 bits at once.
-     - Open, the register block is not built.
+     - Logic bench: a two-write change in both orders moves the whole word at once. Each half
+       waits in its own shadow, so either order is accepted (``doc/registers.rst``). Met.
    * - S5
      - Power measured at 24.37 leaves out the logic and the ring's extra current at 2.8 GHz.
      - medium
      - Measure power in a locked run at 28.0 and add the routed logic's power.
-     - Open. ``power`` is measured at 24.37 with only the modulator co-simulated.
+     - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the logic's power,
+       estimated from its synthesised netlist until the routed flow gives one. Judged by
+       ``power``.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - S1
+     - Locked at tt at band 4 and vc 0.570 V, the ring drifts by -1430 ppm/C at fixed bias, so
+       vc reaches a rail near 77 C warming or -12 C cooling and the search runs again on a
+       clock in use.
+     - high
+     - The band and tuning currents have a PTAT share from the bandgap, and the hold window is
+       derived from the band plan.
+     - Project row ``temp_hold`` in ``bands`` at tt: the window (4.055 %) less the largest drift
+       of any band at mid vc from -40 to 125 C (3.053 %) is 1.002 %. Met.
+   * - T1
+     - The filter was sized for 500 MHz/V while the oscillator measured 620, so the crossover
+       sat at 1.83 MHz.
+     - high
+     - The filter is sized from the measured gain and refitted whenever the oscillator
+       changes. With the relative tuning it is 2.62 kOhm, 174 pF and 9.95 pF for 899 MHz/V
+       and 103 uA.
+     - ``model.bw_mhz`` at tt (1.514 MHz) and ``model.pm_deg`` at every corner, word and pump
+       code (60.0, 60.7 and 59.6 degrees at tt, ss and ff). Met.
+   * - T2
+     - A divider that drops a step still locks, and the bench read the modulus from the pins
+       that its own buffers drive.
+     - high
+     - The output's rising edges between fdiv edges are counted against each cycle's modulus.
+     - ``loop.count_errors`` in the ten transistor cycles at every corner, and in the 40-cycle
+       runs. Met where the loop runs.
+   * - T3
+     - With the pump dead, a 1 ns start and the modulator's wander could still meet the lock
+       row.
+     - medium
+     - Every loop run starts 3 ns late, and the correction is taken net of the modulator's
+       own quantisation phase.
+     - ``loop.correction_pct`` in the ten cycles. The library's tests read 0 % for a loop that
+       does not move. Met where the loop runs.
+   * - T4
+     - At ff band 4 ran at 3.43 GHz at the middle hold level, so the default park band gave
+       146 ps against 150.
+     - high
+     - The park band's default (4) and clamp (0 to 6) come from the ff band table measured
+       after S1's repair.
+     - ``model.park_min_pulse_ps`` at the clamp, at every corner. ``bands`` at ff gives band 6
+       at 2.73 GHz with 173 ps. Met.
+   * - T5
+     - The gain spread 2.7 times over the corners (407 to 1114 MHz/V), so the margin at ff and
+       20.0 fell to about 47 degrees once the detector's sampling delay was counted.
+     - high
+     - The tuning is relative: the V-to-I adds a share of the band current per volt, so K_vco
+       is proportional to the frequency and K_vco/N no longer depends on the word.
+     - ``bands`` gives K_vco/N from 0.73 to 1.12 times its tt value at 24.37 over the corners
+       and words, and ``model.pm_deg`` stays at 59.6 degrees or more. Met.
+
+The third review also found that CI took about 50 minutes against an aim of 30, and that the
+40-cycle transistor loop cost about 65 CPU minutes a corner. CI now judges the loop by the
+settling run and the ten transistor cycles of bench ``loop``. Its cost is given in the README.

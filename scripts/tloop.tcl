@@ -277,24 +277,33 @@ proc ::tloop::seeded {corner name text {setup {}}} {
     }
 
     set nodes {}
-    foreach line [split [spicerun::read_file [file join $folder ${name}_seed.txt]] \n] {
-        if {![regexp {^\s*([A-Za-z0-9_.]+) = (\S+)\s*$} $line -> node value]} {
-            continue
-        }
+    dict for {node value} [op_values [file join $folder ${name}_seed.txt] "the free operating point of $name"] {
         if {$node in {start xdut.vc} || [string match *.xlpf.zero $node]} {
             continue
         }
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "tloop: the free operating point of $name gives $node = $value"
-        }
         lappend nodes "+ v($node)=$value"
-    }
-    if {[llength $nodes] < 100} {
-        error "tloop: the free operating point of $name gave [llength $nodes] node voltages"
     }
     set seed [file join $folder ${name}_nodeset.inc]
     spicerun::write_file $seed ".nodeset v(xdut.vc)=$level v(xdut.$::tloop::filter_node)=$level\n[join $nodes \n]\n"
     return [join [linsert $lines $hold ".include $seed"] \n]
+}
+
+# node voltages of an operating point that ngspice printed, every one a finite number
+proc ::tloop::op_values {file what} {
+    set values [dict create]
+    foreach line [split [spicerun::read_file $file] \n] {
+        if {![regexp {^\s*([A-Za-z0-9_.]+) = (\S+)\s*$} $line -> node value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "tloop: $what gives $node = $value"
+        }
+        dict set values $node $value
+    }
+    if {[dict size $values] < 100} {
+        error "tloop: $what gave [dict size $values] node voltages"
+    }
+    return $values
 }
 
 # At ss (125 C) neither the held nor the free whole loop converges, though the oscillator
@@ -316,20 +325,13 @@ proc ::tloop::forced {corner name lines hold setup} {
     puts [format "%s_osc: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
 
     set nodes {}
-    foreach line [split [spicerun::read_file [file join $folder ${name}_osc.txt]] \n] {
-        if {![regexp {^\s*([A-Za-z0-9_.]+) = (\S+)\s*$} $line -> node value]} {
-            continue
+    dict for {node value} [op_values [file join $folder ${name}_osc.txt] "the oscillator's operating point for $name"] {
+        if {[regexp {^(x(bandgap|ldo|vco|buf|prescaler)\.|(vdd27|vbg|ib_dac|ib_v2i|ib_pre|op|on|pout)$)} $node]} {
+            lappend nodes "+ v(xdut.$node)=$value"
         }
-        if {![regexp {^(x(bandgap|ldo|vco|buf|prescaler)\.|(vdd27|vbg|ib_dac|ib_v2i|ib_pre|op|on|pout)$)} $node]} {
-            continue
-        }
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "tloop: the oscillator's operating point for $name gives $node = $value"
-        }
-        lappend nodes "+ v(xdut.$node)=$value"
     }
     if {[llength $nodes] < 100} {
-        error "tloop: the oscillator's operating point for $name gave [llength $nodes] node voltages"
+        error "tloop: the oscillator's operating point for $name gave [llength $nodes] node voltages of its blocks"
     }
     set forced [file join $folder ${name}_ic.inc]
     spicerun::write_file $forced ".ic\n[join $nodes \n]\n"

@@ -454,6 +454,23 @@ test require-node-missing {a node that the block does not have fails} -body {
     tloop::require_node lpf no_such_node
 } -returnCodes error -match glob -result {*has no node no_such_node*}
 
+test op-values-known {every node voltage of a printed operating point is read, branches left out} -body {
+    set values [tloop::op_values [file join $here cases op_values_good.txt] good]
+    list [dict size $values] [dict get $values xdut.xbandgap.n7] [dict exists $values vsup33#branch]
+} -result {120 5.0700000000e-01 0}
+
+test op-values-nan {a node that reads nan fails} -body {
+    tloop::op_values [file join $here cases op_values_nan.txt] nan
+} -returnCodes error -match glob -result {*xdut.xldo.n57 = nan*}
+
+test op-values-short {a print with too few nodes fails} -body {
+    tloop::op_values [file join $here cases op_values_short.txt] short
+} -returnCodes error -match glob -result {*gave 12 node voltages*}
+
+test op-values-missing {a missing print fails} -body {
+    tloop::op_values [file join $here cases no_such_op.txt] missing
+} -returnCodes error -match glob -result {*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

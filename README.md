@@ -32,7 +32,42 @@ says. The rows are judged by `signoff run signoff/ortus.toml`, which CI repeats 
 Bold figures miss their limit and are listed in `signoff/pending` with their reasons, as are the
 rows whose bench is not built yet (the logic's flow, the noise budget and the spurs).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| fout_low | <= 2.0 GHz | 1.425 | 1.134 | 1.707 | `bands` | schematic |
+| fout_high | >= 2.8 GHz | 4.221 | 3.193 | 5.227 | `bands` | schematic |
+| band_overlap | >= 25 % | 64.9 | 50.9 | 72.5 | `bands` | schematic |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | **no sample gives a figure** | | | `bands` | schematic |
+| temp_hold (project) | >= 0 % | 1.002 | | | `bands` | schematic |
+| static_phase_error | within +-200 ps | 10.3 | 17.1 | 13.8 | `pfdcp` | schematic |
+| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 57.8 | 79.4 | 46.6 | `pfdcp` | schematic |
+| pfd_reset (project) | >= 150 ps | 309.9 | 443.3 | 220.0 | `pfdcp` | schematic |
+| pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
+| prescaler_pulse | >= 1 period | 1.849 | 1.884 | 1.737 | `prescaler` | schematic |
+| prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | schematic |
+| prescaler_vce (project) | <= 1.4 V | 1.091 | 1.091 | 1.091 | `prescaler` | schematic |
+| divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | schematic |
+| phase_margin | >= 55 deg, worst word and pump code | 60.0 | 60.7 | 59.6 | `model` | model |
+| bandwidth | 1.35 to 1.65 MHz at tt | 1.514 | | | `model` | model |
+| lock_time | <= 30 us | 10.88 | 11.52 | 10.24 | `model` | model |
+| lor_flag | <= 16 periods | 7.2 | 6.6 | 7.2 | `model` | model |
+| lor_park_pulse | >= 150 ps | LOOP_PARK | | | `model` | model |
+| loop_lock_typical, loop_lock | <= 1000 ps | 632.0 | LOOP_SS_LOCK | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| loop_count | 0 cycles | 0 | LOOP_SS_COUNT | 0 | `loop`, ten cycles | schematic |
+| loop_correction | >= 0 % | 48.1 | LOOP_SS_CORR | 61.7 | `loop`, ten cycles | schematic |
+| model_agreement | <= 20 % | 2.32 | LOOP_SS_STEP | 3.21 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | 54.59 | | | `loop`, W = 28.0 | schematic, logic estimated |
+| logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
+| lor_flag_logic | <= 16 periods | 12.65 | | | `logic` | RTL |
+
+The figures of the block benches and of bench `model` come from `signoff sim` runs of each bench
+at one corner on the current circuits. The loop figures at tt and ff come from bench `loop`
+before its operating-point fallback for ss was added, and the power figure from the same
+library's W = 28.0 run. The logic figures come from `make logic`. `lock_time` follows the
+specification's rule (the later of `locked` rising and the end of the first 64-period window
+from which every later window lies within 100 ppm), from reset release with the regulator's
+start and the band search included. The CI run's own figures are in its report
+(`build/signoff/ortus/report.json`).
 
 ### Loop runs
 
