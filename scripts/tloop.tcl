@@ -23,6 +23,8 @@ namespace eval ::tloop {
     # results of this process by corner folder, so that runs share their pre-runs
     variable frequencies {}
     variable preruns {}
+    # run folders where the free operating point has failed once, so later decks skip it
+    variable free_failed {}
 }
 
 source [file join $::tloop::root scripts waveform.tcl]
@@ -252,12 +254,17 @@ rstart_zero start xdut.$filter_node 1
 # words and bands, while the same deck with the filter left free converges. The free deck's
 # operating point therefore seeds every node of the held one through .nodeset.
 proc ::tloop::seeded {corner name text {setup {}}} {
+    variable free_failed
     set folder [dict get $corner dir]
     set lines [split $text \n]
     set hold [lsearch -regexp $lines {^vstart }]
     set control [lsearch -exact $lines .control]
     if {$hold < 0 || $control < 0} {
         error "tloop: deck $name has no filter hold or no control block to seed"
+    }
+    if {$setup ne {} && $folder in $free_failed} {
+        puts "$name: the free operating point failed before at this corner, so the oscillator's is forced on its nodes"
+        return [forced $corner $name $lines $hold $setup]
     }
     set level [lindex [split [lindex $lines $hold]] end]
     set free [lmap line [lrange $lines 0 $control-1] {
@@ -273,6 +280,7 @@ proc ::tloop::seeded {corner name text {setup {}}} {
             error $message
         }
         puts "$name: the free operating point failed ($message), so the oscillator's is forced on its nodes"
+        lappend free_failed $folder
         return [forced $corner $name $lines $hold $setup]
     }
 
