@@ -38,6 +38,30 @@ Oscillator
    * - Under mismatch some frequency measures never settled.
      - HBT area mismatch moves the whole band plan by up to 25 %.
      - The bands bench sizes its run length from a first short run and measures after 5 cycles.
+   * - Every point of the bands bench spent about 1100 Newton iterations on its operating
+       point.
+     - The seed nodesets held the band-code inputs and the DAC's switch nodes at the seed
+       band's levels.
+     - Those nodes are left out, so one seed serves every band.
+   * - Above about 80 C a Newton pass from the nodesets ended in a NaN in the HBT's
+       temperature limiting, even at the seed's own point.
+     - Not found.
+     - Hot decks step gmin from zero.
+   * - A first point that stopped broke the time window of every later point of its deck.
+     - Its failed measure left the guess scale undefined.
+     - The measures are preset and guarded, so the scale stays at 1.
+   * - At ff and -40 C, band 0 at mid vc, the transient stopped on a collapsed time step in
+       the prescaler's level-shifter HBT.
+     - The HBT model's step control.
+     - The point is run again at 1.5 and then 2 times finer steps.
+   * - In mismatch samples 1 and 2 at tt the ring ran at about half its nominal frequency and
+       the transients stopped on collapsed time steps. Not fixed, listed.
+     - The kit's npn13G2 mismatch gives every device about 10 % area sigma, whatever its
+       emitter count, and the ring tails, the replica and the bias copies are undegenerated
+       HBT mirrors, so each carries about 14 % sigma.
+     - Emitter resistors (100 Ohm on each tail, 800 Ohm on the replica diode and the V-to-I
+       copy) cut the spread of the stages' load drops from 1.57 to 1.28 times in a trial
+       outside the bench. They move the band plan and are not in yet.
 
 Prescaler
 ---------
@@ -229,6 +253,10 @@ Modulator and co-simulation
      - The co-simulation instance had one input where the wrapper has two.
      - The instance takes ``rst_n``, and the bench fails on a mismatched port count and on a
        modulus whose mean is not the word.
+   * - ``lor`` stayed high throughout a model run at ff and 20.0, though the logic in Icarus
+       cleared it at 1.652 us.
+     - d_cosim loses an output change that it has to send back through a shortened time step.
+     - The whole logic's wrapper delays its outputs by 1.25 time steps.
 
 Closed loop
 -----------
@@ -285,6 +313,32 @@ Closed loop
        compared edge.
      - The model's co-simulated modulator is started at the sample that the transistors'
        modulator had reached by their first compared fdiv edge (``+sample``).
+
+   * - In bench ``model`` band 0 read 0.5 % apart between the two halves of its measure.
+     - The ring's tail mirror rings for about 12 cycles after the kick, at ff by 1 % for more
+       than 10 ns.
+     - 10 cycles of settling, the frequency as the mean of 8 cycles, halves within 1 %.
+   * - The model's pump read 283 uA down against 103 uA up.
+     - With dn held, the servo's dummy node ran to a rail and the servo to its limit.
+     - The dummy is held at its idle level while the pump's currents are measured.
+   * - The model's gain at the lock point read 3.5 % low (869 against about 904 MHz/V).
+     - Linear interpolation between bands, and a line through two points a band, do not fit
+       geometric bands with relative tuning.
+     - Interpolation in log frequency, and three control voltages a band.
+   * - After the detector, pump and divider control became hand-written cells, the whole
+       loop's operating point failed, by gmin and source stepping alike.
+     - The latches with keepers, and the NaN that a Newton pass can reach in the HBT
+       self-heating.
+     - The filter is held at its start through 1 Ohm and released after 10 ps, every node is
+       seeded from the operating point of the same deck with the filter free, and where that
+       fails the oscillator deck's operating point is forced on the oscillator, bias,
+       regulator, buffer and prescaler nodes (the case at tt in the 40-cycle run's pre-run).
+   * - At ss (125 C, 1.14 V) the whole loop's operating point fails by every method above, and
+       by source stepping and the transient operating point. Not fixed, listed.
+     - Not found. The failing device reported is a bandgap HBT, but forcing the bandgap and
+       regulator alone does not help, while forcing every oscillator and prescaler node did
+       converge before the pump's hold string was halved.
+     - None yet. Bench ``loop`` gives no figure at ss.
 
 Logic
 -----
