@@ -335,7 +335,9 @@ Closed loop
        regulator, buffer and prescaler nodes (the case at tt in the 40-cycle run's pre-run).
    * - At ss (125 C, 1.14 V) the whole loop's operating point fails by every method above, and
        by source stepping and the transient operating point. Not fixed, listed.
-     - Not found. The failing device reported is a bandgap HBT, but forcing the bandgap and
+     - Not found. The same bench converged at ss before the PTAT bias, the relative tuning and
+       the hand-written detector, pump and divider control came in (305.7 ps over the last 8
+       cycles). The failing device reported is a bandgap HBT, but forcing the bandgap and
        regulator alone does not help, while forcing every oscillator and prescaler node did
        converge before the pump's hold string was halved.
      - None yet. Bench ``loop`` gives no figure at ss.

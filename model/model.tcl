@@ -272,6 +272,11 @@ proc ::model::deck {folder name parameters args} {
     if {$stop eq {} || $logic eq {}} {
         error "model: a deck needs -stop and -logic"
     }
+    # ngspice reads d_cosim's arguments in lower case, so an image in the run folder, where
+    # the deck runs, is named relative to it
+    if {[file normalize [file dirname $logic]] eq [file normalize $folder]} {
+        set logic [file tail $logic]
+    }
     if {$wrapper ni {full mash}} {
         error "model: -wrapper takes full or mash"
     }

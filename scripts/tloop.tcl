@@ -164,7 +164,8 @@ ikick $kick_node 0 pulse(0 0.5m 0.1n 20p 20p 100p)
     return $text
 }
 
-# deck of the whole analog top. setup holds band, vc and word, and once the loop is closed
+# deck of the whole analog top. ngspice reads d_cosim's arguments in lower case, so the
+# modulator's image is named relative to the run folder, where it is built and the deck runs. setup holds band, vc and word, and once the loop is closed
 # pfd_start and either ref_delay or place. place has the reference start its offset after the
 # first rising fdiv edge after pfd_start and run for its duration; the transient pauses at that
 # edge to move the reference source there. Otherwise the reference stays low and the detector
@@ -216,7 +217,7 @@ vbench vbench 0 {vdd}
     append text "
 * modulator, co-simulated from its preset state, clocked by fdiv, its outputs through kit buffers
 .model mash_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model mash_cosim d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\" \"+word=$word\"\] delay=10p)
+.model mash_cosim d_cosim(simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\" \"+word=$word\"\] delay=10p)
 .model mash_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 amash_in \[fdiv vbench\] \[d_fdiv d_rst\] mash_in
 amash \[d_fdiv d_rst\] \[d_n4 d_n3 d_n2 d_n1 d_n0\] mash_cosim
@@ -276,7 +277,7 @@ proc ::tloop::seeded {corner name text {setup {}}} {
     set failed [catch {spicerun::ngspice $folder ${name}_seed.sp} message]
     puts [format "%s_seed: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
     if {$failed} {
-        if {$setup eq {}} {
+        if {$setup eq {} || ![regexp -nocase {op failed|timestep too small|could not be simulated} $message]} {
             error $message
         }
         puts "$name: the free operating point failed ($message), so the oscillator's is forced on its nodes"
