@@ -257,6 +257,11 @@ Modulator and co-simulation
        cleared it at 1.652 us.
      - d_cosim loses an output change that it has to send back through a shortened time step.
      - The whole logic's wrapper delays its outputs by 1.25 time steps.
+   * - In a clean clone under a folder with capitals in its name, every model and loop deck
+       failed with the co-simulation's image unable to open.
+     - ngspice reads d_cosim's arguments in lower case, so an absolute path with capitals
+       names a file that does not exist.
+     - The image is named relative to the run folder, where it is built and the deck runs.
 
 Closed loop
 -----------

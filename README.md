@@ -82,7 +82,26 @@ by `make loop`.
 | W = 28.0 | a short locked run on transistors at tt, plus the logic's power | `power` |
 | 40 cycles | `make loop CORNER=...`, the whole transistor loop, outside CI | recorded below |
 
-RECORDED_RUNS
+The 40-cycle runs below are `make loop` on the schematic, each named by the commit it ran on.
+Each starts 3 ns late at W = 24.37 and prints the largest error over the last 8 cycles, the
+count check over every whole divider cycle, the correction and the power at 24.37.
+
+| Corner | Commit | Start | Last 8 cycles | Count errors | Correction | Power at 24.37 | CPU |
+|---|---|---|---|---|---|---|---|
+TT_ROW
+| ss | | | no figure | | | | |
+| ff | 1292eb7 | band 4, vc 0.653 V | 555.9 ps | 0 | 61.5 % | 49.79 mW | 67.5 min |
+
+At ss the whole loop's operating point does not converge (see `signoff/pending`), so neither
+bench `loop` nor `make loop` runs there. The plot of each run is in `doc/plots/`.
+
+![Lock transient at ff](doc/plots/loop_ff.png)
+
+Three more runs were made once outside CI on the behavioural model, with the parameter set
+that bench `model` fitted at the corner: at tt and W = 24.0 the loop locked in 10.24 us (window
+errors +633, +84.0, +17.2 and +0.1 ppm), and at ff and W = 20.0 it locked on band 1 in
+8.96 us. The margin at the lowest pump code and W = 28.0 is part of `model.pm_deg` in CI
+(60.7, 60.7 and 60.4 degrees at tt, ss and ff).
 
 The power row adds two parts. The transistor part is the mean power from both supplies,
 regulator loss included, over whole reference cycles of the locked run at W = 28.0. The logic's
