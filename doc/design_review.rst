@@ -193,8 +193,9 @@ Review of the first transistor loop
        that its own buffers drive.
      - high
      - The output's rising edges between fdiv edges are counted against each cycle's modulus.
-     - ``loop.count_errors`` in the ten transistor cycles at every corner, and in the 40-cycle
-       runs. Met where the loop runs.
+     - ``loop.count_errors`` in the ten transistor cycles, and in the 40-cycle runs. Met at tt
+       and ff. At ss the whole loop's operating point does not converge, so there is no
+       figure, and the row is listed.
    * - T3
      - With the pump dead, a 1 ns start and the modulator's wander could still meet the lock
        row.
@@ -202,7 +203,7 @@ Review of the first transistor loop
      - Every loop run starts 3 ns late, and the correction is taken net of the modulator's
        own quantisation phase.
      - ``loop.correction_pct`` in the ten cycles. The library's tests read 0 % for a loop that
-       does not move. Met where the loop runs.
+       does not move. Met at tt and ff, no figure at ss (listed, as for T2).
    * - T4
      - At ff band 4 ran at 3.43 GHz at the middle hold level, so the default park band gave
        146 ps against 150.
