@@ -36,8 +36,8 @@ rows whose bench is not built yet (the logic's flow, the noise budget and the sp
 |---|---|---|---|---|---|---|
 | fout_low | <= 2.0 GHz | 1.425 | 1.134 | 1.707 | `bands` | schematic |
 | fout_high | >= 2.8 GHz | 4.221 | 3.193 | 5.227 | `bands` | schematic |
-| band_overlap | >= 25 % | 64.9 | 50.9 | 72.5 | `bands` | schematic |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | **no sample gives a figure** | | | `bands` | schematic |
+| band_overlap | >= 25 % | 64.89 | 50.94 | 72.47 | `bands` | schematic |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | **61.18 to 67.08 in 6 samples, 4 gave no figure** | | | `bands` | schematic |
 | temp_hold (project) | >= 0 % | 1.002 | | | `bands` | schematic |
 | static_phase_error | within +-200 ps | 10.3 | 17.1 | 13.8 | `pfdcp` | schematic |
 | static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 57.8 | 79.4 | 46.6 | `pfdcp` | schematic |
@@ -47,27 +47,28 @@ rows whose bench is not built yet (the logic's flow, the noise budget and the sp
 | prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | schematic |
 | prescaler_vce (project) | <= 1.4 V | 1.091 | 1.091 | 1.091 | `prescaler` | schematic |
 | divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | schematic |
-| phase_margin | >= 55 deg, worst word and pump code | 60.0 | 60.7 | 59.6 | `model` | model |
+| phase_margin | >= 55 deg, worst word and pump code | 60.01 | 60.73 | 59.63 | `model` | model |
 | bandwidth | 1.35 to 1.65 MHz at tt | 1.514 | | | `model` | model |
-| lock_time | <= 30 us | 10.88 | 11.52 | 10.24 | `model` | model |
+| lock_time | <= 30 us | 10.88 | 10.24 | 9.60 | `model` | model |
 | lor_flag | <= 16 periods | 7.2 | 6.6 | 7.2 | `model` | model |
-| lor_park_pulse | >= 150 ps | LOOP_PARK | | | `model` | model |
-| loop_lock_typical, loop_lock | <= 1000 ps | 632.0 | LOOP_SS_LOCK | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
-| loop_count | 0 cycles | 0 | LOOP_SS_COUNT | 0 | `loop`, ten cycles | schematic |
-| loop_correction | >= 0 % | 48.1 | LOOP_SS_CORR | 61.7 | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | 2.32 | LOOP_SS_STEP | 3.21 | `loop`, ten cycles against the model | schematic and model |
-| power | <= 120 mW at tt | 54.59 | | | `loop`, W = 28.0 | schematic, logic estimated |
+| lor_park_pulse | >= 150 ps | 204.9 | 202.8 | 183.4 | `model` | model |
+| loop_lock_typical, loop_lock | <= 1000 ps | 631.6 | **no figure** | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| loop_count | 0 cycles | 0 | **no figure** | 0 | `loop`, ten cycles | schematic |
+| loop_correction | >= 0 % | 48.0 | **no figure** | 61.6 | `loop`, ten cycles | schematic |
+| model_agreement | <= 20 % | 2.55 | **no figure** | 3.10 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | **no figure in CI**, 54.59 outside the bench | | | `loop`, W = 28.0 | schematic, logic estimated |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 12.65 | | | `logic` | RTL |
 
-The figures of the block benches and of bench `model` come from `signoff sim` runs of each bench
-at one corner on the current circuits. The loop figures at tt and ff come from bench `loop`
-before its operating-point fallback for ss was added, and the power figure from the same
-library's W = 28.0 run. The logic figures come from `make logic`. `lock_time` follows the
-specification's rule (the later of `locked` rising and the end of the first 64-period window
-from which every later window lies within 100 ppm), from reset release with the regulator's
-start and the band search included. The CI run's own figures are in its report
-(`build/signoff/ortus/report.json`).
+The figures come from one clean-clone CI run of commit e26dff4, read from each run's log
+(`build/signoff/ortus/spec/BENCH/CORNER/command.log`), except `static_phase_error_mismatch`,
+whose figures come from the pump helper's `signoff sim` runs of `pfdcp` with its samples, and
+the power figure outside CI, which comes from the loop library's W = 28.0 run at tt on the same
+circuits, where the whole loop's free operating point converged. In CI that run's operating
+point had to be forced, and its first reference cycle then held two fdiv edges, so the bench
+printed no power. `lock_time` follows the specification's rule (the later of `locked` rising
+and the end of the first 64-period window from which every later window lies within 100 ppm),
+from reset release with the regulator's start and the band search included.
 
 ### Loop runs
 
@@ -88,12 +89,15 @@ count check over every whole divider cycle, the correction and the power at 24.3
 
 | Corner | Commit | Start | Last 8 cycles | Count errors | Correction | Power at 24.37 | CPU |
 |---|---|---|---|---|---|---|---|
-TT_ROW
+| tt | 596193e, before the PTAT bias, the relative tuning and the hand-written cells | band 4, vc 0.568 V | 576.5 ps | 0 | 56.0 % | 47.23 mW | 66 min |
 | ss | | | no figure | | | | |
 | ff | 1292eb7 | band 4, vc 0.653 V | 555.9 ps | 0 | 61.5 % | 49.79 mW | 67.5 min |
 
-At ss the whole loop's operating point does not converge (see `signoff/pending`), so neither
-bench `loop` nor `make loop` runs there. The plot of each run is in `doc/plots/`.
+A rerun at tt on the current circuits (commit f1d770b) passed its start (band 7, vc 0.666 V,
+1.8 ppm from the word in the whole loop, 22 CPU minutes) and was stopped in its transient to
+leave the cores to CI, so the tt row is still the earlier design's. At ss the whole loop's
+operating point does not converge (see `signoff/pending`), so neither bench `loop` nor
+`make loop` runs there. The plot of each run is in `doc/plots/`.
 
 ![Lock transient at ff](doc/plots/loop_ff.png)
 
@@ -111,7 +115,23 @@ routed flow gives one.
 
 ### Time
 
-CI_TIME
+CI runs every bench at tt, ss and ff, the mismatch samples, the two planted faults and the
+tests. The CPU minutes of the benches in the CI run of commit e26dff4 on a shared 8-core
+machine were about these (each bench prints its own time in its log):
+
+| Bench | tt | ss | ff | Samples |
+|---|---|---|---|---|
+| `bands` | 14 | 11.5 | 8 | about 5 each, 10 at tt |
+| `pfdcp` | 9 | 11 | 9 | included, 20 at each corner |
+| `prescaler`, `prescaler_count` | 9 | 11 | 10 | |
+| `model` | 7.5 | 8.3 | 8.6 | |
+| `loop` | 39.5 | about 35, then fails at its start | 26.3 | |
+| `logic` | 7 | | | |
+
+The whole run took CI_TOTAL. This is above the aim of 200 CPU minutes, so that a machine of
+2 cores would not finish within 120 minutes. The loop at tt and ss pays for operating points
+that fail before the forced one converges or fails, and `bands` for mismatch samples that stop
+on collapsed time steps.
 
 ## Use
 
