@@ -52,10 +52,10 @@ rows whose bench is not built yet (the logic's flow, the noise budget and the sp
 | lock_time | <= 30 us | 10.88 | 10.24 | 9.60 | `model` | model |
 | lor_flag | <= 16 periods | 7.2 | 6.6 | 7.2 | `model` | model |
 | lor_park_pulse | >= 150 ps | 204.9 | 202.8 | 183.4 | `model` | model |
-| loop_lock_typical, loop_lock | <= 1000 ps | 631.6 | **no figure** | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
-| loop_count | 0 cycles | 0 | **no figure** | 0 | `loop`, ten cycles | schematic |
-| loop_correction | >= 0 % | 48.0 | **no figure** | 61.6 | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | 2.55 | **no figure** | 3.10 | `loop`, ten cycles against the model | schematic and model |
+| loop_lock_typical, loop_lock | <= 1000 ps | **631.6, not taken** | **no figure** | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| loop_count | 0 cycles | **0, not taken** | **no figure** | 0 | `loop`, ten cycles | schematic |
+| loop_correction | >= 0 % | **48.0, not taken** | **no figure** | 61.6 | `loop`, ten cycles | schematic |
+| model_agreement | <= 20 % | **2.55, not taken** | **no figure** | 3.10 | `loop`, ten cycles against the model | schematic and model |
 | power | <= 120 mW at tt | **no figure in CI**, 54.59 outside the bench | | | `loop`, W = 28.0 | schematic, logic estimated |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 12.65 | | | `logic` | RTL |
@@ -66,7 +66,8 @@ whose figures come from the pump helper's `signoff sim` runs of `pfdcp` with its
 the power figure outside CI, which comes from the loop library's W = 28.0 run at tt on the same
 circuits, where the whole loop's free operating point converged. In CI that run's operating
 point had to be forced, and its first reference cycle then held two fdiv edges, so the bench
-printed no power. `lock_time` follows the specification's rule (the later of `locked` rising
+printed no power and exited non-zero, and signoff took none of the figures that it had
+printed at tt (marked *not taken*). `lock_time` follows the specification's rule (the later of `locked` rising
 and the end of the first 64-period window from which every later window lies within 100 ppm),
 from reset release with the regulator's start and the band search included.
 
