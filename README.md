@@ -126,10 +126,10 @@ machine were about these (each bench prints its own time in its log):
 | `pfdcp` | 9 | 11 | 9 | included, 20 at each corner |
 | `prescaler`, `prescaler_count` | 9 | 11 | 10 | |
 | `model` | 7.5 | 8.3 | 8.6 | |
-| `loop` | 39.5 | about 35, then fails at its start | 26.3 | |
+| `loop` | 39.5 | until its start fails (not measured) | 26.3 | |
 | `logic` | 7 | | | |
 
-The whole run took CI_TOTAL. This is above the aim of 200 CPU minutes, so that a machine of
+The whole CI run took 330 CPU minutes (user and system) and 89 minutes of wall time, and both planted faults were caught. This is above the aim of 200 CPU minutes, so that a machine of
 2 cores would not finish within 120 minutes. The loop at tt and ss pays for operating points
 that fail before the forced one converges or fails, and `bands` for mismatch samples that stop
 on collapsed time steps.
