@@ -164,8 +164,7 @@ ikick $kick_node 0 pulse(0 0.5m 0.1n 20p 20p 100p)
     return $text
 }
 
-# deck of the whole analog top. ngspice reads d_cosim's arguments in lower case, so the
-# modulator's image is named relative to the run folder, where it is built and the deck runs. setup holds band, vc and word, and once the loop is closed
+# deck of the whole analog top. setup holds band, vc and word, and once the loop is closed
 # pfd_start and either ref_delay or place. place has the reference start its offset after the
 # first rising fdiv edge after pfd_start and run for its duration; the transient pauses at that
 # edge to move the reference source there. Otherwise the reference stays low and the detector
@@ -214,6 +213,8 @@ vbench vbench 0 {vdd}
     }
     append text "xs_pfd_en pfd_en s_pfd_en vbench 0 sg13g2_buf_1\n"
 
+    # ngspice reads d_cosim's arguments in lower case, so the modulator's image is named
+    # relative to the run folder, where it is built and the deck runs
     append text "
 * modulator, co-simulated from its preset state, clocked by fdiv, its outputs through kit buffers
 .model mash_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
@@ -315,10 +316,12 @@ proc ::tloop::op_values {file what} {
     return $values
 }
 
-# At ss (125 C) neither the held nor the free whole loop converges, though the oscillator
-# deck does. Its operating point is forced by .ic on the nodes of the oscillator, bias,
+# Where the free whole loop does not converge either (seen at tt and ss), the oscillator deck
+# still does. Its operating point is forced by .ic on the nodes of the oscillator, bias,
 # regulator, buffer and prescaler, which the whole loop loads almost alike, and released when
-# the transient starts. ib_cp is left out, because the pump biases it otherwise.
+# the transient starts. ib_cp is left out, because the pump biases it otherwise. This converges
+# at tt; at ss it does not, and the released start can give an extra fdiv edge in the first
+# reference cycle, as in the power run at tt.
 proc ::tloop::forced {corner name lines hold setup} {
     set folder [dict get $corner dir]
     set frequency [expr {[dict get $setup word] * $::tloop::f_ref}]

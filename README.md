@@ -61,9 +61,8 @@ rows whose bench is not built yet (the logic's flow, the noise budget and the sp
 | lor_flag_logic | <= 16 periods | 12.65 | | | `logic` | RTL |
 
 The figures come from one clean-clone CI run of commit e26dff4, read from each run's log
-(`build/signoff/ortus/spec/BENCH/CORNER/command.log`), except `static_phase_error_mismatch`,
-whose figures come from the pump helper's `signoff sim` runs of `pfdcp` with its samples, and
-the power figure outside CI, which comes from the loop library's W = 28.0 run at tt on the same
+(`build/signoff/ortus/spec/BENCH/CORNER/command.log`, and `spec/values.csv` for the mean and
+3 sigma of the samples), except the power figure outside CI, which comes from the loop library's W = 28.0 run at tt on the same
 circuits, where the whole loop's free operating point converged. In CI that run's operating
 point had to be forced, and its first reference cycle then held two fdiv edges, so the bench
 printed no power and exited non-zero, and signoff took none of the figures that it had
