@@ -40,7 +40,7 @@ rows whose bench is not built yet (the logic's flow, the noise budget and the sp
 | band_overlap_mismatch | >= 25 %, 10 samples at tt | **61.18 to 67.08 in 6 samples, 4 gave no figure** | | | `bands` | schematic |
 | temp_hold (project) | >= 0 % | 1.002 | | | `bands` | schematic |
 | static_phase_error | within +-200 ps | 10.3 | 17.1 | 13.8 | `pfdcp` | schematic |
-| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 57.8 | 79.4 | 46.6 | `pfdcp` | schematic |
+| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 58.2 | 79.4 | 46.6 | `pfdcp` | schematic |
 | pfd_reset (project) | >= 150 ps | 309.9 | 443.3 | 220.0 | `pfdcp` | schematic |
 | pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
 | prescaler_pulse | >= 1 period | 1.849 | 1.884 | 1.737 | `prescaler` | schematic |
