@@ -23,8 +23,8 @@ namespace eval ::tloop {
     # results of this process by corner folder, so that runs share their pre-runs
     variable frequencies {}
     variable preruns {}
-    # run folders where the free operating point has failed once, so later decks skip it
-    variable free_failed {}
+    # run folders where the forced start has failed once, so later decks start free
+    variable forced_failed {}
 }
 
 source [file join $::tloop::root scripts waveform.tcl]
@@ -106,8 +106,9 @@ proc ::tloop::head {corner name cells levels} {
 
 # Trap at 50 steps an oscillator cycle, run by the control lines given. The oscillator's own
 # decks skip the plain Newton pass (noopiter), because it can reach a NaN in the hbt
-# self-heating. The whole loop's operating point needs that pass: gmin stepping alone does not
-# converge there since the detector and divider control have latches with keepers.
+# self-heating. The whole loop's free operating point needs that pass: gmin stepping alone does
+# not converge there since the detector and divider control have latches with keepers. Its
+# forced start drops it again (see started).
 proc ::tloop::epilogue {name frequency stop saves {control run} {newton 0}} {
     set step [expr {1.0 / ($frequency * $::tloop::steps_per_cycle)}]
     return "
@@ -252,21 +253,47 @@ rstart_zero start xdut.$filter_node 1
     return $text
 }
 
-# The whole loop's operating point with the filter held fails to converge at some corners,
-# words and bands, while the same deck with the filter left free converges. The free deck's
-# operating point therefore seeds every node of the held one through .nodeset.
-proc ::tloop::seeded {corner name text {setup {}}} {
-    variable free_failed
+# The whole loop's operating point has no plain solution at some corners. Newton's first pass
+# from nothing reaches a NaN in the hbt self-heating (xq1t of the ring at ss in the CI run of
+# commit e26dff4), and gmin stepping from nothing does not settle the latches with keepers in
+# the detector and divider control. A loop deck therefore starts forced first: the oscillator
+# deck's operating point is put on the nodes of the analog blocks by .ic, and the operating point
+# is found by gmin stepping alone (noopiter). This converged at ss and tt on the pre-run decks of
+# that CI run, where the free start failed at both. A deck whose forced start fails at the
+# operating point is run again from the free start, and later decks of that run folder then
+# start free: the operating point of the same deck with the filter left free seeds every node
+# of the held one through .nodeset, with the Newton pass.
+proc ::tloop::started {corner name text setup} {
+    variable forced_failed
+    set folder [dict get $corner dir]
+    if {$folder ni $forced_failed} {
+        set lines [split $text \n]
+        set hold [lsearch -regexp $lines {^vstart }]
+        set options [lsearch -regexp $lines {^\.options }]
+        if {$hold < 0 || $options < 0} {
+            error "tloop: deck $name has no filter hold or no options line to force"
+        }
+        lset lines $options "[lindex $lines $options] noopiter"
+        set failed [catch {simulate $corner $name [forced $corner $name $lines $hold $setup]} result]
+        if {!$failed} {
+            return $result
+        }
+        if {![regexp -nocase {op failed|initial timepoint|gmin stepping failed|source stepping failed} $result]} {
+            error $result
+        }
+        puts "$name: the forced start failed at its operating point ($result), so it runs again from the free start"
+        lappend forced_failed $folder
+    }
+    return [simulate $corner $name [seeded $corner $name $text]]
+}
+
+proc ::tloop::seeded {corner name text} {
     set folder [dict get $corner dir]
     set lines [split $text \n]
     set hold [lsearch -regexp $lines {^vstart }]
     set control [lsearch -exact $lines .control]
     if {$hold < 0 || $control < 0} {
         error "tloop: deck $name has no filter hold or no control block to seed"
-    }
-    if {$setup ne {} && $folder in $free_failed} {
-        puts "$name: the free operating point failed before at this corner, so the oscillator's is forced on its nodes"
-        return [forced $corner $name $lines $hold $setup]
     }
     set level [lindex [split [lindex $lines $hold]] end]
     set free [lmap line [lrange $lines 0 $control-1] {
@@ -275,16 +302,8 @@ proc ::tloop::seeded {corner name text {setup {}}} {
     lappend free .control op "set noaskquit" "print all > ${name}_seed.txt" .endc .end
     spicerun::write_file [file join $folder ${name}_seed.sp] [join $free \n]
     set before [cpu_seconds]
-    set failed [catch {spicerun::ngspice $folder ${name}_seed.sp} message]
+    spicerun::ngspice $folder ${name}_seed.sp
     puts [format "%s_seed: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
-    if {$failed} {
-        if {$setup eq {} || ![regexp -nocase {op failed|timestep too small|could not be simulated} $message]} {
-            error $message
-        }
-        puts "$name: the free operating point failed ($message), so the oscillator's is forced on its nodes"
-        lappend free_failed $folder
-        return [forced $corner $name $lines $hold $setup]
-    }
 
     set nodes {}
     dict for {node value} [op_values [file join $folder ${name}_seed.txt] "the free operating point of $name"] {
@@ -298,7 +317,6 @@ proc ::tloop::seeded {corner name text {setup {}}} {
     return [join [linsert $lines $hold ".include $seed"] \n]
 }
 
-# node voltages of an operating point that ngspice printed, every one a finite number
 proc ::tloop::op_values {file what} {
     set values [dict create]
     foreach line [split [spicerun::read_file $file] \n] {
@@ -316,12 +334,11 @@ proc ::tloop::op_values {file what} {
     return $values
 }
 
-# Where the free whole loop does not converge either (seen at tt and ss), the oscillator deck
-# still does. Its operating point is forced by .ic on the nodes of the oscillator, bias,
-# regulator, buffer and prescaler, which the whole loop loads almost alike, and released when
-# the transient starts. ib_cp is left out, because the pump biases it otherwise. This converges
-# at tt; at ss it does not, and the released start can give an extra fdiv edge in the first
-# reference cycle, as in the power run at tt.
+# The oscillator deck converges where the whole loop does not. Its operating point is forced by
+# .ic on the nodes of the oscillator, bias, regulator, buffer and prescaler, which the whole loop
+# loads almost alike, and released when the transient starts. ib_cp is left out, because the
+# pump biases it otherwise. The released start can give early fdiv edges, so a run that places
+# its reference on an fdiv edge waits for the oscillator to settle first (see run).
 proc ::tloop::forced {corner name lines hold setup} {
     set folder [dict get $corner dir]
     set frequency [expr {[dict get $setup word] * $::tloop::f_ref}]
@@ -409,8 +426,7 @@ proc ::tloop::prerun {corner word band vc until {minimum 0}} {
         set vdd [dict get $corner vdd]
         set limit [expr {max($until, $minimum) + 25e-9}]
         set control [concat [pause_at_fdiv $until [expr {$vdd / 2}]] [list "stop when time > $minimum" resume]]
-        set text [seeded $corner $name [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $control] $setup]
-        lassign [simulate $corner $name $text] table minutes
+        lassign [started $corner $name [loop_deck $corner $name $setup $limit {v(out) v(fdiv)} $control] $setup] table minutes
         set times [waveform::column $table time]
         set fb_edges [waveform::crossings $times [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
         if {[lindex $fb_edges end] eq {} || [lindex $fb_edges end] <= $until} {
@@ -573,13 +589,19 @@ proc ::tloop::run {corner name word band vc cycles start_error args} {
         set stop [expr {$ref_delay + ($cycles - 0.5) / $::tloop::f_ref}]
         set frequency [dict get $pre frequency]
     } else {
-        dict set setup pfd_start $::tloop::pfd_lead
+        # The reference is placed on the first fdiv edge after the oscillator has settled. An
+        # earlier edge can come from the divider's state at the operating point, and the cycle
+        # after it can be short: in the CI run of commit e26dff4 at tt the forced start gave fdiv
+        # edges at 3.39 and 7.67 ns and then every 10 ns, and a reference placed on the first
+        # edge saw two fdiv edges in its first cycle.
+        set pfd_start [expr {max($::tloop::pfd_lead, $::tloop::oscillator_settle)}]
+        dict set setup pfd_start $pfd_start
         dict set setup place [dict create offset [expr {10e-12 - $start_error}] \
             duration [expr {($cycles - 0.5) / $::tloop::f_ref}]]
-        set stop [expr {$::tloop::pfd_lead + 25e-9 + $cycles / $::tloop::f_ref}]
+        set stop [expr {$pfd_start + 25e-9 + $cycles / $::tloop::f_ref}]
         set frequency {}
     }
-    lassign [simulate $corner $name [seeded $corner $name [loop_deck $corner $name $setup $stop $saves] $setup]] table
+    lassign [started $corner $name [loop_deck $corner $name $setup $stop $saves] $setup] table
 
     set result [measure $table $vdd $cycles]
     check_moduli [dict get $result all_moduli] $word
