@@ -338,14 +338,25 @@ Closed loop
        seeded from the operating point of the same deck with the filter free, and where that
        fails the oscillator deck's operating point is forced on the oscillator, bias,
        regulator, buffer and prescaler nodes (the case at tt in the 40-cycle run's pre-run).
-   * - At ss (125 C, 1.14 V) the whole loop's operating point fails by every method above, and
-       by source stepping and the transient operating point. Not fixed, listed.
-     - Not found. The same bench converged at ss before the PTAT bias, the relative tuning and
-       the hand-written detector, pump and divider control came in (305.7 ps over the last 8
-       cycles). The failing device reported is a bandgap HBT, but forcing the bandgap and
-       regulator alone does not help, while forcing every oscillator and prescaler node did
-       converge before the pump's hold string was halved.
-     - None yet. Bench ``loop`` gives no figure at ss.
+   * - At ss (125 C, 1.14 V) the whole loop's operating point failed by every method above, and
+       by source stepping and the transient operating point.
+     - The Newton pass reached a NaN in the ring's HBT self-heating (``xq1t``), and gmin
+       stepping from nothing left the latches with keepers unsettled. The same bench had
+       converged at ss before the PTAT bias, the relative tuning and the hand-written detector,
+       pump and divider control came in.
+     - Every loop deck starts forced: the oscillator deck's operating point is put on the
+       analog blocks by ``.ic``, and the operating point is found by gmin stepping alone
+       (``noopiter``). It converged at ss, tt and ff. The free start remains as the fallback.
+   * - The settling run at ss failed its operating point once the transistor loop's start
+       converged.
+     - Its Newton pass reached a NaN in the bandgap's HBT self-heating.
+     - The settling run goes straight to gmin stepping (``noopiter``). At tt and ff its 40
+       errors then moved by 0.3 ps at most.
+   * - The power run at tt stopped on two fdiv edges in its first reference cycle.
+     - Its reference was placed on the first fdiv edge after 2 ns. That edge (3.39 ns) came
+       from the divider's state at the operating point, and the cycle after it was short.
+     - A run that places its reference on an fdiv edge takes the first edge after the
+       oscillator has settled (6 ns).
 
 Logic
 -----

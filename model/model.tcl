@@ -399,7 +399,9 @@ rstart_zero start xlpf.zero 1
         lappend vectors v(fdiv_pfd)
     }
     lappend vectors {*}$saves
-    set options [expr {$corner eq {} ? {} : {rshunt=1e12}}]
+    # With transistors the first Newton pass can reach a NaN in the bandgap's hbt self-heating
+    # (ss, 125 C), so the operating point goes straight to gmin stepping.
+    set options [expr {$corner eq {} ? {} : {rshunt=1e12 noopiter}}]
     if {$interp > 0} {
         lappend options interp
     }
