@@ -156,7 +156,7 @@ Second review
      - Measure power in a locked run at 28.0 and add the routed logic's power.
      - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the logic's power,
        estimated from its synthesised netlist until the routed flow gives one. Judged by
-       ``power``.
+       ``power``: 55.27 mW (50.01 mW of transistors and 5.259 mW of logic). Met.
 
 Review of the first transistor loop
 -----------------------------------
@@ -193,9 +193,8 @@ Review of the first transistor loop
        that its own buffers drive.
      - high
      - The output's rising edges between fdiv edges are counted against each cycle's modulus.
-     - ``loop.count_errors`` in the ten transistor cycles, and in the 40-cycle runs. Met at tt
-       and ff. At ss the whole loop's operating point does not converge, so there is no
-       figure, and the row is listed.
+     - ``loop.count_errors`` in the ten transistor cycles, and in the 40-cycle runs. Met at tt,
+       ss and ff (0 errors in bench ``loop`` at each corner).
    * - T3
      - With the pump dead, a 1 ns start and the modulator's wander could still meet the lock
        row.
@@ -203,7 +202,7 @@ Review of the first transistor loop
      - Every loop run starts 3 ns late, and the correction is taken net of the modulator's
        own quantisation phase.
      - ``loop.correction_pct`` in the ten cycles. The library's tests read 0 % for a loop that
-       does not move. Met at tt and ff, no figure at ss (listed, as for T2).
+       does not move. Met at tt, ss and ff (48.0, 29.2 and 61.6 % in bench ``loop``).
    * - T4
      - At ff band 4 ran at 3.43 GHz at the middle hold level, so the default park band gave
        146 ps against 150.

@@ -52,21 +52,20 @@ rows whose bench is not built yet (the logic's flow, the noise budget and the sp
 | lock_time | <= 30 us | 10.88 | 10.24 | 9.60 | `model` | model |
 | lor_flag | <= 16 periods | 7.2 | 6.6 | 7.2 | `model` | model |
 | lor_park_pulse | >= 150 ps | 204.9 | 202.8 | 183.4 | `model` | model |
-| loop_lock_typical, loop_lock | <= 1000 ps | **631.6, not taken** | **no figure** | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
-| loop_count | 0 cycles | **0, not taken** | **no figure** | 0 | `loop`, ten cycles | schematic |
-| loop_correction | >= 0 % | **48.0, not taken** | **no figure** | 61.6 | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | **2.55, not taken** | **no figure** | 3.10 | `loop`, ten cycles against the model | schematic and model |
-| power | <= 120 mW at tt | **no figure in CI**, 54.59 outside the bench | | | `loop`, W = 28.0 | schematic, logic estimated |
+| loop_lock_typical, loop_lock | <= 1000 ps | 631.6 | 630.0 | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic |
+| loop_correction | >= 0 % | 48.0 | 29.2 | 61.6 | `loop`, ten cycles | schematic |
+| model_agreement | <= 20 % | 2.55 | 5.60 | 3.10 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | 55.27 | | | `loop`, W = 28.0 | schematic, logic estimated |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 12.65 | | | `logic` | RTL |
 
 The figures come from one clean-clone CI run of commit e26dff4, read from each run's log
 (`build/signoff/ortus/spec/BENCH/CORNER/command.log`, and `spec/values.csv` for the mean and
-3 sigma of the samples), except the power figure outside CI, which comes from the loop library's W = 28.0 run at tt on the same
-circuits, where the whole loop's free operating point converged. In CI that run's operating
-point had to be forced, and its first reference cycle then held two fdiv edges, so the bench
-printed no power and exited non-zero, and signoff took none of the figures that it had
-printed at tt (marked *not taken*). `lock_time` follows the specification's rule (the later of `locked` rising
+3 sigma of the samples), except the loop's figures at tt and ss and the power. Those come from
+bench `loop` run alone by `signoff sim` after the loop's start was mended (commit 72fdfef at tt,
+c0e572b at ss), because in that CI run the bench stopped at its transistor start at ss and its
+power run failed at tt (see Design failures, Closed loop). `lock_time` follows the specification's rule (the later of `locked` rising
 and the end of the first 64-period window from which every later window lies within 100 ppm),
 from reset release with the regulator's start and the band search included.
 
