@@ -9,26 +9,36 @@ configuration that added the crossing as a corner. The crossings are:
 * ss cold: ss process, 1.14 V and 3.135 V, -40 C, wcs passives and HBTs.
 * ff hot: ff process at low supply (1.14 V and 3.135 V), 125 C, bcs passives and HBTs.
 * passives against transistors: tt process, 1.2 V and 3.3 V, 27 C, wcs resistors with bcs HBTs.
+* ss_bcs and ff_wcs: passives against transistors at the process corners, ss devices with
+  bcs passives and ff devices with wcs passives, 1.2 V and 3.3 V, 27 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 12 20 17 17 17 17 17
 
    * - Bench
      - Figure
      - ss cold
      - ff hot, low supply
-     - passives against transistors
+     - passives against transistors, tt devices
+     - ss_bcs
+     - ff_wcs
    * - ``ldo``
      - vbg, vdd27 at 0 and 30 mA, dropout, soft start
      - 1.2038 V, 2.710 and 2.708 V, 0.188 V, 4.33 us
      - 1.1915 V, 2.697 and 2.681 V, 0.184 V, 1.95 us
      - 1.1905 V, 2.681 and 2.679 V, 0.175 V, 4.22 us
+     - 1.2105 V, 2.726 and 2.723 V, 0.211 V, 2.05 us
+     - 1.1901 V, 2.681 and 2.678 V, 0.151 V, 4.22 us
    * - ``vco_buf``
      - duty cycle at 2.0 to 3.1 GHz
      - 46.9 to 47.6 %
      - 50.6 to 50.7 %
      - 49.3 to 49.8 %
+     - 48.2 to 49.2 %
+     - 49.8 to 50.1 %
+
+The ss_bcs and ff_wcs columns were run later than the others, on commit 5149ae7.
 
 Oscillator bands
 ----------------
