@@ -88,17 +88,19 @@ count check over every whole divider cycle, the correction and the power at 24.3
 
 | Corner | Commit | Start | Last 8 cycles | Count errors | Correction | Power at 24.37 | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 596193e, before the PTAT bias, the relative tuning and the hand-written cells | band 4, vc 0.568 V | 576.5 ps | 0 | 56.0 % | 47.23 mW | 66 min |
-| ss | | | no figure | | | | |
+| tt | 72fdfef | band 7, vc 0.666 V | 560.7 ps | 0 | 48.0 % | 47.92 mW | 57.4 min |
+| ss | 72fdfef | band 11, vc 0.672 V | 536.4 ps | 0 | 29.1 % | 46.90 mW | 50.3 min |
 | ff | 1292eb7 | band 4, vc 0.653 V | 555.9 ps | 0 | 61.5 % | 49.79 mW | 67.5 min |
 
-A rerun at tt on the current circuits (commit f1d770b) passed its start (band 7, vc 0.666 V,
-1.8 ppm from the word in the whole loop, 22 CPU minutes) and was stopped in its transient to
-leave the cores to CI, so the tt row is still the earlier design's. At ss the whole loop's
-operating point does not converge (see `signoff/pending`), so neither bench `loop` nor
-`make loop` runs there. The plot of each run is in `doc/plots/`.
+The ff run is on circuits that differ from the others' only in the pump's hold string, which
+is off while the loop runs. The ss run became possible once every loop deck started forced (see
+Design failures, Closed loop). The plot of each run is in `doc/plots/`.
+
+![Lock transient at tt](doc/plots/loop_tt.png)
 
 ![Lock transient at ff](doc/plots/loop_ff.png)
+
+![Lock transient at ss](doc/plots/loop_ss.png)
 
 Three more runs were made once outside CI on the behavioural model, with the parameter set
 that bench `model` fitted at the corner: at tt and W = 24.0 the loop locked in 10.24 us (window
