@@ -51,7 +51,11 @@ xms gp x vss vss sg13_hv_nmos w=0.5u l=30u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u 
 xmsy vdd33 x y vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u ; also lifts the amplifier output, which is slow near the zero state
 
 * oscillator band bias, ptat, because the ring slows by about 1500 ppm/c at a fixed tail current
-xqp pc a vss vss npn13G2 Nx=10 ; copies q1, 9.3 ua
+xqp1 pc a vss vss npn13G2 Nx=2 ; copies q1, 9.3 ua in all, as five instances for matching
+xqp2 pc a vss vss npn13G2 Nx=2
+xqp3 pc a vss vss npn13G2 Nx=2
+xqp4 pc a vss vss npn13G2 Nx=2
+xqp5 pc a vss vss npn13G2 Nx=2
 xmpc pd cg pc vss sg13_hv_nmos w=4u l=1u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; cascode holds xqp near the vce of q1
 xmpd pd pd vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u
 xmo1 ib_dac pd vdd33 vdd33 sg13_hv_pmos w=4u l=8u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u

@@ -4,15 +4,18 @@
 xqd vtb vtb vss vss npn13G2 Nx=1 ; one emitter, an eighth of a ring tail
 xcb vtb vss cap_cmim w=57.7u l=57.7u ; 5 pf, holds the tails while the ring starts, which would otherwise ring the load loop for 10 ns
 
-* replica half stage at a quarter of the ring current
+* replica half stage at half the ring current
 xqh vdd27 vdd27 hi vss npn13G2 Nx=1 ; gives the high input level of a switched pair
 xrh hi vss vss rppd w=1u l=21u ; same follower current as the ring
 xrc1 vdd27 vcas vss rhigh w=1u l=8u ; 0.25 v under the supply, as in the ring
 xrc2 vcas vss vss rhigh w=1u l=80u ; rest of the cascode divider, 20 ua
-xqt tail vtb vss vss npn13G2 Nx=2 ; a quarter of a ring tail
-xqa col hi tail vss npn13G2 Nx=1 ; the conducting half of a pair
-xqc rep vcas col vss npn13G2 Nx=1 ; same cascode as the ring
-xml rep vgp vdd27 vdd27 sg13_hv_pmos w=15u l=0.4u ng=3 ad=3p as=3p pd=17u ps=17u ; a quarter of a ring load
+xqt1 tail vtb vss vss npn13G2 Nx=1 ; half a ring tail, as four instances, so that its ratio to each ring tail holds within about 6 % sigma
+xqt2 tail vtb vss vss npn13G2 Nx=1
+xqt3 tail vtb vss vss npn13G2 Nx=1
+xqt4 tail vtb vss vss npn13G2 Nx=1
+xqa col hi tail vss npn13G2 Nx=2 ; the conducting half of a pair
+xqc rep vcas col vss npn13G2 Nx=2 ; same cascode as the ring
+xml rep vgp vdd27 vdd27 sg13_hv_pmos w=30u l=0.4u ng=6 ad=6p as=6p pd=34u ps=34u ; half a ring load
 
 * swing reference, 0.45 V under the supply at 27 c
 * rhigh in the lower leg makes the swing grow about 1000 ppm/c, which slows the upper bands

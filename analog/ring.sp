@@ -7,7 +7,14 @@ xrc2 vcas vss vss rppd w=1u l=94u ; rest of the cascode divider
 xcc vcas vss cap_cmim w=10u l=10u ; 150 ff, holds vcas against base current steps
 
 * stage 1
-xq1t t1 vtb vss vss npn13G2 Nx=8 ; eight times the mirror diode
+xq1t1 t1 vtb vss vss npn13G2 Nx=1 ; eight one-emitter tails, because the kit draws the area of each instance apart (10 % sigma whatever its emitter count)
+xq1t2 t1 vtb vss vss npn13G2 Nx=1
+xq1t3 t1 vtb vss vss npn13G2 Nx=1
+xq1t4 t1 vtb vss vss npn13G2 Nx=1
+xq1t5 t1 vtb vss vss npn13G2 Nx=1
+xq1t6 t1 vtb vss vss npn13G2 Nx=1
+xq1t7 t1 vtb vss vss npn13G2 Nx=1
+xq1t8 t1 vtb vss vss npn13G2 Nx=1
 xq1a c1a n3 t1 vss npn13G2 Nx=2 ; two emitters, 1 ma each at the top band
 xq1b c1b p3 t1 vss npn13G2 Nx=2 ; matches its partner
 xq1c o1a vcas c1a vss npn13G2 Nx=2 ; cascode splits the 2 vbe stack under 1.4 v
@@ -21,7 +28,14 @@ xr1e n1 vss vss rppd w=1u l=21u ; 5.6 kohm, 0.3 ma follower current
 xr1f p1 vss vss rppd w=1u l=21u ; matches its partner
 
 * stage 2
-xq2t t2 vtb vss vss npn13G2 Nx=8 ; eight times the mirror diode
+xq2t1 t2 vtb vss vss npn13G2 Nx=1 ; eight tails as in stage 1
+xq2t2 t2 vtb vss vss npn13G2 Nx=1
+xq2t3 t2 vtb vss vss npn13G2 Nx=1
+xq2t4 t2 vtb vss vss npn13G2 Nx=1
+xq2t5 t2 vtb vss vss npn13G2 Nx=1
+xq2t6 t2 vtb vss vss npn13G2 Nx=1
+xq2t7 t2 vtb vss vss npn13G2 Nx=1
+xq2t8 t2 vtb vss vss npn13G2 Nx=1
 xq2a c2a p1 t2 vss npn13G2 Nx=2 ; two emitters, 1 ma each at the top band
 xq2b c2b n1 t2 vss npn13G2 Nx=2 ; matches its partner
 xq2c o2a vcas c2a vss npn13G2 Nx=2 ; cascode splits the 2 vbe stack under 1.4 v
@@ -35,7 +49,14 @@ xr2e n2 vss vss rppd w=1u l=21u ; 5.6 kohm, 0.3 ma follower current
 xr2f p2 vss vss rppd w=1u l=21u ; matches its partner
 
 * stage 3
-xq3t t3 vtb vss vss npn13G2 Nx=8 ; eight times the mirror diode
+xq3t1 t3 vtb vss vss npn13G2 Nx=1 ; eight tails as in stage 1
+xq3t2 t3 vtb vss vss npn13G2 Nx=1
+xq3t3 t3 vtb vss vss npn13G2 Nx=1
+xq3t4 t3 vtb vss vss npn13G2 Nx=1
+xq3t5 t3 vtb vss vss npn13G2 Nx=1
+xq3t6 t3 vtb vss vss npn13G2 Nx=1
+xq3t7 t3 vtb vss vss npn13G2 Nx=1
+xq3t8 t3 vtb vss vss npn13G2 Nx=1
 xq3a c3a p2 t3 vss npn13G2 Nx=2 ; two emitters, 1 ma each at the top band
 xq3b c3b n2 t3 vss npn13G2 Nx=2 ; matches its partner
 xq3c o3a vcas c3a vss npn13G2 Nx=2 ; cascode splits the 2 vbe stack under 1.4 v
