@@ -133,9 +133,9 @@ ikick xvco.xring.o1a xvco.xring.o1b pulse(0 0.2m [expr {$kick_time * 1e9}]n 20p 
 iprobe2 xvco.xring.o2a xvco.xring.o2b dc 0 ac 0
 iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
-* a 1 Tohm shunt on every node lets the cold operating point converge without a
-* singular-matrix warning in the first Newton pass
-.options method=trap rshunt=1e12 OPITER
+* a shunt on every node lets the cold operating point converge without a singular-matrix
+* warning in the first Newton pass
+.options method=trap rshunt=RSHUNT OPITER
 "
 
 proc set_point {band side temperature} {
@@ -176,10 +176,14 @@ proc point_window {guess step_margin slow_margin} {
 # it is {band side temperature name}.
 proc run_deck {name points probes seeds {anchored 1}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
+    # Hot decks take 1 Gohm, because from 1 Tohm gmin stepping at 125 C ended in a NaN in the
+    # hbt self-heating at some band codes; 1 Gohm draws at most 3.3 nA a node.
+    set temperature [lindex [concat $points $probes] 0 2]
+    set deck [string map [list RSHUNT [expr {$temperature > 80 ? "1e9" : "1e12"}]] $head]
     if {$seeds eq {}} {
-        set deck [string map {OPITER noopiter} $head]
+        set deck [string map {OPITER noopiter} $deck]
     } else {
-        set deck [string map {OPITER {}} $head]
+        set deck [string map {OPITER {}} $deck]
         append deck ".include [file join $folder $seeds]\n"
     }
     append deck ".control\nset noaskquit\n"
@@ -596,8 +600,16 @@ if {[lindex $gain_min 0] < $gain_floor} {
 
 puts "loads: vco_buf, prescaler"
 puts "largest vce at [format %.3f $vce_max] V in $vce_device"
-puts "smallest swing at band [lindex $swing_point 0], [lindex $swing_point 1] vc, [lindex $swing_point 2] C"
-puts "smallest loop gain at $gain_temperature C, phase zero at [format %.3f [expr {[lindex $gain_min 1] / 1e9}]] GHz"
+puts "smallest swing [format %.1f [expr {1e3 * $swing_min}]] mV at band [lindex $swing_point 0], [lindex $swing_point 1] vc, [lindex $swing_point 2] C"
+puts "smallest loop gain [format %.2f [lindex $gain_min 0]] at $gain_temperature C, phase zero at [format %.3f [expr {[lindex $gain_min 1] / 1e9}]] GHz"
+
+# a mismatch sample prints the one figure that its row judges
+if {$sample} {
+    puts "band 0 at the low end [format %.4f [dict get $table(lo) 0]] GHz, band 15 at the high end [format %.4f [dict get $table(hi) 15]] GHz"
+    puts "overlap_pct = [format %.2f $overlap]"
+    exit 0
+}
+
 puts "kvco band: $band_target"
 puts "fmin_ghz = [format %.4f [dict get $table(lo) 0]]"
 puts "fmax_ghz = [format %.4f [dict get $table(hi) 15]]"
@@ -607,20 +619,16 @@ puts "vce_max_v = [format %.4f $vce_max]"
 puts "swing_min_mv = [format %.1f [expr {1e3 * $swing_min}]]"
 puts "ring_gain = [format %.2f [lindex $gain_min 0]]"
 puts "f_b00_035_ghz = [format %.4f [dict get $table(lo) 0]]"
-if {!$sample} {
-    puts "f_b15_079_ghz = [format %.4f [expr {[dict get $results frequency [list 15 $review_side $temperature]] / 1e9}]]"
-}
+puts "f_b15_079_ghz = [format %.4f [expr {[dict get $results frequency [list 15 $review_side $temperature]] / 1e9}]]"
 for {set band 0} {$band < 16} {incr band} {
     foreach side [lsearch -all -inline -not $sides review] {
         puts [format "f_%s_%02d_ghz = %.4f" $side $band [dict get $table($side) $band]]
     }
 }
-if {!$sample} {
-    for {set band 0} {$band < 16} {incr band} {
-        set key [list $band mid $temperature]
-        if {[dict exists $results pulse $key]} {
-            puts [format "pulse_mid_%02d_ps = %.1f" $band [expr {1e12 * [dict get $results pulse $key]}]]
-        }
+for {set band 0} {$band < 16} {incr band} {
+    set key [list $band mid $temperature]
+    if {[dict exists $results pulse $key]} {
+        puts [format "pulse_mid_%02d_ps = %.1f" $band [expr {1e12 * [dict get $results pulse $key]}]]
     }
 }
 set i_lo [dict get $results current [list $band_target lo $temperature]]
@@ -628,33 +636,31 @@ set i_hi [dict get $results current [list $band_target hi $temperature]]
 puts "ivco_ma = [format %.3f [expr {1e3 * max($i_lo, $i_hi)}]]"
 
 # where the words land, and what the search visits on the way
-if {!$sample} {
-    set search_low {}
-    set search_high {}
-    for {set word $word_low} {$word <= $word_high + 1e-9} {set word [expr {$word + 0.05}]} {
-        foreach probe [bands::probes $table(mid) [expr {$word * $reference / 1e9}]] {
-            lassign $probe band side
-            set frequency [dict get $table($side) $band]
-            if {$search_low eq {} || $frequency < $search_low} {
-                set search_low $frequency
-            }
-            if {$search_high eq {} || $frequency > $search_high} {
-                set search_high $frequency
-            }
+set search_low {}
+set search_high {}
+for {set word $word_low} {$word <= $word_high + 1e-9} {set word [expr {$word + 0.05}]} {
+    foreach probe [bands::probes $table(mid) [expr {$word * $reference / 1e9}]] {
+        lassign $probe band side
+        set frequency [dict get $table($side) $band]
+        if {$search_low eq {} || $frequency < $search_low} {
+            set search_low $frequency
+        }
+        if {$search_high eq {} || $frequency > $search_high} {
+            set search_high $frequency
         }
     }
-    puts "search_fmin_ghz = [format %.4f $search_low]"
-    puts "search_fmax_ghz = [format %.4f $search_high]"
-    foreach word $words {
-        set target [expr {$word * $reference / 1e9}]
-        set band [bands::search $table(mid) $target]
-        lassign [bands::lock_point [lmap side {lo mid hi} {dict get $vc_of $side}] \
-            [lmap side {lo mid hi} {dict get $table($side) $band}] $target] vc slope
-        set name [string map {. {}} [format %g $word]]
-        puts "band_w${name} = $band"
-        puts "vc_w${name}_v = [format %.4f $vc]"
-        puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
-    }
+}
+puts "search_fmin_ghz = [format %.4f $search_low]"
+puts "search_fmax_ghz = [format %.4f $search_high]"
+foreach word $words {
+    set target [expr {$word * $reference / 1e9}]
+    set band [bands::search $table(mid) $target]
+    lassign [bands::lock_point [lmap side {lo mid hi} {dict get $vc_of $side}] \
+        [lmap side {lo mid hi} {dict get $table($side) $band}] $target] vc slope
+    set name [string map {. {}} [format %g $word]]
+    puts "band_w${name} = $band"
+    puts "vc_w${name}_v = [format %.4f $vc]"
+    puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
 }
 
 # hold over temperature at fixed process: the largest drift of any band at the middle
