@@ -174,12 +174,9 @@ proc point_window {guess step_margin slow_margin} {
 # as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
 # operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
 # it is {band side temperature name}.
-proc run_deck {name points probes seeds {anchored 1}} {
+proc run_deck {name points probes seeds {anchored 1} {shunt 1e12}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
-    # Hot decks take 1 Gohm, because from 1 Tohm gmin stepping at 125 C ended in a NaN in the
-    # hbt self-heating at some band codes; 1 Gohm draws at most 3.3 nA a node.
-    set temperature [lindex [concat $points $probes] 0 2]
-    set deck [string map [list RSHUNT [expr {$temperature > 80 ? "1e9" : "1e12"}]] $head]
+    set deck [string map [list RSHUNT $shunt] $head]
     if {$seeds eq {}} {
         set deck [string map {OPITER noopiter} $deck]
     } else {
@@ -298,8 +295,12 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
     return [list $kept $failed]
 }
 
-# why a point's stretch of the log failed: stopped on a time step, short of edges, or neither
+# why a point's stretch of the log failed: no operating point, stopped on a time step, short
+# of edges, or neither
 proc stretch_failure {stretch} {
+    if {[regexp {Transient op failed|operating point could not} $stretch]} {
+        return op
+    }
     if {[regexp {Timestep too small} $stretch]} {
         return stopped
     }
@@ -315,11 +316,22 @@ proc stretch_failure {stretch} {
     return short
 }
 
-# points of one deck, with up to two more runs for those that stopped on a time step (at
-# finer steps), ended short of edges (sized for a slower oscillator), were still settling, or
-# ran faster than their guess allowed for (at steps from the measured frequency)
+# Points of one deck, with up to two more runs for those that found no operating point,
+# stopped on a time step (at finer steps), ended short of edges (sized for a slower
+# oscillator), were still settling, or ran faster than their guess allowed for (at steps from
+# the measured frequency). Every other run shunts the nodes with 1 Gohm in place of 1 Tohm,
+# because gmin and source stepping from zero at 125 C end in a NaN in the hbt self-heating
+# at a few band codes, and which codes fail moves with the shunt. 1 Gohm draws at most 3.3 nA
+# a node.
 proc measure {name points probes seeds} {
-    lassign [run_deck $name $points $probes $seeds] log failed
+    if {[catch {run_deck $name $points $probes $seeds} outcome]} {
+        if {![regexp {Transient op failed|operating point could not} $outcome]} {
+            error $outcome
+        }
+        puts "run again with 1 Gohm shunts: $name"
+        set outcome [run_deck ${name}_shunt $points $probes $seeds 1 1e9]
+    }
+    lassign $outcome log failed
     set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
     set done {}
     foreach point $points {
@@ -328,13 +340,15 @@ proc measure {name points probes seeds} {
         }
     }
     set result [read_results $log $done $probes]
-    foreach fine {1.5 2.0} suffix {again third} {
+    foreach fine {1.5 2.0} suffix {again third} shunt {1e9 1e12} {
         set again {}
         foreach entry $failed {
             lassign $entry point reason
             lassign $point band side temperature guess
             if {$reason eq "short"} {
                 lappend again [list $band $side $temperature [expr {0.7 * $guess}]]
+            } elseif {$reason eq "op"} {
+                lappend again [list $band $side $temperature $guess]
             } else {
                 lappend again [list $band $side $temperature $guess $fine]
             }
@@ -347,13 +361,16 @@ proc measure {name points probes seeds} {
             return $result
         }
         puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
-        lassign [run_deck ${name}_$suffix $again {} $seeds 0] log failed
+        lassign [run_deck ${name}_$suffix $again {} $seeds 0 $shunt] log failed
         set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
         set done {}
         foreach point $again {
             if {[lrange $point 0 2] ni $redo} {
                 lappend done $point
             }
+        }
+        if {$done eq {}} {
+            continue
         }
         set second [read_results $log $done {}]
         set result [merge $result $second]
