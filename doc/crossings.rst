@@ -8,27 +8,40 @@ configuration that added the crossing as a corner. The crossings are:
 
 * ss cold: ss process, 1.14 V and 3.135 V, -40 C, wcs passives and HBTs.
 * ff hot: ff process at low supply (1.14 V and 3.135 V), 125 C, bcs passives and HBTs.
-* passives against transistors: tt process, 1.2 V and 3.3 V, 27 C, wcs resistors with bcs HBTs.
+* passives against transistors: tt process, 1.2 V and 3.3 V, 27 C, wcs resistors with bcs
+  HBTs, and the two splits of ``benches/crossings.toml``, ss devices with bcs passives
+  (ss_bcs) and ff devices with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 14 22 16 16 16 16
 
    * - Bench
      - Figure
      - ss cold
      - ff hot, low supply
-     - passives against transistors
+     - tt, wcs resistors, bcs HBTs
+     - ss_bcs and ff_wcs
    * - ``ldo``
      - vbg, vdd27 at 0 and 30 mA, dropout, soft start
      - 1.2038 V, 2.710 and 2.708 V, 0.188 V, 4.33 us
      - 1.1915 V, 2.697 and 2.681 V, 0.184 V, 1.95 us
      - 1.1905 V, 2.681 and 2.679 V, 0.175 V, 4.22 us
+     - 1.2105 V, 2.726 and 2.723 V, 0.211 V, 2.05 us (ss_bcs), 1.1901 V, 2.681 and 2.678 V,
+       0.151 V, 4.22 us (ff_wcs)
    * - ``vco_buf``
      - duty cycle at 2.0 to 3.1 GHz
      - 46.9 to 47.6 %
      - 50.6 to 50.7 %
      - 49.3 to 49.8 %
+     - 48.2 to 49.2 % (ss_bcs), 49.8 to 50.1 % (ff_wcs)
+
+The ``vco_buf`` runs at ss_bcs and ff_wcs (``signoff sim benches/crossings.toml vco_buf
+--corner ss_bcs,ff_wcs``) took 0.25 CPU minutes for both, and drew 4.05 to 4.58 mW and 3.73
+to 4.36 mW from 2.0 to 3.1 GHz. The ``ldo`` runs at the same two
+(``signoff sim benches/crossings.toml ldo --corner ss_bcs,ff_wcs``) took 1.5 CPU minutes for both,
+with the bandgap's PTAT copy already built from five instances. The power-good threshold read
+2.613 V at ss_bcs and 2.557 V at ff_wcs, and the quiescent current 178 and 180 uA.
 
 Oscillator bands
 ----------------
@@ -36,7 +49,10 @@ Oscillator bands
 The ``bands`` bench was run once at four crossings through ``signoff sim
 benches/crossings.toml bands --corner NAME --samples 0``, which adds them as corners. Passives
 against transistors is split in two here: ss devices with bcs passives (ss_bcs) and ff devices
-with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C. All figures are from the schematic.
+with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C. All figures are from the schematic
+as it was before the ring tails, the replica tail and the bandgap's PTAT copy were built from
+separate instances, and were not run again since. That change raised the band tables at tt and
+ff by 0.3 to 0.8 % (``bands`` at those corners).
 
 .. list-table::
    :header-rows: 1
