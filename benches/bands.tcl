@@ -133,9 +133,9 @@ ikick xvco.xring.o1a xvco.xring.o1b pulse(0 0.2m [expr {$kick_time * 1e9}]n 20p 
 iprobe2 xvco.xring.o2a xvco.xring.o2b dc 0 ac 0
 iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
-* a 1 Tohm shunt on every node lets the cold operating point converge without a
-* singular-matrix warning in the first Newton pass
-.options method=trap rshunt=1e12 OPITER
+* a shunt on every node lets the cold operating point converge without a singular-matrix
+* warning in the first Newton pass
+.options method=trap rshunt=RSHUNT OPITER
 "
 
 proc set_point {band side temperature} {
@@ -174,12 +174,13 @@ proc point_window {guess step_margin slow_margin} {
 # as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
 # operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
 # it is {band side temperature name}.
-proc run_deck {name points probes seeds {anchored 1}} {
+proc run_deck {name points probes seeds {anchored 1} {shunt 1e12}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
+    set deck [string map [list RSHUNT $shunt] $head]
     if {$seeds eq {}} {
-        set deck [string map {OPITER noopiter} $head]
+        set deck [string map {OPITER noopiter} $deck]
     } else {
-        set deck [string map {OPITER {}} $head]
+        set deck [string map {OPITER {}} $deck]
         append deck ".include [file join $folder $seeds]\n"
     }
     append deck ".control\nset noaskquit\n"
@@ -294,8 +295,12 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
     return [list $kept $failed]
 }
 
-# why a point's stretch of the log failed: stopped on a time step, short of edges, or neither
+# why a point's stretch of the log failed: no operating point, stopped on a time step, short
+# of edges, or neither
 proc stretch_failure {stretch} {
+    if {[regexp {Transient op failed|operating point could not} $stretch]} {
+        return op
+    }
     if {[regexp {Timestep too small} $stretch]} {
         return stopped
     }
@@ -311,11 +316,22 @@ proc stretch_failure {stretch} {
     return short
 }
 
-# points of one deck, with up to two more runs for those that stopped on a time step (at
-# finer steps), ended short of edges (sized for a slower oscillator), were still settling, or
-# ran faster than their guess allowed for (at steps from the measured frequency)
+# Points of one deck, with up to two more runs for those that found no operating point,
+# stopped on a time step (at finer steps), ended short of edges (sized for a slower
+# oscillator), were still settling, or ran faster than their guess allowed for (at steps from
+# the measured frequency). Every other run shunts the nodes with 1 Gohm in place of 1 Tohm,
+# because gmin and source stepping from zero at 125 C end in a NaN in the hbt self-heating
+# at a few band codes, and which codes fail moves with the shunt. 1 Gohm draws at most 3.3 nA
+# a node.
 proc measure {name points probes seeds} {
-    lassign [run_deck $name $points $probes $seeds] log failed
+    if {[catch {run_deck $name $points $probes $seeds} outcome]} {
+        if {![regexp {Transient op failed|operating point could not} $outcome]} {
+            error $outcome
+        }
+        puts "run again with 1 Gohm shunts: $name"
+        set outcome [run_deck ${name}_shunt $points $probes $seeds 1 1e9]
+    }
+    lassign $outcome log failed
     set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
     set done {}
     foreach point $points {
@@ -324,13 +340,15 @@ proc measure {name points probes seeds} {
         }
     }
     set result [read_results $log $done $probes]
-    foreach fine {1.5 2.0} suffix {again third} {
+    foreach fine {1.5 2.0} suffix {again third} shunt {1e9 1e12} {
         set again {}
         foreach entry $failed {
             lassign $entry point reason
             lassign $point band side temperature guess
             if {$reason eq "short"} {
                 lappend again [list $band $side $temperature [expr {0.7 * $guess}]]
+            } elseif {$reason eq "op"} {
+                lappend again [list $band $side $temperature $guess]
             } else {
                 lappend again [list $band $side $temperature $guess $fine]
             }
@@ -343,13 +361,16 @@ proc measure {name points probes seeds} {
             return $result
         }
         puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
-        lassign [run_deck ${name}_$suffix $again {} $seeds 0] log failed
+        lassign [run_deck ${name}_$suffix $again {} $seeds 0 $shunt] log failed
         set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
         set done {}
         foreach point $again {
             if {[lrange $point 0 2] ni $redo} {
                 lappend done $point
             }
+        }
+        if {$done eq {}} {
+            continue
         }
         set second [read_results $log $done {}]
         set result [merge $result $second]
@@ -596,8 +617,16 @@ if {[lindex $gain_min 0] < $gain_floor} {
 
 puts "loads: vco_buf, prescaler"
 puts "largest vce at [format %.3f $vce_max] V in $vce_device"
-puts "smallest swing at band [lindex $swing_point 0], [lindex $swing_point 1] vc, [lindex $swing_point 2] C"
-puts "smallest loop gain at $gain_temperature C, phase zero at [format %.3f [expr {[lindex $gain_min 1] / 1e9}]] GHz"
+puts "smallest swing [format %.1f [expr {1e3 * $swing_min}]] mV at band [lindex $swing_point 0], [lindex $swing_point 1] vc, [lindex $swing_point 2] C"
+puts "smallest loop gain [format %.2f [lindex $gain_min 0]] at $gain_temperature C, phase zero at [format %.3f [expr {[lindex $gain_min 1] / 1e9}]] GHz"
+
+# a mismatch sample prints the one figure that its row judges
+if {$sample} {
+    puts "band 0 at the low end [format %.4f [dict get $table(lo) 0]] GHz, band 15 at the high end [format %.4f [dict get $table(hi) 15]] GHz"
+    puts "overlap_pct = [format %.2f $overlap]"
+    exit 0
+}
+
 puts "kvco band: $band_target"
 puts "fmin_ghz = [format %.4f [dict get $table(lo) 0]]"
 puts "fmax_ghz = [format %.4f [dict get $table(hi) 15]]"
@@ -607,20 +636,16 @@ puts "vce_max_v = [format %.4f $vce_max]"
 puts "swing_min_mv = [format %.1f [expr {1e3 * $swing_min}]]"
 puts "ring_gain = [format %.2f [lindex $gain_min 0]]"
 puts "f_b00_035_ghz = [format %.4f [dict get $table(lo) 0]]"
-if {!$sample} {
-    puts "f_b15_079_ghz = [format %.4f [expr {[dict get $results frequency [list 15 $review_side $temperature]] / 1e9}]]"
-}
+puts "f_b15_079_ghz = [format %.4f [expr {[dict get $results frequency [list 15 $review_side $temperature]] / 1e9}]]"
 for {set band 0} {$band < 16} {incr band} {
     foreach side [lsearch -all -inline -not $sides review] {
         puts [format "f_%s_%02d_ghz = %.4f" $side $band [dict get $table($side) $band]]
     }
 }
-if {!$sample} {
-    for {set band 0} {$band < 16} {incr band} {
-        set key [list $band mid $temperature]
-        if {[dict exists $results pulse $key]} {
-            puts [format "pulse_mid_%02d_ps = %.1f" $band [expr {1e12 * [dict get $results pulse $key]}]]
-        }
+for {set band 0} {$band < 16} {incr band} {
+    set key [list $band mid $temperature]
+    if {[dict exists $results pulse $key]} {
+        puts [format "pulse_mid_%02d_ps = %.1f" $band [expr {1e12 * [dict get $results pulse $key]}]]
     }
 }
 set i_lo [dict get $results current [list $band_target lo $temperature]]
@@ -628,33 +653,31 @@ set i_hi [dict get $results current [list $band_target hi $temperature]]
 puts "ivco_ma = [format %.3f [expr {1e3 * max($i_lo, $i_hi)}]]"
 
 # where the words land, and what the search visits on the way
-if {!$sample} {
-    set search_low {}
-    set search_high {}
-    for {set word $word_low} {$word <= $word_high + 1e-9} {set word [expr {$word + 0.05}]} {
-        foreach probe [bands::probes $table(mid) [expr {$word * $reference / 1e9}]] {
-            lassign $probe band side
-            set frequency [dict get $table($side) $band]
-            if {$search_low eq {} || $frequency < $search_low} {
-                set search_low $frequency
-            }
-            if {$search_high eq {} || $frequency > $search_high} {
-                set search_high $frequency
-            }
+set search_low {}
+set search_high {}
+for {set word $word_low} {$word <= $word_high + 1e-9} {set word [expr {$word + 0.05}]} {
+    foreach probe [bands::probes $table(mid) [expr {$word * $reference / 1e9}]] {
+        lassign $probe band side
+        set frequency [dict get $table($side) $band]
+        if {$search_low eq {} || $frequency < $search_low} {
+            set search_low $frequency
+        }
+        if {$search_high eq {} || $frequency > $search_high} {
+            set search_high $frequency
         }
     }
-    puts "search_fmin_ghz = [format %.4f $search_low]"
-    puts "search_fmax_ghz = [format %.4f $search_high]"
-    foreach word $words {
-        set target [expr {$word * $reference / 1e9}]
-        set band [bands::search $table(mid) $target]
-        lassign [bands::lock_point [lmap side {lo mid hi} {dict get $vc_of $side}] \
-            [lmap side {lo mid hi} {dict get $table($side) $band}] $target] vc slope
-        set name [string map {. {}} [format %g $word]]
-        puts "band_w${name} = $band"
-        puts "vc_w${name}_v = [format %.4f $vc]"
-        puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
-    }
+}
+puts "search_fmin_ghz = [format %.4f $search_low]"
+puts "search_fmax_ghz = [format %.4f $search_high]"
+foreach word $words {
+    set target [expr {$word * $reference / 1e9}]
+    set band [bands::search $table(mid) $target]
+    lassign [bands::lock_point [lmap side {lo mid hi} {dict get $vc_of $side}] \
+        [lmap side {lo mid hi} {dict get $table($side) $band}] $target] vc slope
+    set name [string map {. {}} [format %g $word]]
+    puts "band_w${name} = $band"
+    puts "vc_w${name}_v = [format %.4f $vc]"
+    puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
 }
 
 # hold over temperature at fixed process: the largest drift of any band at the middle

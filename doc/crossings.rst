@@ -38,7 +38,8 @@ configuration that added the crossing as a corner. The crossings are:
      - 48.2 to 49.2 %
      - 49.8 to 50.1 %
 
-The ss_bcs and ff_wcs columns were run later than the others, on commit 5149ae7.
+The ss_bcs and ff_wcs columns were run later than the others, on commit 5149ae7. The ``ldo``
+run at both gave the same figures once the bandgap's PTAT copy was built from five instances.
 
 Oscillator bands
 ----------------
@@ -46,7 +47,10 @@ Oscillator bands
 The ``bands`` bench was run once at four crossings through ``signoff sim
 benches/crossings.toml bands --corner NAME --samples 0``, which adds them as corners. Passives
 against transistors is split in two here: ss devices with bcs passives (ss_bcs) and ff devices
-with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C. All figures are from the schematic.
+with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C. All figures are from the schematic
+as it was before the ring tails, the replica tail and the bandgap's PTAT copy were built from
+separate instances, and were not run again since. That change raised the band tables at tt and
+ff by 0.3 to 0.8 % (``bands`` at those corners).
 
 .. list-table::
    :header-rows: 1
