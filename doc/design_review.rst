@@ -220,6 +220,11 @@ Review of the first transistor loop
      - ``bands`` gives K_vco/N from 0.73 to 1.12 times its tt value at 24.37 over the corners
        and words, and ``model.pm_deg`` stays at 59.6 degrees or more. Met.
 
+The start-up case of the third review (one mismatch sample swung 47 mV at band 0, and two
+failed to run at a ring HBT) is covered by ``band_overlap_mismatch`` in ``bands``. All ten
+fixed-seed samples at tt give a figure, the worst overlap is 50.16 % and the smallest swing
+105 mV (``signoff sim`` of ``bands`` with its samples on commit 6d5e332). Met.
+
 The third review also found that CI took about 50 minutes against an aim of 30, and that the
 40-cycle transistor loop cost about 65 CPU minutes a corner. CI now judges the loop by the
 settling run and the ten transistor cycles of bench ``loop``. Its cost is given in the README.

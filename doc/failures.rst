@@ -54,14 +54,24 @@ Oscillator
        the prescaler's level-shifter HBT.
      - The HBT model's step control.
      - The point is run again at 1.5 and then 2 times finer steps.
-   * - In mismatch samples 1 and 2 at tt the ring ran at about half its nominal frequency and
-       the transients stopped on collapsed time steps. Not fixed, listed.
-     - The kit's npn13G2 mismatch gives every device about 10 % area sigma, whatever its
-       emitter count, and the ring tails, the replica and the bias copies are undegenerated
-       HBT mirrors, so each carries about 14 % sigma.
-     - Emitter resistors (100 Ohm on each tail, 800 Ohm on the replica diode and the V-to-I
-       copy) cut the spread of the stages' load drops from 1.57 to 1.28 times in a trial
-       outside the bench. They move the band plan and are not in yet.
+   * - In mismatch samples 1, 2, 4 and 7 at tt the ring ran at about half its nominal frequency
+       and the transients stopped on collapsed time steps.
+     - The replica holds its load near saturation at the swing, so a ring tail about 1.25 times
+       the current that the replica scales the load for saturates the ring's load, and the
+       stage swings until its HBTs saturate. The kit's npn13G2 area mismatch is about 10 %
+       sigma an instance whatever its emitter count, so one-instance tails spread that ratio
+       from 0.75 to 1.43 over the ten samples. Emitter resistors were tried first, outside the
+       bench, and moved the band plan.
+     - Each ring tail is eight one-emitter instances, the replica runs at half a stage's
+       current from four, and the bandgap's PTAT copy is five two-emitter instances. The ratio
+       reads 0.94 to 1.17, and every sample gives a figure.
+   * - After that change, operating points at 125 C failed by every stepping method at a few
+       band codes (ss: bands 2, 5, 6, 7 and 9; tt: the band 12 probe).
+     - Not found. Each ends in a NaN in the bandgap HBT's self-heating, and which codes fail
+       moves with the node shunt.
+     - A failed run is run again with 1 GOhm node shunts. Later retry rounds, for unsettled
+       points too, alternate the two shunts, and at ff three retried points read 0.4 % lower
+       than with 1 TOhm, which is listed.
 
 Prescaler
 ---------
