@@ -47,10 +47,9 @@ Oscillator bands
 The ``bands`` bench was run once at four crossings through ``signoff sim
 benches/crossings.toml bands --corner NAME --samples 0``, which adds them as corners. Passives
 against transistors is split in two here: ss devices with bcs passives (ss_bcs) and ff devices
-with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C. All figures are from the schematic
-as it was before the ring tails, the replica tail and the bandgap's PTAT copy were built from
-separate instances, and were not run again since. That change raised the band tables at tt and
-ff by 0.3 to 0.8 % (``bands`` at those corners).
+with wcs passives (ff_wcs), both at 1.2 V, 3.3 V and 27 C. All figures are from the schematic,
+run on commit ea8b685, with the ring tails, the replica tail and the bandgap's PTAT copy built
+from separate instances.
 
 .. list-table::
    :header-rows: 1
@@ -62,56 +61,56 @@ ff by 0.3 to 0.8 % (``bands`` at those corners).
      - ss_bcs
      - ff_wcs
    * - fmin, band 0 at 0.35 V (GHz)
-     - 1.1522
-     - 1.7530
-     - 1.4988
-     - 1.3508
+     - 1.1577
+     - 1.7605
+     - 1.5047
+     - 1.3567
    * - fmax, band 15 at the top of vc (GHz)
-     - 3.2699
-     - 5.1414
-     - 4.1788
-     - 4.2247
+     - 3.2863
+     - 5.1548
+     - 4.1958
+     - 4.2399
    * - smallest overlap of adjacent bands (%)
-     - 63.40
-     - 54.77
-     - 61.18
-     - 67.57
+     - 62.61
+     - 54.86
+     - 60.95
+     - 67.92
    * - bands the search can visit (GHz)
-     - 1.586 to 2.851
-     - 2.001 to 3.099
-     - 1.831 to 3.271
-     - 1.905 to 3.161
+     - 1.594 to 2.868
+     - 2.010 to 3.115
+     - 1.838 to 3.288
+     - 1.915 to 3.177
    * - K_vco at W = 20.0, 24.37, 28.0 (MHz/V)
-     - 737, 899, 950
-     - 673, 826, 958
-     - 690, 763, 883
-     - 776, 945, 1096
+     - 729, 890, 939
+     - 668, 818, 957
+     - 685, 743, 872
+     - 770, 937, 1086
    * - largest npn13G2 Vce in DC (V)
      - 1.225
      - 1.258
      - 1.267
      - 1.172
    * - ring loop gain at band 0, low vc
-     - 7.14
-     - 5.47
-     - 6.72
-     - 5.69
+     - 7.05
+     - 5.36
+     - 6.61
+     - 5.60
    * - smallest output swing (mV)
-     - 104.3
-     - 159.2
-     - 133.3
-     - 119.8
-   * - CPU time (min)
-     - 6.8
-     - 12.8
-     - 7.0
-     - 6.8
+     - 102.8
+     - 156.5
+     - 131.1
+     - 117.9
+   * - wall time on one core (min)
+     - 8
+     - 14
+     - 7.5
+     - 7.5
 
 Every crossing meets ``fout_low``, ``fout_high`` and ``band_overlap``, and every band that the
 search can visit lies between 1.2 and 4.5 GHz. The output pulses that the bench prints are read
 about 1.5 ns after the ring is kicked, before the AC coupling at the input of ``vco_buf`` has
-settled, and they read low. At ss cold and at ss_bcs the top bands show 57.6 ps (band 15) and
-58.1 ps (band 14), where the ``vco_buf`` bench itself gives 46.9 to 47.6 % duty cycle at ss cold
+settled, and they read low. At ss cold and at ss_bcs the top bands show 51.9 ps (band 15) and
+58.9 ps (band 14), where the ``vco_buf`` bench itself gives 46.9 to 47.6 % duty cycle at ss cold
 from 2.0 to 3.1 GHz. The park band is chosen from the ff table, where the same early reading
 errs low by a few picoseconds (band 4 at ff reads 195.8 ps, and 199.4 ps in a run that started
 measuring one cycle later).
