@@ -128,20 +128,32 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
 .options method=trap rshunt=1e12 noopiter
 .control
 "
-    set plan {}
-    foreach vc $vcs index [lsearch -all $vcs *] range $ranges {
-        lassign $range slowest fastest
-        set step [expr {1.0 / (50 * $fastest)}]
-        set settle [expr {max(2e-9, 10 / $slowest)}]
-        set stop [expr {$settle + 8.5 / $slowest}]
-        lappend plan [list $step $settle]
-        append text "alter vs_vc dc = $vc\ntran $step $stop 0 $step\n"
-        append text [wrdata ${name}_$index {v(out) i(vmeter)}]
-        append text "destroy all\n"
+    # A deck that stops on a collapsed time step runs again at 1.5 and then 2 times finer
+    # steps (the ring's tail HBT at ff, band 0).
+    set head $text
+    foreach fine {1.0 1.5 2.0} {
+        set text $head
+        set plan {}
+        foreach vc $vcs index [lsearch -all $vcs *] range $ranges {
+            lassign $range slowest fastest
+            set step [expr {1.0 / (50 * $fine * $fastest)}]
+            set settle [expr {max(2e-9, 10 / $slowest)}]
+            set stop [expr {$settle + 8.5 / $slowest}]
+            lappend plan [list $step $settle]
+            append text "alter vs_vc dc = $vc\ntran $step $stop 0 $step\n"
+            append text [wrdata ${name}_$index {v(out) i(vmeter)}]
+            append text "destroy all\n"
+        }
+        append text ".endc\n.end\n"
+        spicerun::write_file [file join $::folder $name.sp] $text
+        if {![catch {spicerun::ngspice $::folder $name.sp} message]} {
+            break
+        }
+        if {$fine == 2.0 || ![regexp {Timestep too small} $message]} {
+            error $message
+        }
+        puts "oscillator band $band: $message; run again at [expr {$fine == 1.0 ? 1.5 : 2}] times finer steps"
     }
-    append text ".endc\n.end\n"
-    spicerun::write_file [file join $::folder $name.sp] $text
-    spicerun::ngspice $::folder $name.sp
 
     set result {}
     foreach vc $vcs index [lsearch -all $vcs *] point $plan {
