@@ -29,16 +29,16 @@ oscillator when the reference is lost, and holds the registers of `doc/registers
 Every figure below is from the schematic (hand-written transistor netlists with estimated wire
 loads, nothing extracted yet) or from the behavioural model fitted to it, as the Source column
 says. The rows are judged by `signoff run signoff/ortus.toml`, which CI repeats on every landing.
-Bold figures miss their limit and are listed in `signoff/pending` with their reasons, as are the
-rows whose bench is not built yet (the logic's flow, the noise budget and the spurs).
+Every row that has a bench meets its limit. The rows whose bench is not built yet (the logic's
+flow, the noise budget and the spurs) are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| fout_low | <= 2.0 GHz | 1.425 | 1.134 | 1.707 | `bands` | schematic |
-| fout_high | >= 2.8 GHz | 4.221 | 3.193 | 5.227 | `bands` | schematic |
-| band_overlap | >= 25 % | 64.89 | 50.94 | 72.47 | `bands` | schematic |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | **61.18 to 67.08 in 6 samples, 4 gave no figure** | | | `bands` | schematic |
-| temp_hold (project) | >= 0 % | 1.002 | | | `bands` | schematic |
+| fout_low | <= 2.0 GHz | 1.4304 | 1.1333 | 1.7175 | `bands` | schematic |
+| fout_high | >= 2.8 GHz | 4.2380 | 3.1901 | 5.2645 | `bands` | schematic |
+| band_overlap | >= 25 % | 64.81 | 50.54 | 71.52 | `bands` | schematic |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | 50.16 (samples 50.16 to 71.48) | | | `bands` | schematic |
+| temp_hold (project) | >= 0 % | 1.267 | | | `bands` | schematic |
 | static_phase_error | within +-200 ps | 10.3 | 17.1 | 13.8 | `pfdcp` | schematic |
 | static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 58.2 | 79.4 | 46.6 | `pfdcp` | schematic |
 | pfd_reset (project) | >= 150 ps | 309.9 | 443.3 | 220.0 | `pfdcp` | schematic |
@@ -47,25 +47,22 @@ rows whose bench is not built yet (the logic's flow, the noise budget and the sp
 | prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | schematic |
 | prescaler_vce (project) | <= 1.4 V | 1.091 | 1.091 | 1.091 | `prescaler` | schematic |
 | divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | schematic |
-| phase_margin | >= 55 deg, worst word and pump code | 60.01 | 60.73 | 59.63 | `model` | model |
-| bandwidth | 1.35 to 1.65 MHz at tt | 1.514 | | | `model` | model |
-| lock_time | <= 30 us | 10.88 | 10.24 | 9.60 | `model` | model |
+| phase_margin | >= 55 deg, worst word and pump code | 60.07 | 60.66 | 59.69 | `model` | model |
+| bandwidth | 1.35 to 1.65 MHz at tt | 1.501 | | | `model` | model |
+| lock_time | <= 30 us | 10.88 | 11.52 | 10.24 | `model` | model |
 | lor_flag | <= 16 periods | 7.2 | 6.6 | 7.2 | `model` | model |
-| lor_park_pulse | >= 150 ps | 204.9 | 202.8 | 183.4 | `model` | model |
-| loop_lock_typical, loop_lock | <= 1000 ps | 631.6 | 630.0 | 590.6 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| lor_park_pulse | >= 150 ps | 205.0 | 202.7 | 181.9 | `model` | model |
+| loop_lock_typical, loop_lock | <= 1000 ps | 634.6 | 630.1 | 594.0 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
 | loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic |
-| loop_correction | >= 0 % | 48.0 | 29.2 | 61.6 | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | 2.55 | 5.60 | 3.10 | `loop`, ten cycles against the model | schematic and model |
-| power | <= 120 mW at tt | 55.27 | | | `loop`, W = 28.0 | schematic, logic estimated |
+| loop_correction | >= 0 % | 47.5 | 28.9 | 60.9 | `loop`, ten cycles | schematic |
+| model_agreement | <= 20 % | 2.58 | 5.45 | 3.51 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | 55.81 | | | `loop`, W = 28.0 | schematic, logic estimated |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 12.65 | | | `logic` | RTL |
 
-The figures come from one clean-clone CI run of commit e26dff4, read from each run's log
+The figures come from one clean-clone CI run of commit 30bb0ab, read from each run's log
 (`build/signoff/ortus/spec/BENCH/CORNER/command.log`, and `spec/values.csv` for the mean and
-3 sigma of the samples), except the loop's figures at tt and ss and the power. Those come from
-bench `loop` run alone by `signoff sim` after the loop's start was mended (commit 72fdfef at tt,
-c0e572b at ss), because in that CI run the bench stopped at its transistor start at ss and its
-power run failed at tt (see Design failures, Closed loop). `lock_time` follows the specification's rule (the later of `locked` rising
+3 sigma of the samples). `lock_time` follows the specification's rule (the later of `locked` rising
 and the end of the first 64-period window from which every later window lies within 100 ppm),
 from reset release with the regulator's start and the band search included.
 
@@ -106,7 +103,7 @@ Three more runs were made once outside CI on the behavioural model, with the par
 that bench `model` fitted at the corner: at tt and W = 24.0 the loop locked in 10.24 us (window
 errors +633, +84.0, +17.2 and +0.1 ppm), and at ff and W = 20.0 it locked on band 1 in
 8.96 us. The margin at the lowest pump code and W = 28.0 is part of `model.pm_deg` in CI
-(60.7, 60.7 and 60.4 degrees at tt, ss and ff).
+(60.7, 60.7 and 60.3 degrees at tt, ss and ff).
 
 The power row adds two parts. The transistor part is the mean power from both supplies,
 regulator loss included, over whole reference cycles of the locked run at W = 28.0. The logic's
