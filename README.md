@@ -114,22 +114,25 @@ routed flow gives one.
 ### Time
 
 CI runs every bench at tt, ss and ff, the mismatch samples, the two planted faults and the
-tests. The CPU minutes of the benches in the CI run of commit e26dff4 on a shared 8-core
-machine were about these (each bench prints its own time in its log):
+tests. In the CI run of commit 30bb0ab on a shared 8-core machine the runs took about these
+minutes, each on one core (read from the times of its files; benches `model` and `loop` also
+print their own CPU time in their logs):
 
 | Bench | tt | ss | ff | Samples |
 |---|---|---|---|---|
-| `bands` | 14 | 11.5 | 8 | about 5 each, 10 at tt |
-| `pfdcp` | 9 | 11 | 9 | included, 20 at each corner |
-| `prescaler`, `prescaler_count` | 9 | 11 | 10 | |
-| `model` | 7.5 | 8.3 | 8.6 | |
-| `loop` | 39.5 | until its start fails (not measured) | 26.3 | |
-| `logic` | 7 | | | |
+| `bands` | 26.2 | 18.2 | 8.6 | 10 samples, 59 in all |
+| `pfdcp` | 0.9 | 1.0 | 1.0 | 60 samples, 28 in all |
+| `prescaler` | 6.4 | 6.9 | 6.9 |  |
+| `prescaler_count` | 2.7 | 2.9 | 3.0 |  |
+| `model` | 7.8 | 8.9 | 12.1 |  |
+| `loop` | 31.7 | 23.4 | 28.5 |  |
+| `logic` | 8.2 |  |  |  |
 
-The whole CI run took 330 CPU minutes (user and system) and 89 minutes of wall time, and both planted faults were caught. This is above the aim of 200 CPU minutes, so that a machine of
-2 cores would not finish within 120 minutes. The loop at tt and ss pays for operating points
-that fail before the forced one converges or fails, and `bands` for mismatch samples that stop
-on collapsed time steps.
+The whole CI run took 307 CPU minutes (user and system) and 62 minutes of wall time, and both
+planted faults were caught. This is above the aim of 200 CPU minutes, so a machine of 2 cores
+would not finish within 120 minutes. `bands` at tt and ss pays for hot operating points that
+fail at a few band codes before their retry, and `loop` for its ten transistor cycles, 13 to 15
+CPU minutes at each corner.
 
 ## Use
 
