@@ -90,7 +90,9 @@ count check over every whole divider cycle, the correction and the power at 24.3
 | ff | 1292eb7 | band 4, vc 0.653 V | 555.9 ps | 0 | 61.5 % | 49.79 mW | 67.5 min |
 
 The ff run is on circuits that differ from the others' only in the pump's hold string, which
-is off while the loop runs. The ss run became possible once every loop deck started forced (see
+is off while the loop runs. All three predate the ring tails, the replica tail and the
+bandgap's PTAT copy built from separate instances (commit ea8b685), on which bench `loop` in CI
+runs. The ss run became possible once every loop deck started forced (see
 Design failures, Closed loop). The plot of each run is in `doc/plots/`.
 
 ![Lock transient at tt](doc/plots/loop_tt.png)
@@ -131,7 +133,7 @@ print their own CPU time in their logs):
 The whole CI run took 307 CPU minutes (user and system) and 62 minutes of wall time, and both
 planted faults were caught. This is above the aim of 200 CPU minutes, so a machine of 2 cores
 would not finish within 120 minutes. `bands` at tt and ss pays for hot operating points that
-fail at a few band codes before their retry, and `loop` for its ten transistor cycles, 13 to 15
+fail at a few band codes before their retry, and `loop` for its ten transistor cycles, 12 to 17
 CPU minutes at each corner.
 
 ## Use
