@@ -188,7 +188,9 @@ module loop_env (
         phase_locked = 1'b1;
         locked_word = word;
         quantisation = 0.0;
-        grid_index = $rtoi(($realtime - RefStart) / RefPeriod) + 2;
+        // this fdiv edge pairs with the nearest reference edge, the next with the one after
+        // it; counting from the one before skipped a reference edge when fdiv lagged
+        grid_index = $rtoi(($realtime - RefStart) / RefPeriod + 0.5) + 1;
       end
 
       fdiv = 1'b1;
