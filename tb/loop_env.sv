@@ -81,7 +81,7 @@ module loop_env (
   task automatic load_table(input string path);
     int file, b, count;
     real low, high;
-    string key;
+    string key, rest;
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "loop_env: cannot open %s", path);
@@ -89,7 +89,10 @@ module loop_env (
     while (!$feof(file)) begin
       if ($fscanf(file, "%s", key) != 1)
         break;
-      if (key == "vdd") begin
+      if (key.substr(0, 0) == "#") begin
+        if ($fgets(rest, file) == 0)
+          break;
+      end else if (key == "vdd") begin
         if ($fscanf(file, "%f", vdd) != 1)
           $fatal(1, "loop_env: bad vdd line in %s", path);
       end else if (key == "band") begin

@@ -121,7 +121,7 @@ module ortus_logic_tb;
   endtask
 
   task automatic restart(input string bands, input real word, input real offset);
-    env.load_table({cases, "/bands_", bands, ".txt"});
+    env.load_table({cases, "/placed_", bands, ".txt"});
     env.word = word;
     env.offset = offset;
     env.reference_on = 1'b1;
@@ -153,6 +153,15 @@ module ortus_logic_tb;
 
   always @(posedge lor) lor_rises++;
   always @(negedge locked) locked_falls++;
+
+  // end-band recounts, vc held at the low or the high end
+  int low_recounts = 0;
+  int high_recounts = 0;
+
+  always @(hold) begin
+    if (hold === HoldLow) low_recounts++;
+    if (hold === HoldHigh) high_recounts++;
+  end
 
   // status read back
   task automatic read_status(output logic [3:0] state, output logic [3:0] status_band,
@@ -411,7 +420,7 @@ module ortus_logic_tb;
     bit ok, held;
     logic [3:0] state, status_band;
     bit is_locked, is_lor, is_fail;
-    env.load_table({cases, "/bands_typical.txt"});
+    env.load_table({cases, "/placed_typical.txt"});
     env.word = 24.0;
     env.offset = 0.0;
     env.wclk_period_forced = 0.0;
@@ -514,6 +523,16 @@ module ortus_logic_tb;
     check(band == 4'd0, $sformatf("fast bands, 20.0: band %0d", band));
     start_up("slow", 28.0, "slow bands, 28.0");
     check(band == 4'd15, $sformatf("slow bands, 28.0: band %0d", band));
+
+    // R3: an end band more than a count off the word at mid vc, which reaches it at its end
+    low_recounts = 0;
+    start_up("low_end", 20.0, "band 0 recounted at low vc, 20.0");
+    check(band == 4'd0 && low_recounts == 1,
+          $sformatf("band 0 recounted at low vc, 20.0: band %0d, %0d recounts at low vc", band, low_recounts));
+    high_recounts = 0;
+    start_up("high_end", 28.0, "band 15 recounted at high vc, 28.0");
+    check(band == 4'd15 && high_recounts == 1,
+          $sformatf("band 15 recounted at high vc, 28.0: band %0d, %0d recounts at high vc", band, high_recounts));
     must_fail("narrow", 28.0, 4000, "word above every band");
     must_fail("narrow", 20.0, 4000, "word below every band");
     must_fail("edge", 28.0, 8000, "vc at its high rail after closing");
