@@ -45,6 +45,12 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
     }
 }
 
+# The logic bench's sets against the sets that bench model fitted in the signoff run above. It
+# is a step, not a suite, because a suite must pass in a tree where signoff has not run.
+step "logic bench sets against bench model" {
+    run tclsh scripts/compare_sets.tcl tests/cases build/signoff/ortus/spec/model
+}
+
 # own measurement code
 foreach suite [lsort [glob -nocomplain tests/*.test]] {
     step "tcltest $suite" {
