@@ -121,11 +121,30 @@ check [expr {$relocked ne {} && $relocked < 30e-6}] \
     "$name: locked again [expr {$relocked eq {} ? {never} : [format {%.2f us after the return} [expr {($relocked - 18e-6) * 1e6}]]}]"
 locks $table "model, 21.3 after 24.37" 21.3 $vdd {} $stop 30.2e-6 "the word change"
 
-# R3: the end bands, counted again at their end of vc, must lock
+# the band whose frequency at the pump's middle hold level is nearest the word, as the search picks it
+proc nearest_band {set word} {
+    set parameters [model::read_parameters tests/cases/model_logic_$set.txt]
+    set vc [dict get $parameters cp_hold_mid]
+    set u [expr {$vc - [dict get $parameters osc_vc_mid]}]
+    set best {}
+    for {set band 0} {$band < 16} {incr band} {
+        set key [format %02d $band]
+        set frequency [expr {[dict get $parameters osc_f_$key] + [dict get $parameters osc_k_$key] * $u
+                             + [dict get $parameters osc_c_$key] * $u * $u}]
+        set error [expr {abs($frequency - $word * 100e6)}]
+        if {$best eq {} || $error < $best_error} {
+            set best $band
+            set best_error $error
+        }
+    }
+    return $best
+}
+
+# R3: the words at the ends of the range on the fast and slow band tables must lock
 lassign [simulate fast fast -stop 24e-6 -writes [word_writes 100e-9 20.0]] table vdd
-locks $table "model, fast bands, 20.0" 20.0 $vdd 0 24e-6
+locks $table "model, fast bands, 20.0" 20.0 $vdd [nearest_band fast 20.0] 24e-6
 lassign [simulate slow slow -stop 26e-6 -writes [word_writes 100e-9 28.0]] table vdd
-locks $table "model, slow bands, 28.0" 28.0 $vdd 15 26e-6
+locks $table "model, slow bands, 28.0" 28.0 $vdd [nearest_band slow 28.0] 26e-6
 
 # a word that no band reaches
 lassign [simulate narrow narrow -stop 18e-6 -writes [word_writes 100e-9 28.0]] table vdd

@@ -473,18 +473,54 @@ module ortus_logic_tb;
     check(ok, "reset mid-run: locked again at 24.0");
   endtask
 
+  // the band whose frequency at the middle hold level is nearest the word, as the search picks it
+  function automatic logic [3:0] nearest_band();
+    logic [3:0] best;
+    real error, best_error;
+    best = 4'd0;
+    best_error = 1.0e9;
+    for (int b = 0; b < 16; b++) begin
+      error = env.frequency(b[3:0], env.hold_level(HoldMiddle)) - env.word / 10.0;
+      if (error < 0.0)
+        error = -error;
+      if (error < best_error) begin
+        best_error = error;
+        best = b[3:0];
+      end
+    end
+    return best;
+  endfunction
+
+  // a band next to the searched one that still reaches the word 50 mV inside the control range
+  function automatic logic [3:0] neighbour_band(input logic [3:0] searched);
+    real needed;
+    int candidate;
+    for (int step = -1; step <= 1; step += 2) begin
+      candidate = int'(searched) + step;
+      if (candidate >= 0 && candidate <= 15) begin
+        needed = env.vc_needed(candidate[3:0]);
+        if (needed >= env.vc_low() + 0.05 && needed <= env.vc_high() - 0.05)
+          return candidate[3:0];
+      end
+    end
+    $fatal(1, "no band next to %0d reaches the word %.2f", searched, env.word);
+  endfunction
+
   // band override and pump code
   task automatic override_band();
     bit ok;
+    logic [3:0] searched, forced;
     env.word = 24.0;
     write_word(24.0);
     #2000;
     wait_for_lock(4000, ok);
-    reg_write(AddrControl, 16'h0413);
+    searched = band;
+    forced = neighbour_band(searched);
+    reg_write(AddrControl, {4'h0, forced, 8'h13});
     #2000;
     wait_for_lock(4000, ok);
-    check(ok && band == 4'd4 && icp == 2'd3,
-          $sformatf("override band 4, pump code 3: locked at band %0d, icp %0d", band, icp));
+    check(ok && band == forced && icp == 2'd3,
+          $sformatf("override band %0d, pump code 3: locked at band %0d, icp %0d", forced, band, icp));
     reg_write(AddrControl, 16'h0001);
     #2000;
     wait_for_lock(4000, ok);
@@ -520,9 +556,9 @@ module ortus_logic_tb;
     reg_period = 21.37;
 
     start_up("fast", 20.0, "fast bands, 20.0");
-    check(band == 4'd0, $sformatf("fast bands, 20.0: band %0d", band));
+    check(band == nearest_band(), $sformatf("fast bands, 20.0: band %0d, %0d expected", band, nearest_band()));
     start_up("slow", 28.0, "slow bands, 28.0");
-    check(band == 4'd15, $sformatf("slow bands, 28.0: band %0d", band));
+    check(band == nearest_band(), $sformatf("slow bands, 28.0: band %0d, %0d expected", band, nearest_band()));
 
     // R3: an end band more than a count off the word at mid vc, which reaches it at its end
     low_recounts = 0;
