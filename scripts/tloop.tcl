@@ -4,6 +4,9 @@ namespace eval ::tloop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable f_ref 100e6
     variable steps_per_cycle 50
+    # The power run takes fewer steps, because its mean power moved by 0.07 % from 50 steps a
+    # cycle to 35 at tt.
+    variable power_steps 35
     variable kick_node xvco.xring.o1a
     variable filter_node xlpf.zero
     # bands that gave 24.37 at mid control voltage in the first runs
@@ -108,11 +111,13 @@ proc ::tloop::head {corner name cells levels} {
 # decks skip the plain Newton pass (noopiter), because it can reach a NaN in the hbt
 # self-heating. The whole loop's free operating point needs that pass: gmin stepping alone does
 # not converge there since the detector and divider control have latches with keepers. Its
-# forced start drops it again (see started).
-proc ::tloop::epilogue {name frequency stop saves {control run} {newton 0}} {
+# forced start drops it again (see started). The whole loop runs on the KLU solver, which took
+# a third less cpu than ngspice's default Sparse 1.3 on the check pre-run at tt. The oscillator
+# decks stay on Sparse, because KLU's gmin stepping warned of a singular matrix on one of them.
+proc ::tloop::epilogue {name frequency stop saves {control run} {loop 0}} {
     set step [expr {1.0 / ($frequency * $::tloop::steps_per_cycle)}]
     return "
-.options method=trap rshunt=1e12[expr {$newton ? {} : { noopiter}}]
+.options method=trap rshunt=1e12[expr {$loop ? { klu} : { noopiter}}]
 .save [join $saves]
 .tran $step $stop 0 $step
 
@@ -296,7 +301,7 @@ proc ::tloop::seeded {corner name text} {
         error "tloop: deck $name has no filter hold or no control block to seed"
     }
     set level [lindex [split [lindex $lines $hold]] end]
-    set free [lmap line [lrange $lines 0 $control-1] {
+    set free [lmap line [lrange [split [sparse_deck $text] \n] 0 $control-1] {
         expr {[regexp {^(vstart |rstart_|\.save )} $line] ? [continue] : $line}
     }]
     lappend free .control op "set noaskquit" "print all > ${name}_seed.txt" .endc .end
@@ -367,7 +372,8 @@ proc ::tloop::forced {corner name lines hold setup} {
     return [join [linsert $lines $hold ".include $forced"] \n]
 }
 
-# one deck through ngspice; returns its table and cpu minutes
+# One deck through ngspice; returns its table and cpu minutes. A deck on KLU that stops on a
+# singular matrix runs again on Sparse 1.3, whose pivoting has a floor that KLU's lacks.
 proc ::tloop::simulate {corner name text} {
     set folder [dict get $corner dir]
     if {![file exists [file join $folder .spiceinit]]} {
@@ -375,10 +381,30 @@ proc ::tloop::simulate {corner name text} {
     }
     spicerun::write_file [file join $folder $name.sp] $text
     set before [cpu_seconds]
-    spicerun::ngspice $folder $name.sp
+    if {[catch {spicerun::ngspice $folder $name.sp} message]} {
+        set sparse [sparse_deck $text]
+        if {![regexp -nocase {singular matrix} $message] || $sparse eq $text} {
+            error $message
+        }
+        puts [format "%s: %.2f cpu minutes lost on KLU, so the deck runs again on Sparse 1.3" $name \
+            [expr {([cpu_seconds] - $before) / 60.0}]]
+        spicerun::write_file [file join $folder $name.sp] $sparse
+        spicerun::ngspice $folder $name.sp
+    }
     set minutes [expr {([cpu_seconds] - $before) / 60.0}]
     puts [format "%s: %.2f cpu minutes" $name $minutes]
     return [list [waveform::read_table [file join $folder $name.txt]] $minutes]
+}
+
+# the deck with KLU taken off its options line
+proc ::tloop::sparse_deck {text} {
+    set lines [split $text \n]
+    set options [lsearch -regexp $lines {^\.options }]
+    if {$options < 0} {
+        return $text
+    }
+    lset lines $options [regsub -all {\s+klu\M} [lindex $lines $options] {}]
+    return [join $lines \n]
 }
 
 proc ::tloop::label {value} {
@@ -400,7 +426,7 @@ proc ::tloop::frequency_of {table vdd} {
 proc ::tloop::search_point {corner band vc target} {
     variable frequencies
     set vc [format %.5f $vc]
-    set key [list [dict get $corner dir] $band $vc $target]
+    set key [list [dict get $corner dir] $band $vc $target $::tloop::steps_per_cycle]
     if {![dict exists $frequencies $key]} {
         set name [format osc_b%02d_%s_%s $band [label $vc] [label [expr {$target / 1e9}]]]
         lassign [simulate $corner $name [oscillator_deck $corner $name $band $vc $target $::tloop::search_stop]] table minutes
@@ -418,7 +444,7 @@ proc ::tloop::search_point {corner band vc target} {
 proc ::tloop::prerun {corner word band vc until {minimum 0}} {
     variable preruns
     set vc [format %.5f $vc]
-    set key [list [dict get $corner dir] $word $band $vc $until $minimum]
+    set key [list [dict get $corner dir] $word $band $vc $until $minimum $::tloop::steps_per_cycle]
     if {![dict exists $preruns $key]} {
         set name [format pre_%s_b%02d_%s [label $word] $band [label $vc]]
         append name [expr {$minimum > 0 ? "_check" : "_[label [expr {$until * 1e9}]]"}]
@@ -450,10 +476,26 @@ proc ::tloop::prerun {corner word band vc until {minimum 0}} {
 proc ::tloop::known_prerun {corner word band vc lead} {
     variable preruns
     dict for {key pre} $preruns {
-        lassign $key folder known_word known_band known_vc
+        lassign $key folder known_word known_band known_vc - - steps
         if {$folder eq [dict get $corner dir] && $known_word == $word && $known_band == $band
-            && $known_vc == $vc && [lindex [dict get $pre fb_edges] end] > $lead} {
+            && $known_vc == $vc && $steps == $::tloop::steps_per_cycle && [lindex [dict get $pre fb_edges] end] > $lead} {
             return $pre
+        }
+    }
+    return {}
+}
+
+# First band to try for target, from a band that this process has already measured at vc in the
+# same run folder, taking the bands as 6.5 % apart; {} when there is none. The power run's search
+# at 28.0 then starts one band nearer than the fixed guess.
+proc ::tloop::known_band {corner target vc} {
+    variable frequencies
+    set vc [format %.5f $vc]
+    dict for {key value} $frequencies {
+        lassign $key folder band known_vc
+        if {$folder eq [dict get $corner dir] && $known_vc eq $vc} {
+            set frequency [lindex $value 0]
+            return [expr {max(0, min(15, $band + round(log($target / $frequency) / log(1.065))))}]
         }
     }
     return {}
@@ -477,11 +519,14 @@ proc ::tloop::start {corner word args} {
     set vc_mid [format %.5f [expr {$vdd / 2}]]
 
     set band_step 160e6
-    set band 7
-    if {[dict exists $band_guess [dict get $corner process]]} {
-        set band [dict get $band_guess [dict get $corner process]]
+    set band [known_band $corner $target $vc_mid]
+    if {$band eq {}} {
+        set band 7
+        if {[dict exists $band_guess [dict get $corner process]]} {
+            set band [dict get $band_guess [dict get $corner process]]
+        }
+        set band [expr {max(0, min(15, $band + round(($target - 24.37 * $::tloop::f_ref) / $band_step)))}]
     }
-    set band [expr {max(0, min(15, $band + round(($target - 24.37 * $::tloop::f_ref) / $band_step)))}]
     set visited {}
     for {set trial 0} {$trial < 6} {incr trial} {
         dict set visited $band [search_point $corner $band $vc_mid $target]
@@ -653,13 +698,31 @@ proc ::tloop::ten_cycles {corner} {
     return $result
 }
 
+# body run in the caller with every deck at count steps an oscillator cycle
+proc ::tloop::with_steps {count body} {
+    variable steps_per_cycle
+    if {![string is integer -strict $count] || $count < 20} {
+        error "tloop: $count steps an oscillator cycle, at least 20 needed"
+    }
+    set saved $steps_per_cycle
+    set steps_per_cycle $count
+    try {
+        uplevel 1 $body
+    } finally {
+        set steps_per_cycle $saved
+    }
+}
+
 # power locked at 28.0 on transistors, three reference edges from a zero start averaged over the
 # second whole cycle, plus the logic's power estimate. Without the estimate no total is printed.
 proc ::tloop::power {corner} {
     variable root
+    variable power_steps
     set word 28.0
-    set start [start $corner $word -check 0]
-    set result [run $corner power $word [dict get $start band] [dict get $start vc] 3 0 -power 1 -power_from 1]
+    with_steps $power_steps {
+        set start [start $corner $word -check 0]
+        set result [run $corner power $word [dict get $start band] [dict get $start vc] 3 0 -power 1 -power_from 1]
+    }
     print_cycles $result
     foreach power [dict get $result cycle_power] cycle {1 2} {
         puts [format "reference cycle %d: %.2f mW" $cycle [expr {$power * 1e3}]]

@@ -471,6 +471,141 @@ test op-values-missing {a missing print fails} -body {
     tloop::op_values [file join $here cases no_such_op.txt] missing
 } -returnCodes error -match glob -result {*}
 
+# solver and step of a deck
+
+proc options_line {text} {
+    lindex [regexp -all -inline -line {^\.options .*$} $text] 0
+}
+
+test epilogue-loop {a whole-loop deck runs on KLU with the Newton pass} -body {
+    options_line [tloop::epilogue deck 2.437e9 1e-8 {v(out)} run 1]
+} -result {.options method=trap rshunt=1e12 klu}
+
+test epilogue-oscillator {an oscillator deck stays on Sparse and skips the Newton pass} -body {
+    options_line [tloop::epilogue deck 2.437e9 1e-8 {v(out)}]
+} -result {.options method=trap rshunt=1e12 noopiter}
+
+test epilogue-step {50 steps a cycle of 2.5 GHz give an 8 ps step and limit} -body {
+    regexp -line {^\.tran (\S+) 1e-8 0 (\S+)$} [tloop::epilogue deck 2.5e9 1e-8 {v(out)}] -> step limit
+    list [near $step 8e-12 1e-18] [near $limit 8e-12 1e-18]
+} -result {1 1}
+
+test with-steps-power {the power run's 35 steps a cycle of 2.8 GHz give 10.2 ps, and 50 come back} -body {
+    tloop::with_steps 35 {
+        regexp -line {^\.tran (\S+) } [tloop::epilogue deck 2.8e9 1e-8 {v(out)} run 1] -> step
+    }
+    list [near $step [expr {1.0 / (35 * 2.8e9)}] 1e-18] $tloop::steps_per_cycle
+} -result {1 50}
+
+test with-steps-error {the step count comes back after an error in the body} -body {
+    catch {tloop::with_steps 35 {error failed}} message
+    list $message $tloop::steps_per_cycle
+} -result {failed 50}
+
+test with-steps-few {fewer than 20 steps a cycle fail} -body {
+    tloop::with_steps 10 {}
+} -returnCodes error -match glob -result {*at least 20*}
+
+test with-steps-garbled {a step count that is not a whole number fails} -body {
+    tloop::with_steps 3x5 {}
+} -returnCodes error -match glob -result {*at least 20*}
+
+test sparse-deck {KLU comes off the options line alone} -body {
+    set deck "* klu node\nr1 klu 0 1k\n.options method=trap rshunt=1e12 klu\n.end"
+    split [tloop::sparse_deck $deck] \n
+} -result {{* klu node} {r1 klu 0 1k} {.options method=trap rshunt=1e12} .end}
+
+test sparse-deck-none {a deck without KLU comes back as it was} -body {
+    set deck "* osc\n.options method=trap rshunt=1e12 noopiter\n.end"
+    expr {[tloop::sparse_deck $deck] eq $deck}
+} -result 1
+
+# A stand-in for ngspice that writes a two-sample table, or fails with message while the deck
+# holds pattern; every deck it was given is kept in order.
+proc fake_ngspice {pattern message} {
+    set ::fake_decks {}
+    proc ::spicerun::ngspice {folder deck {extra {}}} [string map [list @pattern@ [list $pattern] @message@ [list $message]] {
+        set text [spicerun::read_file [file join $folder $deck]]
+        lappend ::fake_decks $text
+        if {[regexp -line @pattern@ $text]} {
+            error "ngspice $deck: @message@"
+        }
+        spicerun::write_file [file join $folder [file rootname $deck].txt] "time v(out)\n0 0\n1e-12 1.2\n"
+    }]
+}
+set fake_folder [file join [tcltest::temporaryDirectory] tloop_fake]
+file mkdir $fake_folder
+spicerun::write_file [file join $fake_folder .spiceinit] ""
+set fake_corner [dict create dir $fake_folder]
+set klu_deck "* deck\n.options method=trap rshunt=1e12 klu\n.end"
+
+test simulate-klu-singular {a deck on KLU that stops on a singular matrix runs again on Sparse} -body {
+    fake_ngspice {^\.options .*klu} {Warning: singular matrix:  check node xdut.n1}
+    lassign [tloop::simulate $fake_corner deck $klu_deck] table
+    list [llength $::fake_decks] [regexp {klu} [lindex $::fake_decks 1]] [dict get $table v(out)]
+} -result {2 0 {0 1.2}} -output {*runs again on Sparse*} -match glob
+
+test simulate-klu-other-error {a deck on KLU that stops on another error fails at once} -body {
+    fake_ngspice {^\.options .*klu} {Timestep too small}
+    tloop::simulate $fake_corner deck $klu_deck
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test simulate-sparse-singular {a deck on Sparse that stops on a singular matrix fails} -body {
+    fake_ngspice {^\.options} {Warning: singular matrix:  check node xdut.n1}
+    tloop::simulate $fake_corner deck "* deck\n.options method=trap rshunt=1e12 noopiter\n.end"
+} -returnCodes error -match glob -result {*singular matrix*}
+
+test simulate-both-singular {a deck that is singular on Sparse too fails} -body {
+    fake_ngspice {^\.options} {Warning: singular matrix:  check node xdut.n1}
+    tloop::simulate $fake_corner deck $klu_deck
+} -returnCodes error -match glob -result {*singular matrix*} -output {*runs again on Sparse*}
+
+source [file join $here .. scripts spicerun.tcl]
+file delete -force $fake_folder
+
+# first band of a search from a band already measured
+
+proc with_known {points body} {
+    set saved $tloop::frequencies
+    set tloop::frequencies $points
+    try {
+        uplevel 1 $body
+    } finally {
+        set tloop::frequencies $saved
+    }
+}
+set corner_here {dir /runs/tt process tt}
+
+test known-band-up {band 7 at 2.3918 GHz puts 2.8 GHz three bands up} -body {
+    with_known {{/runs/tt 7 0.60000 2.437e9 50} {2.3918e9 0.6}} {
+        tloop::known_band $corner_here 2.8e9 0.6
+    }
+} -result 10
+
+test known-band-down {band 7 at 2.3918 GHz puts 2.0 GHz three bands down} -body {
+    with_known {{/runs/tt 7 0.60000 2.437e9 50} {2.3918e9 0.6}} {
+        tloop::known_band $corner_here 2.0e9 0.6
+    }
+} -result 4
+
+test known-band-clamped {a target beyond band 15 gives band 15} -body {
+    with_known {{/runs/tt 7 0.60000 2.437e9 50} {2.3918e9 0.6}} {
+        tloop::known_band $corner_here 6e9 0.6
+    }
+} -result 15
+
+test known-band-other-folder {a band measured in another run folder is not used} -body {
+    with_known {{/runs/ss 7 0.60000 2.437e9 50} {2.3918e9 0.6}} {
+        tloop::known_band $corner_here 2.8e9 0.6
+    }
+} -result {}
+
+test known-band-other-vc {a band measured at another vc is not used} -body {
+    with_known {{/runs/tt 7 0.70000 2.437e9 50} {2.4810e9 0.6}} {
+        tloop::known_band $corner_here 2.8e9 0.6
+    }
+} -result {}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
