@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
-# Installs the Debian packages that a make target or CI uses when they are missing, then checks
-# every tool of that target. Tools that no Debian package here provides (ngspice 45, OpenVAF,
-# Yosys, OpenSTA, signoff, the PDK) are only checked.
+# The Debian packages of a make target or of CI are installed when missing. Tools that no Debian
+# package here provides (ngspice 45, OpenVAF, Yosys, OpenSTA, signoff) and the PDK are only checked.
 set -euo pipefail
 
 usage="usage: scripts/install.sh loop|model|logic|logic-power|test|ci"
