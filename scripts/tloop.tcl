@@ -158,7 +158,7 @@ xvco vdd27 0 vc ib_dac ib_v2i b0 b1 b2 b3 op on vco
 xbuf vdd27 vdd12 0 op on out vco_buf
 xprescaler vdd27 vdd12 0 op on step ib_pre pout prescaler
 xload out 0 cap_cmim w=8.16u l=8.16u
-xcp_bias ib_cp 0 ib_cp 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; stands in for the pump's bias diode
+xcp_bias ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; stands in for the pump's bias diode
 cw_op op 0 12f
 cw_on on 0 12f
 cw_pout pout 0 6f
