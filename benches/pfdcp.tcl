@@ -24,9 +24,8 @@ set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 set period 10e-9
 set first 2e-9
 set edge 40e-12
-set tmax 25e-12
 set half [expr {$vdd / 2.0}]
-set levels [list mid $half high [expr {$vdd - 0.35}] low 0.35]
+set levels [list mid $half low 0.35 high [expr {$vdd - 0.35}]]
 
 # "ripple" runs vc mid alone, for a bench that needs only the lock ripple
 set part [lindex $argv 0]
@@ -81,7 +80,19 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     puts $out ""
     puts $out "vsupply vdd12 0 $::vdd"
     puts $out "vsupply33 vdd33 0 $::vdd33"
-    puts $out "iib vdd33 ib 10u"
+    puts $out ""
+    puts $out "* bias from the bandgap, its other outputs into the input diodes of their own blocks"
+    puts $out "xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap"
+    puts $out "vbias ib_cp ib 0"
+    puts $out "xdac_in ib_dac ib_dac 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=9 ad=0.8p as=0.8p pd=4.8u ps=4.8u"
+    puts $out "xv2i_in ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=4 ad=0.8p as=0.8p pd=4.8u ps=4.8u"
+    puts $out "xpre_in ib_pre ib_pre 0 0 sg13_hv_nmos w=1u l=1u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u"
+    puts $out "cw_vbg vbg 0 10f"
+    puts $out "cw_ib_dac ib_dac 0 8f"
+    puts $out "cw_ib_v2i ib_v2i 0 8f"
+    puts $out "cw_ib_cp ib_cp 0 8f"
+    puts $out "cw_ib_pre ib_pre 0 8f"
+    puts $out ""
     puts $out "* the detector leaves reset after the operating point, so no flip-flop"
     puts $out "* starts with a pulse running"
     puts $out "ven en 0 [level_pwl {0 0 1e-9 1}]"
@@ -99,6 +110,11 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     puts $out "xcp vdd12 0 up upb dn dnb ib icp1 icp0 hold1 hold0 pump cp"
     puts $out "vcharge pump vc 0"
     puts $out "xlpf vc 0 lpf"
+    puts $out "cw_up up 0 3f"
+    puts $out "cw_upb upb 0 3f"
+    puts $out "cw_dn dn 0 3f"
+    puts $out "cw_dnb dnb 0 3f"
+    puts $out "cw_vc vc 0 8f"
     puts $out "* vc is set through 1 Mohm from a bench source, so that the operating point"
     puts $out "* fixes it however it converges. While vc ripples by a millivolt the path"
     puts $out "* carries a few pA, far below the charge the search resolves."
@@ -117,13 +133,15 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
 # from the operating point. A run holds fb at one offset for a warm-up cycle
 # and a measured cycle, so the dummy node carries no history from another
 # offset. The search stops once a measured offset lies within 3 ps of zero net
-# charge. A level starts where the levels
-# before it put its zero. Every level of a nominal run fits its own charge
-# slope, which is the pump current printed, and a mismatch sample may take the
-# slope of its first level for the later ones.
-# A sample stops within 12 ps instead. The levels' slopes differ by under 5 %
-# at every corner, so a zero taken 12 ps away on a borrowed slope moves by
-# under 0.6 ps, and most levels then need one run and not two.
+# charge. A level starts where the levels before it put its zero. The low end's
+# zero lies within 9 ps of the middle's and the high end's 5 to 23 ps after it,
+# so the low end is visited second, and the high end then starts on the line
+# through the two. Every level of a nominal run fits its own charge slope,
+# which is the pump current printed, and a mismatch sample may take the slope
+# of its first level for the later ones.
+# A sample stops within 12 ps instead. A zero taken up to 12 ps away on the
+# middle's slope moved by under 0.7 ps at tt, ss and ff (0.9 ps at a sample's
+# 100 ps steps), and most levels then need one run and not two.
 set tolerance [expr {$sample ? 12e-12 : 3e-12}]
 
 # The measured period opens 2 ns after the warm-up edge, once its pulse is
@@ -137,9 +155,13 @@ set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $fi
 set session [session::open $work [file tail $path] search.log]
 
 # A run's charge moved by up to 0.35 fC with where the time steps fell about
-# the two edges, at reltol 1e-4 or at 100 ps steps (ff). reltol 1e-5 and
-# 25 ps steps keep it within 0.07 fC of a run at reltol 1e-6.
+# the two edges, at reltol 1e-4. reltol 1e-5 and 25 ps steps keep it within
+# 0.07 fC of a run at reltol 1e-6. A sample takes steps of up to 100 ps, which
+# moved the zeros of a nominal run by under 0.9 ps at tt, ss and ff, a small
+# share of the samples' spread (sigma 21 ps at ss), and saves about a fifth of
+# its time at tt and ss (none at ff).
 session::run $session {{option method=trap reltol=1e-5}}
+set tmax [expr {$sample ? 100e-12 : 25e-12}]
 
 proc offset_run {offset ripple vstart} {
     set n [incr ::runs]
@@ -152,8 +174,9 @@ proc offset_run {offset ripple vstart} {
         "meas tran tref_$n when v(ref)=$::half rise=2" \
         "meas tran tfb_$n when v(fb)=$::half rise=2" \
         "meas tran q_$n integ i(vcharge) from=$t0 to=$t1" \
-        "meas tran vstart_$n find v(vc) at=0"]
-    set names [list tref_$n tfb_$n q_$n vstart_$n]
+        "meas tran vstart_$n find v(vc) at=0" \
+        "meas tran ib_$n avg i(vbias) from=$t0 to=$t1"]
+    set names [list tref_$n tfb_$n q_$n vstart_$n ib_$n]
     if {$ripple} {
         lappend commands \
             "meas tran vtop_$n max v(vc) from=$t0 to=$t1" \
@@ -176,6 +199,12 @@ proc offset_run {offset ripple vstart} {
     dict set result measured [expr {[dict get $result tfb] - [dict get $result tref]}]
     if {abs([dict get $result vstart] - $vstart) > 5e-3} {
         error "pfdcp: run $n started at vc [dict get $result vstart] V, not $vstart V"
+    }
+
+    # a bandgap that failed to start
+    set bias [dict get $result ib]
+    if {$bias < 5e-6 || $bias > 20e-6} {
+        error "pfdcp: run $n got [expr {$bias * 1e6}] uA of bias from the bandgap"
     }
     return $result
 }
@@ -236,6 +265,7 @@ foreach {level vstart} $levels {
     }
     set zero [balance::zero [dict get $best measured] [dict get $best q] $slope]
     lappend zeros $zero
+    dict set results ib_$level [expr {[dict get $best ib] * 1e6}]
     dict set results spe_$level [expr {$zero * 1e12}]
     if {[llength $points] >= 4} {
         dict set results icp_$level [expr {$slope * 1e6}]
@@ -258,7 +288,7 @@ foreach {level vstart} $levels {
 session::close $session
 
 if {$part eq "ripple"} {
-    foreach name {icp_mid_ua ripple_mv ripple_fund_uv} key {icp_mid ripple_mv ripple_fund_uv} {
+    foreach name {ib_mid_ua icp_mid_ua ripple_mv ripple_fund_uv} key {ib_mid icp_mid ripple_mv ripple_fund_uv} {
         puts [format "%s = %.4f" $name [dict get $results $key]]
     }
     puts "search_runs = $runs"
@@ -271,6 +301,9 @@ set worst [waveform::worst_of_last [lmap level {low mid high} {dict get $results
 puts [format "spe_ps = %.3f" $worst]
 foreach level {low mid high} {
     puts [format "spe_%s_ps = %.3f" $level [dict get $results spe_$level]]
+}
+foreach level {low mid high} {
+    puts [format "ib_%s_ua = %.4f" $level [dict get $results ib_$level]]
 }
 puts "search_runs = $runs"
 if {$sample} {

@@ -63,6 +63,34 @@ xrpull_n in 0 0 rppd w=1u l=13u
 "
 }
 
+# Bias from the bandgap on a steady vdd33, so that it has started in the operating point, as it
+# has in the product before the regulator raises vdd27. Its other outputs go into the input
+# diodes of their own blocks.
+proc bias_lines {} {
+    return "
+vsup33 vdd33 0 {vdd33}
+xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+vbias ib_pre ib 0
+xdac_in ib_dac ib_dac 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=9 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+xv2i_in ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=4 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+xcp_in ib_cp ib_cp 0 0 sg13_lv_nmos w=17.5u l=2u ng=8 ad=3.17p as=3.17p pd=24.8u ps=24.8u
+cw_vbg vbg 0 10f
+cw_ib_dac ib_dac 0 8f
+cw_ib_v2i ib_v2i 0 8f
+cw_ib_cp ib_cp 0 8f
+cw_ib_pre ib_pre 0 8f
+"
+}
+
+# every run's bias, in uA; a bandgap that failed to start gives none
+proc check_bias {name current} {
+    set microamps [expr {$current * 1e6}]
+    if {$microamps < 5 || $microamps > 20} {
+        error "$name: [format %.3f $microamps] uA of bias from the bandgap"
+    }
+    return $microamps
+}
+
 proc header_lines {cells} {
     global corner root netlist
     set text ".include [dict get $corner header]\n.include $netlist\n"
@@ -84,13 +112,12 @@ proc rest_deck {name} {
 vsup27 vdd27 0 pwl(0 0 $ramp 2.7)
 vsup12 vdd12 0 pwl(0 0 $ramp {vdd})
 vbench vbench 0 pwl(0 0 $ramp {vdd})
-ibias 0 ib pwl(0 0 $ramp 10u)
+[bias_lines]
 vstep step_src 0 0
 xstep step step_src vbench 0 sg13g2_buf_1
 [ring_source 50e6 4e-9]
 xdut vdd27 vdd12 0 ip in step ib pout prescaler
 cload pout 0 20f
-.ic v(ib)=1.0
 .options method=trap
 "
     return $text
@@ -142,6 +169,7 @@ proc run_rest {{cap 10e-12}} {
     foreach time $rest_times {
         append text "meas tran supply27_$index find i(vsup27) at=$time\necho \"supply27 $index = \$&supply27_$index\"\n"
         append text "meas tran supply12_$index find i(vsup12) at=$time\necho \"supply12 $index = \$&supply12_$index\"\n"
+        append text "meas tran bias_$index find i(vbias) at=$time\necho \"bias $index = \$&bias_$index\"\n"
         foreach {device collector emitter} $devices {
             append text "meas tran r${index}_$device find vce_$device at=$time\n"
             append text "echo \"vce $index $device = \$&r${index}_$device\"\n"
@@ -153,7 +181,7 @@ proc run_rest {{cap 10e-12}} {
     set log [spicerun::ngspice $folder $name.sp]
     set result [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^(vce \S+ \S+|supply27 \S+|supply12 \S+) = (\S*)$} $line -> key value]} {
+        if {[regexp {^(vce \S+ \S+|supply27 \S+|supply12 \S+|bias \S+) = (\S*)$} $line -> key value]} {
             if {![string is double -strict $value]} {
                 error "$name: '$line' is not a number"
             }
@@ -162,8 +190,9 @@ proc run_rest {{cap 10e-12}} {
     }
     set states [llength $rest_times]
     set wanted [expr {$states * [llength $devices] / 3}]
-    if {[llength [dict keys $result vce*]] != $wanted || [llength [dict keys $result supply*]] != 2 * $states} {
-        error "$name: [llength [dict keys $result vce*]] npn voltages read of $wanted"
+    if {[llength [dict keys $result vce*]] != $wanted || [llength [dict keys $result supply*]] != 2 * $states
+        || [llength [dict keys $result bias*]] != $states} {
+        error "$name: [llength [dict keys $result vce*]] npn voltages read of $wanted, [llength [dict keys $result bias*]] bias currents of $states"
     }
     return $result
 }
@@ -180,18 +209,15 @@ proc tran_deck {name frequency counting stop {cap 10e-12}} {
     append text [header_lines {sg13g2_buf_1 sg13g2_dfrbp_1 sg13g2_xor2_1}]
     append text ".include [file join $root analog divider.sp]\n"
     append text "
-* supplies ramp up, so the operating point is the unpowered one
+* vdd27 and vdd12 ramp up, so the operating point has the prescaler unpowered
 vsup27 vdd27 0 pwl(0 0 $ramp 2.7)
 vsup12 vdd12 0 pwl(0 0 $ramp {vdd})
 vsup12p vdd12p 0 pwl(0 0 $ramp {vdd})
 vbench vbench 0 pwl(0 0 $ramp {vdd})
-ibias 0 ib pwl(0 0 $ramp 10u)
+[bias_lines]
 [ring_source $frequency]
 xdut vdd27 vdd12p 0 ip in step ib pout prescaler
 xdivider vdd12 0 pout n4 n3 n2 n1 n0 step fdiv wclk divider
-
-* the bias gate starts charged, so that 10 uA need not charge it from zero
-.ic v(ib)=1.0
 
 * modulus code
 vhigh code_high 0 pwl(0 0 $ramp {vdd})
@@ -218,7 +244,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata $name.txt v(pout) v(step) i(vsup27) i(vsup12p)
+wrdata $name.txt v(pout) v(step) i(vsup27) i(vsup12p) i(vbias)
 .endc
 .end
 "
@@ -250,34 +276,45 @@ proc judge {name frequency cycles} {
 
 # counting alone, no steps
 if {$part eq "count"} {
+    set biases [dict create]
     set count_errors 0
     set runs 0
     set begin [expr {$ramp + $startup}]
     foreach frequency $counted_runs {
         set name [format count_%03.0f [expr {$frequency / 1e7}]]
-        set stop [expr {$begin + ($counted_cycles + 2) * 4 / $frequency}]
+        set stop [expr {$begin + ($counted_cycles + 6) * 4 / $frequency}]
         with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 0 $::stop $cap]}
-        set cycles [pout_cycles [waveform::read_table [file join $folder $name.txt]] $begin]
-        if {[llength $cycles] < $counted_cycles} {
-            error "$name: [llength $cycles] cycles of $counted_cycles"
-        }
-        set errors [judge $name $frequency $cycles]
+        set table [waveform::read_table [file join $folder $name.txt]]
+        set cycles [pout_cycles $table $begin]
+        set times [waveform::column $table time]
+        dict set biases $name [check_bias $name [waveform::window_mean $times \
+            [waveform::column $table i(vbias)] $begin [lindex $times end]]]
 
         # The step counter has no reset and issues what it held at power-up
-        # until the first cycle boundary loads k, so steps count from the
-        # second divider cycle on.
-        set steps [tcl::mathop::+ {*}[lmap cycle [lrange $cycles 4 end] {dict get $cycle stepped}]]
+        # until the first cycle boundary loads k, so steps and counts are
+        # judged from the second divider cycle on. A step from power-up can be
+        # taken a cycle late at 4.5 GHz, where no step is ever issued once k
+        # is loaded (ss, 9.2 uA of bias).
+        set judged [lrange $cycles 4 end]
+        if {[llength $judged] < $counted_cycles} {
+            error "$name: [llength $judged] cycles of $counted_cycles"
+        }
+        set errors [judge $name $frequency $judged]
+        set steps [tcl::mathop::+ {*}[lmap cycle $judged {dict get $cycle stepped}]]
         if {$steps != 0} {
             error "$name: step was high at $steps pout edges with k = 0"
         }
-        puts "$name: [llength $cycles] cycles, $errors count errors"
+        set lengths [lmap cycle [lrange $cycles 0 3] {format %.2f [expr {[dict get $cycle length] * $frequency}]}]
+        puts "$name: first divider cycle, not judged: [join $lengths {, }] periods"
+        puts "$name: [llength $judged] cycles, $errors count errors, bias [format %.3f [dict get $biases $name]] uA"
         incr count_errors $errors
         incr runs
     }
-    if {$runs != [llength $counted_runs]} {
+    if {$runs != [llength $counted_runs] || [dict size $biases] != [llength $counted_runs]} {
         error "not every run was judged"
     }
     puts "count_errors = $count_errors"
+    puts "ib_ua = [format %.3f [lindex [waveform::smallest $biases] 1]]"
     exit 0
 }
 
@@ -292,10 +329,12 @@ dict for {key value} $rest {
 }
 lassign [waveform::largest $vce] vce_where vce_max
 set vce_where [lrange $vce_where 1 2]
+set biases [dict create]
 foreach state {0 1} {
+    dict set biases rest$state [check_bias "rest state $state" [dict get $rest "bias $state"]]
     set current [expr {-1e3 * [dict get $rest "supply27 $state"]}]
     set current12 [expr {-1e3 * [dict get $rest "supply12 $state"]}]
-    puts "rest state $state: vdd27 [format %.3f $current] mA, vdd12 [format %.3f $current12] mA"
+    puts "rest state $state: vdd27 [format %.3f $current] mA, vdd12 [format %.3f $current12] mA, bias [format %.3f [dict get $biases rest$state]] uA"
     if {$current <= 0 || $current12 < 0} {
         error "supply currents at rest are [format %.3f $current] and [format %.3f $current12] mA"
     }
@@ -330,6 +369,9 @@ foreach frequency $stepped_runs {
         dict set running $supply $name $mean
         puts "$name: vdd[string trimright $supply p] [format %.3f $mean] mA while stepping"
     }
+    dict set biases $name [check_bias $name [waveform::window_mean [waveform::column $table time] \
+        [waveform::column $table i(vbias)] $from $to]]
+    puts "$name: bias [format %.3f [dict get $biases $name]] uA"
     puts "$name: [llength $cycles] cycles, $errors count errors, shortest pulse [format %.3f $shortest] periods"
     incr count_errors $errors
     dict set shortest_pulses $name $shortest
@@ -349,6 +391,7 @@ puts "count_errors = $count_errors"
 puts "vce_max_v = [format %.3f $vce_max]"
 puts "i_vdd27_ma = [format %.3f $supply27]"
 puts "i_vdd12_ma = [format %.3f $supply12]"
+puts "ib_ua = [format %.3f [lindex [waveform::smallest $biases] 1]]"
 
 # device rule and current budget
 if {$vce_max > 1.4 || $supply27 > 12.0} {
