@@ -282,7 +282,8 @@ if {$part eq "count"} {
     set begin [expr {$ramp + $startup}]
     foreach frequency $counted_runs {
         set name [format count_%03.0f [expr {$frequency / 1e7}]]
-        set stop [expr {$begin + ($counted_cycles + 6) * 4 / $frequency}]
+        # room for the first divider cycle, which power-up steps can stretch to 19 periods
+        set stop [expr {$begin + ($counted_cycles + 7) * 4 / $frequency}]
         with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 0 $::stop $cap]}
         set table [waveform::read_table [file join $folder $name.txt]]
         set cycles [pout_cycles $table $begin]
