@@ -1,5 +1,5 @@
 set root [pwd]
-foreach script {spicerun waveform bands fit loopgain settling} {
+foreach script {spicerun waveform bands fit loopgain settling charge} {
     source [file join $root scripts $script.tcl]
 }
 source [file join $root model model.tcl]
@@ -241,7 +241,8 @@ tran 20p 22n 0 20p
     return $result
 }
 
-# detector driving the pump: delays from ref and fb to up and dn, and where both end in either order
+# detector driving the pump: delays from ref and fb to where the pump steers up and dn, and where
+# both end in either order
 proc detector_timing {} {
     global vdd
     set text [deck_head "detector timing" {sg13g2_buf_1 sg13g2_buf_2}]
@@ -270,15 +271,24 @@ cw_dnb dnb 0 3f
 .options method=trap reltol=1e-4 rshunt=1e12 noopiter
 .control
 tran 10p 20n 0 10p
-[wrdata detector {v(ref) v(fb) v(up) v(dn)}].endc
+[wrdata detector {v(ref) v(fb) v(up) v(dn) v(upb) v(dnb)}].endc
 .end
 "
     set table [run_deck detector $text]
     set times [waveform::column $table time]
     set level [expr {$vdd / 2}]
-    foreach name {ref fb up dn} {
+    foreach name {ref fb} {
         foreach direction {rise fall} {
             set $name.$direction [waveform::crossings $times [waveform::column $table v($name)] $level $direction]
+        }
+    }
+    # The pump steers each source where a switch's gate crosses its complement's, which the
+    # latched drivers place up to tens of ps from the crossings at vdd/2, so up and dn are
+    # timed there.
+    foreach name {up dn} {
+        set steer [lmap a [waveform::column $table v($name)] b [waveform::column $table v(${name}b)] {expr {$a - $b}}]
+        foreach direction {rise fall} {
+            set $name.$direction [waveform::crossings $times $steer 0 $direction]
         }
     }
     if {[llength ${ref.rise}] != 2 || [llength ${fb.rise}] != 2 || [llength ${up.rise}] != 2 || [llength ${dn.rise}] != 2} {
@@ -305,13 +315,15 @@ tran 10p 20n 0 10p
     return [dict create up $up_delay dn $dn_delay up_end $up_end dn_end $dn_end skew $skew]
 }
 
+set servo_step 0.025
+
 # Pump with up or dn held: each code at vdd/2, the default code over vc, and the hold levels.
 # The pump's servo sets the down current from the dummy node, which the pump leaves at the
 # level where down equals up while neither is on. The first deck finds that idle level at each
 # point, and the second holds the dummy there while dn is on; left free, the dummy runs to a
 # rail and the servo to its limit.
 proc pump_currents {} {
-    global vdd
+    global vdd servo_step
     set head [deck_head "pump currents" {sg13g2_buf_1}]
     append head "vsup33 vdd33 0 {vdd33}
 vsup12 vdd12 0 {vdd}
@@ -352,7 +364,7 @@ vvc vc 0 {vdd/2}
 
     # currents
     set text $head
-    append text "vforce forced 0 {vdd/2}
+    append text "vforce forced 0 {vdd/2} ac 1
 rforce xcp.vdum forced 1e15
 bshaped shaped 0 v=pwl(v(vc), [join $shaped {, }])
 rshaped xcp.vdum shaped 1e15
@@ -370,10 +382,24 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
     }
     append text "alter rforce = 1e15\nalter rshaped = 1\nalter vs_icp1 dc = 0\nalter vs_icp0 dc = $vdd\n"
     append text "$sweep[wrdata pump_dn {i(vvc)}]destroy all\n"
-    append text "alter rshaped = 1e15\nalter vs_dn dc = 0\nalter vs_dnb dc = $vdd\n"
+
+    # servo: down current over the dummy's excursion, its lag at 100 MHz, and the dummy's
+    # capacitance with both switches on, where neither source reaches the dummy
+    set idle_mid [lindex $idle_vc 6]
+    append text "alter rshaped = 1e15\nalter rforce = 1\nalter vvc dc = [expr {$vdd / 2}]\nalter vforce dc = $idle_mid\n"
+    append text "dc vforce [expr {$idle_mid - 6 * $servo_step}] [expr {$idle_mid + 6.5 * $servo_step}] $servo_step\n"
+    append text "[wrdata pump_servo {i(vvc)}]destroy all\n"
+    append text "ac lin 1 1e8 1e8\nlet re = real(i(vvc))\nlet im = imag(i(vvc))\necho \"@pump servo \$&re \$&im\"\ndestroy all\n"
+    append text "alter vs_up dc = $vdd\nalter vs_upb dc = 0\n"
+    append text "ac lin 1 1e8 1e8\nlet re = real(i(vforce))\nlet im = imag(i(vforce))\necho \"@pump dummy \$&re \$&im\"\ndestroy all\n"
+    append text "alter vs_up dc = 0\nalter vs_upb dc = $vdd\nalter rforce = 1e15\n"
+
+    # Each hold level is where the held pump's current into vc crosses zero, because the
+    # switches into the string make the current far from linear in vc.
+    append text "alter vs_dn dc = 0\nalter vs_dnb dc = $vdd\n"
     foreach {hold bits} {low {0 1} mid {1 0} high {1 1}} {
         append text "alter vs_hold1 dc = [expr {[lindex $bits 0] ? $vdd : 0}]\nalter vs_hold0 dc = [expr {[lindex $bits 1] ? $vdd : 0}]\n"
-        append text "dc vvc [expr {0.3 * $vdd}] [expr {0.9 * $vdd}] [expr {0.6 * $vdd}]\n[wrdata pump_hold_$hold {i(vvc)}]destroy all\n"
+        append text "dc vvc [expr {0.15 * $vdd}] [expr {0.85 * $vdd + 0.001}] 0.005\n[wrdata pump_hold_$hold {i(vvc)}]destroy all\n"
     }
     append text ".endc\n.end\n"
     spicerun::write_file [file join $::folder pump.sp] $text
@@ -410,29 +436,229 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
         dict set result shape_$side [lmap current $sweep_currents {expr {$current / $middle}}]
     }
     foreach hold {low mid high} {
-        set currents [waveform::column [waveform::read_table [file join $::folder pump_hold_$hold.txt]] i(vvc)]
-        if {[llength $currents] != 2} {
-            error "pump: [llength $currents] points of the $hold hold, 2 expected"
-        }
-        dict set result hold $hold 0.3 [lindex $currents 0]
-        dict set result hold $hold 0.9 [lindex $currents 1]
-    }
-    foreach hold {low mid high} {
-        set i1 [dict get $result hold $hold 0.3]
-        set i2 [dict get $result hold $hold 0.9]
-        set resistance [expr {-(0.6 * $vdd) / ($i2 - $i1)}]
-        if {$resistance <= 0} {
-            error "pump: the $hold hold does not pull vc toward a level"
-        }
-        dict set result level_$hold [expr {0.3 * $vdd + $i1 * $resistance}]
+        set table [waveform::read_table [file join $::folder pump_hold_$hold.txt]]
+        lassign [charge::rest [waveform::column $table v-sweep] [waveform::column $table i(vvc)]] level resistance
+        dict set result level_$hold $level
         dict set result resistance_$hold $resistance
     }
-    puts [format "pump: up %s uA, dn %s uA at vdd/2; hold %.3f %.3f %.3f V through %.0f ohm" \
+
+    # servo
+    set table [waveform::read_table [file join $::folder pump_servo.txt]]
+    set servo [waveform::column $table i(vvc)]
+    if {[llength $servo] != 13} {
+        error "pump: the servo sweep has [llength $servo] points, 13 expected"
+    }
+    set middle [lindex $servo 6]
+    dict set result servo [lmap current $servo {expr {$middle - $current}}]
+    dict set result dummy_offset [expr {$idle_mid - $vdd / 2}]
+    foreach name {servo dummy} {
+        if {![regexp -line "^\\s*@pump $name (\\S+) (\\S+)\\s*\$" $log -> re im]} {
+            error "pump: no $name response in the log"
+        }
+        fit::numbers [list $re $im] "pump $name response"
+        set $name [list $re $im]
+    }
+    dict set result servo_tau [charge::lag_tau -1 {*}$servo 1e8 3]
+    dict set result dummy_c [charge::capacitance {*}$dummy 1e8]
+
+    puts [format "pump: up %s uA, dn %s uA at vdd/2; hold %.4f %.4f %.4f V through %.0f %.0f %.0f ohm" \
         [join [lmap code {0 1 2 3} {format %.1f [expr {[dict get $result up $code] * 1e6}]}] /] \
         [join [lmap code {0 1 2 3} {format %.1f [expr {[dict get $result dn $code] * 1e6}]}] /] \
         [dict get $result level_low] [dict get $result level_mid] [dict get $result level_high] \
-        [dict get $result resistance_mid]]
+        [dict get $result resistance_low] [dict get $result resistance_mid] [dict get $result resistance_high]]
+    puts [format "pump: dummy %.2f pF, idle %.1f mV from vc; servo %s uA at %.0f mV steps, three poles of %.0f ps" \
+        [expr {[dict get $result dummy_c] * 1e12}] [expr {[dict get $result dummy_offset] * 1e3}] \
+        [join [lmap current [dict get $result servo] {format %.1f [expr {$current * 1e6}]}] /] \
+        [expr {$servo_step * 1e3}] [expr {[dict get $result servo_tau] * 1e12}]]
     return $result
+}
+
+# Trains of reference and feedback edges through the detector, pump and filter, each offset
+# after a few cycles of the modulator's alternating history, with the dummy node free
+set train_offsets {-1.5e-9 -1e-9 -0.5e-9 -0.2e-9 0.2e-9 0.5e-9 1e-9 1.5e-9}
+set train_history 2
+set train_swing 0.4e-9
+set train_first 3e-9
+
+# a clock of 40 ps edges, high for half a period from each edge
+proc train_pwl {edges} {
+    global vdd f_ref
+    set high [expr {0.5 / $f_ref}]
+    set points [list 0 0]
+    foreach time $edges {
+        lappend points [expr {$time - 20e-12}] 0 [expr {$time + 20e-12}] {{vdd}}
+        lappend points [expr {$time + $high - 20e-12}] {{vdd}} [expr {$time + $high + 20e-12}] 0
+    }
+    return "pwl([join [lmap point $points {expr {[string is double $point] ? [format %.6g $point] : $point}}]])"
+}
+
+# transistor train: charge per cycle as {nominal offset charge}, and the measured edges
+proc pump_train_transistors {} {
+    global vdd f_ref train_offsets train_history train_swing train_first
+    set period [expr {1 / $f_ref}]
+    set plan [charge::train $train_offsets $train_history $train_swing $period $train_first]
+    set stop [expr {[lindex $plan end 0] + 0.8 * $period}]
+    set text [deck_head "pump train" {sg13g2_buf_1 sg13g2_buf_2}]
+    append text "vsup33 vdd33 0 {vdd33}
+vsup12 vdd12 0 {vdd}
+vbench vbench 0 {vdd}
+vs_ref s_ref 0 [train_pwl [lmap cycle $plan {lindex $cycle 0}]]
+vs_fb s_fb 0 [train_pwl [lmap cycle $plan {lindex $cycle 1}]]
+vs_en s_en 0 pwl(0 0 1n 0 1.04n {vdd})
+xs_ref ref s_ref vbench 0 sg13g2_buf_2
+xs_fb fb s_fb vbench 0 sg13g2_buf_2
+xs_en en s_en vbench 0 sg13g2_buf_1
+[levels {icp1 0 icp0 1 hold1 0 hold0 0}]
+xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+xpfd vdd12 0 ref fb en up upb dn dnb pfd
+xcp vdd12 0 up upb dn dnb ib_cp icp1 icp0 hold1 hold0 pump cp
+vcharge pump vc 0
+xlpf vc 0 lpf
+rib_dac ib_dac 0 70k
+rib_v2i ib_v2i 0 70k
+rib_pre ib_pre 0 70k
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+* vc is set through 1 Mohm, which moves the charge of a cycle by under 0.1 fC
+vset set 0 {vdd/2}
+xrset vc set 0 rhigh w=0.5u l=368u
+.options method=trap reltol=1e-4 rshunt=1e12 noopiter
+.control
+tran 10p [format %.6g $stop] 0 25p
+[wrdata pump_train {v(ref) v(fb) i(vcharge) v(vc) v(xcp.vdum)}].endc
+.end
+"
+    set table [run_deck pump_train $text]
+    return [concat [train_charges $table $plan] [list $plan]]
+}
+
+# charge of each measured cycle of a train run, as {nominal offset charge}
+proc train_charges {table plan} {
+    global vdd f_ref
+    set times [waveform::column $table time]
+    set level [expr {$vdd / 2}]
+    set ref_edges [waveform::crossings $times [waveform::column $table v(ref)] $level rise]
+    set fb_edges [waveform::crossings $times [waveform::column $table v(fb)] $level rise]
+    if {[llength $ref_edges] != [llength $plan] || [llength $fb_edges] != [llength $plan]} {
+        error "pump train: [llength $ref_edges] reference and [llength $fb_edges] feedback edges, [llength $plan] each expected"
+    }
+    set cycles [charge::cycles $times [waveform::column $table i(vcharge)] $ref_edges $fb_edges [expr {1 / $f_ref}]]
+    set points {}
+    foreach cycle $cycles step $plan {
+        lassign $cycle offset charge
+        lassign $step -> -> nominal measured
+        if {abs($offset - $nominal) > 50e-12} {
+            error "pump train: a cycle planned at [format %.0f [expr {$nominal * 1e12}]] ps reads [format %.1f [expr {$offset * 1e12}]] ps at the detector"
+        }
+        if {$measured} {
+            lappend points [list $nominal $offset $charge]
+        }
+    }
+    return [list $points $ref_edges $fb_edges]
+}
+
+# The same train through the model's detector, pump and filter, its edges placed where the
+# transistor run measured them: ref_d 2 ps after the ref crossing and fb_d 10 ps before the
+# fb crossing, as the model's divider and reference give them.
+proc pump_train_model {parameters ref_edges fb_edges plan} {
+    global folder root f_ref
+    set period [expr {1 / $f_ref}]
+    set events {}
+    foreach ref $ref_edges fb $fb_edges {
+        lappend events [list [expr {$ref + 2e-12}] ref 1] [list [expr {$ref + 2e-12 + $period / 2}] ref 0]
+        lappend events [list [expr {$fb - 10e-12}] fb 1] [list [expr {$fb - 10e-12 + $period / 2}] fb 0]
+    }
+    set state [dict create ref 0 fb 0]
+    set lines [list "0 0s 0s"]
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event time name level
+        dict set state $name $level
+        lappend lines [format "%.9e %ss %ss" $time [dict get $state ref] [dict get $state fb]]
+    }
+    spicerun::write_file [file join $folder pump_train_model_stimulus.txt] "[join $lines \n]\n"
+
+    set stop [expr {[lindex $ref_edges end] + 0.8 * $period}]
+    set text "* model pump train\n"
+    dict for {key value} $parameters {
+        append text ".param $key=[model::number $value]\n"
+    }
+    foreach part {pfd pump filter} {
+        append text ".include [file join $root model $part.sp]\n"
+    }
+    append text "
+astimulus \[ref_d fb_d\] train_source
+.model train_source d_source input_file=\"pump_train_model_stimulus.txt\"
+aenable en_d train_high
+.model train_high d_pullup
+xpfd ref_d fb_d en_d up dn up_d dn_d pfd
+vicp1 icp1 0 0
+vicp0 icp0 0 {vdd}
+vhold1 hold1 0 0
+vhold0 hold0 0 0
+xpump up dn icp1 icp0 hold1 hold0 pump pump
+vcharge pump vc 0
+xfilter vc zero filter
+vset set 0 {vdd/2}
+rset vc set 1meg
+.options method=trap
+.control
+tran 5p [format %.6g $stop] 0 10p
+[wrdata pump_train_model {v(up) v(dn) i(vcharge) v(vc) v(xpump.dummy)}].endc
+.end
+"
+    set table [run_deck pump_train_model $text]
+    set cycles [charge::cycles [waveform::column $table time] [waveform::column $table i(vcharge)] \
+        $ref_edges $fb_edges $period]
+    set points {}
+    foreach cycle $cycles step $plan {
+        if {[lindex $step 3]} {
+            lappend points [list [lindex $step 2] {*}$cycle]
+        }
+    }
+    return $points
+}
+
+# The servo's lag is fitted on the trains: its three poles take the time constant at which
+# the model gives the transistors' charge at the longest dn-alone time. The small-signal
+# lag at 100 MHz was about twice as long at tt, and gave half the added charge there.
+proc pump_train {parameters} {
+    global folder corner_name train_offsets
+    lassign [pump_train_transistors] transistors ref_edges fb_edges plan
+    set longest [lindex [lsort -real $train_offsets] 0]
+    set target [lindex [charge::at $transistors $longest] 2]
+    set guess [dict get $parameters cp_servo_tau]
+    set tau [charge::solve [list pump_train_charge $parameters $ref_edges $fb_edges $plan $longest] \
+        [expr {$guess / 10}] [expr {$guess * 3}] $target 1.03]
+    dict set parameters cp_servo_tau $tau
+    puts [format "pump train: servo poles of %.0f ps give the transistors' charge at %+.1f ns (%.0f ps at 100 MHz)" \
+        [expr {$tau * 1e12}] [expr {$longest * 1e9}] [expr {$guess * 1e12}]]
+    set model [pump_train_model $parameters $ref_edges $fb_edges $plan]
+
+    set lines [list "# written by benches/model.tcl (bench model) at corner $corner_name: charge per reference cycle, transistors (schematic) and model" \
+        "nominal_ns offset_ns transistors_fc model_fc"]
+    foreach point $transistors other $model {
+        lassign $point nominal offset charge
+        lappend lines [format "%.2f %.4f %.3f %.3f" [expr {$nominal * 1e9}] [expr {$offset * 1e9}] \
+            [expr {$charge * 1e15}] [expr {[lindex $other 2] * 1e15}]]
+        puts [format "pump train at %+.1f ns (fb - ref %+.1f ps): transistors %+.2f fC, model %+.2f fC" \
+            [expr {$nominal * 1e9}] [expr {$offset * 1e12}] [expr {$charge * 1e15}] [expr {[lindex $other 2] * 1e15}]]
+    }
+    spicerun::write_file [file join $folder pump_charge.txt] "[join $lines \n]\n"
+    lassign [charge::difference $transistors $model] at difference
+    lassign [charge::linearity $transistors] worst linearity
+    lassign [charge::linearity $model] model_worst model_linearity
+    puts [format "pump train: largest difference at %+.1f ns; transistors' linearity worst at %+.1f ns, the model's %.2f %% at %+.1f ns" \
+        [expr {$at * 1e9}] [expr {$worst * 1e9}] $model_linearity [expr {$model_worst * 1e9}]]
+    puts [format "pump_model_pct = %.2f" $difference]
+    puts [format "pump_linearity_pct = %.2f" $linearity]
+    return $tau
+}
+
+proc pump_train_charge {parameters ref_edges fb_edges plan nominal tau} {
+    dict set parameters cp_servo_tau $tau
+    return [lindex [charge::at [pump_train_model $parameters $ref_edges $fb_edges $plan] $nominal] 2]
 }
 
 # filter admittance at 10 kHz and 100 MHz, about vdd/2
@@ -593,9 +819,22 @@ proc common_parameters {} {
         lappend names cp_hold_$hold
     }
     dict set parameters cp_hold_r [dict get $pump resistance_mid]
-    lappend names cp_hold_r
-    lappend groups "pump with up or dn held and with each hold code, run pump" $names
+    dict set parameters cp_hold_r_low [dict get $pump resistance_low]
+    dict set parameters cp_hold_r_high [dict get $pump resistance_high]
+    lappend names cp_hold_r cp_hold_r_low cp_hold_r_high
+    dict set parameters cp_servo_step $::servo_step
+    lappend names cp_servo_step
+    foreach {name key} {cp_dum_c dummy_c cp_dum_offset dummy_offset} {
+        dict set parameters $name [dict get $pump $key]
+        lappend names $name
+    }
+    foreach point [lsearch -all [dict get $pump servo] *] value [dict get $pump servo] {
+        dict set parameters [format cp_servo_%02d $point] $value
+        lappend names [format cp_servo_%02d $point]
+    }
+    lappend groups "pump with up or dn held, the dummy forced, and with each hold code, run pump" $names
     cpu_note pump $before
+
 
     set before [model::cpu_seconds]
     lassign [dict values [filter_values]] r c1 c2
@@ -604,6 +843,12 @@ proc common_parameters {} {
     dict set parameters lpf_c2 $c2
     lappend groups "loop filter at 10 kHz and 100 MHz, run filter" {lpf_r lpf_c1 lpf_c2}
     cpu_note filter $before
+
+    set before [model::cpu_seconds]
+    dict set parameters cp_servo_tau [dict get $pump servo_tau]
+    dict set parameters cp_servo_tau [pump_train $parameters]
+    lappend groups "servo lag of the pump model on trains of edges through pfd, cp and lpf, runs pump_train and pump_train_model" {cp_servo_tau}
+    cpu_note "pump trains" $before
     return [list $parameters $groups]
 }
 

@@ -14,12 +14,13 @@ namespace eval ::model {
         div_fdiv_delay div_wclk_delay
         pfd_up_delay pfd_dn_delay pfd_up_end pfd_dn_end pfd_set_skew
         cp_up_0 cp_up_1 cp_up_2 cp_up_3 cp_dn_0 cp_dn_1 cp_dn_2 cp_dn_3
-        cp_hold_low cp_hold_mid cp_hold_high cp_hold_r
+        cp_hold_low cp_hold_mid cp_hold_high cp_hold_r cp_hold_r_low cp_hold_r_high
+        cp_dum_c cp_dum_offset cp_servo_step cp_servo_tau
         lpf_r lpf_c1 lpf_c2
         ldo_delay ldo_ramp ldo_vout ldo_pg_level
     }
     for {set point 0} {$point <= 12} {incr point} {
-        lappend required [format cp_up_shape_%02d $point] [format cp_dn_shape_%02d $point]
+        lappend required [format cp_up_shape_%02d $point] [format cp_dn_shape_%02d $point] [format cp_servo_%02d $point]
     }
 
     # pins of the logic's co-simulation wrapper, in port order, buses msb first
@@ -80,6 +81,20 @@ proc ::model::read_parameters {path} {
         dict set parameters pfd_dn_end $end
         dict set parameters pfd_set_skew [expr {[dict get $parameters pfd_up_delay] - [dict get $parameters pfd_dn_delay]}]
         set parameters [dict remove $parameters pfd_reset_delay]
+    }
+
+    # Sets written before the pump had its dummy node read as a pump without the servo, each
+    # hold level through the one resistance that they give.
+    if {![dict exists $parameters cp_dum_c] && [dict exists $parameters cp_hold_r]} {
+        foreach {name value} {cp_dum_c 4e-12 cp_dum_offset 0 cp_servo_step 0.025 cp_servo_tau 1e-10} {
+            dict set parameters $name $value
+        }
+        for {set point 0} {$point <= 12} {incr point} {
+            dict set parameters [format cp_servo_%02d $point] 0
+        }
+        foreach name {cp_hold_r_low cp_hold_r_high} {
+            dict set parameters $name [dict get $parameters cp_hold_r]
+        }
     }
     check_parameters $parameters $path
     return $parameters
