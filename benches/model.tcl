@@ -4,7 +4,7 @@ foreach script {spicerun waveform bands fit loopgain settling charge} {
 }
 source [file join $root model model.tcl]
 
-# bench model by default; --loop for the bench loop; --word and --icp for recorded runs
+# bench model by default; --loop for the bench loop; --word, --icp and --start_error for recorded runs
 set loop 0
 set word 24.37
 set icp 1
@@ -14,10 +14,10 @@ proc read_options {arguments} {
         set key [lindex $arguments $index]
         if {$key eq "--loop"} {
             set loop 1
-        } elseif {$key in {--word --icp} && $index + 1 < [llength $arguments]} {
+        } elseif {$key in {--word --icp --start_error} && $index + 1 < [llength $arguments]} {
             set [string range $key 2 end] [lindex $arguments [incr index]]
         } else {
-            puts stderr "usage: tclsh benches/model.tcl ?--loop? ?--word W? ?--icp CODE?"
+            puts stderr "usage: tclsh benches/model.tcl ?--loop? ?--word W? ?--icp CODE? ?--start_error SECONDS?"
             exit 2
         }
     }
@@ -1080,7 +1080,7 @@ proc loop_runs {parameters groups} {
     set runs [file join $folder model_runs]
     set osdi [model::build_oscillator $runs]
     set mash [model::build_logic $runs mash2_cosim [list [file join $root rtl mash2.sv] [file join $root benches mash2_cosim.sv]]]
-    set lead [expr {2 * $::tloop::pfd_lead + $start_error}]
+    set lead [expr {2 * $::tloop::pfd_lead + max($start_error, 0)}]
     set transistor_index [dict get [tloop::placement $corner $word $band [dict get $start vc] $start_error] index]
     set sample 0
     for {set trial 0} {$trial < 3} {incr trial} {
@@ -1104,12 +1104,13 @@ proc loop_runs {parameters groups} {
     }
     puts "model compares from its fdiv edge $index with the modulator started at sample $sample, the transistors from their edge $transistor_index"
     set ref_delay [expr {[lindex $all_edges $index] - $start_error}]
-    set pfd_start [expr {$ref_delay - $::tloop::pfd_lead}]
+    set pfd_start [expr {min($ref_delay, [lindex $all_edges $index]) - $::tloop::pfd_lead}]
 
     # settling run: oscillator and dividers from the model, the rest as transistors
     set before [model::cpu_seconds]
     set stop [expr {$ref_delay + ($cycles - 0.5) / $f_ref}]
-    if {[llength [lmap edge $all_edges {expr {$edge > $pfd_start && $edge < $ref_delay ? $edge : [continue]}}]]} {
+    set first [expr {min($ref_delay, [lindex $all_edges $index])}]
+    if {[llength [lmap edge $all_edges {expr {$edge > $pfd_start && $edge < $first ? $edge : [continue]}}]]} {
         error "settling run: an fdiv edge falls between the detector's enable and the first reference edge"
     }
     model::deck $runs settling $parameters -logic $mash -wrapper mash -stop $stop -band $band -vc $vc \
@@ -1155,7 +1156,7 @@ proc loop_runs {parameters groups} {
             puts "the model's moduli {$model_moduli} are not the transistors' {[dict get $transistor moduli]}, so the two runs did not start the same way and step_err_pct is not given"
             set failed 1
         } else {
-            puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] $start_error]]
+            puts [format "step_err_pct = %.2f" [settling::difference $model_errors [dict get $transistor errors] [expr {abs($start_error)}]]]
         }
     }
     cpu_note "ten transistor cycles (tloop::run)" $before
