@@ -83,14 +83,14 @@ proc ::model::read_parameters {path} {
         set parameters [dict remove $parameters pfd_reset_delay]
     }
 
-    # Sets written before the pump had its dummy node read as a pump without the servo, each
-    # hold level through the one resistance that they give.
+    # Sets written before the pump had its dummy node get the dummy and a linear servo of the
+    # tt fit, and each hold level through the one resistance that they give.
     if {![dict exists $parameters cp_dum_c] && [dict exists $parameters cp_hold_r]} {
-        foreach {name value} {cp_dum_c 4e-12 cp_dum_offset 0 cp_servo_step 0.025 cp_servo_tau 1e-10} {
+        foreach {name value} {cp_dum_c 4.3e-12 cp_dum_offset 0 cp_servo_step 0.025 cp_servo_tau 2.25e-10} {
             dict set parameters $name $value
         }
         for {set point 0} {$point <= 12} {incr point} {
-            dict set parameters [format cp_servo_%02d $point] 0
+            dict set parameters [format cp_servo_%02d $point] [expr {1.2e-3 * ($point - 6) * 0.025}]
         }
         foreach name {cp_hold_r_low cp_hold_r_high} {
             dict set parameters $name [dict get $parameters cp_hold_r]

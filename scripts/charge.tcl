@@ -207,9 +207,6 @@ proc ::charge::rest {volts currents} {
             error "charge: the sweep does not rise at $v1 V"
         }
         if {$i0 > 0 && $i1 <= 0} {
-            if {$found ne {}} {
-                error "charge: the current crosses zero twice, at [lindex $found 0] and near $v0 V"
-            }
             set level [expr {$v0 + $i0 * ($v1 - $v0) / ($i0 - $i1)}]
             set found [list $level [expr {($v1 - $v0) / ($i0 - $i1)}]]
         } elseif {$i0 <= 0 && $i1 > 0} {

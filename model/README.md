@@ -11,7 +11,7 @@ settling run and as the reference for the transistor loop.
 | oscillator and prescaler | `vco.va` | phase integrator `phase = idt(f(band, vc))`, with `pout` at a quarter of the rate and at a fifth while `step` is high; `out` with the buffer's duty cycle; draws `osc_idd` from `vdd27` and runs once `vdd27` is up |
 | divider | `divider.sp` | XSPICE copy of the two 2/3 cells and `divctl`, gate for gate |
 | detector | `pfd.sp` | two XSPICE flops, cleared once both are set, with output buffers that place the edges of up and dn as the transistor detector does |
-| pump | `pump.sp` | up and down currents of the code, each scaled by its shape over vc; hold levels through `cp_hold_r` |
+| pump | `pump.sp` | up and down currents of the code, each scaled by its shape over vc; a dummy node that takes the source not switched to vc, and a servo that adds to the down current from the dummy's distance to vc; each hold level through its own resistance |
 | filter | `filter.sp` | R, C1 and C2 |
 | regulator | `regulator.sp` | `vdd27` ramps to `ldo_vout` over `ldo_ramp`, starting `ldo_delay` after `ldo_en`; `pg` above `ldo_pg_level` |
 | logic | the wrapper | the RTL through `d_cosim` in Icarus |
@@ -25,6 +25,38 @@ geometric and the gain is proportional to the frequency, so the bands between ar
 in log frequency, and each band gets the quadratic through its three points. A band measured
 at two vc only gets the exponential through them, kept as its quadratic (the third-order term
 is below 2e-4 of the frequency over the range).
+
+The pump carries the transistor pump's dummy branch. While only dn is on, the up current
+charges the dummy node (`cp_dum_c`), and while only up is on, the down current discharges it.
+The servo then moves the down current by `cp_servo_NN`, read at the dummy's distance from vc
+less its idle offset `cp_dum_offset`, on a grid of `cp_servo_step` (entry 06 at zero), through
+three equal poles of `cp_servo_tau`. While the pump is held, no source reaches the dummy, and
+1 MOhm ties it to vc. The down current is
+
+    i_dn = max(0, i_dn,code + i_servo) * shape_dn(vc),    C_dum dv_dum/dt = (1 - up) i_up - (1 - dn) i_dn
+
+with up and dn the switch levels from 0 to 1. The extra down current grows with the time that
+dn alone is on, so the charge per cycle with fb leading grows faster than with ref leading.
+The bench measures `cp_servo_NN` with dn on and the dummy forced, and `cp_dum_c` with both
+switches on, where neither source reaches the dummy. The small-signal lag of the servo at
+100 MHz fits three poles, but a ramp of the dummy is followed sooner than that lag gives, so
+`cp_servo_tau` is fitted on the trains below.
+
+The trains drive the detector, pump and filter (transistors, biased from the bandgap) with
+reference and feedback edges at offsets of -1.5, -1, -0.5, -0.2, +0.2, +0.5, +1 and +1.5 ns,
+each after two cycles of +-0.4 ns of alternating sign, the last opposite to it. The net charge
+of each reference cycle is taken over the cycle from a quarter period before its reference edge.
+The same edges then drive the model's detector, pump and filter, and `cp_servo_tau` is the one
+at which the model gives the transistors' charge at -1.5 ns. The bench prints the largest
+difference of the two curves (`pump_model_pct`) and the largest distance of the transistors'
+curve from the straight line through its -1 and +1 ns points (`pump_linearity_pct`), both in %
+of the mean size of the transistors' charge at -1 and +1 ns, and writes the curves as
+`pump_charge.txt`, which `scripts/plot_charge.tcl` draws.
+
+The detector's up and dn times (`pfd_up_delay` to `pfd_dn_end`) are taken where each switch's
+gate crosses its complement's (up and upb, dn and dnb), which is where the pump steers its
+source. At the crossings of up and dn at vdd/2 the up pulse is about 190 ps shorter than dn at
+zero offset at tt, which put 19 fC of down charge into every cycle of the model.
 
 A stepped prescaler cycle must take exactly one oscillator cycle more. In the model the
 prescaler's rate falls to a fifth of the oscillator's while `step` is high, and is linear in
@@ -55,18 +87,24 @@ that the bench wrote at each corner from the schematic, kept as fixed inputs.
 | `osc_duty`, `osc_duty_slope` | `out` high share at 2.5 GHz, and its change per GHz | same run |
 | `osc_idd` | current from `vdd27` | same run |
 | `div_fdiv_delay`, `div_wclk_delay` | `pout` rising to fdiv and wclk rising | divider chain on a `pout` source |
-| `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn | detector and pump |
-| `pfd_up_end`, `pfd_dn_end` | up and dn fall after the fb edge that ends a cycle led by ref | same run |
+| `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn, each where the switch's gate crosses its complement's | detector and pump |
+| `pfd_up_end`, `pfd_dn_end` | up and dn end after the fb edge that ends a cycle led by ref | same run |
 | `pfd_set_skew` | ref's flop sets this much later than fb's, from the ends of a cycle led by fb | same run |
+| `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held, the dummy held at its idle level |
+| `cp_up_shape_00`..`12`, `cp_dn_shape_00`..`12` | current at vc = j vdd/12 over the current at vdd/2, default code | same run |
+| `cp_hold_low`, `cp_hold_mid`, `cp_hold_high` | hold levels, where the held pump's current into vc crosses zero over a sweep of vc | same run |
+| `cp_hold_r_low`, `cp_hold_r`, `cp_hold_r_high` | resistance of the low, middle and high hold at its level | same run |
+| `cp_dum_c` | capacitance of the dummy node at 100 MHz | pump with both switches on |
+| `cp_dum_offset` | idle level of the dummy less vc, at vc = vdd/2 | pump with up and dn off |
+| `cp_servo_00`..`12`, `cp_servo_step` | added down current at `cp_servo_step` (V) apart, entry 06 at the idle level, dn on, default code | pump with dn on and the dummy forced |
+| `cp_servo_tau` | time constant of each of the servo's three poles | trains of edges through detector, pump and filter, against the model |
+| `lpf_r`, `lpf_c1`, `lpf_c2` | filter | small-signal run of `lpf` |
+| `ldo_delay`, `ldo_ramp`, `ldo_vout`, `ldo_pg_level` | regulator start after `en` | bandgap and regulator |
 
 A set that gives `pfd_reset_delay` in place of the three detector ends, as the first sets did,
 reads as a detector whose up and dn both end `pfd_reset_delay` after the later of the two
-rose.
-| `cp_up_0`..`cp_up_3`, `cp_dn_0`..`cp_dn_3` | currents of codes 0 to 3 at vc = vdd/2 | pump with up or dn held, the dummy held at its idle level |
-| `cp_up_shape_00`..`12`, `cp_dn_shape_00`..`12` | current at vc = j vdd/12 over the current at vdd/2, default code | same run |
-| `cp_hold_low`, `cp_hold_mid`, `cp_hold_high`, `cp_hold_r` | hold levels and their source resistance | same run |
-| `lpf_r`, `lpf_c1`, `lpf_c2` | filter | small-signal run of `lpf` |
-| `ldo_delay`, `ldo_ramp`, `ldo_vout`, `ldo_pg_level` | regulator start after `en` | bandgap and regulator |
+rose. A set without `cp_dum_c` gets the dummy and servo of the tt fit (4.3 pF, 1.2 mS over the
+whole grid, 225 ps) and `cp_hold_r` for every hold level.
 
 ## Building and running a deck
 
