@@ -56,9 +56,11 @@ bup_current up_current 0 v=v(up_mid)*v(up_shape)
 bdn_current dn_current 0 v=max(0, v(dn_mid) + v(lag3))*v(dn_shape)
 
 * dummy node, tied to vc through 1 Mohm while held, when no source reaches it
+* 1 Gohm to vc keeps the operating point solvable where the servo's table is flat.
 bdummy 0 dummy i=(1 - v(held))*((1 - v(source))*v(up_current) - (1 - v(sink))*v(dn_current))
 + + v(held)*(v(vc) - v(dummy))/1e6
 cdummy dummy 0 {cp_dum_c}
+rdummy dummy vc 1e9
 
 bpump 0 vc i=(1 - v(held))*(v(source)*v(up_current) - v(sink)*v(dn_current))
 + + v(held)*(v(level) - v(vc))/v(hold_r)
