@@ -534,6 +534,16 @@ tran 10p [format %.6g $stop] 0 25p
     return [concat [train_charges $table $plan] [list $plan]]
 }
 
+# A train that left mid range would be read at another current.
+proc drift_check {table run} {
+    global vdd
+    foreach value [waveform::column $table v(vc)] {
+        if {abs($value - $vdd / 2) > 0.05} {
+            error "pump train ($run): vc reached [format %.3f $value] V, more than 50 mV from vdd/2"
+        }
+    }
+}
+
 # charge of each measured cycle of a train run, as {nominal offset charge}
 proc train_charges {table plan} {
     global vdd f_ref
@@ -544,6 +554,7 @@ proc train_charges {table plan} {
     if {[llength $ref_edges] != [llength $plan] || [llength $fb_edges] != [llength $plan]} {
         error "pump train: [llength $ref_edges] reference and [llength $fb_edges] feedback edges, [llength $plan] each expected"
     }
+    drift_check $table transistors
     set cycles [charge::cycles $times [waveform::column $table i(vcharge)] $ref_edges $fb_edges [expr {1 / $f_ref}]]
     set points {}
     foreach cycle $cycles step $plan {
@@ -609,6 +620,7 @@ tran 5p [format %.6g $stop] 0 10p
 .end
 "
     set table [run_deck pump_train_model $text]
+    drift_check $table model
     set cycles [charge::cycles [waveform::column $table time] [waveform::column $table i(vcharge)] \
         $ref_edges $fb_edges $period]
     set points {}
@@ -636,7 +648,7 @@ proc pump_train {parameters} {
         [expr {$tau * 1e12}] [expr {$longest * 1e9}] [expr {$guess * 1e12}]]
     set model [pump_train_model $parameters $ref_edges $fb_edges $plan]
 
-    set lines [list "# written by benches/model.tcl (bench model) at corner $corner_name: charge per reference cycle, transistors (schematic) and model" \
+    set lines [list "# written by benches/model.tcl (bench $::bench) at corner $corner_name: charge per reference cycle, transistors (schematic) and model" \
         "nominal_ns offset_ns transistors_fc model_fc"]
     foreach point $transistors other $model {
         lassign $point nominal offset charge
@@ -834,7 +846,6 @@ proc common_parameters {} {
     }
     lappend groups "pump with up or dn held, the dummy forced, and with each hold code, run pump" $names
     cpu_note pump $before
-
 
     set before [model::cpu_seconds]
     lassign [dict values [filter_values]] r c1 c2
