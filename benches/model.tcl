@@ -9,7 +9,7 @@ set loop 0
 set word 24.37
 set icp 1
 proc read_options {arguments} {
-    global loop word icp
+    global loop word icp start_error
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set key [lindex $arguments $index]
         if {$key eq "--loop"} {
