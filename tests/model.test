@@ -96,4 +96,19 @@ test read-old-detector {a set with one reset delay reads as both ends after the 
     lmap name {pfd_up_end pfd_dn_end pfd_set_skew} {format %.0f [expr {[dict get $parameters $name] * 1e12}]}
 } -result {300 300 50}
 
+test read-old-pump {a set without the dummy gets a servo of 1.2 mS and one hold resistance} -body {
+    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    list [format %.1f [expr {([dict get $parameters cp_servo_07] - [dict get $parameters cp_servo_05]) / 0.05 * 1e3}]] \
+        [expr {[dict get $parameters cp_hold_r_low] == [dict get $parameters cp_hold_r]}] \
+        [expr {[dict get $parameters cp_hold_r_high] == [dict get $parameters cp_hold_r]}]
+} -result {1.2 1 1}
+
+test read-pump-part {a set with the dummy but without its servo fails} -body {
+    set handle [open [file join $cases model_tt.txt]]
+    set text [read $handle]
+    close $handle
+    set path [makeFile "$text\ncp_dum_c = 4e-12\n" model_pump_part.txt]
+    model::read_parameters $path
+} -returnCodes error -match glob -result {*has no cp_hold_r_low*}
+
 cleanupTests

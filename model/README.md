@@ -39,8 +39,9 @@ with up and dn the switch levels from 0 to 1. The extra down current grows with 
 dn alone is on, so the charge per cycle with fb leading grows faster than with ref leading.
 The bench measures `cp_servo_NN` with dn on and the dummy forced, and `cp_dum_c` with both
 switches on, where neither source reaches the dummy. The small-signal lag of the servo at
-100 MHz fits three poles, but a ramp of the dummy is followed sooner than that lag gives, so
-`cp_servo_tau` is fitted on the trains below.
+100 MHz fits three poles, but in the trains below the added down current comes sooner than that
+lag gives (366 ps from 100 MHz against 225 ps fitted, at tt), so `cp_servo_tau` is fitted on
+the trains.
 
 The trains drive the detector, pump and filter (transistors, biased from the bandgap) with
 reference and feedback edges at offsets of -1.5, -1, -0.5, -0.2, +0.2, +0.5, +1 and +1.5 ns,
@@ -51,7 +52,11 @@ at which the model gives the transistors' charge at -1.5 ns. The bench prints th
 difference of the two curves (`pump_model_pct`) and the largest distance of the transistors'
 curve from the straight line through its -1 and +1 ns points (`pump_linearity_pct`), both in %
 of the mean size of the transistors' charge at -1 and +1 ns, and writes the curves as
-`pump_charge.txt`, which `scripts/plot_charge.tcl` draws.
+`pump_charge.txt`, which `scripts/plot_charge.tcl` draws:
+
+    tclsh scripts/plot_charge.tcl doc/plots/pump_charge.png build/signoff/ortus/spec/model/tt ...
+
+![Charge per cycle against offset](../doc/plots/pump_charge.png)
 
 The detector's up and dn times (`pfd_up_delay` to `pfd_dn_end`) are taken where each switch's
 gate crosses its complement's (up and upb, dn and dnb), which is where the pump steers its
