@@ -1147,7 +1147,7 @@ proc loop_runs {parameters groups} {
     count_check $table [dict get $parameters div_fdiv_delay]
     set model_errors [phase_errors $table fdiv]
     set fb_edges [waveform::crossings [waveform::column $table time] [waveform::column $table v(fdiv)] [expr {$vdd / 2}] rise]
-    set fb_edges [lmap edge $fb_edges {expr {$edge > $ref_delay ? $edge : [continue]}}]
+    set fb_edges [lmap edge $fb_edges {expr {$edge > $ref_delay - 0.5 / $f_ref ? $edge : [continue]}}]
     set model_moduli [lrange [tloop::moduli $table $fb_edges $vdd] 0 9]
     puts "ten cycles, model (ps): [lmap error $model_errors {format %.0f [expr {$error * 1e12}]}]"
     cpu_note "ten model cycles" $before
