@@ -31,6 +31,14 @@ spicerun::spiceinit $folder
 
 # the middle is the pump's middle hold level, half of vdd12
 set vc_of [dict create lo $vc_margin mid [expr {$vdd / 2.0}] hi [expr {$vdd - $vc_margin}] review $review_vc]
+set supply_of [dict create lo $vdd mid $vdd hi $vdd review $vdd]
+
+# the same three control voltages with vdd12 5 % low, as sides of their own
+set droop [expr {0.95 * $vdd}]
+foreach side {lo mid hi} value [list $vc_margin [expr {$droop / 2.0}] [expr {$droop - $vc_margin}]] {
+    dict set vc_of ${side}_droop $value
+    dict set supply_of ${side}_droop $droop
+}
 set review_side [expr {abs([dict get $vc_of hi] - $review_vc) < 1e-6 ? "hi" : "review"}]
 
 # npn collector and emitter nets of one cell, as seen from the bench
@@ -135,14 +143,17 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a shunt on every node lets the cold operating point converge without a singular-matrix
 * warning in the first Newton pass
-.options method=trap rshunt=RSHUNT OPITER
+* KLU in place of the default sparse solver halves the cost of a point (3500 equations) and gives
+* the same nodes within 20 nV
+.options method=trap rshunt=RSHUNT OPITER klu
 "
 
 proc set_point {band side temperature} {
-    global vdd vc_of
-    set text {}
+    global vc_of supply_of
+    set supply [dict get $supply_of $side]
+    set text "alter vlogic dc = $supply\nalter vs_en dc = $supply\n"
     foreach bit {0 1 2 3} {
-        append text "alter vs_b$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
+        append text "alter vs_b$bit dc = [expr {($band >> $bit) & 1 ? $supply : 0}]\n"
     }
     append text "alter vvc dc = [dict get $vc_of $side]\noption temp=$temperature\n"
 }
@@ -260,11 +271,12 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
     if {![file exists $path]} {
         error $message
     }
+    set text [bands::drop_stepping_warnings [spicerun::read_file $path]]
     set kept {}
     set failed {}
     set stretch {}
     set current {}
-    foreach line [split [spicerun::read_file $path] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^@begin (.*)$} $line -> next]} {
             set reason [expr {$current eq {} ? {} : [stretch_failure $stretch]}]
             if {$reason ne {}} {
@@ -289,7 +301,11 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
             error $message
         }
     }
+    # a run whose only complaint was a singular matrix inside a stepping that completed passes
     if {$failed eq {}} {
+        if {[regexp {: Warning: singular matrix} $message] && [regexp -line {^@begin end$} $kept]} {
+            return [list $kept {}]
+        }
         error $message
     }
     return [list $kept $failed]
@@ -319,62 +335,42 @@ proc stretch_failure {stretch} {
 # Points of one deck, with up to two more runs for those that found no operating point,
 # stopped on a time step (at finer steps), ended short of edges (sized for a slower
 # oscillator), were still settling, or ran faster than their guess allowed for (at steps from
-# the measured frequency). Every other run shunts the nodes with 1 Gohm in place of 1 Tohm,
-# because gmin and source stepping from zero at 125 C end in a NaN in the hbt self-heating
-# at a few band codes, and which codes fail moves with the shunt. 1 Gohm draws at most 3.3 nA
-# a node.
-proc measure {name points probes seeds} {
-    if {[catch {run_deck $name $points $probes $seeds} outcome]} {
-        if {![regexp {Transient op failed|operating point could not} $outcome]} {
+# the measured frequency). The nodes carry 1 Tohm shunts. Only a failed operating point takes
+# 1 Gohm in their place, because gmin and source stepping from zero at 125 C end in a NaN in the
+# hbt self-heating at a few band codes, and which codes fail moves with the shunt. 1 Gohm draws
+# at most 3.3 nA a node. Every other retry keeps its shunt.
+proc measure {name points probes seeds {shunt 1e12}} {
+    if {[catch {run_deck $name $points $probes $seeds 1 $shunt} outcome]} {
+        if {$shunt <= 1e9 || ![regexp {Transient op failed|operating point could not} $outcome]} {
             error $outcome
         }
         puts "run again with 1 Gohm shunts: $name"
-        set outcome [run_deck ${name}_shunt $points $probes $seeds 1 1e9]
+        set shunt 1e9
+        set outcome [run_deck ${name}_shunt $points $probes $seeds 1 $shunt]
     }
     lassign $outcome log failed
-    set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
-    set done {}
-    foreach point $points {
-        if {[lrange $point 0 2] ni $redo} {
-            lappend done $point
-        }
-    }
-    set result [read_results $log $done $probes]
-    foreach fine {1.5 2.0} suffix {again third} shunt {1e9 1e12} {
-        set again {}
-        foreach entry $failed {
-            lassign $entry point reason
-            lassign $point band side temperature guess
-            if {$reason eq "short"} {
-                lappend again [list $band $side $temperature [expr {0.7 * $guess}]]
-            } elseif {$reason eq "op"} {
-                lappend again [list $band $side $temperature $guess]
-            } else {
-                lappend again [list $band $side $temperature $guess $fine]
-            }
-        }
-        dict for {key retry} [dict get $result coarse] {
-            lappend again [list {*}$key {*}$retry]
-        }
+    set result [deck_results $log $points $failed $probes $shunt]
+    set failed [lmap entry $failed {list {*}$entry $shunt}]
+    foreach fine {1.5 2.0} suffix {again third} {
+        set coarse [dict get $result coarse]
         dict set result coarse {}
+        set again [bands::retry $failed [dict values $coarse] $fine]
         if {$again eq {}} {
             return $result
         }
-        puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
-        lassign [run_deck ${name}_$suffix $again {} $seeds 0 $shunt] log failed
-        set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
-        set done {}
-        foreach point $again {
-            if {[lrange $point 0 2] ni $redo} {
-                lappend done $point
+        set failed {}
+        foreach shunt [lsort -unique -real [lmap entry $again {lindex $entry 0}]] {
+            set group [lmap entry $again {expr {[lindex $entry 0] == $shunt ? [lindex $entry 1] : [continue]}}]
+            set deck ${name}_$suffix[expr {$shunt < 1e12 ? "_shunt" : ""}]
+            puts "run again: [join [lmap point $group {lrange $point 0 2}] {, }]"
+            lassign [run_deck $deck $group {} $seeds 0 $shunt] log group_failed
+            set second [deck_results $log $group $group_failed {} $shunt]
+            set result [merge $result $second]
+            dict for {key entry} [dict get $second coarse] {
+                dict set result coarse $key $entry
             }
+            lappend failed {*}[lmap entry $group_failed {list {*}$entry $shunt}]
         }
-        if {$done eq {}} {
-            continue
-        }
-        set second [read_results $log $done {}]
-        set result [merge $result $second]
-        dict set result coarse [dict get $second coarse]
     }
     if {$failed ne {}} {
         error "band [lrange [lindex $failed 0 0] 0 2] failed three times ([lindex $failed 0 1])"
@@ -385,11 +381,29 @@ proc measure {name points probes seeds} {
     return $result
 }
 
+# results of the points of a deck that did not fail, each with the shunt it ran with; the
+# coarse entries come back as {key guess fine shunt}
+proc deck_results {log points failed probes shunt} {
+    set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
+    set done [lmap point $points {expr {[lrange $point 0 2] in $redo ? [continue] : $point}}]
+    if {$done eq {} && $probes eq {}} {
+        return [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
+    }
+    set result [read_results $log $done $probes]
+    dict for {key value} [dict get $result frequency] {
+        dict set result shunt $key $shunt
+    }
+    dict for {key retry} [dict get $result coarse] {
+        dict set result coarse $key [list $key {*}$retry $shunt]
+    }
+    return $result
+}
+
 # results of a deck: frequencies (Hz), swings, currents by {band side temperature}, the
 # largest vce, and the ring's loop gain by temperature
 proc read_results {log points probes} {
     global span settle_limit swing_floor steps_per_cycle folder
-    set result [dict create frequency {} swing {} current {} vce {} gain {} pulse {} coarse {}]
+    set result [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
     foreach line [split $log \n] {
         if {[regexp {^@vce \S+ (\S+) (\S+)$} $line -> device_name value]} {
             if {![string is double -strict $value]} {
@@ -496,7 +510,7 @@ proc seeds_for {temperature name} {
 }
 
 proc merge {into from} {
-    foreach kind {frequency swing current vce gain pulse} {
+    foreach kind {frequency swing current vce gain pulse shunt} {
         dict for {key value} [dict get $from $kind] {
             if {$kind eq "vce" && [dict exists $into vce $key] && [dict get $into vce $key] > $value} {
                 continue
@@ -513,7 +527,7 @@ proc merge {into from} {
 set anchor_margins {1.15 0.85}
 set point_margins {1.05 0.93}
 set tuning [dict get {tt 1.2 ss 1.15 ff 1.26} [dict get $corner process]]
-set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} coarse {}]
+set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
 proc probe {temperature} {
     global results
     set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {}]]
@@ -534,12 +548,16 @@ proc guess {band side temperature} {
     return [expr {$low * pow($ratio, $band) * pow($tuning, [lindex $share 1])}]
 }
 
-# the lower and upper bands each start from their own seed, with the probe's point as anchor
-proc half_plan {temperature sides half} {
+# The lower and upper bands each start from their own seed, with the probe's point as anchor.
+# The edge sides are run only at the bands in edge_bands.
+proc half_plan {temperature sides half {edge_sides {}} {edge_bands {}}} {
     set anchor [expr {$half ? {12 mid} : [list 0 [lindex $sides 0]]}]
+    if {$anchor ni [lmap side $sides {list [lindex $anchor 0] $side}]} {
+        set anchor [list [lindex $anchor 0] [lindex $sides 0]]
+    }
     set points [list [list {*}$anchor $temperature [guess {*}$anchor $temperature]]]
     for {set band [expr {8 * $half}]} {$band < 8 * $half + 8} {incr band} {
-        foreach side $sides {
+        foreach side [concat $sides [expr {$band in $edge_bands ? $edge_sides : {}}]] {
             if {($side eq "review" && $band != 15) || [list $band $side] eq $anchor} {
                 continue
             }
@@ -559,16 +577,59 @@ foreach half {0 1} seed {low high} {
         [seeds_for $temperature ${temperature}_$seed]]]
 }
 
-# the hold over temperature is judged at the typical corner without mismatch
-set sweep [expr {!$sample && [dict get $corner corner] eq "tt"}]
+# The hold over temperature is judged at fixed process, at -40 and 125 C, and at the typical
+# process also with vdd12 5 % low. Every band is run at the middle control voltage for the
+# drift, and the ends of vc only at the bands that the words reach at the corner's temperature
+# and one either side, because the drift is a fraction of a band step. A band reached at -40 or
+# 125 C outside them fails the bench.
+set sweep [expr {!$sample}]
+set supplies [expr {[dict get $corner process] eq "tt" ? {{} _droop} : {{}}}]
+proc mid_table {temperature {suffix {}}} {
+    global results
+    set table [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        dict set table $band [dict get $results frequency [list $band mid$suffix $temperature]]
+    }
+    return $table
+}
 if {$sweep} {
+    set reach [dict keys [bands::reached [mid_table $temperature] [expr {$word_low * $reference}] \
+        [expr {$word_high * $reference}] [expr {$reference / 4}]]]
+    set edge_bands {}
+    for {set band [expr {max(0, [tcl::mathfunc::min {*}$reach] - 1)}]} \
+        {$band <= min(15, [tcl::mathfunc::max {*}$reach] + 1)} {incr band} {
+        lappend edge_bands $band
+    }
     set point_margins {1.08 0.9}
     foreach other [list $cold $hot] {
-        probe $other
-        foreach half {0 1} seed {low high} {
-            set results [merge $results [measure sweep_${other}_$seed [half_plan $other mid $half] {} \
-                [seeds_for $other ${other}_$seed]]]
+        set mids {}
+        set edges {}
+        foreach suffix $supplies {
+            if {$suffix ne {} || $other != $temperature} {
+                lappend mids mid$suffix
+                lappend edges lo$suffix hi$suffix
+            }
         }
+        if {$mids eq {}} {
+            continue
+        }
+        if {$other != $temperature} {
+            probe $other
+        }
+        foreach half {0 1} seed {low high} {
+            set results [merge $results [measure sweep_${other}_$seed \
+                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed]]]
+        }
+    }
+}
+
+# a table that needed 1 Gohm shunts at one band takes them at every band
+set rerun [bands::mixed [dict get $results shunt]]
+if {$rerun ne {}} {
+    puts "run again with 1 Gohm shunts, so that each table holds one shunt: [join $rerun {, }]"
+    set results [merge $results [measure uniform [lmap key $rerun {list {*}$key [dict get $results frequency $key]}] {} {} 1e9]]
+    if {[bands::mixed [dict get $results shunt]] ne {}} {
+        error "a band table still mixes shunts"
     }
 }
 
@@ -680,25 +741,44 @@ foreach word $words {
     puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
 }
 
-# hold over temperature at fixed process: the largest drift of any band at the middle
-# control voltage against the control range that the search leaves for a word
+# Hold over temperature at fixed process: the control range that the search leaves for a word,
+# from the band edges where the loop runs, less the largest drift of any band between the
+# temperatures. Each of -40 and 125 C is taken in turn as the one where the loop runs after a
+# search at the other.
 if {$sweep} {
-    set tables [dict create]
-    foreach other [list $cold $temperature $hot] {
-        for {set band 0} {$band < 16} {incr band} {
-            dict set tables $other $band [dict get $results frequency [list $band mid $other]]
+    set worst {}
+    foreach suffix $supplies {
+        set tables [dict create]
+        foreach other [lsort -unique -real [list $cold $hot [expr {$suffix eq {} ? $temperature : $cold}]]] {
+            dict set tables $other [mid_table $other $suffix]
+        }
+        foreach run [list $hot $cold] search [list $cold $hot] {
+            lassign [bands::drift $tables $run] drift drift_band
+            set low_edge [dict create]
+            set high_edge [dict create]
+            for {set band 0} {$band < 16} {incr band} {
+                foreach side {lo hi} name {low_edge high_edge} {
+                    set key [list $band $side$suffix $run]
+                    if {[dict exists $results frequency $key]} {
+                        dict set $name $band [dict get $results frequency $key]
+                    }
+                }
+            }
+            if {[catch {bands::hold_window $low_edge [dict get $tables $run] $high_edge \
+                    [expr {$word_low * $reference}] [expr {$word_high * $reference}] [expr {$reference / 4}]} window]} {
+                error "searched at $search C and run at $run C: $window"
+            }
+            lassign $window window window_band window_side
+            set margin [expr {$window - $drift}]
+            set supply [dict get $supply_of mid$suffix]
+            puts "hold searched at $search C, run at $run C, vdd12 [format %.3f $supply] V: window [format %.3f $window] % in band $window_band going $window_side, drift [format %.3f $drift] % in band $drift_band, margin [format %.3f $margin] %"
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $window $drift]
+            }
         }
     }
-    lassign [bands::drift $tables $temperature] drift drift_band
-    set edges {}
-    foreach side {lo mid hi} {
-        dict set edges $side [dict map {band frequency} $table($side) {expr {$frequency * 1e9}}]
-    }
-    lassign [bands::hold_window [dict get $edges lo] [dict get $edges mid] [dict get $edges hi] \
-        [expr {$word_low * $reference}] [expr {$word_high * $reference}] [expr {$reference / 4}]] \
-        window window_band window_side
-    puts "largest drift in band $drift_band, tightest window in band $window_band going $window_side"
+    lassign $worst margin window drift
     puts "temp_drift_pct = [format %.3f $drift]"
     puts "hold_window_pct = [format %.3f $window]"
-    puts "temp_hold_pct = [format %.3f [expr {$window - $drift}]]"
+    puts "temp_hold_pct = [format %.3f $margin]"
 }
