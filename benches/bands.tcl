@@ -145,7 +145,7 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 * warning in the first Newton pass
 * KLU in place of the default sparse solver halves the cost of a point (3500 equations) and gives
 * the same nodes within 20 nV
-.options method=trap rshunt=RSHUNT OPITER klu
+.options method=trap rshunt=RSHUNT OPITER SOLVER
 "
 
 proc set_point {band side temperature} {
@@ -185,9 +185,9 @@ proc point_window {guess step_margin slow_margin} {
 # as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
 # operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
 # it is {band side temperature name}.
-proc run_deck {name points probes seeds {anchored 1} {shunt 1e12}} {
+proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {solver klu}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
-    set deck [string map [list RSHUNT $shunt] $head]
+    set deck [string map [list RSHUNT $shunt SOLVER $solver] $head]
     if {$seeds eq {}} {
         set deck [string map {OPITER noopiter} $deck]
     } else {
@@ -338,7 +338,8 @@ proc stretch_failure {stretch} {
 # the measured frequency). The nodes carry 1 Tohm shunts. Only a failed operating point takes
 # 1 Gohm in their place, because gmin and source stepping from zero at 125 C end in a NaN in the
 # hbt self-heating at a few band codes, and which codes fail moves with the shunt. 1 Gohm draws
-# at most 3.3 nA a node. Every other retry keeps its shunt.
+# at most 3.3 nA a node. One that fails again runs under the sparse solver. Every other retry
+# keeps its shunt and solver.
 proc measure {name points probes seeds {shunt 1e12}} {
     if {[catch {run_deck $name $points $probes $seeds 1 $shunt} outcome]} {
         if {$shunt <= 1e9 || ![regexp {Transient op failed|operating point could not} $outcome]} {
@@ -349,8 +350,8 @@ proc measure {name points probes seeds {shunt 1e12}} {
         set outcome [run_deck ${name}_shunt $points $probes $seeds 1 $shunt]
     }
     lassign $outcome log failed
-    set result [deck_results $log $points $failed $probes $shunt]
-    set failed [lmap entry $failed {list {*}$entry $shunt}]
+    set result [deck_results $log $points $failed $probes $shunt klu]
+    set failed [lmap entry $failed {list {*}$entry $shunt klu}]
     foreach fine {1.5 2.0} suffix {again third} {
         set coarse [dict get $result coarse]
         dict set result coarse {}
@@ -359,17 +360,18 @@ proc measure {name points probes seeds {shunt 1e12}} {
             return $result
         }
         set failed {}
-        foreach shunt [lsort -unique -real [lmap entry $again {lindex $entry 0}]] {
-            set group [lmap entry $again {expr {[lindex $entry 0] == $shunt ? [lindex $entry 1] : [continue]}}]
-            set deck ${name}_$suffix[expr {$shunt < 1e12 ? "_shunt" : ""}]
+        foreach setting [lsort -unique [lmap entry $again {lrange $entry 0 1}]] {
+            lassign $setting shunt solver
+            set group [lmap entry $again {expr {[lrange $entry 0 1] eq $setting ? [lindex $entry 2] : [continue]}}]
+            set deck ${name}_$suffix[expr {$shunt < 1e12 ? "_shunt" : ""}][expr {$solver eq "klu" ? "" : "_$solver"}]
             puts "run again: [join [lmap point $group {lrange $point 0 2}] {, }]"
-            lassign [run_deck $deck $group {} $seeds 0 $shunt] log group_failed
-            set second [deck_results $log $group $group_failed {} $shunt]
+            lassign [run_deck $deck $group {} $seeds 0 $shunt $solver] log group_failed
+            set second [deck_results $log $group $group_failed {} $shunt $solver]
             set result [merge $result $second]
             dict for {key entry} [dict get $second coarse] {
                 dict set result coarse $key $entry
             }
-            lappend failed {*}[lmap entry $group_failed {list {*}$entry $shunt}]
+            lappend failed {*}[lmap entry $group_failed {list {*}$entry $shunt $solver}]
         }
     }
     if {$failed ne {}} {
@@ -382,8 +384,8 @@ proc measure {name points probes seeds {shunt 1e12}} {
 }
 
 # results of the points of a deck that did not fail, each with the shunt it ran with; the
-# coarse entries come back as {key guess fine shunt}
-proc deck_results {log points failed probes shunt} {
+# coarse entries come back as {key guess fine shunt solver}
+proc deck_results {log points failed probes shunt solver} {
     set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
     set done [lmap point $points {expr {[lrange $point 0 2] in $redo ? [continue] : $point}}]
     if {$done eq {} && $probes eq {}} {
@@ -394,7 +396,7 @@ proc deck_results {log points failed probes shunt} {
         dict set result shunt $key $shunt
     }
     dict for {key retry} [dict get $result coarse] {
-        dict set result coarse $key [list $key {*}$retry $shunt]
+        dict set result coarse $key [list $key {*}$retry $shunt $solver]
     }
     return $result
 }

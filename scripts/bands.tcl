@@ -310,34 +310,38 @@ proc ::bands::read_ratio {path} {
     return $rows
 }
 
-# points of the next retry round, each as {shunt point}: failed holds {point reason shunt} of
-# points that found no operating point (op), stopped on a time step (stopped) or ended short of
-# edges (short); coarse holds {key guess fine shunt} of points still settling or faster than
-# their steps allowed for. An operating point that fails with 1 Tohm node shunts is run with
-# 1 Gohm, and every other retry keeps the shunt it ran with.
+# points of the next retry round, each as {shunt solver point}: failed holds {point reason shunt
+# solver} of points that found no operating point (op), stopped on a time step (stopped) or ended
+# short of edges (short); coarse holds {key guess fine shunt solver} of points still settling or
+# faster than their steps allowed for. An operating point that fails with 1 Tohm node shunts is
+# run with 1 Gohm, and one that fails with 1 Gohm under KLU is run with the sparse solver, whose
+# Newton steps take another path to the same nodes. Every other retry keeps its shunt and solver.
 proc ::bands::retry {failed coarse fine} {
     set result {}
     foreach entry $failed {
-        if {[llength $entry] != 3} {
-            error "bands: a failed point needs point, reason and shunt, got '$entry'"
+        if {[llength $entry] != 4} {
+            error "bands: a failed point needs point, reason, shunt and solver, got '$entry'"
         }
-        lassign $entry point reason shunt
+        lassign $entry point reason shunt solver
         lassign $point band side temperature guess
-        if {![string is double -strict $guess] || ![string is double -strict $shunt]} {
-            error "bands: band $band $side at $temperature C has guess '$guess' and shunt '$shunt'"
+        if {![string is double -strict $guess] || ![string is double -strict $shunt] || $solver ni {klu sparse}} {
+            error "bands: band $band $side at $temperature C has guess '$guess', shunt '$shunt' and solver '$solver'"
         }
         switch -- $reason {
             op {
-                if {$shunt <= 1e9} {
-                    error "bands: band $band $side at $temperature C finds no operating point with [format %g $shunt] ohm shunts"
+                if {$shunt > 1e9} {
+                    lappend result [list 1e9 klu [list $band $side $temperature $guess]]
+                } elseif {$solver eq "klu"} {
+                    lappend result [list $shunt sparse [list $band $side $temperature $guess]]
+                } else {
+                    error "bands: band $band $side at $temperature C finds no operating point with [format %g $shunt] ohm shunts under either solver"
                 }
-                lappend result [list 1e9 [list $band $side $temperature $guess]]
             }
             short {
-                lappend result [list $shunt [list $band $side $temperature [expr {0.7 * $guess}]]]
+                lappend result [list $shunt $solver [list $band $side $temperature [expr {0.7 * $guess}]]]
             }
             stopped {
-                lappend result [list $shunt [list $band $side $temperature $guess $fine]]
+                lappend result [list $shunt $solver [list $band $side $temperature $guess $fine]]
             }
             default {
                 error "bands: band $band $side at $temperature C failed for the unknown reason '$reason'"
@@ -345,11 +349,11 @@ proc ::bands::retry {failed coarse fine} {
         }
     }
     foreach entry $coarse {
-        if {[llength $entry] != 4} {
-            error "bands: a coarse point needs key, guess, fine and shunt, got '$entry'"
+        if {[llength $entry] != 5} {
+            error "bands: a coarse point needs key, guess, fine, shunt and solver, got '$entry'"
         }
-        lassign $entry key guess step shunt
-        lappend result [list $shunt [list {*}$key $guess $step]]
+        lassign $entry key guess step shunt solver
+        lappend result [list $shunt $solver [list {*}$key $guess $step]]
     }
     return $result
 }
