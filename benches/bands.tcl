@@ -335,23 +335,30 @@ proc stretch_failure {stretch} {
 # Points of one deck, with up to two more runs for those that found no operating point,
 # stopped on a time step (at finer steps), ended short of edges (sized for a slower
 # oscillator), were still settling, or ran faster than their guess allowed for (at steps from
-# the measured frequency). The nodes carry 1 Tohm shunts. Only a failed operating point takes
-# 1 Gohm in their place, because gmin and source stepping from zero at 125 C end in a NaN in the
-# hbt self-heating at a few band codes, and which codes fail moves with the shunt. 1 Gohm draws
-# at most 3.3 nA a node. One that fails again runs under the sparse solver. Every other retry
-# keeps its shunt and solver.
+# the measured frequency). Gmin and source stepping from zero at 125 C end in a NaN in the hbt
+# self-heating at a few band codes, and fewer with 1 Gohm node shunts than with 1 Tohm, so hot
+# decks take 1 Gohm from the start (shunt_for) and the others 1 Tohm. 1 Gohm draws at most
+# 3.3 nA a node. A failed operating point with 1 Tohm runs again with 1 Gohm, and one with
+# 1 Gohm under the sparse solver. Every other retry keeps its shunt and solver.
 proc measure {name points probes seeds {shunt 1e12}} {
+    set solver klu
     if {[catch {run_deck $name $points $probes $seeds 1 $shunt} outcome]} {
-        if {$shunt <= 1e9 || ![regexp {Transient op failed|operating point could not} $outcome]} {
+        if {![regexp {Transient op failed|operating point could not} $outcome]} {
             error $outcome
         }
-        puts "run again with 1 Gohm shunts: $name"
-        set shunt 1e9
-        set outcome [run_deck ${name}_shunt $points $probes $seeds 1 $shunt]
+        if {$shunt > 1e9} {
+            puts "run again with 1 Gohm shunts: $name"
+            set shunt 1e9
+            set outcome [run_deck ${name}_shunt $points $probes $seeds 1 $shunt]
+        } else {
+            puts "run again under the sparse solver: $name"
+            set solver sparse
+            set outcome [run_deck ${name}_sparse $points $probes $seeds 1 $shunt $solver]
+        }
     }
     lassign $outcome log failed
-    set result [deck_results $log $points $failed $probes $shunt klu]
-    set failed [lmap entry $failed {list {*}$entry $shunt klu}]
+    set result [deck_results $log $points $failed $probes $shunt $solver]
+    set failed [lmap entry $failed {list {*}$entry $shunt $solver}]
     foreach fine {1.5 2.0} suffix {again third} {
         set coarse [dict get $result coarse]
         dict set result coarse {}
@@ -502,6 +509,10 @@ proc seed_file {name} {
     return seeds_$name.sp
 }
 
+proc shunt_for {temperature} {
+    expr {$temperature > 80 ? 1e9 : 1e12}
+}
+
 # Above about 80 C a Newton pass from the nodesets fails at once and the gmin stepping that
 # follows costs about four times as much as stepping from zero, so hot decks go without them.
 proc seeds_for {temperature name} {
@@ -532,9 +543,10 @@ set tuning [dict get {tt 1.2 ss 1.15 ff 1.26} [dict get $corner process]]
 set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
 proc probe {temperature} {
     global results
-    set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {}]]
+    set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {} \
+        [shunt_for $temperature]]]
     set results [merge $results [measure probe_${temperature}_high {} [list [list 12 mid $temperature ${temperature}_high]] \
-        [seeds_for $temperature ${temperature}_low]]]
+        [seeds_for $temperature ${temperature}_low] [shunt_for $temperature]]]
 }
 
 # a geometric plan through the two probes
@@ -576,7 +588,7 @@ if {$review_side eq "review" && !$sample} {
 probe $temperature
 foreach half {0 1} seed {low high} {
     set results [merge $results [measure bands_$seed [half_plan $temperature $sides $half] {} \
-        [seeds_for $temperature ${temperature}_$seed]]]
+        [seeds_for $temperature ${temperature}_$seed] [shunt_for $temperature]]]
 }
 
 # The hold over temperature is judged at fixed process, at -40 and 125 C, and at the typical
@@ -620,7 +632,7 @@ if {$sweep} {
         }
         foreach half {0 1} seed {low high} {
             set results [merge $results [measure sweep_${other}_$seed \
-                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed]]]
+                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed] [shunt_for $other]]]
         }
     }
 }
