@@ -143,8 +143,9 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a shunt on every node lets the cold operating point converge without a singular-matrix
 * warning in the first Newton pass
-* KLU in place of the default sparse solver halves the cost of a point (3500 equations) and gives
-* the same nodes within 20 nV
+* KLU halves the cost of a point (3500 equations) against the sparse solver and gives the same
+* nodes within 20 nV, but its first Newton pass from nodesets fails on a singular matrix and
+* falls back on gmin stepping, so decks with nodesets take the sparse solver
 .options method=trap rshunt=RSHUNT OPITER SOLVER
 "
 
@@ -185,14 +186,20 @@ proc point_window {guess step_margin slow_margin} {
 # as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
 # operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
 # it is {band side temperature name}.
-proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {solver klu}} {
+proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {method {}}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
+    if {$method eq {}} {
+        set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
+    }
+    lassign [split $method _] start solver
     set deck [string map [list RSHUNT $shunt SOLVER $solver] $head]
-    if {$seeds eq {}} {
+    if {$start eq "zero"} {
         set deck [string map {OPITER noopiter} $deck]
-    } else {
+    } elseif {$seeds ne {}} {
         set deck [string map {OPITER {}} $deck]
         append deck ".include [file join $folder $seeds]\n"
+    } else {
+        error "deck $name needs nodesets for $method"
     }
     append deck ".control\nset noaskquit\n"
 
@@ -336,29 +343,31 @@ proc stretch_failure {stretch} {
 # stopped on a time step (at finer steps), ended short of edges (sized for a slower
 # oscillator), were still settling, or ran faster than their guess allowed for (at steps from
 # the measured frequency). Gmin and source stepping from zero at 125 C end in a NaN in the hbt
-# self-heating at a few band codes, and fewer with 1 Gohm node shunts than with 1 Tohm, so hot
-# decks take 1 Gohm from the start (shunt_for) and the others 1 Tohm. 1 Gohm draws at most
-# 3.3 nA a node. A failed operating point with 1 Tohm runs again with 1 Gohm, and one with
-# 1 Gohm under the sparse solver. Every other retry keeps its shunt and solver.
-proc measure {name points probes seeds {shunt 1e12}} {
-    set solver klu
-    if {[catch {run_deck $name $points $probes $seeds 1 $shunt} outcome]} {
+# self-heating at a few band codes (5 to 7 of 49 at ss) whatever the shunt, so hot decks take
+# 1 Gohm node shunts from the start (shunt_for), and a failed point starts again from the
+# nodesets of the probe at its temperature (seed_name). Decks below 80 C take 1 Tohm, and a
+# point that fails there runs with 1 Gohm, which draws at most 3.3 nA a node.
+proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
+    set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
+    if {[catch {run_deck $name $points $probes $seeds 1 $shunt $method} outcome]} {
         if {![regexp {Transient op failed|operating point could not} $outcome]} {
             error $outcome
         }
         if {$shunt > 1e9} {
             puts "run again with 1 Gohm shunts: $name"
             set shunt 1e9
-            set outcome [run_deck ${name}_shunt $points $probes $seeds 1 $shunt]
-        } else {
+        } elseif {$method eq "zero_klu"} {
             puts "run again under the sparse solver: $name"
-            set solver sparse
-            set outcome [run_deck ${name}_sparse $points $probes $seeds 1 $shunt $solver]
+            set method zero_sparse
+        } else {
+            puts "run again under KLU: $name"
+            set method seeds_klu
         }
+        set outcome [run_deck ${name}_$method[expr {$shunt < 1e12 ? "_shunt" : ""}] $points $probes $seeds 1 $shunt $method]
     }
     lassign $outcome log failed
-    set result [deck_results $log $points $failed $probes $shunt $solver]
-    set failed [lmap entry $failed {list {*}$entry $shunt $solver}]
+    set result [deck_results $log $points $failed $probes $shunt $method]
+    set failed [lmap entry $failed {list {*}$entry $shunt $method}]
     foreach fine {1.5 2.0} suffix {again third} {
         set coarse [dict get $result coarse]
         dict set result coarse {}
@@ -368,17 +377,24 @@ proc measure {name points probes seeds {shunt 1e12}} {
         }
         set failed {}
         foreach setting [lsort -unique [lmap entry $again {lrange $entry 0 1}]] {
-            lassign $setting shunt solver
+            lassign $setting shunt method
             set group [lmap entry $again {expr {[lrange $entry 0 1] eq $setting ? [lindex $entry 2] : [continue]}}]
-            set deck ${name}_$suffix[expr {$shunt < 1e12 ? "_shunt" : ""}][expr {$solver eq "klu" ? "" : "_$solver"}]
-            puts "run again: [join [lmap point $group {lrange $point 0 2}] {, }]"
-            lassign [run_deck $deck $group {} $seeds 0 $shunt $solver] log group_failed
-            set second [deck_results $log $group $group_failed {} $shunt $solver]
+            set deck ${name}_${suffix}_$method[expr {$shunt < 1e12 ? "_shunt" : ""}]
+            set start $seeds
+            if {$method eq "seeds_klu" && $seeds eq {}} {
+                if {$seed_name eq {}} {
+                    error "band [lrange [lindex $group 0] 0 2] found no operating point, and deck $name has no probe to start from"
+                }
+                set start [seed_file $seed_name]
+            }
+            puts "run again ($method): [join [lmap point $group {lrange $point 0 2}] {, }]"
+            lassign [run_deck $deck $group {} $start 0 $shunt $method] log group_failed
+            set second [deck_results $log $group $group_failed {} $shunt $method]
             set result [merge $result $second]
             dict for {key entry} [dict get $second coarse] {
                 dict set result coarse $key $entry
             }
-            lappend failed {*}[lmap entry $group_failed {list {*}$entry $shunt $solver}]
+            lappend failed {*}[lmap entry $group_failed {list {*}$entry $shunt $method}]
         }
     }
     if {$failed ne {}} {
@@ -391,8 +407,8 @@ proc measure {name points probes seeds {shunt 1e12}} {
 }
 
 # results of the points of a deck that did not fail, each with the shunt it ran with; the
-# coarse entries come back as {key guess fine shunt solver}
-proc deck_results {log points failed probes shunt solver} {
+# coarse entries come back as {key guess fine shunt method}
+proc deck_results {log points failed probes shunt method} {
     set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
     set done [lmap point $points {expr {[lrange $point 0 2] in $redo ? [continue] : $point}}]
     if {$done eq {} && $probes eq {}} {
@@ -403,7 +419,7 @@ proc deck_results {log points failed probes shunt solver} {
         dict set result shunt $key $shunt
     }
     dict for {key retry} [dict get $result coarse] {
-        dict set result coarse $key [list $key {*}$retry $shunt $solver]
+        dict set result coarse $key [list $key {*}$retry $shunt $method]
     }
     return $result
 }
@@ -546,7 +562,7 @@ proc probe {temperature} {
     set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {} \
         [shunt_for $temperature]]]
     set results [merge $results [measure probe_${temperature}_high {} [list [list 12 mid $temperature ${temperature}_high]] \
-        [seeds_for $temperature ${temperature}_low] [shunt_for $temperature]]]
+        [seeds_for $temperature ${temperature}_low] [shunt_for $temperature] ${temperature}_low]]
 }
 
 # a geometric plan through the two probes
@@ -588,7 +604,7 @@ if {$review_side eq "review" && !$sample} {
 probe $temperature
 foreach half {0 1} seed {low high} {
     set results [merge $results [measure bands_$seed [half_plan $temperature $sides $half] {} \
-        [seeds_for $temperature ${temperature}_$seed] [shunt_for $temperature]]]
+        [seeds_for $temperature ${temperature}_$seed] [shunt_for $temperature] ${temperature}_$seed]]
 }
 
 # The hold over temperature is judged at fixed process, at -40 and 125 C, and at the typical
@@ -632,7 +648,8 @@ if {$sweep} {
         }
         foreach half {0 1} seed {low high} {
             set results [merge $results [measure sweep_${other}_$seed \
-                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed] [shunt_for $other]]]
+                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed] [shunt_for $other] \
+                ${other}_$seed]]
         }
     }
 }
@@ -641,7 +658,11 @@ if {$sweep} {
 set rerun [bands::mixed [dict get $results shunt]]
 if {$rerun ne {}} {
     puts "run again with 1 Gohm shunts, so that each table holds one shunt: [join $rerun {, }]"
-    set results [merge $results [measure uniform [lmap key $rerun {list {*}$key [dict get $results frequency $key]}] {} {} 1e9]]
+    foreach table [lsort -unique [lmap key $rerun {lrange $key 1 2}]] {
+        lassign $table side other
+        set points [lmap key $rerun {expr {[lrange $key 1 2] eq $table ? [list {*}$key [dict get $results frequency $key]] : [continue]}}]
+        set results [merge $results [measure uniform_${side}_$other $points {} [seeds_for $other ${other}_low] 1e9 ${other}_low]]
+    }
     if {[bands::mixed [dict get $results shunt]] ne {}} {
         error "a band table still mixes shunts"
     }

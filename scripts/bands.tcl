@@ -310,38 +310,41 @@ proc ::bands::read_ratio {path} {
     return $rows
 }
 
-# points of the next retry round, each as {shunt solver point}: failed holds {point reason shunt
-# solver} of points that found no operating point (op), stopped on a time step (stopped) or ended
-# short of edges (short); coarse holds {key guess fine shunt solver} of points still settling or
-# faster than their steps allowed for. An operating point that fails with 1 Tohm node shunts is
-# run with 1 Gohm, and one that fails with 1 Gohm under KLU is run with the sparse solver, whose
-# Newton steps take another path to the same nodes. Every other retry keeps its shunt and solver.
+# points of the next retry round, each as {shunt method point}: failed holds {point reason shunt
+# method} of points that found no operating point (op), stopped on a time step (stopped) or ended
+# short of edges (short); coarse holds {key guess fine shunt method} of points still settling or
+# faster than their steps allowed for. A method is zero_klu or zero_sparse (stepping from zero
+# under either solver), seeds_sparse or seeds_klu (from the nodesets of a probe). An operating
+# point that fails with 1 Tohm node shunts is run with 1 Gohm, and one that fails with 1 Gohm
+# starts from the probe's nodesets under KLU, whose gmin stepping from there converges where
+# stepping from zero ends in a NaN. Every other retry keeps its shunt and method.
 proc ::bands::retry {failed coarse fine} {
+    set methods {zero_klu zero_sparse seeds_sparse seeds_klu}
     set result {}
     foreach entry $failed {
         if {[llength $entry] != 4} {
-            error "bands: a failed point needs point, reason, shunt and solver, got '$entry'"
+            error "bands: a failed point needs point, reason, shunt and method, got '$entry'"
         }
-        lassign $entry point reason shunt solver
+        lassign $entry point reason shunt method
         lassign $point band side temperature guess
-        if {![string is double -strict $guess] || ![string is double -strict $shunt] || $solver ni {klu sparse}} {
-            error "bands: band $band $side at $temperature C has guess '$guess', shunt '$shunt' and solver '$solver'"
+        if {![string is double -strict $guess] || ![string is double -strict $shunt] || $method ni $methods} {
+            error "bands: band $band $side at $temperature C has guess '$guess', shunt '$shunt' and method '$method'"
         }
         switch -- $reason {
             op {
                 if {$shunt > 1e9} {
-                    lappend result [list 1e9 klu [list $band $side $temperature $guess]]
-                } elseif {$solver eq "klu"} {
-                    lappend result [list $shunt sparse [list $band $side $temperature $guess]]
+                    lappend result [list 1e9 $method [list $band $side $temperature $guess]]
+                } elseif {$method in {zero_klu seeds_sparse}} {
+                    lappend result [list $shunt seeds_klu [list $band $side $temperature $guess]]
                 } else {
-                    error "bands: band $band $side at $temperature C finds no operating point with [format %g $shunt] ohm shunts under either solver"
+                    error "bands: band $band $side at $temperature C finds no operating point with [format %g $shunt] ohm shunts ($method)"
                 }
             }
             short {
-                lappend result [list $shunt $solver [list $band $side $temperature [expr {0.7 * $guess}]]]
+                lappend result [list $shunt $method [list $band $side $temperature [expr {0.7 * $guess}]]]
             }
             stopped {
-                lappend result [list $shunt $solver [list $band $side $temperature $guess $fine]]
+                lappend result [list $shunt $method [list $band $side $temperature $guess $fine]]
             }
             default {
                 error "bands: band $band $side at $temperature C failed for the unknown reason '$reason'"
@@ -350,10 +353,10 @@ proc ::bands::retry {failed coarse fine} {
     }
     foreach entry $coarse {
         if {[llength $entry] != 5} {
-            error "bands: a coarse point needs key, guess, fine, shunt and solver, got '$entry'"
+            error "bands: a coarse point needs key, guess, fine, shunt and method, got '$entry'"
         }
-        lassign $entry key guess step shunt solver
-        lappend result [list $shunt $solver [list {*}$key $guess $step]]
+        lassign $entry key guess step shunt method
+        lappend result [list $shunt $method [list {*}$key $guess $step]]
     }
     return $result
 }

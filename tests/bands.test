@@ -290,24 +290,24 @@ test read-ratio-missing {a missing file fails} -body {
 
 # retries and shunts
 test retry-op-shunt {an operating point failed with 1 Tohm shunts runs with 1 Gohm} -body {
-    bands::retry {{{3 lo 125 2.0e9} op 1e12 klu}} {} 1.5
-} -result {{1e9 klu {3 lo 125 2.0e9}}}
+    bands::retry {{{3 lo 27 2.0e9} op 1e12 seeds_sparse}} {} 1.5
+} -result {{1e9 seeds_sparse {3 lo 27 2.0e9}}}
 
-test retry-op-solver {an operating point failed with 1 Gohm shunts under KLU keeps them under the sparse solver} -body {
-    bands::retry {{{3 lo 125 2.0e9} op 1e9 klu}} {} 1.5
-} -result {{1e9 sparse {3 lo 125 2.0e9}}}
+test retry-op-seeds {an operating point failed with 1 Gohm shunts starts from a probe under KLU, from zero or not} -body {
+    list [bands::retry {{{3 lo 125 2.0e9} op 1e9 zero_klu}} {} 1.5] [bands::retry {{{3 lo 27 2.0e9} op 1e9 seeds_sparse}} {} 1.5]
+} -result {{{1e9 seeds_klu {3 lo 125 2.0e9}}} {{1e9 seeds_klu {3 lo 27 2.0e9}}}}
 
-test retry-op-again {an operating point failed with 1 Gohm shunts under both solvers fails} -body {
-    bands::retry {{{3 lo 125 2.0e9} op 1e9 sparse}} {} 1.5
+test retry-op-again {an operating point failed from the probe's nodesets under KLU fails} -body {
+    bands::retry {{{3 lo 125 2.0e9} op 1e9 seeds_klu}} {} 1.5
 } -returnCodes error -match glob -result {*band 3 lo at 125 C finds no operating point*}
 
-test retry-keeps-shunt {a stopped, a short and a settling point keep their shunts and solvers} -body {
-    bands::retry {{{4 hi 125 3.0e9} stopped 1e9 sparse} {{5 mid 27 2.0e9} short 1e12 klu}} \
-        {{{6 lo 125} 2.5e9 1.0 1e9 klu} {{7 lo 27} 2.6e9 1.667 1e12 klu}} 2.0
-} -result {{1e9 sparse {4 hi 125 3.0e9 2.0}} {1e12 klu {5 mid 27 1400000000.0}} {1e9 klu {6 lo 125 2.5e9 1.0}} {1e12 klu {7 lo 27 2.6e9 1.667}}}
+test retry-keeps-shunt {a stopped, a short and a settling point keep their shunts and methods} -body {
+    bands::retry {{{4 hi 125 3.0e9} stopped 1e9 seeds_klu} {{5 mid 27 2.0e9} short 1e12 seeds_sparse}} \
+        {{{6 lo 125} 2.5e9 1.0 1e9 zero_klu} {{7 lo 27} 2.6e9 1.667 1e12 seeds_sparse}} 2.0
+} -result {{1e9 seeds_klu {4 hi 125 3.0e9 2.0}} {1e12 seeds_sparse {5 mid 27 1400000000.0}} {1e9 zero_klu {6 lo 125 2.5e9 1.0}} {1e12 seeds_sparse {7 lo 27 2.6e9 1.667}}}
 
 test retry-short-slower {a short point is sized for a slower oscillator, not a faster one} -body {
-    lindex [bands::retry {{{5 mid 27 2.0e9} short 1e12 klu}} {} 1.5] 0 2 3
+    lindex [bands::retry {{{5 mid 27 2.0e9} short 1e12 seeds_sparse}} {} 1.5] 0 2 3
 } -result 1400000000.0
 
 test retry-nothing {no failures give no retry} -body {
@@ -315,20 +315,20 @@ test retry-nothing {no failures give no retry} -body {
 } -result {}
 
 test retry-unknown-reason {an unknown reason fails} -body {
-    bands::retry {{{3 lo 125 2.0e9} late 1e12 klu}} {} 1.5
+    bands::retry {{{3 lo 125 2.0e9} late 1e12 zero_klu}} {} 1.5
 } -returnCodes error -match glob -result {*unknown reason 'late'*}
 
-test retry-garbled {a failed entry without its solver fails} -body {
+test retry-garbled {a failed entry without its method fails} -body {
     bands::retry {{{3 lo 125 2.0e9} op 1e12}} {} 1.5
-} -returnCodes error -match glob -result {*needs point, reason, shunt and solver*}
+} -returnCodes error -match glob -result {*needs point, reason, shunt and method*}
 
 test retry-garbled-shunt {a shunt that is no number fails} -body {
-    bands::retry {{{3 lo 125 2.0e9} stopped x klu}} {} 1.5
+    bands::retry {{{3 lo 125 2.0e9} stopped x zero_klu}} {} 1.5
 } -returnCodes error -match glob -result {*shunt 'x'*}
 
-test retry-unknown-solver {an unknown solver fails} -body {
-    bands::retry {{{3 lo 125 2.0e9} op 1e9 lu}} {} 1.5
-} -returnCodes error -match glob -result {*solver 'lu'*}
+test retry-unknown-method {an unknown method fails} -body {
+    bands::retry {{{3 lo 125 2.0e9} op 1e9 klu}} {} 1.5
+} -returnCodes error -match glob -result {*method 'klu'*}
 
 test mixed-one-shunt {tables that each hold one shunt need nothing} -body {
     bands::mixed {{0 lo 125} 1e9 {1 lo 125} 1e9 {0 hi 125} 1e12 {0 lo 27} 1e12}
