@@ -578,13 +578,18 @@ proc guess {band side temperature} {
     return [expr {$low * pow($ratio, $band) * pow($tuning, [lindex $share 1])}]
 }
 
-# The lower and upper bands each start from their own seed, with the probe's point as anchor.
-# The edge sides are run only at the bands in edge_bands.
+# The lower and upper bands each start from their own seed. The anchor is band 0 or 12 at the
+# middle of vc, or else at its top, because band 0 at the bottom starts slowest and, unsettled
+# in some mismatch samples, left the scale at 1 and sent six more points to a retry. The edge
+# sides are run only at the bands in edge_bands.
 proc half_plan {temperature sides half {edge_sides {}} {edge_bands {}}} {
-    set anchor [expr {$half ? {12 mid} : [list 0 [lindex $sides 0]]}]
-    if {$anchor ni [lmap side $sides {list [lindex $anchor 0] $side}]} {
-        set anchor [list [lindex $anchor 0] [lindex $sides 0]]
+    set anchor_side [lindex $sides 0]
+    foreach side {hi mid} {
+        if {$side in $sides} {
+            set anchor_side $side
+        }
     }
+    set anchor [list [expr {$half ? 12 : 0}] $anchor_side]
     set points [list [list {*}$anchor $temperature [guess {*}$anchor $temperature]]]
     for {set band [expr {8 * $half}]} {$band < 8 * $half + 8} {incr band} {
         foreach side [concat $sides [expr {$band in $edge_bands ? $edge_sides : {}}]] {
