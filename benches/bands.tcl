@@ -339,14 +339,14 @@ proc stretch_failure {stretch} {
     return short
 }
 
-# Points of one deck, with up to two more runs for those that found no operating point,
+# Points of one deck, with up to three more runs for those that found no operating point,
 # stopped on a time step (at finer steps), ended short of edges (sized for a slower
 # oscillator), were still settling, or ran faster than their guess allowed for (at steps from
 # the measured frequency). Gmin and source stepping from zero at 125 C end in a NaN in the hbt
-# self-heating at a few band codes (5 to 7 of 49 at ss) whatever the shunt, so hot decks take
-# 1 Gohm node shunts from the start (shunt_for), and a failed point starts again from the
-# nodesets of the probe at its temperature (seed_name). Decks below 80 C take 1 Tohm, and a
-# point that fails there runs with 1 Gohm, which draws at most 3.3 nA a node.
+# self-heating at a few band codes (4 to 7 of 49 at ss), so a point that fails starts again
+# from the nodesets of the probe at its temperature (seed_name), and one that fails there too
+# takes 1 Gohm node shunts in place of 1 Tohm. 1 Gohm draws at most 3.3 nA a node, but a band
+# table at 125 C read 0.2 to 0.3 % low with it at ss, so only a failure brings it in.
 proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
     set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
     if {[catch {run_deck $name $points $probes $seeds 1 $shunt $method} outcome]} {
@@ -368,7 +368,7 @@ proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
     lassign $outcome log failed
     set result [deck_results $log $points $failed $probes $shunt $method]
     set failed [lmap entry $failed {list {*}$entry $shunt $method}]
-    foreach fine {1.5 2.0} suffix {again third} {
+    foreach fine {1.5 2.0 2.0} suffix {again third fourth} {
         set coarse [dict get $result coarse]
         dict set result coarse {}
         set again [bands::retry $failed [dict values $coarse] $fine]
@@ -398,7 +398,7 @@ proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
         }
     }
     if {$failed ne {}} {
-        error "band [lrange [lindex $failed 0 0] 0 2] failed three times ([lindex $failed 0 1])"
+        error "band [lrange [lindex $failed 0 0] 0 2] failed four times ([lindex $failed 0 1])"
     }
     if {[dict size [dict get $result coarse]] > 0} {
         error "band [lindex [dict keys [dict get $result coarse]] 0] is still unsettled or short of 50 steps a cycle"
@@ -525,10 +525,6 @@ proc seed_file {name} {
     return seeds_$name.sp
 }
 
-proc shunt_for {temperature} {
-    expr {$temperature > 80 ? 1e9 : 1e12}
-}
-
 # Above about 80 C a Newton pass from the nodesets fails at once and the gmin stepping that
 # follows costs about four times as much as stepping from zero, so hot decks go without them.
 proc seeds_for {temperature name} {
@@ -559,10 +555,9 @@ set tuning [dict get {tt 1.2 ss 1.15 ff 1.26} [dict get $corner process]]
 set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
 proc probe {temperature} {
     global results
-    set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {} \
-        [shunt_for $temperature]]]
+    set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {}]]
     set results [merge $results [measure probe_${temperature}_high {} [list [list 12 mid $temperature ${temperature}_high]] \
-        [seeds_for $temperature ${temperature}_low] [shunt_for $temperature] ${temperature}_low]]
+        [seeds_for $temperature ${temperature}_low] 1e12 ${temperature}_low]]
 }
 
 # a geometric plan through the two probes
@@ -609,7 +604,7 @@ if {$review_side eq "review" && !$sample} {
 probe $temperature
 foreach half {0 1} seed {low high} {
     set results [merge $results [measure bands_$seed [half_plan $temperature $sides $half] {} \
-        [seeds_for $temperature ${temperature}_$seed] [shunt_for $temperature] ${temperature}_$seed]]
+        [seeds_for $temperature ${temperature}_$seed] 1e12 ${temperature}_$seed]]
 }
 
 # The hold over temperature is judged at fixed process, at -40 and 125 C, and at the typical
@@ -653,7 +648,7 @@ if {$sweep} {
         }
         foreach half {0 1} seed {low high} {
             set results [merge $results [measure sweep_${other}_$seed \
-                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed] [shunt_for $other] \
+                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed] 1e12 \
                 ${other}_$seed]]
         }
     }

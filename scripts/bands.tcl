@@ -315,9 +315,9 @@ proc ::bands::read_ratio {path} {
 # short of edges (short); coarse holds {key guess fine shunt method} of points still settling or
 # faster than their steps allowed for. A method is zero_klu or zero_sparse (stepping from zero
 # under either solver), seeds_sparse or seeds_klu (from the nodesets of a probe). An operating
-# point that fails with 1 Tohm node shunts is run with 1 Gohm, and one that fails with 1 Gohm
-# starts from the probe's nodesets under KLU, whose gmin stepping from there converges where
-# stepping from zero ends in a NaN. Every other retry keeps its shunt and method.
+# point that fails starts again from the probe's nodesets under KLU, whose gmin stepping from
+# there converges where stepping from zero ends in a NaN, and one that fails so with 1 Tohm
+# node shunts runs with 1 Gohm. Every other retry keeps its shunt and method.
 proc ::bands::retry {failed coarse fine} {
     set methods {zero_klu zero_sparse seeds_sparse seeds_klu}
     set result {}
@@ -332,10 +332,10 @@ proc ::bands::retry {failed coarse fine} {
         }
         switch -- $reason {
             op {
-                if {$shunt > 1e9} {
-                    lappend result [list 1e9 $method [list $band $side $temperature $guess]]
-                } elseif {$method in {zero_klu seeds_sparse}} {
+                if {$method in {zero_klu seeds_sparse}} {
                     lappend result [list $shunt seeds_klu [list $band $side $temperature $guess]]
+                } elseif {$shunt > 1e9} {
+                    lappend result [list 1e9 $method [list $band $side $temperature $guess]]
                 } else {
                     error "bands: band $band $side at $temperature C finds no operating point with [format %g $shunt] ohm shunts ($method)"
                 }

@@ -289,17 +289,21 @@ test read-ratio-missing {a missing file fails} -body {
 
 
 # retries and shunts
-test retry-op-shunt {an operating point failed with 1 Tohm shunts runs with 1 Gohm} -body {
-    bands::retry {{{3 lo 27 2.0e9} op 1e12 seeds_sparse}} {} 1.5
-} -result {{1e9 seeds_sparse {3 lo 27 2.0e9}}}
+test retry-op-seeds {a failed operating point starts from a probe under KLU and keeps its shunt, from zero or not} -body {
+    list [bands::retry {{{3 lo 125 2.0e9} op 1e12 zero_klu}} {} 1.5] [bands::retry {{{3 lo 27 2.0e9} op 1e12 seeds_sparse}} {} 1.5]
+} -result {{{1e12 seeds_klu {3 lo 125 2.0e9}}} {{1e12 seeds_klu {3 lo 27 2.0e9}}}}
 
-test retry-op-seeds {an operating point failed with 1 Gohm shunts starts from a probe under KLU, from zero or not} -body {
-    list [bands::retry {{{3 lo 125 2.0e9} op 1e9 zero_klu}} {} 1.5] [bands::retry {{{3 lo 27 2.0e9} op 1e9 seeds_sparse}} {} 1.5]
-} -result {{{1e9 seeds_klu {3 lo 125 2.0e9}}} {{1e9 seeds_klu {3 lo 27 2.0e9}}}}
+test retry-op-shunt {an operating point failed from the probe's nodesets with 1 Tohm shunts runs with 1 Gohm} -body {
+    bands::retry {{{3 lo 125 2.0e9} op 1e12 seeds_klu}} {} 1.5
+} -result {{1e9 seeds_klu {3 lo 125 2.0e9}}}
 
-test retry-op-again {an operating point failed from the probe's nodesets under KLU fails} -body {
+test retry-op-again {an operating point failed from the probe's nodesets with 1 Gohm shunts fails} -body {
     bands::retry {{{3 lo 125 2.0e9} op 1e9 seeds_klu}} {} 1.5
 } -returnCodes error -match glob -result {*band 3 lo at 125 C finds no operating point*}
+
+test retry-op-sparse-from-zero {a failed operating point from zero under the sparse solver fails} -body {
+    bands::retry {{{0 lo 125 1.1e9} op 1e9 zero_sparse}} {} 1.5
+} -returnCodes error -match glob -result {*band 0 lo at 125 C finds no operating point*}
 
 test retry-keeps-shunt {a stopped, a short and a settling point keep their shunts and methods} -body {
     bands::retry {{{4 hi 125 3.0e9} stopped 1e9 seeds_klu} {{5 mid 27 2.0e9} short 1e12 seeds_sparse}} \
