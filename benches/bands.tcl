@@ -305,6 +305,9 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
             continue
         }
         if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation\(s\) aborted|Timestep too small|mismatched XSPICE|Unable to open|singular matrix} $line]} {
+            if {[regexp {Transient op failed|operating point could not} $kept]} {
+                error "ngspice $name.sp: no operating point ($message)"
+            }
             error $message
         }
     }
@@ -349,21 +352,28 @@ proc stretch_failure {stretch} {
 # table at 125 C read 0.2 to 0.3 % low with it at ss, so only a failure brings it in.
 proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
     set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
-    if {[catch {run_deck $name $points $probes $seeds 1 $shunt $method} outcome]} {
-        if {![regexp {Transient op failed|operating point could not} $outcome]} {
+    set deck $name
+    set start $seeds
+
+    # a deck that fails outside its points (a probe) runs again whole, down the same steps
+    while {[catch {run_deck $deck $points $probes $start 1 $shunt $method} outcome]} {
+        if {![regexp {no operating point|Transient op failed|operating point could not} $outcome]} {
             error $outcome
         }
-        if {$shunt > 1e9} {
-            puts "run again with 1 Gohm shunts: $name"
+        if {$method in {zero_klu seeds_sparse} && ($start ne {} || $seed_name ne {})} {
+            set method seeds_klu
+            if {$start eq {}} {
+                set start [seed_file $seed_name]
+            }
+        } elseif {$shunt > 1e9} {
             set shunt 1e9
         } elseif {$method eq "zero_klu"} {
-            puts "run again under the sparse solver: $name"
             set method zero_sparse
         } else {
-            puts "run again under KLU: $name"
-            set method seeds_klu
+            error $outcome
         }
-        set outcome [run_deck ${name}_$method[expr {$shunt < 1e12 ? "_shunt" : ""}] $points $probes $seeds 1 $shunt $method]
+        set deck ${name}_$method[expr {$shunt < 1e12 ? "_shunt" : ""}]
+        puts "run again whole ($method, [format %g $shunt] ohm shunts): $name"
     }
     lassign $outcome log failed
     set result [deck_results $log $points $failed $probes $shunt $method]
