@@ -618,49 +618,68 @@ foreach half {0 1} seed {low high} {
 }
 
 # The hold over temperature is judged at fixed process, at -40 and 125 C, and at the typical
-# process also with vdd12 5 % low. Every band is run at the middle control voltage for the
-# drift, and the ends of vc only at the bands that the words reach at the corner's temperature
-# and one either side, because the drift is a fraction of a band step. A band reached at -40 or
-# 125 C outside them fails the bench.
+# process also with vdd12 5 % low. Every band is run at the middle of vc for the drift, the
+# middle at low supply only at the bands that the words reach at the corner's temperature and
+# two either side, because the drift is a fraction of a band step, and the ends of vc only at
+# the bands that the words reach at -40 or 125 C.
 set sweep [expr {!$sample}]
 set supplies [expr {[dict get $corner process] eq "tt" ? {{} _droop} : {{}}}]
 proc mid_table {temperature {suffix {}}} {
     global results
     set table [dict create]
     for {set band 0} {$band < 16} {incr band} {
-        dict set table $band [dict get $results frequency [list $band mid$suffix $temperature]]
+        set key [list $band mid$suffix $temperature]
+        if {[dict exists $results frequency $key]} {
+            dict set table $band [dict get $results frequency $key]
+        }
     }
     return $table
 }
+
+# a band at the end of a table that was run in part counts as reached when its missing
+# neighbour would have taken the word, so such a band fails the bench
+proc reached_bands {temperature {suffix {}}} {
+    global word_low word_high reference
+    set mid [mid_table $temperature $suffix]
+    set reach [dict keys [bands::reached $mid [expr {$word_low * $reference}] [expr {$word_high * $reference}] \
+        [expr {$reference / 4}]]]
+    foreach band $reach {
+        foreach next [list [expr {$band - 1}] [expr {$band + 1}]] {
+            if {$next >= 0 && $next <= 15 && ![dict exists $mid $next]} {
+                error "band $band at $temperature C, middle$suffix, is reached at the end of the bands run"
+            }
+        }
+    }
+    return $reach
+}
 if {$sweep} {
-    set reach [dict keys [bands::reached [mid_table $temperature] [expr {$word_low * $reference}] \
-        [expr {$word_high * $reference}] [expr {$reference / 4}]]]
-    set edge_bands {}
-    for {set band [expr {max(0, [tcl::mathfunc::min {*}$reach] - 1)}]} \
-        {$band <= min(15, [tcl::mathfunc::max {*}$reach] + 1)} {incr band} {
-        lappend edge_bands $band
+    set reach [reached_bands $temperature]
+    set near_bands {}
+    for {set band [expr {max(0, [tcl::mathfunc::min {*}$reach] - 2)}]} \
+        {$band <= min(15, [tcl::mathfunc::max {*}$reach] + 2)} {incr band} {
+        lappend near_bands $band
     }
     set point_margins {1.08 0.9}
     foreach other [list $cold $hot] {
-        set mids {}
-        set edges {}
-        foreach suffix $supplies {
-            if {$suffix ne {} || $other != $temperature} {
-                lappend mids mid$suffix
-                lappend edges lo$suffix hi$suffix
-            }
-        }
-        if {$mids eq {}} {
+        if {$other == $temperature} {
             continue
         }
-        if {$other != $temperature} {
-            probe $other
-        }
+        probe $other
+        set droops [lmap suffix $supplies {expr {$suffix eq {} ? [continue] : "mid$suffix"}}]
         foreach half {0 1} seed {low high} {
             set results [merge $results [measure sweep_${other}_$seed \
-                [half_plan $other $mids $half $edges $edge_bands] {} [seeds_for $other ${other}_$seed] 1e12 \
+                [half_plan $other mid $half $droops $near_bands] {} [seeds_for $other ${other}_$seed] 1e12 \
                 ${other}_$seed]]
         }
+        set points {}
+        foreach suffix $supplies {
+            foreach band [reached_bands $other $suffix] {
+                foreach side {lo hi} {
+                    lappend points [list $band $side$suffix $other [guess $band $side$suffix $other]]
+                }
+            }
+        }
+        set results [merge $results [measure edges_$other $points {} [seeds_for $other ${other}_low] 1e12 ${other}_low]]
     }
 }
 
@@ -789,16 +808,24 @@ foreach word $words {
 # Hold over temperature at fixed process: the control range that the search leaves for a word,
 # from the band edges where the loop runs, less the largest drift of any band between the
 # temperatures. Each of -40 and 125 C is taken in turn as the one where the loop runs after a
-# search at the other.
+# search at the other. At low supply the drift is the larger of its own, over the bands run,
+# and that of every band at the corner's supply.
 if {$sweep} {
     set worst {}
     foreach suffix $supplies {
-        set tables [dict create]
-        foreach other [lsort -unique -real [list $cold $hot [expr {$suffix eq {} ? $temperature : $cold}]]] {
-            dict set tables $other [mid_table $other $suffix]
-        }
         foreach run [list $hot $cold] search [list $cold $hot] {
-            lassign [bands::drift $tables $run] drift drift_band
+            set drift {}
+            foreach table_suffix [lsort -unique [list {} $suffix]] {
+                set tables [dict create]
+                foreach other [lsort -unique -real [list $cold $hot [expr {$table_suffix eq {} ? $temperature : $cold}]]] {
+                    dict set tables $other [mid_table $other $table_suffix]
+                }
+                lassign [bands::drift $tables $run] spread spread_band
+                if {$drift eq {} || $spread > $drift} {
+                    set drift $spread
+                    set drift_band $spread_band
+                }
+            }
             set low_edge [dict create]
             set high_edge [dict create]
             for {set band 0} {$band < 16} {incr band} {
@@ -809,7 +836,7 @@ if {$sweep} {
                     }
                 }
             }
-            if {[catch {bands::hold_window $low_edge [dict get $tables $run] $high_edge \
+            if {[catch {bands::hold_window $low_edge [mid_table $run $suffix] $high_edge \
                     [expr {$word_low * $reference}] [expr {$word_high * $reference}] [expr {$reference / 4}]} window]} {
                 error "searched at $search C and run at $run C: $window"
             }
