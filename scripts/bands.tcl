@@ -383,8 +383,9 @@ proc ::bands::mixed {shunts} {
     return [lsort -dictionary $result]
 }
 
-# an ngspice log without the singular-matrix warnings that KLU gives inside a gmin or source
-# stepping that then completed; warnings anywhere else, or in a stepping that failed, stay
+# an ngspice log without the singular-matrix warnings that KLU gives inside a run of gmin and
+# source steppings that ended in one that completed; warnings anywhere else, or in a run of
+# steppings that all failed, stay
 proc ::bands::drop_stepping_warnings {text} {
     set result {}
     set held {}
@@ -402,12 +403,6 @@ proc ::bands::drop_stepping_warnings {text} {
             if {$held ne {}} {
                 append result \n
             }
-            append result $line \n
-            continue
-        }
-        if {$inside && [regexp {^Note: Starting .*stepping} $line]} {
-            append result [join $held \n] \n
-            set held {}
             append result $line \n
             continue
         }

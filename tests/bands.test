@@ -369,6 +369,11 @@ test stepping-failed {warnings inside a stepping that failed stay} -body {
     regexp -all {singular matrix} [bands::drop_stepping_warnings [log_case stepping_failed.log]]
 } -result 2
 
+test stepping-recovered {warnings of failed steppings before one that completed are dropped} -body {
+    set text [bands::drop_stepping_warnings [log_case stepping_recovered.log]]
+    list [regexp -all {singular matrix} $text] [regexp -all {stepping failed} $text] [regexp -all -line {^@point 2 mid 125 } $text]
+} -result {0 2 1}
+
 test stepping-outside {a warning after the stepping completed stays} -body {
     regexp -all {singular matrix} [bands::drop_stepping_warnings [log_case stepping_outside.log]]
 } -result 1
