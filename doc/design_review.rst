@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before any circuit existed, and the first transistor loop once
-more. Each finding below was worked as a concrete failing case by reading the plan, the
-specification and, for the third review, the netlists, benches and logs; none of the first two
-was simulated at the time. The table keeps the fix that was made and the test or run that
+The plan was reviewed twice before any circuit existed, the first transistor loop once more,
+and the model and corners after that. Each finding below was worked as a concrete failing case
+by reading the plan, the specification and, for the later reviews, the netlists, benches and
+logs; none of the first two was simulated at the time. The table keeps the fix that was made and the test or run that
 covers it. A state of *open* means that the covering run does not exist yet or does not pass
 yet, and the finding is then also listed in ``signoff/pending``. Bench names are those of
 ``signoff/ortus.toml``, run at tt, ss and ff in CI unless a corner is named.
@@ -27,26 +27,29 @@ First review
      - high
      - Frequency is judged over 64-period windows against 100 ppm, and lock time is the later
        of that and ``locked``.
-     - Bench ``model`` prints each window's error beside ``model.lock_time_us`` at 24.37
-       (10.88 us at tt). A run at 24.0 outside CI on the tt parameter set gave 10.24 us, with
-       window errors of +633, +84.0, +17.2 and +0.1 ppm. Met.
+     - Bench ``model`` prints each window's error beside ``model.lock_time_us`` at 24.37 (row
+       ``lock_time``). A run at 24.0 outside CI on the tt parameter set of commit 30bb0ab gave
+       10.24 us, with window errors of +633, +84.0, +17.2 and +0.1 ppm. Met.
    * - R2
      - At ss the control voltage tops out at 0.79 V, so band 15 barely reaches 2.8 GHz with the
        plan's spread.
      - high
      - Bands sized at tt from the ss ceiling: band 0 at 0.35 V at most 1.55 GHz, band 15 at
        0.79 V at least 3.7 GHz, 125 MHz steps.
-     - ``bands`` at every corner. At tt band 0 reads 1.514 GHz at 0.35 V and band 15 reads
-       4.056 GHz at 0.79 V. Met at tt and ss, but band 0 reads 2.079 GHz at ff, listed.
+     - ``bands`` at every corner, rows ``fout_low`` and ``fout_high`` (README, Results). Met
+       at tt, ss, ff and the four crossings.
    * - R3
      - At ff and 20.0 band 0 reads 4 counts fast with the control voltage held mid-range, and a
        fixed count limit raised a false calibration failure.
      - high
      - An end band is recounted with the control voltage held at that end of its range, and the
        pump holds three levels.
-     - Logic bench cases ``fast bands, 20.0`` and ``slow bands, 28.0`` on the model, and a word
-       beyond every band (``cal_fail``). A start-up run outside CI on the ff parameter set at
-       20.0 locked on band 1 in 8.96 us. Met. The run at ss and 28.0 outside CI was not made.
+     - Logic bench cases ``fast bands, 20.0`` and ``slow bands, 28.0`` on the model with the
+       sets fitted at ff and ss, which lock at 2.0000 and 2.8000 GHz in the band that the
+       search's rule gives from each table (1 and 14). Those tables reach both words without
+       an end band, so the recount itself runs in Icarus on tables scaled from the ff and ss
+       sets until band 0 reads 20.4 and band 15 reads 27.6 at the middle hold level. Each
+       recounts once and locks. A word beyond every band raises ``cal_fail``. Met.
    * - R4
      - Locked at 24.37, feedback edges sit within 410 ps of the reference edges, so sampling the
        reference on fdiv misses toggles and a count read on reference edges wanders by one.
@@ -93,7 +96,7 @@ First review
      - medium
      - Pump codes run from 75 to 125 uA.
      - Bench ``model`` judges the margin at every pump code and word, the lowest code at 28.0
-       included: 60.7, 60.7 and 60.4 degrees at tt, ss and ff. Met.
+       included (row ``phase_margin``). Met.
    * - R11
      - The plan named rows that do not exist and a fallback that cannot form two rows.
      - medium
@@ -104,10 +107,10 @@ First review
        at -40 C against a breakdown of 1.4 to 1.6 V.
      - high
      - Every npn13G2 is kept within 1.4 V in DC by a common-mode drop at the loads.
-     - ``bands`` prints its largest Vce from ``.op`` (1.258, 1.257 and 1.281 V at tt, ss,
-       ff). ``prescaler`` reads it from held DC states in a transient, because ``.op`` leaves
-       its latches balanced (1.091 V at every corner, row ``prescaler_vce``). Both stay below
-       1.4 V at the four crossings. Met.
+     - ``bands`` prints its largest Vce from ``.op``. ``prescaler`` reads it from held DC
+       states in a transient, because ``.op`` leaves its latches balanced (row
+       ``prescaler_vce``). Both stay below 1.4 V at every corner and at the four crossings.
+       Met.
 
 Second review
 -------------
@@ -132,7 +135,7 @@ Second review
        could only hold vdd12/2, so a reachable word failed calibration.
      - high
      - The pump's hold has two bits: free, low end, middle and high end, from a vdd12 divider.
-     - Fixed. ``pfdcp`` reads 0.357, 0.605 and 0.845 V for the three hold codes at tt.
+     - Fixed. ``pfdcp`` holds vc within 15 mV of each tap (row ``pump_hold``).
    * - S3
      - With the reference dead at reset release, the LDO never starts, ``wclk`` never runs and
        ``lor`` is never raised.
@@ -155,8 +158,8 @@ Second review
      - medium
      - Measure power in a locked run at 28.0 and add the routed logic's power.
      - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the logic's power,
-       estimated from its synthesised netlist until the routed flow gives one. Judged by
-       ``power``: 55.27 mW (50.01 mW of transistors and 5.259 mW of logic). Met.
+       estimated from its synthesised netlist until the routed flow gives one (row
+       ``power``). Met.
 
 Review of the first transistor loop
 -----------------------------------
@@ -177,8 +180,8 @@ Review of the first transistor loop
      - high
      - The band and tuning currents have a PTAT share from the bandgap, and the hold window is
        derived from the band plan.
-     - Project row ``temp_hold`` in ``bands`` at tt: the window (4.055 %) less the largest drift
-       of any band at mid vc from -40 to 125 C (3.053 %) is 1.002 %. Met.
+     - Project row ``temp_hold`` in ``bands``, now at every corner with the window taken at the
+       far temperature (U2, where its state is given).
    * - T1
      - The filter was sized for 500 MHz/V while the oscillator measured 620, so the crossover
        sat at 1.83 MHz.
@@ -186,39 +189,39 @@ Review of the first transistor loop
      - The filter is sized from the measured gain and refitted whenever the oscillator
        changes. With the relative tuning it is 2.62 kOhm, 174 pF and 9.95 pF for 899 MHz/V
        and 103 uA.
-     - ``model.bw_mhz`` at tt (1.514 MHz) and ``model.pm_deg`` at every corner, word and pump
-       code (60.0, 60.7 and 59.6 degrees at tt, ss and ff). Met.
+     - ``model.bw_mhz`` at tt (row ``bandwidth``) and ``model.pm_deg`` at every corner, word
+       and pump code (row ``phase_margin``). Met.
    * - T2
      - A divider that drops a step still locks, and the bench read the modulus from the pins
        that its own buffers drive.
      - high
      - The output's rising edges between fdiv edges are counted against each cycle's modulus.
-     - ``loop.count_errors`` in the ten transistor cycles, and in the 40-cycle runs. Met at tt,
-       ss and ff (0 errors in bench ``loop`` at each corner).
+     - ``loop.count_errors`` in the ten transistor cycles (row ``loop_count``), and in the
+       40-cycle runs. Met at tt, ss and ff.
    * - T3
      - With the pump dead, a 1 ns start and the modulator's wander could still meet the lock
        row.
      - medium
      - Every loop run starts 3 ns late, and the correction is taken net of the modulator's
        own quantisation phase.
-     - ``loop.correction_pct`` in the ten cycles. The library's tests read 0 % for a loop that
-       does not move. Met at tt, ss and ff (48.0, 29.2 and 61.6 % in bench ``loop``).
+     - ``loop.correction_pct`` in the ten cycles (row ``loop_correction``). The library's tests
+       read 0 % for a loop that does not move. Met at tt, ss and ff.
    * - T4
      - At ff band 4 ran at 3.43 GHz at the middle hold level, so the default park band gave
        146 ps against 150.
      - high
      - The park band's default (4) and clamp (0 to 6) come from the ff band table measured
        after S1's repair.
-     - ``model.park_min_pulse_ps`` at the clamp, at every corner. ``bands`` at ff gives band 6
-       at 2.73 GHz with 173 ps. Met.
+     - ``model.park_min_pulse_ps`` at the clamp, at every corner (row ``lor_park_pulse``).
+       Met.
    * - T5
      - The gain spread 2.7 times over the corners (407 to 1114 MHz/V), so the margin at ff and
        20.0 fell to about 47 degrees once the detector's sampling delay was counted.
      - high
      - The tuning is relative: the V-to-I adds a share of the band current per volt, so K_vco
        is proportional to the frequency and K_vco/N no longer depends on the word.
-     - ``bands`` gives K_vco/N from 0.73 to 1.12 times its tt value at 24.37 over the corners
-       and words, and ``model.pm_deg`` stays at 59.6 degrees or more. Met.
+     - ``bands`` prints K_vco at the word's band at every corner, and ``model.pm_deg`` holds
+       at every corner, word and pump code (row ``phase_margin``). Met.
 
 The start-up case of the third review (one mismatch sample swung 47 mV at band 0, and two
 failed to run at a ring HBT) is covered by ``band_overlap_mismatch`` in ``bands``. All ten
@@ -228,3 +231,63 @@ fixed-seed samples at tt give a figure, the worst overlap is 50.16 % and the sma
 The third review also found that CI took about 50 minutes against an aim of 30, and that the
 40-cycle transistor loop cost about 65 CPU minutes a corner. CI now judges the loop by the
 settling run and the ten transistor cycles of bench ``loop``. Its cost is given in the README.
+
+Review of the model and corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - U1
+     - With fdiv leading by 1 ns the transistor pump's free dummy node charges while dn alone is
+       on, and the servo then raises the down current. The model's pump had been fitted with
+       that node forced, and ``model_agreement`` started only with the reference leading.
+     - high
+     - Bench ``model`` drives the transistor detector and pump, biased from the bandgap, with
+       trains of edges at offsets from -1.5 to +1.5 ns, each after a history of alternating
+       signs, with the dummy free. The model's pump carries the dummy node with its measured
+       capacitance and the servo's measured curve behind a lag fitted on the trains, and each
+       hold level has its own resistance. The trains also showed that the model's detector
+       timed up and dn at vdd/2, not where each gate crosses its complement, which put about
+       -19 fC into every model cycle at tt. It is now timed at those crossings.
+     - Project row ``pump_model`` at every corner, with ``model.pump_linearity_pct`` printed
+       beside it and the curves in ``doc/plots/pump_charge.png``. The servo adds about 10 uA
+       a nanosecond of dn-alone time, not the 50 estimated. The ten transistor cycles from a
+       -3 ns start, run once at tt outside CI, PUMP_MINUS. Met.
+   * - U2
+     - Searched at -40 C and run at 125 C at ss, a word between two bands has less control
+       range left than the drift needs, and ``temp_hold`` was judged at tt alone from the
+       27 C band edges.
+     - high
+     - ``temp_hold`` is judged at tt, ss and ff, and at tt also at vdd12 5 % low, from band
+       tables simulated at -40 and 125 C at the corner's process, searched at one temperature
+       and run at the other.
+     - Project row ``temp_hold`` at every corner. HOLD_STATE
+   * - U3
+     - The logic bench's parameter sets were written by hand for an oscillator and filter that
+       had since changed.
+     - medium
+     - ``scripts/logic_cases.tcl`` writes every set from the three sets that bench ``model``
+       fits, and the expected bands of the end-word and override cases are taken from the
+       table that each case runs on.
+     - A step of ``make test`` compares the committed sets with the sets fitted in the same
+       sign-off run and fails beyond 5 % in a filter value, band frequency or gain, or on a
+       missing set. Met.
+   * - U4
+     - The detector and pump bench and the prescaler benches took their bias from an ideal
+       10 uA, not from the bandgap.
+     - medium
+     - All three benches bias their blocks from an instance of the bandgap on the corner's
+       vdd33, with the unused outputs loaded by copies of their blocks' input diodes. At ss
+       the bandgap gives 9.21 uA, so the pump's charge slope is 101.4 uA at mid range against
+       107.9 uA with the ideal source, 6 % less and not the 20 % estimated (the 87.9 uA was a
+       reading of bench ``model``, not of this bench).
+     - ``pfdcp``, ``prescaler`` and ``prescaler_count`` at tt, ss and ff, and the prescaler
+       benches at the four crossings, every row met. No resizing of the prescaler was needed.
+       Met.

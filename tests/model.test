@@ -97,14 +97,14 @@ test read-old-detector {a set with one reset delay reads as both ends after the 
 } -result {300 300 50}
 
 test read-old-pump {a set without the dummy gets a servo of 1.2 mS and one hold resistance} -body {
-    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    set parameters [model::read_parameters [file join $cases model_old_pump.txt]]
     list [format %.1f [expr {([dict get $parameters cp_servo_07] - [dict get $parameters cp_servo_05]) / 0.05 * 1e3}]] \
         [expr {[dict get $parameters cp_hold_r_low] == [dict get $parameters cp_hold_r]}] \
         [expr {[dict get $parameters cp_hold_r_high] == [dict get $parameters cp_hold_r]}]
 } -result {1.2 1 1}
 
 test read-pump-part {a set with the dummy but without its servo fails} -body {
-    set handle [open [file join $cases model_tt.txt]]
+    set handle [open [file join $cases model_old_pump.txt]]
     set text [read $handle]
     close $handle
     set path [makeFile "$text\ncp_dum_c = 4e-12\n" model_pump_part.txt]

@@ -81,8 +81,11 @@ because it only moves every fdiv edge by the same time.
 A parameter set is a text file with one `name = value` a line in SI units; `#` starts a comment.
 The bench `model` writes its set as `model.txt` in its run folder, each group under a comment
 that names the run that measured it. A set may leave out bands of the table; a band that is left
-out does not oscillate. `tests/cases/model_tt.txt`, `model_ss.txt` and `model_ff.txt` are sets
-that the bench wrote at each corner from the schematic, kept as fixed inputs.
+out does not oscillate. `tests/cases/model_tt.txt`, `model_ss.txt` and `model_ff.txt` are copies
+of the sets that the bench wrote at each corner from the schematic, and the logic bench's sets
+(`model_logic_*.txt`, `placed_*.txt`) are derived from them. `scripts/logic_cases.tcl` writes all
+of them from three fitted sets, and `make test` fails when a filter value, band frequency or gain
+of a committed set is more than 5 % from the set fitted in the same sign-off run.
 
 | Names | Meaning | Measured by |
 |---|---|---|
