@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first transistor loop was built, with its cause and the fix that
-went in. They are grouped by block. Runs were at tt unless a corner is named.
+Each failure met while the loop, its model and its benches were built, with its cause and the
+fix that went in. They are grouped by block. Runs were at tt unless a corner is named.
 
 Oscillator
 ----------
@@ -72,6 +72,28 @@ Oscillator
      - A failed run is run again with 1 GOhm node shunts. Later retry rounds, for unsettled
        points too, alternate the two shunts, and at ff three retried points read 0.4 % lower
        than with 1 TOhm, which is listed.
+   * - The bands bench's retries mixed 1 GOhm and 1 TOhm node shunts in one band table, and at
+       ff three retried points read 0.4 % low.
+     - Later retry rounds alternated the two shunts whatever had failed, and a whole 125 C
+       table read 0.2 to 0.3 % low at ss with 1 GOhm.
+     - 1 TOhm is the default. A failed operating point first starts again from the probe's
+       node voltages under KLU and only then takes 1 GOhm, and a table that would hold both
+       shunts runs its 1 TOhm points again at 1 GOhm.
+   * - With KLU the bands bench failed runs whose stepping had completed.
+     - KLU prints singular-matrix warnings inside gmin and source stepping that then completes,
+       and the run check took every such line as an error.
+     - Warnings of a stepping sequence that ends in one that completes are dropped.
+   * - At 125 C, stepping from zero ended in a NaN in the HBT self-heating at 4 to 7 of 49
+       codes at ss and at 10 of about 24 points at ff.
+     - Not found, as before.
+     - The point starts again from the 125 C probe's node voltages under KLU.
+   * - A probe's failed operating point went unnoticed, and the bench stopped at ff.
+     - Under KLU a singular-matrix line came first in the log, so the retry never started.
+     - The bench finds a failed operating point in the log itself.
+   * - ``temp_hold`` at ss read -2.300 % when searched at -40 C and run at 125 C.
+     - At ss every band runs slower hot than cold (band 0 about -260 ppm/K), so the drift of
+       4.0 % took more than the 1.71 % window at 125 C.
+     - HOLD_FIX
 
 Prescaler
 ---------
@@ -132,6 +154,14 @@ Divider
        power-up count ran into the second divider cycle.
      - Wider stages, weak keepers on every latch node, and the bench judges from the third
        divider edge.
+   * - ``divider_count`` at ss missed one cycle at 4.5 GHz once the prescaler took its bias from
+       the bandgap (9.2 uA).
+     - A step left from divctl's power-up state was taken one cycle late (3.92 then 4.89
+       periods). Once k is loaded no step is issued at 4.5 GHz, because the search divides with
+       k = 0.
+     - Counts are judged from the second divider cycle on, as the step check already was, and
+       the run is 7 cycles longer than the 8 judged, because up to three power-up steps
+       stretch the first cycle to 19 periods.
 
 Detector and pump
 -----------------
@@ -188,6 +218,21 @@ Detector and pump
    * - The charge of one run moved by up to 0.35 fC with where the time steps fell.
      - ``reltol=1e-4`` and 100 ps steps at ff.
      - ``reltol=1e-5`` and 25 ps steps.
+   * - The model's pump gave about -19 fC in every cycle at tt on the new charge trains.
+     - The model timed up and dn at vdd/2, while the pump steers each source where a gate
+       crosses its complement.
+     - The detector's delays are taken at the complementary crossings.
+   * - The model's high hold level read 0.749 V where the pump holds 0.847 V.
+     - A linear source through two forced points does not fit the nonlinear hold switches, and
+       one resistance served all three levels.
+     - Each level is the zero crossing of a 5 mV sweep, with its own resistance.
+   * - With the servo lag measured at 100 MHz the model gave half the added charge of the
+       transistors.
+     - The small-signal lag does not describe the servo's large-signal response.
+     - The lag is fitted on the trains.
+   * - The model's operating point was singular where the servo's table is flat.
+     - Nothing tied the model's dummy node to a level while neither source reached it.
+     - 1 GOhm from the dummy to vc, and 1 MOhm while held.
 
 Bias and supply
 ---------------
@@ -373,6 +418,24 @@ Closed loop
        from the divider's state at the operating point, and the cycle after it was short.
      - A run that places its reference on an fdiv edge takes the first edge after the
        oscillator has settled (6 ns).
+   * - A ten-cycle run from a -3 ns start gave no ``step_err_pct``.
+     - The model's moduli started after the first reference edge, which drops a cycle when fdiv
+       leads.
+     - The moduli start at the fdiv edge paired with the first reference edge.
+   * - KLU put the first fdiv edge of a whole-loop deck one ring period later than Sparse.
+     - The divider's latches and the ring's phase at the operating point depend on the linear
+       solver.
+     - A run and its pre-run start from the same deck and solver. Whole-loop decks take KLU,
+       with a Sparse rerun on a singular matrix, and oscillator decks stay on Sparse because
+       KLU's stepping warned of a singular matrix at band 9.
+   * - The oscillator deck stopped at 2.5 ns at 25 steps a cycle.
+     - The step was too coarse for the ring's tail HBT at start-up.
+     - 50 steps a cycle for the ring, and 35 in the power run alone, where the mean power moved
+       by 0.07 %.
+   * - The loop library's oscillator deck had the pump's bias diode with its gate on ground and
+       both channel ends on ``ib_cp``.
+     - A wiring slip, which left ``ib_cp`` with no DC path.
+     - The device is a diode, as in bench ``model``'s oscillator deck.
 
 Logic
 -----
@@ -391,3 +454,16 @@ Logic
        package moved them to 4 and 6.
      - The expected bands were written into the bench as numbers.
      - The bench reads ``ParkDefault`` and ``ParkHigh`` from ``ortus_pkg``.
+   * - On the fitted tt table the long lock at 24.37 with fdiv 0.3 ns late dropped ``locked``
+       once.
+     - The stand-in loop counted from the reference edge before its phase lock, which skipped
+       one reference edge when fdiv lagged.
+     - The fdiv edge is paired with the nearest reference edge.
+   * - On the fitted sets four checks missed: the end bands at 20.0 (ff) and 28.0 (ss) in the
+       closed loop, 28.0 in Icarus, and the override to band 4 at 24.0.
+     - The expected bands were those of the hand-written tables. The fitted ff and ss tables
+       reach both words in bands 1 and 14, and band 4 at tt reaches only 2.20 GHz.
+     - The expected band is the one whose frequency at the middle hold level is nearest the
+       word in the case's own table, the override takes a neighbour of the searched band that
+       reaches the word, and the recount runs on tables scaled so that only the end band
+       reaches the word.

@@ -156,18 +156,16 @@ means that everything that failed is listed in `signoff/pending`, each row with 
 
 ### Set-up
 
-ngspice 45, OpenVAF, Yosys, OpenSTA, `signoff` and the PDK are taken as installed. The Debian
-packages that the make targets use are installed as root by
-
-```
-apt-get update
-apt-get install -y tcl tcllib make iverilog gnuplot-nox
-```
-
-`.ci/run` checks for its tools and installs the packages it can. `make loop` checks for
-`signoff`, `ngspice`, `iverilog`, `vvp`, `tclsh`, gnuplot with its png terminal and the PDK
-before it starts, and stops at once when one is missing. A new set-up can be tried on four
-reference cycles, which run the same path and draw the same plot in about 15 CPU minutes:
+ngspice 45, OpenVAF, Yosys, OpenSTA, `signoff` and the PDK are taken as installed. Every make
+target that integrators type (`make loop`, `make model`, `make logic`, `make logic-power`,
+`make test`) first runs `scripts/install.sh`, which installs the Debian packages that the target
+uses when they are missing (tcl, tcllib, make, iverilog and gnuplot-nox, by `apt-get update` and
+`apt-get install`) and then checks the target's other tools and the PDK. It must run as root, or
+as a user whom sudo admits without a password, and otherwise stops and prints the apt command
+to run as root. It is a shell script because it may have to install Tcl itself. `.ci/run` uses
+the same script, so a new user needs one command, for example `make loop CORNER=tt`. A new
+set-up can be tried on four reference cycles, which run the same path and draw the same plot in
+about 15 CPU minutes:
 
 ```
 make loop CORNER=tt LOOP_CYCLES=4
