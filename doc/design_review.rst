@@ -259,7 +259,8 @@ Review of the model and corners
      - Project row ``pump_model`` at every corner, with ``model.pump_linearity_pct`` printed
        beside it and the curves in ``doc/plots/pump_charge.png``. The servo adds about 10 uA
        a nanosecond of dn-alone time, not the 50 estimated. The ten transistor cycles from a
-       -3 ns start, run once at tt outside CI, PUMP_MINUS. Met.
+       -3 ns start, run once at tt outside CI, counted every modulus, removed 62.9 % of the
+       start error and agreed with the model within 7.80 % (README, Loop runs). Met.
    * - U2
      - Searched at -40 C and run at 125 C at ss, a word between two bands has less control
        range left than the drift needs, and ``temp_hold`` was judged at tt alone from the
@@ -268,7 +269,11 @@ Review of the model and corners
      - ``temp_hold`` is judged at tt, ss and ff, and at tt also at vdd12 5 % low, from band
        tables simulated at -40 and 125 C at the corner's process, searched at one temperature
        and run at the other.
-     - Project row ``temp_hold`` at every corner. HOLD_STATE
+     - Project row ``temp_hold`` at every corner. Met at tt and ff, missed at ss (-2.300 %,
+       searched at -40 C and run at 125 C), where every band runs slower hot than cold. Three
+       attempts on the bias are recorded in ``signoff/pending``. The one that holds ss breaks
+       ff, so the drift must come to depend on process, or the window at the low end of vc
+       must grow when hot. Open.
    * - U3
      - The logic bench's parameter sets were written by hand for an oscillator and filter that
        had since changed.

@@ -93,7 +93,9 @@ Oscillator
    * - ``temp_hold`` at ss read -2.300 % when searched at -40 C and run at 125 C.
      - At ss every band runs slower hot than cold (band 0 about -260 ppm/K), so the drift of
        4.0 % took more than the 1.71 % window at 125 C.
-     - HOLD_FIX
+     - Not mended yet. A PTAT share 10 % steeper together with a larger rhigh share in the
+       swing reference holds ss (+0.335 %) but breaks ff (-1.797 %), so the three attempts and
+       the row stand in ``signoff/pending``.
 
 Prescaler
 ---------

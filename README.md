@@ -101,11 +101,19 @@ Design failures, Closed loop). The plot of each run is in `doc/plots/`.
 
 ![Lock transient at ss](doc/plots/loop_ss.png)
 
-Three more runs were made once outside CI on the behavioural model, with the parameter set
-that bench `model` fitted at the corner: at tt and W = 24.0 the loop locked in 10.24 us (window
-errors +633, +84.0, +17.2 and +0.1 ppm), and at ff and W = 20.0 it locked on band 1 in
-8.96 us. The margin at the lowest pump code and W = 28.0 is part of `model.pm_deg` in CI
-(60.7, 60.7 and 60.3 degrees at tt, ss and ff).
+Bench `loop` was also run once outside CI at tt from a start with fdiv leading by 3 ns
+(`tclsh benches/model.tcl --loop --start_error -3e-9` on branch commit 53ba05f, which differs
+from commit 61cf41c in the loop library's KLU solver and the oscillator deck's bias diode),
+with the model's pump carrying the free dummy node. The ten transistor cycles counted every
+modulus (0 errors), removed 62.9 % of the start error, and agreed with the model within
+7.80 % (`model_agreement`), against 6.78 % from the 3 ns late start on the same branch. That run
+was stopped before its power run.
+
+Two more runs were made once outside CI on the behavioural model, with the parameter sets
+that bench `model` fitted at the corner on commit 30bb0ab: at tt and W = 24.0 the loop locked
+in 10.24 us (window errors +633, +84.0, +17.2 and +0.1 ppm), and at ff and W = 20.0 it locked
+on band 1 in 8.96 us. The margin at the lowest pump code and W = 28.0 is part of
+`model.pm_deg` in CI.
 
 The power row adds two parts. The transistor part is the mean power from both supplies,
 regulator loss included, over whole reference cycles of the locked run at W = 28.0. The logic's
