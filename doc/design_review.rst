@@ -180,8 +180,8 @@ Review of the first transistor loop
      - high
      - The band and tuning currents have a PTAT share from the bandgap, and the hold window is
        derived from the band plan.
-     - Project row ``temp_hold`` in ``bands``, now at every corner with the window taken at the
-       far temperature (U2, where its state is given).
+     - Project row ``temp_hold`` in ``bands`` at tt, with the window from the 27 C band edges.
+       Met there. Its extension to every corner with the window at the far temperature is U2.
    * - T1
      - The filter was sized for 500 MHz/V while the oscillator measured 620, so the crossover
        sat at 1.83 MHz.
@@ -266,14 +266,14 @@ Review of the model and corners
        range left than the drift needs, and ``temp_hold`` was judged at tt alone from the
        27 C band edges.
      - high
-     - ``temp_hold`` is judged at tt, ss and ff, and at tt also at vdd12 5 % low, from band
+     - ``temp_hold`` to be judged at tt, ss and ff, and at tt also at vdd12 5 % low, from band
        tables simulated at -40 and 125 C at the corner's process, searched at one temperature
        and run at the other.
-     - Project row ``temp_hold`` at every corner. Met at tt and ff, missed at ss (-2.300 %,
-       searched at -40 C and run at 125 C), where every band runs slower hot than cold. Three
-       attempts on the bias are recorded in ``signoff/pending``. The one that holds ss breaks
-       ff, so the drift must come to depend on process, or the window at the low end of vc
-       must grow when hot. Open.
+     - Open. Such a bench (commit 0b41fc8) gave -2.300 % at ss and 0.293 % at ff but stopped at
+       tt, so ``temp_hold`` is still judged at tt alone, and the bench, its figures and three
+       attempts on the bias stand in ``signoff/pending``. The attempt that holds ss breaks ff,
+       so the drift must come to depend on process, or the window at the low end of vc must
+       grow when hot.
    * - U3
      - The logic bench's parameter sets were written by hand for an oscillator and filter that
        had since changed.

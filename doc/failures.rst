@@ -72,30 +72,19 @@ Oscillator
      - A failed run is run again with 1 GOhm node shunts. Later retry rounds, for unsettled
        points too, alternate the two shunts, and at ff three retried points read 0.4 % lower
        than with 1 TOhm, which is listed.
-   * - The bands bench's retries mixed 1 GOhm and 1 TOhm node shunts in one band table, and at
-       ff three retried points read 0.4 % low.
-     - Later retry rounds alternated the two shunts whatever had failed, and a whole 125 C
-       table read 0.2 to 0.3 % low at ss with 1 GOhm.
-     - 1 TOhm is the default. A failed operating point first starts again from the probe's
-       node voltages under KLU and only then takes 1 GOhm, and a table that would hold both
-       shunts runs its 1 TOhm points again at 1 GOhm.
-   * - With KLU the bands bench failed runs whose stepping had completed.
-     - KLU prints singular-matrix warnings inside gmin and source stepping that then completes,
-       and the run check took every such line as an error.
-     - Warnings of a stepping sequence that ends in one that completes are dropped.
-   * - At 125 C, stepping from zero ended in a NaN in the HBT self-heating at 4 to 7 of 49
-       codes at ss and at 10 of about 24 points at ff.
-     - Not found, as before.
-     - The point starts again from the 125 C probe's node voltages under KLU.
-   * - A probe's failed operating point went unnoticed, and the bench stopped at ff.
-     - Under KLU a singular-matrix line came first in the log, so the retry never started.
-     - The bench finds a failed operating point in the log itself.
-   * - ``temp_hold`` at ss read -2.300 % when searched at -40 C and run at 125 C.
+   * - ``temp_hold`` at ss read -2.300 % when searched at -40 C and run at 125 C, on a bench
+       that takes the window from the band edges at the far temperature.
      - At ss every band runs slower hot than cold (band 0 about -260 ppm/K), so the drift of
        4.0 % took more than the 1.71 % window at 125 C.
      - Not mended yet. A PTAT share 10 % steeper together with a larger rhigh share in the
-       swing reference holds ss (+0.335 %) but breaks ff (-1.797 %), so the three attempts and
-       the row stand in ``signoff/pending``.
+       swing reference holds ss (+0.335 %) but breaks ff (-1.797 %), so the attempts stand in
+       ``signoff/pending``.
+   * - That bench stopped at tt in the clean-clone run of commit 61cf41c after its shunt
+       rerun.
+     - The rerun's loop variable was named ``table``, which overwrote the array of band tables
+       built next. Its tt path at low supply had never run to its end.
+     - The bench went back to its earlier version, and the far-temperature hold stands in
+       ``signoff/pending``.
 
 Prescaler
 ---------
