@@ -55,10 +55,10 @@ is the hold over temperature at ss and ff, which the bench does not judge yet (s
 | lor_flag | <= 16 periods | 7.6 | 6.8 | 7.8 | `model` | model |
 | lor_park_pulse | >= 150 ps | 204.8 | 202.6 | 181.2 | `model` | model |
 | loop_lock_typical, loop_lock | <= 1000 ps | 634.7 | 629.9 | 594.0 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
-| loop_count | 0 cycles | 0 | @lc_ss | @lc_ff | `loop`, ten cycles | schematic |
-| loop_correction | >= 0 % | 47.5 | @cor_ss | @cor_ff | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | 6.74 | @ag_ss | @ag_ff | `loop`, ten cycles against the model | schematic and model |
-| power | <= 120 mW at tt | @power | | | `loop`, W = 28.0 | schematic, logic estimated |
+| loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic |
+| loop_correction | >= 0 % | 47.5 | 28.9 | 60.9 | `loop`, ten cycles | schematic |
+| model_agreement | <= 20 % | 6.74 | 10.52 | 4.79 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | 55.84 | | | `loop`, W = 28.0 | schematic, logic estimated |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 13.31 | | | `logic` | RTL |
 
@@ -68,7 +68,7 @@ log, except the rows of `bands`. That run's `bands` bench judged `temp_hold` at 
 the band edges at the far temperature, and stopped at tt (Design failures, Oscillator), so the
 bench went back to its earlier version, whose figures above are those of the clean-clone run of
 commit 30bb0ab on the same circuits. The far-temperature bench gave -2.300 % at ss and 0.293 %
-at ff. The figures marked "not read" were still running when this page was written. `lock_time` follows the specification's rule (the later of `locked` rising and the end of
+at ff. Both planted faults were caught in that run. `lock_time` follows the specification's rule (the later of `locked` rising and the end of
 the first 64-period window from which every later window lies within 100 ppm), from reset
 release with the regulator's start and the band search included. The pump's charge per cycle departs
 from a straight line by up to 12.0, 7.09 and 18.4 % of its 1 ns charge at tt, ss and ff
@@ -154,9 +154,12 @@ beside them, which inflates CPU by up to about 1.6 against a quiet machine. Benc
 Bench `model` spends about 125 CPU s of each run in the pump's charge trains, and bench `loop`
 runs them too. The loop library's whole-loop decks moved to KLU, which cut bench `loop` at tt
 from 2043 to 1571 CPU s with the same figures. The clean-clone CI run of commit 61cf41c took
-more than 95 minutes of wall time with two design runs beside it, and its total CPU time by
-`time bash .ci/run` was not known when this page was written. It is above the aim of 150 CPU
-minutes, which stands in `signoff/pending`.
+87.7 minutes of wall time and 457.9 CPU minutes (452.1 user and 5.8 system, `time bash
+.ci/run`), with two design runs of bench `bands` beside it for its first hour. Its `spec` check
+took 78.5 minutes, its two planted faults were caught in 8.5 minutes, and its far-temperature
+`bands` bench, which has since gone back to its earlier version, was the largest part. That is
+far above the aim of 150 CPU minutes and above 200, so a 2-core machine would not finish within
+120 minutes. It stands in `signoff/pending`.
 
 ## Use
 
