@@ -62,15 +62,17 @@ is the hold over temperature at ss and ff, which the bench does not judge yet (s
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 13.31 | | | `logic` | RTL |
 
-The figures come from the clean-clone CI run of commit 61cf41c, read from each run's log
-(`build/signoff/ortus/spec/BENCH/CORNER/command.log`) and, for the samples, from each sample's
-log, except the rows of `bands`. That run's `bands` bench judged `temp_hold` at every corner from
-the band edges at the far temperature, and stopped at tt (Design failures, Oscillator), so the
-bench went back to its earlier version, whose figures above are those of the clean-clone run of
-commit 30bb0ab on the same circuits. The far-temperature bench gave -2.300 % at ss and 0.293 %
-at ff. Both planted faults were caught in that run. `lock_time` follows the specification's rule (the later of `locked` rising and the end of
-the first 64-period window from which every later window lies within 100 ppm), from reset
-release with the regulator's start and the band search included. The pump's charge per cycle departs
+The figures come from the clean-clone CI run of commit 61cf41c, in which both planted faults
+were caught, read from each run's log (`build/signoff/ortus/spec/BENCH/CORNER/command.log`) and,
+for the samples, from each sample's log. The rows of `bands` are the exception. That run's
+`bands` bench judged `temp_hold` at every corner from the band edges at the far temperature and
+stopped at tt (Design failures, Oscillator), so the bench went back to its earlier version,
+whose figures above are those of the clean-clone run of commit 30bb0ab on the same circuits.
+The far-temperature bench gave -2.300 % at ss and 0.293 % at ff.
+
+`lock_time` follows the specification's rule (the later of `locked` rising and the end of the
+first 64-period window from which every later window lies within 100 ppm), from reset release
+with the regulator's start and the band search included. The pump's charge per cycle departs
 from a straight line by up to 12.0, 7.09 and 18.4 % of its 1 ns charge at tt, ss and ff
 (`model.pump_linearity_pct`, at -1.5 ns, where the servo's added down current has built up),
 for the noise budget and the spur sweep to use. The curves are drawn in
