@@ -140,8 +140,8 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
 # which is the pump current printed, and a mismatch sample may take the slope
 # of its first level for the later ones.
 # A sample stops within 12 ps instead. A zero taken up to 12 ps away on the
-# middle's slope moved by under 0.7 ps at tt, ss and ff (0.9 ps at a sample's
-# 100 ps steps), and most levels then need one run and not two.
+# middle's slope moved by under 0.7 ps at tt, ss and ff, and most levels then
+# need one run and not two.
 set tolerance [expr {$sample ? 12e-12 : 3e-12}]
 
 # The measured period opens 2 ns after the warm-up edge, once its pulse is
@@ -156,12 +156,9 @@ set session [session::open $work [file tail $path] search.log]
 
 # A run's charge moved by up to 0.35 fC with where the time steps fell about
 # the two edges, at reltol 1e-4. reltol 1e-5 and 25 ps steps keep it within
-# 0.07 fC of a run at reltol 1e-6. A sample takes steps of up to 100 ps, which
-# moved the zeros of a nominal run by under 0.9 ps at tt, ss and ff, a small
-# share of the samples' spread (sigma 21 ps at ss), and saves about a fifth of
-# its time at tt and ss (none at ff).
+# 0.07 fC of a run at reltol 1e-6.
 session::run $session {{option method=trap reltol=1e-5}}
-set tmax [expr {$sample ? 100e-12 : 25e-12}]
+set tmax 25e-12
 
 proc offset_run {offset ripple vstart} {
     set n [incr ::runs]
