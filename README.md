@@ -75,7 +75,9 @@ first 64-period window from which every later window lies within 100 ppm), from 
 with the regulator's start and the band search included. The pump's charge per cycle departs
 from a straight line by up to 12.0, 7.09 and 18.4 % of its 1 ns charge at tt, ss and ff
 (`model.pump_linearity_pct`, at -1.5 ns, where the servo's added down current has built up),
-for the noise budget and the spur sweep to use. The curves are drawn in
+for the noise budget and the spur sweep to use. The servo's lag in the model is fitted on the
+same trains, so `pump_model` is the fit's residual over the offsets it was fitted on, not a check
+on other offsets. The curves are drawn in
 `doc/plots/pump_charge.png` by `scripts/plot_charge.tcl`.
 
 ![Net pump charge per reference cycle against offset](doc/plots/pump_charge.png)
