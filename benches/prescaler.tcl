@@ -2,42 +2,6 @@ set root [pwd]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts spicerun.tcl]
 source [file join $root scripts counting.tcl]
-source [file join $root scripts tloop.tcl]
-
-# One deck through ngspice on KLU; returns its log. A deck that stops on a singular matrix runs
-# again on Sparse 1.3, whose pivoting has a floor that KLU's lacks.
-proc simulate {folder name text} {
-    spicerun::write_file [file join $folder $name.sp] $text
-    if {![catch {spicerun::ngspice $folder $name.sp} log options]} {
-        return $log
-    }
-    set sparse [tloop::sparse_deck $text]
-    if {![regexp -nocase {singular matrix} $log] || $sparse eq $text} {
-        return -options $options $log
-    }
-    puts "$name: singular matrix on KLU, run again on Sparse 1.3"
-    spicerun::write_file [file join $folder $name.sp] $sparse
-    return [spicerun::ngspice $folder $name.sp]
-}
-
-# A run that stalls in the hbt model at 10 ps steps is run once more at 5 ps,
-# which it needed at 125 C with bcs passives. Any other error stands.
-proc with_finer_steps {name script} {
-    foreach cap {10e-12 5e-12} {
-        if {![catch {uplevel 1 [list apply [list cap $script] $cap]} result options]} {
-            return $result
-        }
-        if {$cap < 10e-12 || ![string match -nocase "*timestep too small*" $result]} {
-            return -options $options $result
-        }
-        puts "$name: the hbt model stalled at 10 ps steps, run again at 5 ps"
-    }
-}
-
-# the tests source this file for its procs alone
-if {[file normalize [info script]] ne [file normalize $::argv0]} {
-    return
-}
 
 set corner [spicerun::corner]
 set folder [dict get $corner dir]
@@ -154,7 +118,7 @@ xstep step step_src vbench 0 sg13g2_buf_1
 [ring_source 50e6 4e-9]
 xdut vdd27 vdd12 0 ip in step ib pout prescaler
 cload pout 0 20f
-.options method=trap klu
+.options method=trap
 "
     return $text
 }
@@ -175,6 +139,20 @@ proc vce_list {} {
 
 proc expression {collector emitter} {
     return [expr {$emitter eq "0" ? "v($collector)" : "v($collector)-v($emitter)"}]
+}
+
+# A run that stalls in the hbt model at 10 ps steps is run once more at 5 ps,
+# which it needed at 125 C with bcs passives. Any other error stands.
+proc with_finer_steps {name script} {
+    foreach cap {10e-12 5e-12} {
+        if {![catch {uplevel 1 [list apply [list cap $script] $cap]} result options]} {
+            return $result
+        }
+        if {$cap < 10e-12 || ![string match -nocase "*timestep too small*" $result]} {
+            return -options $options $result
+        }
+        puts "$name: the hbt model stalled at 10 ps steps, run again at 5 ps"
+    }
 }
 
 proc run_rest {{cap 10e-12}} {
@@ -199,7 +177,8 @@ proc run_rest {{cap 10e-12}} {
         incr index
     }
     append text ".endc\n.end\n"
-    set log [simulate $folder $name $text]
+    spicerun::write_file [file join $folder $name.sp] $text
+    set log [spicerun::ngspice $folder $name.sp]
     set result [dict create]
     foreach line [split $log \n] {
         if {[regexp {^(vce \S+ \S+|supply27 \S+|supply12 \S+|bias \S+) = (\S*)$} $line -> key value]} {
@@ -257,7 +236,7 @@ xcarry count1_next n1 n0 vbench 0 sg13g2_xor2_1
         append text "xcode1 n1 0 vbench 0 sg13g2_buf_1\nxcode0 n0 0 vbench 0 sg13g2_buf_1\n"
     }
     append text "
-.options method=trap klu
+.options method=trap
 .tran $step $stop 0 $step
 .control
 set num_threads=1
@@ -269,7 +248,8 @@ wrdata $name.txt v(pout) v(step) i(vsup27) i(vsup12p) i(vbias)
 .endc
 .end
 "
-    return $text
+    spicerun::write_file [file join $folder $name.sp] $text
+    return $name.sp
 }
 
 # cycles of pout from start on, each marked with step at its rising edge
@@ -304,7 +284,7 @@ if {$part eq "count"} {
         set name [format count_%03.0f [expr {$frequency / 1e7}]]
         # room for the first divider cycle, which power-up steps can stretch to 19 periods
         set stop [expr {$begin + ($counted_cycles + 7) * 4 / $frequency}]
-        with_finer_steps $name {simulate $::folder $::name [tran_deck $::name $::frequency 0 $::stop $cap]}
+        with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 0 $::stop $cap]}
         set table [waveform::read_table [file join $folder $name.txt]]
         set cycles [pout_cycles $table $begin]
         set times [waveform::column $table time]
@@ -372,7 +352,7 @@ set begin [expr {$ramp + $startup}]
 foreach frequency $stepped_runs {
     set name [format step_%03.0f [expr {$frequency / 1e7}]]
     set stop [expr {$begin + ($settle_cycles + $judged_cycles + 2) * 4.375 / $frequency}]
-    with_finer_steps $name {simulate $::folder $::name [tran_deck $::name $::frequency 1 $::stop $cap]}
+    with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 1 $::stop $cap]}
     set table [waveform::read_table [file join $folder $name.txt]]
     set cycles [pout_cycles $table $begin]
     set errors [judge $name $frequency $cycles]
