@@ -5,7 +5,6 @@ source [file join $root scripts spicerun.tcl]
 source [file join $root scripts session.tcl]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts balance.tcl]
-source [file join $root scripts tloop.tcl]
 
 set corner [spicerun::corner]
 set header [dict get $corner header]
@@ -78,9 +77,6 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     puts $out ".include $::header"
     puts $out ".include $::netlist"
     puts $out ".include $::benchcells"
-    if {$::nodeset ne {}} {
-        puts $out ".include $::nodeset"
-    }
     puts $out ""
     puts $out "vsupply vdd12 0 $::vdd"
     puts $out "vsupply33 vdd33 0 $::vdd33"
@@ -131,23 +127,6 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     close $out
     return $path
 }
-
-# operating point
-# Found from scratch, a run's operating point took about 1000 Newton
-# iterations of gmin stepping, a quarter of the run's. The middle level's point
-# is found once and given to every deck as a nodeset, so that each run's own
-# point converges in about 15. At tt the phase errors moved by at most 0.5 ps,
-# less than a 24.9 ps step in place of 25 ps moved them.
-set nodeset {}
-set control [list ".control" "set num_threads=1" "option method=trap reltol=1e-5" "op" "print all > operating.txt" "quit" ".endc"]
-deck operating "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half $control
-spicerun::ngspice $work operating.sp
-set card .nodeset
-dict for {node value} [tloop::op_values [file join $work operating.txt] "the operating point"] {
-    append card "\n+ v($node)=$value"
-}
-set nodeset [file join $work nodeset.inc]
-spicerun::write_file $nodeset $card\n
 
 # charge search
 # One ngspice session holds the deck, and each run moves fb and starts again
