@@ -5,6 +5,7 @@ source [file join $root scripts spicerun.tcl]
 source [file join $root scripts session.tcl]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts balance.tcl]
+source [file join $root scripts tloop.tcl]
 
 set corner [spicerun::corner]
 set header [dict get $corner header]
@@ -77,6 +78,9 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     puts $out ".include $::header"
     puts $out ".include $::netlist"
     puts $out ".include $::benchcells"
+    if {$::nodeset ne {}} {
+        puts $out ".include $::nodeset"
+    }
     puts $out ""
     puts $out "vsupply vdd12 0 $::vdd"
     puts $out "vsupply33 vdd33 0 $::vdd33"
@@ -128,6 +132,26 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
     return $path
 }
 
+# operating point
+# Found from scratch, a run's operating point takes 700 to 1000 Newton
+# iterations of gmin stepping, a fifth to a quarter of the run's. The middle
+# level's point is found once and given to every deck as a nodeset, so that at
+# tt and ff each run's own point converges in about 15. At tt the phase errors
+# moved by at most 0.5 ps, less than a 24.9 ps step in place of 25 ps moved
+# them. At ss no point converged from the nodeset without gmin stepping, whose
+# iterations then cost twice as much, so the search drops the nodeset once its
+# first run shows that.
+set nodeset {}
+set control [list ".control" "set num_threads=1" "option method=trap reltol=1e-5" "op" "print all > operating.txt" "quit" ".endc"]
+deck operating "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half $control
+spicerun::ngspice $work operating.sp
+set card .nodeset
+dict for {node value} [tloop::op_values [file join $work operating.txt] "the operating point"] {
+    append card "\n+ v($node)=$value"
+}
+set nodeset [file join $work nodeset.inc]
+spicerun::write_file $nodeset $card\n
+
 # charge search
 # One ngspice session holds the deck, and each run moves fb and starts again
 # from the operating point. A run holds fb at one offset for a warm-up cycle
@@ -151,13 +175,17 @@ set tolerance [expr {$sample ? 12e-12 : 3e-12}]
 set window [expr {$first + 2e-9}]
 set stop [expr {$window + $period}]
 set runs 0
-set path [deck search "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half]
-set session [session::open $work [file tail $path] search.log]
 
 # A run's charge moved by up to 0.35 fC with where the time steps fell about
 # the two edges, at reltol 1e-4. reltol 1e-5 and 25 ps steps keep it within
 # 0.07 fC of a run at reltol 1e-6.
-session::run $session {{option method=trap reltol=1e-5}}
+proc open_search {log} {
+    set path [deck search "pulse([clock_pulse $::first 5e-9])" "pulse([clock_pulse $::first 4e-9])" {0 0} {0 0} $::half]
+    set session [session::open $::work [file tail $path] $log]
+    session::run $session {{option method=trap reltol=1e-5}}
+    return $session
+}
+set session [open_search search.log]
 set tmax 25e-12
 
 proc offset_run {offset ripple vstart} {
@@ -186,10 +214,13 @@ proc offset_run {offset ripple vstart} {
             "wrdata ripple_$n.txt v(vc)"
         lappend names vtop_$n vbottom_$n upwidth_$n dnwidth_$n
     }
-    if {[catch {spicerun::measures [session::run $::session $commands] $names} values]} {
+    if {[catch {session::run $::session $commands} reply]} {
+        error "pfdcp: run $n at offset [expr {$offset * 1e12}] ps: $reply"
+    }
+    if {[catch {spicerun::measures $reply $names} values]} {
         error "pfdcp: run $n at offset [expr {$offset * 1e12}] ps: $values"
     }
-    set result [dict create run $n]
+    set result [dict create run $n gmin [regexp {Starting dynamic gmin stepping} $reply]]
     foreach name $names {
         dict set result [regsub {_\d+$} $name {}] [dict get $values $name]
     }
@@ -223,6 +254,13 @@ foreach {level vstart} $levels {
     set tried [dict create]
     for {set attempt 1} {$attempt <= 6} {incr attempt} {
         set values [offset_run $offset $ripple $vstart]
+        if {$nodeset ne {} && [dict get $values gmin]} {
+            puts "run [dict get $values run]: no convergence from the nodeset, so later runs start from scratch"
+            session::close $session
+            set nodeset {}
+            set session [open_search search_plain.log]
+            session::run $session [list "alter vset = $vstart"]
+        }
         set measured [dict get $values measured]
         set charge [dict get $values q]
         set skew [expr {$measured - $offset}]
