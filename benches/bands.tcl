@@ -31,6 +31,14 @@ spicerun::spiceinit $folder
 
 # the middle is the pump's middle hold level, half of vdd12
 set vc_of [dict create lo $vc_margin mid [expr {$vdd / 2.0}] hi [expr {$vdd - $vc_margin}] review $review_vc]
+set supply_of [dict create lo $vdd mid $vdd hi $vdd review $vdd]
+
+# the same three control voltages with vdd12 5 % low, as sides of their own
+set droop [expr {0.95 * $vdd}]
+foreach side {lo mid hi} value [list $vc_margin [expr {$droop / 2.0}] [expr {$droop - $vc_margin}]] {
+    dict set vc_of ${side}_droop $value
+    dict set supply_of ${side}_droop $droop
+}
 set review_side [expr {abs([dict get $vc_of hi] - $review_vc) < 1e-6 ? "hi" : "review"}]
 
 # npn collector and emitter nets of one cell, as seen from the bench
@@ -135,14 +143,18 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a shunt on every node lets the cold operating point converge without a singular-matrix
 * warning in the first Newton pass
-.options method=trap rshunt=RSHUNT OPITER
+* KLU halves the cost of a point (3500 equations) against the sparse solver and gives the same
+* nodes within 20 nV, but its first Newton pass from nodesets fails on a singular matrix and
+* falls back on gmin stepping, so decks with nodesets take the sparse solver
+.options method=trap rshunt=RSHUNT OPITER SOLVER
 "
 
 proc set_point {band side temperature} {
-    global vdd vc_of
-    set text {}
+    global vc_of supply_of
+    set supply [dict get $supply_of $side]
+    set text "alter vlogic dc = $supply\nalter vs_en dc = $supply\n"
     foreach bit {0 1 2 3} {
-        append text "alter vs_b$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
+        append text "alter vs_b$bit dc = [expr {($band >> $bit) & 1 ? $supply : 0}]\n"
     }
     append text "alter vvc dc = [dict get $vc_of $side]\noption temp=$temperature\n"
 }
@@ -174,19 +186,29 @@ proc point_window {guess step_margin slow_margin} {
 # as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
 # operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
 # it is {band side temperature name}.
-proc run_deck {name points probes seeds {anchored 1} {shunt 1e12}} {
+proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {method {}}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
-    set deck [string map [list RSHUNT $shunt] $head]
-    if {$seeds eq {}} {
+    if {$method eq {}} {
+        set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
+    }
+    lassign [split $method _] start solver
+    set deck [string map [list RSHUNT $shunt SOLVER $solver] $head]
+    if {$start eq "zero"} {
         set deck [string map {OPITER noopiter} $deck]
-    } else {
+    } elseif {$seeds ne {}} {
         set deck [string map {OPITER {}} $deck]
+        if {$solver eq "klu"} {
+            set seeds [string map {.sp _full.sp} $seeds]
+        }
         append deck ".include [file join $folder $seeds]\n"
+    } else {
+        error "deck $name needs nodesets for $method"
     }
     append deck ".control\nset noaskquit\n"
 
     foreach probe $probes {
         lassign $probe band side temperature label
+        file delete -- {*}[glob -nocomplain -directory $folder nodes_$label.txt gain_${label}_*.txt]
         append deck [set_point $band $side $temperature]
         append deck "op\nprint all > nodes_$label.txt\n[vce_lines probe\[$label\] {}]"
         foreach source {2 3} ratio {{o1 o2} {o2 o1}} {
@@ -202,24 +224,31 @@ proc run_deck {name points probes seeds {anchored 1} {shunt 1e12}} {
     }
     # The first point of a deck, the anchor, is sized with wide margins. Every later point's
     # guess is scaled by the anchor's measured frequency over its guess, so a sample or a
-    # corner that shifts the whole band plan keeps the tight margins. A retry deck, whose guesses
-    # are off on purpose, has no anchor.
-    append deck "set scale = 1\n"
+    # corner that shifts the whole band plan keeps the tight margins. The first point of each
+    # other side is sized like the anchor and sets its side's own scale, because mismatch moves
+    # the ends of vc against the middle and sent most of a side to a retry. A retry deck, whose
+    # guesses are off on purpose, has no anchor.
+    set deck_sides [lsort -unique [lmap point $points {lindex $point 1}]]
+    foreach side $deck_sides {
+        append deck "set scale_$side = 1\n"
+    }
     set first $anchored
+    set scaled {}
     foreach point $points {
         lassign $point band side temperature guess fine
-        lassign [point_window $guess {*}[expr {$first || !$anchored ? $anchor_margins : $point_margins}]] step start stop
+        set lead [expr {$anchored && ($first || $side ni $scaled)}]
+        lassign [point_window $guess {*}[expr {$lead || !$anchored ? $anchor_margins : $point_margins}]] step start stop
         if {$fine ne {}} {
             set step [expr {$step / $fine}]
         }
         append deck "echo \"@begin $band $side $temperature\"\n"
         append deck [set_point $band $side $temperature]
         foreach quantity {step start stop} value [list $step [expr {$start - $kick_time}] [expr {$stop - $kick_time}]] offset [list 0 $kick_time $kick_time] {
-            append deck "let sized = $offset + $value / \$scale\nset point_$quantity = \"\$&sized\"\n"
+            append deck "let sized = $offset + $value / \$scale_$side\nset point_$quantity = \"\$&sized\"\n"
         }
         append deck "tran \$point_step \$point_stop 0 \$point_step\n"
-        # a failed measure keeps its old value, so an anchor that stops leaves the scale at 1
-        if {$first} {
+        # a failed measure keeps its old value, so an anchor that stops leaves its scale alone
+        if {$lead} {
             append deck "let tb = 0\nlet tc = 0\n"
         }
         append deck [vce_lines point {[0]}]
@@ -230,8 +259,12 @@ meas tran swing pp v(op) from=\$point_start to=\$point_stop
 meas tran isup avg i(vsup) from=\$point_start to=\$point_stop
 echo \"@point $band $side $temperature \$point_step \$point_start \$&ta \$&tb \$&tc \$&swing \$&isup\"
 "
-        if {$first} {
-            append deck "let ratio = 1\nif tc > tb\nlet ratio = $span / (tc - tb) / $guess\nend\nset scale = \"\$&ratio\"\n"
+        if {$lead} {
+            append deck "let ratio = \$scale_$side\nif tc > tb\nlet ratio = $span / (tc - tb) / $guess\nend\n"
+            foreach other [expr {$first ? $deck_sides : [list $side]}] {
+                append deck "set scale_$other = \"\$&ratio\"\n"
+            }
+            lappend scaled $side
             set first 0
         }
         # output high and low times where the loop can park or lock
@@ -260,11 +293,12 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
     if {![file exists $path]} {
         error $message
     }
+    set text [bands::drop_stepping_warnings [spicerun::read_file $path]]
     set kept {}
     set failed {}
     set stretch {}
     set current {}
-    foreach line [split [spicerun::read_file $path] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^@begin (.*)$} $line -> next]} {
             set reason [expr {$current eq {} ? {} : [stretch_failure $stretch]}]
             if {$reason ne {}} {
@@ -286,10 +320,17 @@ echo \"@pulse $band $side $temperature \$&ua \$&ub \$&uc\"
             continue
         }
         if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation\(s\) aborted|Timestep too small|mismatched XSPICE|Unable to open|singular matrix} $line]} {
+            if {[regexp {Transient op failed|operating point could not} $kept]} {
+                error "ngspice $name.sp: no operating point ($message)"
+            }
             error $message
         }
     }
+    # a run whose only complaint was a singular matrix inside a stepping that completed passes
     if {$failed eq {}} {
+        if {[regexp {: Warning: singular matrix} $message] && [regexp -line {^@begin end$} $kept]} {
+            return [list $kept {}]
+        }
         error $message
     }
     return [list $kept $failed]
@@ -316,71 +357,94 @@ proc stretch_failure {stretch} {
     return short
 }
 
-# Points of one deck, with up to two more runs for those that found no operating point,
+# Points of one deck, with up to three more runs for those that found no operating point,
 # stopped on a time step (at finer steps), ended short of edges (sized for a slower
 # oscillator), were still settling, or ran faster than their guess allowed for (at steps from
-# the measured frequency). Every other run shunts the nodes with 1 Gohm in place of 1 Tohm,
-# because gmin and source stepping from zero at 125 C end in a NaN in the hbt self-heating
-# at a few band codes, and which codes fail moves with the shunt. 1 Gohm draws at most 3.3 nA
-# a node.
-proc measure {name points probes seeds} {
-    if {[catch {run_deck $name $points $probes $seeds} outcome]} {
-        if {![regexp {Transient op failed|operating point could not} $outcome]} {
+# the measured frequency). Gmin and source stepping from zero at 125 C end in a NaN in the hbt
+# self-heating at a few band codes (4 to 7 of 49 at ss), so a point that fails starts again
+# from the nodesets of the probe at its temperature (seed_name), and one that fails there too
+# takes 1 Gohm node shunts in place of 1 Tohm. 1 Gohm draws at most 3.3 nA a node, but a band
+# table at 125 C read 0.2 to 0.3 % low with it at ss, so only a failure brings it in.
+proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
+    set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
+    set deck $name
+    set start $seeds
+
+    # a deck that fails outside its points (a probe) runs again whole, down the same steps
+    while {[catch {run_deck $deck $points $probes $start 1 $shunt $method} outcome]} {
+        if {![regexp {no operating point|Transient op failed|operating point could not} $outcome]} {
             error $outcome
         }
-        puts "run again with 1 Gohm shunts: $name"
-        set outcome [run_deck ${name}_shunt $points $probes $seeds 1 1e9]
+        if {$method in {zero_klu seeds_sparse} && ($start ne {} || $seed_name ne {})} {
+            set method seeds_klu
+            if {$start eq {}} {
+                set start [seed_file $seed_name]
+            }
+        } elseif {$shunt > 1e9} {
+            set shunt 1e9
+        } elseif {$method eq "zero_klu"} {
+            set method zero_sparse
+        } else {
+            error $outcome
+        }
+        set deck ${name}_$method[expr {$shunt < 1e12 ? "_shunt" : ""}]
+        puts "run again whole ($method, [format %g $shunt] ohm shunts): $name"
     }
     lassign $outcome log failed
-    set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
-    set done {}
-    foreach point $points {
-        if {[lrange $point 0 2] ni $redo} {
-            lappend done $point
-        }
-    }
-    set result [read_results $log $done $probes]
-    foreach fine {1.5 2.0} suffix {again third} shunt {1e9 1e12} {
-        set again {}
-        foreach entry $failed {
-            lassign $entry point reason
-            lassign $point band side temperature guess
-            if {$reason eq "short"} {
-                lappend again [list $band $side $temperature [expr {0.7 * $guess}]]
-            } elseif {$reason eq "op"} {
-                lappend again [list $band $side $temperature $guess]
-            } else {
-                lappend again [list $band $side $temperature $guess $fine]
-            }
-        }
-        dict for {key retry} [dict get $result coarse] {
-            lappend again [list {*}$key {*}$retry]
-        }
+    set result [deck_results $log $points $failed $probes $shunt $method]
+    set failed [lmap entry $failed {list {*}$entry $shunt $method}]
+    foreach fine {1.5 2.0 2.0} suffix {again third fourth} {
+        set coarse [dict get $result coarse]
         dict set result coarse {}
+        set again [bands::retry $failed [dict values $coarse] $fine]
         if {$again eq {}} {
             return $result
         }
-        puts "run again: [join [lmap point $again {lrange $point 0 2}] {, }]"
-        lassign [run_deck ${name}_$suffix $again {} $seeds 0 $shunt] log failed
-        set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
-        set done {}
-        foreach point $again {
-            if {[lrange $point 0 2] ni $redo} {
-                lappend done $point
+        set failed {}
+        foreach setting [lsort -unique [lmap entry $again {lrange $entry 0 1}]] {
+            lassign $setting shunt method
+            set group [lmap entry $again {expr {[lrange $entry 0 1] eq $setting ? [lindex $entry 2] : [continue]}}]
+            set deck ${name}_${suffix}_$method[expr {$shunt < 1e12 ? "_shunt" : ""}]
+            set start $seeds
+            if {$method eq "seeds_klu" && $seeds eq {}} {
+                if {$seed_name eq {}} {
+                    error "band [lrange [lindex $group 0] 0 2] found no operating point, and deck $name has no probe to start from"
+                }
+                set start [seed_file $seed_name]
             }
+            puts "run again ($method): [join [lmap point $group {lrange $point 0 2}] {, }]"
+            lassign [run_deck $deck $group {} $start 0 $shunt $method] log group_failed
+            set second [deck_results $log $group $group_failed {} $shunt $method]
+            set result [merge $result $second]
+            dict for {key entry} [dict get $second coarse] {
+                dict set result coarse $key $entry
+            }
+            lappend failed {*}[lmap entry $group_failed {list {*}$entry $shunt $method}]
         }
-        if {$done eq {}} {
-            continue
-        }
-        set second [read_results $log $done {}]
-        set result [merge $result $second]
-        dict set result coarse [dict get $second coarse]
     }
     if {$failed ne {}} {
-        error "band [lrange [lindex $failed 0 0] 0 2] failed three times ([lindex $failed 0 1])"
+        error "band [lrange [lindex $failed 0 0] 0 2] failed four times ([lindex $failed 0 1])"
     }
     if {[dict size [dict get $result coarse]] > 0} {
         error "band [lindex [dict keys [dict get $result coarse]] 0] is still unsettled or short of 50 steps a cycle"
+    }
+    return $result
+}
+
+# results of the points of a deck that did not fail, each with the shunt it ran with; the
+# coarse entries come back as {key guess fine shunt method}
+proc deck_results {log points failed probes shunt method} {
+    set redo [lmap entry $failed {lrange [lindex $entry 0] 0 2}]
+    set done [lmap point $points {expr {[lrange $point 0 2] in $redo ? [continue] : $point}}]
+    if {$done eq {} && $probes eq {}} {
+        return [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
+    }
+    set result [read_results $log $done $probes]
+    dict for {key value} [dict get $result frequency] {
+        dict set result shunt $key $shunt
+    }
+    dict for {key retry} [dict get $result coarse] {
+        dict set result coarse $key [list $key {*}$retry $shunt $method]
     }
     return $result
 }
@@ -389,7 +453,7 @@ proc measure {name points probes seeds} {
 # largest vce, and the ring's loop gain by temperature
 proc read_results {log points probes} {
     global span settle_limit swing_floor steps_per_cycle folder
-    set result [dict create frequency {} swing {} current {} vce {} gain {} pulse {} coarse {}]
+    set result [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
     foreach line [split $log \n] {
         if {[regexp {^@vce \S+ (\S+) (\S+)$} $line -> device_name value]} {
             if {![string is double -strict $value]} {
@@ -466,23 +530,32 @@ proc read_results {log points probes} {
 
 # Nodesets from the nodes of an operating point that a deck printed. The band code, vc and
 # the dac's switched sources are left out: a nodeset there holds a bit at the seed's level,
-# and Newton then fails at every other band and falls back on gmin stepping.
+# and Newton then fails at every other band and falls back on gmin stepping. Every Newton pass
+# with nodesets clears each nodeset's row against every node, so the sparse solver's decks get
+# the circuit's nodes alone, without the devices' internal and thermal nodes (s1, t, dt): a
+# point's operating point takes as many passes from them and half the time. KLU's gmin
+# stepping from the nodesets keeps them all.
 proc seed_file {name} {
     global folder
     set text {}
+    set full {}
     foreach line [split [spicerun::read_file [file join $folder nodes_$name.txt]] \n] {
         if {[regexp {^\s*([^\s#=]+)\s*=\s*(\S+)\s*$} $line -> node value] && ![string match *(* $node]
                 && ![regexp {^((s_)?b[0-3]|vc|xvco\.xband_dac\.s[0-3])$} $node]} {
             if {![string is double -strict $value]} {
                 error "node $node reads '$value' in nodes_$name.txt"
             }
-            append text ".nodeset v($node)=$value\n"
+            append full ".nodeset v($node)=$value\n"
+            if {![regexp {\.(s1|t|dt)$} $node]} {
+                append text ".nodeset v($node)=$value\n"
+            }
         }
     }
     if {$text eq {}} {
         error "no node voltages in nodes_$name.txt"
     }
     spicerun::write_file [file join $folder seeds_$name.sp] $text
+    spicerun::write_file [file join $folder seeds_${name}_full.sp] $full
     return seeds_$name.sp
 }
 
@@ -496,7 +569,7 @@ proc seeds_for {temperature name} {
 }
 
 proc merge {into from} {
-    foreach kind {frequency swing current vce gain pulse} {
+    foreach kind {frequency swing current vce gain pulse shunt} {
         dict for {key value} [dict get $from $kind] {
             if {$kind eq "vce" && [dict exists $into vce $key] && [dict get $into vce $key] > $value} {
                 continue
@@ -513,12 +586,12 @@ proc merge {into from} {
 set anchor_margins {1.15 0.85}
 set point_margins {1.05 0.93}
 set tuning [dict get {tt 1.2 ss 1.15 ff 1.26} [dict get $corner process]]
-set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} coarse {}]
+set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
 proc probe {temperature} {
     global results
     set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {}]]
     set results [merge $results [measure probe_${temperature}_high {} [list [list 12 mid $temperature ${temperature}_high]] \
-        [seeds_for $temperature ${temperature}_low]]]
+        [seeds_for $temperature ${temperature}_low] 1e12 ${temperature}_low]]
 }
 
 # a geometric plan through the two probes
@@ -534,12 +607,21 @@ proc guess {band side temperature} {
     return [expr {$low * pow($ratio, $band) * pow($tuning, [lindex $share 1])}]
 }
 
-# the lower and upper bands each start from their own seed, with the probe's point as anchor
-proc half_plan {temperature sides half} {
-    set anchor [expr {$half ? {12 mid} : [list 0 [lindex $sides 0]]}]
+# The lower and upper bands each start from their own seed. The anchor is band 0 or 12 at the
+# middle of vc, or else at its top, because band 0 at the bottom starts slowest and, unsettled
+# in some mismatch samples, left the scale at 1 and sent six more points to a retry. The edge
+# sides are run only at the bands in edge_bands.
+proc half_plan {temperature sides half {edge_sides {}} {edge_bands {}}} {
+    set anchor_side [lindex $sides 0]
+    foreach side {hi mid} {
+        if {$side in $sides} {
+            set anchor_side $side
+        }
+    }
+    set anchor [list [expr {$half ? 12 : 0}] $anchor_side]
     set points [list [list {*}$anchor $temperature [guess {*}$anchor $temperature]]]
     for {set band [expr {8 * $half}]} {$band < 8 * $half + 8} {incr band} {
-        foreach side $sides {
+        foreach side [concat $sides [expr {$band in $edge_bands ? $edge_sides : {}}]] {
             if {($side eq "review" && $band != 15) || [list $band $side] eq $anchor} {
                 continue
             }
@@ -556,19 +638,95 @@ if {$review_side eq "review" && !$sample} {
 probe $temperature
 foreach half {0 1} seed {low high} {
     set results [merge $results [measure bands_$seed [half_plan $temperature $sides $half] {} \
-        [seeds_for $temperature ${temperature}_$seed]]]
+        [seeds_for $temperature ${temperature}_$seed] 1e12 ${temperature}_$seed]]
 }
 
-# the hold over temperature is judged at the typical corner without mismatch
-set sweep [expr {!$sample && [dict get $corner corner] eq "tt"}]
+# The hold over temperature is judged at fixed process, at -40 and 125 C, and at the typical
+# process also with vdd12 5 % low. Every band is run at the middle of vc for the drift, the
+# middle at low supply only at the bands that the words reach at the corner's temperature and
+# two either side, because the drift is a fraction of a band step, and the ends of vc only at
+# the bands that the words reach at -40 or 125 C.
+set sweep [expr {!$sample}]
+set supplies [expr {[dict get $corner process] eq "tt" ? {{} _droop} : {{}}}]
+proc mid_table {temperature {suffix {}}} {
+    global results
+    set table [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        set key [list $band mid$suffix $temperature]
+        if {[dict exists $results frequency $key]} {
+            dict set table $band [dict get $results frequency $key]
+        }
+    }
+    return $table
+}
+
+# a band at the end of a table that was run in part counts as reached when its missing
+# neighbour would have taken the word, so such a band fails the bench
+proc reached_bands {temperature {suffix {}}} {
+    global word_low word_high reference
+    set mid [mid_table $temperature $suffix]
+    set reach [dict keys [bands::reached $mid [expr {$word_low * $reference}] [expr {$word_high * $reference}] \
+        [expr {$reference / 4}]]]
+    foreach band $reach {
+        foreach next [list [expr {$band - 1}] [expr {$band + 1}]] {
+            if {$next >= 0 && $next <= 15 && ![dict exists $mid $next]} {
+                error "band $band at $temperature C, middle$suffix, is reached at the end of the bands run"
+            }
+        }
+    }
+    return $reach
+}
+# an edge away from the corner's temperature, from the middle of the same band there and the
+# edge over the middle at the corner's temperature
+proc edge_guess {band side suffix other} {
+    global results temperature
+    set frequency [dict get $results frequency]
+    set middle [dict get $frequency [list $band mid$suffix $other]]
+    return [expr {$middle * [dict get $frequency [list $band $side $temperature]] / [dict get $frequency [list $band mid $temperature]]}]
+}
+
 if {$sweep} {
+    set reach [reached_bands $temperature]
+    set near_bands {}
+    for {set band [expr {max(0, [tcl::mathfunc::min {*}$reach] - 2)}]} \
+        {$band <= min(15, [tcl::mathfunc::max {*}$reach] + 2)} {incr band} {
+        lappend near_bands $band
+    }
     set point_margins {1.08 0.9}
     foreach other [list $cold $hot] {
-        probe $other
-        foreach half {0 1} seed {low high} {
-            set results [merge $results [measure sweep_${other}_$seed [half_plan $other mid $half] {} \
-                [seeds_for $other ${other}_$seed]]]
+        if {$other == $temperature} {
+            continue
         }
+        probe $other
+        set droops [lmap suffix $supplies {expr {$suffix eq {} ? [continue] : "mid$suffix"}}]
+        foreach half {0 1} seed {low high} {
+            set results [merge $results [measure sweep_${other}_$seed \
+                [half_plan $other mid $half $droops $near_bands] {} [seeds_for $other ${other}_$seed] 1e12 \
+                ${other}_$seed]]
+        }
+        set points {}
+        foreach suffix $supplies {
+            foreach band [reached_bands $other $suffix] {
+                foreach side {lo hi} {
+                    lappend points [list $band $side$suffix $other [edge_guess $band $side $suffix $other]]
+                }
+            }
+        }
+        set results [merge $results [measure edges_$other $points {} [seeds_for $other ${other}_low] 1e12 ${other}_low]]
+    }
+}
+
+# a table that needed 1 Gohm shunts at one band takes them at every band
+set rerun [bands::mixed [dict get $results shunt]]
+if {$rerun ne {}} {
+    puts "run again with 1 Gohm shunts, so that each table holds one shunt: [join $rerun {, }]"
+    foreach uniform [lsort -unique [lmap key $rerun {lrange $key 1 2}]] {
+        lassign $uniform side other
+        set points [lmap key $rerun {expr {[lrange $key 1 2] eq $uniform ? [list {*}$key [dict get $results frequency $key]] : [continue]}}]
+        set results [merge $results [measure uniform_${side}_$other $points {} [seeds_for $other ${other}_low] 1e9 ${other}_low]]
+    }
+    if {[bands::mixed [dict get $results shunt]] ne {}} {
+        error "a band table still mixes shunts"
     }
 }
 
@@ -680,25 +838,52 @@ foreach word $words {
     puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
 }
 
-# hold over temperature at fixed process: the largest drift of any band at the middle
-# control voltage against the control range that the search leaves for a word
+# Hold over temperature at fixed process: the control range that the search leaves for a word,
+# from the band edges where the loop runs, less the largest drift of any band between the
+# temperatures. Each of -40 and 125 C is taken in turn as the one where the loop runs after a
+# search at the other. At low supply the drift is the larger of its own, over the bands run,
+# and that of every band at the corner's supply.
 if {$sweep} {
-    set tables [dict create]
-    foreach other [list $cold $temperature $hot] {
-        for {set band 0} {$band < 16} {incr band} {
-            dict set tables $other $band [dict get $results frequency [list $band mid $other]]
+    set worst {}
+    foreach suffix $supplies {
+        foreach run [list $hot $cold] search [list $cold $hot] {
+            set drift {}
+            foreach table_suffix [lsort -unique [list {} $suffix]] {
+                set tables [dict create]
+                foreach other [lsort -unique -real [list $cold $hot [expr {$table_suffix eq {} ? $temperature : $cold}]]] {
+                    dict set tables $other [mid_table $other $table_suffix]
+                }
+                lassign [bands::drift $tables $run] spread spread_band
+                if {$drift eq {} || $spread > $drift} {
+                    set drift $spread
+                    set drift_band $spread_band
+                }
+            }
+            set low_edge [dict create]
+            set high_edge [dict create]
+            for {set band 0} {$band < 16} {incr band} {
+                foreach side {lo hi} name {low_edge high_edge} {
+                    set key [list $band $side$suffix $run]
+                    if {[dict exists $results frequency $key]} {
+                        dict set $name $band [dict get $results frequency $key]
+                    }
+                }
+            }
+            if {[catch {bands::hold_window $low_edge [mid_table $run $suffix] $high_edge \
+                    [expr {$word_low * $reference}] [expr {$word_high * $reference}] [expr {$reference / 4}]} window]} {
+                error "searched at $search C and run at $run C: $window"
+            }
+            lassign $window window window_band window_side
+            set margin [expr {$window - $drift}]
+            set supply [dict get $supply_of mid$suffix]
+            puts "hold searched at $search C, run at $run C, vdd12 [format %.3f $supply] V: window [format %.3f $window] % in band $window_band going $window_side, drift [format %.3f $drift] % in band $drift_band, margin [format %.3f $margin] %"
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $window $drift]
+            }
         }
     }
-    lassign [bands::drift $tables $temperature] drift drift_band
-    set edges {}
-    foreach side {lo mid hi} {
-        dict set edges $side [dict map {band frequency} $table($side) {expr {$frequency * 1e9}}]
-    }
-    lassign [bands::hold_window [dict get $edges lo] [dict get $edges mid] [dict get $edges hi] \
-        [expr {$word_low * $reference}] [expr {$word_high * $reference}] [expr {$reference / 4}]] \
-        window window_band window_side
-    puts "largest drift in band $drift_band, tightest window in band $window_band going $window_side"
+    lassign $worst margin window drift
     puts "temp_drift_pct = [format %.3f $drift]"
     puts "hold_window_pct = [format %.3f $window]"
-    puts "temp_hold_pct = [format %.3f [expr {$window - $drift}]]"
+    puts "temp_hold_pct = [format %.3f $margin]"
 }

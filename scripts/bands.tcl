@@ -112,22 +112,15 @@ proc ::bands::probes {mid frequency} {
     return $result
 }
 
-# hold window in percent: for every band that a word between low and high can reach, the
-# control range left above the highest and below the lowest frequency that the search can
-# leave there, with resolution (Hz) of slack on the search's choice; returns the smallest,
-# its band and its side
-proc ::bands::hold_window {low_edge mid high_edge low high resolution} {
+# bands where the search can leave a word between low and high (Hz), with resolution (Hz) of
+# slack on its choice, as a dict of band to the lowest and highest such word; mid holds the
+# band frequencies at the middle control voltage
+proc ::bands::reached {mid low high resolution} {
     if {$low >= $high} {
         error "bands: the word range $low to $high is empty"
     }
-    set keys [lsort -integer [dict keys $mid]]
-    set best {}
-    foreach band $keys {
-        foreach table [list $low_edge $high_edge] {
-            if {![dict exists $table $band]} {
-                error "bands: band $band has no edge frequency"
-            }
-        }
+    set result [dict create]
+    foreach band [lsort -integer [dict keys $mid]] {
         set lower $low
         set upper $high
         if {[dict exists $mid [expr {$band - 1}]]} {
@@ -138,8 +131,28 @@ proc ::bands::hold_window {low_edge mid high_edge low high resolution} {
             set boundary [expr {([dict get $mid $band] + [dict get $mid [expr {$band + 1}]]) / 2.0}]
             set upper [expr {min($upper, $boundary + $resolution)}]
         }
-        if {$lower > $upper} {
-            continue
+        if {$lower <= $upper} {
+            dict set result $band [list $lower $upper]
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "bands: no band reaches the words from $low to $high"
+    }
+    return $result
+}
+
+# hold window in percent: for every band that a word between low and high can reach, the
+# control range left above the highest and below the lowest frequency that the search can
+# leave there, with resolution (Hz) of slack on the search's choice; returns the smallest,
+# its band and its side
+proc ::bands::hold_window {low_edge mid high_edge low high resolution} {
+    set best {}
+    dict for {band words} [reached $mid $low $high $resolution] {
+        lassign $words lower upper
+        foreach table [list $low_edge $high_edge] {
+            if {![dict exists $table $band]} {
+                error "bands: band $band has no edge frequency"
+            }
         }
         set up [expr {100.0 * ([dict get $high_edge $band] - $upper) / $upper}]
         set down [expr {100.0 * ($lower - [dict get $low_edge $band]) / $lower}]
@@ -148,9 +161,6 @@ proc ::bands::hold_window {low_edge mid high_edge low high resolution} {
                 set best [list $room $band $side]
             }
         }
-    }
-    if {$best eq {}} {
-        error "bands: no band reaches the words from $low to $high"
     }
     return $best
 }
@@ -298,4 +308,112 @@ proc ::bands::read_ratio {path} {
         error "bands: $path holds fewer than two rows"
     }
     return $rows
+}
+
+# points of the next retry round, each as {shunt method point}: failed holds {point reason shunt
+# method} of points that found no operating point (op), stopped on a time step (stopped) or ended
+# short of edges (short); coarse holds {key guess fine shunt method} of points still settling or
+# faster than their steps allowed for. A method is zero_klu or zero_sparse (stepping from zero
+# under either solver), seeds_sparse or seeds_klu (from the nodesets of a probe). An operating
+# point that fails starts again from the probe's nodesets under KLU, whose gmin stepping from
+# there converges where stepping from zero ends in a NaN, and one that fails so with 1 Tohm
+# node shunts runs with 1 Gohm. Every other retry keeps its shunt and method.
+proc ::bands::retry {failed coarse fine} {
+    set methods {zero_klu zero_sparse seeds_sparse seeds_klu}
+    set result {}
+    foreach entry $failed {
+        if {[llength $entry] != 4} {
+            error "bands: a failed point needs point, reason, shunt and method, got '$entry'"
+        }
+        lassign $entry point reason shunt method
+        lassign $point band side temperature guess
+        if {![string is double -strict $guess] || ![string is double -strict $shunt] || $method ni $methods} {
+            error "bands: band $band $side at $temperature C has guess '$guess', shunt '$shunt' and method '$method'"
+        }
+        switch -- $reason {
+            op {
+                if {$method in {zero_klu seeds_sparse}} {
+                    lappend result [list $shunt seeds_klu [list $band $side $temperature $guess]]
+                } elseif {$shunt > 1e9} {
+                    lappend result [list 1e9 $method [list $band $side $temperature $guess]]
+                } else {
+                    error "bands: band $band $side at $temperature C finds no operating point with [format %g $shunt] ohm shunts ($method)"
+                }
+            }
+            short {
+                lappend result [list $shunt $method [list $band $side $temperature [expr {0.7 * $guess}]]]
+            }
+            stopped {
+                lappend result [list $shunt $method [list $band $side $temperature $guess $fine]]
+            }
+            default {
+                error "bands: band $band $side at $temperature C failed for the unknown reason '$reason'"
+            }
+        }
+    }
+    foreach entry $coarse {
+        if {[llength $entry] != 5} {
+            error "bands: a coarse point needs key, guess, fine, shunt and method, got '$entry'"
+        }
+        lassign $entry key guess step shunt method
+        lappend result [list $shunt $method [list {*}$key $guess $step]]
+    }
+    return $result
+}
+
+# points that must run again with the lowest shunt so that each band table, a side at one
+# temperature, holds one shunt; shunts is a dict of {band side temperature} to ohms
+proc ::bands::mixed {shunts} {
+    set lowest [dict create]
+    dict for {key shunt} $shunts {
+        if {[llength $key] != 3 || ![string is double -strict $shunt]} {
+            error "bands: shunt entry '$key' '$shunt' is garbled"
+        }
+        set table [lrange $key 1 2]
+        if {![dict exists $lowest $table] || $shunt < [dict get $lowest $table]} {
+            dict set lowest $table $shunt
+        }
+    }
+    set result {}
+    dict for {key shunt} $shunts {
+        if {$shunt > [dict get $lowest [lrange $key 1 2]]} {
+            lappend result $key
+        }
+    }
+    return [lsort -dictionary $result]
+}
+
+# an ngspice log without the singular-matrix warnings that KLU gives inside a run of gmin and
+# source steppings that ended in one that completed; warnings anywhere else, or in a run of
+# steppings that all failed, stay
+proc ::bands::drop_stepping_warnings {text} {
+    set result {}
+    set held {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp {^Note: Starting .*stepping} $line]} {
+            set inside 1
+            set held {}
+            append result $line \n
+            continue
+        }
+        if {$inside && [regexp -nocase {^Note: .*stepping completed} $line]} {
+            set inside 0
+            append result [join [lsearch -all -inline -not -regexp $held {^Warning: singular matrix}] \n]
+            if {$held ne {}} {
+                append result \n
+            }
+            append result $line \n
+            continue
+        }
+        if {$inside} {
+            lappend held $line
+        } else {
+            append result $line \n
+        }
+    }
+    if {$inside} {
+        append result [join $held \n] \n
+    }
+    return [string range $result 0 end-1]
 }

@@ -149,9 +149,33 @@ test hold-window-empty {an empty word range fails} -body {
     bands::hold_window $low_edge $mid $high_edge 1.58e9 1.42e9 0
 } -returnCodes error -match glob -result {*empty*}
 
-test hold-window-missing-edge {a band without an edge fails} -body {
-    bands::hold_window [dict remove $low_edge 3] $mid $high_edge 1.42e9 1.58e9 0
-} -returnCodes error -match glob -result {*band 3*}
+test hold-window-missing-edge {a reached band without an edge fails} -body {
+    bands::hold_window [dict remove $low_edge 5] $mid $high_edge 1.42e9 1.58e9 0
+} -returnCodes error -match glob -result {*band 5*}
+
+test hold-window-unreached-edge {bands that no word reaches need no edges} -body {
+    set low_part [dict filter $low_edge key 4 5 6]
+    set high_part [dict filter $high_edge key 4 5 6]
+    lassign [bands::hold_window $low_part $mid $high_part 1.42e9 1.58e9 0.01e9] room band side
+    list [near $room [expr {100.0 * (1.58 - 1.56) / 1.56}] 1e-9] $band $side
+} -result {1 5 up}
+
+test reached-known {words from 1.42 to 1.58 GHz reach bands 4 to 6 with the slack} -body {
+    set reach [bands::reached $mid 1.42e9 1.58e9 0.01e9]
+    list [dict keys $reach] [lmap value [dict get $reach 5] {format %.3f [expr {$value / 1e9}]}]
+} -result {{4 5 6} {1.440 1.560}}
+
+test reached-slack-widens {one count of slack reaches the neighbours of words inside one band} -body {
+    list [dict keys [bands::reached $mid 1.46e9 1.54e9 0]] [dict keys [bands::reached $mid 1.46e9 1.54e9 0.01e9]]
+} -result {5 {4 5 6}}
+
+test reached-ends {words beyond the table reach the end bands} -body {
+    list [dict keys [bands::reached $mid 0.5e9 0.9e9 0]] [dict keys [bands::reached $mid 3.0e9 3.5e9 0]]
+} -result {0 15}
+
+test reached-empty {an empty word range fails} -body {
+    bands::reached $mid 1.58e9 1.42e9 0
+} -returnCodes error -match glob -result {*empty*}
 
 test drift-known {the spread of the worst band over three temperatures} -body {
     lassign [bands::drift {-40 {0 1.0 1 2.0} 27 {0 1.01 1 2.0} 125 {0 1.0 1 1.9}} 27] spread band
@@ -262,6 +286,102 @@ test read-ratio-columns {three columns fail} -body {
 test read-ratio-missing {a missing file fails} -body {
     bands::read_ratio [file join $cases no_such_ratio.txt]
 } -returnCodes error -match glob -result {*no such file*}
+
+
+# retries and shunts
+test retry-op-seeds {a failed operating point starts from a probe under KLU and keeps its shunt, from zero or not} -body {
+    list [bands::retry {{{3 lo 125 2.0e9} op 1e12 zero_klu}} {} 1.5] [bands::retry {{{3 lo 27 2.0e9} op 1e12 seeds_sparse}} {} 1.5]
+} -result {{{1e12 seeds_klu {3 lo 125 2.0e9}}} {{1e12 seeds_klu {3 lo 27 2.0e9}}}}
+
+test retry-op-shunt {an operating point failed from the probe's nodesets with 1 Tohm shunts runs with 1 Gohm} -body {
+    bands::retry {{{3 lo 125 2.0e9} op 1e12 seeds_klu}} {} 1.5
+} -result {{1e9 seeds_klu {3 lo 125 2.0e9}}}
+
+test retry-op-again {an operating point failed from the probe's nodesets with 1 Gohm shunts fails} -body {
+    bands::retry {{{3 lo 125 2.0e9} op 1e9 seeds_klu}} {} 1.5
+} -returnCodes error -match glob -result {*band 3 lo at 125 C finds no operating point*}
+
+test retry-op-sparse-from-zero {a failed operating point from zero under the sparse solver fails} -body {
+    bands::retry {{{0 lo 125 1.1e9} op 1e9 zero_sparse}} {} 1.5
+} -returnCodes error -match glob -result {*band 0 lo at 125 C finds no operating point*}
+
+test retry-keeps-shunt {a stopped, a short and a settling point keep their shunts and methods} -body {
+    bands::retry {{{4 hi 125 3.0e9} stopped 1e9 seeds_klu} {{5 mid 27 2.0e9} short 1e12 seeds_sparse}} \
+        {{{6 lo 125} 2.5e9 1.0 1e9 zero_klu} {{7 lo 27} 2.6e9 1.667 1e12 seeds_sparse}} 2.0
+} -result {{1e9 seeds_klu {4 hi 125 3.0e9 2.0}} {1e12 seeds_sparse {5 mid 27 1400000000.0}} {1e9 zero_klu {6 lo 125 2.5e9 1.0}} {1e12 seeds_sparse {7 lo 27 2.6e9 1.667}}}
+
+test retry-short-slower {a short point is sized for a slower oscillator, not a faster one} -body {
+    lindex [bands::retry {{{5 mid 27 2.0e9} short 1e12 seeds_sparse}} {} 1.5] 0 2 3
+} -result 1400000000.0
+
+test retry-nothing {no failures give no retry} -body {
+    bands::retry {} {} 1.5
+} -result {}
+
+test retry-unknown-reason {an unknown reason fails} -body {
+    bands::retry {{{3 lo 125 2.0e9} late 1e12 zero_klu}} {} 1.5
+} -returnCodes error -match glob -result {*unknown reason 'late'*}
+
+test retry-garbled {a failed entry without its method fails} -body {
+    bands::retry {{{3 lo 125 2.0e9} op 1e12}} {} 1.5
+} -returnCodes error -match glob -result {*needs point, reason, shunt and method*}
+
+test retry-garbled-shunt {a shunt that is no number fails} -body {
+    bands::retry {{{3 lo 125 2.0e9} stopped x zero_klu}} {} 1.5
+} -returnCodes error -match glob -result {*shunt 'x'*}
+
+test retry-unknown-method {an unknown method fails} -body {
+    bands::retry {{{3 lo 125 2.0e9} op 1e9 klu}} {} 1.5
+} -returnCodes error -match glob -result {*method 'klu'*}
+
+test mixed-one-shunt {tables that each hold one shunt need nothing} -body {
+    bands::mixed {{0 lo 125} 1e9 {1 lo 125} 1e9 {0 hi 125} 1e12 {0 lo 27} 1e12}
+} -result {}
+
+test mixed-later {a 1 Gohm point makes the rest of its table run again, whatever the order} -body {
+    list [bands::mixed {{0 lo 125} 1e12 {1 lo 125} 1e9 {2 lo 125} 1e12 {0 hi 125} 1e12}] \
+        [bands::mixed {{1 lo 125} 1e9 {2 lo 125} 1e12 {0 lo 125} 1e12 {0 hi 125} 1e12}]
+} -result {{{0 lo 125} {2 lo 125}} {{0 lo 125} {2 lo 125}}}
+
+test mixed-temperatures {the same side at another temperature is another table} -body {
+    bands::mixed {{0 lo 125} 1e9 {0 lo -40} 1e12 {1 lo -40} 1e12}
+} -result {}
+
+test mixed-garbled {a shunt that is no number fails} -body {
+    bands::mixed {{0 lo 125} 1e9 {1 lo 125} big}
+} -returnCodes error -match glob -result {*garbled*}
+
+# singular-matrix warnings of KLU inside a stepping
+proc log_case {name} {
+    set handle [open [file join $::cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test stepping-completed {warnings inside a stepping that completed are dropped, the rest stays} -body {
+    set text [bands::drop_stepping_warnings [log_case stepping_completed.log]]
+    list [regexp -all {singular matrix} $text] [regexp -all -line {^@point 1 lo 125 } $text] \
+        [regexp -all {received NaN} $text] [llength [split $text \n]]
+} -result {0 1 1 7}
+
+test stepping-failed {warnings inside a stepping that failed stay} -body {
+    regexp -all {singular matrix} [bands::drop_stepping_warnings [log_case stepping_failed.log]]
+} -result 2
+
+test stepping-recovered {warnings of failed steppings before one that completed are dropped} -body {
+    set text [bands::drop_stepping_warnings [log_case stepping_recovered.log]]
+    list [regexp -all {singular matrix} $text] [regexp -all {stepping failed} $text] [regexp -all -line {^@point 2 mid 125 } $text]
+} -result {0 2 1}
+
+test stepping-outside {a warning after the stepping completed stays} -body {
+    regexp -all {singular matrix} [bands::drop_stepping_warnings [log_case stepping_outside.log]]
+} -result 1
+
+test stepping-plain {a log without stepping comes back unchanged} -body {
+    set text "line one\nWarning: singular matrix:  check node a\n@begin end"
+    string equal [bands::drop_stepping_warnings $text] $text
+} -result 1
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
