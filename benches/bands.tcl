@@ -720,9 +720,8 @@ if {$sweep} {
 set rerun [bands::mixed [dict get $results shunt]]
 if {$rerun ne {}} {
     puts "run again with 1 Gohm shunts, so that each table holds one shunt: [join $rerun {, }]"
-    foreach uniform [lsort -unique [lmap key $rerun {lrange $key 1 2}]] {
-        lassign $uniform side other
-        set points [lmap key $rerun {expr {[lrange $key 1 2] eq $uniform ? [list {*}$key [dict get $results frequency $key]] : [continue]}}]
+    foreach group [bands::uniform_groups $rerun [dict get $results frequency]] {
+        lassign $group side other points
         set results [merge $results [measure uniform_${side}_$other $points {} [seeds_for $other ${other}_low] 1e9 ${other}_low]]
     }
     if {[bands::mixed [dict get $results shunt]] ne {}} {

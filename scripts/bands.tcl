@@ -383,6 +383,30 @@ proc ::bands::mixed {shunts} {
     return [lsort -dictionary $result]
 }
 
+# the points of a shunt rerun by band table, as {side temperature points} in table order, each
+# point {band side temperature guess} with its frequency so far as the guess
+proc ::bands::uniform_groups {keys frequencies} {
+    set groups [dict create]
+    foreach key $keys {
+        if {[llength $key] != 3} {
+            error "bands: rerun key '$key' is garbled"
+        }
+        if {![dict exists $frequencies $key]} {
+            error "bands: band [lindex $key 0] [lindex $key 1] at [lindex $key 2] C has no frequency to run again from"
+        }
+        set frequency [dict get $frequencies $key]
+        if {![string is double -strict $frequency] || $frequency <= 0} {
+            error "bands: band [lindex $key 0] [lindex $key 1] at [lindex $key 2] C has the frequency '$frequency'"
+        }
+        dict lappend groups [lrange $key 1 2] [list {*}$key $frequency]
+    }
+    set result {}
+    foreach table [lsort -dictionary [dict keys $groups]] {
+        lappend result [list {*}$table [lsort -dictionary -index 0 [dict get $groups $table]]]
+    }
+    return $result
+}
+
 # an ngspice log without the singular-matrix warnings that KLU gives inside a run of gmin and
 # source steppings that ended in one that completed; warnings anywhere else, or in a run of
 # steppings that all failed, stay

@@ -351,6 +351,28 @@ test mixed-garbled {a shunt that is no number fails} -body {
     bands::mixed {{0 lo 125} 1e9 {1 lo 125} big}
 } -returnCodes error -match glob -result {*garbled*}
 
+test uniform-groups {rerun points are grouped by table, with their frequencies as guesses, whatever the order} -body {
+    set frequencies {{2 mid_droop 125} 2.1e9 {3 mid_droop 125} 2.2e9 {3 lo 125} 1.9e9 {3 mid_droop -40} 2.3e9}
+    list [bands::uniform_groups {{3 mid_droop 125} {3 lo 125} {2 mid_droop 125}} $frequencies] \
+        [bands::uniform_groups {{2 mid_droop 125} {3 lo 125} {3 mid_droop 125}} $frequencies]
+} -result [lrepeat 2 {{lo 125 {{3 lo 125 1.9e9}}} {mid_droop 125 {{2 mid_droop 125 2.1e9} {3 mid_droop 125 2.2e9}}}}]
+
+test uniform-groups-temperatures {the same side at two temperatures makes two groups} -body {
+    llength [bands::uniform_groups {{3 mid_droop 125} {3 mid_droop -40}} {{3 mid_droop 125} 2.2e9 {3 mid_droop -40} 2.3e9}]
+} -result 2
+
+test uniform-groups-none {no rerun gives no group} -body {
+    bands::uniform_groups {} {{3 lo 125} 1.9e9}
+} -result {}
+
+test uniform-groups-missing {a rerun point without a frequency fails} -body {
+    bands::uniform_groups {{3 lo 125}} {{3 hi 125} 1.9e9}
+} -returnCodes error -match glob -result {*band 3 lo at 125 C has no frequency*}
+
+test uniform-groups-garbled {a garbled key or frequency fails} -body {
+    list [catch {bands::uniform_groups {{3 lo}} {{3 lo} 1.9e9}}] [catch {bands::uniform_groups {{3 lo 125}} {{3 lo 125} fast}}]
+} -result {1 1}
+
 # singular-matrix warnings of KLU inside a stepping
 proc log_case {name} {
     set handle [open [file join $::cases $name] r]
