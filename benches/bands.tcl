@@ -676,6 +676,7 @@ proc reached_bands {temperature {suffix {}}} {
     }
     return $reach
 }
+
 # an edge away from the corner's temperature, from the middle of the same band there and the
 # edge over the middle at the corner's temperature
 proc edge_guess {band side suffix other} {
