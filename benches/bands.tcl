@@ -225,9 +225,11 @@ proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {method {}}} {
     # The first point of a deck, the anchor, is sized with wide margins. Every later point's
     # guess is scaled by the anchor's measured frequency over its guess, so a sample or a
     # corner that shifts the whole band plan keeps the tight margins. The first point of each
-    # other side is sized like the anchor and sets its side's own scale, because mismatch moves
-    # the ends of vc against the middle and sent most of a side to a retry. A retry deck, whose
-    # guesses are off on purpose, has no anchor.
+    # other side is sized like the anchor, because mismatch moves the ends of vc against the
+    # middle and sent most of a side to a retry. After that each point's measurement sets its
+    # side's scale for the next band, because the plan's error grows across the eight bands of a
+    # deck (band 7 ran 0.2 % faster than its step allowed at tt). A retry deck, whose guesses
+    # are off on purpose, has no anchor.
     set deck_sides [lsort -unique [lmap point $points {lindex $point 1}]]
     foreach side $deck_sides {
         append deck "set scale_$side = 1\n"
@@ -247,8 +249,8 @@ proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {method {}}} {
             append deck "let sized = $offset + $value / \$scale_$side\nset point_$quantity = \"\$&sized\"\n"
         }
         append deck "tran \$point_step \$point_stop 0 \$point_step\n"
-        # a failed measure keeps its old value, so an anchor that stops leaves its scale alone
-        if {$lead} {
+        # a failed measure keeps its old value, so a point that stops leaves its scale alone
+        if {$anchored} {
             append deck "let tb = 0\nlet tc = 0\n"
         }
         append deck [vce_lines point {[0]}]
@@ -259,7 +261,7 @@ meas tran swing pp v(op) from=\$point_start to=\$point_stop
 meas tran isup avg i(vsup) from=\$point_start to=\$point_stop
 echo \"@point $band $side $temperature \$point_step \$point_start \$&ta \$&tb \$&tc \$&swing \$&isup\"
 "
-        if {$lead} {
+        if {$anchored} {
             append deck "let ratio = \$scale_$side\nif tc > tb\nlet ratio = $span / (tc - tb) / $guess\nend\n"
             foreach other [expr {$first ? $deck_sides : [list $side]}] {
                 append deck "set scale_$other = \"\$&ratio\"\n"
