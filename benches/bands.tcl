@@ -143,9 +143,10 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a shunt on every node lets the cold operating point converge without a singular-matrix
 * warning in the first Newton pass
-* KLU halves the cost of a point (3500 equations) against the sparse solver and gives the same
-* nodes within 20 nV, but its first Newton pass from nodesets fails on a singular matrix and
-* falls back on gmin stepping, so decks with nodesets take the sparse solver
+* KLU takes a quarter less time than the sparse solver in a point's transient and in gmin
+* stepping from zero (3500 equations), with the same edge times to six digits, but its first
+* Newton pass from nodesets fails on a singular matrix and falls back on gmin stepping, which
+* costs more than the transient saves, so decks with nodesets take the sparse solver
 .options method=trap rshunt=RSHUNT OPITER SOLVER
 "
 
