@@ -143,10 +143,11 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a shunt on every node lets the cold operating point converge without a singular-matrix
 * warning in the first Newton pass
-* KLU takes a quarter less time than the sparse solver in a point's transient and in gmin
-* stepping from zero (3500 equations), with the same edge times to six digits, but its first
-* Newton pass from nodesets fails on a singular matrix and falls back on gmin stepping, which
-* costs more than the transient saves, so decks with nodesets take the sparse solver
+* KLU takes a quarter less time than the sparse solver in a point's transient (3500
+* equations), and at 125 C, where each point steps gmin from zero, half the time of the whole
+* point, with the same edge times to six digits. Its first Newton pass from nodesets fails on
+* a singular matrix and falls back on gmin stepping, which costs more than the transient
+* saves, so decks with nodesets take the sparse solver.
 .options method=trap rshunt=RSHUNT OPITER SOLVER
 "
 
