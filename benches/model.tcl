@@ -1,5 +1,5 @@
 set root [pwd]
-foreach script {spicerun waveform bands fit loopgain settling charge} {
+foreach script {spicerun waveform bands fit loopgain settling charge tloop} {
     source [file join $root scripts $script.tcl]
 }
 source [file join $root model model.tcl]
@@ -40,11 +40,25 @@ proc cpu_note {what before} {
     puts [format "%s: %.1f cpu s" $what [expr {[model::cpu_seconds] - $before}]]
 }
 
-proc run_deck {name text} {
+# solver klu puts the deck on KLU (see on_klu)
+proc run_deck {name text {solver sparse}} {
     global folder
-    spicerun::write_file [file join $folder $name.sp] $text
-    spicerun::ngspice $folder $name.sp {{no such vector} {measure.*failed}}
+    set extra {{no such vector} {measure.*failed}}
+    if {$solver eq "klu"} {
+        on_klu $name $text $extra
+    } else {
+        spicerun::write_file [file join $folder $name.sp] $text
+        spicerun::ngspice $folder $name.sp $extra
+    }
     return [waveform::read_table [file join $folder $name.txt]]
+}
+
+# The oscillator, divider and pump train decks run on the KLU solver, which took 7 to 20 % less
+# cpu than ngspice's default Sparse 1.3 on them at tt. A deck that stops on a singular matrix
+# runs again on Sparse. The pump, detector and regulator decks stay on Sparse, because KLU's gmin
+# stepping met singular matrices in the first two and saved nothing on the third.
+proc on_klu {name text {extra {}}} {
+    return [tloop::on_klu $::folder $name [tloop::klu_deck $text] $extra]
 }
 
 proc deck_head {title cells} {
@@ -145,8 +159,7 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
             append text "destroy all\n"
         }
         append text ".endc\n.end\n"
-        spicerun::write_file [file join $::folder $name.sp] $text
-        if {![catch {spicerun::ngspice $::folder $name.sp} message]} {
+        if {![catch {on_klu $name $text} message]} {
             break
         }
         if {$fine == 2.0 || ![regexp {Timestep too small} $message]} {
@@ -211,7 +224,7 @@ tran 20p 22n 0 20p
 [wrdata divider {v(pout) v(fdiv) v(step) v(wclk)}].endc
 .end
 "
-    set table [run_deck divider $text]
+    set table [run_deck divider $text klu]
     set times [waveform::column $table time]
     set level [expr {$vdd / 2}]
     set pout [waveform::crossings $times [waveform::column $table v(pout)] $level rise]
@@ -530,7 +543,7 @@ tran 10p [format %.6g $stop] 0 25p
 [wrdata pump_train {v(ref) v(fb) i(vcharge) v(vc) v(xcp.vdum)}].endc
 .end
 "
-    set table [run_deck pump_train $text]
+    set table [run_deck pump_train $text klu]
     return [concat [train_charges $table $plan] [list $plan]]
 }
 
@@ -641,7 +654,17 @@ proc pump_train {parameters} {
     set longest [lindex [lsort -real $train_offsets] 0]
     set target [lindex [charge::at $transistors $longest] 2]
     set guess [dict get $parameters cp_servo_tau]
-    set tau [charge::solve [list pump_train_charge $parameters $ref_edges $fb_edges $plan $longest] \
+
+    # the solve reads the longest offset alone, so its model runs stop after that cycle
+    set last [llength $plan]
+    foreach step $plan index [lsearch -all $plan *] {
+        if {[lindex $step 3] && abs([lindex $step 2] - $longest) < 1e-13} {
+            set last $index
+            break
+        }
+    }
+    set head [list [lrange $ref_edges 0 $last] [lrange $fb_edges 0 $last] [lrange $plan 0 $last]]
+    set tau [charge::solve [list pump_train_charge $parameters {*}$head $longest] \
         [expr {$guess / 10}] [expr {$guess * 3}] $target 1.03]
     dict set parameters cp_servo_tau $tau
     puts [format "pump train: servo poles of %.0f ps give the transistors' charge at %+.1f ns (%.0f ps at 100 MHz)" \
@@ -1051,11 +1074,6 @@ proc loop_runs {parameters groups} {
     global folder corner corner_name word root start_error f_ref vdd vc_low vc_high
     set cycles 40
     set judged 8
-    if {![file exists [file join $root scripts tloop.tcl]]} {
-        puts "loop bench: scripts/tloop.tcl is missing, so no loop figure is measured"
-        return 1
-    }
-    source [file join $root scripts tloop.tcl]
     set failed 0
 
     set before [model::cpu_seconds]

@@ -111,13 +111,14 @@ proc ::tloop::head {corner name cells levels} {
 # decks skip the plain Newton pass (noopiter), because it can reach a NaN in the hbt
 # self-heating. The whole loop's free operating point needs that pass: gmin stepping alone does
 # not converge there since the detector and divider control have latches with keepers. Its
-# forced start drops it again (see started). The whole loop runs on the KLU solver, which took
-# a third less cpu than ngspice's default Sparse 1.3 on the check pre-run at tt. The oscillator
-# decks stay on Sparse, because KLU's gmin stepping warned of a singular matrix on one of them.
+# forced start drops it again (see started). Every deck runs on the KLU solver, which took a
+# third less cpu than ngspice's default Sparse 1.3 on the check pre-run at tt. KLU's gmin
+# stepping once warned of a singular matrix on an oscillator deck, so such a deck runs again on
+# Sparse (see on_klu).
 proc ::tloop::epilogue {name frequency stop saves {control run} {loop 0}} {
     set step [expr {1.0 / ($frequency * $::tloop::steps_per_cycle)}]
     return "
-.options method=trap rshunt=1e12[expr {$loop ? { klu} : { noopiter}}]
+.options method=trap rshunt=1e12[expr {$loop ? {} : { noopiter}}] klu
 .save [join $saves]
 .tran $step $stop 0 $step
 
@@ -353,9 +354,8 @@ proc ::tloop::forced {corner name lines hold setup} {
         error "tloop: the oscillator deck of $name has no .save line to cut at"
     }
     set deck [concat [lrange $deck 0 $cut-1] [list .control op "set noaskquit" "print all > ${name}_osc.txt" .endc .end]]
-    spicerun::write_file [file join $folder ${name}_osc.sp] [join $deck \n]
     set before [cpu_seconds]
-    spicerun::ngspice $folder ${name}_osc.sp
+    on_klu $folder ${name}_osc [join $deck \n]
     puts [format "%s_osc: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
 
     set nodes {}
@@ -372,28 +372,48 @@ proc ::tloop::forced {corner name lines hold setup} {
     return [join [linsert $lines $hold ".include $forced"] \n]
 }
 
-# One deck through ngspice; returns its table and cpu minutes. A deck on KLU that stops on a
-# singular matrix runs again on Sparse 1.3, whose pivoting has a floor that KLU's lacks.
+# One deck through ngspice; returns its table and cpu minutes
 proc ::tloop::simulate {corner name text} {
     set folder [dict get $corner dir]
     if {![file exists [file join $folder .spiceinit]]} {
         spicerun::spiceinit $folder
     }
-    spicerun::write_file [file join $folder $name.sp] $text
     set before [cpu_seconds]
-    if {[catch {spicerun::ngspice $folder $name.sp} message]} {
-        set sparse [sparse_deck $text]
-        if {![regexp -nocase {singular matrix} $message] || $sparse eq $text} {
-            error $message
-        }
-        puts [format "%s: %.2f cpu minutes lost on KLU, so the deck runs again on Sparse 1.3" $name \
-            [expr {([cpu_seconds] - $before) / 60.0}]]
-        spicerun::write_file [file join $folder $name.sp] $sparse
-        spicerun::ngspice $folder $name.sp
-    }
+    on_klu $folder $name $text
     set minutes [expr {([cpu_seconds] - $before) / 60.0}]
     puts [format "%s: %.2f cpu minutes" $name $minutes]
     return [list [waveform::read_table [file join $folder $name.txt]] $minutes]
+}
+
+# A deck on KLU that stops on a singular matrix runs again on Sparse 1.3, whose pivoting has a
+# floor that KLU's lacks. Returns the log; extra as for spicerun::ngspice.
+proc ::tloop::on_klu {folder name text {extra {}}} {
+    spicerun::write_file [file join $folder $name.sp] $text
+    set before [cpu_seconds]
+    if {![catch {spicerun::ngspice $folder $name.sp $extra} log]} {
+        return $log
+    }
+    set sparse [sparse_deck $text]
+    if {![regexp -nocase {singular matrix} $log] || $sparse eq $text} {
+        error $log
+    }
+    puts [format "%s: %.2f cpu minutes lost on KLU, so the deck runs again on Sparse 1.3" $name \
+        [expr {([cpu_seconds] - $before) / 60.0}]]
+    spicerun::write_file [file join $folder $name.sp] $sparse
+    return [spicerun::ngspice $folder $name.sp $extra]
+}
+
+# the deck with KLU added to its options line
+proc ::tloop::klu_deck {text} {
+    set lines [split $text \n]
+    set options [lsearch -regexp $lines {^\.options }]
+    if {$options < 0} {
+        error "tloop: the deck has no options line to put KLU on"
+    }
+    if {![regexp {\sklu\M} [lindex $lines $options]]} {
+        lset lines $options "[lindex $lines $options] klu"
+    }
+    return [join $lines \n]
 }
 
 # the deck with KLU taken off its options line

@@ -481,9 +481,9 @@ test epilogue-loop {a whole-loop deck runs on KLU with the Newton pass} -body {
     options_line [tloop::epilogue deck 2.437e9 1e-8 {v(out)} run 1]
 } -result {.options method=trap rshunt=1e12 klu}
 
-test epilogue-oscillator {an oscillator deck stays on Sparse and skips the Newton pass} -body {
+test epilogue-oscillator {an oscillator deck runs on KLU and skips the Newton pass} -body {
     options_line [tloop::epilogue deck 2.437e9 1e-8 {v(out)}]
-} -result {.options method=trap rshunt=1e12 noopiter}
+} -result {.options method=trap rshunt=1e12 noopiter klu}
 
 test epilogue-step {50 steps a cycle of 2.5 GHz give an 8 ps step and limit} -body {
     regexp -line {^\.tran (\S+) 1e-8 0 (\S+)$} [tloop::epilogue deck 2.5e9 1e-8 {v(out)}] -> step limit
@@ -520,6 +520,25 @@ test sparse-deck-none {a deck without KLU comes back as it was} -body {
     expr {[tloop::sparse_deck $deck] eq $deck}
 } -result 1
 
+test klu-deck {KLU goes on the options line alone} -body {
+    set deck "* klu node\nr1 klu 0 1k\n.options method=trap rshunt=1e12 noopiter\n.end"
+    split [tloop::klu_deck $deck] \n
+} -result {{* klu node} {r1 klu 0 1k} {.options method=trap rshunt=1e12 noopiter klu} .end}
+
+test klu-deck-once {a deck already on KLU comes back as it was} -body {
+    set deck "* loop\n.options method=trap rshunt=1e12 klu\n.end"
+    expr {[tloop::klu_deck $deck] eq $deck}
+} -result 1
+
+test klu-deck-round-trip {KLU put on and taken off gives the deck back} -body {
+    set deck "* osc\n.options method=trap rshunt=1e12 noopiter\n.end"
+    expr {[tloop::sparse_deck [tloop::klu_deck $deck]] eq $deck}
+} -result 1
+
+test klu-deck-no-options {a deck without an options line fails} -body {
+    tloop::klu_deck "* deck\nr1 a 0 1k\n.end"
+} -returnCodes error -match glob -result {*no options line*}
+
 # A stand-in for ngspice that writes a two-sample table, or fails with message while the deck
 # holds pattern; every deck it was given is kept in order.
 proc fake_ngspice {pattern message} {
@@ -544,6 +563,28 @@ test simulate-klu-singular {a deck on KLU that stops on a singular matrix runs a
     lassign [tloop::simulate $fake_corner deck $klu_deck] table
     list [llength $::fake_decks] [regexp {klu} [lindex $::fake_decks 1]] [dict get $table v(out)]
 } -result {2 0 {0 1.2}} -output {*runs again on Sparse*} -match glob
+
+test on-klu-log {a deck that runs returns its log, and extra patterns reach ngspice} -body {
+    fake_ngspice {^never$} {}
+    set seen {}
+    rename ::spicerun::ngspice ::fake_inner
+    proc ::spicerun::ngspice {folder deck {extra {}}} {
+        lappend ::seen_extra $extra
+        ::fake_inner $folder $deck $extra
+        return "log of $deck"
+    }
+    set ::seen_extra {}
+    set log [tloop::on_klu $fake_folder deck $klu_deck {{measure.*failed}}]
+    rename ::spicerun::ngspice {}
+    rename ::fake_inner ::spicerun::ngspice
+    list $log $::seen_extra [llength $::fake_decks]
+} -result {{log of deck.sp} {{{measure.*failed}}} 1}
+
+test on-klu-singular {the log of the Sparse rerun comes back after a singular matrix on KLU} -body {
+    fake_ngspice {^\.options .*klu} {Warning: singular matrix:  check node xdut.n1}
+    tloop::on_klu $fake_folder deck $klu_deck
+    list [llength $::fake_decks] [regexp {klu} [lindex $::fake_decks 1]]
+} -result {2 0} -output {*runs again on Sparse*} -match glob
 
 test simulate-klu-other-error {a deck on KLU that stops on another error fails at once} -body {
     fake_ngspice {^\.options .*klu} {Timestep too small}
