@@ -53,10 +53,11 @@ proc run_deck {name text {solver sparse}} {
     return [waveform::read_table [file join $folder $name.txt]]
 }
 
-# The oscillator, divider and pump train decks run on the KLU solver, which took 7 to 20 % less
-# cpu than ngspice's default Sparse 1.3 on them at tt. A deck that stops on a singular matrix
-# runs again on Sparse. The pump, detector and regulator decks stay on Sparse, because KLU's gmin
-# stepping met singular matrices in the first two and saved nothing on the third.
+# The divider and pump train decks run on the KLU solver, which took 18 and 7 % less cpu than
+# ngspice's default Sparse 1.3 on them at tt. A deck that stops on a singular matrix runs again
+# on Sparse. The other decks stay on Sparse: KLU's gmin stepping warned of a singular matrix on
+# the pump, the regulator and two of three oscillator bands at tt, and saved nothing on the
+# detector.
 proc on_klu {name text {extra {}}} {
     return [tloop::on_klu $::folder $name [tloop::klu_deck $text] $extra]
 }
@@ -159,7 +160,8 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
             append text "destroy all\n"
         }
         append text ".endc\n.end\n"
-        if {![catch {on_klu $name $text} message]} {
+        spicerun::write_file [file join $::folder $name.sp] $text
+        if {![catch {spicerun::ngspice $::folder $name.sp} message]} {
             break
         }
         if {$fine == 2.0 || ![regexp {Timestep too small} $message]} {

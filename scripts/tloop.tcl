@@ -28,6 +28,8 @@ namespace eval ::tloop {
     variable preruns {}
     # run folders where the forced start has failed once, so later decks start free
     variable forced_failed {}
+    # .ic and .nodeset files of forced starts that converged, by run folder, band, vc and word
+    variable known_starts {}
 }
 
 source [file join $::tloop::root scripts waveform.tcl]
@@ -111,14 +113,14 @@ proc ::tloop::head {corner name cells levels} {
 # decks skip the plain Newton pass (noopiter), because it can reach a NaN in the hbt
 # self-heating. The whole loop's free operating point needs that pass: gmin stepping alone does
 # not converge there since the detector and divider control have latches with keepers. Its
-# forced start drops it again (see started). Every deck runs on the KLU solver, which took a
-# third less cpu than ngspice's default Sparse 1.3 on the check pre-run at tt. KLU's gmin
-# stepping once warned of a singular matrix on an oscillator deck, so such a deck runs again on
-# Sparse (see on_klu).
+# forced start drops it again (see started). The whole loop runs on the KLU solver, which took
+# a third less cpu than ngspice's default Sparse 1.3 on the check pre-run at tt. The oscillator
+# decks stay on Sparse. KLU saved a fifth on them at tt, but its gmin stepping warned of a
+# singular matrix on two of the three bands of bench model, and each such deck then runs again.
 proc ::tloop::epilogue {name frequency stop saves {control run} {loop 0}} {
     set step [expr {1.0 / ($frequency * $::tloop::steps_per_cycle)}]
     return "
-.options method=trap rshunt=1e12[expr {$loop ? {} : { noopiter}}] klu
+.options method=trap rshunt=1e12[expr {$loop ? { klu} : { noopiter}}]
 .save [join $saves]
 .tran $step $stop 0 $step
 
@@ -269,9 +271,17 @@ rstart_zero start xdut.$filter_node 1
 # operating point is run again from the free start, and later decks of that run folder then
 # start free: the operating point of the same deck with the filter left free seeds every node
 # of the held one through .nodeset, with the Newton pass.
+#
+# Every loop deck holds the reference low and the detector reset at time 0, so decks of one run
+# folder with the same band, vc and word share their operating point. A later one takes the
+# earlier forced start's .ic and its initial transient solution as .nodeset, and runs the Newton
+# pass from there. At tt this gave the same operating point within 1e-10 V in 6 cpu s, where
+# gmin stepping took 67. Should that start fail, the deck starts forced as the first one did.
 proc ::tloop::started {corner name text setup} {
     variable forced_failed
+    variable known_starts
     set folder [dict get $corner dir]
+    set key [list $folder [dict get $setup band] [format %.5f [dict get $setup vc]] [dict get $setup word]]
     if {$folder ni $forced_failed} {
         set lines [split $text \n]
         set hold [lsearch -regexp $lines {^vstart }]
@@ -279,9 +289,24 @@ proc ::tloop::started {corner name text setup} {
         if {$hold < 0 || $options < 0} {
             error "tloop: deck $name has no filter hold or no options line to force"
         }
+        if {[dict exists $known_starts $key]} {
+            set includes [lmap file [dict get $known_starts $key] {string cat ".include " $file}]
+            set failed [catch {simulate $corner $name [join [linsert $lines $hold {*}$includes] \n]} result]
+            if {!$failed} {
+                return $result
+            }
+            if {![regexp -nocase {op failed|initial timepoint|gmin stepping failed|source stepping failed} $result]} {
+                error $result
+            }
+            puts "$name: the start from an earlier deck's operating point failed ($result), so it starts forced"
+        }
         lset lines $options "[lindex $lines $options] noopiter"
         set failed [catch {simulate $corner $name [forced $corner $name $lines $hold $setup]} result]
         if {!$failed} {
+            set nodes [initial_solution [file join $folder $name.log] "the forced start of $name"]
+            set nodeset [file join $folder ${name}_op.inc]
+            spicerun::write_file $nodeset ".nodeset\n[join [lmap {node value} $nodes {string cat "+ v($node)=$value"}] \n]\n"
+            dict set known_starts $key [list [file join $folder ${name}_ic.inc] $nodeset]
             return $result
         }
         if {![regexp -nocase {op failed|initial timepoint|gmin stepping failed|source stepping failed} $result]} {
@@ -321,6 +346,34 @@ proc ::tloop::seeded {corner name text} {
     set seed [file join $folder ${name}_nodeset.inc]
     spicerun::write_file $seed ".nodeset v(xdut.vc)=$level v(xdut.$::tloop::filter_node)=$level\n[join $nodes \n]\n"
     return [join [linsert $lines $hold ".include $seed"] \n]
+}
+
+# node voltages of the initial transient solution in an ngspice log, branch currents left out
+proc ::tloop::initial_solution {file what {least 100}} {
+    set lines [split [spicerun::read_file $file] \n]
+    set first [lsearch -exact $lines {Initial Transient Solution}]
+    if {$first < 0} {
+        error "tloop: $what printed no initial transient solution"
+    }
+    set values [dict create]
+    foreach line [lrange $lines $first+1 end] {
+        if {[regexp {^\s*(No\. of Data Rows|[0-9]+\s*: condition met)} $line]} {
+            break
+        }
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> node value] || [regexp {^-+$|^Node$} $node]} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "tloop: $what gives $node = $value"
+        }
+        if {![string match *#* $node]} {
+            dict set values $node $value
+        }
+    }
+    if {[dict size $values] < $least} {
+        error "tloop: $what gave [dict size $values] node voltages"
+    }
+    return $values
 }
 
 proc ::tloop::op_values {file what} {
@@ -399,6 +452,10 @@ proc ::tloop::on_klu {folder name text {extra {}}} {
     }
     puts [format "%s: %.2f cpu minutes lost on KLU, so the deck runs again on Sparse 1.3" $name \
         [expr {([cpu_seconds] - $before) / 60.0}]]
+    set path [file join $folder $name.log]
+    if {[file exists $path]} {
+        file rename -force $path [file join $folder ${name}_klu.log]
+    }
     spicerun::write_file [file join $folder $name.sp] $sparse
     return [spicerun::ngspice $folder $name.sp $extra]
 }

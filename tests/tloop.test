@@ -471,6 +471,26 @@ test op-values-missing {a missing print fails} -body {
     tloop::op_values [file join $here cases no_such_op.txt] missing
 } -returnCodes error -match glob -result {*}
 
+test initial-solution-known {every node of the initial transient solution is read, up to the first stop} -body {
+    tloop::initial_solution [file join $here cases initial_solution.log] known 4
+} -result {vdd33 3.3 xdut.vc 0.65067 xdut.xdivider.xcontrol.bs2 5.40230e-06 xdut.xvco.xring.o1a -1.2e-3}
+
+test initial-solution-nan {a node that reads nan fails} -body {
+    tloop::initial_solution [file join $here cases initial_solution_nan.log] nan 2
+} -returnCodes error -match glob -result {*xdut.vc = nan*}
+
+test initial-solution-short {a solution with fewer nodes than asked fails} -body {
+    tloop::initial_solution [file join $here cases initial_solution.log] short 5
+} -returnCodes error -match glob -result {*gave 4 node voltages*}
+
+test initial-solution-none {a log without the solution fails} -body {
+    tloop::initial_solution [file join $here cases initial_solution_none.log] none 1
+} -returnCodes error -match glob -result {*printed no initial transient solution*}
+
+test initial-solution-missing {a missing log fails} -body {
+    tloop::initial_solution [file join $here cases no_such.log] missing 1
+} -returnCodes error -match glob -result {*}
+
 # solver and step of a deck
 
 proc options_line {text} {
@@ -481,9 +501,9 @@ test epilogue-loop {a whole-loop deck runs on KLU with the Newton pass} -body {
     options_line [tloop::epilogue deck 2.437e9 1e-8 {v(out)} run 1]
 } -result {.options method=trap rshunt=1e12 klu}
 
-test epilogue-oscillator {an oscillator deck runs on KLU and skips the Newton pass} -body {
+test epilogue-oscillator {an oscillator deck stays on Sparse and skips the Newton pass} -body {
     options_line [tloop::epilogue deck 2.437e9 1e-8 {v(out)}]
-} -result {.options method=trap rshunt=1e12 noopiter klu}
+} -result {.options method=trap rshunt=1e12 noopiter}
 
 test epilogue-step {50 steps a cycle of 2.5 GHz give an 8 ps step and limit} -body {
     regexp -line {^\.tran (\S+) 1e-8 0 (\S+)$} [tloop::epilogue deck 2.5e9 1e-8 {v(out)}] -> step limit
@@ -600,6 +620,74 @@ test simulate-both-singular {a deck that is singular on Sparse too fails} -body 
     fake_ngspice {^\.options} {Warning: singular matrix:  check node xdut.n1}
     tloop::simulate $fake_corner deck $klu_deck
 } -returnCodes error -match glob -result {*singular matrix*} -output {*runs again on Sparse*}
+
+# A stand-in for a whole-loop run: a log with an initial transient solution of 100 nodes and a
+# table, or message while the deck holds pattern. The forced start is stubbed to an empty .ic.
+proc fake_loop_ngspice {pattern message} {
+    set ::fake_decks {}
+    proc ::spicerun::ngspice {folder deck {extra {}}} [string map [list @pattern@ [list $pattern] @message@ [list $message]] {
+        set text [spicerun::read_file [file join $folder $deck]]
+        lappend ::fake_decks $text
+        if {[regexp -line @pattern@ $text]} {
+            error "ngspice $deck: @message@"
+        }
+        set log "Initial Transient Solution\n--------------------------\n\nNode Voltage\n---- -------\n"
+        for {set node 0} {$node < 100} {incr node} {
+            append log "n$node [expr {$node / 100.0}]\n"
+        }
+        spicerun::write_file [file join $folder [file rootname $deck].log] "$log\n3 : condition met: stop  when time > 1e-11\n"
+        spicerun::write_file [file join $folder [file rootname $deck].txt] "time v(out)\n0 0\n1e-12 1.2\n"
+    }]
+}
+proc stub_forced {body} {
+    rename ::tloop::forced ::tloop::real_forced
+    proc ::tloop::forced {corner name lines hold setup} {
+        set ic [file join [dict get $corner dir] ${name}_ic.inc]
+        spicerun::write_file $ic ".ic\n"
+        return [join [linsert $lines $hold ".include $ic"] \n]
+    }
+    set tloop::known_starts {}
+    try {
+        uplevel 1 $body
+    } finally {
+        rename ::tloop::forced {}
+        rename ::tloop::real_forced ::tloop::forced
+        set tloop::known_starts {}
+    }
+}
+proc start_of {text} {
+    list [regexp {noopiter} $text] [lmap file [regexp -all -inline {[a-z]+_(?:ic|op)\.inc} $text] {set file}]
+}
+set loop_deck "* loop\nvstart start 0 0.65067\n.options method=trap rshunt=1e12 klu\n.end"
+
+test started-known {a later deck of the same band, vc and word starts from the first one's operating point} -body {
+    fake_loop_ngspice {^never$} {}
+    stub_forced {
+        tloop::started $fake_corner first $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner second $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner other $loop_deck {band 7 vc 0.65100 word 24.37}
+        tloop::started $fake_corner word $loop_deck {band 7 vc 0.65067 word 28.0}
+    }
+    set nodeset [split [string trim [spicerun::read_file [file join $fake_folder first_op.inc]]] \n]
+    list [lmap text $::fake_decks {start_of $text}] [llength $nodeset] [lindex $nodeset 0] [lindex $nodeset end]
+} -result {{{1 first_ic.inc} {0 {first_ic.inc first_op.inc}} {1 other_ic.inc} {1 word_ic.inc}} 101 .nodeset {+ v(n99)=0.99}}
+
+test started-known-fails {a start from an earlier operating point that fails starts forced} -body {
+    fake_loop_ngspice {_op\.inc} {gmin stepping failed}
+    stub_forced {
+        tloop::started $fake_corner first $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner second $loop_deck {band 7 vc 0.65067 word 24.37}
+    }
+    lmap text $::fake_decks {start_of $text}
+} -result {{1 first_ic.inc} {0 {first_ic.inc first_op.inc}} {1 second_ic.inc}} -output {*starts forced*} -match glob
+
+test started-known-other-error {another error of a start from an earlier operating point fails} -body {
+    fake_loop_ngspice {_op\.inc} {Timestep too small}
+    stub_forced {
+        tloop::started $fake_corner first $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner second $loop_deck {band 7 vc 0.65067 word 24.37}
+    }
+} -returnCodes error -match glob -result {*Timestep too small*}
 
 source [file join $here .. scripts spicerun.tcl]
 file delete -force $fake_folder
