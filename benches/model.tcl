@@ -53,11 +53,11 @@ proc run_deck {name text {solver sparse}} {
     return [waveform::read_table [file join $folder $name.txt]]
 }
 
-# The divider and pump train decks run on the KLU solver, which took 18 and 7 % less cpu than
-# ngspice's default Sparse 1.3 on them at tt. A deck that stops on a singular matrix runs again
-# on Sparse. The other decks stay on Sparse: KLU's gmin stepping warned of a singular matrix on
-# the pump, the regulator and two of three oscillator bands at tt, and saved nothing on the
-# detector.
+# The divider deck runs on the KLU solver, which took 18 % less cpu than ngspice's default
+# Sparse 1.3 on it at tt, and again on Sparse after a singular matrix. The other decks stay on
+# Sparse. Where the operating point needs gmin stepping through the hbt self-heating, KLU warned
+# of a singular matrix (pump, regulator, two of three oscillator bands at tt, the pump train at
+# ss), and the whole deck then runs again. KLU saved nothing on the detector.
 proc on_klu {name text {extra {}}} {
     return [tloop::on_klu $::folder $name [tloop::klu_deck $text] $extra]
 }
@@ -545,7 +545,7 @@ tran 10p [format %.6g $stop] 0 25p
 [wrdata pump_train {v(ref) v(fb) i(vcharge) v(vc) v(xcp.vdum)}].endc
 .end
 "
-    set table [run_deck pump_train $text klu]
+    set table [run_deck pump_train $text]
     return [concat [train_charges $table $plan] [list $plan]]
 }
 
