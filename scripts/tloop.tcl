@@ -275,8 +275,9 @@ rstart_zero start xdut.$filter_node 1
 # Every loop deck holds the reference low and the detector reset at time 0, so decks of one run
 # folder with the same band, vc and word share their operating point. A later one takes the
 # earlier forced start's .ic and its initial transient solution as .nodeset, and runs the Newton
-# pass from there. At tt this gave the same operating point within 1e-10 V in 6 cpu s, where
-# gmin stepping took 67. Should that start fail, the deck starts forced as the first one did.
+# pass from there. On the ten-cycle deck at tt this gave the check pre-run's operating point
+# within 1e-10 V in 7 cpu s, where gmin stepping took 42. Should that start fail, the deck starts
+# forced as the first one did.
 proc ::tloop::started {corner name text setup} {
     variable forced_failed
     variable known_starts
