@@ -28,6 +28,8 @@ namespace eval ::tloop {
     variable preruns {}
     # run folders where the forced start has failed once, so later decks start free
     variable forced_failed {}
+    # .ic and .nodeset files of forced starts that converged, by run folder, band, vc and word
+    variable known_starts {}
 }
 
 source [file join $::tloop::root scripts waveform.tcl]
@@ -113,7 +115,8 @@ proc ::tloop::head {corner name cells levels} {
 # not converge there since the detector and divider control have latches with keepers. Its
 # forced start drops it again (see started). The whole loop runs on the KLU solver, which took
 # a third less cpu than ngspice's default Sparse 1.3 on the check pre-run at tt. The oscillator
-# decks stay on Sparse, because KLU's gmin stepping warned of a singular matrix on one of them.
+# decks stay on Sparse. KLU saved a fifth on them at tt, but its gmin stepping warned of a
+# singular matrix on two of the three bands of bench model, and each such deck then runs again.
 proc ::tloop::epilogue {name frequency stop saves {control run} {loop 0}} {
     set step [expr {1.0 / ($frequency * $::tloop::steps_per_cycle)}]
     return "
@@ -268,9 +271,18 @@ rstart_zero start xdut.$filter_node 1
 # operating point is run again from the free start, and later decks of that run folder then
 # start free: the operating point of the same deck with the filter left free seeds every node
 # of the held one through .nodeset, with the Newton pass.
+#
+# Every loop deck holds the reference low and the detector reset at time 0, so decks of one run
+# folder with the same band, vc and word share their operating point. A later one takes the
+# earlier forced start's .ic and its initial transient solution as .nodeset, and runs the Newton
+# pass from there. On the ten-cycle deck at tt this gave the check pre-run's operating point
+# within 1e-10 V in 7 cpu s, where gmin stepping took 42. Should that start fail, the deck starts
+# forced as the first one did.
 proc ::tloop::started {corner name text setup} {
     variable forced_failed
+    variable known_starts
     set folder [dict get $corner dir]
+    set key [list $folder [dict get $setup band] [format %.5f [dict get $setup vc]] [dict get $setup word]]
     if {$folder ni $forced_failed} {
         set lines [split $text \n]
         set hold [lsearch -regexp $lines {^vstart }]
@@ -278,9 +290,24 @@ proc ::tloop::started {corner name text setup} {
         if {$hold < 0 || $options < 0} {
             error "tloop: deck $name has no filter hold or no options line to force"
         }
+        if {[dict exists $known_starts $key]} {
+            set includes [lmap file [dict get $known_starts $key] {string cat ".include " $file}]
+            set failed [catch {simulate $corner $name [join [linsert $lines $hold {*}$includes] \n]} result]
+            if {!$failed} {
+                return $result
+            }
+            if {![regexp -nocase {op failed|initial timepoint|gmin stepping failed|source stepping failed} $result]} {
+                error $result
+            }
+            puts "$name: the start from an earlier deck's operating point failed ($result), so it starts forced"
+        }
         lset lines $options "[lindex $lines $options] noopiter"
         set failed [catch {simulate $corner $name [forced $corner $name $lines $hold $setup]} result]
         if {!$failed} {
+            set nodes [initial_solution [file join $folder $name.log] "the forced start of $name"]
+            set nodeset [file join $folder ${name}_op.inc]
+            spicerun::write_file $nodeset ".nodeset\n[join [lmap {node value} $nodes {string cat "+ v($node)=$value"}] \n]\n"
+            dict set known_starts $key [list [file join $folder ${name}_ic.inc] $nodeset]
             return $result
         }
         if {![regexp -nocase {op failed|initial timepoint|gmin stepping failed|source stepping failed} $result]} {
@@ -322,6 +349,34 @@ proc ::tloop::seeded {corner name text} {
     return [join [linsert $lines $hold ".include $seed"] \n]
 }
 
+# node voltages of the initial transient solution in an ngspice log, branch currents left out
+proc ::tloop::initial_solution {file what {least 100}} {
+    set lines [split [spicerun::read_file $file] \n]
+    set first [lsearch -exact $lines {Initial Transient Solution}]
+    if {$first < 0} {
+        error "tloop: $what printed no initial transient solution"
+    }
+    set values [dict create]
+    foreach line [lrange $lines $first+1 end] {
+        if {[regexp {^\s*(No\. of Data Rows|[0-9]+\s*: condition met)} $line]} {
+            break
+        }
+        if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> node value] || [regexp {^-+$|^Node$} $node]} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "tloop: $what gives $node = $value"
+        }
+        if {![string match *#* $node]} {
+            dict set values $node $value
+        }
+    }
+    if {[dict size $values] < $least} {
+        error "tloop: $what gave [dict size $values] node voltages"
+    }
+    return $values
+}
+
 proc ::tloop::op_values {file what} {
     set values [dict create]
     foreach line [split [spicerun::read_file $file] \n] {
@@ -353,9 +408,8 @@ proc ::tloop::forced {corner name lines hold setup} {
         error "tloop: the oscillator deck of $name has no .save line to cut at"
     }
     set deck [concat [lrange $deck 0 $cut-1] [list .control op "set noaskquit" "print all > ${name}_osc.txt" .endc .end]]
-    spicerun::write_file [file join $folder ${name}_osc.sp] [join $deck \n]
     set before [cpu_seconds]
-    spicerun::ngspice $folder ${name}_osc.sp
+    on_klu $folder ${name}_osc [join $deck \n]
     puts [format "%s_osc: %.2f cpu minutes" $name [expr {([cpu_seconds] - $before) / 60.0}]]
 
     set nodes {}
@@ -372,28 +426,52 @@ proc ::tloop::forced {corner name lines hold setup} {
     return [join [linsert $lines $hold ".include $forced"] \n]
 }
 
-# One deck through ngspice; returns its table and cpu minutes. A deck on KLU that stops on a
-# singular matrix runs again on Sparse 1.3, whose pivoting has a floor that KLU's lacks.
+# One deck through ngspice; returns its table and cpu minutes
 proc ::tloop::simulate {corner name text} {
     set folder [dict get $corner dir]
     if {![file exists [file join $folder .spiceinit]]} {
         spicerun::spiceinit $folder
     }
-    spicerun::write_file [file join $folder $name.sp] $text
     set before [cpu_seconds]
-    if {[catch {spicerun::ngspice $folder $name.sp} message]} {
-        set sparse [sparse_deck $text]
-        if {![regexp -nocase {singular matrix} $message] || $sparse eq $text} {
-            error $message
-        }
-        puts [format "%s: %.2f cpu minutes lost on KLU, so the deck runs again on Sparse 1.3" $name \
-            [expr {([cpu_seconds] - $before) / 60.0}]]
-        spicerun::write_file [file join $folder $name.sp] $sparse
-        spicerun::ngspice $folder $name.sp
-    }
+    on_klu $folder $name $text
     set minutes [expr {([cpu_seconds] - $before) / 60.0}]
     puts [format "%s: %.2f cpu minutes" $name $minutes]
     return [list [waveform::read_table [file join $folder $name.txt]] $minutes]
+}
+
+# A deck on KLU that stops on a singular matrix runs again on Sparse 1.3, whose pivoting has a
+# floor that KLU's lacks. Returns the log; extra as for spicerun::ngspice.
+proc ::tloop::on_klu {folder name text {extra {}}} {
+    spicerun::write_file [file join $folder $name.sp] $text
+    set before [cpu_seconds]
+    if {![catch {spicerun::ngspice $folder $name.sp $extra} log]} {
+        return $log
+    }
+    set sparse [sparse_deck $text]
+    if {![regexp -nocase {singular matrix} $log] || $sparse eq $text} {
+        error $log
+    }
+    puts [format "%s: %.2f cpu minutes lost on KLU, so the deck runs again on Sparse 1.3" $name \
+        [expr {([cpu_seconds] - $before) / 60.0}]]
+    set path [file join $folder $name.log]
+    if {[file exists $path]} {
+        file rename -force $path [file join $folder ${name}_klu.log]
+    }
+    spicerun::write_file [file join $folder $name.sp] $sparse
+    return [spicerun::ngspice $folder $name.sp $extra]
+}
+
+# the deck with KLU added to its options line
+proc ::tloop::klu_deck {text} {
+    set lines [split $text \n]
+    set options [lsearch -regexp $lines {^\.options }]
+    if {$options < 0} {
+        error "tloop: the deck has no options line to put KLU on"
+    }
+    if {![regexp {\sklu\M} [lindex $lines $options]]} {
+        lset lines $options "[lindex $lines $options] klu"
+    }
+    return [join $lines \n]
 }
 
 # the deck with KLU taken off its options line

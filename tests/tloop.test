@@ -471,6 +471,26 @@ test op-values-missing {a missing print fails} -body {
     tloop::op_values [file join $here cases no_such_op.txt] missing
 } -returnCodes error -match glob -result {*}
 
+test initial-solution-known {every node of the initial transient solution is read, up to the first stop} -body {
+    tloop::initial_solution [file join $here cases initial_solution.log] known 4
+} -result {vdd33 3.3 xdut.vc 0.65067 xdut.xdivider.xcontrol.bs2 5.40230e-06 xdut.xvco.xring.o1a -1.2e-3}
+
+test initial-solution-nan {a node that reads nan fails} -body {
+    tloop::initial_solution [file join $here cases initial_solution_nan.log] nan 2
+} -returnCodes error -match glob -result {*xdut.vc = nan*}
+
+test initial-solution-short {a solution with fewer nodes than asked fails} -body {
+    tloop::initial_solution [file join $here cases initial_solution.log] short 5
+} -returnCodes error -match glob -result {*gave 4 node voltages*}
+
+test initial-solution-none {a log without the solution fails} -body {
+    tloop::initial_solution [file join $here cases initial_solution_none.log] none 1
+} -returnCodes error -match glob -result {*printed no initial transient solution*}
+
+test initial-solution-missing {a missing log fails} -body {
+    tloop::initial_solution [file join $here cases no_such.log] missing 1
+} -returnCodes error -match glob -result {*}
+
 # solver and step of a deck
 
 proc options_line {text} {
@@ -520,6 +540,25 @@ test sparse-deck-none {a deck without KLU comes back as it was} -body {
     expr {[tloop::sparse_deck $deck] eq $deck}
 } -result 1
 
+test klu-deck {KLU goes on the options line alone} -body {
+    set deck "* klu node\nr1 klu 0 1k\n.options method=trap rshunt=1e12 noopiter\n.end"
+    split [tloop::klu_deck $deck] \n
+} -result {{* klu node} {r1 klu 0 1k} {.options method=trap rshunt=1e12 noopiter klu} .end}
+
+test klu-deck-once {a deck already on KLU comes back as it was} -body {
+    set deck "* loop\n.options method=trap rshunt=1e12 klu\n.end"
+    expr {[tloop::klu_deck $deck] eq $deck}
+} -result 1
+
+test klu-deck-round-trip {KLU put on and taken off gives the deck back} -body {
+    set deck "* osc\n.options method=trap rshunt=1e12 noopiter\n.end"
+    expr {[tloop::sparse_deck [tloop::klu_deck $deck]] eq $deck}
+} -result 1
+
+test klu-deck-no-options {a deck without an options line fails} -body {
+    tloop::klu_deck "* deck\nr1 a 0 1k\n.end"
+} -returnCodes error -match glob -result {*no options line*}
+
 # A stand-in for ngspice that writes a two-sample table, or fails with message while the deck
 # holds pattern; every deck it was given is kept in order.
 proc fake_ngspice {pattern message} {
@@ -545,6 +584,28 @@ test simulate-klu-singular {a deck on KLU that stops on a singular matrix runs a
     list [llength $::fake_decks] [regexp {klu} [lindex $::fake_decks 1]] [dict get $table v(out)]
 } -result {2 0 {0 1.2}} -output {*runs again on Sparse*} -match glob
 
+test on-klu-log {a deck that runs returns its log, and extra patterns reach ngspice} -body {
+    fake_ngspice {^never$} {}
+    set seen {}
+    rename ::spicerun::ngspice ::fake_inner
+    proc ::spicerun::ngspice {folder deck {extra {}}} {
+        lappend ::seen_extra $extra
+        ::fake_inner $folder $deck $extra
+        return "log of $deck"
+    }
+    set ::seen_extra {}
+    set log [tloop::on_klu $fake_folder deck $klu_deck {{measure.*failed}}]
+    rename ::spicerun::ngspice {}
+    rename ::fake_inner ::spicerun::ngspice
+    list $log $::seen_extra [llength $::fake_decks]
+} -result {{log of deck.sp} {{{measure.*failed}}} 1}
+
+test on-klu-singular {the log of the Sparse rerun comes back after a singular matrix on KLU} -body {
+    fake_ngspice {^\.options .*klu} {Warning: singular matrix:  check node xdut.n1}
+    tloop::on_klu $fake_folder deck $klu_deck
+    list [llength $::fake_decks] [regexp {klu} [lindex $::fake_decks 1]]
+} -result {2 0} -output {*runs again on Sparse*} -match glob
+
 test simulate-klu-other-error {a deck on KLU that stops on another error fails at once} -body {
     fake_ngspice {^\.options .*klu} {Timestep too small}
     tloop::simulate $fake_corner deck $klu_deck
@@ -559,6 +620,74 @@ test simulate-both-singular {a deck that is singular on Sparse too fails} -body 
     fake_ngspice {^\.options} {Warning: singular matrix:  check node xdut.n1}
     tloop::simulate $fake_corner deck $klu_deck
 } -returnCodes error -match glob -result {*singular matrix*} -output {*runs again on Sparse*}
+
+# A stand-in for a whole-loop run: a log with an initial transient solution of 100 nodes and a
+# table, or message while the deck holds pattern. The forced start is stubbed to an empty .ic.
+proc fake_loop_ngspice {pattern message} {
+    set ::fake_decks {}
+    proc ::spicerun::ngspice {folder deck {extra {}}} [string map [list @pattern@ [list $pattern] @message@ [list $message]] {
+        set text [spicerun::read_file [file join $folder $deck]]
+        lappend ::fake_decks $text
+        if {[regexp -line @pattern@ $text]} {
+            error "ngspice $deck: @message@"
+        }
+        set log "Initial Transient Solution\n--------------------------\n\nNode Voltage\n---- -------\n"
+        for {set node 0} {$node < 100} {incr node} {
+            append log "n$node [expr {$node / 100.0}]\n"
+        }
+        spicerun::write_file [file join $folder [file rootname $deck].log] "$log\n3 : condition met: stop  when time > 1e-11\n"
+        spicerun::write_file [file join $folder [file rootname $deck].txt] "time v(out)\n0 0\n1e-12 1.2\n"
+    }]
+}
+proc stub_forced {body} {
+    rename ::tloop::forced ::tloop::real_forced
+    proc ::tloop::forced {corner name lines hold setup} {
+        set ic [file join [dict get $corner dir] ${name}_ic.inc]
+        spicerun::write_file $ic ".ic\n"
+        return [join [linsert $lines $hold ".include $ic"] \n]
+    }
+    set tloop::known_starts {}
+    try {
+        uplevel 1 $body
+    } finally {
+        rename ::tloop::forced {}
+        rename ::tloop::real_forced ::tloop::forced
+        set tloop::known_starts {}
+    }
+}
+proc start_of {text} {
+    list [regexp {noopiter} $text] [lmap file [regexp -all -inline {[a-z]+_(?:ic|op)\.inc} $text] {set file}]
+}
+set loop_deck "* loop\nvstart start 0 0.65067\n.options method=trap rshunt=1e12 klu\n.end"
+
+test started-known {a later deck of the same band, vc and word starts from the first one's operating point} -body {
+    fake_loop_ngspice {^never$} {}
+    stub_forced {
+        tloop::started $fake_corner first $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner second $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner other $loop_deck {band 7 vc 0.65100 word 24.37}
+        tloop::started $fake_corner word $loop_deck {band 7 vc 0.65067 word 28.0}
+    }
+    set nodeset [split [string trim [spicerun::read_file [file join $fake_folder first_op.inc]]] \n]
+    list [lmap text $::fake_decks {start_of $text}] [llength $nodeset] [lindex $nodeset 0] [lindex $nodeset end]
+} -result {{{1 first_ic.inc} {0 {first_ic.inc first_op.inc}} {1 other_ic.inc} {1 word_ic.inc}} 101 .nodeset {+ v(n99)=0.99}}
+
+test started-known-fails {a start from an earlier operating point that fails starts forced} -body {
+    fake_loop_ngspice {_op\.inc} {gmin stepping failed}
+    stub_forced {
+        tloop::started $fake_corner first $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner second $loop_deck {band 7 vc 0.65067 word 24.37}
+    }
+    lmap text $::fake_decks {start_of $text}
+} -result {{1 first_ic.inc} {0 {first_ic.inc first_op.inc}} {1 second_ic.inc}} -output {*starts forced*} -match glob
+
+test started-known-other-error {another error of a start from an earlier operating point fails} -body {
+    fake_loop_ngspice {_op\.inc} {Timestep too small}
+    stub_forced {
+        tloop::started $fake_corner first $loop_deck {band 7 vc 0.65067 word 24.37}
+        tloop::started $fake_corner second $loop_deck {band 7 vc 0.65067 word 24.37}
+    }
+} -returnCodes error -match glob -result {*Timestep too small*}
 
 source [file join $here .. scripts spicerun.tcl]
 file delete -force $fake_folder
