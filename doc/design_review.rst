@@ -180,8 +180,7 @@ Review of the first transistor loop
      - high
      - The band and tuning currents have a PTAT share from the bandgap, and the hold window is
        derived from the band plan.
-     - Project row ``temp_hold`` in ``bands`` at tt, with the window from the 27 C band edges.
-       Met there. Its extension to every corner with the window at the far temperature is U2.
+     - Project row ``temp_hold`` in ``bands``, now judged as U2 asks. Open, see U2.
    * - T1
      - The filter was sized for 500 MHz/V while the oscillator measured 620, so the crossover
        sat at 1.83 MHz.
@@ -269,11 +268,13 @@ Review of the model and corners
      - ``temp_hold`` to be judged at tt, ss and ff, and at tt also at vdd12 5 % low, from band
        tables simulated at -40 and 125 C at the corner's process, searched at one temperature
        and run at the other.
-     - Open. Such a bench (commit 0b41fc8) gave -2.300 % at ss and 0.293 % at ff but stopped at
-       tt, so ``temp_hold`` is still judged at tt alone, and the bench, its figures and three
-       attempts on the bias stand in ``signoff/pending``. The attempt that holds ss breaks ff,
-       so the drift must come to depend on process, or the window at the low end of vc must
-       grow when hot.
+     - Project row ``temp_hold`` in ``bands`` at tt, ss and ff, with the band tables at -40 and
+       125 C, and at tt also at vdd12 5 % low. A table that needs 1 GOhm node shunts at one
+       point runs whole at 1 GOhm (the former ``bands-shunt`` item). In the clean-clone CI run
+       of commit f43ba70 it is met at ff (0.295 %) and at tt at 1.20 V (0.282 %). Missed at ss (-2.300 %) and at tt at 1.14 V (-0.767 %), both in
+       ``signoff/pending`` with three attempts on the bias at ss. The attempt that holds ss
+       breaks ff, so the drift must come to depend on process, or the window at the low end
+       of vc must grow when hot. Open.
    * - U3
      - The logic bench's parameter sets were written by hand for an oscillator and filter that
        had since changed.

@@ -69,9 +69,10 @@ Oscillator
        band codes (ss: bands 2, 5, 6, 7 and 9; tt: the band 12 probe).
      - Not found. Each ends in a NaN in the bandgap HBT's self-heating, and which codes fail
        moves with the node shunt.
-     - A failed run is run again with 1 GOhm node shunts. Later retry rounds, for unsettled
-       points too, alternate the two shunts, and at ff three retried points read 0.4 % lower
-       than with 1 TOhm, which is listed.
+     - A point that fails starts again from the probe's nodesets, and only an operating
+       point that fails there too takes 1 GOhm node shunts. A band table with one such point
+       runs again whole at 1 GOhm, because at ff three points read 0.4 % lower with 1 GOhm than
+       with 1 TOhm, and the bench fails if a table still mixes the two.
    * - ``temp_hold`` at ss read -2.300 % when searched at -40 C and run at 125 C, on a bench
        that takes the window from the band edges at the far temperature.
      - At ss every band runs slower hot than cold (band 0 about -260 ppm/K), so the drift of
@@ -83,8 +84,21 @@ Oscillator
        rerun.
      - The rerun's loop variable was named ``table``, which overwrote the array of band tables
        built next. Its tt path at low supply had never run to its end.
-     - The bench went back to its earlier version, and the far-temperature hold stands in
-       ``signoff/pending``.
+     - The variable is renamed, and the rerun's grouping by band table is a procedure of its
+       own with tests. The bench judges the hold at every corner again.
+   * - With vdd12 5 % low at tt, ``temp_hold`` read -0.767 % searched at -40 C and run at
+       125 C, where the review's hand estimate gave about +0.2 %.
+     - vc then spans only 0.35 to 0.79 V, so the window at the bottom of band 6 when hot is
+       2.059 % against a drift of 2.826 % in band 15.
+     - Not mended yet. It stands in ``signoff/pending`` with the ss miss.
+   * - The far-temperature bench took 28 to 31 CPU minutes at tt, about 960 s of them at
+       125 C.
+     - From zero at 125 C, 5 to 10 points a corner end in a NaN in the HBT self-heating, and
+       each retry from the probe's nodesets costs about 29 s.
+     - Hot decks that start from zero run on KLU (three points took 34.6 s against 62.9 s on
+       Sparse). Each point's measured frequency scales the next band's window on its side,
+       which removed the unsettled retries, and the nodesets hold the circuit nodes alone,
+       which halved the cost of an operating point from them.
 
 Prescaler
 ---------
@@ -427,6 +441,45 @@ Closed loop
        both channel ends on ``ib_cp``.
      - A wiring slip, which left ``ib_cp`` with no DC path.
      - The device is a diode, as in bench ``model``'s oscillator deck.
+
+CI cost and time-outs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - A clean-clone CI run of commit 04e9364, made with about 25 other simulations on the
+       machine, failed: ``bands`` at tt passed its 60-minute time-out and ``model`` at ss and
+       ff their 30-minute one.
+     - Wall time on a loaded machine, not CPU. The same benches take 16 to 28 CPU minutes.
+     - Bench ``model`` has a 60-minute time-out like ``bands`` and ``loop``, and the clean-clone
+       runs of record are made with nothing else running.
+   * - KLU was 7 to 20 % faster on the oscillator decks and the pump trains, but at bands 0
+       and 15 at tt and on the pump trains at ss its gmin stepping reported a singular matrix,
+       so each deck ran again on Sparse 1.3 and cost more than it saved.
+     - KLU has no pivot floor, so the NaN of the HBT self-heating during gmin stepping shows as
+       a singular matrix, which the log rule fails even where ngspice recovers.
+     - KLU stays on the whole-loop decks and the divider deck, whose operating points do not
+       pass through it. The prescaler and detector decks stay on Sparse too, for the same
+       warning at ss or for no gain.
+   * - The ten-cycle loop deck found the same operating point as the check pre-run before it,
+       each by 40 to 67 s of gmin stepping.
+     - Every loop deck holds the reference low and the detector reset at time 0, so decks of
+       one folder with the same band, vc and word start alike.
+     - A later deck starts from the earlier deck's initial solution as nodeset (6.8 CPU s
+       against 42.2 s at tt), and falls back on the forced start if that fails.
+   * - Each run of the detector and pump bench spent a fifth to a quarter of its CPU on its
+       operating point from scratch.
+     - Every offset run started again from zero.
+     - The middle level's point is found once and given to every run as a nodeset. At ss no
+       run converges from it without gmin stepping, so the search drops it there after its
+       first run.
+   * - At tt the prescaler bench's 2.0 GHz run stops on a time step too small at 10 ps steps
+       in the bench's own source follower and runs again at 5 ps, about 290 of its 521 CPU s.
+     - Not found. The HBT model takes 1414 iterations at the last point, on Sparse and KLU
+       alike, and rshunt or 8 ps steps move the stall but do not remove it.
+     - Not mended.
 
 Logic
 -----

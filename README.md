@@ -29,19 +29,19 @@ oscillator when the reference is lost, and holds the registers of `doc/registers
 Every figure below is from the schematic (hand-written transistor netlists with estimated wire
 loads, nothing extracted yet) or from the behavioural model fitted to it, as the Source column
 says. The rows are judged by `signoff run signoff/ortus.toml`, which CI repeats on every landing.
-Every row that has a bench meets its limit. The rows whose bench is not built yet (the logic's
-flow, the noise budget and the spurs) are listed in `signoff/pending` with their reasons, and so
-is the hold over temperature at ss and ff, which the bench does not judge yet (see below).
+Every row that has a bench meets its limit except `temp_hold`, which misses at ss and at tt with
+vdd12 5 % low. It is listed in `signoff/pending` with its figures and the attempts made, as are
+the rows whose bench is not built yet (the logic's flow, the noise budget and the spurs).
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| fout_low | <= 2.0 GHz | 1.4304 | 1.1333 | 1.7175 | `bands` | schematic |
-| fout_high | >= 2.8 GHz | 4.2380 | 3.1901 | 5.2645 | `bands` | schematic |
-| band_overlap | >= 25 % | 64.81 | 50.54 | 71.52 | `bands` | schematic |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | 50.16 (samples 50.16 to 71.48) | | | `bands` | schematic |
-| temp_hold (project) | >= 0 % at tt | 1.267 | | | `bands`, window from the 27 C band edges | schematic |
-| static_phase_error | within +-200 ps | 8.768 | 15.941 | 11.198 | `pfdcp` | schematic |
-| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 60.82 | 80.46 | 49.58 | `pfdcp` | schematic |
+| fout_low | <= 2.0 GHz | 1.4306 | 1.1333 | 1.7171 | `bands` | schematic |
+| fout_high | >= 2.8 GHz | 4.2378 | 3.1903 | 5.2652 | `bands` | schematic |
+| band_overlap | >= 25 % | 64.77 | 50.49 | 72.38 | `bands` | schematic |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | 50.89 (samples 50.89 to 71.46) | | | `bands` | schematic |
+| temp_hold (project) | >= 0 % | -0.767 (0.282 at 1.20 V) | -2.300 | 0.295 | `bands`, tables at -40 and 125 C, at tt also at vdd12 1.14 V | schematic |
+| static_phase_error | within +-200 ps | 9.246 | 15.943 | 11.211 | `pfdcp` | schematic |
+| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 60.64 | 80.23 | 48.51 | `pfdcp` | schematic |
 | pfd_reset (project) | >= 150 ps | 299.8 | 429.4 | 212.4 | `pfdcp` | schematic |
 | pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
 | prescaler_pulse | >= 1 period | 1.851 | 1.870 | 1.784 | `prescaler` | schematic |
@@ -62,13 +62,15 @@ is the hold over temperature at ss and ff, which the bench does not judge yet (s
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 13.31 | | | `logic` | RTL |
 
-The figures come from the clean-clone CI run of commit 61cf41c, in which both planted faults
-were caught, read from each run's log (`build/signoff/ortus/spec/BENCH/CORNER/command.log`) and,
-for the samples, from each sample's log. The rows of `bands` are the exception. That run's
-`bands` bench judged `temp_hold` at every corner from the band edges at the far temperature and
-stopped at tt (Design failures, Oscillator), so the bench went back to its earlier version,
-whose figures above are those of the clean-clone run of commit 30bb0ab on the same circuits.
-The far-temperature bench gave -2.300 % at ss and 0.293 % at ff.
+The figures come from the clean-clone CI run of commit f43ba70, in which both planted faults
+were caught, read from the table and values that `signoff` left in `build/signoff/ortus/spec/`
+and from each run's log (`build/signoff/ortus/spec/BENCH/CORNER/command.log`). Bench `bands`
+judges `temp_hold` from band tables simulated at -40 and 125 C at the corner's process, searched
+at one temperature and run at the other, and at tt also with vdd12 at 1.14 V. Its four cases at
+tt read 0.282 and 1.716 % at 1.20 V and -0.767 and 0.598 % at 1.14 V (searched cold and run hot
+first in each pair), at ss -2.300 and -0.498 %, and at ff 0.295 and 1.684 %. A band table in
+which one point needed 1 GOhm node shunts to find its operating point is run again whole with
+them, so no table mixes the two shunts.
 
 `lock_time` follows the specification's rule (the later of `locked` rising and the end of the
 first 64-period window from which every later window lies within 100 ppm), from reset release
@@ -139,31 +141,41 @@ routed flow gives one.
 
 ### Time
 
-CI runs every bench at tt, ss and ff, the mismatch samples, the two planted faults and the
-tests. The figures below are CPU seconds (user plus system) of single `signoff sim` runs of each
-bench made while the repairs were built, on this 8-core machine with five to ten other runs
-beside them, which inflates CPU by up to about 1.6 against a quiet machine. Benches `model` and
-`loop` also print their own CPU time in their logs.
+The clean-clone CI run of commit f43ba70 took 59.7 minutes of wall time on this 8-core machine
+with nothing else running, and 321.3 CPU minutes (316.5 user and 4.8 system, `time bash
+.ci/run`). Its `spec` check took 50.4 minutes and its two planted faults 8.8. That is about
+twice the aim of 150 CPU minutes and well above 200, so a 2-core machine would need about
+160 minutes, and `cost` stands in `signoff/pending`.
 
-| Bench | tt | ss | ff | Samples | Tree |
+| Bench | tt | ss | ff | Samples | Source |
 |---|---|---|---|---|---|
-| `bands` | 1584 | | | | commit b05e13c |
-| `pfdcp` | 88 | 83 | 69 | 20 a corner: 514, 668, 524 | commit d3180b4 |
-| `prescaler` | 617 | 446 | 487 | | commit d3180b4 |
-| `prescaler_count` | 195 | 280 | 240 | | commit d3180b4 |
-| `model` | 820 | 958 | 1180 | | the merge of commit 70dbe53 |
-| `loop` | 2433 | 1243 | 1362 | | tt on the merge of commit 70dbe53, ss and ff on commit 37a92b2 |
-| `logic` | 575 | | | | commit 4e6565b with the sets regenerated |
+| `bands` | 1832 | 865 | 1084 | 10 at tt, about 246 each | `signoff sim` on commits dbaeac9 (tt, ff) and 5115f84 (ss) |
+| `pfdcp` | 124 | 161 | 117 | 20 a corner, about 38 each | `signoff sim` with two samples, commit 142e1df |
+| `prescaler` | 521 | 499 | 486 | | `signoff sim`, commit 04e9364 |
+| `prescaler_count` | 230 | 283 | 274 | | `signoff sim`, commit 04e9364 |
+| `model` | 554 | 617 | 764 | | the bench's own count in the CI run of f43ba70 |
+| `loop` | 1638 | 1313 | 1544 | | the bench's own count in the CI run of f43ba70 |
+| `logic` | about 550 | | | | the closed-loop cases' 518 s of wall time in the CI run of f43ba70 |
 
-Bench `model` spends about 125 CPU s of each run in the pump's charge trains, and bench `loop`
-runs them too. The loop library's whole-loop decks moved to KLU, which cut bench `loop` at tt
-from 2043 to 1571 CPU s with the same figures. The clean-clone CI run of commit 61cf41c took
-87.7 minutes of wall time and 457.9 CPU minutes (452.1 user and 5.8 system, `time bash
-.ci/run`), with two design runs of bench `bands` beside it for its first hour. Its `spec` check
-took 78.5 minutes, its two planted faults were caught in 8.5 minutes, and its far-temperature
-`bands` bench, which has since gone back to its earlier version, was the largest part. That is
-far above the aim of 150 CPU minutes and above 200, so a 2-core machine would not finish within
-120 minutes. It stands in `signoff/pending`.
+The figures are CPU seconds (user plus system). Those of the single `signoff sim` runs were made
+while other runs shared the machine, which inflates them by up to about a third. The planted
+faults run bench `model` at tt (518 CPU s in the CI run) and the logic bench again. The mismatch
+samples of `bands` and `pfdcp` take about 80 CPU minutes together, and bench `loop` at three
+corners about 75.
+
+This round tried ngspice's KLU solver on every deck that still ran on Sparse 1.3. It is kept on
+the whole-loop decks, the divider deck and the `bands` decks that start from zero, where it saves
+a fifth to a half. On the oscillator, pump-train, prescaler and detector decks it either gained
+nothing or reported a singular matrix in gmin stepping at some corner, and the rerun on Sparse
+cost more than it saved. The other cuts reuse operating points: the detector and pump bench's
+runs start from a nodeset of the middle level's point (about 15 % at tt and ff), a loop deck with
+the same band, vc and word as an earlier one starts from its solution (about 35 CPU s a corner),
+and the `bands` nodesets hold the circuit nodes alone and each point scales the next one's window,
+which halved the cost of an operating point and removed most retries. A `bands` mismatch sample
+took 246 CPU s against 301 to 370 in a CI run of commit 04e9364 that shared the machine with
+about 20 other runs. In that run `bands` took 1031 and 479 CPU s at ss and ff without the
+far-temperature tables, against 865 and 1084 with them now. The savings in `model`, `loop` and
+`pfdcp` come to a few CPU minutes a run.
 
 ## Use
 
