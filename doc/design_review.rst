@@ -272,9 +272,11 @@ Review of the model and corners
        125 C, and at tt also at vdd12 5 % low. A table that needs 1 GOhm node shunts at one
        point runs whole at 1 GOhm (the former ``bands-shunt`` item). In the clean-clone CI run
        of commit f43ba70 it is met at ff (0.295 %) and at tt at 1.20 V (0.282 %). Missed at ss (-2.300 %) and at tt at 1.14 V (-0.767 %), both in
-       ``signoff/pending`` with three attempts on the bias at ss. The attempt that holds ss
-       breaks ff, so the drift must come to depend on process, or the window at the low end
-       of vc must grow when hot. Open.
+       ``signoff/pending`` with three attempts on the bias at ss and five bench runs at tt
+       for the low supply. The attempt that holds ss breaks ff, so the drift must come to
+       depend on process, or the window at the low end of vc must grow when hot. At tt a
+       search hold level half a tap above the middle with a count twice as fine gives
+       +0.070 % in the bench alone. Open.
    * - U3
      - The logic bench's parameter sets were written by hand for an oscillator and filter that
        had since changed.

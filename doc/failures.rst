@@ -90,7 +90,14 @@ Oscillator
        125 C, where the review's hand estimate gave about +0.2 %.
      - vc then spans only 0.35 to 0.79 V, so the window at the bottom of band 6 when hot is
        2.059 % against a drift of 2.826 % in band 15.
-     - Not mended yet. It stands in ``signoff/pending`` with the ss miss.
+     - Not mended yet. Modelled in the bench alone, a search hold level half a tap above the
+       middle with a count twice as fine gives +0.070 % there, with the room above and below
+       the word balanced. It stands in ``signoff/pending`` with the ss miss and the attempts.
+   * - Bench runs with the search's hold level at tap 12.5 or 13 of 24 stopped at tt.
+     - Band 12 at 125 C near that vc found no operating point from zero, from the probe's
+       nodesets or with 1 GOhm shunts. The cause was not found. It is the same NaN in the HBT
+       self-heating as at the other hot points.
+     - Not mended. Those attempts have no figure.
    * - The far-temperature bench took 28 to 31 CPU minutes at tt, about 960 s of them at
        125 C.
      - From zero at 125 C, 5 to 10 points a corner end in a NaN in the HBT self-heating, and
