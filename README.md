@@ -149,13 +149,13 @@ twice the aim of 150 CPU minutes and well above 200, so a 2-core machine would n
 
 | Bench | tt | ss | ff | Samples | Source |
 |---|---|---|---|---|---|
-| `bands` | 1832 | 865 | 1084 | 10 at tt, about 246 each | `signoff sim` on commits dbaeac9 (tt, ff) and 5115f84 (ss) |
+| `bands` | 1832 | 865 | 1084 | 10 at tt, 246 for sample 1 | `signoff sim` on commits dbaeac9 (tt, ff) and 5115f84 (ss); sample 1 run alone on dbaeac9 with the environment that `signoff` gives it |
 | `pfdcp` | 124 | 161 | 117 | 20 a corner, about 38 each | `signoff sim` with two samples, commit 142e1df |
 | `prescaler` | 521 | 499 | 486 | | `signoff sim`, commit 04e9364 |
 | `prescaler_count` | 230 | 283 | 274 | | `signoff sim`, commit 04e9364 |
 | `model` | 554 | 617 | 764 | | the bench's own count in the CI run of f43ba70 |
 | `loop` | 1638 | 1313 | 1544 | | the bench's own count in the CI run of f43ba70 |
-| `logic` | about 550 | | | | the closed-loop cases' 518 s of wall time in the CI run of f43ba70 |
+| `logic` | not counted | | | | its CPU is not printed; its closed-loop cases took 518 s of wall time in the CI run of f43ba70 |
 
 The figures are CPU seconds (user plus system). Those of the single `signoff sim` runs were made
 while other runs shared the machine, which inflates them by up to about a third. The planted
@@ -172,7 +172,7 @@ runs start from a nodeset of the middle level's point (about 15 % at tt and ff),
 the same band, vc and word as an earlier one starts from its solution (about 35 CPU s a corner),
 and the `bands` nodesets hold the circuit nodes alone and each point scales the next one's window,
 which halved the cost of an operating point and removed most retries. A `bands` mismatch sample
-took 246 CPU s against 301 to 370 in a CI run of commit 04e9364 that shared the machine with
+(sample 1, run alone) took 246 CPU s against 301 to 370 in a CI run of commit 04e9364 that shared the machine with
 about 20 other runs. In that run `bands` took 1031 and 479 CPU s at ss and ff without the
 far-temperature tables, against 865 and 1084 with them now. The savings in `model`, `loop` and
 `pfdcp` come to a few CPU minutes a run.
