@@ -56,7 +56,7 @@ if {![file exists $netlist]} {
 # power, with rst_n, pg and the register port still in lock and a pump
 # pulse of about 0.5 ns each reference period. -density counts transitions
 # per Liberty time unit (ns), not per second.
-set sta [file join $dir power.tcl]
+set sta [file join $dir logic_power.tcl]
 set channel [open $sta w]
 puts $channel "read_liberty $liberty"
 puts $channel "read_verilog $netlist"
@@ -72,13 +72,13 @@ close $channel
 if {[catch {exec sta -no_splash -exit $sta 2>@1} report]} {
     fail "sta: $report"
 }
-set channel [open [file join $dir power.log] w]
+set channel [open [file join $dir logic_power.log] w]
 puts $channel $report
 close $channel
 if {[regexp -line {^(Error|Warning).*$} $report line]} {
-    fail "sta: $line (see [file join $dir power.log])"
+    fail "sta: $line (see [file join $dir logic_power.log])"
 }
 if {[catch {logicbench::power_total_mw $report} total]} {
-    fail "$total (see [file join $dir power.log])"
+    fail "$total (see [file join $dir logic_power.log])"
 }
 puts [format "logic_power_mw = %.3f" $total]
