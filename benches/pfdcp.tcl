@@ -138,19 +138,26 @@ proc deck {name ref fb hold1 hold0 vcstart {control {}}} {
 # level's point is found once and given to every deck as a nodeset, so that at
 # tt and ff each run's own point converges in about 15. At tt the phase errors
 # moved by at most 0.5 ps, less than a 24.9 ps step in place of 25 ps moved
-# them. At ss no point converged from the nodeset without gmin stepping, whose
-# iterations then cost twice as much, so the search drops the nodeset once its
-# first run shows that.
+# them.
+# At 125 C no point converges from the nodeset, nor from every node held by
+# .ic, with the ss or the tt models, while the ss models at 27 C converge from
+# it in 43 iterations. A hot corner therefore skips the nodeset and starts each
+# run in gmin stepping at once (noopiter), because the plain Newton attempt
+# before it always fails there (485 iterations against 690 at ss). Elsewhere
+# the search still drops the nodeset if its first run needs gmin stepping.
+set hot [expr {[dict get $corner temp] > 100}]
 set nodeset {}
-set control [list ".control" "set num_threads=1" "option method=trap reltol=1e-5" "op" "print all > operating.txt" "quit" ".endc"]
-deck operating "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half $control
-spicerun::ngspice $work operating.sp
-set card .nodeset
-dict for {node value} [tloop::op_values [file join $work operating.txt] "the operating point"] {
-    append card "\n+ v($node)=$value"
+if {!$hot} {
+    set control [list ".control" "set num_threads=1" "option method=trap reltol=1e-5" "op" "print all > operating.txt" "quit" ".endc"]
+    deck operating "pulse([clock_pulse $first 5e-9])" "pulse([clock_pulse $first 4e-9])" {0 0} {0 0} $half $control
+    spicerun::ngspice $work operating.sp
+    set card .nodeset
+    dict for {node value} [tloop::op_values [file join $work operating.txt] "the operating point"] {
+        append card "\n+ v($node)=$value"
+    }
+    set nodeset [file join $work nodeset.inc]
+    spicerun::write_file $nodeset $card\n
 }
-set nodeset [file join $work nodeset.inc]
-spicerun::write_file $nodeset $card\n
 
 # charge search
 # One ngspice session holds the deck, and each run moves fb and starts again
@@ -182,7 +189,11 @@ set runs 0
 proc open_search {log} {
     set path [deck search "pulse([clock_pulse $::first 5e-9])" "pulse([clock_pulse $::first 4e-9])" {0 0} {0 0} $::half]
     set session [session::open $::work [file tail $path] $log]
-    session::run $session {{option method=trap reltol=1e-5}}
+    set options "option method=trap reltol=1e-5"
+    if {$::hot} {
+        append options " noopiter"
+    }
+    session::run $session [list $options]
     return $session
 }
 set session [open_search search.log]
