@@ -19,6 +19,7 @@ set word_low 20.0
 set word_high 28.0
 set cold -40
 set hot 125
+set hot_above 80
 
 set corner [spicerun::corner]
 set folder [dict get $corner dir]
@@ -143,12 +144,13 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a shunt on every node lets the cold operating point converge without a singular-matrix
 * warning in the first Newton pass
-* KLU takes a quarter less time than the sparse solver in a point's transient (3500
-* equations), and at 125 C, where each point steps gmin from zero, half the time of the whole
-* point, with the same edge times to six digits. Its first Newton pass from nodesets fails on
-* a singular matrix and falls back on gmin stepping, which costs more than the transient
-* saves, so decks with nodesets take the sparse solver.
-.options method=trap rshunt=RSHUNT OPITER SOLVER
+* KLU takes a fifth to a quarter less time than the sparse solver in a point's transient (3500
+* equations), with the same edge times to six digits. Its plain Newton pass from nodesets fails
+* on a singular matrix at the psp internal nodes, so decks with nodesets skip it (noopiter) and
+* take a gmin stepping whose first step goes straight to the final gmin (gminfactor=1e10),
+* which is a Newton pass with the diagonal held at 1e-12 and converges in about 25
+* iterations.
+.options method=trap rshunt=RSHUNT OPITER SOLVER STEPPING
 "
 
 proc set_point {band side temperature} {
@@ -187,18 +189,24 @@ proc point_window {guess step_margin slow_margin} {
 # plain Newton pass from zero can reach a NaN in the hbt self-heating, and gmin stepping costs
 # as much as a transient. The seeds go straight to gmin stepping (noopiter). A probe is an
 # operating point whose nodes are written for the seeds, followed by ac runs of the ring's loop;
-# it is {band side temperature name}.
+# it is {band side temperature name ?part?}, where part op stops after the operating point
+# and part ac runs the ac runs alone.
 proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {method {}}} {
     global head folder span vdd pulse_limit kick_time anchor_margins point_margins
     if {$method eq {}} {
-        set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
+        set method [expr {$seeds eq {} ? "zero_klu" : "near_klu"}]
     }
     lassign [split $method _] start solver
-    set deck [string map [list RSHUNT $shunt SOLVER $solver] $head]
-    if {$start eq "zero"} {
+
+    # A gmin stepping from zero ends in a NaN in the hbt self-heating at some band codes, and
+    # which ones changes with the iterations allowed a step (itl2), so the retries from zero
+    # cut the steps at 20 and then at 15 iterations.
+    set stepping [dict get {zero {} step20 itl2=20 step15 itl2=15 near gminfactor=1e10 seeds {}} $start]
+    set deck [string map [list RSHUNT $shunt SOLVER $solver STEPPING $stepping] $head]
+    if {$start in {zero step20 step15}} {
         set deck [string map {OPITER noopiter} $deck]
     } elseif {$seeds ne {}} {
-        set deck [string map {OPITER {}} $deck]
+        set deck [string map [list OPITER [expr {$start eq "near" ? "noopiter" : ""}]] $deck]
         if {$solver eq "klu"} {
             set seeds [string map {.sp _full.sp} $seeds]
         }
@@ -209,10 +217,17 @@ proc run_deck {name points probes seeds {anchored 1} {shunt 1e12} {method {}}} {
     append deck ".control\nset noaskquit\n"
 
     foreach probe $probes {
-        lassign $probe band side temperature label
-        file delete -- {*}[glob -nocomplain -directory $folder nodes_$label.txt gain_${label}_*.txt]
+        lassign $probe band side temperature label part
+        file delete -- {*}[glob -nocomplain -directory $folder gain_${label}_*.txt]
         append deck [set_point $band $side $temperature]
-        append deck "op\nprint all > nodes_$label.txt\n[vce_lines probe\[$label\] {}]"
+        if {$part ne "ac"} {
+            file delete -- [file join $folder nodes_$label.txt]
+            append deck "op\nprint all > nodes_$label.txt\n[vce_lines probe\[$label\] {}]"
+        }
+        if {$part eq "op"} {
+            append deck "destroy all\n"
+            continue
+        }
         foreach source {2 3} ratio {{o1 o2} {o2 o1}} {
             lassign $ratio top bottom
             append deck "alter iprobe$source ac = 1u\n"
@@ -361,16 +376,20 @@ proc stretch_failure {stretch} {
     return short
 }
 
-# Points of one deck, with up to three more runs for those that found no operating point,
+# Points of one deck, with up to five more runs for those that found no operating point,
 # stopped on a time step (at finer steps), ended short of edges (sized for a slower
 # oscillator), were still settling, or ran faster than their guess allowed for (at steps from
-# the measured frequency). Gmin and source stepping from zero at 125 C end in a NaN in the hbt
-# self-heating at a few band codes (4 to 7 of 49 at ss), so a point that fails starts again
-# from the nodesets of the probe at its temperature (seed_name), and one that fails there too
-# takes 1 Gohm node shunts in place of 1 Tohm. 1 Gohm draws at most 3.3 nA a node, but a band
-# table at 125 C read 0.2 to 0.3 % low with it at ss, so only a failure brings it in.
-proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
-    set method [expr {$seeds eq {} ? "zero_klu" : "seeds_sparse"}]
+# the measured frequency). Gmin and source stepping from zero at 125 C can end in a NaN in the
+# hbt self-heating, so a point that fails steps from zero again twice with shorter gmin steps,
+# then starts from the nodesets of the probe at its temperature (seed_name), and one that fails
+# there too takes 1 Gohm node shunts in place of 1 Tohm. 1 Gohm draws at most 3.3 nA a node,
+# but a band table at 125 C read 0.2 to 0.3 % low with it at ss, so only a failure brings it
+# in.
+proc measure {name points probes seeds {shunt 1e12} {seed_name {}} {method {}}} {
+    global settled
+    if {$method eq {}} {
+        set method [expr {$seeds eq {} ? "zero_klu" : "near_klu"}]
+    }
     set deck $name
     set start $seeds
 
@@ -379,14 +398,20 @@ proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
         if {![regexp {no operating point|Transient op failed|operating point could not} $outcome]} {
             error $outcome
         }
-        if {$method in {zero_klu seeds_sparse} && ($start ne {} || $seed_name ne {})} {
+        if {$method eq "zero_klu"} {
+            set method step20_klu
+        } elseif {$method eq "near_klu"} {
+            set method seeds_sparse
+        } elseif {$method eq "step20_klu"} {
+            set method step15_klu
+        } elseif {$method in {step15_klu seeds_sparse} && ($start ne {} || $seed_name ne {})} {
             set method seeds_klu
             if {$start eq {}} {
                 set start [seed_file $seed_name]
             }
         } elseif {$shunt > 1e9} {
             set shunt 1e9
-        } elseif {$method eq "zero_klu"} {
+        } elseif {$method eq "step15_klu"} {
             set method zero_sparse
         } else {
             error $outcome
@@ -394,10 +419,11 @@ proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
         set deck ${name}_$method[expr {$shunt < 1e12 ? "_shunt" : ""}]
         puts "run again whole ($method, [format %g $shunt] ohm shunts): $name"
     }
+    set settled [list $start $shunt $method]
     lassign $outcome log failed
     set result [deck_results $log $points $failed $probes $shunt $method]
     set failed [lmap entry $failed {list {*}$entry $shunt $method}]
-    foreach fine {1.5 2.0 2.0} suffix {again third fourth} {
+    foreach fine {1.5 2.0 2.0 2.0 2.0} suffix {again third fourth fifth sixth} {
         set coarse [dict get $result coarse]
         dict set result coarse {}
         set again [bands::retry $failed [dict values $coarse] $fine]
@@ -427,7 +453,7 @@ proc measure {name points probes seeds {shunt 1e12} {seed_name {}}} {
         }
     }
     if {$failed ne {}} {
-        error "band [lrange [lindex $failed 0 0] 0 2] failed four times ([lindex $failed 0 1])"
+        error "band [lrange [lindex $failed 0 0] 0 2] failed six times ([lindex $failed 0 1])"
     }
     if {[dict size [dict get $result coarse]] > 0} {
         error "band [lindex [dict keys [dict get $result coarse]] 0] is still unsettled or short of 50 steps a cycle"
@@ -522,11 +548,17 @@ proc read_results {log points probes} {
         }
     }
     foreach probe $probes {
-        if {![dict exists $result gain [lrange $probe 0 2]]} {
+        if {[lindex $probe 4] ne "op" && ![dict exists $result gain [lrange $probe 0 2]]} {
             error "no loop gain at band [lrange $probe 0 2]"
         }
     }
-    if {[dict size [dict get $result vce]] == 0} {
+    set operating [expr {$points ne {}}]
+    foreach probe $probes {
+        if {[lindex $probe 4] ne "ac"} {
+            set operating 1
+        }
+    }
+    if {$operating && [dict size [dict get $result vce]] == 0} {
         error "no Vce was read from the operating points"
     }
     return $result
@@ -566,7 +598,8 @@ proc seed_file {name} {
 # Above about 80 C a Newton pass from the nodesets fails at once and the gmin stepping that
 # follows costs about four times as much as stepping from zero, so hot decks go without them.
 proc seeds_for {temperature name} {
-    if {$temperature > 80} {
+    global hot_above
+    if {$temperature > $hot_above} {
         return {}
     }
     return [seed_file $name]
@@ -592,10 +625,29 @@ set point_margins {1.05 0.93}
 set tuning [dict get {tt 1.2 ss 1.15 ff 1.26} [dict get $corner process]]
 set results [dict create frequency {} swing {} current {} vce {} gain {} pulse {} shunt {} coarse {}]
 proc probe {temperature} {
-    global results
-    set results [merge $results [measure probe_${temperature}_low {} [list [list 0 lo $temperature ${temperature}_low]] {}]]
-    set results [merge $results [measure probe_${temperature}_high {} [list [list 12 mid $temperature ${temperature}_high]] \
-        [seeds_for $temperature ${temperature}_low] 1e12 ${temperature}_low]]
+    global results hot_above settled
+    set low [list 0 lo $temperature ${temperature}_low]
+    set high [list 12 mid $temperature ${temperature}_high]
+
+    # Each ac run steps its own operating point again. Where the nodesets hold (80 C and
+    # below), the low probe's ac runs go to the high probe's deck, which starts from the low
+    # probe's nodes, so that only one operating point steps from zero.
+    if {$temperature <= $hot_above} {
+        set results [merge $results [measure probe_${temperature}_low {} [list [list {*}$low op]] {}]]
+        set results [merge $results [measure probe_${temperature}_high {} [list [list {*}$low ac] $high] \
+            [seeds_for $temperature ${temperature}_low] 1e12 ${temperature}_low]]
+        return
+    }
+
+    # Hot, the nodesets don't hold and each operating point steps from zero. An operating point
+    # that fails does so again in each ac run, so a probe's ac runs wait in a deck of their own
+    # for the start that the operating point took.
+    foreach probe [list $low $high] seed_name [list {} ${temperature}_low] {
+        set label [lindex $probe 3]
+        set results [merge $results [measure probe_$label {} [list [list {*}$probe op]] {} 1e12 $seed_name]]
+        lassign $settled start shunt method
+        set results [merge $results [measure probe_${label}_gain {} [list [list {*}$probe ac]] $start $shunt $seed_name $method]]
+    }
 }
 
 # a geometric plan through the two probes

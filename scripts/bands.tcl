@@ -314,12 +314,17 @@ proc ::bands::read_ratio {path} {
 # method} of points that found no operating point (op), stopped on a time step (stopped) or ended
 # short of edges (short); coarse holds {key guess fine shunt method} of points still settling or
 # faster than their steps allowed for. A method is zero_klu or zero_sparse (stepping from zero
-# under either solver), seeds_sparse or seeds_klu (from the nodesets of a probe). An operating
-# point that fails starts again from the probe's nodesets under KLU, whose gmin stepping from
-# there converges where stepping from zero ends in a NaN, and one that fails so with 1 Tohm
-# node shunts runs with 1 Gohm. Every other retry keeps its shunt and method.
+# under either solver), step20_klu or step15_klu (from zero, with each gmin step cut at 20 or
+# 15 iterations), near_klu (from the nodesets of a probe in one gmin step), seeds_sparse or
+# seeds_klu (from the nodesets of a probe, by Newton and then gmin stepping). An operating point
+# that fails from zero under KLU steps from zero again at 20 and then at 15 iterations a step,
+# because the NaN in the hbt self-heating that ends a stepping comes at other band codes under
+# each. One that fails in one step from the nodesets takes the sparse solver's Newton pass from
+# them. One that fails at 15, or from the nodesets under the sparse solver, starts again from
+# the probe's nodesets under KLU, and one that fails so with 1 Tohm node shunts runs with 1 Gohm.
+# Every other retry keeps its shunt and method.
 proc ::bands::retry {failed coarse fine} {
-    set methods {zero_klu zero_sparse seeds_sparse seeds_klu}
+    set methods {zero_klu step20_klu step15_klu zero_sparse near_klu seeds_sparse seeds_klu}
     set result {}
     foreach entry $failed {
         if {[llength $entry] != 4} {
@@ -332,7 +337,13 @@ proc ::bands::retry {failed coarse fine} {
         }
         switch -- $reason {
             op {
-                if {$method in {zero_klu seeds_sparse}} {
+                if {$method eq "zero_klu"} {
+                    lappend result [list $shunt step20_klu [list $band $side $temperature $guess]]
+                } elseif {$method eq "step20_klu"} {
+                    lappend result [list $shunt step15_klu [list $band $side $temperature $guess]]
+                } elseif {$method eq "near_klu"} {
+                    lappend result [list $shunt seeds_sparse [list $band $side $temperature $guess]]
+                } elseif {$method in {step15_klu seeds_sparse}} {
                     lappend result [list $shunt seeds_klu [list $band $side $temperature $guess]]
                 } elseif {$shunt > 1e9} {
                     lappend result [list 1e9 $method [list $band $side $temperature $guess]]

@@ -289,9 +289,29 @@ test read-ratio-missing {a missing file fails} -body {
 
 
 # retries and shunts
-test retry-op-seeds {a failed operating point starts from a probe under KLU and keeps its shunt, from zero or not} -body {
-    list [bands::retry {{{3 lo 125 2.0e9} op 1e12 zero_klu}} {} 1.5] [bands::retry {{{3 lo 27 2.0e9} op 1e12 seeds_sparse}} {} 1.5]
+test retry-op-restep {an operating point failed from zero under KLU steps from zero again at 20, then 15 iterations a step, and keeps its shunt} -body {
+    list [bands::retry {{{3 lo 125 2.0e9} op 1e12 zero_klu}} {} 1.5] [bands::retry {{{3 lo 125 2.0e9} op 1e9 zero_klu}} {} 1.5] \
+        [bands::retry {{{3 lo 125 2.0e9} op 1e12 step20_klu}} {} 1.5]
+} -result {{{1e12 step20_klu {3 lo 125 2.0e9}}} {{1e9 step20_klu {3 lo 125 2.0e9}}} {{1e12 step15_klu {3 lo 125 2.0e9}}}}
+
+test retry-op-near {an operating point failed in one gmin step from the nodesets takes the sparse solver's Newton pass from them and keeps its shunt} -body {
+    bands::retry {{{3 lo 27 2.0e9} op 1e12 near_klu}} {} 1.5
+} -result {{1e12 seeds_sparse {3 lo 27 2.0e9}}}
+
+test retry-op-seeds {a failed operating point after the third stepping, or from the sparse solver's nodesets, starts from a probe under KLU and keeps its shunt} -body {
+    list [bands::retry {{{3 lo 125 2.0e9} op 1e12 step15_klu}} {} 1.5] [bands::retry {{{3 lo 27 2.0e9} op 1e12 seeds_sparse}} {} 1.5]
 } -result {{{1e12 seeds_klu {3 lo 125 2.0e9}}} {{1e12 seeds_klu {3 lo 27 2.0e9}}}}
+
+test retry-op-chain {the retries of one operating point go from zero to two more steppings, the probe's nodesets, 1 Gohm, then an error} -body {
+    set entry {{3 lo 125 2.0e9} op 1e12 zero_klu}
+    set methods {}
+    while {![catch {bands::retry [list $entry] {} 1.5} again]} {
+        lassign [lindex $again 0] shunt method point
+        lappend methods [list $shunt $method]
+        set entry [list $point op $shunt $method]
+    }
+    list $methods [string match {*finds no operating point with 1e+09 ohm shunts (seeds_klu)*} $again]
+} -result {{{1e12 step20_klu} {1e12 step15_klu} {1e12 seeds_klu} {1e9 seeds_klu}} 1}
 
 test retry-op-shunt {an operating point failed from the probe's nodesets with 1 Tohm shunts runs with 1 Gohm} -body {
     bands::retry {{{3 lo 125 2.0e9} op 1e12 seeds_klu}} {} 1.5
