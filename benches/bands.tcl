@@ -144,8 +144,9 @@ iprobe3 xvco.xring.o3a xvco.xring.o3b dc 0 ac 0
 
 * a shunt on every node lets the cold operating point converge without a singular-matrix
 * warning in the first Newton pass
-* KLU takes a fifth to a quarter less time than the sparse solver in a point's transient (3500
-* equations), with the same edge times to six digits. Its plain Newton pass from nodesets fails
+* KLU took a quarter less time than the sparse solver in the transient of a point run alone
+* (3500 equations) and about 6 % less over the decks of a mismatch sample, with edge times that
+* agree within 3e-5 of a period. Its plain Newton pass from nodesets fails
 * on a singular matrix at the psp internal nodes, so decks with nodesets skip it (noopiter) and
 * take a gmin stepping whose first step goes straight to the final gmin (gminfactor=1e10),
 * which is a Newton pass with the diagonal held at 1e-12 and converges in about 25
