@@ -141,17 +141,20 @@ proc expression {collector emitter} {
     return [expr {$emitter eq "0" ? "v($collector)" : "v($collector)-v($emitter)"}]
 }
 
-# A run that stalls in the hbt model at 10 ps steps is run once more at 5 ps,
-# which it needed at 125 C with bcs passives. Any other error stands.
+# A run that stalls in the hbt model at 10 ps steps is run again at 7 ps and
+# then at 5 ps. At tt the 2.0 GHz run stalls at 10 and 8 ps about 1.8 ns in,
+# at the end of the supply ramp, and passes at 7 ps in two thirds of the time
+# that 5 ps takes; 125 C with bcs passives needed 5 ps. Any other error stands.
 proc with_finer_steps {name script} {
-    foreach cap {10e-12 5e-12} {
+    set caps {10e-12 7e-12 5e-12}
+    foreach cap $caps next [lrange $caps 1 end] {
         if {![catch {uplevel 1 [list apply [list cap $script] $cap]} result options]} {
             return $result
         }
-        if {$cap < 10e-12 || ![string match -nocase "*timestep too small*" $result]} {
+        if {$next eq {} || ![string match -nocase "*timestep too small*" $result]} {
             return -options $options $result
         }
-        puts "$name: the hbt model stalled at 10 ps steps, run again at 5 ps"
+        puts "$name: the hbt model stalled at [expr {round($cap * 1e12)}] ps steps, run again at [expr {round($next * 1e12)}] ps"
     }
 }
 
