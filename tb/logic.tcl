@@ -59,9 +59,20 @@ proc bench {name top args} {
     return [report $name $output [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
+if {$argv ni {{} edges}} {
+    fail "unknown argument '$argv': edges or nothing"
+}
+
 set results {}
 lappend results [bench placed_edges ortus_logic_tb tb/loop_env.sv tb/ortus_logic_tb.sv]
 lappend results [bench reset ortus_logic_reset_tb tb/ortus_logic_reset_tb.sv]
+
+# the Icarus benches alone, for the planted logic fault
+if {$argv eq "edges"} {
+    set failures [tcl::mathop::+ {*}[lmap result $results {dict get $result failed}]]
+    puts "failures = $failures"
+    exit [expr {$failures > 0}]
+}
 
 set start [clock milliseconds]
 if {[catch {exec tclsh tb/closed_loop.tcl [file join $dir closed_loop] 2>@1} output]} {
