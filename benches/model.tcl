@@ -84,20 +84,24 @@ proc levels {values} {
 
 # oscillator
 
-# Frequency range of a band not yet measured at each of its vc, from the corner's speed or from
-# the bands measured so far (band to the frequencies at its vc), widened so that no point runs
-# short of steps or of cycles. The bands are geometric, about 6.5 % apart.
+# Frequency range of the first band at each of its vc, from the corner's speed. That guess
+# missed band 0 by at most 6.1 % at tt, ss and ff (CI run of commit 016e497), so the range
+# runs 12 % either side of it, and 20 % under to 25 % over should it miss.
+proc first_ranges {band vcs {wide 0}} {
+    set speed [dict get {tt 1.0 ss 0.7 ff 1.2} $::corner_name]
+    lassign [expr {$wide ? {0.8 1.25} : {0.88 1.12}}] low high
+    return [lmap vc $vcs {
+        set middle [expr {$speed * 1.65e9 * 1.065 ** $band * exp(0.37 * ($vc - $::vc_mid))}]
+        list [expr {$low * $middle}] [expr {$high * $middle}]
+    }]
+}
+
+# Frequency of a band not yet measured at each of its vc, from the bands measured so far (band
+# to the frequencies at its vc). The bands are geometric, about 6.5 % apart.
 proc frequency_guess {band vcs measured} {
-    if {[dict size $measured] == 0} {
-        set speed [dict get {tt 1.0 ss 0.7 ff 1.2} $::corner_name]
-        return [lmap vc $vcs {
-            set middle [expr {$speed * 1.65e9 * 1.065 ** $band * exp(0.37 * ($vc - $::vc_mid))}]
-            list [expr {0.8 * $middle}] [expr {1.25 * $middle}]
-        }]
-    }
     set known [lsort -integer [dict keys $measured]]
     set last [lindex $known end]
-    set ranges {}
+    set guesses {}
     foreach frequency [dict get $measured $last] index [lsearch -all $vcs *] {
         if {[llength $known] == 1} {
             set frequency [expr {$frequency * 1.065 ** ($band - $last)}]
@@ -106,9 +110,21 @@ proc frequency_guess {band vcs measured} {
             set earlier [lindex [dict get $measured $first] $index]
             set frequency [expr {$frequency * ($frequency / $earlier) ** (($band - $last) / double($last - $first))}]
         }
-        lappend ranges [list [expr {0.85 * $frequency}] [expr {1.15 * $frequency}]]
+        lappend guesses $frequency
     }
-    return $ranges
+    return $guesses
+}
+
+# Range around a frequency guessed from measured points. Those guesses missed by at most 1.6 %
+# at tt, ss and ff (CI run of commit 016e497). The window takes 8.5 cycles of the low end
+# after ten to settle, so the low end sits 8 % under the guess to leave room for nine edges.
+proc near_range {frequency} {
+    return [list [expr {0.92 * $frequency}] [expr {1.04 * $frequency}]]
+}
+
+# range for a guess that missed
+proc wide_range {frequency} {
+    return [list [expr {0.85 * $frequency}] [expr {1.15 * $frequency}]]
 }
 
 # One deck a band, each vc from its own operating point: frequency and duty of out, and the
@@ -143,38 +159,46 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
 .options method=trap rshunt=1e12 noopiter
 .control
 "
-    # A deck that stops on a collapsed time step runs again at 1.5 and then 2 times finer
-    # steps (the ring's tail HBT at ff, band 0).
+    # A point that stops on a collapsed time step runs again alone at 1.5 and then 2 times
+    # finer steps (the ring's tail HBT at ff, band 0). The points that ran keep their tables.
     set head $text
+    set plan {}
+    set pending [lsearch -all $vcs *]
     foreach fine {1.0 1.5 2.0} {
         set text $head
-        set plan {}
-        foreach vc $vcs index [lsearch -all $vcs *] range $ranges {
-            lassign $range slowest fastest
+        foreach index $pending {
+            lassign [lindex $ranges $index] slowest fastest
             set step [expr {1.0 / (50 * $fine * $fastest)}]
             set settle [expr {max(2e-9, 10 / $slowest)}]
             set stop [expr {$settle + 8.5 / $slowest}]
-            lappend plan [list $step $settle]
-            append text "alter vs_vc dc = $vc\ntran $step $stop 0 $step\n"
+            dict set plan $index [list $step $settle]
+            append text "echo @point $index\nalter vs_vc dc = [lindex $vcs $index]\ntran $step $stop 0 $step\n"
             append text [wrdata ${name}_$index {v(out) i(vmeter)}]
             append text "destroy all\n"
         }
-        append text ".endc\n.end\n"
-        spicerun::write_file [file join $::folder $name.sp] $text
-        if {![catch {spicerun::ngspice $::folder $name.sp} message]} {
+        append text "echo @point end\n.endc\n.end\n"
+        set deck [expr {$fine == 1.0 ? $name : "${name}_x[string map {. p} $fine]"}]
+        spicerun::write_file [file join $::folder $deck.sp] $text
+        if {![catch {spicerun::ngspice $::folder $deck.sp} message]} {
             break
         }
-        if {$fine == 2.0 || ![regexp {Timestep too small} $message]} {
+        set path [file join $::folder $deck.log]
+        if {$fine == 2.0 || ![regexp {Timestep too small} $message] || ![file exists $path]} {
+            error $message
+        }
+        set stopped [tloop::stopped_points [spicerun::read_file $path] $pending]
+        if {$stopped eq {}} {
             error $message
         }
         # signoff reads ngspice's own message in a bench's output as a failed run, so it is
         # left out here
-        puts "oscillator band $band: the deck stopped early, so it runs again at [expr {$fine == 1.0 ? 1.5 : 2}] times finer steps"
+        puts "oscillator band $band: vc [join [lmap index $stopped {lindex $vcs $index}] {, }] V stopped early, so [expr {[llength $stopped] > 1 ? {they run} : {it runs}}] again at [expr {$fine == 1.0 ? 1.5 : 2}] times finer steps"
+        set pending $stopped
     }
 
     set result {}
-    foreach vc $vcs index [lsearch -all $vcs *] point $plan {
-        lassign $point step settle
+    foreach vc $vcs index [lsearch -all $vcs *] {
+        lassign [dict get $plan $index] step settle
         set table [waveform::read_table [file join $::folder ${name}_$index.txt]]
         set times [waveform::column $table time]
         set out [waveform::column $table v(out)]
@@ -507,7 +531,10 @@ proc train_pwl {edges} {
     return "pwl([join [lmap point $points {expr {[string is double $point] ? [format %.6g $point] : $point}}]])"
 }
 
-# transistor train: charge per cycle as {nominal offset charge}, and the measured edges
+# Transistor train: charge per cycle as {nominal offset charge}, and the measured edges. The
+# step is bounded at 100 ps, since the edges bound it anyway where the pump switches. At tt
+# that moved no measured charge by more than 0.11 fC from a 25 ps bound, where 15 ps moved
+# them by up to 0.13 fC, and it took a third less cpu.
 proc pump_train_transistors {} {
     global vdd f_ref train_offsets train_history train_swing train_first
     set period [expr {1 / $f_ref}]
@@ -541,7 +568,7 @@ vset set 0 {vdd/2}
 xrset vc set 0 rhigh w=0.5u l=368u
 .options method=trap reltol=1e-4 rshunt=1e12 noopiter
 .control
-tran 10p [format %.6g $stop] 0 25p
+tran 10p [format %.6g $stop] 0 100p
 [wrdata pump_train {v(ref) v(fb) i(vcharge) v(vc) v(xcp.vdum)}].endc
 .end
 "
@@ -891,7 +918,7 @@ proc common_parameters {} {
 # Oscillator: bands 0, 7 and 15 for the model, the start band alone for the loop, each at the
 # ends and the middle of vc. The bands are geometric to within 0.5 % of a step, so three
 # bands give the rest, and three vc give each band the gain where it locks.
-proc oscillator_parameters {bands {guess {}}} {
+proc oscillator_parameters {bands {guesses {}}} {
     global vc_low vc_high vc_mid corner_name
     set points [dict create]
     set measured [dict create]
@@ -901,12 +928,27 @@ proc oscillator_parameters {bands {guess {}}} {
     foreach band $bands {
         set before [model::cpu_seconds]
         set vcs [list $vc_low $vc_mid $vc_high]
-        if {$guess eq {}} {
-            set ranges [frequency_guess $band $vcs $measured]
+        if {$guesses ne {}} {
+            set centres $guesses
+        } elseif {[dict size $measured]} {
+            set centres [frequency_guess $band $vcs $measured]
         } else {
-            set ranges [lrepeat [llength $vcs] $guess]
+            set centres {}
         }
-        set result [oscillator_band $band $vcs $ranges]
+        if {$centres eq {}} {
+            set ranges [first_ranges $band $vcs]
+            set wider [first_ranges $band $vcs 1]
+        } else {
+            set ranges [lmap centre $centres {near_range $centre}]
+            set wider [lmap centre $centres {wide_range $centre}]
+        }
+        if {[catch {oscillator_band $band $vcs $ranges} result options]} {
+            if {![regexp {steps a cycle at|output edges after} $result]} {
+                return -options $options $result
+            }
+            puts "oscillator band $band: the guessed frequencies missed ($result), so the band runs again over a wider range"
+            set result [oscillator_band $band $vcs $wider]
+        }
         foreach point $result {
             dict lappend points $band [dict get $point vc] [dict get $point frequency]
             lappend duties [expr {[dict get $point frequency] / 1e9 - 2.5}] [dict get $point duty]
@@ -1073,7 +1115,7 @@ proc phase_errors {table fb_node} {
 # the power run. A part that fails prints why and leaves its figures out, the later parts still
 # run, and the bench then exits with an error.
 proc loop_runs {parameters groups} {
-    global folder corner corner_name word root start_error f_ref vdd vc_low vc_high
+    global folder corner corner_name word root start_error f_ref vdd vc_low vc_mid vc_high
     set cycles 40
     set judged 8
     set failed 0
@@ -1083,10 +1125,11 @@ proc loop_runs {parameters groups} {
     cpu_note "transistor start (tloop::start)" $before
     set band [dict get $start band]
 
+    # the band's frequency at each vc from the start's gain, taken as relative tuning
     set frequency [expr {$word * $f_ref}]
-    set guess [lmap vc [list $vc_low $vc_high] {expr {$frequency + [dict get $start gain] * ($vc - [dict get $start vc])}}]
-    lassign [oscillator_parameters [list $band] [list [expr {0.85 * [lindex $guess 0]}] [expr {1.15 * [lindex $guess 1]}]]] \
-        oscillator group table
+    set relative [expr {[dict get $start gain] / $frequency}]
+    set guesses [lmap vc [list $vc_low $vc_mid $vc_high] {expr {$frequency * exp($relative * ($vc - [dict get $start vc]))}}]
+    lassign [oscillator_parameters [list $band] $guesses] oscillator group table
     set parameters [dict merge $parameters $oscillator]
     lappend groups {*}$group
     foreach {name value} {ldo_delay 0 ldo_ramp 0 ldo_vout 2.7 ldo_pg_level 2.55} {

@@ -461,6 +461,49 @@ proc ::tloop::on_klu {folder name text {extra {}}} {
     return [spicerun::ngspice $folder $name.sp $extra]
 }
 
+# Points of a deck whose transient stopped on a collapsed time step, from its log, where each
+# point's stretch begins with "@point INDEX" and the last ends with "@point end". Any other
+# failure, or a point without its stretch, is an error. ngspice ends with an empty netlist
+# error when the deck's last transient stopped, and that line is let through then.
+proc ::tloop::stopped_points {text points} {
+    set stretches [dict create head {}]
+    set current head
+    foreach line [split $text \n] {
+        if {[regexp {^@point (\S+)\s*$} $line -> next]} {
+            set current $next
+            dict set stretches $current {}
+            continue
+        }
+        dict append stretches $current $line \n
+    }
+    if {![dict exists $stretches end]} {
+        error "tloop: the log has no end of its points"
+    }
+    set stopped {}
+    foreach point $points {
+        if {![dict exists $stretches $point]} {
+            error "tloop: the log has no stretch of point $point"
+        }
+        if {[regexp {Timestep too small} [dict get $stretches $point]]} {
+            lappend stopped $point
+        }
+    }
+    dict for {point stretch} $stretches {
+        if {$point in $stopped} {
+            continue
+        }
+        foreach line [split $stretch \n] {
+            if {$point eq "end" && [llength $stopped] && [regexp {^Error: incomplete or empty netlist} $line]} {
+                continue
+            }
+            if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation\(s\) aborted|Timestep too small|mismatched XSPICE|Unable to open|singular matrix} $line]} {
+                error "tloop: point $point failed: $line"
+            }
+        }
+    }
+    return $stopped
+}
+
 # the deck with KLU added to its options line
 proc ::tloop::klu_deck {text} {
     set lines [split $text \n]

@@ -735,6 +735,40 @@ test known-band-other-vc {a band measured at another vc is not used} -body {
     }
 } -result {}
 
+test stopped-first {the point that stopped on a time step is the only one to run again} -body {
+    tloop::stopped_points [spicerun::read_file [file join $here cases points_stopped_first.log]] {0 1 2}
+} -result {0}
+
+test stopped-last {a stopped last point lets through the empty netlist error that follows it} -body {
+    tloop::stopped_points [spicerun::read_file [file join $here cases points_stopped_last.log]] {1 2}
+} -result {2}
+
+test stopped-none {a clean log gives no point} -body {
+    set text [string map {{Timestep too small} {}} [spicerun::read_file [file join $here cases points_stopped_first.log]]]
+    tloop::stopped_points [regsub -all -line {^tran simulation.*$} $text {}] {0 1 2}
+} -result {}
+
+test stopped-other-error {any other failure in a point fails} -body {
+    tloop::stopped_points [spicerun::read_file [file join $here cases points_other_error.log]] {0 1 2}
+} -returnCodes error -match glob -result {*point 1 failed: Error: no such vector*}
+
+test stopped-empty-netlist-alone {the empty netlist error with no point stopped fails} -body {
+    set text [spicerun::read_file [file join $here cases points_stopped_last.log]]
+    tloop::stopped_points [string map {{Timestep too small} {} {tran simulation(s) aborted} {}} $text] {1 2}
+} -returnCodes error -match glob -result {*point end failed*}
+
+test stopped-truncated {a log without the end of its points fails} -body {
+    tloop::stopped_points [spicerun::read_file [file join $here cases points_truncated.log]] {0 1}
+} -returnCodes error -match glob -result {*no end of its points*}
+
+test stopped-missing-point {a point that the log does not hold fails} -body {
+    tloop::stopped_points [spicerun::read_file [file join $here cases points_stopped_last.log]] {0 1 2}
+} -returnCodes error -match glob -result {*no stretch of point 0*}
+
+test stopped-head {a failure before the first point fails} -body {
+    tloop::stopped_points "Error: unable to open cells.spice\n@point 0\n@point end\n" {0}
+} -returnCodes error -match glob -result {*point head failed*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
