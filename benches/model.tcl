@@ -84,24 +84,20 @@ proc levels {values} {
 
 # oscillator
 
-# Frequency range of the first band at each of its vc, from the corner's speed. That guess
-# missed band 0 by at most 6.1 % at tt, ss and ff (CI run of commit 016e497), so the range
-# runs 12 % either side of it, and 20 % under to 25 % over should it miss.
-proc first_ranges {band vcs {wide 0}} {
-    set speed [dict get {tt 1.0 ss 0.7 ff 1.2} $::corner_name]
-    lassign [expr {$wide ? {0.8 1.25} : {0.88 1.12}}] low high
-    return [lmap vc $vcs {
-        set middle [expr {$speed * 1.65e9 * 1.065 ** $band * exp(0.37 * ($vc - $::vc_mid))}]
-        list [expr {$low * $middle}] [expr {$high * $middle}]
-    }]
-}
-
-# Frequency of a band not yet measured at each of its vc, from the bands measured so far (band
-# to the frequencies at its vc). The bands are geometric, about 6.5 % apart.
+# Frequency range of a band not yet measured at each of its vc, from the corner's speed or from
+# the bands measured so far (band to the frequencies at its vc), widened so that no point runs
+# short of steps or of cycles. The bands are geometric, about 6.5 % apart.
 proc frequency_guess {band vcs measured} {
+    if {[dict size $measured] == 0} {
+        set speed [dict get {tt 1.0 ss 0.7 ff 1.2} $::corner_name]
+        return [lmap vc $vcs {
+            set middle [expr {$speed * 1.65e9 * 1.065 ** $band * exp(0.37 * ($vc - $::vc_mid))}]
+            list [expr {0.8 * $middle}] [expr {1.25 * $middle}]
+        }]
+    }
     set known [lsort -integer [dict keys $measured]]
     set last [lindex $known end]
-    set guesses {}
+    set ranges {}
     foreach frequency [dict get $measured $last] index [lsearch -all $vcs *] {
         if {[llength $known] == 1} {
             set frequency [expr {$frequency * 1.065 ** ($band - $last)}]
@@ -110,19 +106,20 @@ proc frequency_guess {band vcs measured} {
             set earlier [lindex [dict get $measured $first] $index]
             set frequency [expr {$frequency * ($frequency / $earlier) ** (($band - $last) / double($last - $first))}]
         }
-        lappend guesses $frequency
+        lappend ranges [wide_range $frequency]
     }
-    return $guesses
+    return $ranges
 }
 
-# Range around a frequency guessed from measured points. Those guesses missed by at most 1.6 %
-# at tt, ss and ff (CI run of commit 016e497). The window takes 8.5 cycles of the low end
-# after ten to settle, so the low end sits 8 % under the guess to leave room for nine edges.
+# Range around a frequency guessed from the start's gain in bench loop. Those guesses missed by
+# at most 1.6 % at tt, ss and ff (CI run of commit 016e497). The window takes 8.5 cycles of
+# the low end after ten to settle, so the low end sits 8 % under the guess to leave room for
+# nine edges.
 proc near_range {frequency} {
     return [list [expr {0.92 * $frequency}] [expr {1.04 * $frequency}]]
 }
 
-# range for a guess that missed
+# range for a guess that missed, and for the bands of bench model
 proc wide_range {frequency} {
     return [list [expr {0.85 * $frequency}] [expr {1.15 * $frequency}]]
 }
@@ -160,11 +157,14 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
 .control
 "
     # A point that stops on a collapsed time step runs again alone at 1.5 and then 2 times
-    # finer steps (the ring's tail HBT at ff, band 0). The points that ran keep their tables.
+    # finer steps, and the points that ran keep their tables. Band 0 at ff stopped so in the
+    # CI runs of commits b61e65d and 016e497 (the ring's tail HBT) and ran at 1.5, so it starts
+    # there.
     set head $text
     set plan {}
     set pending [lsearch -all $vcs *]
-    foreach fine {1.0 1.5 2.0} {
+    set finer [expr {$::corner_name eq "ff" && $band == 0 ? {1.5 2.0} : {1.0 1.5 2.0}}]
+    foreach fine $finer {
         set text $head
         foreach index $pending {
             lassign [lindex $ranges $index] slowest fastest
@@ -177,7 +177,7 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
             append text "destroy all\n"
         }
         append text "echo @point end\n.endc\n.end\n"
-        set deck [expr {$fine == 1.0 ? $name : "${name}_x[string map {. p} $fine]"}]
+        set deck [expr {$fine == [lindex $finer 0] ? $name : "${name}_x[string map {. p} $fine]"}]
         spicerun::write_file [file join $::folder $deck.sp] $text
         if {![catch {spicerun::ngspice $::folder $deck.sp} message]} {
             break
@@ -928,26 +928,14 @@ proc oscillator_parameters {bands {guesses {}}} {
     foreach band $bands {
         set before [model::cpu_seconds]
         set vcs [list $vc_low $vc_mid $vc_high]
-        if {$guesses ne {}} {
-            set centres $guesses
-        } elseif {[dict size $measured]} {
-            set centres [frequency_guess $band $vcs $measured]
-        } else {
-            set centres {}
-        }
-        if {$centres eq {}} {
-            set ranges [first_ranges $band $vcs]
-            set wider [first_ranges $band $vcs 1]
-        } else {
-            set ranges [lmap centre $centres {near_range $centre}]
-            set wider [lmap centre $centres {wide_range $centre}]
-        }
-        if {[catch {oscillator_band $band $vcs $ranges} result options]} {
+        if {$guesses eq {}} {
+            set result [oscillator_band $band $vcs [frequency_guess $band $vcs $measured]]
+        } elseif {[catch {oscillator_band $band $vcs [lmap guess $guesses {near_range $guess}]} result options]} {
             if {![regexp {steps a cycle at|output edges after} $result]} {
                 return -options $options $result
             }
             puts "oscillator band $band: the guessed frequencies missed ($result), so the band runs again over a wider range"
-            set result [oscillator_band $band $vcs $wider]
+            set result [oscillator_band $band $vcs [lmap guess $guesses {wide_range $guess}]]
         }
         foreach point $result {
             dict lappend points $band [dict get $point vc] [dict get $point frequency]
