@@ -532,9 +532,9 @@ proc train_pwl {edges} {
 }
 
 # Transistor train: charge per cycle as {nominal offset charge}, and the measured edges. The
-# step is bounded at 100 ps, since the edges bound it anyway where the pump switches. At tt
-# that moved no measured charge by more than 0.11 fC from a 25 ps bound, where 15 ps moved
-# them by up to 0.13 fC, and it took a third less cpu.
+# step is bounded at 100 ps, since the edges bound it anyway where the pump switches. Against
+# a 15 ps bound, pump_model_pct and pump_linearity_pct then differed by at most 0.10 points at
+# tt and ss, where the 25 ps bound gave up to 0.16, and the run took a third less cpu.
 proc pump_train_transistors {} {
     global vdd f_ref train_offsets train_history train_swing train_first
     set period [expr {1 / $f_ref}]
