@@ -271,9 +271,9 @@ Review of the model and corners
      - Project row ``temp_hold`` in ``bands`` at tt, ss and ff, with the band tables at -40 and
        125 C, and at tt also at vdd12 5 % low. A table that needs 1 GOhm node shunts at one
        point runs whole at 1 GOhm (the former ``bands-shunt`` item). In the clean-clone CI run
-       of commit f43ba70 it is met at ff (0.295 %) and at tt at 1.20 V (0.282 %). Missed at ss (-2.300 %) and at tt at 1.14 V (-0.767 %), both in
-       ``signoff/pending`` with three attempts on the bias at ss and five bench runs at tt
-       for the low supply. The attempt that holds ss breaks ff, so the drift must come to
+       of commit 5b79e69 it is met at ff (0.303 %) and at tt at 1.20 V (0.283 %). Missed at
+       ss (-2.300 %) and at tt at 1.14 V (-0.566 %), both in ``signoff/pending`` with three
+       attempts on the bias at ss and five bench runs at tt for the low supply. The attempt that holds ss breaks ff, so the drift must come to
        depend on process, or the window at the low end of vc must grow when hot. At tt a
        search hold level half a tap above the middle with a count twice as fine gives
        +0.070 % in the bench alone. Open.
@@ -299,3 +299,9 @@ Review of the model and corners
      - ``pfdcp``, ``prescaler`` and ``prescaler_count`` at tt, ss and ff, and the prescaler
        benches at the four crossings, every row met. No resizing of the prescaler was needed.
        Met.
+
+The plan (Ortus architecture, Benches and rows) keeps CI under 200 CPU minutes, so that a
+2-core machine finishes within its 120 minutes, and the project aims at 150, to leave room for
+the layout's extracted runs, the flow, the budget and the spurs. The clean-clone run of commit
+5b79e69 on two cores of this machine took 112.2 minutes of wall time and 215.5 CPU minutes, so
+``cost`` stands in ``signoff/pending`` with the attempts made (README, Time). Open.

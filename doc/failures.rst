@@ -45,7 +45,8 @@ Oscillator
      - Those nodes are left out, so one seed serves every band.
    * - Above about 80 C a Newton pass from the nodesets ended in a NaN in the HBT's
        temperature limiting, even at the seed's own point.
-     - Not found.
+     - Not found. It fails even from the exact solution of the same point, and gmin stepping
+       from such seeds takes 1500 to 1700 iterations against about 1100 from zero.
      - Hot decks step gmin from zero.
    * - A first point that stopped broke the time window of every later point of its deck.
      - Its failed measure left the guess scale undefined.
@@ -69,10 +70,13 @@ Oscillator
        band codes (ss: bands 2, 5, 6, 7 and 9; tt: the band 12 probe).
      - Not found. Each ends in a NaN in the bandgap HBT's self-heating, and which codes fail
        moves with the node shunt.
-     - A point that fails starts again from the probe's nodesets, and only an operating
-       point that fails there too takes 1 GOhm node shunts. A band table with one such point
-       runs again whole at 1 GOhm, because at ff three points read 0.4 % lower with 1 GOhm than
-       with 1 TOhm, and the bench fails if a table still mixes the two.
+     - A point that fails steps gmin from zero again with at most 20 and then 15 iterations a
+       step (``itl2``), which of the points fail moving with that limit, then starts from the
+       probe's nodesets, and only an operating point that fails there too takes 1 GOhm node
+       shunts. A band table with one such point runs again whole at 1 GOhm, because at ff
+       three points read 0.4 % lower with 1 GOhm than with 1 TOhm, and the bench fails if a
+       table still mixes the two. ``itl2=20`` as the first attempt failed nearly every point at
+       ss and moved the probes' latch states at 27 and -40 C, so it is a retry only.
    * - ``temp_hold`` at ss read -2.300 % when searched at -40 C and run at 125 C, on a bench
        that takes the window from the band edges at the far temperature.
      - At ss every band runs slower hot than cold (band 0 about -260 ppm/K), so the drift of
@@ -93,6 +97,18 @@ Oscillator
      - Not mended yet. Modelled in the bench alone, a search hold level half a tap above the
        middle with a count twice as fine gives +0.070 % there, with the room above and below
        the word balanced. It stands in ``signoff/pending`` with the ss miss and the attempts.
+   * - The low-supply table at 125 C of that run had been simulated whole at 1 GOhm, because
+       band 11 found no operating point at 1 TOhm, and read about 0.2 % low against edges
+       simulated at 1 TOhm.
+     - The only retry before the shunts started from the probe's nodesets.
+     - The retries from zero with a shorter gmin step converge at 1 TOhm, and the figure
+       moved from -0.767 to -0.566 % (bench ``bands`` at tt, clean-clone CI run of commit
+       5b79e69).
+   * - A few cold points stopped on a collapsed time step under KLU where Sparse 1.3 had run
+       through (ff band 2 at the bottom of vc and -40 C, sample 1 at 27 C).
+     - A NaN in the HBT model during the transient, seen as a time step too small.
+     - The point is run again at finer steps, which costs about 8 s and moved that point by
+       up to 0.1 %, the trap method's step dependence.
    * - Bench runs with the search's hold level at tap 12.5 or 13 of 24 stopped at tt.
      - Band 12 at 125 C near that vc found no operating point from zero, from the probe's
        nodesets or with 1 GOhm shunts. The cause was not found. It is the same NaN in the HBT
@@ -464,7 +480,9 @@ CI cost and time-outs
        runs of record are made with nothing else running.
    * - KLU was 7 to 20 % faster on the oscillator decks and the pump trains, but at bands 0
        and 15 at tt and on the pump trains at ss its gmin stepping reported a singular matrix,
-       so each deck ran again on Sparse 1.3 and cost more than it saved.
+       so each deck ran again on Sparse 1.3 and cost more than it saved. A later run of the
+       model's band 7 deck from the CI run of commit 016e497 took 78 CPU s on KLU against 67
+       on Sparse.
      - KLU has no pivot floor, so the NaN of the HBT self-heating during gmin stepping shows as
        a singular matrix, which the log rule fails even where ngspice recovers.
      - KLU stays on the whole-loop decks and the divider deck, whose operating points do not
@@ -479,14 +497,44 @@ CI cost and time-outs
    * - Each run of the detector and pump bench spent a fifth to a quarter of its CPU on its
        operating point from scratch.
      - Every offset run started again from zero.
-     - The middle level's point is found once and given to every run as a nodeset. At ss no
-       run converges from it without gmin stepping, so the search drops it there after its
-       first run.
+     - The middle level's point is found once and given to every run as a nodeset. At 125 C
+       no point converges from it, nor from every node held by ``.ic``, with the ss or the tt
+       models, so a hot corner skips it and each run goes straight to gmin stepping
+       (``noopiter``, 485 iterations against 690). At ss a nominal run and two samples took
+       104.9 CPU s against 126.7.
    * - At tt the prescaler bench's 2.0 GHz run stops on a time step too small at 10 ps steps
        in the bench's own source follower and runs again at 5 ps, about 290 of its 521 CPU s.
-     - Not found. The HBT model takes 1414 iterations at the last point, on Sparse and KLU
-       alike, and rshunt or 8 ps steps move the stall but do not remove it.
-     - Not mended.
+     - Not found. The stall comes about 1.8 ns in, at the end of the supply ramp, 25 ps into a
+       source edge. It needs the HBT self-heating in the source followers or in the prescaler,
+       and goes without the prescaler. ``itl4``, ``trtol``, ``chgtol``, ``abstol``, ``vntol``,
+       ``gmin``, ``reltol``, ``rshunt``, gear and 8 or 9.9 ps steps do not remove it.
+     - A stalled run tries 7 ps before 5 ps. At tt the bench took 428 CPU s with every figure
+       unchanged (``signoff sim`` at tt on commit 8d99608).
+   * - Bench ``model`` ran its band 0 deck at ff twice in every CI run, about 97 CPU s.
+     - One point stopped on a collapsed time step, and the retry ran the whole deck again at
+       1.5 times finer steps.
+     - Band 0 at ff starts at 1.5 times finer steps, and a point that stops runs again alone.
+   * - The transistor pump trains took about 10,800 time points a run.
+     - A 25 ps step bound. ``pump_linearity_pct`` at tt read 12.00 % at 25 ps and 11.83 to
+       11.84 % at 15, 50 and 100 ps, so the bound bought no accuracy.
+     - The bound is 100 ps (about 5,000 points, 31 % less CPU).
+   * - Oscillator ranges taken from measured points in bench ``model`` moved the fitted bands
+       at ss by -0.01 to -0.04 %, and ``bw_mhz`` at ss from 1.1525 to 1.0571 MHz.
+     - W = 24.37 at ss lies where the nearer of bands 11 and 12 turns on a few hundredths of
+       a percent, so the search moved to band 12 at vc 0.461 V.
+     - Bench ``model`` keeps its wide ranges, and only bench ``loop``'s fit of its start band
+       takes its ranges from measurement (20 % less CPU on that deck). ``bandwidth`` is judged
+       at tt alone.
+   * - The planted logic fault ran the whole logic bench again, about 8 CPU minutes.
+     - It was caught by ``lor_flag_logic``, and the bench's closed-loop cases on the model take
+       most of its time.
+     - The fault runs the bench's Icarus cases alone (``tclsh tb/logic.tcl edges``), which
+       fail on the late ``lor`` in about 25 s.
+   * - CPU times read from one bench run alone came out at 0.77 to 0.81 of the same deck's
+       time in a CI run on eight cores.
+     - A full machine runs each ngspice slower.
+     - Bench costs are compared side by side under the same load, and CI's cost is read
+       from ``time bash .ci/run`` alone.
 
 Logic
 -----

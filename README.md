@@ -37,45 +37,47 @@ the rows whose bench is not built yet (the logic's flow, the noise budget and th
 |---|---|---|---|---|---|---|
 | fout_low | <= 2.0 GHz | 1.4306 | 1.1333 | 1.7171 | `bands` | schematic |
 | fout_high | >= 2.8 GHz | 4.2378 | 3.1903 | 5.2652 | `bands` | schematic |
-| band_overlap | >= 25 % | 64.77 | 50.49 | 72.38 | `bands` | schematic |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | 50.89 (samples 50.89 to 71.46) | | | `bands` | schematic |
-| temp_hold (project) | >= 0 % | -0.767 (0.282 at 1.20 V) | -2.300 | 0.295 | `bands`, tables at -40 and 125 C, at tt also at vdd12 1.14 V | schematic |
-| static_phase_error | within +-200 ps | 9.246 | 15.943 | 11.211 | `pfdcp` | schematic |
-| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 60.64 | 80.23 | 48.51 | `pfdcp` | schematic |
+| band_overlap | >= 25 % | 64.77 | 50.49 | 72.39 | `bands` | schematic |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | 50.91 (samples 50.91 to 71.47) | | | `bands` | schematic |
+| temp_hold (project) | >= 0 % | -0.566 (0.283 at 1.20 V) | -2.300 | 0.303 | `bands`, tables at -40 and 125 C, at tt also at vdd12 1.14 V | schematic |
+| static_phase_error | within +-200 ps | 9.246 | 15.918 | 11.211 | `pfdcp` | schematic |
+| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 60.64 | 80.17 | 48.51 | `pfdcp` | schematic |
 | pfd_reset (project) | >= 150 ps | 299.8 | 429.4 | 212.4 | `pfdcp` | schematic |
 | pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
 | prescaler_pulse | >= 1 period | 1.851 | 1.870 | 1.784 | `prescaler` | schematic |
 | prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | schematic |
 | prescaler_vce (project) | <= 1.4 V | 1.099 | 1.121 | 1.094 | `prescaler` | schematic |
 | divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | schematic |
-| pump_model (project) | <= 10 % | 2.58 | 0.80 | 2.87 | `model`, charge trains | schematic and model |
+| pump_model (project) | <= 10 % | 2.54 | 0.64 | 2.86 | `model`, charge trains | schematic and model |
 | phase_margin | >= 55 deg, worst word and pump code | 60.07 | 60.66 | 59.69 | `model` | model |
 | bandwidth | 1.35 to 1.65 MHz at tt | 1.501 | | | `model` | model |
 | lock_time | <= 30 us | 10.24 | 10.88 | 9.60 | `model` | model |
 | lor_flag | <= 16 periods | 7.6 | 6.8 | 7.8 | `model` | model |
 | lor_park_pulse | >= 150 ps | 204.8 | 202.6 | 181.2 | `model` | model |
-| loop_lock_typical, loop_lock | <= 1000 ps | 634.7 | 629.9 | 594.0 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| loop_lock_typical, loop_lock | <= 1000 ps | 633.7 | 630.1 | 591.0 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
 | loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic |
 | loop_correction | >= 0 % | 47.5 | 28.9 | 60.9 | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | 6.74 | 10.52 | 4.79 | `loop`, ten cycles against the model | schematic and model |
+| model_agreement | <= 20 % | 6.93 | 10.56 | 5.01 | `loop`, ten cycles against the model | schematic and model |
 | power | <= 120 mW at tt | 55.84 | | | `loop`, W = 28.0 | schematic, logic estimated |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
 | lor_flag_logic | <= 16 periods | 13.31 | | | `logic` | RTL |
 
-The figures come from the clean-clone CI run of commit f43ba70, in which both planted faults
+The figures come from the clean-clone CI run of commit 5b79e69, in which both planted faults
 were caught, read from the table and values that `signoff` left in `build/signoff/ortus/spec/`
 and from each run's log (`build/signoff/ortus/spec/BENCH/CORNER/command.log`). Bench `bands`
 judges `temp_hold` from band tables simulated at -40 and 125 C at the corner's process, searched
 at one temperature and run at the other, and at tt also with vdd12 at 1.14 V. Its four cases at
-tt read 0.282 and 1.716 % at 1.20 V and -0.767 and 0.598 % at 1.14 V (searched cold and run hot
-first in each pair), at ss -2.300 and -0.498 %, and at ff 0.295 and 1.684 %. A band table in
+tt read 0.283 and 1.720 % at 1.20 V and -0.566 and 0.601 % at 1.14 V (searched cold and run hot
+first in each pair), at ss -2.300 and -0.500 %, and at ff 0.303 and 1.668 %. A band table in
 which one point needed 1 GOhm node shunts to find its operating point is run again whole with
-them, so no table mixes the two shunts.
+them, so no table mixes the two shunts. No table of this run needed them. Before the retries
+from zero with shorter gmin steps, the tt low-supply table at 125 C ran at 1 GOhm and read
+-0.767 % (Design failures, Oscillator).
 
 `lock_time` follows the specification's rule (the later of `locked` rising and the end of the
 first 64-period window from which every later window lies within 100 ppm), from reset release
 with the regulator's start and the band search included. The pump's charge per cycle departs
-from a straight line by up to 12.0, 7.09 and 18.4 % of its 1 ns charge at tt, ss and ff
+from a straight line by up to 11.8, 7.02 and 18.4 % of its 1 ns charge at tt, ss and ff
 (`model.pump_linearity_pct`, at -1.5 ns, where the servo's added down current has built up),
 for the noise budget and the spur sweep to use. The servo's lag in the model is fitted on the
 same trains, so `pump_model` is the fit's residual over the offsets it was fitted on, not a check
@@ -141,41 +143,55 @@ routed flow gives one.
 
 ### Time
 
-The clean-clone CI run of commit f43ba70 took 59.7 minutes of wall time on this 8-core machine
-with nothing else running, and 321.3 CPU minutes (316.5 user and 4.8 system, `time bash
-.ci/run`). Its `spec` check took 50.4 minutes and its two planted faults 8.8. That is about
-twice the aim of 150 CPU minutes and well above 200, so a 2-core machine would need about
-160 minutes, and `cost` stands in `signoff/pending`.
+The clean-clone CI run of commit 5b79e69 was made on two cores of this machine (`taskset -c
+0,1`, so that `signoff` ran two jobs at a time) with nothing else running. It took 112.2 minutes
+of wall time and 215.5 CPU minutes (212.8 user and 2.8 system, `time bash .ci/run`). Its `spec`
+check took 104.0 minutes and its two planted faults 7.8. It fits the 120 minutes that a 2-core
+machine has, but not the aim of 150 CPU minutes nor the 200 that leave that time some margin,
+so `cost` stands in `signoff/pending`. The run of commit 016e497 before this round's changes
+took 301.2 CPU minutes on all eight cores, where each ngspice runs slower (a deck run alone took
+0.77 to 0.81 of its time in that run), so the two figures are not a like-for-like measure of
+the changes. Side by side under the same load a `bands` mismatch sample took 4 % less CPU
+and the transistor pump trains 31 % less; the `bands` corners were not run side by side.
 
 | Bench | tt | ss | ff | Samples | Source |
 |---|---|---|---|---|---|
-| `bands` | 1832 | 865 | 1084 | 10 at tt, 246 for sample 1 | `signoff sim` on commits dbaeac9 (tt, ff) and 5115f84 (ss); sample 1 run alone on dbaeac9 with the environment that `signoff` gives it |
-| `pfdcp` | 124 | 161 | 117 | 20 a corner, about 38 each | `signoff sim` with two samples, commit 142e1df |
-| `prescaler` | 521 | 499 | 486 | | `signoff sim`, commit 04e9364 |
-| `prescaler_count` | 230 | 283 | 274 | | `signoff sim`, commit 04e9364 |
-| `model` | 554 | 617 | 764 | | the bench's own count in the CI run of f43ba70 |
-| `loop` | 1638 | 1313 | 1544 | | the bench's own count in the CI run of f43ba70 |
-| `logic` | not counted | | | | its CPU is not printed; its closed-loop cases took 518 s of wall time in the CI run of f43ba70 |
+| `bands` | 982 | 612 | 629 | 10 at tt, 1567 together | the run folders' file times |
+| `pfdcp` | 45 | 51 | 50 | 20 a corner, 511, 519 and 423 together at tt, ss and ff | the run folders' file times |
+| `prescaler` | 405 | 377 | 319 | | the run folders' file times |
+| `prescaler_count` | 168 | 235 | 244 | | the run folders' file times |
+| `model` | 368 | 425 | 464 | | the bench's own count |
+| `loop` | 1266 | 995 | 1286 | | the bench's own count |
+| `logic` | 305 | | | | the closed-loop cases' ngspice runs alone |
 
-The figures are CPU seconds (user plus system). Those of the single `signoff sim` runs were made
-while other runs shared the machine, which inflates them by up to about a third. The planted
-faults run bench `model` at tt (518 CPU s in the CI run) and the logic bench again. The mismatch
-samples of `bands` and `pfdcp` take about 80 CPU minutes together, and bench `loop` at three
-corners about 75.
+The figures are CPU seconds, all from that run. With two jobs on two cores each run had a core
+of its own, so a run's file times stand close to its CPU time. The planted faults run bench
+`model` at tt (462 CPU s in this run) and the logic bench's Icarus cases on a clean and on a
+patched copy (about 20 s each). The mismatch samples
+of `bands` and `pfdcp` take about 50 CPU minutes together, and bench `loop` at three corners
+about 59.
 
-This round tried ngspice's KLU solver on every deck that still ran on Sparse 1.3. It is kept on
-the whole-loop decks, the divider deck and the `bands` decks that start from zero, where it saves
-a fifth to a half. On the oscillator, pump-train, prescaler and detector decks it either gained
-nothing or reported a singular matrix in gmin stepping at some corner, and the rerun on Sparse
-cost more than it saved. The other cuts reuse operating points: the detector and pump bench's
-runs start from a nodeset of the middle level's point (about 15 % at tt and ff), a loop deck with
-the same band, vc and word as an earlier one starts from its solution (about 35 CPU s a corner),
-and the `bands` nodesets hold the circuit nodes alone and each point scales the next one's window,
-which halved the cost of an operating point and removed most retries. A `bands` mismatch sample
-(sample 1, run alone) took 246 CPU s against 301 to 370 in a CI run of commit 04e9364 that shared the machine with
-about 20 other runs. In that run `bands` took 1031 and 479 CPU s at ss and ff without the
-far-temperature tables, against 865 and 1084 with them now. The savings in `model`, `loop` and
-`pfdcp` come to a few CPU minutes a run.
+This round's cuts, each measured against runs of the code before it, with every printed
+figure within its numerical noise:
+
+- `bands`: a hot operating point that fails steps gmin from zero again with at most 20 and then
+  15 iterations a step before it falls back on the probe's nodesets, decks that start from
+  nodesets run on KLU in one gmin step, and the probes no longer step the same operating point
+  for each ac run. A mismatch sample took 176.6 CPU s against 183.9.
+- `pfdcp`: at 125 C the runs skip the nodeset, from which no point converges there, and go
+  straight to gmin stepping. At ss a nominal run and two samples took 104.9 CPU s against
+  126.7.
+- `prescaler`: a run that stalls at 10 ps steps tries 7 ps before 5 ps, which the 2.0 GHz run at
+  tt needs.
+- `model` and `loop`: the transistor pump trains take a 100 ps step bound (31 % less), bench
+  `loop`'s fit of its start band takes its frequency ranges from the start's gain (20 % less on
+  that deck), and a point of an oscillator deck that stops runs again alone.
+- The planted logic fault runs the logic bench's Icarus cases (`tclsh tb/logic.tcl edges`), not
+  the whole bench with its closed-loop cases, about 8 CPU minutes less.
+
+Earlier rounds put KLU on the whole-loop, divider and zero-start `bands` decks, and started the
+detector and pump runs, the later loop decks and the `bands` points from operating points
+already found.
 
 ## Use
 
@@ -184,7 +200,7 @@ far-temperature tables, against 865 and 1084 with them now. The savings in `mode
 | `make test` | runs `signoff run` on every configuration in `signoff/`, the measurement code's tests, the modulator bench and the logic's synthesis checks, and prints `signoff/pending` |
 | `make loop CORNER=tt` | runs the 40-cycle transistor loop at one corner (tt, ss or ff) as bench `tloop` of `benches/design.toml` through `signoff sim`, and plots its control voltage and phase error into `doc/plots/`; it takes about 70 CPU minutes |
 | `make model CORNER=ff` | runs bench `model` at one corner: block runs, fit, margin, start-up and loss of reference on the behavioural model |
-| `make logic` | runs the logic bench: the Icarus benches and the closed-loop cases on the model |
+| `make logic` | runs the logic bench: the Icarus benches and the closed-loop cases on the model (`tclsh tb/logic.tcl edges` runs the Icarus benches alone) |
 | `make logic-power` | estimates the logic's power from its synthesised netlist |
 
 `make budget`, `make datasheet`, `make sweep-frac` and `make prescaler-layout` are not built yet.
