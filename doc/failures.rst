@@ -516,10 +516,12 @@ CI cost and time-outs
      - Band 0 at ff starts at 1.5 times finer steps, and a point that stops runs again alone.
    * - The transistor pump trains took about 10,800 time points a run.
      - A 25 ps step bound. ``pump_linearity_pct`` at tt read 12.00 % at 25 ps and 11.83 to
-       11.84 % at 15, 50 and 100 ps, so the bound bought no accuracy.
+       11.84 % at 15, 50 and 100 ps (bench ``model`` at tt on branch cmodel, schematic), so the
+       bound bought no accuracy.
      - The bound is 100 ps (about 5,000 points, 31 % less CPU).
    * - Oscillator ranges taken from measured points in bench ``model`` moved the fitted bands
-       at ss by -0.01 to -0.04 %, and ``bw_mhz`` at ss from 1.1525 to 1.0571 MHz.
+       at ss by -0.01 to -0.04 %, and ``bw_mhz`` at ss from 1.1525 to 1.0571 MHz (bench
+       ``model`` at ss on branch cmodel, model fitted to the schematic).
      - W = 24.37 at ss lies where the nearer of bands 11 and 12 turns on a few hundredths of
        a percent, so the search moved to band 12 at vc 0.461 V.
      - Bench ``model`` keeps its wide ranges, and only bench ``loop``'s fit of its start band
@@ -530,8 +532,9 @@ CI cost and time-outs
        most of its time.
      - The fault runs the bench's Icarus cases alone (``tclsh tb/logic.tcl edges``), which
        fail on the late ``lor`` in about 25 s.
-   * - CPU times read from one bench run alone came out at 0.77 to 0.81 of the same deck's
-       time in a CI run on eight cores.
+   * - Bench ``loop``'s ten-cycle deck took 0.77 to 0.81 of its CPU time in the eight-core CI
+       run of commit 016e497 when run by ``signoff sim`` at tt, ss and ff with at most two other
+       runs on the machine (branch cmodel, deck unchanged).
      - A full machine runs each ngspice slower.
      - Bench costs are compared side by side under the same load, and CI's cost is read
        from ``time bash .ci/run`` alone.

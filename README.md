@@ -149,8 +149,9 @@ of wall time and 215.5 CPU minutes (212.8 user and 2.8 system, `time bash .ci/ru
 check took 104.0 minutes and its two planted faults 7.8. It fits the 120 minutes that a 2-core
 machine has, but not the aim of 150 CPU minutes nor the 200 that leave that time some margin,
 so `cost` stands in `signoff/pending`. The run of commit 016e497 before this round's changes
-took 301.2 CPU minutes on all eight cores, where each ngspice runs slower (a deck run alone took
-0.77 to 0.81 of its time in that run), so the two figures are not a like-for-like measure of
+took 301.2 CPU minutes on all eight cores, where each ngspice runs slower (bench `loop`'s
+ten-cycle deck, which this round leaves unchanged, took 0.77 to 0.81 of its time in that run in
+`signoff sim` runs at tt, ss and ff on branch cmodel, with at most two other runs beside it), so the two figures are not a like-for-like measure of
 the changes. Side by side under the same load a `bands` mismatch sample took 4 % less CPU
 and the transistor pump trains 31 % less; the `bands` corners were not run side by side.
 
@@ -177,15 +178,16 @@ figure within its numerical noise:
 - `bands`: a hot operating point that fails steps gmin from zero again with at most 20 and then
   15 iterations a step before it falls back on the probe's nodesets, decks that start from
   nodesets run on KLU in one gmin step, and the probes no longer step the same operating point
-  for each ac run. A mismatch sample took 176.6 CPU s against 183.9.
+  for each ac run. Mismatch sample 1 took 176.6 CPU s against 183.9 (the bench run by hand
+with `signoff`'s environment, old and new code side by side, branch cbands).
 - `pfdcp`: at 125 C the runs skip the nodeset, from which no point converges there, and go
   straight to gmin stepping. At ss a nominal run and two samples took 104.9 CPU s against
-  126.7.
+  126.7 (`signoff sim --samples 2`, branch cblocks).
 - `prescaler`: a run that stalls at 10 ps steps tries 7 ps before 5 ps, which the 2.0 GHz run at
   tt needs.
 - `model` and `loop`: the transistor pump trains take a 100 ps step bound (31 % less), bench
   `loop`'s fit of its start band takes its frequency ranges from the start's gain (20 % less on
-  that deck), and a point of an oscillator deck that stops runs again alone.
+  that deck; both decks at tt, old and new side by side, branch cmodel), and a point of an oscillator deck that stops runs again alone.
 - The planted logic fault runs the logic bench's Icarus cases (`tclsh tb/logic.tcl edges`), not
   the whole bench with its closed-loop cases, about 8 CPU minutes less.
 
