@@ -1,6 +1,12 @@
 CORNER ?= tt
 TCLSH ?= tclsh
 
+# an empty or unwritable HOME gets a fresh one, as in .ci/run, because gnuplot's png terminal
+# crashes without a HOME
+ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
+export HOME := $(shell mktemp -d)
+endif
+
 .PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-layout clean
 
 all: rtl

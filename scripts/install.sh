@@ -27,12 +27,19 @@ package_of() {
     esac
 }
 
+# a tool that is installed but dies on a signal when tried is reported as a crash, not as missing
+crashed=""
 present() {
+    local status=0
     case "$1" in
-        tcltest) command -v tclsh >/dev/null 2>&1 && echo 'package require tcltest' | tclsh >/dev/null 2>&1 ;;
-        gnuplot) command -v gnuplot >/dev/null 2>&1 && gnuplot -e 'set terminal png' >/dev/null 2>&1 ;;
-        *) command -v "$1" >/dev/null 2>&1 ;;
+        tcltest) command -v tclsh >/dev/null 2>&1 && { echo 'package require tcltest' | tclsh >/dev/null 2>&1 || status=$?; } || return 1 ;;
+        gnuplot) command -v gnuplot >/dev/null 2>&1 && { gnuplot -e 'set terminal png' >/dev/null 2>&1 || status=$?; } || return 1 ;;
+        *) command -v "$1" >/dev/null 2>&1 || return 1 ;;
     esac
+    if [ "$status" -gt 128 ]; then
+        crashed=$((status - 128))
+    fi
+    [ "$status" -eq 0 ]
 }
 
 # packages
@@ -67,8 +74,11 @@ fi
 # every tool, installed or not
 failed=0
 for tool in $tools; do
+    crashed=""
     if ! present "$tool"; then
-        if [ -n "$(package_of "$tool")" ]; then
+        if [ -n "$crashed" ]; then
+            echo "install: $tool is installed but crashed on signal $crashed when tried (HOME is '${HOME:-}')" >&2
+        elif [ -n "$(package_of "$tool")" ]; then
             echo "install: $tool is still missing after apt-get install $(package_of "$tool")" >&2
         else
             echo "install: $tool is not installed and no Debian package here provides it" >&2
