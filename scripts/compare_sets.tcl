@@ -3,27 +3,48 @@
 # usage: tclsh scripts/compare_sets.tcl [CASES [FITTED]]
 # compares each logic bench set and band table in CASES (tests/cases) with
 # what scripts/logic_cases.tcl makes from the model.txt under FITTED/CORNER
-# (build/signoff/ortus/spec/model), and exits 1 on any difference beyond 5 %
+# (build/signoff/ortus/spec/model), and exits 1 on any difference beyond 1 % of a value's
+# family
 
 package provide ortus::compare_sets 1.0
 
 source [file join [file dirname [info script]] logic_cases.tcl]
 
 namespace eval ::compare_sets {
-    variable tolerance 0.05
+    variable tolerance 0.01
 }
 
-# filter values, band frequencies and gains (or the names given) that differ by more than the
-# tolerance of the fitted value, as {name committed fitted percent}; a value that one set lacks
-# reads "none"
+# largest magnitude of each family of names, a family being the names that differ only in a
+# trailing index (cp_servo_00 to cp_servo_12), or a name alone
+proc ::compare_sets::scales {sets} {
+    set scales [dict create]
+    foreach set $sets {
+        dict for {name value} $set {
+            set family [family $name]
+            if {![dict exists $scales $family] || abs($value) > [dict get $scales $family]} {
+                dict set scales $family [expr {abs($value)}]
+            }
+        }
+    }
+    return $scales
+}
+
+proc ::compare_sets::family {name} {
+    if {[regexp {^(.*_)\d+$} $name -> prefix]} {
+        return "${prefix}#"
+    }
+    return $name
+}
+
+# every value that the generator copies or changes (or the names given) that differs by more
+# than the tolerance of its family's largest fitted magnitude, as {name committed fitted
+# percent} with the percent of the fitted value; a value that one set lacks reads "none"
 proc ::compare_sets::differences {committed fitted {names {}}} {
     variable tolerance
     if {$names eq {}} {
-        set names {lpf_r lpf_c1 lpf_c2}
-        foreach band [lsort -integer -unique [concat [logic_cases::bands $committed] [logic_cases::bands $fitted]]] {
-            lappend names {*}[lrange [model::band_names $band] 0 1]
-        }
+        set names [lsort -dictionary -unique [concat [dict keys $committed] [dict keys $fitted]]]
     }
+    set scales [scales [list $fitted]]
     set found {}
     foreach name $names {
         set values [lmap set [list $committed $fitted] {
@@ -32,8 +53,12 @@ proc ::compare_sets::differences {committed fitted {names {}}} {
         lassign $values mine theirs
         if {"none" in $values} {
             lappend found [list $name $mine $theirs none]
-        } elseif {abs($mine - $theirs) > $tolerance * abs($theirs)} {
-            lappend found [list $name $mine $theirs [format %+.1f [expr {100.0 * ($mine - $theirs) / abs($theirs)}]]]
+        } elseif {abs($mine - $theirs) > $tolerance * [dict get $scales [family $name]]} {
+            set share inf
+            if {$theirs != 0} {
+                set share [format %+.1f [expr {100.0 * ($mine - $theirs) / abs($theirs)}]]
+            }
+            lappend found [list $name $mine $theirs $share]
         }
     }
     return $found
@@ -61,7 +86,7 @@ proc ::compare_sets::check {cases fitted} {
             lappend results $path [differences $committed $expected $names]
         }
         foreach {path found} $results {
-            lappend lines "$path against bench model at $corner: [llength $found] values beyond 5 %"
+            lappend lines "$path against bench model at $corner: [llength $found] values beyond [format %g [expr {100 * $compare_sets::tolerance}]] %"
             foreach difference $found {
                 lappend lines "  [join $difference { }]"
             }

@@ -23,21 +23,34 @@ test same-set {a set against itself differs nowhere} -body {
     compare_sets::differences [set_of compare_base.txt] [set_of compare_base.txt]
 } -result {}
 
-test known-answer {10 % off is found with its sign, 4 % off is not} -body {
+test known-answer {4 and 10 % off are found with their signs} -body {
     compare_sets::differences [set_of compare_off.txt] [set_of compare_base.txt]
-} -result {{lpf_c2 1.0945e-11 9.95e-12 +10.0} {osc_f_15 3.6e+09 4e+09 -10.0}}
+} -result {{lpf_c2 1.0945e-11 9.95e-12 +10.0} {lpf_r 2724.8 2620 +4.0} {osc_f_15 3.6e+09 4e+09 -10.0} {osc_k_00 5.76e+08 6e+08 -4.0}}
 
 test other-order {the same sets swapped give the same names, the share taken of the fitted value} -body {
     compare_sets::differences [set_of compare_base.txt] [set_of compare_off.txt]
-} -result {{lpf_c2 9.95e-12 1.0945e-11 -9.1} {osc_f_15 4e+09 3.6e+09 +11.1}}
+} -result {{lpf_c2 9.95e-12 1.0945e-11 -9.1} {lpf_r 2620 2724.8 -3.8} {osc_f_15 4e+09 3.6e+09 +11.1} {osc_k_00 6e+08 5.76e+08 +4.2}}
+
+test hold-and-pump {a hold level 25 mV high and a pump current 6 % high are found} -body {
+    compare_sets::differences [set_of compare_hold_pump.txt] [set_of compare_base.txt]
+} -result {{cp_hold_mid 0.625 0.6 +4.2} {cp_up_1 0.00010918 0.000103 +6.0}}
+
+test within-tolerance {0.5 % off, and a shape point 0.005 off where its curve peaks at 1, are not found} -body {
+    compare_sets::differences [set_of compare_near.txt] [set_of compare_base.txt]
+} -result {}
+
+test family-scale {an index family is judged on its largest value, a lone name on its own} -body {
+    list [compare_sets::family cp_servo_07] [compare_sets::family cp_up_shape_07] [compare_sets::family cp_hold_mid] \
+        [dict get [compare_sets::scales [list {cp_servo_00 -3e-4 cp_servo_01 1e-4 lpf_r 2620}]] cp_servo_#]
+} -result {cp_servo_# cp_up_shape_# cp_hold_mid 0.0003}
 
 test band-missing-committed {a band that the committed set lacks is a difference} -body {
     compare_sets::differences [set_of compare_no_band.txt] [set_of compare_base.txt]
-} -result {{osc_f_15 none 4e+09 none} {osc_k_15 none 1.5e+09 none}}
+} -result {{osc_c_15 none 0 none} {osc_f_15 none 4e+09 none} {osc_k_15 none 1.5e+09 none}}
 
 test band-missing-fitted {a band that the fitted set lacks is a difference} -body {
     compare_sets::differences [set_of compare_base.txt] [set_of compare_no_band.txt]
-} -result {{osc_f_15 4e+09 none none} {osc_k_15 1.5e+09 none none}}
+} -result {{osc_c_15 0 none none} {osc_f_15 4e+09 none none} {osc_k_15 1.5e+09 none none}}
 
 test narrowed-known {band 15 at vdd lands on 27.5, every value scaled by the same factor} -body {
     lassign [logic_cases::narrowed [set_of compare_base.txt]] factor changes
@@ -90,7 +103,23 @@ test stale-sets {sets made from other fitted values fail, with the values named}
     puts -nonewline $handle $text
     close $handle
     compare_sets::check $cases $folder
-} -returnCodes error -match regexp -result {model_logic_typical.txt against bench model at tt: 1 values beyond 5 %\n  lpf_c1 \S+ 1e-09 -\d\d\.\d.*model_logic_narrow.txt against bench model at tt: 1 values beyond}
+} -returnCodes error -match regexp -result {model_logic_typical.txt against bench model at tt: 1 values beyond 1 %\n  lpf_c1 \S+ 1e-09 -\d\d\.\d.*model_logic_narrow.txt against bench model at tt: 1 values beyond}
+
+test stale-hold-and-pump {sets made before the hold level moved by 25 mV and the pump by 6 % fail} -body {
+    set folder [fitted_folder fitted_stale_hold {tt model_tt.txt ss model_ss.txt ff model_ff.txt}]
+    set path [file join $folder tt model.txt]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regexp -line {^cp_hold_mid = (\S+)$} $text -> level
+    regexp -line {^cp_up_1 = (\S+)$} $text -> current
+    regsub -line {^cp_hold_mid = \S+$} $text "cp_hold_mid = [expr {$level + 0.025}]" text
+    regsub -line {^cp_up_1 = \S+$} $text "cp_up_1 = [expr {$current * 1.06}]" text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    compare_sets::check $cases $folder
+} -returnCodes error -match regexp -result {model_logic_typical.txt against bench model at tt: 2 values beyond 1 %\n  cp_hold_mid \S+ \S+ -4\.\d\n  cp_up_1 \S+ \S+ -5\.7}
 
 test fitted-missing {a corner without its fitted set fails} -body {
     set folder [fitted_folder fitted_missing {tt model_tt.txt ff model_ff.txt}]
