@@ -305,3 +305,41 @@ The plan (Ortus architecture, Benches and rows) keeps CI under 200 CPU minutes, 
 the layout's extracted runs, the flow, the budget and the spurs. The clean-clone run of commit
 5b79e69 on two cores of this machine took 112.2 minutes of wall time and 215.5 CPU minutes, so
 ``cost`` stands in ``signoff/pending`` with the attempts made (README, Time). Open.
+
+Review of the repairs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - V4
+     - The hold level moved from 0.600 to 0.625 V passed ``make test`` with the stale 0.600 V in
+       the logic sets, because the comparison took only the filter and the band frequencies and
+       gains.
+     - medium
+     - ``scripts/compare_sets.tcl`` compares every value that the generator copies or changes.
+       A value may differ from the fitted one by 1 % of the largest magnitude in its family (the
+       names that differ only in a trailing index, such as the servo curve), or of its own
+       magnitude where it has no family.
+     - ``tests/compare_sets.test``: a hold level 25 mV high and a pump current 6 % high fail,
+       both in one set and in a fitted corner set read through the whole check, and 0.5 % off
+       passes. The step of ``make test`` that compares the committed sets with the sets fitted
+       in the same sign-off run uses the same rule. Met.
+   * - V5
+     - On a fresh machine with HOME empty, ``make loop CORNER=tt LOOP_CYCLES=4`` installed
+       gnuplot-nox, whose png terminal then crashed without a HOME, and reported gnuplot as
+       still missing.
+     - medium
+     - The Makefile gives every target a fresh HOME when it is empty or unwritable, as
+       ``.ci/run`` does, and ``scripts/install.sh`` reports a tool that dies on a signal when
+       tried as a crash, with its signal and HOME.
+     - Run once outside CI on commit 2b62518 in a fresh clone, after removing gnuplot-nox:
+       ``make loop CORNER=tt LOOP_CYCLES=4`` with HOME empty installed gnuplot-nox, ran the
+       four cycles (0 count errors) and wrote the plot. ``bash scripts/install.sh loop`` with
+       HOME empty reports "gnuplot is installed but crashed on signal 11". Met.
