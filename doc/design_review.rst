@@ -285,8 +285,9 @@ Review of the model and corners
        fits, and the expected bands of the end-word and override cases are taken from the
        table that each case runs on.
      - A step of ``make test`` compares the committed sets with the sets fitted in the same
-       sign-off run and fails beyond 5 % in a filter value, band frequency or gain, or on a
-       missing set. Met.
+       sign-off run and fails on a missing set or a value beyond its tolerance. It first took
+       only the filter and the band frequencies and gains, at 5 %, and since V4 takes every
+       value. Met.
    * - U4
      - The detector and pump bench and the prescaler benches took their bias from an ideal
        10 uA, not from the bandgap.
