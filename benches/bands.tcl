@@ -34,11 +34,11 @@ spicerun::spiceinit $folder
 set vc_of [dict create lo $vc_margin mid [expr {$vdd / 2.0}] hi [expr {$vdd - $vc_margin}] review $review_vc]
 set supply_of [dict create lo $vdd mid $vdd hi $vdd review $vdd]
 
-# the same three control voltages with vdd12 5 % low, as sides of their own
-set droop [expr {0.95 * $vdd}]
-foreach side {lo mid hi} value [list $vc_margin [expr {$droop / 2.0}] [expr {$droop - $vc_margin}]] {
+# the same three control voltages with vdd12 at its low limit, as sides of their own
+set supply_low 1.14
+foreach side {lo mid hi} value [list $vc_margin [expr {$supply_low / 2.0}] [expr {$supply_low - $vc_margin}]] {
     dict set vc_of ${side}_droop $value
-    dict set supply_of ${side}_droop $droop
+    dict set supply_of ${side}_droop $supply_low
 }
 set review_side [expr {abs([dict get $vc_of hi] - $review_vc) < 1e-6 ? "hi" : "review"}]
 
@@ -698,23 +698,27 @@ foreach half {0 1} seed {low high} {
         [seeds_for $temperature ${temperature}_$seed] 1e12 ${temperature}_$seed]]
 }
 
-# The hold over temperature is judged at fixed process, at -40 and 125 C, and at the typical
-# process also with vdd12 5 % low. Every band is run at the middle of vc for the drift, the
-# middle at low supply only at the bands that the words reach at the corner's temperature and
-# two either side, because the drift is a fraction of a band step, and the ends of vc only at
-# the bands that the words reach at -40 or 125 C.
+# The hold over temperature is judged at fixed process between -40 and 125 C, and also with
+# vdd12 at its low limit wherever the corner's vdd is above it. Every band is run at the middle
+# of vc at the corner's supply. At low supply the middle is run only at the bands that the words
+# reach at the corner's temperature and two either side, because the drift is a fraction of a
+# band step. The ends of vc are run at each temperature only at the bands that the search can
+# pick at the other.
 set sweep [expr {!$sample}]
-set supplies [expr {[dict get $corner process] eq "tt" ? {{} _droop} : {{}}}]
-proc mid_table {temperature {suffix {}}} {
+set supplies [expr {$vdd > $supply_low + 1e-6 ? {{} _droop} : {{}}}]
+proc side_table {side temperature} {
     global results
     set table [dict create]
     for {set band 0} {$band < 16} {incr band} {
-        set key [list $band mid$suffix $temperature]
+        set key [list $band $side $temperature]
         if {[dict exists $results frequency $key]} {
             dict set table $band [dict get $results frequency $key]
         }
     }
     return $table
+}
+proc mid_table {temperature {suffix {}}} {
+    side_table mid$suffix $temperature
 }
 
 # a band at the end of a table that was run in part counts as reached when its missing
@@ -722,25 +726,24 @@ proc mid_table {temperature {suffix {}}} {
 proc reached_bands {temperature {suffix {}}} {
     global word_low word_high reference
     set mid [mid_table $temperature $suffix]
-    set reach [dict keys [bands::reached $mid [expr {$word_low * $reference}] [expr {$word_high * $reference}] \
-        [expr {$reference / 4}]]]
-    foreach band $reach {
-        foreach next [list [expr {$band - 1}] [expr {$band + 1}]] {
-            if {$next >= 0 && $next <= 15 && ![dict exists $mid $next]} {
-                error "band $band at $temperature C, middle$suffix, is reached at the end of the bands run"
-            }
-        }
+    if {[catch {bands::picked $mid [expr {$word_low * $reference}] [expr {$word_high * $reference}] \
+            [expr {$reference / 4}]} reach]} {
+        error "middle$suffix at $temperature C: $reach"
     }
-    return $reach
+    return [dict keys $reach]
 }
 
 # an edge away from the corner's temperature, from the middle of the same band there and the
-# edge over the middle at the corner's temperature
+# edge over the middle at the corner's temperature; a low-supply band whose middle was not run
+# there starts from the middle at the corner's supply
 proc edge_guess {band side suffix other} {
     global results temperature
     set frequency [dict get $results frequency]
-    set middle [dict get $frequency [list $band mid$suffix $other]]
-    return [expr {$middle * [dict get $frequency [list $band $side $temperature]] / [dict get $frequency [list $band mid $temperature]]}]
+    set middle [list $band mid$suffix $other]
+    if {![dict exists $frequency $middle]} {
+        set middle [list $band mid $other]
+    }
+    return [expr {[dict get $frequency $middle] * [dict get $frequency [list $band $side $temperature]] / [dict get $frequency [list $band mid $temperature]]}]
 }
 
 if {$sweep} {
@@ -751,26 +754,45 @@ if {$sweep} {
         lappend near_bands $band
     }
     set point_margins {1.08 0.9}
+    set droops [lmap suffix $supplies {expr {$suffix eq {} ? [continue] : "mid$suffix"}}]
+
+    # middles at the far temperatures, and at low supply where the corner itself is at -40 or
+    # 125 C
     foreach other [list $cold $hot] {
-        if {$other == $temperature} {
-            continue
+        if {$other != $temperature} {
+            probe $other
+            foreach half {0 1} seed {low high} {
+                set results [merge $results [measure sweep_${other}_$seed \
+                    [half_plan $other mid $half $droops $near_bands] {} [seeds_for $other ${other}_$seed] 1e12 \
+                    ${other}_$seed]]
+            }
+        } elseif {$droops ne {}} {
+            set points {}
+            foreach band $near_bands {
+                foreach side $droops {
+                    lappend points [list $band $side $other [dict get $results frequency [list $band mid $other]]]
+                }
+            }
+            set results [merge $results [measure low_supply_$other $points {} [seeds_for $other ${other}_low] 1e12 \
+                ${other}_low]]
         }
-        probe $other
-        set droops [lmap suffix $supplies {expr {$suffix eq {} ? [continue] : "mid$suffix"}}]
-        foreach half {0 1} seed {low high} {
-            set results [merge $results [measure sweep_${other}_$seed \
-                [half_plan $other mid $half $droops $near_bands] {} [seeds_for $other ${other}_$seed] 1e12 \
-                ${other}_$seed]]
-        }
+    }
+
+    # ends of vc at each temperature for the bands that the search picks at the other
+    foreach run [list $cold $hot] search [list $hot $cold] {
         set points {}
         foreach suffix $supplies {
-            foreach band [reached_bands $other $suffix] {
+            foreach band [reached_bands $search $suffix] {
                 foreach side {lo hi} {
-                    lappend points [list $band $side$suffix $other [edge_guess $band $side $suffix $other]]
+                    if {![dict exists $results frequency [list $band $side$suffix $run]]} {
+                        lappend points [list $band $side$suffix $run [edge_guess $band $side $suffix $run]]
+                    }
                 }
             }
         }
-        set results [merge $results [measure edges_$other $points {} [seeds_for $other ${other}_low] 1e12 ${other}_low]]
+        if {$points ne {}} {
+            set results [merge $results [measure edges_$run $points {} [seeds_for $run ${run}_low] 1e12 ${run}_low]]
+        }
     }
 }
 
@@ -895,52 +917,47 @@ foreach word $words {
     puts "kvco_w${name}_mhz_per_v = [format %.1f [expr {1e3 * $slope}]]"
 }
 
-# Hold over temperature at fixed process: the control range that the search leaves for a word,
-# from the band edges where the loop runs, less the largest drift of any band between the
-# temperatures. Each of -40 and 125 C is taken in turn as the one where the loop runs after a
-# search at the other. At low supply the drift is the larger of its own, over the bands run,
-# and that of every band at the corner's supply.
+# Hold over temperature at fixed process, each of -40 and 125 C taken in turn as the one where
+# the search runs: the room that the band the search picks leaves to its own edges where the
+# loop then runs, with one count of slack on the pick. The largest drift of any band run at the
+# middle of vc is printed beside it and is not counted.
 if {$sweep} {
     set worst {}
+    set drift_worst {}
     foreach suffix $supplies {
-        foreach run [list $hot $cold] search [list $cold $hot] {
+        set tables [dict create]
+        foreach other [list $cold $hot] {
+            dict set tables $other [dict create mid [mid_table $other $suffix] \
+                lo [side_table lo$suffix $other] hi [side_table hi$suffix $other]]
+        }
+        set found [bands::temp_hold $tables [expr {$word_low * $reference}] [expr {$word_high * $reference}] \
+            [expr {$reference / 4}]]
+        set supply [dict get $supply_of mid$suffix]
+        foreach case $found {
+            lassign $case search run room room_band room_side
             set drift {}
             foreach table_suffix [lsort -unique [list {} $suffix]] {
-                set tables [dict create]
+                set drift_tables [dict create]
                 foreach other [lsort -unique -real [list $cold $hot [expr {$table_suffix eq {} ? $temperature : $cold}]]] {
-                    dict set tables $other [mid_table $other $table_suffix]
+                    dict set drift_tables $other [mid_table $other $table_suffix]
                 }
-                lassign [bands::drift $tables $run] spread spread_band
+                lassign [bands::drift $drift_tables $run] spread spread_band
                 if {$drift eq {} || $spread > $drift} {
                     set drift $spread
                     set drift_band $spread_band
                 }
             }
-            set low_edge [dict create]
-            set high_edge [dict create]
-            for {set band 0} {$band < 16} {incr band} {
-                foreach side {lo hi} name {low_edge high_edge} {
-                    set key [list $band $side$suffix $run]
-                    if {[dict exists $results frequency $key]} {
-                        dict set $name $band [dict get $results frequency $key]
-                    }
-                }
+            puts "hold searched at $search C, run at $run C, vdd12 [format %.3f $supply] V: room [format %.3f $room] % in band $room_band going $room_side (drift of the bands run [format %.3f $drift] % in band $drift_band, not counted)"
+            if {$worst eq {} || $room < [lindex $worst 0]} {
+                set worst [list $room $search $run $supply $room_band $room_side]
             }
-            if {[catch {bands::hold_window $low_edge [mid_table $run $suffix] $high_edge \
-                    [expr {$word_low * $reference}] [expr {$word_high * $reference}] [expr {$reference / 4}]} window]} {
-                error "searched at $search C and run at $run C: $window"
-            }
-            lassign $window window window_band window_side
-            set margin [expr {$window - $drift}]
-            set supply [dict get $supply_of mid$suffix]
-            puts "hold searched at $search C, run at $run C, vdd12 [format %.3f $supply] V: window [format %.3f $window] % in band $window_band going $window_side, drift [format %.3f $drift] % in band $drift_band, margin [format %.3f $margin] %"
-            if {$worst eq {} || $margin < [lindex $worst 0]} {
-                set worst [list $margin $window $drift]
+            if {$drift_worst eq {} || $drift > $drift_worst} {
+                set drift_worst $drift
             }
         }
     }
-    lassign $worst margin window drift
-    puts "temp_drift_pct = [format %.3f $drift]"
-    puts "hold_window_pct = [format %.3f $window]"
-    puts "temp_hold_pct = [format %.3f $margin]"
+    lassign $worst room search run supply room_band room_side
+    puts "least hold searched at $search C, run at $run C, vdd12 [format %.3f $supply] V, band $room_band going $room_side"
+    puts "temp_drift_pct = [format %.3f $drift_worst]"
+    puts "temp_hold_pct = [format %.3f $room]"
 }

@@ -141,13 +141,28 @@ proc ::bands::reached {mid low high resolution} {
     return $result
 }
 
+# bands that the search can pick, as from reached, from a middle table that may hold part of
+# the code: a picked band other than 0 or 15 needs both neighbours in the table, or else a band
+# outside it might have taken the word
+proc ::bands::picked {mid low high resolution} {
+    set reach [reached $mid $low $high $resolution]
+    foreach band [dict keys $reach] {
+        foreach next [list [expr {$band - 1}] [expr {$band + 1}]] {
+            if {$next >= 0 && $next <= 15 && ![dict exists $mid $next]} {
+                error "bands: band $band is picked at the end of a table without band $next"
+            }
+        }
+    }
+    return $reach
+}
+
 # hold window in percent: for every band that a word between low and high can reach, the
 # control range left above the highest and below the lowest frequency that the search can
 # leave there, with resolution (Hz) of slack on the search's choice; returns the smallest,
 # its band and its side
 proc ::bands::hold_window {low_edge mid high_edge low high resolution} {
     set best {}
-    dict for {band words} [reached $mid $low $high $resolution] {
+    dict for {band words} [picked $mid $low $high $resolution] {
         lassign $words lower upper
         foreach table [list $low_edge $high_edge] {
             if {![dict exists $table $band]} {
@@ -163,6 +178,39 @@ proc ::bands::hold_window {low_edge mid high_edge low high resolution} {
         }
     }
     return $best
+}
+
+# hold over temperature both ways: the search runs at one temperature on its middle table and
+# the loop at the other, on the edges of the band that the search picked. tables is a dict of
+# two temperatures, each a dict of mid, lo and hi tables of band to frequency. Returns
+# {search run room band side} for a search at the first temperature, then at the second.
+proc ::bands::temp_hold {tables low high resolution} {
+    if {[dict size $tables] != 2} {
+        error "bands: temp_hold needs tables at two temperatures, got [dict size $tables]"
+    }
+    dict for {temperature table} $tables {
+        foreach side {mid lo hi} {
+            if {![dict exists $table $side]} {
+                error "bands: no $side table at $temperature C"
+            }
+            dict for {band frequency} [dict get $table $side] {
+                if {![string is double -strict $frequency] || [regexp -nocase {nan|inf} $frequency] || $frequency <= 0} {
+                    error "bands: band $band $side at $temperature C reads '$frequency'"
+                }
+            }
+        }
+    }
+    lassign [dict keys $tables] first second
+    set result {}
+    foreach search [list $first $second] run [list $second $first] {
+        set edges [dict get $tables $run]
+        if {[catch {hold_window [dict get $edges lo] [dict get $tables $search mid] [dict get $edges hi] \
+                $low $high $resolution} window]} {
+            error "bands: searched at $search C and run at $run C, [string range $window 7 end]"
+        }
+        lappend result [list $search $run {*}$window]
+    }
+    return $result
 }
 
 # largest spread of a band's frequency over temperature, in percent of its frequency at the

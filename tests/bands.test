@@ -160,6 +160,97 @@ test hold-window-unreached-edge {bands that no word reaches need no edges} -body
     list [near $room [expr {100.0 * (1.58 - 1.56) / 1.56}] 1e-9] $band $side
 } -result {1 5 up}
 
+test picked-part {a table run in part picks as the whole one where the picked bands have both neighbours} -body {
+    dict keys [bands::picked [dict filter $mid key 3 4 5 6 7] 1.42e9 1.58e9 0.01e9]
+} -result {4 5 6}
+
+test picked-end {a band picked at the end of a table run in part fails} -body {
+    bands::picked [dict filter $mid key 4 5 6 7] 1.42e9 1.58e9 0.01e9
+} -returnCodes error -match glob -result {*band 4 is picked at the end of a table without band 3*}
+
+# hold over temperature, with every band 2 % slower hot than cold
+proc scaled {table factor} {
+    dict map {band frequency} $table {expr {$frequency * $factor}}
+}
+proc hold_tables {hot_factor} {
+    global mid low_edge high_edge
+    dict create -40 [dict create mid $mid lo $low_edge hi $high_edge] \
+        125 [dict create mid [scaled $mid $hot_factor] lo [scaled $low_edge $hot_factor] hi [scaled $high_edge $hot_factor]]
+}
+proc hold_rounded {found} {
+    lmap case $found {lreplace $case 2 2 [format %.4f [lindex $case 2]]}
+}
+
+test temp-hold-known {searched cold the top of band 5 runs out hot, searched hot the bottom of band 6 runs out cold} -body {
+    set found [bands::temp_hold [hold_tables 0.98] 1.42e9 1.58e9 0.01e9]
+    list [hold_rounded $found] \
+        [near [lindex $found 0 2] [expr {100.0 * (0.98 * 1.58 - 1.56) / 1.56}]] \
+        [near [lindex $found 1 2] [expr {100.0 * ((0.98 * 1.55 - 0.01) - 1.52) / (0.98 * 1.55 - 0.01)}]]
+} -result {{{-40 125 -0.7436 5 up} {125 -40 -0.7290 6 down}} 1 1}
+
+test temp-hold-order {the tables in the other order give the same cases the other way round} -body {
+    set tables [hold_tables 0.98]
+    set reversed [dict create 125 [dict get $tables 125] -40 [dict get $tables -40]]
+    hold_rounded [bands::temp_hold $reversed 1.42e9 1.58e9 0.01e9]
+} -result {{125 -40 -0.7290 6 down} {-40 125 -0.7436 5 up}}
+
+test temp-hold-faster-hot {bands faster hot turn the worst sides over} -body {
+    hold_rounded [bands::temp_hold [hold_tables 1.02] 1.42e9 1.58e9 0.01e9]
+} -result {{-40 125 -0.6753 6 down} {125 -40 -0.6044 4 up}}
+
+test temp-hold-unreached-drift {an unreached band that drifts most leaves the figure alone} -body {
+    set tables [hold_tables 0.98]
+    foreach side {mid lo hi} {
+        dict set tables 125 $side 0 [expr {0.85 * [dict get $tables -40 $side 0]}]
+        dict set tables 125 $side 15 [expr {1.12 * [dict get $tables -40 $side 15]}]
+    }
+    set drift [bands::drift [dict create -40 [dict get $tables -40 mid] 125 [dict get $tables 125 mid]] 125]
+    list [lindex $drift 1] [expr {[lindex $drift 0] > 10}] [hold_rounded [bands::temp_hold $tables 1.42e9 1.58e9 0.01e9]]
+} -result {0 1 {{-40 125 -0.7436 5 up} {125 -40 -0.7290 6 down}}}
+
+test temp-hold-missing-hot-edge {a band picked cold without its top edge hot fails} -body {
+    set tables [hold_tables 0.98]
+    dict set tables 125 hi [dict remove [dict get $tables 125 hi] 5]
+    bands::temp_hold $tables 1.42e9 1.58e9 0.01e9
+} -returnCodes error -match glob -result {*searched at -40 C and run at 125 C, band 5 has no edge*}
+
+test temp-hold-missing-cold-edge {a band picked hot without its bottom edge cold fails} -body {
+    set tables [hold_tables 0.98]
+    dict set tables -40 lo [dict remove [dict get $tables -40 lo] 6]
+    bands::temp_hold $tables 1.42e9 1.58e9 0.01e9
+} -returnCodes error -match glob -result {*searched at 125 C and run at -40 C, band 6 has no edge*}
+
+test temp-hold-other-pick {edges only for the bands picked at their own temperature miss a band picked at the other one, and fail} -body {
+    set tables [hold_tables 0.96]
+    set cold_picks [dict keys [bands::picked $mid 1.42e9 1.58e9 0.01e9]]
+    foreach side {lo hi} {
+        dict set tables -40 $side [dict filter [dict get $tables -40 $side] script {band frequency} {expr {$band in $cold_picks}}]
+    }
+    list $cold_picks [catch {bands::temp_hold $tables 1.42e9 1.58e9 0.01e9} message] $message
+} -result {{4 5 6} 1 {bands: searched at 125 C and run at -40 C, band 7 has no edge frequency}}
+
+test temp-hold-search-part {a search table that ends at a picked band fails} -body {
+    set tables [hold_tables 0.98]
+    dict set tables 125 mid [dict filter [dict get $tables 125 mid] key 4 5 6 7]
+    bands::temp_hold $tables 1.42e9 1.58e9 0.01e9
+} -returnCodes error -match glob -result {*searched at 125 C and run at -40 C, band 4 is picked at the end*}
+
+test temp-hold-garbled {an edge that is no number fails} -body {
+    set tables [hold_tables 0.98]
+    dict set tables 125 lo 5 nan
+    bands::temp_hold $tables 1.42e9 1.58e9 0.01e9
+} -returnCodes error -match glob -result {*band 5 lo at 125 C reads 'nan'*}
+
+test temp-hold-one-temperature {tables at one temperature fail} -body {
+    bands::temp_hold [dict remove [hold_tables 0.98] 125] 1.42e9 1.58e9 0.01e9
+} -returnCodes error -match glob -result {*two temperatures*}
+
+test temp-hold-no-table {a temperature without its middle table fails} -body {
+    set tables [hold_tables 0.98]
+    dict unset tables 125 mid
+    bands::temp_hold $tables 1.42e9 1.58e9 0.01e9
+} -returnCodes error -match glob -result {*no mid table at 125 C*}
+
 test reached-known {words from 1.42 to 1.58 GHz reach bands 4 to 6 with the slack} -body {
     set reach [bands::reached $mid 1.42e9 1.58e9 0.01e9]
     list [dict keys $reach] [lmap value [dict get $reach 5] {format %.3f [expr {$value / 1e9}]}]
