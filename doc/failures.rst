@@ -122,6 +122,24 @@ Oscillator
        Sparse). Each point's measured frequency scales the next band's window on its side,
        which removed the unsettled retries, and the nodesets hold the circuit nodes alone,
        which halved the cost of an operating point from them.
+   * - ``temp_hold`` read -2.300 % at ss, of which 4.012 % was the drift of band 0, which no word
+       reaches there.
+     - The bench took the window as if the search had run at the loop's temperature and
+       subtracted the largest drift of any band, reached or not.
+     - The hold is formed band by band: the band that the search picks from the middle table at
+       one temperature, and its room to its own edges at the other, with one count of slack.
+       The drift is printed beside it and not counted. ss then reads -0.015 % (band 8 going up,
+       searched at -40 C and run at 125 C), a real miss (bench ``bands``, schematic, commit
+       492014c).
+   * - At ff the hold at low supply was not judged. There the search at -40 C and 1.14 V picks
+       band 7, which no word reaches at 125 C, so its edges at 125 C were not simulated.
+     - Low-supply tables were run at tt alone, at 0.95 of the corner's vdd12, and each
+       temperature's edges only at the bands that the words reach at that temperature.
+     - Low-supply tables run at 1.14 V wherever the corner's vdd12 is above it, at the corner's
+       own temperature too, and each temperature's edges at the bands that the search can pick
+       at the other. A picked band without its edges fails the bench. ff then reads -0.034 %
+       (band 7 going down, searched at -40 C and run at 125 C at 1.14 V), a real miss (bench
+       ``bands``, schematic, commit 492014c).
 
 Prescaler
 ---------
