@@ -721,8 +721,7 @@ proc mid_table {temperature {suffix {}}} {
     side_table mid$suffix $temperature
 }
 
-# a band at the end of a table that was run in part counts as reached when its missing
-# neighbour would have taken the word, so such a band fails the bench
+# bands that the search can pick at a temperature
 proc reached_bands {temperature {suffix {}}} {
     global word_low word_high reference
     set mid [mid_table $temperature $suffix]
