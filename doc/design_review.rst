@@ -319,6 +319,33 @@ Review of the repairs
      - Severity
      - Fix
      - Covered by, state
+   * - V2
+     - At ss the hold rule took the window as if the search had run at the run temperature and
+       subtracted the largest drift of any band, band 0 among them, which no word reaches
+       there, so it gave -2.300 % where the bands that the words reach leave about zero.
+     - high
+     - The hold is formed band by band: for every word from 20.0 to 28.0, the band that the
+       search picks from the middle table at one of -40 and 125 C, with one count of slack,
+       and the room that band leaves to its own edges at the other temperature. The drift of
+       the bands run is printed beside it for information.
+     - Project row ``temp_hold`` at tt, ss and ff, and ``tests/bands.test`` with an unreached
+       band carrying the largest drift, known answers both ways, and missing or garbled edges
+       that must fail. ``signoff sim`` of ``bands`` on branch commit 492014c gives 2.325 and
+       4.769 % at tt (searched cold first), -0.015 and 1.033 % at ss, and 2.673 and 6.218 %
+       at ff, the tt and ss figures equal to the review's. Rule mended. The row misses at ss
+       and stays in ``signoff/pending``. Open.
+   * - V3
+     - Low-supply tables were run only where the process was tt, and at 0.95 of the corner's
+       supply, which is 1.197 V at ff. At ff and 1.14 V the band that W = 28.0 picks cold had
+       no edges at 125 C, so the figure could not be formed.
+     - high
+     - The low supply is 1.14 V at every corner whose supply is above it (tt and ff), the
+       middle table at 1.14 V is run at the corner's own temperature too, and each
+       temperature's edges are run for every band that the search can pick at the other. A
+       missing edge fails the bench.
+     - ``temp_hold`` at tt and ff at 1.14 V, from the same runs: 1.147 and 3.556 % at tt, and
+       -0.034 and 2.680 % at ff (band 7 going down, searched cold and run hot). The figure now
+       forms at every case. ff misses at 1.14 V and stays in ``signoff/pending``. Open.
    * - V4
      - The hold level moved from 0.600 to 0.625 V passed ``make test`` with the stale 0.600 V in
        the logic sets, because the comparison took only the filter and the band frequencies and
