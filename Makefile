@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet datasheet-tools sweep-frac prescaler-layout clean
 
 all: rtl
 
@@ -60,9 +60,18 @@ logic-power: logic-power-tools
 logic-power-tools:
 	@$(INSTALL) logic-power
 
-budget datasheet sweep-frac prescaler-layout:
+budget sweep-frac prescaler-layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
+
+# the datasheet takes the figures of the last sign-off run in build/, and makes one where there
+# is none; RUN_COMMIT names the commit of that run in the datasheet
+datasheet: datasheet-tools
+	@[ -f build/signoff/ortus/spec/values.csv ] || $(MAKE) test
+	$(TCLSH) scripts/datasheet.tcl build/signoff doc/datasheet.rst $(RUN_COMMIT)
+
+datasheet-tools:
+	@$(INSTALL) datasheet
 
 clean:
 	rm -rf build

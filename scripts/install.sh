@@ -3,7 +3,7 @@
 # package here provides (ngspice 45, OpenVAF, Yosys, OpenSTA, signoff) and the PDK are only checked.
 set -euo pipefail
 
-usage="usage: scripts/install.sh loop|model|logic|logic-power|test|ci"
+usage="usage: scripts/install.sh loop|model|logic|logic-power|datasheet|test|ci"
 [ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
 target=$1
 
@@ -12,6 +12,7 @@ case "$target" in
     model) tools="tclsh iverilog vvp ngspice openvaf signoff" ;;
     logic) tools="tclsh iverilog vvp ngspice openvaf" ;;
     logic-power) tools="tclsh yosys sta" ;;
+    datasheet) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys sta signoff gnuplot" ;;
     test|ci) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys sta signoff" ;;
     *) echo "$usage" >&2; exit 2 ;;
 esac
