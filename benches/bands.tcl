@@ -2,6 +2,15 @@ set root [pwd]
 source [file join $root scripts spicerun.tcl]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts bands.tcl]
+source [file join $root scripts spur.tcl]
+
+# "gain" measures the oscillator's gain about the lock vc of each word alone, for a bench that
+# needs nothing else
+set part [lindex $argv 0]
+if {$part ni {{} gain}} {
+    puts stderr "bands: unknown part $part"
+    exit 2
+}
 
 set vc_margin 0.35
 set review_vc 0.79
@@ -693,6 +702,126 @@ if {$review_side eq "review" && !$sample} {
     lappend sides review
 }
 probe $temperature
+
+# Gain alone: the middle of each band that the search visits for a word, then two points
+# gain_step either side of the word's lock vc in the band that it picks, placed from the middle
+# and the corner's relative tuning. A lock vc that lands more than gain_step outside the pair
+# moves the pair there once more.
+if {$part eq "gain"} {
+    set gain_step 0.05
+    proc gain_points {points} {
+        global results temperature
+        foreach half {0 1} seed {low high} {
+            set group [lmap point $points {expr {([lindex $point 0] >= 8) == $half ? $point : [continue]}}]
+            if {$group ne {}} {
+                set label lock_[incr ::gain_decks]_$seed
+                set results [merge $results [measure $label $group {} \
+                    [seeds_for $temperature ${temperature}_$seed] 1e12 ${temperature}_$seed]]
+            }
+        }
+    }
+    set gain_decks 0
+    proc gain_mid {} {
+        global results temperature
+        set table [dict create]
+        dict for {key frequency} [dict get $results frequency] {
+            lassign $key band side at
+            if {$side eq "mid" && $at == $temperature} {
+                dict set table $band $frequency
+            }
+        }
+        return $table
+    }
+
+    # bands on the search's path, guessed first from the probes' plan, then as measured
+    for {set round 1} {1} {incr round} {
+        set mid [gain_mid]
+        set planned $mid
+        for {set band 0} {$band < 16} {incr band} {
+            if {![dict exists $planned $band]} {
+                dict set planned $band [guess $band mid $temperature]
+            }
+        }
+        set wanted {}
+        foreach word $words {
+            set target [expr {$word * $reference}]
+            set needs [bands::search_needs $mid $target]
+            if {$needs eq {}} {
+                continue
+            }
+            if {$round == 1} {
+                set picked [bands::search $planned $target]
+                lappend needs {*}[lmap probe [bands::probes $planned $target] {lindex $probe 0}] \
+                    {*}[lmap band [list [expr {$picked - 1}] $picked [expr {$picked + 1}]] \
+                        {expr {$band >= 0 && $band <= 15 ? $band : [continue]}}]
+            }
+            lappend wanted {*}$needs
+        }
+        set wanted [lsort -integer -unique [lmap band $wanted {expr {[dict exists $mid $band] ? [continue] : $band}}]]
+        if {$wanted eq {}} {
+            break
+        }
+        if {$round > 4} {
+            error "the band search still needs bands [join $wanted {, }] after four rounds"
+        }
+        gain_points [lmap band $wanted {list $band mid $temperature [dict get $planned $band]}]
+    }
+
+    set tuning_slope [expr {log($tuning) / ([dict get $vc_of hi] - [dict get $vc_of lo])}]
+    set mid [gain_mid]
+    foreach word $words {
+        set target [expr {$word * $reference}]
+        set band [bands::search $mid $target]
+        dict set lock $word band $band
+        dict set lock $word centre [expr {[dict get $vc_of mid] + log($target / [dict get $mid $band]) / $tuning_slope}]
+    }
+    set open $words
+    for {set round 1} {$open ne {}} {incr round} {
+        if {$round > 2} {
+            error "no lock vc between its gain points for the words [join $open {, }]"
+        }
+        set points {}
+        foreach word $open {
+            set name [string map {. {}} [format %g $word]]
+            set centre [dict get $lock $word centre]
+            foreach side [list w${name}_${round}_below w${name}_${round}_above] sign {-1 1} {
+                dict set vc_of $side [expr {$centre + $sign * $gain_step}]
+                dict set supply_of $side $vdd
+                lappend points [list [dict get $lock $word band] $side $temperature [expr {$word * $reference}]]
+            }
+        }
+        gain_points $points
+        set again {}
+        foreach word $open {
+            set name [string map {. {}} [format %g $word]]
+            set band [dict get $lock $word band]
+            set pair {}
+            foreach side [list w${name}_${round}_below w${name}_${round}_above] {
+                lappend pair [dict get $vc_of $side] [dict get $results frequency [list $band $side $temperature]]
+            }
+            lassign [spur::local_gain {*}$pair [expr {$word * $reference}] $gain_step] vc gain inside
+            if {$inside} {
+                dict set lock $word vc $vc
+                dict set lock $word gain $gain
+            } else {
+                dict set lock $word centre $vc
+                lappend again $word
+            }
+        }
+        set open $again
+    }
+
+    puts "oscillator with regulator, bandgap, vco_buf and prescaler loads; gain over [format %.0f [expr {2e3 * $gain_step}]] mV about each word's lock vc"
+    foreach word $words {
+        set name [string map {. {}} [format %g $word]]
+        puts "band_w${name} = [dict get $lock $word band]"
+        puts "vc_w${name}_v = [format %.4f [dict get $lock $word vc]]"
+        puts "kvco_w${name}_mhz_per_v = [format %.2f [expr {[dict get $lock $word gain] / 1e6}]]"
+    }
+    puts "gain_decks = $gain_decks"
+    exit 0
+}
+
 foreach half {0 1} seed {low high} {
     set results [merge $results [measure bands_$seed [half_plan $temperature $sides $half] {} \
         [seeds_for $temperature ${temperature}_$seed] 1e12 ${temperature}_$seed]]

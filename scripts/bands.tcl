@@ -93,6 +93,29 @@ proc ::bands::search {mid frequency} {
     return $code
 }
 
+# bands that the search still needs for a frequency before it can settle, from a middle table
+# that may hold part of the code; empty once it can
+proc ::bands::search_needs {mid frequency} {
+    set code 0
+    foreach bit {3 2 1 0} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {![dict exists $mid $trial]} {
+            return [list $trial]
+        }
+        if {[dict get $mid $trial] <= $frequency} {
+            set code $trial
+        }
+    }
+    set needs {}
+    if {$code == 0 && ![dict exists $mid 0]} {
+        lappend needs 0
+    }
+    if {$code < 15 && ![dict exists $mid [expr {$code + 1}]]} {
+        lappend needs [expr {$code + 1}]
+    }
+    return $needs
+}
+
 # bands that the search probes for a frequency, with the control voltage side of each probe
 proc ::bands::probes {mid frequency} {
     set code 0
