@@ -517,5 +517,36 @@ test stepping-plain {a log without stepping comes back unchanged} -body {
 } -result 1
 
 set failed $::tcltest::numTests(Failed)
+# a geometric middle table, 2.0 GHz at band 0 and 6.5 % a band
+proc geometric {bands} {
+    set table [dict create]
+    foreach band $bands {
+        dict set table $band [expr {2.0e9 * 1.065 ** $band}]
+    }
+    return $table
+}
+
+test needs-empty {an empty table needs the top bit first} -body {
+    bands::search_needs {} 2.437e9
+} -result 8
+
+test needs-path {each measured probe leads to the next bit} -body {
+    list [bands::search_needs [geometric {8}] 2.437e9] [bands::search_needs [geometric {8 4}] 2.437e9] \
+        [bands::search_needs [geometric {8 4 2}] 2.437e9]
+} -result {4 2 3}
+
+test needs-done {the whole path leaves nothing to run, and the search settles} -body {
+    set table [geometric {8 4 2 3}]
+    list [bands::search_needs $table 2.437e9] [bands::search $table 2.437e9]
+} -result {{} 3}
+
+test needs-bottom {a word below band 1 needs band 0} -body {
+    bands::search_needs [geometric {8 4 2 1}] 2.01e9
+} -result 0
+
+test needs-top {a word above band 15 needs nothing past the top} -body {
+    bands::search_needs [geometric {8 12 14 15}] 6e9
+} -result {}
+
 cleanupTests
 exit [expr {$failed > 0}]
