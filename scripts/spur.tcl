@@ -75,3 +75,123 @@ proc ::spur::worst {levels} {
     }
     return $best
 }
+
+# values at start + i step for i from 0 to count - 1, linear between samples
+proc ::spur::resample {times values start step count} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "spur: [llength $times] times and [llength $values] values"
+    }
+    set stop [expr {$start + ($count - 1) * $step}]
+    if {$count < 2 || $step <= 0 || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "spur: the window from $start to $stop s lies outside the run ([lindex $times 0] to [lindex $times end] s)"
+    }
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set time [expr {$start + $i * $step}]
+        while {$index < $last - 1 && [lindex $times $index+1] < $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [number [lindex $values $index] "a sample"]
+        set v1 [number [lindex $values $index+1] "a sample"]
+        lappend result [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v0}]
+    }
+    return $result
+}
+
+# values less their least-squares line over the sample index
+proc ::spur::detrend {values} {
+    set count [llength $values]
+    if {$count < 3} {
+        error "spur: $count samples are too few to detrend"
+    }
+    set mean_x [expr {($count - 1) / 2.0}]
+    set sum_y 0.0
+    foreach value $values {
+        set sum_y [expr {$sum_y + [number $value "a sample"]}]
+    }
+    set mean_y [expr {$sum_y / $count}]
+    set sum_xy 0.0
+    set sum_xx 0.0
+    set i 0
+    foreach value $values {
+        set dx [expr {$i - $mean_x}]
+        set sum_xy [expr {$sum_xy + $dx * ($value - $mean_y)}]
+        set sum_xx [expr {$sum_xx + $dx * $dx}]
+        incr i
+    }
+    set slope [expr {$sum_xy / $sum_xx}]
+    set result {}
+    set i 0
+    foreach value $values {
+        lappend result [expr {$value - $mean_y - $slope * ($i - $mean_x)}]
+        incr i
+    }
+    return $result
+}
+
+# Amplitudes of bins 1 to last of samples under a Hann window, scaled so that a sinusoid
+# centred on a bin reads its own amplitude. Bin k lies at k over the record's length.
+proc ::spur::spectrum {values last} {
+    set count [llength $values]
+    if {$count < 4 || $last < 1 || $last >= $count / 2.0} {
+        error "spur: bins 1 to $last of $count samples"
+    }
+    set pi [expr {acos(-1)}]
+    set windowed {}
+    set sum 0.0
+    set i 0
+    foreach value $values {
+        set weight [expr {0.5 - 0.5 * cos(2.0 * $pi * $i / $count)}]
+        lappend windowed [expr {$weight * [number $value "a sample"]}]
+        set sum [expr {$sum + $weight}]
+        incr i
+    }
+
+    # Goertzel for each bin
+    set result {}
+    for {set bin 1} {$bin <= $last} {incr bin} {
+        set omega [expr {2.0 * $pi * $bin / $count}]
+        set coefficient [expr {2.0 * cos($omega)}]
+        set s1 0.0
+        set s2 0.0
+        foreach value $windowed {
+            set s0 [expr {$value + $coefficient * $s1 - $s2}]
+            set s2 $s1
+            set s1 $s0
+        }
+        set re [expr {$s1 - $s2 * cos($omega)}]
+        set im [expr {$s2 * sin($omega)}]
+        lappend result [expr {2.0 * hypot($re, $im) / $sum}]
+    }
+    return $result
+}
+
+# level of each sideband of a phase tone of amplitude (rad), by narrowband PM
+proc ::spur::phase_dbc {amplitude} {
+    number $amplitude "a phase amplitude"
+    if {$amplitude <= 0} {
+        error "spur: a phase amplitude of $amplitude rad"
+    }
+    return [expr {20.0 * log10($amplitude / 2.0)}]
+}
+
+# largest bin of a list of amplitudes from bin 1 on, as {bin amplitude}
+proc ::spur::largest_bin {amplitudes} {
+    if {[llength $amplitudes] == 0} {
+        error "spur: no bins"
+    }
+    set best {}
+    set bin 0
+    foreach amplitude $amplitudes {
+        incr bin
+        number $amplitude "bin $bin"
+        if {$best eq {} || $amplitude > [lindex $best 1]} {
+            set best [list $bin $amplitude]
+        }
+    }
+    return $best
+}
