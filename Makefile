@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools sweep-frac sweep-frac-tools budget datasheet prescaler-layout clean
 
 all: rtl
 
@@ -42,6 +42,20 @@ build/model/vco.osdi: model/vco.va | model-tools
 	mkdir -p build/model
 	openvaf model/vco.va -o $@
 
+# the long fractional spur sweep on the model at tt, outside CI; its table goes to
+# build/fracspur/sweep.rst for doc/fracspur.rst
+SWEEP_RUN = build/signoff/design.sim.sweep_frac/spec/sweep_frac/tt
+
+# a word that fails fails the target, after its table has been written with that failure in it
+sweep-frac: sweep-frac-tools
+	@mkdir -p build/fracspur
+	signoff sim benches/design.toml sweep_frac --corner tt; status=$$?; \
+	$(TCLSH) scripts/fracspur_table.tcl $(SWEEP_RUN)/command.log > build/fracspur/sweep.rst && \
+	cat build/fracspur/sweep.rst && exit $$status
+
+sweep-frac-tools:
+	@$(INSTALL) sweep-frac
+
 test: test-tools rtl
 	$(TCLSH) scripts/test.tcl
 
@@ -60,7 +74,7 @@ logic-power: logic-power-tools
 logic-power-tools:
 	@$(INSTALL) logic-power
 
-budget datasheet sweep-frac prescaler-layout:
+budget datasheet prescaler-layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -4,20 +4,22 @@ source [file join [pwd] benches model.tcl]
 source [file join $root scripts spur.tcl]
 
 set settle 3e-6
-set record_cycles 1024
 set grid 1e-9
-set sweep_words {24.015625 24.03125 24.515625}
 
-# words from the command line replace the short list, for make sweep-frac
-set fracspur_words $sweep_words
-if {[llength $argv] > 0} {
-    set fracspur_words $argv
-}
-foreach candidate $fracspur_words {
-    if {![string is double -strict $candidate] || $candidate < 20.0 || $candidate > 28.0} {
-        puts stderr "fracspur: '$candidate' is no word from 20.0 to 28.0"
-        exit 2
+# CI's short list, or with --sweep the long sweep of make sweep-frac over a longer record
+if {$argv eq {}} {
+    set record_cycles 1024
+    set fracspur_words {24.015625 24.03125 24.515625}
+} elseif {$argv eq {--sweep}} {
+    set record_cycles 2048
+    set fracspur_words {
+        20.015625 21.015625 22.015625 23.015625 24.015625 25.015625 26.015625 27.015625
+        24.00390625 24.0078125 24.03125 24.0625 23.984375 23.96875 27.984375
+        20.515625 24.484375 24.5078125 24.515625 24.53125 27.515625 24.37
     }
+} else {
+    puts stderr "usage: tclsh benches/fracspur.tcl ?--sweep?"
+    exit 2
 }
 
 # Locked run of one word: modulator from its zero state, the detector enabled just before the
@@ -59,7 +61,7 @@ proc word_spur {parameters table word runs osdi mash} {
     }
     set phase [spur::detrend $phase]
 
-    # offsets below f_ref, whose harmonics belong to the reference spur
+    # bins below f_ref, because f_ref and its harmonics carry the reference spur
     set amplitudes [spur::spectrum $phase [expr {$record_cycles - 1}]]
     lassign [spur::largest_bin $amplitudes] bin amplitude
     set offset [expr {$bin * $f_ref / $record_cycles}]
@@ -95,14 +97,25 @@ proc fracspur_main {} {
     puts [format "spectrum of the output phase over %d reference cycles after %.1f us, on a %.1f ns grid, Hann window, bins of %.2f kHz" \
         $record_cycles [expr {$settle * 1e6}] [expr {$grid * 1e9}] [expr {$f_ref / $record_cycles / 1e3}]]
     set levels [dict create]
+    set failed {}
     foreach word $fracspur_words {
         set before [model::cpu_seconds]
-        lassign [word_spur $parameters $table $word $runs $osdi $mash] level offset
+        if {[catch {word_spur $parameters $table $word $runs $osdi $mash} outcome]} {
+            puts "W $word failed: $outcome"
+            lappend failed $word
+            continue
+        }
+        lassign $outcome level offset
         dict set levels $word $level
         set label [string map {. p} $word]
         puts [format "spur_w%s_dbc = %.2f" $label $level]
         puts [format "spur_w%s_mhz = %.4f" $label [expr {$offset / 1e6}]]
         cpu_note "W $word" $before
+    }
+    if {$failed ne {}} {
+        cpu_note "bench fracspur" $bench_start
+        puts "no worst spur, because the words [join $failed {, }] failed"
+        exit 1
     }
     lassign [spur::worst $levels] word worst
     puts "worst at W $word"

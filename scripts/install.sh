@@ -3,13 +3,13 @@
 # package here provides (ngspice 45, OpenVAF, Yosys, OpenSTA, signoff) and the PDK are only checked.
 set -euo pipefail
 
-usage="usage: scripts/install.sh loop|model|logic|logic-power|test|ci"
+usage="usage: scripts/install.sh loop|model|sweep-frac|logic|logic-power|test|ci"
 [ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
 target=$1
 
 case "$target" in
     loop) tools="tclsh iverilog vvp gnuplot ngspice signoff" ;;
-    model) tools="tclsh iverilog vvp ngspice openvaf signoff" ;;
+    model|sweep-frac) tools="tclsh iverilog vvp ngspice openvaf signoff" ;;
     logic) tools="tclsh iverilog vvp ngspice openvaf" ;;
     logic-power) tools="tclsh yosys sta" ;;
     test|ci) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys sta signoff" ;;
