@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget budget-tools datasheet sweep-frac prescaler-layout clean
 
 all: rtl
 
@@ -60,7 +60,18 @@ logic-power: logic-power-tools
 logic-power-tools:
 	@$(INSTALL) logic-power
 
-budget datasheet sweep-frac prescaler-layout:
+# the noise budget at tt; the bench writes the phase noise by source into its run folder
+BUDGET_RUN = build/signoff/ortus.sim.budget/spec/budget/tt
+
+budget: budget-tools
+	signoff sim signoff/ortus.toml budget --corner tt
+	$(TCLSH) scripts/plot_noise.tcl $(BUDGET_RUN) doc/plots/phase_noise_tt.png
+	@sed -n '/^source /,/^total /p' $(BUDGET_RUN)/command.log
+
+budget-tools:
+	@$(INSTALL) budget
+
+datasheet sweep-frac prescaler-layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

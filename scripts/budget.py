@@ -18,8 +18,8 @@ F_HIGH = 50e6
 VC_MARGIN = 0.35
 BAND_GUESS = 7
 BAND_STEP = 1.065
-KICKS = 24
-KICK_SPACING = 3
+KICKS = 20
+KICK_SPACING = 2
 KICK_CHARGE = 2e-15
 KICK_EDGE = 5e-12
 BIAS_POINTS = 24
@@ -28,6 +28,9 @@ STEPS_FREQUENCY = 50
 STEPS_JITTER = 200
 MASH_SAMPLES = 1 << 18
 MASH_SEGMENT = 1 << 14
+TRAIN_FROM = 4096
+TRAIN_CYCLES = 48
+TRAIN_SETTLE = 6
 
 # The reference is external to the IP. Its phase noise is an assumption of the budget, typical of
 # a 100 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, falling 10 dB a decade to a -155 dBc/Hz
@@ -468,7 +471,7 @@ def finish_deck(corner, name, process):
         raise BudgetError(f"ngspice left no log for {name}.sp")
     with open(path, errors="replace") as handle:
         log = handle.read()
-    for line in log.splitlines():
+    for line in drop_stepping_warnings(log).splitlines():
         if ERROR_LINE.search(line):
             raise BudgetError(f"ngspice {name}.sp: {line.strip()}")
     if status:
@@ -476,6 +479,25 @@ def finish_deck(corner, name, process):
     if "@done" not in log:
         raise BudgetError(f"ngspice {name}.sp stopped before its end")
     return log
+
+
+# a singular matrix inside a gmin or source stepping that then completes is dropped, as the
+# bands bench does; the same warning anywhere else fails the run
+def drop_stepping_warnings(log):
+    kept, held, inside = [], [], False
+    for line in log.splitlines():
+        if not inside and re.match(r"^Note: Starting .*stepping", line):
+            inside, held = True, []
+            kept.append(line)
+        elif inside and re.match(r"^Note: .*stepping completed", line, re.IGNORECASE):
+            inside = False
+            kept += [entry for entry in held if not entry.startswith("Warning: singular matrix")]
+            kept.append(line)
+        elif inside:
+            held.append(line)
+        else:
+            kept.append(line)
+    return "\n".join(kept + held)
 
 
 def run_decks(corner, decks):
@@ -666,6 +688,108 @@ def read_detector(corner):
     return sum(widths) / 2
 
 
+def clock_pwl(edges):
+    high = 0.5 / F_REF
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - 20e-12:.9g} 0", f"{edge + 20e-12:.9g} {{vdd}}",
+                   f"{edge + high - 20e-12:.9g} {{vdd}}", f"{edge + high + 20e-12:.9g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def train_deck(corner, vc, offsets):
+    period = 1 / F_REF
+    references = [3e-9 + index * period for index in range(len(offsets))]
+    feedbacks = [reference + offset for reference, offset in zip(references, offsets)]
+    stop = references[-1] + 0.8 * period
+    text = corner.head("pump train on the modulator's phase errors") + corner.kit_cells(["sg13g2_buf_1", "sg13g2_buf_2"])
+    text += f"""vsup33 vdd33 0 {{vdd33}}
+vsup12 vdd12 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vs_ref s_ref 0 {clock_pwl(references)}
+vs_fb s_fb 0 {clock_pwl(feedbacks)}
+vs_en s_en 0 pwl(0 0 1n 0 1.04n {{vdd}})
+xs_ref ref s_ref vbench 0 sg13g2_buf_2
+xs_fb fb s_fb vbench 0 sg13g2_buf_2
+xs_en en s_en vbench 0 sg13g2_buf_1
+{levels({"icp1": 0, "icp0": 1, "hold1": 0, "hold0": 0})}xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+{BIAS_LOADS}xpfd vdd12 0 ref fb en up upb dn dnb pfd
+xcp vdd12 0 up upb dn dnb ib_cp icp1 icp0 hold1 hold0 pump cp
+vcharge pump vc 0
+xlpf vc 0 lpf
+vset set 0 {vc:.6f}
+xrset vc set 0 rhigh w=0.5u l=368u
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+.ic v(vc)={vc:.6f} v(xlpf.zero)={vc:.6f}
+.options method=trap reltol=1e-4 rshunt=1e12 noopiter
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 10p {stop:.9g} 0 100p
+wrdata train.txt v(ref) v(fb) i(vcharge)
+echo @done
+.endc
+.end
+"""
+    return text
+
+
+def train_charges(table, level, count):
+    times = table["time"]
+    references = crossings(times, table["v(ref)"], level)
+    feedbacks = crossings(times, table["v(fb)"], level)
+    if len(references) != count or len(feedbacks) != count:
+        raise BudgetError(f"pump train: {len(references)} reference and {len(feedbacks)} feedback edges, {count} each expected")
+    period = 1 / F_REF
+    offsets, charges = [], []
+    for index, reference in enumerate(references):
+        start = reference - period / 4
+        stop = start + period
+        if stop > times[-1]:
+            break
+        inside = (times >= start) & (times <= stop)
+        charges.append(numpy.trapezoid(table["i(vcharge)"][inside], times[inside]))
+        offsets.append(feedbacks[index] - reference)
+    return numpy.array(offsets), numpy.array(charges)
+
+
+def pump_curve(offsets, charges):
+    offsets = finite(offsets, "pump train offsets")
+    charges = finite(charges, "pump train charges")
+    if len(offsets) < 12 or numpy.ptp(offsets) < 0.2e-9:
+        raise BudgetError(f"pump train: {len(offsets)} cycles over {numpy.ptp(offsets) * 1e12:.0f} ps, too few to fit")
+    scale = 1e-9
+    coefficients = numpy.polyfit(offsets / scale, charges, 3)
+    gain = coefficients[2] / scale
+    if gain <= 0:
+        raise BudgetError(f"pump train: the charge falls with the offset ({gain:.3g} A)")
+    return coefficients, scale
+
+
+def nonlinear_charge(coefficients, scale, offsets):
+    x = numpy.asarray(offsets) / scale
+    residual = coefficients[0] * x ** 3 + coefficients[1] * x ** 2
+    return residual - residual.mean()
+
+
+def charge_spectrum(charges, f_ref, segment=MASH_SEGMENT):
+    current = numpy.asarray(charges) * f_ref
+    window = numpy.hanning(segment)
+    norm = (window ** 2).sum()
+    spectra = []
+    for start in range(0, len(current) - segment + 1, segment // 2):
+        piece = current[start:start + segment]
+        spectra.append(numpy.abs(numpy.fft.rfft((piece - piece.mean()) * window)) ** 2)
+    if not spectra:
+        raise BudgetError("too few cycles for a spectrum")
+    density = 2 * numpy.mean(spectra, axis=0) / (norm * f_ref)
+    return numpy.fft.rfftfreq(segment, 1 / f_ref)[1:], density[1:]
+
+
 def noise_groups(raw, groups):
     names = [name for name in raw if name.startswith("onoise_") and name != "onoise_spectrum"]
     totals = [name for name in names if not any(name != other and name.startswith(other + "_") for other in names)]
@@ -757,7 +881,7 @@ def isf_deck(corner, band, vc, frequency, sign, name):
     nodes = " ".join(f"v(xvco.xring.{node})" for node in RING_NODES)
     text = oscillator_head(corner, band, vc, f"impulse sensitivity at band {band}, vc {vc:.4f} V") + KICK_START
     # the kicks are triangles of KICK_EDGE rise and fall, each slid by a share of a period
-    text += f"iisf 0 xvco.xring.o1a pulse(0 {current:.6g} {settle:.6g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} 0 {spacing:.9g})\n"
+    text += f"iisf 0 xvco.xring.o1a pulse(0 {current:.6g} {settle:.6g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} 1e-15 {spacing:.9g})\n"
     text += f""".options method=trap rshunt=1e12 noopiter klu
 .control
 set wr_singlescale
@@ -774,31 +898,52 @@ echo @done
 
 
 def kick_shifts(times_plus, diff_plus, times_minus, diff_minus, settle, spacing, kicks, charge):
-    plus = crossings(times_plus, diff_plus)
-    minus = crossings(times_minus, diff_minus)
-    count = min(len(plus), len(minus))
-    if count < 4 or abs(len(plus) - len(minus)) > 1:
-        raise BudgetError(f"the kicked runs give {len(plus)} and {len(minus)} edges")
-    plus, minus = plus[:count], minus[:count]
-    middle = (plus + minus) / 2
-    difference = (plus - minus) / 2
-    period = numpy.median(numpy.diff(middle[middle < settle]))
-    phases, sensitivities, spread = [], [], []
-    for kick in range(kicks):
-        start = settle + kick * spacing
-        end = start + spacing
-        before = numpy.nonzero(middle < start)[0]
-        after = numpy.nonzero(middle < end)[0]
-        if len(before) == 0 or len(after) == 0 or after[-1] - before[-1] < 2:
-            raise BudgetError(f"kick {kick}: too few edges between kicks")
-        first, last = before[-1], after[-1]
-        shift = difference[last] - difference[first]
-        phases.append(((start + KICK_EDGE - middle[first]) / period) % 1.0)
-        sensitivities.append(-2 * math.pi * shift / period / charge)
-        spread.append(difference[last] - difference[last - 1])
-    sensitivities = numpy.array(sensitivities)
-    settled = numpy.max(numpy.abs(spread)) * 2 * math.pi / period / charge / numpy.sqrt(numpy.mean(sensitivities ** 2))
-    return numpy.array(phases), sensitivities, period, settled
+    # The runs take kicks of either sign, and half their difference in edge times is each kick's
+    # shift. Rising and falling edges both count, and the shifts are solved from every edge at
+    # once with a common response that settles over a share of a cycle, because the edge right
+    # after a kick is still moving.
+    edges = {}
+    for direction in ("rise", "fall"):
+        plus = crossings(times_plus, diff_plus, 0.0, direction)
+        minus = crossings(times_minus, diff_minus, 0.0, direction)
+        if len(plus) < 4 or abs(len(plus) - len(minus)) > 1:
+            raise BudgetError(f"the kicked runs give {len(plus)} and {len(minus)} {direction} edges")
+        count = min(len(plus), len(minus))
+        edges[direction] = ((plus[:count] + minus[:count]) / 2, (plus[:count] - minus[:count]) / 2)
+    rising = edges["rise"][0]
+    early = rising[rising < settle]
+    if len(early) < 3:
+        raise BudgetError("fewer than three cycles before the first kick")
+    period = numpy.median(numpy.diff(early))
+    moments = settle + numpy.arange(kicks) * spacing + KICK_EDGE
+    if moments[-1] + period > rising[-1]:
+        raise BudgetError("the kicked runs end before the last kick has settled")
+    middle = numpy.concatenate([edges[direction][0] for direction in edges])
+    difference = numpy.concatenate([edges[direction][1] for direction in edges])
+    keep = middle > settle - 2 * period
+    middle, difference = middle[keep], difference[keep]
+    best = None
+    for tau in period * numpy.array([0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0]):
+        for prompt in numpy.linspace(0.2, 1.0, 9):
+            lag = middle[:, None] - moments[None, :]
+            response = numpy.where(lag > 0, prompt + (1 - prompt) * (1 - numpy.exp(-numpy.maximum(lag, 0) / tau)), 0.0)
+            matrix = numpy.hstack([response, numpy.ones((len(middle), 1))])
+            solution = numpy.linalg.lstsq(matrix, difference, rcond=None)[0]
+            residual = math.sqrt(numpy.mean((difference - matrix @ solution) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, solution[:-1])
+    residual, shifts = best
+    phases = []
+    for moment in moments:
+        before = rising[rising < moment]
+        if len(before) == 0:
+            raise BudgetError("a kick comes before the first edge")
+        phases.append(((moment - before[-1]) / period) % 1.0)
+    sensitivities = -2 * math.pi * shifts / period / charge
+    rms_shift = math.sqrt(numpy.mean(shifts ** 2))
+    if rms_shift == 0:
+        raise BudgetError("the kicks moved no edge")
+    return numpy.array(phases), sensitivities, period, residual / rms_shift
 
 
 def partials_deck(corner, bias, name):
@@ -808,9 +953,9 @@ xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
 xdac_in ib_dac ib_dac 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=9 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xv2i_in ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=4 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xcp_bias ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-vring vdd27 0 dc {bias['vdd27']:.6f}
-vgpf vgp 0 dc {bias['vgp']:.6f}
-vtbf vtb 0 dc {bias['vtb']:.6f}
+vring vdd27 0 {ramp(bias['vdd27'])}
+vgpf vgp 0 {ramp(bias['vgp'])}
+vtbf vtb 0 {ramp(bias['vtb'])}
 xring vdd27 0 vgp vtb op on ring
 cw_op op 0 12f
 cw_on on 0 12f
@@ -820,7 +965,7 @@ xpre vdd27 vlogic 0 op on step ib_pre pout prescaler
 vs_step s_step 0 0
 xs_step s_step step 0 rppd w=1u l=3.85u
 cw_pout pout 0 6f
-ikick xring.o1a xring.o1b pulse(0 0.2m 0.1n 20p 20p 100p)
+ikick xring.o1a xring.o1b pulse(0 0.2m 0.6n 20p 20p 100p)
 .options method=trap rshunt=1e12 noopiter klu
 .control
 set wr_singlescale
@@ -833,13 +978,20 @@ option numdgt=12
     stop = settle + 9 / (0.85 * guess)
     for index, (source, value) in enumerate(PARTIAL_STEPS):
         if source:
-            text += f"alter {source} dc = {bias[PARTIAL_NODES[source]] + value:.6f}\n"
+            text += f"alter @{source}[pwl] = [ {ramp(bias[PARTIAL_NODES[source]] + value, True)} ]\n"
         text += f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\nlet diff = v(op) - v(on)\n"
         text += f"wrdata {name}_{index}.txt diff v(op)\ndestroy all\n"
         if source:
-            text += f"alter {source} dc = {bias[PARTIAL_NODES[source]]:.6f}\n"
+            text += f"alter @{source}[pwl] = [ {ramp(bias[PARTIAL_NODES[source]], True)} ]\n"
     text += "echo @done\n.endc\n.end\n"
     return text, settle, step
+
+
+# The held nodes rise from zero over half a nanosecond, because an operating point with them at
+# their levels reached a NaN in the hbt self-heating under every stepping.
+def ramp(level, bare=False):
+    points = f"0 0 0.5e-9 {level:.6f}"
+    return points if bare else f"pwl({points})"
 
 
 PARTIAL_NODES = {"vtbf": "vtb", "vgpf": "vgp", "vring": "vdd27"}
@@ -897,13 +1049,18 @@ echo @done
 SUPPLY_GROUPS = {
     "regulator": ["xldo"],
     "v2i": ["xvco.xv2i"],
-    "dac and bandgap": ["xvco.xband_dac", "xbandgap"],
+    "band DAC": ["xvco.xband_dac"],
+    "bandgap": ["xbandgap"],
     "replica": ["xvco.xreplica"],
-    "ring tails": ["xvco.xring"],
+    "ring through vtb": ["xvco.xring"],
 }
 
 
-def frozen_deck(corner, bias, points):
+def frozen_deck(corner, bias, points, weights):
+    # Each moment is an operating point with the six ring nodes held at their voltages then. Two
+    # noise runs follow: the current into o1a alone, and the sum of the currents into all six
+    # nodes, each weighted by its own sensitivity at that moment, which keeps the correlation of
+    # one device's noise across the nodes.
     text = corner.head("ring noise at the bias points of its cycle") + f"""vring vdd27 0 dc {bias['vdd27']:.6f}
 vgpf vgp 0 dc {bias['vgp']:.6f} ac 1
 vtbf vtb 0 dc {bias['vtb']:.6f}
@@ -911,13 +1068,35 @@ xring vdd27 0 vgp vtb op on ring
 """
     for node in RING_NODES:
         text += f"vf_{node} xring.{node} 0 dc {points[0][node]:.6f}\n"
-    text += "hout out 0 vf_o1a 1\n.options rshunt=1e12\n.control\nset filetype=ascii\n"
-    for index, point in enumerate(points):
+    text += "hout out 0 vf_o1a 1\n"
+    below = "0"
+    for node in RING_NODES:
+        text += f"hw_{node} w_{node} {below} vf_{node} {weights[0][node]:.6e}\n"
+        below = f"w_{node}"
+    text += ".options rshunt=1e12\n.control\nset filetype=ascii\n"
+    for index, (point, weight) in enumerate(zip(points, weights)):
         for node in RING_NODES:
-            text += f"alter vf_{node} dc = {point[node]:.6f}\n"
+            text += f"alter vf_{node} dc = {point[node]:.6f}\nalter hw_{node} gain = {weight[node]:.6e}\n"
         text += f"noise v(out) vgpf dec 5 1e3 1e8 1\nsetplot noise1\nwrite frozen_{index}.raw\ndestroy all\n"
+        text += f"noise v({below}) vgpf dec 5 1e3 1e8 1\nsetplot noise1\nwrite weighted_{index}.raw\ndestroy all\n"
     text += "echo @done\n.endc\n.end\n"
     return text
+
+
+def node_delays(times, table, start, stop, samples=360):
+    # share of a period by which each ring node lags o1a
+    grid = numpy.linspace(start, stop, samples, endpoint=False)
+    reference = numpy.interp(grid, times, table["v(xvco.xring.o1a)"])
+    reference = reference - reference.mean()
+    delays = {}
+    for node in RING_NODES:
+        wave = numpy.interp(grid, times, table[f"v(xvco.xring.{node})"])
+        wave = wave - wave.mean()
+        scores = [numpy.dot(numpy.roll(reference, shift), wave) for shift in range(samples)]
+        delays[node] = int(numpy.argmax(scores)) / samples
+    if delays["o1a"] != 0.0:
+        raise BudgetError("o1a does not line up with itself")
+    return delays
 
 
 # the budget
@@ -985,7 +1164,20 @@ def main():
     print(f"filter: R {r:.1f} ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (run filter, 10 kHz and 100 MHz)")
 
     # pump, detector and the kicked oscillator
+    _, fraction, sequence = mash_sequence(WORD, MASH_SAMPLES)
+    accumulated = numpy.cumsum(sequence - fraction)
+    errors = (accumulated - accumulated.mean()) / target
+    train_offsets = errors[TRAIN_FROM:TRAIN_FROM + TRAIN_CYCLES]
     logs = run_decks(corner, [("pump", pump_deck(corner, vc_lock)), ("detector", detector_deck(corner, vc_lock))])
+    run_decks(corner, [("train", train_deck(corner, vc_lock, train_offsets))])
+    offsets, charges = train_charges(read_table(os.path.join(corner.folder, "train.txt")), corner.vdd / 2, TRAIN_CYCLES)
+    coefficients, scale = pump_curve(offsets[TRAIN_SETTLE:], charges[TRAIN_SETTLE:])
+    fitted = numpy.polyval(coefficients, offsets[TRAIN_SETTLE:] / scale)
+    bent = numpy.polyval([coefficients[0], coefficients[1], 0, 0], offsets[TRAIN_SETTLE:] / scale)
+    print(f"pump train on {TRAIN_CYCLES} cycles of the modulator's phase errors ({offsets.min() * 1e12:.0f} to "
+          f"{offsets.max() * 1e12:.0f} ps): {coefficients[2] / scale * 1e6:.2f} uA, bend up to "
+          f"{100 * numpy.max(numpy.abs(bent)) / numpy.max(numpy.abs(charges[TRAIN_SETTLE:])):.2f} % of the largest charge, "
+          f"fit residual {numpy.std(charges[TRAIN_SETTLE:] - fitted) * 1e15:.3f} fC rms (run train)")
     pump = measures(logs["pump"], ["idle", "up", "down"])
     icp = (abs(pump["up"]) + abs(pump["down"])) / 2
     if not 20e-6 < icp < 500e-6:
@@ -1006,11 +1198,11 @@ def main():
     frequency_lock = 1 / period
     if abs(frequency_lock / target - 1) > 0.01:
         raise BudgetError(f"the kicked runs oscillate at {frequency_lock / 1e9:.4f} GHz, not at {target / 1e9:.4f}")
-    if settled > 0.1:
-        raise BudgetError(f"the phase still moves between kicks by {100 * settled:.1f} % of the sensitivity")
+    if settled > 0.25:
+        raise BudgetError(f"the kicks' shifts fit the edges only within {100 * settled:.1f} % of their size")
     print(f"impulse sensitivity: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC into o1a at {frequency_lock / 1e9:.4f} GHz, "
           f"rms {numpy.sqrt(numpy.mean(sensitivity ** 2)):.4g} rad/C, mean {numpy.mean(sensitivity):.4g} rad/C, "
-          f"settled within {100 * settled:.2f} % (runs isf_plus, isf_minus, {STEPS_JITTER} steps a cycle)")
+          f"edges fitted within {100 * settled:.1f} % of a shift (runs isf_plus, isf_minus, {STEPS_JITTER} steps a cycle)")
 
     # bias points of one cycle before the first kick
     minus = tables["minus"]
@@ -1033,8 +1225,12 @@ def main():
           f"{BIAS_POINTS} points of o1a to o3b")
 
     # sensitivities of the frequency to the ring's bias nodes, and the ring's own noise
+    sensitivity_at = periodic_fit(phases, sensitivity, 6)
+    delays = node_delays(times, minus, cycle_start, cycle_end)
+    weights = [{node: float(sensitivity_at((phase - delays[node]) % 1.0)) for node in RING_NODES} for phase in bias_phases]
+    print("ring nodes lag o1a by " + ", ".join(f"{node} {delays[node]:.3f}" for node in RING_NODES[1:]) + " of a period")
     partial_text, partial_settle, partial_step = partials_deck(corner, bias, "partials")
-    run_decks(corner, [("partials", partial_text), ("frozen", frozen_deck(corner, bias, points))])
+    run_decks(corner, [("partials", partial_text), ("frozen", frozen_deck(corner, bias, points, weights))])
     held_frequency, partials = read_partials(corner, "partials", partial_settle, partial_step)
     if abs(held_frequency / frequency_lock - 1) > 0.03:
         raise BudgetError(f"the ring with its bias nodes held runs at {held_frequency / 1e9:.4f} GHz, "
@@ -1042,22 +1238,24 @@ def main():
     print(f"ring with vtb, vgp and vdd27 held: {held_frequency / 1e9:.4f} GHz; df/dvtb {partials['vtb'] / 1e9:.2f} GHz/V, "
           f"df/dvgp {partials['vgp'] / 1e9:.3f} GHz/V, df/dvdd27 {partials['vdd27'] / 1e9:.3f} GHz/V (run partials)")
 
-    white, flicker = [], []
-    noise_frequency = None
+    white, flicker, weighted_white = [], [], []
     for index in range(BIAS_POINTS):
         raw = read_raw(os.path.join(corner.folder, f"frozen_{index}.raw"))
         noise_frequency, groups = noise_devices(raw)
         white.append({}), flicker.append({})
         for device, density in groups.items():
             white[-1][device], flicker[-1][device] = white_and_flicker(noise_frequency, density)
+        raw = read_raw(os.path.join(corner.folder, f"weighted_{index}.raw"))
+        weighted_white.append(white_and_flicker(raw["frequency"].real, raw["onoise_spectrum"].real ** 2)[0])
     devices = sorted(set().union(*[row.keys() for row in white]))
     white_matrix = numpy.array([[row.get(device, 0.0) for row in white] for device in devices])
     flicker_matrix = numpy.array([[row.get(device, 0.0) for row in flicker] for device in devices])
-    bias_sensitivity = periodic_fit(phases, sensitivity, 6)(bias_phases)
+    bias_sensitivity = sensitivity_at(bias_phases)
 
     # bias and supply through the frequency
     logs = run_decks(corner, [("supply", supply_deck(corner, band, vc_lock, partials))])
     supply = measures(logs["supply"], ["tuning", "pushing", "op_vtb", "op_vgp"])
+    print(f"operating point of the whole oscillator: vtb {supply['op_vtb']:.4f} V, vgp {supply['op_vgp']:.4f} V")
     print(f"through vtb, vgp and vdd27 at the operating point: tuning {supply['tuning'] / 1e6:.1f} MHz/V against "
           f"{kvco / 1e6:.1f} from the sweep, supply pushing {supply['pushing'] / 1e9:.3f} GHz/V (run supply)")
     if not 0.5 < supply["tuning"] / kvco < 1.5:
@@ -1069,8 +1267,6 @@ def main():
     _, pump_off = noise_groups(read_raw(os.path.join(corner.folder, "pump_off.raw")), {"filter": ["xlpf"]})
 
     # the modulator and the loop
-    _, fraction, sequence = mash_sequence(WORD, MASH_SAMPLES)
-    accumulated = numpy.cumsum(sequence - fraction)
     spread = numpy.mean(numpy.abs(accumulated - accumulated.mean())) / target
     duty = (on_time + spread / 2) / (1 / F_REF)
     loop = {"icp": icp, "kvco": kvco, "n": WORD, "r": r, "c1": c1, "c2": c2, "delay": 0.5 / F_REF}
@@ -1088,7 +1284,10 @@ def main():
         return numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(density, 1e-300))))
 
     sources = {}
-    ring_white, ring_flicker = ring_phase_noise(grid, bias_sensitivity, white_matrix, flicker_matrix, len(RING_NODES))
+    apart_white, ring_flicker = ring_phase_noise(grid, bias_sensitivity, white_matrix, flicker_matrix, len(RING_NODES))
+    ring_white = numpy.mean(weighted_white) / (2 * math.pi * grid) ** 2
+    print(f"ring white noise with each device's currents into the six nodes summed: "
+          f"{10 * math.log10(ring_white[0] / apart_white[0]):+.2f} dB against the nodes taken apart")
     sources["ring, white"] = (grid, ring_white * shaping["oscillator"])
     sources["ring, flicker"] = (grid, ring_flicker * shaping["oscillator"])
     for group in list(SUPPLY_GROUPS) + ["other"]:
@@ -1102,6 +1301,10 @@ def main():
     mash_shaped = mash_density * transfers(mash_frequency, loop)["divider"]
     inside = (mash_frequency >= F_LOW / 2) & (mash_frequency <= F_HIGH)
     sources["modulator (MASH 1-1)"] = (mash_frequency[inside], mash_shaped[inside])
+    nonlinear_frequency, nonlinear_density = charge_spectrum(nonlinear_charge(coefficients, scale, errors), F_REF)
+    keep = (nonlinear_frequency >= F_LOW / 2) & (nonlinear_frequency <= F_HIGH)
+    sources["pump bend on the modulator"] = (nonlinear_frequency[keep],
+        nonlinear_density[keep] * transfers(nonlinear_frequency[keep], loop)["current"])
     closed = integrated_jitter(grid, mash_closed_form(grid, F_REF) * shaping["divider"], target)
 
     rows, total = source_table(sources, target)

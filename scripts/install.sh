@@ -3,16 +3,17 @@
 # package here provides (ngspice 45, OpenVAF, Yosys, OpenSTA, signoff) and the PDK are only checked.
 set -euo pipefail
 
-usage="usage: scripts/install.sh loop|model|logic|logic-power|test|ci"
+usage="usage: scripts/install.sh loop|model|budget|logic|logic-power|test|ci"
 [ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
 target=$1
 
 case "$target" in
     loop) tools="tclsh iverilog vvp gnuplot ngspice signoff" ;;
     model) tools="tclsh iverilog vvp ngspice openvaf signoff" ;;
+    budget) tools="tclsh python3 numpy gnuplot ngspice signoff" ;;
     logic) tools="tclsh iverilog vvp ngspice openvaf" ;;
     logic-power) tools="tclsh yosys sta" ;;
-    test|ci) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys sta signoff" ;;
+    test|ci) tools="tclsh tcltest make python3 numpy iverilog vvp ngspice openvaf yosys sta signoff" ;;
     *) echo "$usage" >&2; exit 2 ;;
 esac
 
@@ -24,6 +25,8 @@ package_of() {
         make) echo make ;;
         iverilog|vvp) echo iverilog ;;
         gnuplot) echo gnuplot-nox ;;
+        python3) echo python3 ;;
+        numpy) echo python3-numpy ;;
     esac
 }
 
@@ -32,6 +35,7 @@ crashed=""
 present() {
     local status=0
     case "$1" in
+        numpy) command -v python3 >/dev/null 2>&1 && { python3 -c 'import numpy' >/dev/null 2>&1 || status=$?; } || return 1 ;;
         tcltest) command -v tclsh >/dev/null 2>&1 && { echo 'package require tcltest' | tclsh >/dev/null 2>&1 || status=$?; } || return 1 ;;
         gnuplot) command -v gnuplot >/dev/null 2>&1 && { gnuplot -e 'set terminal png' >/dev/null 2>&1 || status=$?; } || return 1 ;;
         *) command -v "$1" >/dev/null 2>&1 || return 1 ;;

@@ -58,6 +58,11 @@ foreach suite [lsort [glob -nocomplain tests/*.test]] {
     }
 }
 
+# the noise budget's own math
+step "python3 -m unittest tests/budget_test.py" {
+    run python3 -m unittest tests/budget_test.py
+}
+
 # modulator bench in Icarus
 step "mash2 bench" {
     file mkdir build/rtl
