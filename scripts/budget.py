@@ -493,6 +493,7 @@ def drop_stepping_warnings(log):
             inside = False
             kept += [entry for entry in held if not entry.startswith("Warning: singular matrix")]
             kept.append(line)
+            held = []
         elif inside:
             held.append(line)
         else:

@@ -288,6 +288,17 @@ class Files(unittest.TestCase):
                 budget.measures(log, [name])
 
 
+class Logs(unittest.TestCase):
+    def test_stepping_warnings(self):
+        completed = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+                     "Note: Dynamic gmin stepping completed\n")
+        self.assertNotIn("singular", budget.drop_stepping_warnings(completed + completed))
+        failed = ("Note: Starting true gmin stepping\nWarning: singular matrix:  check node a\n"
+                  "Warning: True gmin stepping failed\n")
+        self.assertIn("singular", budget.drop_stepping_warnings(completed + failed))
+        self.assertIn("singular", budget.drop_stepping_warnings("Warning: singular matrix:  check node b\n" + completed))
+
+
 class Reference(unittest.TestCase):
     def test_assumed_reference(self):
         levels = budget.dbc(budget.reference_noise(numpy.array([1e4, 1e5, 1e7])))
