@@ -1037,7 +1037,7 @@ echo "@pushing $&gain"
 destroy all
 alter vsup ac = 0
 alter vvc ac = 1
-noise v(proxy) vvc dec 5 1e3 1e8 1
+noise v(proxy) vvc dec 20 1e3 1e8 1
 setplot noise1
 write supply_noise.raw
 echo @done

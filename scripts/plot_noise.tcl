@@ -39,26 +39,27 @@ catch {set commit [exec git -C $root rev-parse --short HEAD]}
 set corner [file tail $folder]
 
 set plots {}
-foreach name [lrange $names 1 end] column [lsearch -all $names *] {
+set column 1
+foreach name [lrange $names 1 end] {
+    incr column
     set label [string map {_ { }} $name]
-    set style [expr {$name eq "total" ? "lw 3 lc rgb 'black'" : "lw 1.5"}]
-    lappend plots "'$path' using 1:[expr {$column + 2}] with lines $style title '$label'"
+    set style [expr {$name eq "total" ? "lw 3 lc rgb 'black'" : "lw 1.5 dt [expr {$column > 9 ? 2 : 1}]"}]
+    lappend plots "'$path' using 1:$column with lines $style title '$label'"
 }
 set script [file join $folder plot_noise.gp]
 set handle [open $script w]
 puts $handle "set terminal png size 900,620
 set output '$output'
-set title 'Phase noise by source, W = 24.37, $corner, bench budget at $commit (estimate from simulated sensitivities and device noise, schematic)' font ',9'
+set title \"Phase noise by source, W = 24.37, $corner, bench budget at $commit\\nestimate from simulated sensitivities and device noise, schematic\" font ',10'
 set logscale x
 set format x '10^{%L}'
 set xrange \[1e4:5e7\]
-set yrange \[-180:-80\]
+set yrange \[-170:-50\]
 set xlabel 'offset (Hz)'
 set ylabel 'L(f) (dBc/Hz)'
 set grid
 set key outside right font ',9'
-plot [join $plots {, \\
-     }]"
+plot [join $plots {, }]"
 close $handle
 file mkdir [file dirname $output]
 exec gnuplot $script
