@@ -587,3 +587,31 @@ Logic
        word in the case's own table, the override takes a neighbour of the searched band that
        reaches the word, and the recount runs on tables scaled so that only the end band
        reaches the word.
+
+Noise budget
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The first kicked runs drove ``o1a`` beyond its swing, and the run with negative kicks
+       fell from 409 to 560 ps a period at its first kick.
+     - ngspice reads a pulse width of 0 as its default, the whole run, so each kick's current
+       stayed on.
+     - The kicks take a width of 1 fs between their 5 ps edges.
+   * - The ring with its bias nodes held found no operating point under any stepping, with a
+       NaN in the hbt self-heating.
+     - The supply and bias were at their levels from time zero.
+     - The held nodes rise from zero over 0.5 ns, and the transient starts the ring.
+   * - The budget estimates 93.4 ps at tt (commit 08467ed) against the specification's 15 ps.
+     - The bandgap's current reaches the ring's tails through the band DAC and the tail mirror
+       without a filter, and the frequency follows the tail current, so the bandgap's relative
+       current noise becomes relative frequency noise (87.1 ps). It peaks near 1.1 MHz, at the
+       loop's crossover. The band DAC's mirrors add 25.8 ps.
+     - Not fixed. A low-pass filter on the band DAC's input and a damped bandgap loop are the
+       first candidates. The DAC is static, but the V-to-I's tuning path through ``vtb`` must
+       keep its bandwidth for the loop.
