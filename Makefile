@@ -60,13 +60,18 @@ logic-power: logic-power-tools
 logic-power-tools:
 	@$(INSTALL) logic-power
 
-# the noise budget at tt; the bench writes the phase noise by source into its run folder
+# The noise budget at tt. signoff sim exits 1 when the rows miss, and the budget is still drawn
+# and printed then; a bench that gave no figure stops here.
 BUDGET_RUN = build/signoff/ortus.sim.budget/spec/budget/tt
 
 budget: budget-tools
-	signoff sim signoff/ortus.toml budget --corner tt
-	$(TCLSH) scripts/plot_noise.tcl $(BUDGET_RUN) doc/plots/phase_noise_tt.png
-	@sed -n '/^source /,/^total /p' $(BUDGET_RUN)/command.log
+	@signoff sim signoff/ortus.toml budget --corner tt; status=$$?; \
+	if ! grep -q '^jitter_ps = ' $(BUDGET_RUN)/command.log 2>/dev/null; then \
+		echo "make budget: bench budget gave no figure (see $(BUDGET_RUN)/command.log)" >&2; exit 1; fi; \
+	$(TCLSH) scripts/plot_noise.tcl $(BUDGET_RUN) doc/plots/phase_noise_tt.png || exit 1; \
+	sed -n '/^source /,/^total /p' $(BUDGET_RUN)/command.log; \
+	grep '^jitter_ps = ' $(BUDGET_RUN)/command.log; \
+	exit $$status
 
 budget-tools:
 	@$(INSTALL) budget

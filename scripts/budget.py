@@ -29,6 +29,7 @@ STEPS_JITTER = 200
 MASH_SAMPLES = 1 << 18
 MASH_SEGMENT = 1 << 14
 TRAIN_FROM = 4096
+PUSH_STEP = 0.02
 TRAIN_CYCLES = 48
 TRAIN_SETTLE = 6
 
@@ -847,14 +848,15 @@ KICK_START = "ikick xvco.xring.o1a xvco.xring.o1b pulse(0 0.2m 0.1n 20p 20p 100p
 SAVED = "v(op) v(on) v(xvco.vtb) v(xvco.vgp) v(vdd27)"
 
 
-def sweep_deck(corner, band, vcs, guess, name):
+def sweep_deck(corner, band, vcs, guess, name, supplies=None):
     step = 1 / (STEPS_FREQUENCY * 1.15 * guess)
     settle = 12 / (0.85 * guess)
     stop = settle + 9 / (0.85 * guess)
     text = oscillator_head(corner, band, vcs[0], f"oscillator at band {band}") + KICK_START
     text += ".options method=trap rshunt=1e12 noopiter klu\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     for index, vc in enumerate(vcs):
-        text += f"alter vvc dc = {vc:.6f}\ntran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+        supply = supplies[index] if supplies else 0.0
+        text += f"alter vvc dc = {vc:.6f}\nalter vsup dc = {supply:.6f}\ntran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
         text += f"let diff = v(op) - v(on)\nwrdata {name}_{index}.txt diff {SAVED}\ndestroy all\n"
     text += "echo @done\n.endc\n.end\n"
     return text, settle, step
@@ -977,12 +979,12 @@ option numdgt=12
     step = 1 / (STEPS_FREQUENCY * 1.15 * guess)
     settle = 12 / (0.85 * guess)
     stop = settle + 9 / (0.85 * guess)
-    for index, (source, value) in enumerate(PARTIAL_STEPS):
-        if source:
+    for index, (sources, value, _) in enumerate(PARTIAL_STEPS):
+        for source in sources:
             text += f"alter @{source}[pwl] = [ {ramp(bias[PARTIAL_NODES[source]] + value, True)} ]\n"
         text += f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\nlet diff = v(op) - v(on)\n"
         text += f"wrdata {name}_{index}.txt diff v(op)\ndestroy all\n"
-        if source:
+        for source in sources:
             text += f"alter @{source}[pwl] = [ {ramp(bias[PARTIAL_NODES[source]], True)} ]\n"
     text += "echo @done\n.endc\n.end\n"
     return text, settle, step
@@ -995,8 +997,11 @@ def ramp(level, bare=False):
     return points if bare else f"pwl({points})"
 
 
+# The loads' gate drive is vdd27 - vgp, and the supply step moves vgp with vdd27. Taken apart,
+# the two sensitivities nearly cancel, and a few % of error in either flipped the pushing's sign.
 PARTIAL_NODES = {"vtbf": "vtb", "vgpf": "vgp", "vring": "vdd27"}
-PARTIAL_STEPS = ((None, 0.0), ("vtbf", 0.5e-3), ("vgpf", 5e-3), ("vring", 10e-3))
+PARTIAL_STEPS = (((), 0.0, 0.0), (("vtbf",), 0.5e-3, 0.5e-3), (("vgpf",), -5e-3, 5e-3), (("vring", "vgpf"), 10e-3, 10e-3))
+PARTIAL_NAMES = ("vtb", "drive", "supply")
 
 
 def read_partials(corner, name, settle, step):
@@ -1008,14 +1013,14 @@ def read_partials(corner, name, settle, step):
             raise BudgetError(f"{name}_{index}: {1 / (step * frequency):.1f} steps a cycle")
         frequencies.append(frequency)
     partials = {}
-    for index, (source, value) in enumerate(PARTIAL_STEPS[1:], start=1):
-        partials[PARTIAL_NODES[source]] = (frequencies[index] - frequencies[0]) / value
+    for index, ((_, _, change), key) in enumerate(zip(PARTIAL_STEPS[1:], PARTIAL_NAMES), start=1):
+        partials[key] = (frequencies[index] - frequencies[0]) / change
     return frequencies[0], partials
 
 
 def supply_deck(corner, band, vc, partials):
     text = oscillator_head(corner, band, vc, f"oscillator bias and supply noise at band {band}, vc {vc:.4f} V")
-    text += f"""bproxy proxy 0 v = {partials['vtb']:.6e}*v(xvco.vtb) + {partials['vgp']:.6e}*v(xvco.vgp) + {partials['vdd27']:.6e}*v(vdd27)
+    text += f"""bproxy proxy 0 v = {partials['vtb']:.6e}*v(xvco.vtb) + {partials['drive']:.6e}*(v(vdd27) - v(xvco.vgp)) + {partials['supply']:.6e}*v(vdd27)
 .options rshunt=1e12 noopiter
 .control
 set filetype=ascii
@@ -1040,6 +1045,10 @@ alter vvc ac = 1
 noise v(proxy) vvc dec 20 1e3 1e8 1
 setplot noise1
 write supply_noise.raw
+destroy all
+noise v(vdd27) vvc dec 20 1e3 1e8 1
+setplot noise1
+write supply_vdd27.raw
 echo @done
 .endc
 .end
@@ -1165,12 +1174,16 @@ def main():
     print(f"filter: R {r:.1f} ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF (run filter, 10 kHz and 100 MHz)")
 
     # pump, detector and the kicked oscillator
+    push_text, push_settle, push_step = sweep_deck(corner, band, [vc_lock, vc_lock], target, "push", [0.0, PUSH_STEP])
     _, fraction, sequence = mash_sequence(WORD, MASH_SAMPLES)
     accumulated = numpy.cumsum(sequence - fraction)
     errors = (accumulated - accumulated.mean()) / target
     train_offsets = errors[TRAIN_FROM:TRAIN_FROM + TRAIN_CYCLES]
     logs = run_decks(corner, [("pump", pump_deck(corner, vc_lock)), ("detector", detector_deck(corner, vc_lock))])
-    run_decks(corner, [("train", train_deck(corner, vc_lock, train_offsets))])
+    run_decks(corner, [("train", train_deck(corner, vc_lock, train_offsets)), ("push", push_text)])
+    pushed = [read_point(corner, os.path.join(corner.folder, f"push_{index}.txt"), push_settle, push_step) for index in range(2)]
+    pushing = (pushed[1]["frequency"] - pushed[0]["frequency"]) / (pushed[1]["vdd27"] - pushed[0]["vdd27"])
+    print(f"supply pushing {pushing / 1e9:.3f} GHz/V with the oscillator's supply {1e3 * PUSH_STEP:.0f} mV up at the lock vc (run push)")
     offsets, charges = train_charges(read_table(os.path.join(corner.folder, "train.txt")), corner.vdd / 2, TRAIN_CYCLES)
     coefficients, scale = pump_curve(offsets[TRAIN_SETTLE:], charges[TRAIN_SETTLE:])
     fitted = numpy.polyval(coefficients, offsets[TRAIN_SETTLE:] / scale)
@@ -1237,7 +1250,8 @@ def main():
         raise BudgetError(f"the ring with its bias nodes held runs at {held_frequency / 1e9:.4f} GHz, "
                           f"not near {frequency_lock / 1e9:.4f}")
     print(f"ring with vtb, vgp and vdd27 held: {held_frequency / 1e9:.4f} GHz; df/dvtb {partials['vtb'] / 1e9:.2f} GHz/V, "
-          f"df/dvgp {partials['vgp'] / 1e9:.3f} GHz/V, df/dvdd27 {partials['vdd27'] / 1e9:.3f} GHz/V (run partials)")
+          f"df/d(vdd27 - vgp) {partials['drive'] / 1e9:.3f} GHz/V, df/dvdd27 with vdd27 - vgp held "
+          f"{partials['supply'] / 1e9:.3f} GHz/V (run partials)")
 
     white, flicker, weighted_white = [], [], []
     for index in range(BIAS_POINTS):
@@ -1258,11 +1272,17 @@ def main():
     supply = measures(logs["supply"], ["tuning", "pushing", "op_vtb", "op_vgp"])
     print(f"operating point of the whole oscillator: vtb {supply['op_vtb']:.4f} V, vgp {supply['op_vgp']:.4f} V")
     print(f"through vtb, vgp and vdd27 at the operating point: tuning {supply['tuning'] / 1e6:.1f} MHz/V against "
-          f"{kvco / 1e6:.1f} from the sweep, supply pushing {supply['pushing'] / 1e9:.3f} GHz/V (run supply)")
+          f"{kvco / 1e6:.1f} from the sweep, supply pushing {supply['pushing'] / 1e9:.3f} GHz/V against "
+          f"{pushing / 1e9:.3f} from run push (run supply)")
     if not 0.5 < supply["tuning"] / kvco < 1.5:
         raise BudgetError(f"the sensitivities give a tuning gain of {supply['tuning'] / 1e6:.1f} MHz/V, "
                           f"the sweep {kvco / 1e6:.1f}")
     supply_frequency, supply_groups = noise_groups(read_raw(os.path.join(corner.folder, "supply_noise.raw")), SUPPLY_GROUPS)
+    rail_frequency, rail_groups = noise_groups(read_raw(os.path.join(corner.folder, "supply_vdd27.raw")), {"regulator": ["xldo"]})
+
+    # The pushing is the small difference of the loads' drive and the replica's tracking of
+    # vdd27, so the regulator's noise on vdd27 takes the larger of the two pushings measured.
+    push_bound = max(abs(pushing), abs(supply["pushing"]))
 
     pump_frequency, pump_on = noise_groups(read_raw(os.path.join(corner.folder, "pump_on.raw")), {"filter": ["xlpf"]})
     _, pump_off = noise_groups(read_raw(os.path.join(corner.folder, "pump_off.raw")), {"filter": ["xlpf"]})
@@ -1292,8 +1312,12 @@ def main():
     sources["ring, white"] = (grid, ring_white * shaping["oscillator"])
     sources["ring, flicker"] = (grid, ring_flicker * shaping["oscillator"])
     for group in list(SUPPLY_GROUPS) + ["other"]:
+        if group == "regulator":
+            density = on_grid(rail_frequency, rail_groups["regulator"]) * push_bound ** 2
+        else:
+            density = on_grid(supply_frequency, supply_groups[group])
         label = {"v2i": "V-to-I", "other": "oscillator loads and bench"}.get(group, group)
-        sources[label] = (grid, on_grid(supply_frequency, supply_groups[group]) / grid ** 2 * shaping["oscillator"])
+        sources[label] = (grid, density / grid ** 2 * shaping["oscillator"])
     pump_density = duty * pump_on["other"] + (1 - duty) * pump_off["other"]
     sources["pump"] = (grid, on_grid(pump_frequency, pump_density) * shaping["current"])
     sources["filter resistor"] = (grid, on_grid(pump_frequency, pump_off["filter"]) * shaping["current"])
@@ -1329,7 +1353,7 @@ def main():
         print(f"{key}_ps = {jitter * 1e12:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"pushing_ghz_per_v = {supply['pushing'] / 1e9:.4f}")
+    print(f"pushing_ghz_per_v = {pushing / 1e9:.4f}")
     print(f"ring_1mhz_dbc = {dbc(free_ring):.2f}")
     print(f"jitter_ps = {total * 1e12:.4f}")
 
