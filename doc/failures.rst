@@ -607,11 +607,18 @@ Noise budget
        NaN in the hbt self-heating.
      - The supply and bias were at their levels from time zero.
      - The held nodes rise from zero over 0.5 ns, and the transient starts the ring.
-   * - The budget estimates 93.4 ps at tt (commit 08467ed) against the specification's 15 ps.
+   * - The budget estimates 85.96 ps at tt (commit 0b7dc35) against the specification's
+       15 ps.
      - The bandgap's current reaches the ring's tails through the band DAC and the tail mirror
        without a filter, and the frequency follows the tail current, so the bandgap's relative
-       current noise becomes relative frequency noise (87.1 ps). It peaks near 1.1 MHz, at the
-       loop's crossover. The band DAC's mirrors add 25.8 ps.
+       current noise becomes relative frequency noise (79.87 ps). It peaks near 1.1 MHz, at the
+       loop's crossover. The band DAC's mirrors add 24.17 ps.
+   * - The budget's probe gave a supply pushing of -0.45 GHz/V with sensitivities to ``vgp``
+       and ``vdd27`` taken apart, and a transient gave +0.20 GHz/V.
+     - The replica moves ``vgp`` with ``vdd27``, and the two sensitivities cancel to within a
+       few % of each.
+     - The sensitivity is taken to the loads' drive (``vdd27`` less ``vgp``), and the regulator's
+       noise goes through the larger of the probe's and the transient's pushing.
      - Not fixed. A low-pass filter on the band DAC's input and a damped bandgap loop are the
        first candidates. The DAC is static, but the V-to-I's tuning path through ``vtb`` must
        keep its bandwidth for the loop.

@@ -71,15 +71,21 @@ the square root of K, device by device, for each of the six nodes.
 Bias and supply
 ~~~~~~~~~~~~~~~
 
-The ring sees the rest of the oscillator only through ``vtb``, ``vgp`` and ``vdd27``. Four
-transients of the ring with its buffer and prescaler loads and those three nodes held give the
-frequency's sensitivity to each. Their weighted sum of the three node voltages is the output of
-one ``.noise`` of the whole oscillator at its operating point at the lock vc, so that the
-noise of every device of the bandgap, regulator, band DAC, V-to-I and replica reaches the
-frequency with the replica's and the regulator's own response included. The weights are a
-noiseless probe outside the circuit. The same sum gives the tuning gain, which is checked
-against the three transients (the bench fails beyond a ratio of 0.5 to 1.5), and the supply
-pushing.
+The ring sees the rest of the oscillator only through ``vtb``, its loads' gate drive
+(``vdd27`` less ``vgp``) and ``vdd27``. Four transients of the ring with its buffer and
+prescaler loads and those nodes held give the frequency's sensitivity to each. The drive is
+taken as one variable, because the replica moves ``vgp`` with ``vdd27`` and the two
+sensitivities taken apart nearly cancel. The weighted sum of the three is the output of one
+``.noise`` of the whole oscillator at its operating point at the lock vc, so that the noise of
+every device of the bandgap, band DAC, V-to-I and replica reaches the frequency with the
+replica's own response included. The weights are a noiseless probe outside the circuit. The
+same sum gives the tuning gain, which is checked against the three transients (the bench
+fails beyond a ratio of 0.5 to 1.5).
+
+The supply pushing is the small difference of the drive's and the replica's response to
+``vdd27``, and the probe's figure at the operating point differs from a transient with the
+oscillator's supply 20 mV up. The regulator's noise on ``vdd27``, from its own ``.noise``
+output, therefore goes through the larger of the two pushings.
 
 Pump, filter and the pump's bend
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -126,14 +132,15 @@ Assumptions
 Results
 -------
 
-The figures below are from the run of commit 08467ed, ``signoff sim signoff/ortus.toml budget
---corner tt``, on the schematic (323.0 CPU s in the bench). The loop it built had K_vco
-894.2 MHz/V at band 7 and vc 0.6506 V, Icp 103.02 uA, R 2624 ohm, C1 173.95 pF and C2 9.954 pF,
-which cross over at 1.494 MHz with 61.1 degrees of margin. The ring's sensitivity reads
-1.742e13 rad/C rms and 3.95e12 rad/C mean at 2.4446 GHz (the kicked runs at 200 steps a cycle),
-and the free-running ring alone gives -80.7 dBc/Hz at 1 MHz. The sensitivities give a tuning
-gain of 846.1 MHz/V against 894.2 MHz/V from the transients, and a supply pushing of
--0.446 GHz/V.
+The figures below are from the run of commit 0b7dc35 by ``make budget``
+(``signoff sim signoff/ortus.toml budget --corner tt``), on the schematic, with 340.2 CPU s in
+the bench. The loop it built had K_vco 894.2 MHz/V at band 7 and vc 0.6506 V, Icp 103.02 uA,
+R 2624 ohm, C1 173.95 pF and C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of
+margin. The ring's sensitivity reads 1.742e13 rad/C rms and 3.95e12 rad/C mean at 2.4446 GHz
+(the kicked runs at 200 steps a cycle), and the free-running ring alone gives -80.7 dBc/Hz at
+1 MHz. The probe gives a tuning gain of 800.9 MHz/V against 894.2 MHz/V from the transients,
+so the terms that reach the ring through ``vtb`` may read about 10 % low. The supply pushing
+reads +0.196 GHz/V in the transient and -0.009 GHz/V through the probe.
 
 .. list-table::
    :header-rows: 1
@@ -143,35 +150,35 @@ gain of 846.1 MHz/V against 894.2 MHz/V from the transients, and a supply pushin
      - Jitter (ps rms)
      - Share of the variance (%)
    * - bandgap
-     - 87.08
-     - 87.00
+     - 79.87
+     - 86.33
    * - band DAC
-     - 25.83
-     - 7.66
+     - 24.17
+     - 7.91
    * - replica
-     - 15.59
-     - 2.79
+     - 14.79
+     - 2.96
    * - ring, white
      - 10.09
-     - 1.17
+     - 1.38
    * - V-to-I
-     - 9.07
-     - 0.94
+     - 8.50
+     - 0.98
    * - modulator (MASH 1-1)
      - 4.97
-     - 0.28
-   * - regulator
-     - 2.60
-     - 0.08
+     - 0.33
    * - ring through vtb
-     - 1.80
+     - 1.69
      - 0.04
    * - ring, flicker
      - 1.52
      - 0.03
+   * - regulator
+     - 1.15
+     - 0.02
    * - pump
      - 1.13
-     - 0.01
+     - 0.02
    * - filter resistor
      - 0.39
      - 0.00
@@ -179,21 +186,21 @@ gain of 846.1 MHz/V against 894.2 MHz/V from the transients, and a supply pushin
      - 0.39
      - 0.00
    * - oscillator loads and bench
-     - 0.32
+     - 0.22
      - 0.00
    * - reference (assumed)
      - 0.08
      - 0.00
    * - total
-     - 93.36
+     - 85.96
      - 100
 
-The estimate misses the specification's 15 ps by a factor of six. The bandgap's output current
-reaches the ring's tails through the band DAC and the tail mirror without a filter, and the
-ring's frequency follows its tail current, so the bandgap's relative current noise becomes
-relative frequency noise. That noise peaks near 1.1 MHz, at the loop's crossover, where the
-loop does not suppress the oscillator's phase. The band DAC's own mirrors add the second term.
-The modulator's 4.97 ps matches the plan's 4.9 ps, and the white closed form gives the same
-4.973 ps.
+The estimate misses the specification's 15 ps by a factor of almost six. The bandgap's output
+current reaches the ring's tails through the band DAC and the tail mirror without a filter,
+and the ring's frequency follows its tail current, so the bandgap's relative current noise
+becomes relative frequency noise. That noise peaks near 1.1 MHz, at the loop's crossover,
+where the loop does not suppress the oscillator's phase. The band DAC's own mirrors add the
+second term. The modulator's 4.97 ps matches the plan's 4.9 ps, and the white closed form gives
+the same 4.973 ps.
 
 .. image:: plots/phase_noise_tt.png
