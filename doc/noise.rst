@@ -92,14 +92,13 @@ Pump, filter and the pump's bend
 
 The pump and filter run in ``.noise`` at the lock vc, with vc held and the pump biased from
 the bandgap, once with up and dn both on and once with both off. The noise with both on counts
-for the share of each reference cycle in which the pump conducts: the detector's on time at
-zero error, from a transient of detector, pump and filter, plus half the modulator's mean phase
-error, while one source alone is on. The filter resistor's noise is its short-circuit current
-at vc.
+for the detector's on time at zero error, from a transient of detector, pump and filter, and
+for half the modulator's mean phase error, in which one source alone conducts. The filter
+resistor's noise is its short-circuit current at vc.
 
-The pump's charge is not a straight line in the offset. 48 reference cycles of the modulator's
-own phase errors at 24.37 are driven through the transistor detector, pump and filter, and a
-cubic is fitted to the charge of each cycle against its offset. The quadratic and cubic part of
+The pump's charge is not a straight line in the offset. A train of 48 reference cycles of the
+modulator's own phase errors at 24.37 is driven through the transistor detector, pump and
+filter, and a cubic is fitted to the charge of each cycle against its offset. The quadratic and cubic part of
 that cubic, applied to 262,144 cycles of the modulator, gives a charge in each cycle whose
 spectrum enters as a current into vc.
 

@@ -455,10 +455,9 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|Timestep too
 
 
 def start_deck(corner, name, text):
-    for path in (f"{name}.log",):
-        full = os.path.join(corner.folder, path)
-        if os.path.exists(full):
-            os.remove(full)
+    log = os.path.join(corner.folder, f"{name}.log")
+    if os.path.exists(log):
+        os.remove(log)
     with open(os.path.join(corner.folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=corner.folder,
@@ -519,10 +518,6 @@ def run_decks(corner, decks):
         if errors:
             raise errors[0]
     return logs
-
-
-def run_deck(corner, name, text):
-    return run_decks(corner, [(name, text)])[name]
 
 
 def cpu_seconds():
