@@ -122,7 +122,8 @@ Assumptions
   different nodes is taken as uncorrelated. Its white noise is summed over the nodes with its
   correlation.
 * The pump's noise with both sources on counts only while the pump conducts. The bend of the
-  pump is static: its memory of earlier cycles, the fit's residual of 0.32 fC rms, is left out.
+  pump is static, and its memory of earlier cycles (the fit's residual of 0.32 fC rms) is left
+  out.
 * The sources are uncorrelated, and their variances add.
 * Left out: the device noise of the detector, the divider chain and the output buffer, and of
   the prescaler beyond its supply current. The modulator's term covers the divider's phase
