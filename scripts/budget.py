@@ -1121,6 +1121,11 @@ def lock_point(vcs, frequencies, target):
     return vc, target * slope
 
 
+def larger_pushing(first, second):
+    finite([first, second], "supply pushing")
+    return max(abs(first), abs(second))
+
+
 def source_table(sources, carrier):
     rows = []
     for name, (frequency, density) in sources.items():
@@ -1277,7 +1282,7 @@ def main():
 
     # The pushing is the small difference of the loads' drive and the replica's tracking of
     # vdd27, so the regulator's noise on vdd27 takes the larger of the two pushings measured.
-    push_bound = max(abs(pushing), abs(supply["pushing"]))
+    push_bound = larger_pushing(pushing, supply["pushing"])
 
     pump_frequency, pump_on = noise_groups(read_raw(os.path.join(corner.folder, "pump_on.raw")), {"filter": ["xlpf"]})
     _, pump_off = noise_groups(read_raw(os.path.join(corner.folder, "pump_off.raw")), {"filter": ["xlpf"]})

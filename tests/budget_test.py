@@ -288,6 +288,15 @@ class Files(unittest.TestCase):
                 budget.measures(log, [name])
 
 
+class Pushing(unittest.TestCase):
+    def test_larger_in_both_orders(self):
+        self.assertEqual(budget.larger_pushing(0.196e9, -0.009e9), 0.196e9)
+        self.assertEqual(budget.larger_pushing(-0.009e9, 0.196e9), 0.196e9)
+        self.assertEqual(budget.larger_pushing(0.1e9, -0.45e9), 0.45e9)
+        with self.assertRaises(budget.BudgetError):
+            budget.larger_pushing(float("nan"), 0.1e9)
+
+
 class Logs(unittest.TestCase):
     def test_stepping_warnings(self):
         completed = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
