@@ -607,7 +607,7 @@ Noise budget
        NaN in the hbt self-heating.
      - The supply and bias were at their levels from time zero.
      - The held nodes rise from zero over 0.5 ns, and the transient starts the ring.
-   * - The budget estimates 85.96 ps at tt (commit 0b7dc35) against the specification's
+   * - The budget estimates 85.96 ps at tt (commit baf265c) against the specification's
        15 ps.
      - The bandgap's current reaches the ring's tails through the band DAC and the tail mirror
        without a filter, and the frequency follows the tail current, so the bandgap's relative

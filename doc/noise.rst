@@ -132,8 +132,8 @@ Assumptions
 Results
 -------
 
-The figures below are from the run of commit 0b7dc35 by ``make budget``
-(``signoff sim signoff/ortus.toml budget --corner tt``), on the schematic, with 340.2 CPU s in
+The figures below are from the run of commit baf265c by ``make budget``
+(``signoff sim signoff/ortus.toml budget --corner tt``), on the schematic, with 359.1 CPU s in
 the bench. The loop it built had K_vco 894.2 MHz/V at band 7 and vc 0.6506 V, Icp 103.02 uA,
 R 2624 ohm, C1 173.95 pF and C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of
 margin. The ring's sensitivity reads 1.742e13 rad/C rms and 3.95e12 rad/C mean at 2.4446 GHz

@@ -1137,7 +1137,6 @@ def source_table(sources, carrier):
 def main():
     corner = Corner()
     start_cpu = cpu_seconds()
-    notes = []
     target = WORD * F_REF
     vc_low, vc_high, vc_mid = VC_MARGIN, corner.vdd - VC_MARGIN, corner.vdd / 2
     print(f"corner {corner.name}: noise budget at W = {WORD}, an estimate from simulated sensitivities and device noise (schematic)")
