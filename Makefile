@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools sweep-frac sweep-frac-tools budget datasheet datasheet-tools prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools sweep-frac sweep-frac-tools budget budget-tools datasheet datasheet-tools prescaler-layout clean
 
 all: rtl
 
@@ -74,7 +74,23 @@ logic-power: logic-power-tools
 logic-power-tools:
 	@$(INSTALL) logic-power
 
-budget prescaler-layout:
+# The noise budget at tt. signoff sim exits 1 when the rows miss, and the budget is still drawn
+# and printed then; a bench that gave no figure stops here.
+BUDGET_RUN = build/signoff/ortus.sim.budget/spec/budget/tt
+
+budget: budget-tools
+	@signoff sim signoff/ortus.toml budget --corner tt; status=$$?; \
+	if ! grep -q '^jitter_ps = ' $(BUDGET_RUN)/command.log 2>/dev/null; then \
+		echo "make budget: bench budget gave no figure (see $(BUDGET_RUN)/command.log)" >&2; exit 1; fi; \
+	$(TCLSH) scripts/plot_noise.tcl $(BUDGET_RUN) doc/plots/phase_noise_tt.png || exit 1; \
+	sed -n '/^source /,/^total /p' $(BUDGET_RUN)/command.log; \
+	grep '^jitter_ps = ' $(BUDGET_RUN)/command.log; \
+	exit $$status
+
+budget-tools:
+	@$(INSTALL) budget
+
+prescaler-layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 
