@@ -128,8 +128,11 @@ proc wide_range {frequency} {
 # oscillator's current, over eight cycles once the ring has settled. The tail mirror's 5 pF
 # rings for about ten cycles after the start, and at ff by up to 1 % for longer, so the
 # frequency is the mean of all eight cycles and the two halves need only agree within 1 %.
-# ranges gives each vc its slowest and fastest frequency.
-proc oscillator_band {band vcs ranges} {
+# ranges gives each vc its slowest and fastest frequency. At the point lag, vc then steps up
+# by lag_step, and the run goes on for lag_span to give the tuning's mean delay.
+set lag_step 0.05
+set lag_span 20e-9
+proc oscillator_band {band vcs ranges {lag {}}} {
     global vdd root
     set name [format osc_b%02d $band]
     set text [deck_head "oscillator at band $band" {sg13g2_buf_1}]
@@ -139,7 +142,8 @@ vsup12 vdd12 0 {vdd}
 vbench vbench 0 {vdd}
 [levels [dict create b3 [expr {($band >> 3) & 1}] b2 [expr {($band >> 2) & 1}] b1 [expr {($band >> 1) & 1}] b0 [expr {$band & 1}] ldo_en 1 step 0]]
 vs_vc s_vc 0 [lindex $vcs 0]
-xvc_source s_vc vc 0 rppd w=1u l=4u
+vs_lag s_lag s_vc pulse(0 0 1 40p 40p 1 2)
+xvc_source s_lag vc 0 rppd w=1u l=4u
 xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
 xldo vdd33 vdd12 0 vbg ldo_en vdd27 pg ldo
 vmeter vdd27 ring_supply 0
@@ -171,10 +175,20 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
             set step [expr {1.0 / (50 * $fine * $fastest)}]
             set settle [expr {max(2e-9, 10 / $slowest)}]
             set stop [expr {$settle + 8.5 / $slowest}]
-            dict set plan $index [list $step $settle]
-            append text "echo @point $index\nalter vs_vc dc = [lindex $vcs $index]\ntran $step $stop 0 $step\n"
+            set moved {}
+            append text "echo @point $index\nalter vs_vc dc = [lindex $vcs $index]\n"
+            if {$index eq $lag} {
+                set moved $stop
+                append text "alter @vs_lag\[pulse\] = \[ 0 $::lag_step $moved 4e-11 4e-11 1 2 \]\n"
+                set stop [expr {$stop + $::lag_span}]
+            }
+            dict set plan $index [list $step $settle $moved]
+            append text "tran $step $stop 0 $step\n"
             append text [wrdata ${name}_$index {v(out) i(vmeter)}]
             append text "destroy all\n"
+            if {$index eq $lag} {
+                append text "alter @vs_lag\[pulse\] = \[ 0 0 1 4e-11 4e-11 1 2 \]\n"
+            }
         }
         append text "echo @point end\n.endc\n.end\n"
         set deck [expr {$fine == [lindex $finer 0] ? $name : "${name}_x[string map {. p} $fine]"}]
@@ -198,12 +212,12 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
 
     set result {}
     foreach vc $vcs index [lsearch -all $vcs *] {
-        lassign [dict get $plan $index] step settle
+        lassign [dict get $plan $index] step settle moved
         set table [waveform::read_table [file join $::folder ${name}_$index.txt]]
         set times [waveform::column $table time]
         set out [waveform::column $table v(out)]
-        set edges [waveform::crossings $times $out [expr {$vdd / 2}] rise]
-        set edges [lmap edge $edges {expr {$edge > $settle ? $edge : [continue]}}]
+        set all_edges [waveform::crossings $times $out [expr {$vdd / 2}] rise]
+        set edges [lmap edge $all_edges {expr {$edge > $settle && ($moved eq {} || $edge < $moved) ? $edge : [continue]}}]
         if {[llength $edges] < 9} {
             error "oscillator band $band vc $vc: [llength $edges] output edges after [format %.1f [expr {$settle * 1e9}]] ns, 9 needed"
         }
@@ -218,9 +232,17 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
         set cycles [waveform::cycles $times $out [expr {$vdd / 2}] $e0]
         set duty [expr {[tcl::mathop::+ {*}[lmap cycle [lrange $cycles 0 7] {dict get $cycle high}]] / ($e8 - $e0)}]
         set current [waveform::window_mean $times [waveform::column $table i(vmeter)] $e0 $e8]
-        lappend result [dict create vc $vc frequency $frequency duty $duty current $current]
+        set point [dict create vc $vc frequency $frequency duty $duty current $current]
         puts [format "oscillator band %2d vc %.3f V: %.4f GHz, duty %.3f, %.2f mA" $band $vc \
             [expr {$frequency / 1e9}] $duty [expr {$current * 1e3}]]
+        if {$moved ne {}} {
+            set after [lmap edge $all_edges {expr {$edge > $settle ? $edge : [continue]}}]
+            lassign [fit::step_delay $after $moved [expr {$moved + $::lag_span - 4e-9}]] before later delay
+            puts [format "oscillator band %2d vc %.3f V stepped by %.0f mV: %.4f to %.4f GHz, mean delay %.2f ns" \
+                $band $vc [expr {$::lag_step * 1e3}] [expr {$before / 1e9}] [expr {$later / 1e9}] [expr {$delay * 1e9}]]
+            dict set point delay $delay
+        }
+        lappend result $point
     }
     return $result
 }
@@ -436,6 +458,10 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
     # Each hold level is where the held pump's current into vc crosses zero, because the
     # switches into the string make the current far from linear in vc.
     append text "alter vs_dn dc = 0\nalter vs_dnb dc = $vdd\n"
+
+    # output capacitance of the idle pump, which the filter's own run leaves out
+    append text "alter @vforce\[acmag\] = 0\nalter @vvc\[acmag\] = 1\n"
+    append text "ac lin 1 1e8 1e8\nlet re = real(i(vvc))\nlet im = imag(i(vvc))\necho \"@pump output \$&re \$&im\"\ndestroy all\n"
     foreach {hold bits} {low {0 1} mid {1 0} high {1 1}} {
         append text "alter vs_hold1 dc = [expr {[lindex $bits 0] ? $vdd : 0}]\nalter vs_hold0 dc = [expr {[lindex $bits 1] ? $vdd : 0}]\n"
         append text "dc vvc [expr {0.15 * $vdd}] [expr {0.85 * $vdd + 0.001}] 0.005\n[wrdata pump_hold_$hold {i(vvc)}]destroy all\n"
@@ -490,7 +516,7 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
     set middle [lindex $servo 6]
     dict set result servo [lmap current $servo {expr {$middle - $current}}]
     dict set result dummy_offset [expr {$idle_mid - $vdd / 2}]
-    foreach name {servo dummy} {
+    foreach name {servo dummy output} {
         if {![regexp -line "^\\s*@pump $name (\\S+) (\\S+)\\s*\$" $log -> re im]} {
             error "pump: no $name response in the log"
         }
@@ -499,25 +525,29 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
     }
     dict set result servo_tau [charge::lag_tau -1 {*}$servo 1e8 3]
     dict set result dummy_c [charge::capacitance {*}$dummy 1e8]
+    dict set result output_c [charge::capacitance {*}$output 1e8]
 
     puts [format "pump: up %s uA, dn %s uA at vdd/2; hold %.4f %.4f %.4f V through %.0f %.0f %.0f ohm" \
         [join [lmap code {0 1 2 3} {format %.1f [expr {[dict get $result up $code] * 1e6}]}] /] \
         [join [lmap code {0 1 2 3} {format %.1f [expr {[dict get $result dn $code] * 1e6}]}] /] \
         [dict get $result level_low] [dict get $result level_mid] [dict get $result level_high] \
         [dict get $result resistance_low] [dict get $result resistance_mid] [dict get $result resistance_high]]
-    puts [format "pump: dummy %.2f pF, idle %.1f mV from vc; servo %s uA at %.0f mV steps, three poles of %.0f ps" \
-        [expr {[dict get $result dummy_c] * 1e12}] [expr {[dict get $result dummy_offset] * 1e3}] \
+    puts [format "pump: output %.3f pF, dummy %.2f pF, idle %.1f mV from vc; servo %s uA at %.0f mV steps, three poles of %.0f ps" \
+        [expr {[dict get $result output_c] * 1e12}] [expr {[dict get $result dummy_c] * 1e12}] [expr {[dict get $result dummy_offset] * 1e3}] \
         [join [lmap current [dict get $result servo] {format %.1f [expr {$current * 1e6}]}] /] \
         [expr {$servo_step * 1e3}] [expr {[dict get $result servo_tau] * 1e12}]]
     return $result
 }
 
 # Trains of reference and feedback edges through the detector, pump and filter, each offset
-# after a few cycles of the modulator's alternating history, with the dummy node free
-set train_offsets {-1.5e-9 -1e-9 -0.5e-9 -0.2e-9 0.2e-9 0.5e-9 1e-9 1.5e-9}
+# after a few cycles of the modulator's alternating history, with the dummy node free. The
+# offsets reach the 3.5 ns that a loop started 3 ns off sees in either sign. The train at the
+# word 24.37 takes them all, those at 20.0 and 28.0 the ends and 1 ns.
+set train_offsets {-3.5e-9 -2.5e-9 -1.5e-9 -1e-9 -0.5e-9 -0.2e-9 0.2e-9 0.5e-9 1e-9 1.5e-9 2.5e-9 3.5e-9}
+set train_side_offsets {-3.5e-9 -1e-9 1e-9 3.5e-9}
 set train_history 2
 set train_swing 0.4e-9
-set train_first 3e-9
+set train_first 5e-9
 
 # a clock of 40 ps edges, high for half a period from each edge
 proc train_pwl {edges} {
@@ -531,16 +561,16 @@ proc train_pwl {edges} {
     return "pwl([join [lmap point $points {expr {[string is double $point] ? [format %.6g $point] : $point}}]])"
 }
 
-# Transistor train: charge per cycle as {nominal offset charge}, and the measured edges. The
-# step is bounded at 100 ps, since the edges bound it anyway where the pump switches. Against
-# a 15 ps bound, pump_model_pct and pump_linearity_pct then differed by at most 0.10 points at
-# tt and ss, where the 25 ps bound gave up to 0.16, and the run took a third less cpu.
-proc pump_train_transistors {} {
-    global vdd f_ref train_offsets train_history train_swing train_first
+# Transistor train at vc: charge per cycle as {nominal offset charge}, and the measured edges.
+# The step is bounded at 100 ps, since the edges bound it anyway where the pump switches.
+# Against a 15 ps bound, pump_model_pct and pump_linearity_pct then differed by at most 0.10
+# points at tt and ss, where the 25 ps bound gave up to 0.16, and the run took a third less cpu.
+proc pump_train_transistors {label vc offsets} {
+    global vdd f_ref train_history train_swing train_first
     set period [expr {1 / $f_ref}]
-    set plan [charge::train $train_offsets $train_history $train_swing $period $train_first]
-    set stop [expr {[lindex $plan end 0] + 0.8 * $period}]
-    set text [deck_head "pump train" {sg13g2_buf_1 sg13g2_buf_2}]
+    set plan [charge::train $offsets $train_history $train_swing $period $train_first]
+    set stop [expr {[lindex $plan end 0] + 0.7 * $period}]
+    set text [deck_head "pump train at vc $vc" {sg13g2_buf_1 sg13g2_buf_2}]
     append text "vsup33 vdd33 0 {vdd33}
 vsup12 vdd12 0 {vdd}
 vbench vbench 0 {vdd}
@@ -564,30 +594,29 @@ cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
 * vc is set through 1 Mohm, which moves the charge of a cycle by under 0.1 fC
-vset set 0 {vdd/2}
+vset set 0 [format %.4f $vc]
 xrset vc set 0 rhigh w=0.5u l=368u
 .options method=trap reltol=1e-4 rshunt=1e12 noopiter
 .control
 tran 10p [format %.6g $stop] 0 100p
-[wrdata pump_train {v(ref) v(fb) i(vcharge) v(vc) v(xcp.vdum)}].endc
+[wrdata pump_train_$label {v(ref) v(fb) i(vcharge) v(vc) v(xcp.vdum)}].endc
 .end
 "
-    set table [run_deck pump_train $text]
-    return [concat [train_charges $table $plan] [list $plan]]
+    set table [run_deck pump_train_$label $text]
+    return [concat [train_charges $table $plan $vc] [list $plan]]
 }
 
-# A train that left mid range would be read at another current.
-proc drift_check {table run} {
-    global vdd
+# A train that left its vc would be read at another current.
+proc drift_check {table run vc} {
     foreach value [waveform::column $table v(vc)] {
-        if {abs($value - $vdd / 2) > 0.05} {
-            error "pump train ($run): vc reached [format %.3f $value] V, more than 50 mV from vdd/2"
+        if {abs($value - $vc) > 0.05} {
+            error "pump train ($run): vc reached [format %.3f $value] V, more than 50 mV from [format %.3f $vc] V"
         }
     }
 }
 
 # charge of each measured cycle of a train run, as {nominal offset charge}
-proc train_charges {table plan} {
+proc train_charges {table plan vc} {
     global vdd f_ref
     set times [waveform::column $table time]
     set level [expr {$vdd / 2}]
@@ -596,7 +625,7 @@ proc train_charges {table plan} {
     if {[llength $ref_edges] != [llength $plan] || [llength $fb_edges] != [llength $plan]} {
         error "pump train: [llength $ref_edges] reference and [llength $fb_edges] feedback edges, [llength $plan] each expected"
     }
-    drift_check $table transistors
+    drift_check $table transistors $vc
     set cycles [charge::cycles $times [waveform::column $table i(vcharge)] $ref_edges $fb_edges [expr {1 / $f_ref}]]
     set points {}
     foreach cycle $cycles step $plan {
@@ -615,7 +644,7 @@ proc train_charges {table plan} {
 # The same train through the model's detector, pump and filter, its edges placed where the
 # transistor run measured them: ref_d 2 ps after the ref crossing and fb_d 10 ps before the
 # fb crossing, as the model's divider and reference give them.
-proc pump_train_model {parameters ref_edges fb_edges plan} {
+proc pump_train_model {parameters ref_edges fb_edges plan vc} {
     global folder root f_ref
     set period [expr {1 / $f_ref}]
     set events {}
@@ -632,7 +661,7 @@ proc pump_train_model {parameters ref_edges fb_edges plan} {
     }
     spicerun::write_file [file join $folder pump_train_model_stimulus.txt] "[join $lines \n]\n"
 
-    set stop [expr {[lindex $ref_edges end] + 0.8 * $period}]
+    set stop [expr {[lindex $ref_edges end] + 0.7 * $period}]
     set text "* model pump train\n"
     dict for {key value} $parameters {
         append text ".param $key=[model::number $value]\n"
@@ -653,7 +682,7 @@ vhold0 hold0 0 0
 xpump up dn icp1 icp0 hold1 hold0 pump pump
 vcharge pump vc 0
 xfilter vc zero filter
-vset set 0 {vdd/2}
+vset set 0 [format %.4f $vc]
 rset vc set 1meg
 .options method=trap
 .control
@@ -662,7 +691,7 @@ tran 5p [format %.6g $stop] 0 10p
 .end
 "
     set table [run_deck pump_train_model $text]
-    drift_check $table model
+    drift_check $table model $vc
     set cycles [charge::cycles [waveform::column $table time] [waveform::column $table i(vcharge)] \
         $ref_edges $fb_edges $period]
     set points {}
@@ -674,13 +703,34 @@ tran 5p [format %.6g $stop] 0 10p
     return $points
 }
 
-# The servo's lag is fitted on the trains: its three poles take the time constant at which
-# the model gives the transistors' charge at the longest dn-alone time. The small-signal
-# lag at 100 MHz was about twice as long at tt, and gave half the added charge there.
-proc pump_train {parameters} {
-    global folder corner_name train_offsets
-    lassign [pump_train_transistors] transistors ref_edges fb_edges plan
-    set longest [lindex [lsort -real $train_offsets] 0]
+# vc where each word locks on the model's band table, as {label vc offsets}, the word 24.37
+# first with every offset
+proc train_points {parameters table} {
+    global train_offsets train_side_offsets
+    set trains {}
+    foreach target {24.37 20.0 28.0} {
+        set vc [dict get [loop_at $parameters $table $target 1] vc]
+        set offsets [expr {$target == 24.37 ? $train_offsets : $train_side_offsets}]
+        lappend trains [list [format w%s [string map {. p} $target]] $vc $offsets]
+    }
+    return $trains
+}
+
+# The servo's lag is fitted on the first train: its three poles take the time constant at
+# which the model gives the transistors' charge at the longest dn-alone time. The
+# small-signal lag at 100 MHz was about twice as long at tt, and gave half the added charge
+# there. pump_model_pct is the largest difference over every train, and pump_linearity_pct
+# the first train's distance from its line within 1.5 ns, where the modulator's offsets lie.
+proc pump_train {parameters trains} {
+    global folder corner_name
+    set runs {}
+    foreach train $trains {
+        lassign $train label vc offsets
+        lappend runs [list $label $vc {*}[pump_train_transistors $label $vc $offsets]]
+    }
+    lassign [lindex $runs 0] label vc transistors ref_edges fb_edges plan
+    set offsets [lindex $trains 0 2]
+    set longest [lindex [lsort -real $offsets] 0]
     set target [lindex [charge::at $transistors $longest] 2]
     set guess [dict get $parameters cp_servo_tau]
 
@@ -693,36 +743,49 @@ proc pump_train {parameters} {
         }
     }
     set head [list [lrange $ref_edges 0 $last] [lrange $fb_edges 0 $last] [lrange $plan 0 $last]]
-    set tau [charge::solve [list pump_train_charge $parameters {*}$head $longest] \
+    set tau [charge::solve [list pump_train_charge $parameters {*}$head $vc $longest] \
         [expr {$guess / 10}] [expr {$guess * 3}] $target 1.03]
     dict set parameters cp_servo_tau $tau
-    puts [format "pump train: servo poles of %.0f ps give the transistors' charge at %+.1f ns (%.0f ps at 100 MHz)" \
-        [expr {$tau * 1e12}] [expr {$longest * 1e9}] [expr {$guess * 1e12}]]
-    set model [pump_train_model $parameters $ref_edges $fb_edges $plan]
+    puts [format "pump train: servo poles of %.0f ps give the transistors' charge at %+.1f ns and vc %.3f V (%.0f ps at 100 MHz)" \
+        [expr {$tau * 1e12}] [expr {$longest * 1e9}] $vc [expr {$guess * 1e12}]]
 
-    set lines [list "# written by benches/model.tcl (bench $::bench) at corner $corner_name: charge per reference cycle, transistors (schematic) and model" \
-        "nominal_ns offset_ns transistors_fc model_fc"]
-    foreach point $transistors other $model {
-        lassign $point nominal offset charge
-        lappend lines [format "%.2f %.4f %.3f %.3f" [expr {$nominal * 1e9}] [expr {$offset * 1e9}] \
-            [expr {$charge * 1e15}] [expr {[lindex $other 2] * 1e15}]]
-        puts [format "pump train at %+.1f ns (fb - ref %+.1f ps): transistors %+.2f fC, model %+.2f fC" \
-            [expr {$nominal * 1e9}] [expr {$offset * 1e12}] [expr {$charge * 1e15}] [expr {[lindex $other 2] * 1e15}]]
+    set worst {}
+    foreach run $runs {
+        lassign $run label vc transistors ref_edges fb_edges plan
+        set model [pump_train_model $parameters $ref_edges $fb_edges $plan $vc]
+        set lines [list "# written by benches/model.tcl (bench $::bench) at corner $corner_name: charge per reference cycle at vc [format %.4f $vc] V, transistors (schematic) and model" \
+            "nominal_ns offset_ns transistors_fc model_fc"]
+        foreach point $transistors other $model {
+            lassign $point nominal offset charge
+            lappend lines [format "%.2f %.4f %.3f %.3f" [expr {$nominal * 1e9}] [expr {$offset * 1e9}] \
+                [expr {$charge * 1e15}] [expr {[lindex $other 2] * 1e15}]]
+            puts [format "pump train %s at vc %.3f V, %+.1f ns (fb - ref %+.1f ps): transistors %+.2f fC, model %+.2f fC" \
+                $label $vc [expr {$nominal * 1e9}] [expr {$offset * 1e12}] [expr {$charge * 1e15}] [expr {[lindex $other 2] * 1e15}]]
+        }
+        set name [expr {$run eq [lindex $runs 0] ? "pump_charge" : "pump_charge_$label"}]
+        spicerun::write_file [file join $folder $name.txt] "[join $lines \n]\n"
+        lassign [charge::difference $transistors $model] at difference
+        puts [format "pump train %s: largest difference %.2f %% at %+.1f ns" $label $difference [expr {$at * 1e9}]]
+        if {$worst eq {} || $difference > [lindex $worst 0]} {
+            set worst [list $difference $label $at]
+        }
+        if {$run eq [lindex $runs 0]} {
+            set near [lmap point $transistors {expr {abs([lindex $point 0]) <= 1.5e-9 + 1e-13 ? $point : [continue]}}]
+            set model_near [lmap point $model {expr {abs([lindex $point 0]) <= 1.5e-9 + 1e-13 ? $point : [continue]}}]
+            lassign [charge::linearity $near] linearity_at linearity
+            lassign [charge::linearity $model_near] model_at model_linearity
+        }
     }
-    spicerun::write_file [file join $folder pump_charge.txt] "[join $lines \n]\n"
-    lassign [charge::difference $transistors $model] at difference
-    lassign [charge::linearity $transistors] worst linearity
-    lassign [charge::linearity $model] model_worst model_linearity
-    puts [format "pump train: largest difference at %+.1f ns; transistors' linearity worst at %+.1f ns, the model's %.2f %% at %+.1f ns" \
-        [expr {$at * 1e9}] [expr {$worst * 1e9}] $model_linearity [expr {$model_worst * 1e9}]]
-    puts [format "pump_model_pct = %.2f" $difference]
+    puts [format "pump train: largest difference in train %s at %+.1f ns; transistors' linearity within 1.5 ns worst at %+.1f ns, the model's %.2f %% at %+.1f ns" \
+        [lindex $worst 1] [expr {[lindex $worst 2] * 1e9}] [expr {$linearity_at * 1e9}] $model_linearity [expr {$model_at * 1e9}]]
+    puts [format "pump_model_pct = %.2f" [lindex $worst 0]]
     puts [format "pump_linearity_pct = %.2f" $linearity]
     return $tau
 }
 
-proc pump_train_charge {parameters ref_edges fb_edges plan nominal tau} {
+proc pump_train_charge {parameters ref_edges fb_edges plan vc nominal tau} {
     dict set parameters cp_servo_tau $tau
-    return [lindex [charge::at [pump_train_model $parameters $ref_edges $fb_edges $plan] $nominal] 2]
+    return [lindex [charge::at [pump_train_model $parameters $ref_edges $fb_edges $plan $vc] $nominal] 2]
 }
 
 # filter admittance at 10 kHz and 100 MHz, about vdd/2
@@ -840,7 +903,7 @@ proc loop_at {parameters table word code} {
     set current [expr {([pump_at $parameters up $code $vc] + [pump_at $parameters dn $code $vc]) / 2}]
     return [dict create band $band vc $vc icp $current kvco $gain n $word \
         r [dict get $parameters lpf_r] c1 [dict get $parameters lpf_c1] c2 [dict get $parameters lpf_c2] \
-        delay [expr {0.5 / $f_ref}]]
+        delay [expr {0.5 / $f_ref + 2 * [dict get $parameters osc_lag]}]]
 }
 
 # blocks that both benches measure, and their part of the parameter set
@@ -888,7 +951,7 @@ proc common_parameters {} {
     lappend names cp_hold_r cp_hold_r_low cp_hold_r_high
     dict set parameters cp_servo_step $::servo_step
     lappend names cp_servo_step
-    foreach {name key} {cp_dum_c dummy_c cp_dum_offset dummy_offset} {
+    foreach {name key} {cp_dum_c dummy_c cp_dum_offset dummy_offset cp_out_c output_c} {
         dict set parameters $name [dict get $pump $key]
         lappend names $name
     }
@@ -907,10 +970,15 @@ proc common_parameters {} {
     lappend groups "loop filter at 10 kHz and 100 MHz, run filter" {lpf_r lpf_c1 lpf_c2}
     cpu_note filter $before
 
-    set before [model::cpu_seconds]
     dict set parameters cp_servo_tau [dict get $pump servo_tau]
-    dict set parameters cp_servo_tau [pump_train $parameters]
-    lappend groups "servo lag of the pump model on trains of edges through pfd, cp and lpf, runs pump_train and pump_train_model" {cp_servo_tau}
+    return [list $parameters $groups]
+}
+
+# servo lag fitted on the trains at each {label vc offsets}, into parameters and groups
+proc train_parameters {parameters groups trains} {
+    set before [model::cpu_seconds]
+    dict set parameters cp_servo_tau [pump_train $parameters $trains]
+    lappend groups "servo lag of the pump model on trains of edges through pfd, cp and lpf at vc [join [lmap train $trains {format %.3f [lindex $train 1]}] {, }] V, runs [join [lmap train $trains {string cat pump_train_ [lindex $train 0]}] {, }] and pump_train_model" {cp_servo_tau}
     cpu_note "pump trains" $before
     return [list $parameters $groups]
 }
@@ -925,19 +993,25 @@ proc oscillator_parameters {bands {guesses {}}} {
     set duties {}
     set currents {}
     set runs {}
+    set lag_band [lindex $bands [expr {[llength $bands] / 2}]]
+    set delay {}
     foreach band $bands {
         set before [model::cpu_seconds]
         set vcs [list $vc_low $vc_mid $vc_high]
+        set lag [expr {$band == $lag_band ? 1 : {}}]
         if {$guesses eq {}} {
-            set result [oscillator_band $band $vcs [frequency_guess $band $vcs $measured]]
-        } elseif {[catch {oscillator_band $band $vcs [lmap guess $guesses {near_range $guess}]} result options]} {
+            set result [oscillator_band $band $vcs [frequency_guess $band $vcs $measured] $lag]
+        } elseif {[catch {oscillator_band $band $vcs [lmap guess $guesses {near_range $guess}] $lag} result options]} {
             if {![regexp {steps a cycle at|output edges after} $result]} {
                 return -options $options $result
             }
             puts "oscillator band $band: the guessed frequencies missed ($result), so the band runs again over a wider range"
-            set result [oscillator_band $band $vcs [lmap guess $guesses {wide_range $guess}]]
+            set result [oscillator_band $band $vcs [lmap guess $guesses {wide_range $guess}] $lag]
         }
         foreach point $result {
+            if {[dict exists $point delay]} {
+                set delay [dict get $point delay]
+            }
             dict lappend points $band [dict get $point vc] [dict get $point frequency]
             lappend duties [expr {[dict get $point frequency] / 1e9 - 2.5}] [dict get $point duty]
             lappend currents [dict get $point current]
@@ -959,8 +1033,13 @@ proc oscillator_parameters {bands {guesses {}}} {
     dict set parameters osc_duty $duty
     dict set parameters osc_duty_slope $slope
     dict set parameters osc_idd [expr {[tcl::mathop::+ {*}$currents] / [llength $currents]}]
-    lappend names osc_duty osc_duty_slope osc_idd
-    set comment "oscillator with regulator, bandgap, buffer and prescaler, runs [join $runs {, }]"
+    if {$delay eq {} || $delay <= 0} {
+        error "oscillator: no positive mean delay from the step in band $lag_band"
+    }
+    dict set parameters osc_lag [expr {$delay / 2}]
+    puts [format "oscillator: tuning as two poles of %.2f ns, from band %d" [expr {$delay / 2 * 1e9}] $lag_band]
+    lappend names osc_duty osc_duty_slope osc_idd osc_lag
+    set comment "oscillator with regulator, bandgap, buffer and prescaler, runs [join $runs {, }]; the tuning lag from a [format %.0f [expr {$::lag_step * 1e3}]] mV step of vc in band $lag_band"
     if {[llength $bands] > 1} {
         append comment "; the bands between are interpolated"
     }
@@ -1112,6 +1191,7 @@ proc loop_runs {parameters groups} {
     set start [tloop::start $corner $word]
     cpu_note "transistor start (tloop::start)" $before
     set band [dict get $start band]
+    lassign [train_parameters $parameters $groups [list [list start [dict get $start vc] $::train_offsets]]] parameters groups
 
     # the band's frequency at each vc from the start's gain, taken as relative tuning
     set frequency [expr {$word * $f_ref}]
@@ -1257,6 +1337,8 @@ proc main {} {
             {ldo_delay ldo_ramp ldo_vout ldo_pg_level}
         cpu_note regulator $before
 
+        lassign [train_parameters $parameters $groups [train_points $parameters $table]] parameters groups
+
         model::write_parameters [file join $folder model.txt] $parameters \
             [concat [list "supplies of corner $corner_name" {vdd vdd33}] $groups] \
             "written by benches/model.tcl (bench model) at corner $corner_name, fitted to schematic runs"
@@ -1280,7 +1362,7 @@ proc main {} {
             }
         }
         lassign [waveform::smallest $margins] worst_case worst_margin
-        puts "smallest margin at $worst_case, with the detector's sampling delay of half a reference period"
+        puts "smallest margin at $worst_case, with the detector's sampling delay of half a reference period and the tuning lag"
         puts [format "pm_deg = %.2f" $worst_margin]
         puts [format "bw_mhz = %.4f" [expr {$bandwidth / 1e6}]]
 

@@ -10,12 +10,12 @@ namespace eval ::model {
     # every name a parameter set must hold; a band of the table may be left out whole
     variable required {
         vdd vdd33
-        osc_vc_low osc_vc_mid osc_vc_high osc_duty osc_duty_slope osc_idd
+        osc_vc_low osc_vc_mid osc_vc_high osc_duty osc_duty_slope osc_idd osc_lag
         div_fdiv_delay div_wclk_delay
         pfd_up_delay pfd_dn_delay pfd_up_end pfd_dn_end pfd_set_skew
         cp_up_0 cp_up_1 cp_up_2 cp_up_3 cp_dn_0 cp_dn_1 cp_dn_2 cp_dn_3
         cp_hold_low cp_hold_mid cp_hold_high cp_hold_r cp_hold_r_low cp_hold_r_high
-        cp_dum_c cp_dum_offset cp_servo_step cp_servo_tau
+        cp_dum_c cp_dum_offset cp_servo_step cp_servo_tau cp_out_c
         lpf_r lpf_c1 lpf_c2
         ldo_delay ldo_ramp ldo_vout ldo_pg_level
     }
@@ -94,6 +94,13 @@ proc ::model::read_parameters {path} {
         }
         foreach name {cp_hold_r_low cp_hold_r_high} {
             dict set parameters $name [dict get $parameters cp_hold_r]
+        }
+    }
+    # Sets written before the oscillator had its tuning lag and the pump its output
+    # capacitance get neither.
+    foreach name {osc_lag cp_out_c} {
+        if {![dict exists $parameters $name]} {
+            dict set parameters $name 0
         }
     }
     check_parameters $parameters $path
@@ -323,9 +330,25 @@ proc ::model::deck {folder name parameters args} {
             append card [format " f%02d={%s} k%02d={%s} c%02d={%s}" $row $f $row $k $row $c]
         }
     }
+    # The ring's frequency follows vc through the V-to-I and the tail mirror, which the
+    # oscillator takes as two equal poles on vc.
+    set tuning vc
+    if {[dict get $parameters osc_lag] > 0} {
+        append text "
+* tuning lag
+btune tune0 0 v=v(vc)
+rtune1 tune0 tune1 1
+ctune1 tune1 0 {osc_lag}
+rtune2 tune1 tune2 1
+ctune2 tune2 0 {osc_lag}
+"
+        set tuning tune2
+    } elseif {[dict get $parameters osc_lag] < 0} {
+        error "model: a tuning lag of [dict get $parameters osc_lag] s"
+    }
     append text "
 * oscillator and prescaler
-nosc vdd27 0 vc b3 b2 b1 b0 step watch pout out cycles oscillator_model
+nosc vdd27 0 $tuning b3 b2 b1 b0 step watch pout out cycles oscillator_model
 .model oscillator_model oscillator $card
 + vc_low={osc_vc_low} vc_mid={osc_vc_mid} vc_high={osc_vc_high} duty={osc_duty}
 + duty_slope={osc_duty_slope} vdd={vdd} idd={osc_idd} fine_from=[number $fine_from]

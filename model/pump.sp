@@ -62,6 +62,9 @@ bdummy 0 dummy i=(1 - v(held))*((1 - v(source))*v(up_current) - (1 - v(sink))*v(
 cdummy dummy 0 {cp_dum_c}
 rdummy dummy vc 1e9
 
+* output node: the switches' and the hold switches' junctions, and the servo's inputs
+cout vc 0 {cp_out_c}
+
 bpump 0 vc i=(1 - v(held))*(v(source)*v(up_current) - v(sink)*v(dn_current))
 + + v(held)*(v(level) - v(vc))/v(hold_r)
 .ends pump

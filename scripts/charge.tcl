@@ -1,6 +1,10 @@
 package provide ortus::charge 1.0
 
-namespace eval ::charge {}
+namespace eval ::charge {
+    # a cycle reaches this share of the period ahead of its reference edge, so that offsets
+    # of either sign up to 3.5 ns fit a 10 ns period
+    variable reach 0.4
+}
 
 proc ::charge::numbers {values what} {
     foreach value $values {
@@ -21,8 +25,8 @@ proc ::charge::train {offsets history swing period first} {
         error "charge: a train needs an offset"
     }
     foreach offset [concat $offsets [list $swing]] {
-        if {abs($offset) >= $period / 4} {
-            error "charge: offset $offset is not within a quarter of the period $period"
+        if {abs($offset) >= $::charge::reach * $period} {
+            error "charge: offset $offset is not within $::charge::reach of the period $period"
         }
     }
     set cycles {}
@@ -46,8 +50,8 @@ proc ::charge::train {offsets history swing period first} {
 }
 
 # Net charge of each reference cycle, as {offset charge} with offset = fb - ref. A cycle runs
-# from a quarter period before its reference edge to three quarters after, and takes the
-# feedback edge nearest its reference edge, which must lie within a quarter period.
+# for a period from reach before its reference edge, and takes the feedback edge nearest its
+# reference edge, which must lie within reach.
 proc ::charge::cycles {times currents ref_edges fb_edges period} {
     numbers [list $period] "the period"
     numbers $ref_edges "the reference edges"
@@ -66,10 +70,10 @@ proc ::charge::cycles {times currents ref_edges fb_edges period} {
                 set fb $edge
             }
         }
-        if {$fb eq {} || abs($fb - $ref) >= $period / 4} {
-            error "charge: no feedback edge within a quarter period of the reference edge at $ref"
+        if {$fb eq {} || abs($fb - $ref) >= $::charge::reach * $period} {
+            error "charge: no feedback edge within $::charge::reach of a period of the reference edge at $ref"
         }
-        set start [expr {$ref - $period / 4}]
+        set start [expr {$ref - $::charge::reach * $period}]
         lappend result [list [expr {$fb - $ref}] [integral $times $currents $start [expr {$start + $period}]]]
     }
     return $result

@@ -314,3 +314,43 @@ proc ::fit::pwl {points x} {
     }
     return [lindex $points end]
 }
+
+# Mean delay of an oscillator's frequency after a step of its control at time step, from its
+# rising output edges: the area between the settled step and the frequency of each period,
+# over the size of the step, up to settled. The frequency before is that of the last eight
+# periods before the step, and the frequency after that of the periods from settled on.
+# Returns {before after delay}.
+proc ::fit::step_delay {edges step settled} {
+    numbers [concat $edges $step $settled] "step edges"
+    if {$settled <= $step} {
+        error "fit: the step must settle after it comes"
+    }
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {$b <= $a} {
+            error "fit: output edges must rise in time"
+        }
+    }
+    set before [lmap edge $edges {expr {$edge <= $step ? $edge : [continue]}}]
+    set after [lmap edge $edges {expr {$edge >= $settled ? $edge : [continue]}}]
+    if {[llength $before] < 9 || [llength $after] < 5} {
+        error "fit: [llength $before] edges before the step and [llength $after] after it settled, 9 and 5 needed"
+    }
+    set before [lrange $before end-8 end]
+    set f_before [expr {8 / ([lindex $before end] - [lindex $before 0])}]
+    set f_after [expr {([llength $after] - 1) / ([lindex $after end] - [lindex $after 0])}]
+    if {abs($f_after - $f_before) < 1e-4 * $f_before} {
+        error "fit: the frequency moves by less than 1e-4 of itself after the step"
+    }
+    set delay 0.0
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {$b <= $step} {
+            continue
+        }
+        if {$a >= $settled} {
+            break
+        }
+        set share [expr {(1 / ($b - $a) - $f_before) / ($f_after - $f_before)}]
+        set delay [expr {$delay + (1 - $share) * ($b - max($a, $step))}]
+    }
+    return [list $f_before $f_after $delay]
+}

@@ -38,6 +38,15 @@ test cycles-known {ref leading by 1 ns gives +100 fC, fb leading by 0.5 ns gives
     }
 } -result {{1.000 100.000} {-0.500 -50.000}}
 
+test cycles-wide {3.5 ns of either sign falls whole into its cycle} -body {
+    set times {0 5.2e-9 5.2e-9 8.7e-9 8.7e-9 11.7e-9 11.7e-9 15.2e-9 15.2e-9 22e-9}
+    set currents {0 0 1e-4 1e-4 0 0 -1e-4 -1e-4 0 0}
+    lmap cycle [charge::cycles $times $currents {5e-9 15e-9} {8.5e-9 11.5e-9} 10e-9] {
+        lassign $cycle offset charge
+        list [format %.1f [expr {$offset * 1e9}]] [format %.1f [expr {$charge * 1e15}]]
+    }
+} -result {{3.5 350.0} {-3.5 -350.0}}
+
 test cycles-swapped {ref and fb swapped turn the offsets, not the charges} -body {
     lassign [train_edges] times currents ref fb
     lmap cycle [charge::cycles $times $currents $fb $ref 10e-9] {
@@ -48,7 +57,7 @@ test cycles-swapped {ref and fb swapped turn the offsets, not the charges} -body
 test cycles-missing-edge {a reference edge without its feedback edge fails} -body {
     lassign [train_edges] times currents ref fb
     charge::cycles $times $currents $ref [lrange $fb 0 0] 10e-9
-} -returnCodes error -match glob -result {*no feedback edge within a quarter period*1.5e-8*}
+} -returnCodes error -match glob -result {*no feedback edge within 0.4 of a period*1.5e-8*}
 
 test cycles-outside {a cycle that runs past the end of the run fails} -body {
     lassign [train_edges] times currents ref fb
@@ -72,9 +81,15 @@ test train-history {each measured offset follows alternating history, the last o
     }
 } -result {{3.0 -0.4 0} {13.0 0.4 0} {23.0 -1.0 1} {33.0 0.4 0} {43.0 -0.4 0} {53.0 1.0 1}}
 
-test train-too-wide {an offset beyond a quarter period fails} -body {
-    charge::train {3e-9} 2 0.4e-9 10e-9 3e-9
-} -returnCodes error -match glob -result {*quarter of the period*}
+test train-wide {offsets of 3.5 ns of both signs fit a 10 ns period} -body {
+    lmap cycle [charge::train {-3.5e-9 3.5e-9} 0 0.4e-9 10e-9 5e-9] {
+        format %.1f [expr {[lindex $cycle 2] * 1e9}]
+    }
+} -result {-3.5 3.5}
+
+test train-too-wide {an offset beyond 0.4 of the period fails} -body {
+    charge::train {4.5e-9} 2 0.4e-9 10e-9 3e-9
+} -returnCodes error -match glob -result {*not within 0.4 of the period*}
 
 test scale-known {the scale is the mean size of the charge at -1 and +1 ns} -body {
     format %.3f [expr {[charge::scale [curve 0]] * 1e15}]

@@ -128,4 +128,50 @@ test pwl-falling-x {points out of order fail} -body {
     fit::pwl {0 1 1 2 0.5 3} 0.8
 } -returnCodes error -match glob -result {*rise in x*}
 
+# rising edges of a 2.4 GHz oscillator that moves by step_size from 10 ns on, with one pole of tau
+proc stepped_edges {tau step_size} {
+    set edges {}
+    set next 1
+    set previous 0.0
+    for {set i 1} {$i <= 60000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        set phase [expr {2.4e9 * $t}]
+        if {$t > 10e-9} {
+            set x [expr {$t - 10e-9}]
+            set phase [expr {$phase + $step_size * ($x - $tau * (1 - exp(-$x / $tau)))}]
+        }
+        if {$phase >= $next} {
+            lappend edges [expr {$t - 1e-12 * ($phase - $next) / ($phase - $previous)}]
+            incr next
+        }
+        set previous $phase
+    }
+    return $edges
+}
+
+test step-delay-known {one pole of 2 ns reads a mean delay of 2 ns, and 4 ns reads 4} -body {
+    lmap tau {2e-9 4e-9} {
+        lassign [fit::step_delay [stepped_edges $tau 50e6] 10e-9 56e-9] before after delay
+        list [format %.4f [expr {$before / 1e9}]] [format %.4f [expr {$after / 1e9}]] [format %.2f [expr {$delay * 1e9}]]
+    }
+} -result {{2.4000 2.4500 2.00} {2.4000 2.4500 4.00}}
+
+test step-delay-falling {a falling step reads the same delay} -body {
+    format %.2f [expr {[lindex [fit::step_delay [stepped_edges 2e-9 -50e6] 10e-9 56e-9] 2] * 1e9}]
+} -result 2.00
+
+test step-delay-short {a step with too few edges before it fails} -body {
+    fit::step_delay [stepped_edges 2e-9 50e6] 2e-9 56e-9
+} -returnCodes error -match glob -result {*edges before the step*}
+
+test step-delay-flat {an oscillator that does not move fails} -body {
+    fit::step_delay [stepped_edges 2e-9 0] 10e-9 56e-9
+} -returnCodes error -match glob -result {*moves by less than*}
+
+test step-delay-garbled {an edge that is no number fails} -body {
+    set edges [stepped_edges 2e-9 50e6]
+    lset edges 20 nan
+    fit::step_delay $edges 10e-9 56e-9
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
