@@ -261,6 +261,11 @@ Detector and pump
    * - The model's operating point was singular where the servo's table is flat.
      - Nothing tied the model's dummy node to a level while neither source reached it.
      - 1 GOhm from the dummy to vc, and 1 MOhm while held.
+   * - On trains to 3.5 ns the transistor pump delivered 3 to 4 % less charge through its output
+       than the model while one source was on, and up to 13 fC less on the first long pulse.
+     - The pump's output node (about 0.25 pF at tt) takes its share as vc moves. The filter's
+       own run leaves it out.
+     - The pump model carries the output capacitance measured on the idle pump.
 
 Bias and supply
 ---------------
@@ -460,6 +465,13 @@ Closed loop
      - The step was too coarse for the ring's tail HBT at start-up.
      - 50 steps a cycle for the ring, and 35 in the power run alone, where the mean power moved
        by 0.07 %.
+   * - The model's ten cycles from the 3 ns start corrected faster than the transistors' (1012
+       against 1196 ps at cycle 10 at tt, ``model_agreement`` 6.93 %), while the settling run,
+       whose detector, pump and filter are transistors, stayed within 20 ps of the model.
+     - The ring's frequency follows vc through the V-to-I and the tail mirror with a mean delay
+       of about 7.4 ns at tt, and the model's oscillator followed vc at once.
+     - The oscillator reads vc through two equal poles fitted on a 50 mV step of vc, and the
+       margin counts their delay.
    * - The loop library's oscillator deck had the pump's bias diode with its gate on ground and
        both channel ends on ``ib_cp``.
      - A wiring slip, which left ``ib_cp`` with no DC path.

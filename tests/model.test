@@ -111,4 +111,40 @@ test read-pump-part {a set with the dummy but without its servo fails} -body {
     model::read_parameters $path
 } -returnCodes error -match glob -result {*has no cp_hold_r_low*}
 
+test read-no-lag {a set without the tuning lag and output capacitance gets neither} -body {
+    set handle [open [file join $cases model_tt.txt]]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^(osc_lag|cp_out_c) = .*$} $text {} text
+    set parameters [model::read_parameters [makeFile $text model_no_lag.txt]]
+    list [dict get $parameters osc_lag] [dict get $parameters cp_out_c]
+} -result {0 0}
+
+test deck-lag {a tuning lag puts two poles between vc and the oscillator} -body {
+    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    dict set parameters osc_lag 4e-9
+    set path [model::deck [makeDirectory model_deck_lag] lag $parameters -logic logic.vvp -stop 1e-6]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^ctune2 tune2 0 \{osc_lag\}$} $text] [regexp -line {^nosc vdd27 0 tune2 } $text] \
+        [regexp -line {^\.param osc_lag=4e-09$} $text]
+} -result {1 1 1}
+
+test deck-no-lag {without a lag the oscillator reads vc itself} -body {
+    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    dict set parameters osc_lag 0
+    set path [model::deck [makeDirectory model_deck_no_lag] lag $parameters -logic logic.vvp -stop 1e-6]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    list [regexp {tune} $text] [regexp -line {^nosc vdd27 0 vc } $text]
+} -result {0 1}
+
+test deck-negative-lag {a negative tuning lag fails} -body {
+    set parameters [model::read_parameters [file join $cases model_tt.txt]]
+    dict set parameters osc_lag -1e-9
+    model::deck [makeDirectory model_deck_bad_lag] lag $parameters -logic logic.vvp -stop 1e-6
+} -returnCodes error -match glob -result {*tuning lag of -1e-9 s*}
+
 cleanupTests

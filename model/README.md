@@ -8,10 +8,10 @@ settling run and as the reference for the transistor loop.
 
 | Part | File | Behaviour |
 |---|---|---|
-| oscillator and prescaler | `vco.va` | phase integrator `phase = idt(f(band, vc))`, with `pout` at a quarter of the rate and at a fifth while `step` is high; `out` with the buffer's duty cycle; draws `osc_idd` from `vdd27` and runs once `vdd27` is up |
+| oscillator and prescaler | `vco.va` | phase integrator `phase = idt(f(band, vc))`, with `pout` at a quarter of the rate and at a fifth while `step` is high; `out` with the buffer's duty cycle; draws `osc_idd` from `vdd27` and runs once `vdd27` is up; the deck feeds it vc through the tuning lag |
 | divider | `divider.sp` | XSPICE copy of the two 2/3 cells and `divctl`, gate for gate |
 | detector | `pfd.sp` | two XSPICE flops, cleared once both are set, with output buffers that place the edges of up and dn as the transistor detector does |
-| pump | `pump.sp` | up and down currents of the code, each scaled by its shape over vc; a dummy node that takes the source not switched to vc, and a servo that adds to the down current from the dummy's distance to vc; each hold level through its own resistance |
+| pump | `pump.sp` | up and down currents of the code, each scaled by its shape over vc; a dummy node that takes the source not switched to vc, and a servo that adds to the down current from the dummy's distance to vc; the output node's capacitance; each hold level through its own resistance |
 | filter | `filter.sp` | R, C1 and C2 |
 | regulator | `regulator.sp` | `vdd27` ramps to `ldo_vout` over `ldo_ramp`, starting `ldo_delay` after `ldo_en`; `pg` above `ldo_pg_level` |
 | logic | the wrapper | the RTL through `d_cosim` in Icarus |
@@ -25,6 +25,17 @@ geometric and the gain is proportional to the frequency, so the bands between ar
 in log frequency, and each band gets the quadratic through its three points. A band measured
 at two vc only gets the exponential through them, kept as its quadratic (the third-order term
 is below 2e-4 of the frequency over the range).
+
+The ring's frequency follows vc through the V-to-I and the tail mirror with a lag of several
+nanoseconds, and the frequency first dips before it rises. The deck therefore feeds the
+oscillator from vc through two equal poles of `osc_lag`. The bench steps vc by 50 mV at the
+middle point of the middle band it measures (band 7 in bench `model`, the start band in bench
+`loop`), runs on for 20 ns, and takes the mean delay of the frequency, the area between the
+settled step and each period's frequency over the step's size, as `2 osc_lag`. The frequency
+after the step is that of the last 4 ns. At tt the mean delay is about 7.5 ns, which the margin
+counts as a delay beside the detector's half period. Without the lag the model's ten cycles
+from the 3 ns start ran up to 208 ps ahead of the transistors' at tt, although the settling
+run, whose detector, pump and filter are transistors, stayed within 20 ps of the model.
 
 The pump carries the transistor pump's dummy branch. While only dn is on, the up current
 charges the dummy node (`cp_dum_c`), and while only up is on, the down current discharges it.
@@ -44,19 +55,30 @@ lag gives (366 ps from 100 MHz against 225 ps fitted, at tt), so `cp_servo_tau` 
 the trains.
 
 The trains drive the detector, pump and filter (transistors, biased from the bandgap) with
-reference and feedback edges at offsets of -1.5, -1, -0.5, -0.2, +0.2, +0.5, +1 and +1.5 ns,
-each after two cycles of +-0.4 ns of alternating sign, the last opposite to it. The net charge
-of each reference cycle is taken over the cycle from a quarter period before its reference edge.
-The same edges then drive the model's detector, pump and filter, and `cp_servo_tau` is the one
-at which the model gives the transistors' charge at -1.5 ns. The bench prints the largest
-difference of the two curves (`pump_model_pct`) and the largest distance of the transistors'
-curve from the straight line through its -1 and +1 ns points (`pump_linearity_pct`), both in %
-of the mean size of the transistors' charge at -1 and +1 ns, and writes the curves as
-`pump_charge.txt`, which `scripts/plot_charge.tcl` draws:
+reference and feedback edges, each offset after two cycles of +-0.4 ns of alternating sign, the
+last opposite to it, with vc held through 1 MOhm where a word locks on the fitted band table.
+At the vc of 24.37 the offsets are +-0.2, 0.5, 1, 1.5, 2.5 and 3.5 ns, and at the vc of 20.0
+and 28.0 they are +-1 and 3.5 ns. The net charge of each reference cycle is taken over a
+period from 0.4 of a period before its reference edge, so that 3.5 ns of either sign falls
+whole into its cycle. The same edges then drive the model's detector, pump and filter, and
+`cp_servo_tau` is the one at which the model gives the transistors' charge at -3.5 ns at the
+vc of 24.37. Bench `loop` runs the first train alone, at its start's vc. The bench prints the
+largest difference of the two curves over every train (`pump_model_pct`), in % of the mean
+size of the transistors' charge at -1 and +1 ns of the same train, and the largest distance of
+the first train's curve within 1.5 ns from the straight line through its -1 and +1 ns points
+(`pump_linearity_pct`). It writes the first train's curves as `pump_charge.txt`, which
+`scripts/plot_charge.tcl` draws, and the others as `pump_charge_w20p0.txt` and
+`pump_charge_w28p0.txt`:
 
     tclsh scripts/plot_charge.tcl doc/plots/pump_charge.png build/signoff/ortus/spec/model/tt ...
 
 ![Charge per cycle against offset](../doc/plots/pump_charge.png)
+
+The charge that the transistor pump delivers through its output is less than its currents
+give, because its output node (the switches' and hold switches' junctions and the servo's
+input gates, about 0.25 pF at tt) takes its share as vc moves. That capacitance sits beside C2
+in the product and is left out of the filter's own run, so the pump model carries it as
+`cp_out_c`, measured at 100 MHz on the idle pump.
 
 The detector's up and dn times (`pfd_up_delay` to `pfd_dn_end`) are taken where each switch's
 gate crosses its complement's (up and upb, dn and dnb), which is where the pump steers its
@@ -94,6 +116,7 @@ of a committed set is more than 5 % from the set fitted in the same sign-off run
 | `osc_vc_low`, `osc_vc_mid`, `osc_vc_high` | range of the band table | |
 | `osc_duty`, `osc_duty_slope` | `out` high share at 2.5 GHz, and its change per GHz | same run |
 | `osc_idd` | current from `vdd27` | same run |
+| `osc_lag` | time constant of each of the tuning's two poles, half the mean delay of a 50 mV step of vc | same run, middle band |
 | `div_fdiv_delay`, `div_wclk_delay` | `pout` rising to fdiv and wclk rising | divider chain on a `pout` source |
 | `pfd_up_delay`, `pfd_dn_delay` | ref to up, fb to dn, each where the switch's gate crosses its complement's | detector and pump |
 | `pfd_up_end`, `pfd_dn_end` | up and dn end after the fb edge that ends a cycle led by ref | same run |
@@ -104,6 +127,7 @@ of a committed set is more than 5 % from the set fitted in the same sign-off run
 | `cp_hold_r_low`, `cp_hold_r`, `cp_hold_r_high` | resistance of the low, middle and high hold at its level | same run |
 | `cp_dum_c` | capacitance of the dummy node at 100 MHz | pump with both switches on |
 | `cp_dum_offset` | idle level of the dummy less vc, at vc = vdd/2 | pump with up and dn off |
+| `cp_out_c` | capacitance of the pump's output at 100 MHz | pump with up and dn off |
 | `cp_servo_00`..`12`, `cp_servo_step` | added down current at `cp_servo_step` (V) apart, entry 06 at the idle level, dn on, default code | pump with dn on and the dummy forced |
 | `cp_servo_tau` | time constant of each of the servo's three poles | trains of edges through detector, pump and filter, against the model |
 | `lpf_r`, `lpf_c1`, `lpf_c2` | filter | small-signal run of `lpf` |
@@ -112,7 +136,8 @@ of a committed set is more than 5 % from the set fitted in the same sign-off run
 A set that gives `pfd_reset_delay` in place of the three detector ends, as the first sets did,
 reads as a detector whose up and dn both end `pfd_reset_delay` after the later of the two
 rose. A set without `cp_dum_c` gets the dummy and servo of the tt fit (4.3 pF, 1.2 mS over the
-whole grid, 225 ps) and `cp_hold_r` for every hold level.
+whole grid, 225 ps) and `cp_hold_r` for every hold level. A set without `osc_lag` and
+`cp_out_c` gets an oscillator without tuning lag and a pump without output capacitance.
 
 ## Building and running a deck
 
