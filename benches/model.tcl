@@ -565,7 +565,10 @@ proc train_pwl {edges} {
 # The step is bounded at 100 ps, since the edges bound it anyway where the pump switches.
 # Against a 15 ps bound, pump_model_pct and pump_linearity_pct then differed by at most 0.10
 # points at tt and ss, where the 25 ps bound gave up to 0.16, and the run took a third less cpu.
-proc pump_train_transistors {label vc offsets} {
+# A train after the first starts from the first one's operating point, held as node sets with
+# the filter at its own vc, because gmin stepping from nothing warned of a singular matrix in
+# the bandgap at the vc of 28.0 at tt.
+proc pump_train_transistors {label vc offsets {seed {}}} {
     global vdd f_ref train_history train_swing train_first
     set period [expr {1 / $f_ref}]
     set plan [charge::train $offsets $train_history $train_swing $period $train_first]
@@ -596,21 +599,36 @@ cw_dnb dnb 0 3f
 * vc is set through 1 Mohm, which moves the charge of a cycle by under 0.1 fC
 vset set 0 [format %.4f $vc]
 xrset vc set 0 rhigh w=0.5u l=368u
-.options method=trap reltol=1e-4 rshunt=1e12 noopiter
-.control
+"
+    if {$seed eq {}} {
+        append text ".options method=trap reltol=1e-4 rshunt=1e12 noopiter\n"
+    } else {
+        set nodes {}
+        dict for {node value} [tloop::initial_solution $seed "the first pump train"] {
+            if {$node in {vc pump set xlpf.zero} || [string match xlpf.* $node] || [string match xrset.* $node]} {
+                continue
+            }
+            lappend nodes "+ v($node)=$value"
+        }
+        set level [format %.4f $vc]
+        append text ".nodeset v(vc)=$level v(pump)=$level v(set)=$level v(xlpf.zero)=$level\n[join $nodes \n]\n"
+        append text ".options method=trap reltol=1e-4 rshunt=1e12\n"
+    }
+    append text ".control
 tran 10p [format %.6g $stop] 0 100p
-[wrdata pump_train_$label {v(ref) v(fb) i(vcharge) v(vc) v(xcp.vdum)}].endc
+[wrdata pump_train_$label {v(ref) v(fb) i(vcharge) v(vc) v(xlpf.zero) v(xcp.vdum)}].endc
 .end
 "
     set table [run_deck pump_train_$label $text]
     return [concat [train_charges $table $plan $vc] [list $plan]]
 }
 
-# A train that left its vc would be read at another current.
-proc drift_check {table run vc} {
-    foreach value [waveform::column $table v(vc)] {
+# A train that left its vc would be read at another current. The level is read on C1, since
+# a 3.5 ns pulse alone moves vc by about 50 mV across C2.
+proc drift_check {table run vc node} {
+    foreach value [waveform::column $table v($node)] {
         if {abs($value - $vc) > 0.05} {
-            error "pump train ($run): vc reached [format %.3f $value] V, more than 50 mV from [format %.3f $vc] V"
+            error "pump train ($run): the filter reached [format %.3f $value] V, more than 50 mV from [format %.3f $vc] V"
         }
     }
 }
@@ -625,7 +643,7 @@ proc train_charges {table plan vc} {
     if {[llength $ref_edges] != [llength $plan] || [llength $fb_edges] != [llength $plan]} {
         error "pump train: [llength $ref_edges] reference and [llength $fb_edges] feedback edges, [llength $plan] each expected"
     }
-    drift_check $table transistors $vc
+    drift_check $table transistors $vc xlpf.zero
     set cycles [charge::cycles $times [waveform::column $table i(vcharge)] $ref_edges $fb_edges [expr {1 / $f_ref}]]
     set points {}
     foreach cycle $cycles step $plan {
@@ -687,11 +705,11 @@ rset vc set 1meg
 .options method=trap
 .control
 tran 5p [format %.6g $stop] 0 10p
-[wrdata pump_train_model {v(up) v(dn) i(vcharge) v(vc) v(xpump.dummy)}].endc
+[wrdata pump_train_model {v(up) v(dn) i(vcharge) v(vc) v(zero) v(xpump.dummy)}].endc
 .end
 "
     set table [run_deck pump_train_model $text]
-    drift_check $table model $vc
+    drift_check $table model $vc zero
     set cycles [charge::cycles [waveform::column $table time] [waveform::column $table i(vcharge)] \
         $ref_edges $fb_edges $period]
     set points {}
@@ -724,9 +742,11 @@ proc train_points {parameters table} {
 proc pump_train {parameters trains} {
     global folder corner_name
     set runs {}
+    set seed {}
     foreach train $trains {
         lassign $train label vc offsets
-        lappend runs [list $label $vc {*}[pump_train_transistors $label $vc $offsets]]
+        lappend runs [list $label $vc {*}[pump_train_transistors $label $vc $offsets $seed]]
+        set seed [file join $folder pump_train_[lindex $trains 0 0].log]
     }
     lassign [lindex $runs 0] label vc transistors ref_edges fb_edges plan
     set offsets [lindex $trains 0 2]
