@@ -444,12 +444,17 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
     append text "alter rforce = 1e15\nalter rshaped = 1\nalter vs_icp1 dc = 0\nalter vs_icp0 dc = $vdd\n"
     append text "$sweep[wrdata pump_dn {i(vvc)}]destroy all\n"
 
-    # servo: down current over the dummy's excursion, its lag at 100 MHz, and the dummy's
-    # capacitance with both switches on, where neither source reaches the dummy
+    # servo: down current over the dummy's excursion at each row's vc, its lag at 100 MHz, and
+    # the dummy's capacitance with both switches on, where neither source reaches the dummy
+    append text "alter rshaped = 1e15\nalter rforce = 1\n"
+    foreach row $::model::servo_rows {
+        set idle_row [lindex $idle_vc $row]
+        append text "alter vvc dc = [expr {$row * $vdd / 12}]\nalter vforce dc = $idle_row\n"
+        append text "dc vforce [expr {$idle_row - 6 * $servo_step}] [expr {$idle_row + 6.5 * $servo_step}] $servo_step\n"
+        append text "[wrdata [format pump_servo_v%02d $row] {i(vvc)}]destroy all\n"
+    }
     set idle_mid [lindex $idle_vc 6]
-    append text "alter rshaped = 1e15\nalter rforce = 1\nalter vvc dc = [expr {$vdd / 2}]\nalter vforce dc = $idle_mid\n"
-    append text "dc vforce [expr {$idle_mid - 6 * $servo_step}] [expr {$idle_mid + 6.5 * $servo_step}] $servo_step\n"
-    append text "[wrdata pump_servo {i(vvc)}]destroy all\n"
+    append text "alter vvc dc = [expr {$vdd / 2}]\nalter vforce dc = $idle_mid\n"
     append text "ac lin 1 1e8 1e8\nlet re = real(i(vvc))\nlet im = imag(i(vvc))\necho \"@pump servo \$&re \$&im\"\ndestroy all\n"
     append text "alter vs_up dc = $vdd\nalter vs_upb dc = 0\n"
     append text "ac lin 1 1e8 1e8\nlet re = real(i(vforce))\nlet im = imag(i(vforce))\necho \"@pump dummy \$&re \$&im\"\ndestroy all\n"
@@ -508,13 +513,15 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
     }
 
     # servo
-    set table [waveform::read_table [file join $::folder pump_servo.txt]]
-    set servo [waveform::column $table i(vvc)]
-    if {[llength $servo] != 13} {
-        error "pump: the servo sweep has [llength $servo] points, 13 expected"
+    foreach row $::model::servo_rows {
+        set table [waveform::read_table [file join $::folder [format pump_servo_v%02d.txt $row]]]
+        set servo [waveform::column $table i(vvc)]
+        if {[llength $servo] != 13} {
+            error "pump: the servo sweep at vc = $row vdd/12 has [llength $servo] points, 13 expected"
+        }
+        set middle [lindex $servo 6]
+        dict set result servo $row [lmap current $servo {expr {$middle - $current}}]
     }
-    set middle [lindex $servo 6]
-    dict set result servo [lmap current $servo {expr {$middle - $current}}]
     dict set result dummy_offset [expr {$idle_mid - $vdd / 2}]
     foreach name {servo dummy output} {
         if {![regexp -line "^\\s*@pump $name (\\S+) (\\S+)\\s*\$" $log -> re im]} {
@@ -534,8 +541,12 @@ alter vs_up dc = $vdd\nalter vs_upb dc = 0
         [dict get $result resistance_low] [dict get $result resistance_mid] [dict get $result resistance_high]]
     puts [format "pump: output %.3f pF, dummy %.2f pF, idle %.1f mV from vc; servo %s uA at %.0f mV steps, three poles of %.0f ps" \
         [expr {[dict get $result output_c] * 1e12}] [expr {[dict get $result dummy_c] * 1e12}] [expr {[dict get $result dummy_offset] * 1e3}] \
-        [join [lmap current [dict get $result servo] {format %.1f [expr {$current * 1e6}]}] /] \
+        [join [lmap current [dict get $result servo 6] {format %.1f [expr {$current * 1e6}]}] /] \
         [expr {$servo_step * 1e3}] [expr {[dict get $result servo_tau] * 1e12}]]
+    puts [format "pump: servo at vc %s V adds %s uA at +100 mV and %s uA at -100 mV" \
+        [join [lmap row $::model::servo_rows {format %.2f [expr {$row * $vdd / 12}]}] /] \
+        [join [lmap row $::model::servo_rows {format %.1f [expr {[lindex [dict get $result servo $row] 10] * 1e6}]}] /] \
+        [join [lmap row $::model::servo_rows {format %.1f [expr {[lindex [dict get $result servo $row] 2] * 1e6}]}] /]]
     return $result
 }
 
@@ -975,11 +986,13 @@ proc common_parameters {} {
         dict set parameters $name [dict get $pump $key]
         lappend names $name
     }
-    foreach point [lsearch -all [dict get $pump servo] *] value [dict get $pump servo] {
-        dict set parameters [format cp_servo_%02d $point] $value
-        lappend names [format cp_servo_%02d $point]
+    foreach row $::model::servo_rows {
+        foreach point [lsearch -all [dict get $pump servo $row] *] value [dict get $pump servo $row] {
+            dict set parameters [format cp_servo_v%02d_%02d $row $point] $value
+            lappend names [format cp_servo_v%02d_%02d $row $point]
+        }
     }
-    lappend groups "pump with up or dn held, the dummy forced, and with each hold code, run pump" $names
+    lappend groups "pump with up or dn held, the dummy forced at five vc, and with each hold code, run pump" $names
     cpu_note pump $before
 
     set before [model::cpu_seconds]

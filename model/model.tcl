@@ -19,8 +19,13 @@ namespace eval ::model {
         lpf_r lpf_c1 lpf_c2
         ldo_delay ldo_ramp ldo_vout ldo_pg_level
     }
+    # the servo's tables at vc = row vdd/12
+    variable servo_rows {4 5 6 7 8}
     for {set point 0} {$point <= 12} {incr point} {
-        lappend required [format cp_up_shape_%02d $point] [format cp_dn_shape_%02d $point] [format cp_servo_%02d $point]
+        lappend required [format cp_up_shape_%02d $point] [format cp_dn_shape_%02d $point]
+        foreach row $servo_rows {
+            lappend required [format cp_servo_v%02d_%02d $row $point]
+        }
     }
 
     # pins of the logic's co-simulation wrapper, in port order, buses msb first
@@ -96,6 +101,22 @@ proc ::model::read_parameters {path} {
             dict set parameters $name [dict get $parameters cp_hold_r]
         }
     }
+    # Sets written before the servo had a table at each of several vc give every vc their one
+    # table.
+    variable servo_rows
+    if {[dict exists $parameters cp_servo_06] && ![dict exists $parameters cp_servo_v06_06]} {
+        for {set point 0} {$point <= 12} {incr point} {
+            set name [format cp_servo_%02d $point]
+            if {![dict exists $parameters $name]} {
+                error "model: $path has no $name"
+            }
+            foreach row $servo_rows {
+                dict set parameters [format cp_servo_v%02d_%02d $row $point] [dict get $parameters $name]
+            }
+            set parameters [dict remove $parameters $name]
+        }
+    }
+
     # Sets written before the oscillator had its tuning lag and the pump its output
     # capacitance get neither.
     foreach name {osc_lag cp_out_c} {

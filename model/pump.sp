@@ -1,9 +1,9 @@
 * Pump, dummy and hold. The up and down currents of each code at mid range scale a shape
 * measured over vc at the default code, so the pump runs out of headroom at the rails
 * as the transistors do. The source that is not switched to vc runs into the dummy node,
-* and the servo adds to the down current what its measured curve gives for the dummy's
-* distance from vc, through three equal poles. While held, the pump is off and vc is
-* pulled to the hold level of the code through that level's resistance.
+* and the servo adds to the down current what its measured curves give for the dummy's
+* distance from vc at the present vc, through three equal poles. While held, the pump is
+* off and vc is pulled to the hold level of the code through that level's resistance.
 .subckt pump up dn icp1 icp0 hold1 hold0 vc
 
 * controls as 0 to 1
@@ -37,13 +37,52 @@ bdn_shape dn_shape 0 v=pwl(v(vc),
 + {8*vdd/12}, {cp_dn_shape_08}, {9*vdd/12}, {cp_dn_shape_09}, {10*vdd/12}, {cp_dn_shape_10}, {11*vdd/12}, {cp_dn_shape_11},
 + {vdd}, {cp_dn_shape_12})
 
-* servo: added down current over the dummy's distance from its idle level, then three poles
-bservo servo 0 v=pwl(max(-6*{cp_servo_step}, min(6*{cp_servo_step}, v(dummy) - v(vc) - {cp_dum_offset})),
-+ {-6*cp_servo_step}, {cp_servo_00}, {-5*cp_servo_step}, {cp_servo_01}, {-4*cp_servo_step}, {cp_servo_02},
-+ {-3*cp_servo_step}, {cp_servo_03}, {-2*cp_servo_step}, {cp_servo_04}, {-1*cp_servo_step}, {cp_servo_05},
-+ 0, {cp_servo_06}, {1*cp_servo_step}, {cp_servo_07}, {2*cp_servo_step}, {cp_servo_08},
-+ {3*cp_servo_step}, {cp_servo_09}, {4*cp_servo_step}, {cp_servo_10}, {5*cp_servo_step}, {cp_servo_11},
-+ {6*cp_servo_step}, {cp_servo_12})
+* servo: added down current over the dummy's distance from its idle level, on a table for
+* each of five vc from 4 vdd/12 to 8 vdd/12, linear between them and held beyond, then
+* three poles
+bexcursion excursion 0 v=max(-6*{cp_servo_step}, min(6*{cp_servo_step}, v(dummy) - v(vc) - {cp_dum_offset}))
+bservo_vc servo_vc 0 v=min(max(v(vc), {4*vdd/12}), {8*vdd/12})
+bweight4 weight4 0 v=pwl(v(servo_vc), {4*vdd/12}, 1, {5*vdd/12}, 0, {6*vdd/12}, 0, {7*vdd/12}, 0, {8*vdd/12}, 0)
+bweight5 weight5 0 v=pwl(v(servo_vc), {4*vdd/12}, 0, {5*vdd/12}, 1, {6*vdd/12}, 0, {7*vdd/12}, 0, {8*vdd/12}, 0)
+bweight6 weight6 0 v=pwl(v(servo_vc), {4*vdd/12}, 0, {5*vdd/12}, 0, {6*vdd/12}, 1, {7*vdd/12}, 0, {8*vdd/12}, 0)
+bweight7 weight7 0 v=pwl(v(servo_vc), {4*vdd/12}, 0, {5*vdd/12}, 0, {6*vdd/12}, 0, {7*vdd/12}, 1, {8*vdd/12}, 0)
+bweight8 weight8 0 v=pwl(v(servo_vc), {4*vdd/12}, 0, {5*vdd/12}, 0, {6*vdd/12}, 0, {7*vdd/12}, 0, {8*vdd/12}, 1)
+bservo4 servo4 0 v=pwl(v(excursion), {-6*cp_servo_step}, {cp_servo_v04_00},
++ {-5*cp_servo_step}, {cp_servo_v04_01}, {-4*cp_servo_step}, {cp_servo_v04_02},
++ {-3*cp_servo_step}, {cp_servo_v04_03}, {-2*cp_servo_step}, {cp_servo_v04_04},
++ {-1*cp_servo_step}, {cp_servo_v04_05}, 0, {cp_servo_v04_06}, {1*cp_servo_step}, {cp_servo_v04_07},
++ {2*cp_servo_step}, {cp_servo_v04_08}, {3*cp_servo_step}, {cp_servo_v04_09},
++ {4*cp_servo_step}, {cp_servo_v04_10}, {5*cp_servo_step}, {cp_servo_v04_11},
++ {6*cp_servo_step}, {cp_servo_v04_12})
+bservo5 servo5 0 v=pwl(v(excursion), {-6*cp_servo_step}, {cp_servo_v05_00},
++ {-5*cp_servo_step}, {cp_servo_v05_01}, {-4*cp_servo_step}, {cp_servo_v05_02},
++ {-3*cp_servo_step}, {cp_servo_v05_03}, {-2*cp_servo_step}, {cp_servo_v05_04},
++ {-1*cp_servo_step}, {cp_servo_v05_05}, 0, {cp_servo_v05_06}, {1*cp_servo_step}, {cp_servo_v05_07},
++ {2*cp_servo_step}, {cp_servo_v05_08}, {3*cp_servo_step}, {cp_servo_v05_09},
++ {4*cp_servo_step}, {cp_servo_v05_10}, {5*cp_servo_step}, {cp_servo_v05_11},
++ {6*cp_servo_step}, {cp_servo_v05_12})
+bservo6 servo6 0 v=pwl(v(excursion), {-6*cp_servo_step}, {cp_servo_v06_00},
++ {-5*cp_servo_step}, {cp_servo_v06_01}, {-4*cp_servo_step}, {cp_servo_v06_02},
++ {-3*cp_servo_step}, {cp_servo_v06_03}, {-2*cp_servo_step}, {cp_servo_v06_04},
++ {-1*cp_servo_step}, {cp_servo_v06_05}, 0, {cp_servo_v06_06}, {1*cp_servo_step}, {cp_servo_v06_07},
++ {2*cp_servo_step}, {cp_servo_v06_08}, {3*cp_servo_step}, {cp_servo_v06_09},
++ {4*cp_servo_step}, {cp_servo_v06_10}, {5*cp_servo_step}, {cp_servo_v06_11},
++ {6*cp_servo_step}, {cp_servo_v06_12})
+bservo7 servo7 0 v=pwl(v(excursion), {-6*cp_servo_step}, {cp_servo_v07_00},
++ {-5*cp_servo_step}, {cp_servo_v07_01}, {-4*cp_servo_step}, {cp_servo_v07_02},
++ {-3*cp_servo_step}, {cp_servo_v07_03}, {-2*cp_servo_step}, {cp_servo_v07_04},
++ {-1*cp_servo_step}, {cp_servo_v07_05}, 0, {cp_servo_v07_06}, {1*cp_servo_step}, {cp_servo_v07_07},
++ {2*cp_servo_step}, {cp_servo_v07_08}, {3*cp_servo_step}, {cp_servo_v07_09},
++ {4*cp_servo_step}, {cp_servo_v07_10}, {5*cp_servo_step}, {cp_servo_v07_11},
++ {6*cp_servo_step}, {cp_servo_v07_12})
+bservo8 servo8 0 v=pwl(v(excursion), {-6*cp_servo_step}, {cp_servo_v08_00},
++ {-5*cp_servo_step}, {cp_servo_v08_01}, {-4*cp_servo_step}, {cp_servo_v08_02},
++ {-3*cp_servo_step}, {cp_servo_v08_03}, {-2*cp_servo_step}, {cp_servo_v08_04},
++ {-1*cp_servo_step}, {cp_servo_v08_05}, 0, {cp_servo_v08_06}, {1*cp_servo_step}, {cp_servo_v08_07},
++ {2*cp_servo_step}, {cp_servo_v08_08}, {3*cp_servo_step}, {cp_servo_v08_09},
++ {4*cp_servo_step}, {cp_servo_v08_10}, {5*cp_servo_step}, {cp_servo_v08_11},
++ {6*cp_servo_step}, {cp_servo_v08_12})
+bservo servo 0 v=v(weight4)*v(servo4) + v(weight5)*v(servo5) + v(weight6)*v(servo6) + v(weight7)*v(servo7) + v(weight8)*v(servo8)
 rlag1 servo lag1 1
 clag1 lag1 0 {cp_servo_tau}
 rlag2 lag1 lag2 1

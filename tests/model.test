@@ -98,7 +98,7 @@ test read-old-detector {a set with one reset delay reads as both ends after the 
 
 test read-old-pump {a set without the dummy gets a servo of 1.2 mS and one hold resistance} -body {
     set parameters [model::read_parameters [file join $cases model_old_pump.txt]]
-    list [format %.1f [expr {([dict get $parameters cp_servo_07] - [dict get $parameters cp_servo_05]) / 0.05 * 1e3}]] \
+    list [format %.1f [expr {([dict get $parameters cp_servo_v06_07] - [dict get $parameters cp_servo_v04_05]) / 0.05 * 1e3}]] \
         [expr {[dict get $parameters cp_hold_r_low] == [dict get $parameters cp_hold_r]}] \
         [expr {[dict get $parameters cp_hold_r_high] == [dict get $parameters cp_hold_r]}]
 } -result {1.2 1 1}
@@ -146,5 +146,30 @@ test deck-negative-lag {a negative tuning lag fails} -body {
     dict set parameters osc_lag -1e-9
     model::deck [makeDirectory model_deck_bad_lag] lag $parameters -logic logic.vvp -stop 1e-6
 } -returnCodes error -match glob -result {*tuning lag of -1e-9 s*}
+
+test read-one-servo-table {a set with one servo table gives it to every vc} -body {
+    set handle [open [file join $cases model_tt.txt]]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^cp_servo_(v0[0-9]_)?[0-9]+ = .*$} $text {} text
+    for {set point 0} {$point <= 12} {incr point} {
+        append text [format "cp_servo_%02d = %g\n" $point [expr {1e-6 * ($point - 6)}]]
+    }
+    set parameters [model::read_parameters [makeFile $text model_one_servo.txt]]
+    list [dict get $parameters cp_servo_v04_10] [dict get $parameters cp_servo_v08_02] [dict exists $parameters cp_servo_10]
+} -result {4e-06 -4e-06 0}
+
+test read-servo-row-missing {a set without one row of the servo's tables fails} -body {
+    set handle [open [file join $cases model_tt.txt]]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^cp_servo_(v0[0-9]_)?[0-9]+ = .*$} $text {} text
+    foreach row {4 5 6 8} {
+        for {set point 0} {$point <= 12} {incr point} {
+            append text [format "cp_servo_v%02d_%02d = 0\n" $row $point]
+        }
+    }
+    model::read_parameters [makeFile $text model_servo_row.txt]
+} -returnCodes error -match glob -result {*has no cp_servo_v07_00*}
 
 cleanupTests

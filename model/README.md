@@ -39,16 +39,19 @@ run, whose detector, pump and filter are transistors, stayed within 20 ps of the
 
 The pump carries the transistor pump's dummy branch. While only dn is on, the up current
 charges the dummy node (`cp_dum_c`), and while only up is on, the down current discharges it.
-The servo then moves the down current by `cp_servo_NN`, read at the dummy's distance from vc
-less its idle offset `cp_dum_offset`, on a grid of `cp_servo_step` (entry 06 at zero), through
-three equal poles of `cp_servo_tau`. While the pump is held, no source reaches the dummy, and
+The servo then moves the down current by `cp_servo_vJJ_NN`, read at the dummy's distance from
+vc less its idle offset `cp_dum_offset`, on a grid of `cp_servo_step` (entry 06 at zero), and
+at vc = JJ vdd/12 for JJ from 04 to 08, linear between those and held beyond, through three
+equal poles of `cp_servo_tau`. The servo weakens towards the top of vc (at tt it adds 118 uA at
++100 mV with vc at 0.5 V and 96 uA with vc at 0.7 V), so one table at vdd/2 gave up to 21 % of
+the 1 ns charge too little at -3.5 ns where the word 28.0 locks. While the pump is held, no source reaches the dummy, and
 1 MOhm ties it to vc. The down current is
 
     i_dn = max(0, i_dn,code + i_servo) * shape_dn(vc),    C_dum dv_dum/dt = (1 - up) i_up - (1 - dn) i_dn
 
 with up and dn the switch levels from 0 to 1. The extra down current grows with the time that
 dn alone is on, so the charge per cycle with fb leading grows faster than with ref leading.
-The bench measures `cp_servo_NN` with dn on and the dummy forced, and `cp_dum_c` with both
+The bench measures `cp_servo_vJJ_NN` with dn on and the dummy forced, and `cp_dum_c` with both
 switches on, where neither source reaches the dummy. The small-signal lag of the servo at
 100 MHz fits three poles, but in the trains below the added down current comes sooner than that
 lag gives (366 ps from 100 MHz against 225 ps fitted, at tt), so `cp_servo_tau` is fitted on
@@ -128,7 +131,7 @@ of a committed set is more than 5 % from the set fitted in the same sign-off run
 | `cp_dum_c` | capacitance of the dummy node at 100 MHz | pump with both switches on |
 | `cp_dum_offset` | idle level of the dummy less vc, at vc = vdd/2 | pump with up and dn off |
 | `cp_out_c` | capacitance of the pump's output at 100 MHz | pump with up and dn off |
-| `cp_servo_00`..`12`, `cp_servo_step` | added down current at `cp_servo_step` (V) apart, entry 06 at the idle level, dn on, default code | pump with dn on and the dummy forced |
+| `cp_servo_v04_00`..`cp_servo_v08_12`, `cp_servo_step` | added down current at `cp_servo_step` (V) apart, entry 06 at the idle level, at vc = JJ vdd/12, dn on, default code | pump with dn on and the dummy forced |
 | `cp_servo_tau` | time constant of each of the servo's three poles | trains of edges through detector, pump and filter, against the model |
 | `lpf_r`, `lpf_c1`, `lpf_c2` | filter | small-signal run of `lpf` |
 | `ldo_delay`, `ldo_ramp`, `ldo_vout`, `ldo_pg_level` | regulator start after `en` | bandgap and regulator |
@@ -137,7 +140,8 @@ A set that gives `pfd_reset_delay` in place of the three detector ends, as the f
 reads as a detector whose up and dn both end `pfd_reset_delay` after the later of the two
 rose. A set without `cp_dum_c` gets the dummy and servo of the tt fit (4.3 pF, 1.2 mS over the
 whole grid, 225 ps) and `cp_hold_r` for every hold level. A set without `osc_lag` and
-`cp_out_c` gets an oscillator without tuning lag and a pump without output capacitance.
+`cp_out_c` gets an oscillator without tuning lag and a pump without output capacitance, and a
+set with one servo table `cp_servo_NN` gets it at every vc.
 
 ## Building and running a deck
 
