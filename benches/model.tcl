@@ -745,11 +745,13 @@ proc train_points {parameters table} {
     return $trains
 }
 
-# The servo's lag is fitted on the first train: its three poles take the time constant at
-# which the model gives the transistors' charge at the longest dn-alone time. The
-# small-signal lag at 100 MHz was about twice as long at tt, and gave half the added charge
-# there. pump_model_pct is the largest difference over every train, and pump_linearity_pct
-# the first train's distance from its line within 1.5 ns, where the modulator's offsets lie.
+# The servo's lag is fitted on the trains: its three poles take the time constant at which
+# the model's charge at each train's longest dn-alone time departs from the transistors' by
+# as much above as below, in % of that train's charge at 1 ns. The transistors' servo is
+# quicker at low vc than at high vc, which one lag cannot follow. The small-signal lag at
+# 100 MHz was about twice as long at tt, and gave half the added charge there.
+# pump_model_pct is the largest difference over every train, and pump_linearity_pct the first
+# train's distance from its line within 1.5 ns, where the modulator's offsets lie.
 proc pump_train {parameters trains} {
     global folder corner_name
     set runs {}
@@ -759,26 +761,29 @@ proc pump_train {parameters trains} {
         lappend runs [list $label $vc {*}[pump_train_transistors $label $vc $offsets $seed]]
         set seed [file join $folder pump_train_[lindex $trains 0 0].log]
     }
-    lassign [lindex $runs 0] label vc transistors ref_edges fb_edges plan
-    set offsets [lindex $trains 0 2]
-    set longest [lindex [lsort -real $offsets] 0]
-    set target [lindex [charge::at $transistors $longest] 2]
-    set guess [dict get $parameters cp_servo_tau]
 
-    # the solve reads the longest offset alone, so its model runs stop after that cycle
-    set last [llength $plan]
-    foreach step $plan index [lsearch -all $plan *] {
-        if {[lindex $step 3] && abs([lindex $step 2] - $longest) < 1e-13} {
-            set last $index
-            break
+    # each train's model run stops after its longest dn-alone cycle, which the solve reads alone
+    set heads {}
+    foreach run $runs {
+        lassign $run label vc transistors ref_edges fb_edges plan
+        set longest [lindex [lsort -real [lmap point $transistors {lindex $point 0}]] 0]
+        set last [llength $plan]
+        foreach step $plan index [lsearch -all $plan *] {
+            if {[lindex $step 3] && abs([lindex $step 2] - $longest) < 1e-13} {
+                set last $index
+                break
+            }
         }
+        lappend heads [list [lrange $ref_edges 0 $last] [lrange $fb_edges 0 $last] [lrange $plan 0 $last] $vc \
+            $longest [lindex [charge::at $transistors $longest] 2] [charge::scale $transistors]]
     }
-    set head [list [lrange $ref_edges 0 $last] [lrange $fb_edges 0 $last] [lrange $plan 0 $last]]
-    set tau [charge::solve [list pump_train_charge $parameters {*}$head $vc $longest] \
-        [expr {$guess / 10}] [expr {$guess * 3}] $target 1.03]
+    set guess [dict get $parameters cp_servo_tau]
+    set tau [charge::solve [list pump_train_balance $parameters $heads] \
+        [expr {$guess / 10}] [expr {$guess * 3}] 0 1.03]
     dict set parameters cp_servo_tau $tau
-    puts [format "pump train: servo poles of %.0f ps give the transistors' charge at %+.1f ns and vc %.3f V (%.0f ps at 100 MHz)" \
-        [expr {$tau * 1e12}] [expr {$longest * 1e9}] $vc [expr {$guess * 1e12}]]
+    puts [format "pump train: servo poles of %.0f ps balance the model's charge at %+.1f ns over vc %s V (%.0f ps at 100 MHz)" \
+        [expr {$tau * 1e12}] [expr {[lindex $heads 0 4] * 1e9}] [join [lmap head $heads {format %.3f [lindex $head 3]}] {, }] \
+        [expr {$guess * 1e12}]]
 
     set worst {}
     foreach run $runs {
@@ -814,9 +819,17 @@ proc pump_train {parameters trains} {
     return $tau
 }
 
-proc pump_train_charge {parameters ref_edges fb_edges plan vc nominal tau} {
+# the largest and smallest of the model's departures at each head's longest offset, added, as
+# a share of each train's scale, with the servo's poles at tau
+proc pump_train_balance {parameters heads tau} {
     dict set parameters cp_servo_tau $tau
-    return [lindex [charge::at [pump_train_model $parameters $ref_edges $fb_edges $plan $vc] $nominal] 2]
+    set departures {}
+    foreach head $heads {
+        lassign $head ref_edges fb_edges plan vc nominal target scale
+        set charge [lindex [charge::at [pump_train_model $parameters $ref_edges $fb_edges $plan $vc] $nominal] 2]
+        lappend departures [expr {($charge - $target) / $scale}]
+    }
+    return [expr {[tcl::mathfunc::max {*}$departures] + [tcl::mathfunc::min {*}$departures]}]
 }
 
 # filter admittance at 10 kHz and 100 MHz, about vdd/2
