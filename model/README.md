@@ -64,8 +64,11 @@ At the vc of 24.37 the offsets are +-0.2, 0.5, 1, 1.5, 2.5 and 3.5 ns, and at th
 and 28.0 they are +-1 and 3.5 ns. The net charge of each reference cycle is taken over a
 period from 0.4 of a period before its reference edge, so that 3.5 ns of either sign falls
 whole into its cycle. The same edges then drive the model's detector, pump and filter, and
-`cp_servo_tau` is the one at which the model gives the transistors' charge at -3.5 ns at the
-vc of 24.37. Bench `loop` runs the first train alone, at its start's vc. The bench prints the
+`cp_servo_tau` is the one at which the model's charge at -3.5 ns departs from the transistors'
+as far above as below over the trains, each in % of its own charge at 1 ns. The transistors'
+servo is quicker where vc is low, which one lag cannot follow: at ss, the lag that fits the vc
+of 24.37 gave 13.5 % too little charge at -3.5 ns where 28.0 locks. Bench `loop` runs the first
+train alone, at its start's vc. The bench prints the
 largest difference of the two curves over every train (`pump_model_pct`), in % of the mean
 size of the transistors' charge at -1 and +1 ns of the same train, and the largest distance of
 the first train's curve within 1.5 ns from the straight line through its -1 and +1 ns points
