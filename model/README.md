@@ -32,8 +32,8 @@ oscillator from vc through two equal poles of `osc_lag`. The bench steps vc by 5
 middle point of the middle band it measures (band 7 in bench `model`, the start band in bench
 `loop`), runs on for 20 ns, and takes the mean delay of the frequency, the area between the
 settled step and each period's frequency over the step's size, as `2 osc_lag`. The frequency
-after the step is that of the last 4 ns. At tt the mean delay is about 7.5 ns, which the margin
-counts as a delay beside the detector's half period. Without the lag the model's ten cycles
+after the step is that of the last 4 ns. In band 7 the mean delay is 7.4 ns at tt, 10.4 ns at
+ss and 5.1 ns at ff, which the margin counts as a delay beside the detector's half period. Without the lag the model's ten cycles
 from the 3 ns start ran up to 208 ps ahead of the transistors' at tt, although the settling
 run, whose detector, pump and filter are transistors, stayed within 20 ps of the model.
 
