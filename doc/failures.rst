@@ -266,6 +266,16 @@ Detector and pump
      - The pump's output node (about 0.25 pF at tt) takes its share as vc moves. The filter's
        own run leaves it out.
      - The pump model carries the output capacitance measured on the idle pump.
+   * - At the vc where 28.0 locks at tt (0.523 V) the model gave 21 % of the 1 ns charge too
+       little at -3.5 ns.
+     - The servo was measured at vdd/2 alone, and it adds more down current at low vc (118 uA
+       at +100 mV with vc at 0.5 V, 96 uA at 0.7 V).
+     - The servo is measured at five vc from 4 vdd/12 to 8 vdd/12, and its one lag is balanced
+       over the trains at every word's vc (7.14 % before the balance at tt, 13.48 % at ss).
+   * - The pump train at the vc of 28.0 at tt stopped on a singular-matrix warning in the
+       bandgap during gmin stepping.
+     - Gmin stepping from nothing, as in the first train.
+     - Every later train starts from the first train's operating point as node sets.
 
 Bias and supply
 ---------------
