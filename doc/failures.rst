@@ -279,6 +279,21 @@ Detector and pump
    * - The model's operating point was singular where the servo's table is flat.
      - Nothing tied the model's dummy node to a level while neither source reached it.
      - 1 GOhm from the dummy to vc, and 1 MOhm while held.
+   * - On trains to 3.5 ns the transistor pump delivered 3 to 4 % less charge through its output
+       than the model while one source was on, and up to 13 fC less on the first long pulse.
+     - The pump's output node (about 0.25 pF at tt) takes its share as vc moves. The filter's
+       own run leaves it out.
+     - The pump model carries the output capacitance measured on the idle pump.
+   * - At the vc where 28.0 locks at tt (0.523 V) the model gave 21 % of the 1 ns charge too
+       little at -3.5 ns.
+     - The servo was measured at vdd/2 alone, and it adds more down current at low vc (118 uA
+       at +100 mV with vc at 0.5 V, 96 uA at 0.7 V).
+     - The servo is measured at five vc from 4 vdd/12 to 8 vdd/12, and its one lag is balanced
+       over the trains at every word's vc (7.14 % before the balance at tt, 13.48 % at ss).
+   * - The pump train at the vc of 28.0 at tt stopped on a singular-matrix warning in the
+       bandgap during gmin stepping.
+     - Gmin stepping from nothing, as in the first train.
+     - Every later train starts from the first train's operating point as node sets.
 
 Bias and supply
 ---------------
@@ -478,6 +493,13 @@ Closed loop
      - The step was too coarse for the ring's tail HBT at start-up.
      - 50 steps a cycle for the ring, and 35 in the power run alone, where the mean power moved
        by 0.07 %.
+   * - The model's ten cycles from the 3 ns start corrected faster than the transistors' (1012
+       against 1196 ps at cycle 10 at tt, ``model_agreement`` 6.93 %), while the settling run,
+       whose detector, pump and filter are transistors, stayed within 20 ps of the model.
+     - The ring's frequency follows vc through the V-to-I and the tail mirror with a mean delay
+       of about 7.4 ns at tt, and the model's oscillator followed vc at once.
+     - The oscillator reads vc through two equal poles fitted on a 50 mV step of vc, and the
+       margin counts their delay.
    * - The loop library's oscillator deck had the pump's bias diode with its gate on ground and
        both channel ends on ``ib_cp``.
      - A wiring slip, which left ``ib_cp`` with no DC path.
