@@ -16,7 +16,7 @@ xcb_bias bias vss cap_cmim w=10u l=10u $ holds the base line against tail kickba
 xqlm_t lm_s bias lm_e vss npn13G2 Nx=5 $ 0.43 mA and 0.22 V swing, toggles at 4.5 GHz
 xrlm_e lm_e vss vss rppd w=2.5u l=3.8u
 xqlm_ct lm_d in lm_s vss npn13G2 Nx=1
-xqlm_ch lm_h ip lm_s vss npn13G2 Nx=1
+xqlm_ch lm_h ip lm_s vss npn13G2 Nx=2 $ twice the track device, so both latches hold while the ring's slow edges pass through balance
 xqlm_dp pre_n half_n lm_d vss npn13G2 Nx=1
 xqlm_dn pre_p half_p lm_d vss npn13G2 Nx=1
 xqlm_hp pre_n pre_p lm_h vss npn13G2 Nx=1
@@ -26,7 +26,7 @@ xrlm_n vdd27 pre_n vss rsil w=0.5u l=40u
 xqls_t ls_s bias ls_e vss npn13G2 Nx=5
 xrls_e ls_e vss vss rppd w=2.5u l=3.8u
 xqls_ct ls_d ip ls_s vss npn13G2 Nx=1
-xqls_ch ls_h in ls_s vss npn13G2 Nx=1
+xqls_ch ls_h in ls_s vss npn13G2 Nx=2 $ as in the master
 xqls_dp half_n pre_p ls_d vss npn13G2 Nx=1
 xqls_dn half_p pre_n ls_d vss npn13G2 Nx=1
 xqls_hp half_n half_p ls_h vss npn13G2 Nx=1

@@ -2,6 +2,7 @@ set root [pwd]
 source [file join $root scripts waveform.tcl]
 source [file join $root scripts spicerun.tcl]
 source [file join $root scripts counting.tcl]
+source [file join $root scripts drive.tcl]
 
 set corner [spicerun::corner]
 set folder [dict get $corner dir]
@@ -16,6 +17,11 @@ set startup 3e-9
 set settle_cycles 8
 set judged_cycles 16
 set counted_cycles 8
+set vc_margin 0.35
+set tuned_within 0.003
+set run_within 0.01
+set tune_rounds 6
+set vc_of [dict create lo $vc_margin mid [expr {$vdd / 2.0}] hi [expr {$vdd - $vc_margin}]]
 
 # "count" runs the counting at the rating's ends alone, as a bench of its own
 # beside the phase steps
@@ -46,33 +52,28 @@ proc hierarchical {node} {
     return xdut.$node
 }
 
-# ring output stage as the source: an emitter follower into the ring's own pull-down, its base
-# swinging 0.3 V under vdd27 with 40 ps edges behind a kit resistor
-proc ring_source {frequency {delay 0}} {
-    set period [expr {1.0 / $frequency}]
-    set width [expr {$period / 2 - 40e-12}]
-    return "
-vswing_p vdd27 base_src_p pulse(0 0.3 $delay 40p 40p $width $period)
-vswing_n vdd27 base_src_n pulse(0.3 0 $delay 40p 40p $width $period)
-xrsrc_p base_src_p base_p 0 rppd w=1u l=1.1u
-xrsrc_n base_src_n base_n 0 rppd w=1u l=1.1u
-xqsrc_p vdd27 base_p ip 0 npn13G2 Nx=1
-xqsrc_n vdd27 base_n in 0 npn13G2 Nx=1
-xrpull_p ip 0 0 rppd w=1u l=13u
-xrpull_n in 0 0 rppd w=1u l=13u
-"
-}
+# The prescaler is driven by the ring itself wherever the ring reaches the frequency at the
+# corner, biased from the bandgap, supplied by the regulator and loaded by vco_buf as in the
+# product, because its swing and edges move with the corner and a fitted source would have to
+# be fitted to the same ring runs anyway. Where the ring can't reach a count frequency, the
+# ring's own output follower is driven by a sine with the levels of the ring's last stage at
+# its nearest end, which is a smaller swing and slower edges than the ring gives there.
 
-# Bias from the bandgap on a steady vdd33, so that it has started in the operating point, as it
-# has in the product before the regulator raises vdd27. Its other outputs go into the input
-# diodes of their own blocks.
-proc bias_lines {} {
-    return "
+# supply and bias as in the product
+# The regulator's enable and vco_buf sit on a steady vdd12, so the oscillator runs from the
+# operating point, while the divider and the prescaler's cmos side ramp up from zero. Without
+# the ring, the bandgap's oscillator outputs go into the input diodes of their own blocks.
+proc supply_lines {ring} {
+    set text "
 vsup33 vdd33 0 {vdd33}
+vlogic vlogic 0 {vdd}
+vs_en s_en 0 {vdd}
+xs_en s_en en 0 rppd w=1u l=3.85u
 xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+xldo vdd33 vlogic 0 vbg en regulated pg ldo
+cw_pg pg 0 2f
+vsup27 vdd27 regulated 0
 vbias ib_pre ib 0
-xdac_in ib_dac ib_dac 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=9 ad=0.8p as=0.8p pd=4.8u ps=4.8u
-xv2i_in ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=4 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xcp_in ib_cp ib_cp 0 0 sg13_lv_nmos w=17.5u l=2u ng=8 ad=3.17p as=3.17p pd=24.8u ps=24.8u
 cw_vbg vbg 0 10f
 cw_ib_dac ib_dac 0 8f
@@ -80,6 +81,49 @@ cw_ib_v2i ib_v2i 0 8f
 cw_ib_cp ib_cp 0 8f
 cw_ib_pre ib_pre 0 8f
 "
+    if {!$ring} {
+        append text "xdac_in ib_dac ib_dac 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=9 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+xv2i_in ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=4 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+"
+    }
+    return $text
+}
+
+# the oscillator's other load and wires
+proc load_lines {} {
+    return "
+cw_op ip 0 12f
+cw_on in 0 12f
+xbuf regulated vlogic 0 ip in out vco_buf
+xout out 0 cap_cmim w=8.16u l=8.16u
+"
+}
+
+# The band code and vc come through 1 kohm kit resistors, as from the logic and the filter.
+# The kick is a differential current pulse into the first stage, which starts the ring
+# without disturbing its bias.
+proc ring_lines {band vc} {
+    global vdd
+    set text "vvc vc_source 0 dc $vc\nxr_vc vc_source vc 0 rppd w=1u l=3.85u\n"
+    foreach bit {0 1 2 3} {
+        append text "vs_b$bit s_b$bit 0 dc [expr {($band >> $bit) & 1 ? $vdd : 0}]\nxs_b$bit s_b$bit b$bit 0 rppd w=1u l=3.85u\n"
+    }
+    append text "xvco regulated 0 vc ib_dac ib_v2i b0 b1 b2 b3 ip in vco
+ikick xvco.xring.o1a xvco.xring.o1b pulse(0 0.2m 0.1n 20p 20p 100p)
+[load_lines]"
+    return $text
+}
+
+# the ring's output followers and pull-downs, their bases driven as the ring's last stage
+proc follower_lines {base_p base_n} {
+    return "
+vbase_p base_p 0 $base_p
+vbase_n base_n 0 $base_n
+xqsrc_p regulated base_p ip 0 npn13G2 Nx=1
+xqsrc_n regulated base_n in 0 npn13G2 Nx=1
+xrpull_p ip 0 0 rppd w=1u l=13u
+xrpull_n in 0 0 rppd w=1u l=13u
+[load_lines]"
 }
 
 # every run's bias, in uA; a bandgap that failed to start gives none
@@ -94,31 +138,164 @@ proc check_bias {name current} {
 proc header_lines {cells} {
     global corner root netlist
     set text ".include [dict get $corner header]\n.include $netlist\n"
+    append text ".include [file join $root analog vco.sp]\n"
     append text [spicerun::kit_cells $cells $netlist]
     return $text
 }
 
-# dc states: the input held one way and then the other (it turns at 4 ns) after the supplies
-# ramp up, because .op
-# rests every latch at its balanced point, which is neither a state the block runs in nor where
-# the largest vce is
+# every deck starts from gmin stepping, because a plain Newton pass from zero can reach a NaN
+# in the hbt self-heating of the oscillator
+set deck_options {}
+
+# Tune points of the ring alone, each {label band vc step stop}, with its operating point and
+# transient of its own. The prescaler is left out of these decks (it moved the ring by 0.03 %
+# at tt), and each judged run measures the frequency it ran at.
+proc run_tune {name points} {
+    return [drive::tune_results [with_retries $name [list tune_deck $name $points]] [lmap point $points {lindex $point 0}]]
+}
+
+proc tune_deck {name points cap} {
+    global folder deck_options vdd
+    set text "* ring tuning, $name\n[header_lines {}]"
+    append text [supply_lines 1]
+    append text "xpre_in ib ib 0 0 sg13_hv_nmos w=1u l=1u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u\n"
+    append text [ring_lines 0 0.6]
+    append text "$deck_options\n.control\nset num_threads=1\n"
+    set labels {}
+    foreach point $points {
+        lassign $point label band vc step stop
+        set step [expr {min($step, $cap)}]
+        append text "alter vvc dc = $vc\n"
+        foreach bit {0 1 2 3} {
+            append text "alter vs_b$bit dc = [expr {($band >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        append text "tran $step $stop 0 $step
+meas tran ta when v(ip)=v(in) rise=1 td=1n
+meas tran tb when v(ip)=v(in) rise=3 td=1n
+meas tran tc when v(ip)=v(in) rise=5 td=1n
+meas tran swing pp v(ip) from=\$&ta to=\$&tc
+meas tran top max v(xvco.xring.o3a) from=\$&ta to=\$&tc
+meas tran bottom min v(xvco.xring.o3a) from=\$&ta to=\$&tc
+meas tran middle avg v(xvco.xring.o3a) from=\$&ta to=\$&tc
+echo \"@tune $label $band $vc \$&ta \$&tb \$&tc \$&swing \$&top \$&bottom \$&middle\"
+destroy all
+"
+        lappend labels $label
+    }
+    append text ".endc\n.end\n"
+    spicerun::write_file [file join $folder $name.sp] $text
+    return [spicerun::ngspice $folder $name.sp]
+}
+
+# Band 0 and band 15 at their own ends of vc give the ring's range at the corner and the levels
+# of its last stage, and the same bands at the middle of vc give the plan for the tuning.
+proc run_plan {name keys} {
+    global vc_of
+    set sizes {{0 lo} {5e-12 7.5e-9} {0 mid} {5e-12 6.5e-9} {15 mid} {3e-12 4e-9} {15 hi} {3e-12 3.5e-9}}
+    set points {}
+    foreach key $keys {
+        lassign $key band side
+        lappend points [list plan_${band}_$side $band [dict get $vc_of $side] {*}[dict get $sizes $key]]
+    }
+    set plan [dict create]
+    dict for {label point} [run_tune $name $points] {
+        lassign [lrange [split $label _] 1 2] band side
+        dict set plan [list $band $side] $point
+    }
+    return $plan
+}
+
+proc print_range {plan} {
+    global vc_of
+    set range [lmap key {{0 lo} {15 hi}} {format %.4f [expr {[dict get $plan $key frequency] / 1e9}]}]
+    puts "ring at band 0, vc [dict get $vc_of lo] V, and band 15, vc [dict get $vc_of hi] V: [join $range { and }] GHz, swing [format %.1f [expr {1e3 * [dict get $plan {0 lo} swing]}]] and [format %.1f [expr {1e3 * [dict get $plan {15 hi} swing]}]] mV"
+}
+
+# band and vc for each target frequency, name to Hz; each round runs one deck with the next
+# point of every target still further than tuned_within from it
+proc tune_ring {plan targets} {
+    global vc_of tuned_within tune_rounds
+    set frequencies [dict map {key point} $plan {dict get $point frequency}]
+    set state [dict create]
+    dict for {name target} $targets {
+        lassign [drive::first_guess $frequencies $vc_of $target] band vc slope
+        dict set state $name [dict create band $band vc $vc slope $slope points {} done {}]
+    }
+    for {set round 1} {$round <= $tune_rounds} {incr round} {
+        set points {}
+        dict for {name entry} $state {
+            if {[dict get $entry done] ne {}} {
+                continue
+            }
+            set target [dict get $targets $name]
+            lappend points [list ${name}_$round [dict get $entry band] [format %.5f [dict get $entry vc]] \
+                [expr {1.0 / (60 * $target)}] [expr {1e-9 + 5.5 / (0.8 * $target)}]]
+        }
+        if {$points eq {}} {
+            break
+        }
+        set results [run_tune tune_$round $points]
+        foreach point $points {
+            set label [lindex $point 0]
+            set name [string range $label 0 [string last _ $label]-1]
+            set result [dict get $results $label]
+            set target [dict get $targets $name]
+            set frequency [dict get $result frequency]
+            puts "$name: band [dict get $result band], vc [format %.4f [dict get $result vc]] V, [format %.4f [expr {$frequency / 1e9}]] GHz"
+            if {abs($frequency / $target - 1) <= $tuned_within} {
+                dict set state $name done $result
+                continue
+            }
+            set entry [dict get $state $name]
+            dict lappend entry points [list [dict get $result vc] $frequency]
+            lassign [drive::aim [dict get $entry points] $target [dict get $entry slope] \
+                [dict get $vc_of lo] [dict get $vc_of hi]] kind value
+            if {$kind eq "band"} {
+                set band [expr {[dict get $entry band] + $value}]
+                if {$band < 0 || $band > 15} {
+                    error "$name: the ring does not reach [format %.4f [expr {$target / 1e9}]] GHz"
+                }
+                dict set entry band $band
+                dict set entry points {}
+                dict set entry vc [dict get $vc_of mid]
+            } else {
+                dict set entry vc $value
+            }
+            dict set state $name $entry
+        }
+    }
+    set tuned [dict create]
+    dict for {name entry} $state {
+        if {[dict get $entry done] eq {}} {
+            error "$name: the ring came no nearer than [format %.2f [expr {100 * $tuned_within}]] % to its target in $tune_rounds rounds"
+        }
+        dict set tuned $name [dict get $entry done]
+    }
+    return $tuned
+}
+
+# dc states: the input held one way and then the other, because .op rests every latch at its
+# balanced point, which is neither a state the block runs in nor where the largest vce is. The
+# followers' bases start at the middle of the ring's last stage, because the operating point
+# with the input held one way found no solution, and go to the highest and lowest levels of the
+# plan at 1 ns, turning at 4 ns.
 set rest_times {3.9e-9 6.9e-9}
 
-proc rest_deck {name} {
-    global ramp
+proc rest_deck {name high low} {
+    global ramp deck_options
+    set middle [expr {($high + $low) / 2}]
     set text "* prescaler at rest, $name\n"
     append text [header_lines {sg13g2_buf_1}]
     append text "
-vsup27 vdd27 0 pwl(0 0 $ramp 2.7)
 vsup12 vdd12 0 pwl(0 0 $ramp {vdd})
 vbench vbench 0 pwl(0 0 $ramp {vdd})
-[bias_lines]
+[supply_lines 0]
 vstep step_src 0 0
 xstep step step_src vbench 0 sg13g2_buf_1
-[ring_source 50e6 4e-9]
+[follower_lines "pwl(0 $middle 1n $middle 1.04n $high 4n $high 4.04n $low)" "pwl(0 $middle 1n $middle 1.04n $low 4n $low 4.04n $high)"]
 xdut vdd27 vdd12 0 ip in step ib pout prescaler
 cload pout 0 20f
-.options method=trap
+$deck_options
 "
     return $text
 }
@@ -141,28 +318,52 @@ proc expression {collector emitter} {
     return [expr {$emitter eq "0" ? "v($collector)" : "v($collector)-v($emitter)"}]
 }
 
-# A run that stalls in the hbt model at 10 ps steps is run again at 7 ps and
-# then at 5 ps. At tt the 2.0 GHz run stalls at 10 and 8 ps about 1.8 ns in,
-# at the end of the supply ramp, and passes at 7 ps in two thirds of the time
-# that 5 ps takes; 125 C with bcs passives needed 5 ps. Any other error stands.
-proc with_finer_steps {name script} {
+# A deck whose operating point fails runs again down the solver ladder, because gmin stepping
+# from zero through the oscillator fails at some band codes and which ones changes with the
+# iterations allowed a step. KLU comes last, because its gmin stepping warned of a singular
+# matrix in the ring at tt, which sends the run back to Sparse 1.3 at twice the cost. A run that stalls in the hbt model at 10 ps steps is run
+# again at 7 ps and then at 5 ps. With the 40 ps edges of the source that came before the ring,
+# the 2.0 GHz run at tt stalled at 10 and 8 ps at the end of the supply ramp and passed at 7 ps
+# in two thirds of the time that 5 ps takes. Any other error stands.
+set solver_ladder {noopiter {noopiter itl2=20} {noopiter itl2=15} {noopiter klu} {noopiter klu itl2=20}}
+
+proc with_retries {name command} {
+    global deck_options solver_ladder
     set caps {10e-12 7e-12 5e-12}
-    foreach cap $caps next [lrange $caps 1 end] {
-        if {![catch {uplevel 1 [list apply [list cap $script] $cap]} result options]} {
+    set cap_index 0
+    set solver_index 0
+    while 1 {
+        set solver [lindex $solver_ladder $solver_index]
+        set deck_options ".options method=trap rshunt=1e12 $solver"
+        set cap [lindex $caps $cap_index]
+        if {![catch {{*}$command $cap} result options]} {
             return $result
         }
-        if {$next eq {} || ![string match -nocase "*timestep too small*" $result]} {
+        if {[regexp {Transient op failed|operating point could not|singular matrix} $result]} {
+            incr solver_index
+            if {$solver_index >= [llength $solver_ladder]} {
+                return -options $options $result
+            }
+            puts "$name: [lindex [split $result \n] 0], run again with options '[lindex $solver_ladder $solver_index]'"
+        } elseif {[string match -nocase "*timestep too small*" $result] && $cap_index < [llength $caps] - 1} {
+            incr cap_index
+            puts "$name: the hbt model stalled at [expr {round($cap * 1e12)}] ps steps, run again at [expr {round([lindex $caps $cap_index] * 1e12)}] ps"
+        } else {
             return -options $options $result
         }
-        puts "$name: the hbt model stalled at [expr {round($cap * 1e12)}] ps steps, run again at [expr {round($next * 1e12)}] ps"
     }
 }
 
-proc run_rest {{cap 10e-12}} {
+proc run_tran {name frequency counting stop drive cap} {
+    global folder
+    return [spicerun::ngspice $folder [tran_deck $name $frequency $counting $stop $drive $cap]]
+}
+
+proc run_rest {high low {cap 10e-12}} {
     global folder rest_times
     set name rest
     set devices [vce_list]
-    set text [rest_deck $name]
+    set text [rest_deck $name $high $low]
     append text "\n.control\nset num_threads=1\n"
     append text "tran $cap [expr {[lindex $rest_times end] + 0.1e-9}] 0 $cap\n"
     foreach {device collector emitter} $devices {
@@ -202,23 +403,30 @@ proc run_rest {{cap 10e-12}} {
 
 # transient with the divider issuing the steps. n4 n3 n2 are fixed at 1 0 0 (P = 0, a divider
 # cycle of four pout cycles); with counting set, n1 n0 come from a 2-bit counter clocked by fdiv,
-# so k runs 0, 1, 2, 3 in turn, one divider cycle each, as the modulator would change it
-proc tran_deck {name frequency counting stop {cap 10e-12}} {
-    global root folder ramp
-    # 50 steps an input cycle, and no more than 10 ps a step, because longer steps across the
-    # 40 ps source edges stalled the hbt model at ss
+# so k runs 0, 1, 2, 3 in turn, one divider cycle each, as the modulator would change it.
+# drive is {ring band vc} or {sine middle amplitude}.
+proc tran_deck {name frequency counting stop drive {cap 10e-12}} {
+    global root folder ramp deck_options
+    # 50 steps an input cycle, and no more than 10 ps a step, because longer steps stalled the
+    # hbt model at ss
     set step [expr {min(1.0 / ($frequency * 50), $cap)}]
+    lassign $drive kind first second
+    if {$kind eq "ring"} {
+        set source "[supply_lines 1]\n[ring_lines $first $second]"
+    } elseif {$kind eq "sine"} {
+        set source "[supply_lines 0]\n[follower_lines "sin($first $second $frequency 0 0 0)" "sin($first $second $frequency 0 0 180)"]"
+    } else {
+        error "$name: unknown drive '$drive'"
+    }
     set text "* prescaler at [expr {$frequency / 1e9}] GHz, $name\n"
     append text [header_lines {sg13g2_buf_1 sg13g2_dfrbp_1 sg13g2_xor2_1}]
     append text ".include [file join $root analog divider.sp]\n"
     append text "
-* vdd27 and vdd12 ramp up, so the operating point has the prescaler unpowered
-vsup27 vdd27 0 pwl(0 0 $ramp 2.7)
+* vdd12 ramps up, so the operating point has the divider and the prescaler's cmos unpowered
 vsup12 vdd12 0 pwl(0 0 $ramp {vdd})
 vsup12p vdd12p 0 pwl(0 0 $ramp {vdd})
 vbench vbench 0 pwl(0 0 $ramp {vdd})
-[bias_lines]
-[ring_source $frequency]
+$source
 xdut vdd27 vdd12p 0 ip in step ib pout prescaler
 xdivider vdd12 0 pout n4 n3 n2 n1 n0 step fdiv wclk divider
 
@@ -239,7 +447,7 @@ xcarry count1_next n1 n0 vbench 0 sg13g2_xor2_1
         append text "xcode1 n1 0 vbench 0 sg13g2_buf_1\nxcode0 n0 0 vbench 0 sg13g2_buf_1\n"
     }
     append text "
-.options method=trap
+$deck_options
 .tran $step $stop 0 $step
 .control
 set num_threads=1
@@ -247,7 +455,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata $name.txt v(pout) v(step) i(vsup27) i(vsup12p) i(vbias)
+wrdata $name.txt v(pout) v(step) v(ip) v(in) i(vsup27) i(vsup12p) i(vbias)
 .endc
 .end
 "
@@ -277,20 +485,79 @@ proc judge {name frequency cycles} {
     return [expr {[llength $wrong] / 3}]
 }
 
+# the frequency that a run's input ran at over from to to, and its swing at ip; the input's
+# period must hold within 0.5 % over the window and lie within run_within of the target
+proc ran_at {name table from to target} {
+    global run_within
+    set times [waveform::column $table time]
+    set difference [lmap p [waveform::column $table v(ip)] n [waveform::column $table v(in)] {expr {$p - $n}}]
+    lassign [drive::period $times $difference $from $to] period early late
+    if {abs($late / $early - 1) > 0.005} {
+        error "$name: the input period moved from [format %.2f [expr {$early * 1e12}]] to [format %.2f [expr {$late * 1e12}]] ps"
+    }
+    set frequency [expr {1.0 / $period}]
+    if {abs($frequency / $target - 1) > $run_within} {
+        error "$name: the input ran at [format %.4f [expr {$frequency / 1e9}]] GHz, aimed at [format %.4f [expr {$target / 1e9}]]"
+    }
+    set swing [drive::peak_to_peak $times [waveform::column $table v(ip)] $from $to]
+    puts "$name: input at [format %.4f [expr {$frequency / 1e9}]] GHz, [format %.1f [expr {1e3 * $swing}]] mV at ip"
+    return [list $frequency $swing]
+}
+
+# drive for each frequency: the ring at its tuned band and vc where it reaches, else the sine
+# at the levels of the ring's last stage at its nearer end, with that end's swing as its bound
+proc drives {plan frequencies prefix} {
+    set low [dict get $plan {0 lo} frequency]
+    set high [dict get $plan {15 hi} frequency]
+    set targets [dict create]
+    set result [dict create]
+    foreach frequency $frequencies {
+        set name [format ${prefix}_%03.0f [expr {$frequency / 1e7}]]
+        if {$frequency >= $low && $frequency <= $high} {
+            dict set targets $name $frequency
+            continue
+        }
+        set end [dict get $plan [expr {$frequency < $low ? {0 lo} : {15 hi}}]]
+        set amplitude [expr {([dict get $end top] - [dict get $end bottom]) / 2}]
+        dict set result $name [dict create frequency $frequency drive [list sine [dict get $end middle] $amplitude] \
+            bound [dict get $end swing]]
+        puts "$name: beyond the ring's [format %.4f [expr {$low / 1e9}]] to [format %.4f [expr {$high / 1e9}]] GHz, a sine of [format %.1f [expr {2e3 * $amplitude}]] mV at the followers' bases"
+    }
+    if {[dict size $targets] > 0} {
+        if {![dict exists $plan {0 mid}]} {
+            set plan [dict merge $plan [run_plan plan_mid {{0 mid} {15 mid}}]]
+        }
+        dict for {name point} [tune_ring $plan $targets] {
+            dict set result $name [dict create frequency [dict get $targets $name] \
+                drive [list ring [dict get $point band] [dict get $point vc]] bound {}]
+        }
+    }
+    return $result
+}
+
 # counting alone, no steps
 if {$part eq "count"} {
     set biases [dict create]
     set count_errors 0
     set runs 0
     set begin [expr {$ramp + $startup}]
+    set plan [run_plan plan {{0 lo} {15 hi}}]
+    print_range $plan
+    set drives [drives $plan $counted_runs count]
     foreach frequency $counted_runs {
         set name [format count_%03.0f [expr {$frequency / 1e7}]]
+        set drive [dict get $drives $name drive]
         # room for the first divider cycle, which power-up steps can stretch to 19 periods
         set stop [expr {$begin + ($counted_cycles + 7) * 4 / $frequency}]
-        with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 0 $::stop $cap]}
+        with_retries $name [list run_tran $name $frequency 0 $stop $drive]
         set table [waveform::read_table [file join $folder $name.txt]]
-        set cycles [pout_cycles $table $begin]
         set times [waveform::column $table time]
+        lassign [ran_at $name $table $begin [lindex $times end] $frequency] frequency swing
+        set bound [dict get $drives $name bound]
+        if {$bound ne {} && $swing > 1.02 * $bound} {
+            error "$name: [format %.1f [expr {1e3 * $swing}]] mV at ip, more than the ring's [format %.1f [expr {1e3 * $bound}]] mV at its end"
+        }
+        set cycles [pout_cycles $table $begin]
         dict set biases $name [check_bias $name [waveform::window_mean $times \
             [waveform::column $table i(vbias)] $begin [lindex $times end]]]
 
@@ -322,8 +589,19 @@ if {$part eq "count"} {
     exit 0
 }
 
-# rest states
-set rest [with_finer_steps rest {run_rest $cap}]
+# ring plan and tuning, then the rest states at the levels of the ring's last stage
+set plan [run_plan plan {{0 lo} {0 mid} {15 mid} {15 hi}}]
+print_range $plan
+set drives [drives $plan $stepped_runs step]
+dict for {name entry} $drives {
+    if {[lindex [dict get $entry drive] 0] ne "ring"} {
+        error "$name: the phase steps are judged on the ring alone"
+    }
+}
+set high [tcl::mathfunc::max {*}[lmap point [dict values $plan] {dict get $point top}]]
+set low [tcl::mathfunc::min {*}[lmap point [dict values $plan] {dict get $point bottom}]]
+puts "rest levels at the followers' bases: [format %.4f $high] and [format %.4f $low] V"
+set rest [with_retries rest [list run_rest $high $low]]
 set vce [dict create]
 set supply27 [dict create]
 dict for {key value} $rest {
@@ -354,10 +632,18 @@ set running [dict create 27 {} 12p {}]
 set begin [expr {$ramp + $startup}]
 foreach frequency $stepped_runs {
     set name [format step_%03.0f [expr {$frequency / 1e7}]]
+    set drive [dict get $drives $name drive]
     set stop [expr {$begin + ($settle_cycles + $judged_cycles + 2) * 4.375 / $frequency}]
-    with_finer_steps $name {spicerun::ngspice $::folder [tran_deck $::name $::frequency 1 $::stop $cap]}
+    with_retries $name [list run_tran $name $frequency 1 $stop $drive]
     set table [waveform::read_table [file join $folder $name.txt]]
     set cycles [pout_cycles $table $begin]
+    if {[llength $cycles] < $settle_cycles + $judged_cycles} {
+        error "$name: [llength $cycles] cycles of [expr {$settle_cycles + $judged_cycles}]"
+    }
+    set from [dict get [lindex $cycles $settle_cycles] start]
+    set to [dict get [lindex $cycles end] start]
+    lassign [ran_at $name $table $begin $to $frequency] frequency swing
+    puts "$name: ring at band [lindex $drive 1], vc [format %.4f [lindex $drive 2]] V"
     set errors [judge $name $frequency $cycles]
     set shortest [counting::shortest_pulse $cycles [expr {1.0 / $frequency}]]
     set judged [lrange $cycles $settle_cycles end]
@@ -365,8 +651,6 @@ foreach frequency $stepped_runs {
         error "$name: $message"
     }
     puts "$name: steps [join [lmap cycle $judged {dict get $cycle stepped}] {}]"
-    set from [dict get [lindex $cycles $settle_cycles] start]
-    set to [dict get [lindex $cycles end] start]
     foreach supply {27 12p} {
         set mean [expr {-1e3 * [waveform::window_mean [waveform::column $table time] \
             [waveform::column $table i(vsup$supply)] $from $to]}]
