@@ -208,7 +208,7 @@ proc run_plan {name keys} {
 proc print_range {plan} {
     global vc_of
     set range [lmap key {{0 lo} {15 hi}} {format %.4f [expr {[dict get $plan $key frequency] / 1e9}]}]
-    puts "ring at band 0, vc [dict get $vc_of lo] V, and band 15, vc [dict get $vc_of hi] V: [join $range { and }] GHz, swing [format %.1f [expr {1e3 * [dict get $plan {0 lo} swing]}]] and [format %.1f [expr {1e3 * [dict get $plan {15 hi} swing]}]] mV"
+    puts "ring at band 0, vc [format %.2f [dict get $vc_of lo]] V, and band 15, vc [format %.2f [dict get $vc_of hi]] V: [join $range { and }] GHz, swing [format %.1f [expr {1e3 * [dict get $plan {0 lo} swing]}]] and [format %.1f [expr {1e3 * [dict get $plan {15 hi} swing]}]] mV"
 }
 
 # band and vc for each target frequency, name to Hz; each round runs one deck with the next
@@ -320,12 +320,13 @@ proc expression {collector emitter} {
 
 # A deck whose operating point fails runs again down the solver ladder, because gmin stepping
 # from zero through the oscillator fails at some band codes and which ones changes with the
-# iterations allowed a step. KLU comes last, because its gmin stepping warned of a singular
+# iterations allowed a step. At tt and ss four decks that failed with the default iterations
+# passed with 20 a step, and none failed the other way. KLU comes last, because its gmin stepping warned of a singular
 # matrix in the ring at tt, which sends the run back to Sparse 1.3 at twice the cost. A run that stalls in the hbt model at 10 ps steps is run
 # again at 7 ps and then at 5 ps. With the 40 ps edges of the source that came before the ring,
 # the 2.0 GHz run at tt stalled at 10 and 8 ps at the end of the supply ramp and passed at 7 ps
 # in two thirds of the time that 5 ps takes. Any other error stands.
-set solver_ladder {noopiter {noopiter itl2=20} {noopiter itl2=15} {noopiter klu} {noopiter klu itl2=20}}
+set solver_ladder {{noopiter itl2=20} noopiter {noopiter itl2=15} {noopiter klu} {noopiter klu itl2=20}}
 
 proc with_retries {name command} {
     global deck_options solver_ladder

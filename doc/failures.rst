@@ -161,6 +161,19 @@ Prescaler
        follower's HBT at 10 ps steps.
      - The HBT model's step control near the 40 ps source edges.
      - A run that stalls with a step too small is run once more at 5 ps. Any other error stands.
+   * - Driven by the ring itself at band 0 and 0.35 V (1.427 GHz, 124.8 mV at ``ip``) at tt,
+       pout cycles were 1.07 to 1.48 input periods long, and the 1.2 GHz count driven at the
+       ring's levels missed 40 of 40 cycles.
+     - The first divide-by-two toggled three times in two input periods. The ring's slow
+       edges leave both latches half transparent near balance, where the pair runs at its own
+       rate.
+     - The hold-side clock devices of both latches have two emitters, so both latches hold for
+       about 18 mV either side of balance. The same runs then gave 4.00 periods and 0 errors.
+   * - With the regulator up in the operating point, the rest run found no operating point with
+       the input held one way, and band 11 at tt found none from zero on Sparse 1.3.
+     - Gmin stepping from zero through the oscillator and a latched prescaler.
+     - The rest run starts with the inputs balanced and holds each state from 1 ns, and a deck
+       without an operating point runs again with 20 and 15 iterations a gmin step, then on KLU.
 
 Divider
 -------
