@@ -52,27 +52,35 @@ proc hierarchical {node} {
     return xdut.$node
 }
 
-# The prescaler is driven by the ring itself wherever the ring reaches the frequency at the
-# corner, biased from the bandgap, supplied by the regulator and loaded by vco_buf as in the
-# product, because its swing and edges move with the corner and a fitted source would have to
-# be fitted to the same ring runs anyway. Where the ring can't reach a count frequency, the
-# ring's own output follower is driven by a sine with the levels of the ring's last stage at
-# its nearest end, which is a smaller swing and slower edges than the ring gives there.
+# The prescaler is driven by the ring itself, biased from the bandgap, supplied by the
+# regulator and loaded by vco_buf as in the product, because its swing and edges then move with
+# the corner and the frequency, and tuning it costs about a tenth of the bench. Where the ring
+# can't reach a count frequency at the corner, its output followers are driven by a sine at the
+# levels of its last stage at the nearer end, so the count is still judged at 1.2 and 4.5 GHz,
+# with that end's swing and slower edges than the ring has there.
 
 # supply and bias as in the product
 # The regulator's enable and vco_buf sit on a steady vdd12, so the oscillator runs from the
 # operating point, while the divider and the prescaler's cmos side ramp up from zero. Without
-# the ring, the bandgap's oscillator outputs go into the input diodes of their own blocks.
-proc supply_lines {ring} {
+# the ring, the bandgap's oscillator outputs go into the input diodes of their own blocks. The
+# rest run has no regulator, and its vdd27 ramps up from zero.
+proc supply_lines {ring {rail regulator}} {
+    global ramp
     set text "
 vsup33 vdd33 0 {vdd33}
 vlogic vlogic 0 {vdd}
+xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
+vsup27 vdd27 regulated 0"
+    if {$rail eq "regulator"} {
+        append text "
 vs_en s_en 0 {vdd}
 xs_en s_en en 0 rppd w=1u l=3.85u
-xbandgap vdd33 0 vbg ib_dac ib_v2i ib_cp ib_pre bandgap
 xldo vdd33 vlogic 0 vbg en regulated pg ldo
-cw_pg pg 0 2f
-vsup27 vdd27 regulated 0
+cw_pg pg 0 2f"
+    } else {
+        append text "\nvramp regulated 0 pwl(0 0 $ramp 2.7)"
+    }
+    append text "
 vbias ib_pre ib 0
 xcp_in ib_cp ib_cp 0 0 sg13_lv_nmos w=17.5u l=2u ng=8 ad=3.17p as=3.17p pd=24.8u ps=24.8u
 cw_vbg vbg 0 10f
@@ -114,11 +122,13 @@ ikick xvco.xring.o1a xvco.xring.o1b pulse(0 0.2m 0.1n 20p 20p 100p)
     return $text
 }
 
-# the ring's output followers and pull-downs, their bases driven as the ring's last stage
-proc follower_lines {base_p base_n} {
+# the ring's output followers and pull-downs, their bases driven as the ring's last stage,
+# from ground or as drops under the rail
+proc follower_lines {base_p base_n {from 0}} {
+    set nodes [expr {$from eq "0" ? "base_%s 0" : "$from base_%s"}]
     return "
-vbase_p base_p 0 $base_p
-vbase_n base_n 0 $base_n
+vbase_p [format $nodes p] $base_p
+vbase_n [format $nodes n] $base_n
 xqsrc_p regulated base_p ip 0 npn13G2 Nx=1
 xqsrc_n regulated base_n in 0 npn13G2 Nx=1
 xrpull_p ip 0 0 rppd w=1u l=13u
@@ -177,7 +187,8 @@ meas tran swing pp v(ip) from=\$&ta to=\$&tc
 meas tran top max v(xvco.xring.o3a) from=\$&ta to=\$&tc
 meas tran bottom min v(xvco.xring.o3a) from=\$&ta to=\$&tc
 meas tran middle avg v(xvco.xring.o3a) from=\$&ta to=\$&tc
-echo \"@tune $label $band $vc \$&ta \$&tb \$&tc \$&swing \$&top \$&bottom \$&middle\"
+meas tran rail avg v(regulated) from=\$&ta to=\$&tc
+echo \"@tune $label $band $vc \$&ta \$&tb \$&tc \$&swing \$&top \$&bottom \$&middle \$&rail\"
 destroy all
 "
         lappend labels $label
@@ -274,25 +285,24 @@ proc tune_ring {plan targets} {
     return $tuned
 }
 
-# dc states: the input held one way and then the other, because .op rests every latch at its
-# balanced point, which is neither a state the block runs in nor where the largest vce is. The
-# followers' bases start at the middle of the ring's last stage, because the operating point
-# with the input held one way found no solution, and go to the highest and lowest levels of the
-# plan at 1 ns, turning at 4 ns.
+# dc states: the input held one way and then the other (it turns at 4 ns) after the supplies
+# ramp up, because .op rests every latch at its balanced point, which is neither a state the
+# block runs in nor where the largest vce is. The followers' bases are held under vdd27 by the
+# smallest and largest drops of the ring's last stage under its own rail in the plan. With the
+# regulator up in the operating point, no solver found one at ff.
 set rest_times {3.9e-9 6.9e-9}
 
 proc rest_deck {name high low} {
     global ramp deck_options
-    set middle [expr {($high + $low) / 2}]
     set text "* prescaler at rest, $name\n"
     append text [header_lines {sg13g2_buf_1}]
     append text "
 vsup12 vdd12 0 pwl(0 0 $ramp {vdd})
 vbench vbench 0 pwl(0 0 $ramp {vdd})
-[supply_lines 0]
+[supply_lines 0 ramp]
 vstep step_src 0 0
 xstep step step_src vbench 0 sg13g2_buf_1
-[follower_lines "pwl(0 $middle 1n $middle 1.04n $high 4n $high 4.04n $low)" "pwl(0 $middle 1n $middle 1.04n $low 4n $low 4.04n $high)"]
+[follower_lines "pwl(0 $high 4n $high 4.04n $low)" "pwl(0 $low 4n $low 4.04n $high)" regulated]
 xdut vdd27 vdd12 0 ip in step ib pout prescaler
 cload pout 0 20f
 $deck_options
@@ -599,9 +609,9 @@ dict for {name entry} $drives {
         error "$name: the phase steps are judged on the ring alone"
     }
 }
-set high [tcl::mathfunc::max {*}[lmap point [dict values $plan] {dict get $point top}]]
-set low [tcl::mathfunc::min {*}[lmap point [dict values $plan] {dict get $point bottom}]]
-puts "rest levels at the followers' bases: [format %.4f $high] and [format %.4f $low] V"
+set high [tcl::mathfunc::min {*}[lmap point [dict values $plan] {expr {[dict get $point rail] - [dict get $point top]}}]]
+set low [tcl::mathfunc::max {*}[lmap point [dict values $plan] {expr {[dict get $point rail] - [dict get $point bottom]}}]]
+puts "rest levels at the followers' bases: [format %.4f $high] and [format %.4f $low] V under vdd27"
 set rest [with_retries rest [list run_rest $high $low]]
 set vce [dict create]
 set supply27 [dict create]

@@ -3,7 +3,7 @@ package provide ortus::drive 1.0
 namespace eval ::drive {}
 
 # tune points of a log, one line each:
-# @tune label band vc ta tb tc swing top bottom middle
+# @tune label band vc ta tb tc swing top bottom middle rail
 # ta, tb and tc are rises 1, 3 and 5 of op - on, so each half holds two periods
 proc ::drive::tune_results {log labels {settle_limit 0.005}} {
     set result [dict create]
@@ -12,17 +12,17 @@ proc ::drive::tune_results {log labels {settle_limit 0.005}} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 11} {
-            error "drive: '$line' has [llength $fields] fields, expected 11"
+        if {[llength $fields] != 12} {
+            error "drive: '$line' has [llength $fields] fields, expected 12"
         }
-        lassign $fields -> label band vc ta tb tc swing top bottom middle
-        foreach name {band vc ta tb tc swing top bottom middle} {
+        lassign $fields -> label band vc ta tb tc swing top bottom middle rail
+        foreach name {band vc ta tb tc swing top bottom middle rail} {
             set value [set $name]
             if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
                 error "drive: $name of $label reads '$value', not a number"
             }
         }
-        if {!($ta < $tb && $tb < $tc) || $swing <= 0 || $top <= $bottom} {
+        if {!($ta < $tb && $tb < $tc) || $swing <= 0 || $top <= $bottom || $rail <= $top} {
             error "drive: point $label is not an oscillation ($line)"
         }
         set first [expr {($tb - $ta) / 2.0}]
@@ -31,7 +31,7 @@ proc ::drive::tune_results {log labels {settle_limit 0.005}} {
             error "drive: point $label is still settling, periods [format %.4e $first] and [format %.4e $second]"
         }
         dict set result $label [dict create band $band vc $vc frequency [expr {4.0 / ($tc - $ta)}] \
-            swing $swing top $top bottom $bottom middle $middle]
+            swing $swing top $top bottom $bottom middle $middle rail $rail]
     }
     foreach label $labels {
         if {![dict exists $result $label]} {

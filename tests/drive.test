@@ -47,8 +47,8 @@ test tune-frequency {four periods between rises 1 and 5 give the frequency} -bod
     set results [drive::tune_results [read_case tune_good.log] {plan_0_lo plan_15_hi}]
     list [near [dict get $results plan_0_lo frequency] 2e9 1] [near [dict get $results plan_15_hi frequency] 4e9 1] \
         [dict get $results plan_15_hi band] [near [dict get $results plan_0_lo swing] 0.1246] \
-        [near [dict get $results plan_15_hi bottom] 2.4621]
-} -result {1 1 15 1 1}
+        [near [dict get $results plan_15_hi bottom] 2.4621] [near [dict get $results plan_0_lo rail] 2.7012]
+} -result {1 1 15 1 1 1}
 
 test tune-missing {a point that was run but is not in the log fails} -body {
     drive::tune_results [read_case tune_good.log] {plan_0_lo plan_15_hi plan_0_mid}
@@ -64,7 +64,11 @@ test tune-garbled {a nan in a point fails} -body {
 
 test tune-short {a line with a field missing fails} -body {
     drive::tune_results [read_case tune_short.log] {plan_0_lo}
-} -returnCodes error -match glob -result {*10 fields, expected 11*}
+} -returnCodes error -match glob -result {*10 fields, expected 12*}
+
+test tune-rail {a last stage above its own rail fails} -body {
+    drive::tune_results [string map {" 2.7012" " 2.6001"} [read_case tune_good.log]] {plan_0_lo plan_15_hi}
+} -returnCodes error -match glob -result {*not an oscillation*}
 
 test tune-settling {periods 5 % apart fail} -body {
     drive::tune_results [read_case tune_settling.log] {plan_0_lo}
