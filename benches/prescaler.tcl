@@ -331,11 +331,10 @@ proc expression {collector emitter} {
 # A deck whose operating point fails runs again down the solver ladder, because gmin stepping
 # from zero through the oscillator fails at some band codes and which ones changes with the
 # iterations allowed a step. At tt and ss four decks that failed with the default iterations
-# passed with 20 a step, and none failed the other way. KLU comes last, because its gmin stepping warned of a singular
-# matrix in the ring at tt, which sends the run back to Sparse 1.3 at twice the cost. A run that stalls in the hbt model at 10 ps steps is run
-# again at 7 ps and then at 5 ps. With the 40 ps edges of the source that came before the ring,
-# the 2.0 GHz run at tt stalled at 10 and 8 ps at the end of the supply ramp and passed at 7 ps
-# in two thirds of the time that 5 ps takes. Any other error stands.
+# passed with 20 a step, and at ff one did the reverse. KLU comes last, because its gmin
+# stepping warned of a singular matrix in the ring at tt, which fails the run. A run that
+# stalls in the hbt model at 10 ps steps is run again at 7 ps and then at 5 ps. Any other error
+# stands.
 set solver_ladder {{noopiter itl2=20} noopiter {noopiter itl2=15} {noopiter klu} {noopiter klu itl2=20}}
 
 proc with_retries {name command} {
