@@ -222,7 +222,56 @@ from the schematic.
 Every block counted, stepped and held its levels at every crossing, and every project row on
 these benches was met there. At ff hot the prescaler bench's rest run, its 2.0 GHz run and the
 1.2 GHz count, and at ff_wcs the 2.0 GHz run, stalled in the source follower's HBT at 10 ps
-steps and completed at 5 ps. The pump's figures are from its hold string at half the first
-resistance. With the first string and the refitted filter the low hold level at ss cold was
+steps and completed at 5 ps. The prescaler rows of this table come from the earlier drive, a
+follower whose base swung 0.3 V with 40 ps edges, on the prescaler before its hold-side clock
+devices were doubled, and are replaced at ss cold by the runs below. The pump's figures are
+from its hold string at half the first resistance. With the first string and the refitted filter the low hold level at ss cold was
 17.8 mV off its tap 1 us after the code was set. The middle level reads 0.575 V at ss cold
 against its tap of 0.570 V.
+
+Prescaler driven by the ring
+----------------------------
+
+Both prescaler benches drive the prescaler from the ring itself, tuned at the corner, and
+from a sine at the levels of the ring's last stage at a count frequency that the ring can't
+reach. They were run at ss cold, the crossing with the smallest swing, through ``signoff sim
+benches/crossings.toml BENCH --corner ss_cold --samples 0``. The other crossings were not run
+with this drive. All figures are from the schematic, ``prescaler`` on commit 44ca337 and
+``prescaler_count`` on commit 379740e, which differ from each other in a comment alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ``prescaler``
+     - ``prescaler_count``
+   * - ring at band 0, 0.35 V and band 15, 0.79 V
+     - 1.1589 and 3.2941 GHz, 103.0 and 195.5 mV
+     - 1.1589 and 3.2941 GHz, 103.0 and 195.5 mV
+   * - low run: drive, frequency, swing at ``ip``
+     - ring, band 8, 1.9924 GHz, 145.1 mV
+     - ring, band 0, 1.1942 GHz, 105.4 mV
+   * - high run: drive, frequency, swing at ``ip``
+     - ring, band 15, 3.0884 GHz, 187.7 mV
+     - sine, 4.5000 GHz, 193.0 mV
+   * - shortest pout pulse
+     - 1.936 and 1.902 periods
+     -
+   * - count errors
+     - 0
+     - 0
+   * - largest npn13G2 Vce in DC
+     - 1.103 V
+     -
+   * - largest vdd27 current
+     - 5.252 mA
+     -
+   * - CPU time (min)
+     - 10.0
+     - 3.4
+
+The ring gives 103 to 196 mV at ``ip`` here, against about 300 mV from the earlier drive.
+At 4.5 GHz the count is driven by the sine, which the ring can't reach at ss. The CPU times are
+user times on a machine shared with other runs.
+

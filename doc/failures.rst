@@ -169,11 +169,13 @@ Prescaler
        rate.
      - The hold-side clock devices of both latches have two emitters, so both latches hold for
        about 18 mV either side of balance. The same runs then gave 4.00 periods and 0 errors.
-   * - With the regulator up in the operating point, the rest run found no operating point with
-       the input held one way, and band 11 at tt found none from zero on Sparse 1.3.
-     - Gmin stepping from zero through the oscillator and a latched prescaler.
-     - The rest run starts with the inputs balanced and holds each state from 1 ns, and a deck
-       without an operating point runs again with 20 and 15 iterations a gmin step, then on KLU.
+   * - With the regulator up in the operating point, the rest run found no operating point at ff
+       under any solver, and the ring at band 11 at tt found none from zero with the default
+       gmin steps.
+     - Gmin stepping from zero through the oscillator and a prescaler held one way.
+     - The rest run ramps its own vdd27 from zero, its inputs held at the ring's drops under its
+       rail, and a deck without an operating point runs again with other gmin steps, then on
+       KLU.
 
 Divider
 -------
