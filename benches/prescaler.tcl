@@ -54,10 +54,11 @@ proc hierarchical {node} {
 
 # The prescaler is driven by the ring itself, biased from the bandgap, supplied by the
 # regulator and loaded by vco_buf as in the product, because its swing and edges then move with
-# the corner and the frequency, and tuning it costs about a tenth of the bench. Where the ring
-# can't reach a count frequency at the corner, its output followers are driven by a sine at the
-# levels of its last stage at the nearer end, so the count is still judged at 1.2 and 4.5 GHz,
-# with that end's swing and slower edges than the ring has there.
+# the corner and the frequency, and finding its band and vc takes a tenth to a fifth of the
+# bench's time. Where the ring can't reach a count frequency at the corner, its output
+# followers are driven by a sine at the levels of its last stage at the nearer end, so the
+# count is still judged at 1.2 and 4.5 GHz, with that end's swing and slower edges than the
+# ring has there.
 
 # supply and bias as in the product
 # The regulator's enable and vco_buf sit on a steady vdd12, so the oscillator runs from the
