@@ -644,7 +644,9 @@ set begin [expr {$ramp + $startup}]
 foreach frequency $stepped_runs {
     set name [format step_%03.0f [expr {$frequency / 1e7}]]
     set drive [dict get $drives $name drive]
-    set stop [expr {$begin + ($settle_cycles + $judged_cycles + 2) * 4.375 / $frequency}]
+    # three spare cycles at the slowest frequency the ring may run at, because the ring's start
+    # left exactly the 24 cycles needed at tt
+    set stop [expr {$begin + ($settle_cycles + $judged_cycles + 3) * 4.375 / ($frequency * (1 - $run_within))}]
     with_retries $name [list run_tran $name $frequency 1 $stop $drive]
     set table [waveform::read_table [file join $folder $name.txt]]
     set cycles [pout_cycles $table $begin]
