@@ -236,8 +236,8 @@ Both prescaler benches drive the prescaler from the ring itself, tuned at the co
 from a sine at the levels of the ring's last stage at a count frequency that the ring can't
 reach. They were run at ss cold, the crossing with the smallest swing, through ``signoff sim
 benches/crossings.toml BENCH --corner ss_cold --samples 0``. The other crossings were not run
-with this drive. All figures are from the schematic, ``prescaler`` on commit 44ca337 and
-``prescaler_count`` on commit 379740e, which differ from each other in a comment alone.
+with this drive. All figures are from the schematic, ``prescaler`` on commit 981f76e and
+``prescaler_count`` on commit 379740e, whose counting runs are the same.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,7 @@ with this drive. All figures are from the schematic, ``prescaler`` on commit 44c
      - ring, band 8, 1.9924 GHz, 145.1 mV
      - ring, band 0, 1.1942 GHz, 105.4 mV
    * - high run: drive, frequency, swing at ``ip``
-     - ring, band 15, 3.0884 GHz, 187.7 mV
+     - ring, band 15, 3.0883 GHz, 187.7 mV
      - sine, 4.5000 GHz, 193.0 mV
    * - shortest pout pulse
      - 1.936 and 1.902 periods
@@ -268,7 +268,7 @@ with this drive. All figures are from the schematic, ``prescaler`` on commit 44c
      - 5.252 mA
      -
    * - CPU time (min)
-     - 10.0
+     - 6.6
      - 3.4
 
 The ring gives 103 to 196 mV at ``ip`` here, against about 300 mV from the earlier drive.
