@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools flow flow-tools model model-tools budget datasheet sweep-frac prescaler-layout clean
 
 all: rtl
 
@@ -59,6 +59,13 @@ logic-power: logic-power-tools
 
 logic-power-tools:
 	@$(INSTALL) logic-power
+
+# the logic through the stock OpenROAD flow into build/flow, timed at slow and fast Liberty
+flow: flow-tools
+	$(TCLSH) scripts/flow.tcl
+
+flow-tools:
+	@$(INSTALL) flow
 
 budget datasheet sweep-frac prescaler-layout:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

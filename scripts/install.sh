@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
 # The Debian packages of a make target or of CI are installed when missing. Tools that no Debian
-# package here provides (ngspice 45, OpenVAF, Yosys, OpenSTA, signoff) and the PDK are only checked.
+# package here provides (ngspice 45, OpenVAF, Yosys, OpenROAD, OpenSTA, signoff), KLayout (Debian's
+# is older than the 0.30.3 that the kit's DRC deck needs), the stock OpenROAD flow and the PDK are
+# only checked.
 set -euo pipefail
 
-usage="usage: scripts/install.sh loop|model|logic|logic-power|test|ci"
+usage="usage: scripts/install.sh loop|model|logic|logic-power|flow|test|ci"
 [ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
 target=$1
 
@@ -12,7 +14,8 @@ case "$target" in
     model) tools="tclsh iverilog vvp ngspice openvaf signoff" ;;
     logic) tools="tclsh iverilog vvp ngspice openvaf" ;;
     logic-power) tools="tclsh yosys sta" ;;
-    test|ci) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys sta signoff" ;;
+    flow) tools="tclsh make yosys openroad sta klayout" ;;
+    test|ci) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys openroad sta klayout signoff" ;;
     *) echo "$usage" >&2; exit 2 ;;
 esac
 
@@ -86,6 +89,22 @@ for tool in $tools; do
         failed=1
     fi
 done
+case "$target" in
+    flow|test|ci)
+        if [ ! -f "${FLOW_HOME:-}/Makefile" ] || [ ! -d "${FLOW_HOME:-}/platforms/ihp-sg13g2" ]; then
+            echo "install: FLOW_HOME ('${FLOW_HOME:-}') does not hold the stock OpenROAD flow with its ihp-sg13g2 platform" >&2
+            failed=1
+        fi
+        if [ ! -f "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" ]; then
+            echo "install: PDK_ROOT ('${PDK_ROOT:-}') has no KLayout DRC deck for ihp-sg13g2" >&2
+            failed=1
+        fi
+        if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db' >/dev/null 2>&1; then
+            echo "install: PYTHON_EXE ('${PYTHON_EXE:-}') has no klayout module for the DRC deck" >&2
+            failed=1
+        fi
+        ;;
+esac
 if [ ! -d "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/ngspice" ]; then
     echo "install: PDK_ROOT ('${PDK_ROOT:-}') does not hold the IHP SG13G2 PDK" >&2
     failed=1

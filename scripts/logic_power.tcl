@@ -28,10 +28,6 @@ set channel [open rtl/ortus_logic.f]
 set sources [lmap line [split [read $channel] \n] {expr {[string trim $line] eq {} ? [continue] : [string trim $line]}}]
 close $channel
 
-# clock periods in ns: fdiv at 24.37 x 100 MHz / 24, wclk at its fastest,
-# reg_clk at the bus rate of the register table
-set clocks {ref 10.0 fdiv 9.85 wclk 1.786 reg_clk 20.0}
-
 # synthesis to the kit's cells, with no generic cell left
 set netlist [file join $dir ortus_logic.v]
 file delete $netlist
@@ -53,19 +49,13 @@ if {![file exists $netlist]} {
     fail "yosys wrote no netlist"
 }
 
-# power, with rst_n, pg and the register port still in lock and a pump
-# pulse of about 0.5 ns each reference period. -density counts transitions
-# per Liberty time unit (ns), not per second.
+# power
 set sta [file join $dir logic_power.tcl]
 set channel [open $sta w]
 puts $channel "read_liberty $liberty"
 puts $channel "read_verilog $netlist"
 puts $channel "link_design ortus_logic"
-foreach {name period} $clocks {
-    puts $channel "create_clock -name $name -period $period \[get_ports $name\]"
-}
-puts $channel "set_power_activity -input_ports {rst_n pg reg_we reg_addr* reg_wdata*} -density 1e-6"
-puts $channel "set_power_activity -input_ports {up dn} -density 0.2 -duty 0.05"
+puts $channel [logicbench::power_activity]
 puts $channel "report_power -digits 6"
 puts $channel "exit"
 close $channel

@@ -56,6 +56,20 @@ proc logicbench::worst {results name} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+# OpenSTA commands that set the clocks and the input activity of a power run, with rst_n, pg
+# and the register port still in lock and a pump pulse of about 0.5 ns each reference period.
+# fdiv is at 24.37 x 100 MHz / 24, wclk at its fastest and reg_clk at the register table's bus
+# rate. -density counts transitions per Liberty time unit (ns), not per second.
+proc logicbench::power_activity {} {
+    set lines {}
+    foreach {name period} {ref 10.0 fdiv 9.85 wclk 1.786 reg_clk 20.0} {
+        lappend lines "create_clock -name $name -period $period \[get_ports $name\]"
+    }
+    lappend lines "set_power_activity -input_ports {rst_n pg reg_we reg_addr* reg_wdata*} -density 1e-6"
+    lappend lines "set_power_activity -input_ports {up dn} -density 0.2 -duty 0.05"
+    return [join $lines \n]
+}
+
 # total of an OpenSTA power report, in mW
 proc logicbench::power_total_mw {report} {
     set totals [regexp -all -inline -line {^Total\s.*$} $report]
