@@ -569,3 +569,15 @@ Logic
        word in the case's own table, the override takes a neighbour of the searched band that
        reaches the word, and the recount runs on tables scaled so that only the end band
        reaches the word.
+   * - The flow stopped at its first OpenROAD step with "list element in braces followed by
+       "$args" instead of space" in the SDC.
+     - The SDC wrapped each crossing's pair of exceptions in a Tcl procedure that expanded its
+       arguments with ``{*}``, which the flow's reading of the SDC does not accept.
+     - Each exception is written out as a plain SDC command.
+   * - The ``ref / 2`` toggle into ``lost_reference.seen[0]`` was timed as a ``ref`` to ``wclk``
+       path at the placement and clock tree steps (-0.94 ns), though OpenSTA alone had found the
+       cell.
+     - The pattern ``lost_reference.seen\[0\]*`` matches in OpenSTA but not in OpenROAD, which
+       only warned (STA-0349) and dropped the exception.
+     - The pattern is ``lost_reference.seen*``, whose only ``ref`` path is the one into
+       ``seen[0]``. The flow script's own timing fails on any numbered OpenSTA warning.

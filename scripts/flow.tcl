@@ -39,7 +39,16 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
+# a file is rewritten only when it changes, so that make reruns only what depends on it
 proc write_file {path text} {
+    if {[file exists $path]} {
+        set channel [open $path]
+        set old [read $channel]
+        close $channel
+        if {$old eq $text} {
+            return
+        }
+    }
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -47,8 +56,8 @@ proc write_file {path text} {
 
 # constraints
 set sdc [file join $dir ortus_logic.sdc]
-write_file $sdc {# clocks at their fastest: fdiv and wclk from the oscillator's top of 4.48 GHz,
-# fdiv over the smallest modulus (16), which the band search can reach
+write_file $sdc {# clocks at their fastest. fdiv and wclk come from the oscillator's top of 4.48 GHz,
+# fdiv over the smallest modulus (16), which the band search can reach.
 set ref_period 10.0
 set fdiv_period 3.571
 set wclk_period 1.786
@@ -72,7 +81,8 @@ set_input_delay -clock reg_clk -min 0.0 $bus_inputs
 set_output_delay -clock reg_clk -max [expr {0.3 * $reg_period}] [get_ports {reg_rdata[*]}]
 set_output_delay -clock reg_clk -min 0.0 [get_ports {reg_rdata[*]}]
 
-# divctl loads n a whole fdiv cycle after it changes; half of it is left to the wires
+# divctl loads n a whole fdiv cycle after it changes, and half of that is left to the
+# wires into the divider
 set_output_delay -clock fdiv -max [expr {0.5 * $fdiv_period}] [get_ports {n[*]}]
 set_output_delay -clock fdiv -min 0.0 [get_ports {n[*]}]
 
@@ -82,8 +92,8 @@ set static_outputs [get_ports {ldo_en pfd_en band[*] hold[*] icp[*] locked lor c
 set_max_delay $ref_period -to $static_outputs
 set_false_path -hold -to $static_outputs
 
-# rst_n asserts asynchronously and is released through each domain's reset
-# synchroniser; pg, up and dn are asynchronous and enter through two-flop synchronisers
+# rst_n asserts asynchronously and is released through each domain's reset synchroniser.
+# pg, up and dn are asynchronous and enter through two-flop synchronisers.
 set_false_path -from [get_ports {rst_n pg up dn}]
 
 # crossings keep a bound on their data path and lose their hold check.
@@ -238,30 +248,36 @@ exit
 }
 set worst [flowreport::worst $corners]
 
-# the router's count and the kit's deck on the final GDS
+# the router's count
 if {[catch {flowreport::router_violations [flowreport::read_report [file join $logs 5_2_route.log]]} routed]} {
     fail "route: $routed"
 }
 
+# the deck exits non-zero when it finds violations, so its verdict is read from its log.
+# density is a rule of the whole chip after its fill. the extra rules, which the kit keeps
+# apart from its main set as untested, took 18 minutes on this block.
 set deck $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 set drc [file join $dir drc]
+set drc_log [file join $dir drc.log]
 file delete -force $drc
-# density is a rule of the whole chip after its fill, not of a block
 set status [catch {exec $env(PYTHON_EXE) $deck --path=[file join $results 6_final.gds] --topcell=ortus_logic \
-    --run_dir=$drc --mp=$cores --no_density >& [file join $dir drc.log]} message]
-if {$status} {
-    fail "the DRC deck exited with an error (see [file join $dir drc.log])"
+    --run_dir=$drc --mp=1 --no_density --disable_extra_rules >& $drc_log}]
+if {[catch {flowreport::drc_verdict [flowreport::read_report $drc_log]} verdict]} {
+    fail "drc: $verdict (see $drc_log)"
+}
+if {$status && $verdict ne "violations"} {
+    fail "the DRC deck exited with an error (see $drc_log)"
 }
 set databases [glob -nocomplain -directory $drc *.lyrdb]
-if {[llength $databases] == 0} {
-    fail "the DRC deck wrote no results database (see [file join $dir drc.log])"
+if {[llength $databases] != 1} {
+    fail "the DRC deck left [llength $databases] results databases in $drc, not one"
 }
-set markers 0
-foreach database $databases {
-    if {[catch {flowreport::drc_markers [flowreport::read_report $database]} count]} {
-        fail "drc: $count ($database)"
-    }
-    incr markers $count
+set database [lindex $databases 0]
+if {[catch {flowreport::drc_markers [flowreport::read_report $database]} markers]} {
+    fail "drc: $markers ($database)"
+}
+if {($verdict eq "violations") != ($markers > 0)} {
+    fail "drc: the deck's verdict ($verdict) disagrees with the $markers markers in $database"
 }
 
 # size, and power at typical Liberty with the clocks and activity of the synthesised estimate
@@ -269,7 +285,7 @@ set metrics [file join $logs 6_report.json]
 if {[catch {flowreport::read_report $metrics} text]} {
     fail $text
 }
-foreach {name metric} {area finish__design__instance__area cells finish__design__instance__count__stdcell} {
+foreach {name metric} {area finish__design__instance__area__stdcell cells finish__design__instance__count__stdcell} {
     if {[catch {flowreport::metric $text $metric} $name]} {
         fail "[set $name] ($metrics)"
     }

@@ -14,13 +14,13 @@ proc flowreport::read_report {path} {
 # the "worst slack" line that follows its own marker line
 proc flowreport::slacks {text} {
     set result [dict create]
-    foreach check {setup hold} {
+    foreach {check path} {setup max hold min} {
         set pattern "^== $check\\n(\[^\\n\]*)$"
         if {![regexp -line -- $pattern $text -> line]} {
             error "no $check section"
         }
         set line [string trim $line]
-        if {![regexp {^worst slack (-?[0-9]+(\.[0-9]+)?)$} $line -> slack]} {
+        if {![regexp "^worst slack $path (-?\[0-9\]+(\\.\[0-9\]+)?)\$" $line -> slack]} {
             error "unparsed $check line '$line'"
         }
         dict set result $check $slack
@@ -132,4 +132,14 @@ proc flowreport::unexpected {endpoints patterns} {
         }
     }
     return $result
+}
+
+# the DRC deck's own verdict in its log: passed or violations
+proc flowreport::drc_verdict {text} {
+    set passed [regexp {KLayout DRC Check Passed} $text]
+    set failed [regexp {KLayout DRC Check Failed: Violations were detected} $text]
+    if {$passed == $failed} {
+        error "the DRC log gives no single verdict"
+    }
+    return [expr {$passed ? "passed" : "violations"}]
 }

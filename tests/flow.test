@@ -40,7 +40,7 @@ test slacks-no-hold {a report without its hold section fails} -body {
 
 test slacks-garbled {a slack that is not a number fails} -body {
     flowreport::slacks [case timing_garbled.log]
-} -returnCodes error -result {unparsed setup line 'worst slack INF'}
+} -returnCodes error -result {unparsed setup line 'worst slack max INF'}
 
 test report-missing {a report that is not there fails} -body {
     case timing_nowhere.log
@@ -94,11 +94,20 @@ test drc-truncated {a database cut short fails} -body {
     flowreport::drc_markers [case drc_truncated.lyrdb]
 } -returnCodes error -result {not a whole KLayout results database}
 
+test drc-verdict {the deck's verdict, passed or violations} -body {
+    list [flowreport::drc_verdict [case drc_passed.log]] [flowreport::drc_verdict [case drc_violations.log]]
+} -result {passed violations}
+
+test drc-crashed {a log without a verdict fails} -body {
+    flowreport::drc_verdict [case drc_crashed.log]
+} -returnCodes error -result {the DRC log gives no single verdict}
+
 # metrics
-test metric-area {a number from the metrics} -body {
+test metric-area {a number from the metrics, not one whose name extends it} -body {
     list [flowreport::metric [case metrics_final.json] finish__design__instance__area] \
+        [flowreport::metric [case metrics_final.json] finish__design__instance__area__stdcell] \
         [flowreport::metric [case metrics_final.json] finish__design__instance__count__stdcell]
-} -result {62018.5 3391}
+} -result {150091 68479.1 3369}
 
 test metric-garbled {a metric that is not a number fails} -body {
     flowreport::metric [case metrics_garbled.json] finish__design__instance__count__stdcell
