@@ -164,6 +164,9 @@ export PLATFORM = ihp-sg13g2
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = [join $sources]
 export SDC_FILE = $sdc
+
+# abc maps for wclk. the flow would take its period from the sdc's first -period,
+# which is a variable here.
 export ABC_CLOCK_PERIOD_IN_PS = 1786
 
 export CORNERS = slow fast
@@ -179,6 +182,8 @@ export FASTROUTE_TCL = $fastroute
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# the flow repairs hold with both corners in one session, which can differ from
+# either corner timed alone
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
