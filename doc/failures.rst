@@ -581,3 +581,8 @@ Logic
        only warned (STA-0349) and dropped the exception.
      - The pattern is ``lost_reference.seen*``, whose only ``ref`` path is the one into
        ``seen[0]``. The flow script's own timing fails on any numbered OpenSTA warning.
+   * - The kit's DRC deck took 18 minutes on the routed logic, where the flow itself took ten.
+     - With ``--mp`` the deck runs each of its tables in a process of its own, each deriving
+       the layers again, and the extra rules ran for 18 minutes beside them on one core.
+     - The flow script runs the main rules in one process (2.6 minutes). The extra rules,
+       which the kit keeps apart as untested, were run once outside CI and found nothing.

@@ -260,7 +260,9 @@ if {[catch {flowreport::router_violations [flowreport::read_report [file join $l
 
 # the deck exits non-zero when it finds violations, so its verdict is read from its log.
 # density is a rule of the whole chip after its fill. the extra rules, which the kit keeps
-# apart from its main set as untested, took 18 minutes on this block.
+# apart from its main set as untested, add nine minutes on one core on this block. --mp
+# splits the deck into a process for each table, each with its own derivations, which took
+# longer than one process.
 set deck $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 set drc [file join $dir drc]
 set drc_log [file join $dir drc.log]
