@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools sweep-frac sweep-frac-tools budget budget-tools datasheet datasheet-tools prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools flow flow-tools model model-tools sweep-frac sweep-frac-tools budget budget-tools datasheet datasheet-tools prescaler-layout clean
 
 all: rtl
 
@@ -73,6 +73,13 @@ logic-power: logic-power-tools
 
 logic-power-tools:
 	@$(INSTALL) logic-power
+
+# the logic through the stock OpenROAD flow into build/flow, timed at slow and fast Liberty
+flow: flow-tools
+	$(TCLSH) scripts/flow.tcl
+
+flow-tools:
+	@$(INSTALL) flow
 
 # The noise budget at tt. signoff sim exits 1 when the rows miss, and the budget is still drawn
 # and printed then; a bench that gave no figure stops here.
