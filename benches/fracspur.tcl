@@ -77,10 +77,7 @@ proc fracspur_main {} {
     set bench fracspur
     set bench_start [model::cpu_seconds]
     puts "corner $corner_name: every figure below is from the model fitted to schematic runs at this corner"
-    lassign [common_parameters] parameters groups
-    lassign [oscillator_parameters {0 7 15}] oscillator group table
-    set parameters [dict merge $parameters $oscillator]
-    lappend groups {*}$group
+    lassign [fitted_parameters 0] parameters groups table
     foreach {name value} {ldo_delay 0 ldo_ramp 0 ldo_vout 2.7 ldo_pg_level 2.55} {
         dict set parameters $name $value
     }

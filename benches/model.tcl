@@ -1361,29 +1361,37 @@ proc loop_runs {parameters groups} {
     return $failed
 }
 
+# the whole set that bench model fits: blocks, bands 0, 7 and 15, the regulator's start unless
+# regulator is 0, and the servo lag on the trains at the words' vc, as {parameters groups table}
+proc fitted_parameters {{regulator 1}} {
+    lassign [common_parameters] parameters groups
+    lassign [oscillator_parameters {0 7 15}] oscillator group table
+    set parameters [dict merge $parameters $oscillator]
+    lappend groups {*}$group
+
+    if {$regulator} {
+        set before [model::cpu_seconds]
+        set start [regulator_start [dict get $parameters osc_idd]]
+        foreach {name key} {ldo_delay delay ldo_ramp ramp ldo_vout vout ldo_pg_level pg_level} {
+            dict set parameters $name [dict get $start $key]
+        }
+        lappend groups "bandgap and regulator started by en into the oscillator's current, run regulator" \
+            {ldo_delay ldo_ramp ldo_vout ldo_pg_level}
+        cpu_note regulator $before
+    }
+
+    lassign [train_parameters $parameters $groups [train_points $parameters $table]] parameters groups
+    return [list $parameters $groups $table]
+}
+
 proc main {} {
     global loop folder corner_name table parameters groups bench
     read_options $::argv
     set bench [expr {$loop ? "loop" : "model"}]
     set bench_start [model::cpu_seconds]
     puts "corner $corner_name: every figure below is from the model fitted to schematic runs at this corner"
-    lassign [common_parameters] parameters groups
-
     if {!$loop} {
-        lassign [oscillator_parameters {0 7 15}] oscillator group table
-        set parameters [dict merge $parameters $oscillator]
-        lappend groups {*}$group
-
-        set before [model::cpu_seconds]
-        set regulator [regulator_start [dict get $parameters osc_idd]]
-        foreach {name key} {ldo_delay delay ldo_ramp ramp ldo_vout vout ldo_pg_level pg_level} {
-            dict set parameters $name [dict get $regulator $key]
-        }
-        lappend groups "bandgap and regulator started by en into the oscillator's current, run regulator" \
-            {ldo_delay ldo_ramp ldo_vout ldo_pg_level}
-        cpu_note regulator $before
-
-        lassign [train_parameters $parameters $groups [train_points $parameters $table]] parameters groups
+        lassign [fitted_parameters] parameters groups table
 
         model::write_parameters [file join $folder model.txt] $parameters \
             [concat [list "supplies of corner $corner_name" {vdd vdd33}] $groups] \
@@ -1417,6 +1425,7 @@ proc main {} {
         cpu_note "start-up, lock and loss of reference" $before
         cpu_note "bench $::bench" $bench_start
     } else {
+        lassign [common_parameters] parameters groups
         set failed [loop_runs $parameters $groups]
         cpu_note "bench $::bench" $bench_start
         if {$failed} {
