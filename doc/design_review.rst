@@ -319,6 +319,25 @@ Review of the repairs
      - Severity
      - Fix
      - Covered by, state
+   * - V1
+     - The prescaler bench swung its source follower's base by 0.3 V with 40 ps edges, about
+       twice to three times what the ring's own output followers give (102.8 to 165 mV, close
+       to a sine in the top bands), so the mux select's race with the new phase and every
+       count were judged at the wrong drive.
+     - high
+     - Both prescaler benches drive the prescaler from the ring itself, biased from the
+       bandgap, supplied by the regulator and loaded by ``vco_buf``, tuned at the corner to
+       within 1 % of 2.0, 3.1, 1.2 and 4.5 GHz, with pulses and counts judged in periods of
+       the frequency measured in the run. Where the ring can't reach a count frequency at a
+       corner (4.5 GHz at tt and ss, 1.2 GHz at tt and ff), a sine at the levels of its last
+       stage at the nearer end drives the ring's own output followers, which is slower and
+       smaller than the ring's drive. With the ring's drive at band 0 the first divide-by-two
+       miscounted (pout cycles of 1.07 to 1.48 periods at tt), so its hold-side clock devices
+       were doubled.
+     - ``prescaler`` and ``prescaler_count`` at tt, ss, ff and ss cold on branch commits
+       981f76e and 379740e (``signoff sim``): shortest pulse 1.852, 1.871, 1.782 and 1.902
+       periods, no count error, largest Vce 1.121 V. The ff hot, ss_bcs and ff_wcs crossings
+       have not been run with the ring's drive (``signoff/pending``). Met.
    * - V2
      - At ss the hold rule took the window as if the search had run at the run temperature and
        subtracted the largest drift of any band, band 0 among them, which no word reaches
@@ -371,3 +390,20 @@ Review of the repairs
        ``make loop CORNER=tt LOOP_CYCLES=4`` with HOME empty installed gnuplot-nox, ran the
        four cycles (0 count errors) and wrote the plot. ``bash scripts/install.sh loop`` with
        HOME empty reports "gnuplot is installed but crashed on signal 11". Met.
+   * - V6
+     - From the 3 ns start the model corrected faster than the transistors from the third cycle
+       on, and ``model_agreement`` read 6.93, 10.56 and 5.01 % at tt, ss and ff, while the
+       pump was fitted on offsets of 1.5 ns at most and within 50 mV of vdd/2.
+     - medium
+     - The pump was not the cause. The settling run, with the transistor pump, stayed within
+       20 ps of the model's ten cycles, and the ring's frequency follows vc with a mean delay
+       of 7.4, 10.4 and 5.1 ns at tt, ss and ff. The model's oscillator takes vc through two
+       poles fitted on a 50 mV vc step, and the margin counts that delay. The pump model
+       gained the output node's capacitance and the servo measured at five vc, and it is
+       fitted and judged on trains to 3.5 ns of both signs at the vc where 20.0, 24.37 and
+       28.0 lock.
+     - ``model_agreement`` reads 2.36, 2.95 and 2.21 % and ``pump_model`` 6.74, 6.57 and
+       5.32 % at tt, ss and ff (branch commits 0309ea5 and 0d1e5ba, ``signoff sim``). With the
+       delay counted, ``phase_margin`` falls to 55.17, 55.73 and 55.75 degrees, and the lock
+       time at ff rises from 9.60 to 17.92 us. The servo's single lag is listed in
+       ``signoff/pending``. Met.
