@@ -90,7 +90,12 @@ First review
      - The plan's noise total left out most of the modulator's quantisation noise.
      - medium
      - The budget carries the modulator term from the start.
-     - ``budget``. Open, the budget is not built.
+     - Bench ``budget`` at tt (``make budget`` on branch commit baf265c, schematic, an
+       estimate from simulated sensitivities and device noise). The modulator's term, from the
+       word's own bit-exact sequence through the loop that the bench fits, is 4.97 ps against
+       the plan's 4.9 ps, 0.33 % of a total of 85.96 ps that the bandgap's current noise
+       dominates. The comparison with the model's phase variance has not been made. The row
+       ``jitter`` misses and stays in ``signoff/pending``. Open.
    * - R10
      - A 50 uA pump code with low oscillator gain at 28.0 gives 54 degrees of margin.
      - medium
@@ -158,8 +163,9 @@ Second review
      - medium
      - Measure power in a locked run at 28.0 and add the routed logic's power.
      - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the logic's power,
-       estimated from its synthesised netlist until the routed flow gives one (row
-       ``power``). Met.
+       estimated from its synthesised netlist (row ``power``). The routed logic of bench
+       ``flow`` draws 8.407 mW against that estimate's 5.259 mW, so the row reads about
+       3.1 mW low (``signoff/pending``). Met.
 
 Review of the first transistor loop
 -----------------------------------
