@@ -202,33 +202,43 @@ already found.
 | `make test` | runs `signoff run` on every configuration in `signoff/`, the measurement code's tests, the modulator bench and the logic's synthesis checks, and prints `signoff/pending` |
 | `make loop CORNER=tt` | runs the 40-cycle transistor loop at one corner (tt, ss or ff) as bench `tloop` of `benches/design.toml` through `signoff sim`, and plots its control voltage and phase error into `doc/plots/`; it takes about 70 CPU minutes |
 | `make model CORNER=ff` | runs bench `model` at one corner: block runs, fit, margin, start-up and loss of reference on the behavioural model |
+| `make budget` | runs bench `budget` at tt, draws `doc/plots/phase_noise_tt.png` and prints the noise budget (`doc/noise.rst`); about 6 CPU minutes |
+| `make sweep-frac` | runs the long fractional spur sweep on the model at tt, 22 words over 2048 reference cycles, and writes its table to `build/fracspur/sweep.rst` (`doc/fracspur.rst`); about 25 CPU minutes |
 | `make logic` | runs the logic bench: the Icarus benches and the closed-loop cases on the model (`tclsh tb/logic.tcl edges` runs the Icarus benches alone) |
+| `make flow` | takes the logic through the kit's stock OpenROAD flow into `build/flow` and prints its slack, violations, cells, area and routed power (about 9 minutes on two cores; `NUM_CORES` limits the cores) |
 | `make logic-power` | estimates the logic's power from its synthesised netlist |
-
-`make budget`, `make datasheet`, `make sweep-frac` and `make prescaler-layout` are not built yet.
-Each says so and exits non-zero.
+| `make prescaler-layout` | PRESCALER_LAYOUT_USE |
+| `make datasheet` | writes `doc/datasheet.rst` and `doc/plots/tuning_curves.png` from the last sign-off run in `build/` (running `make test` first where there is none); `RUN_COMMIT` names the commit of that run |
 
 Every target needs `signoff`, the project's sign-off command, installed on the machine beside
-ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenSTA, Tcl 8.6 and the IHP SG13G2 PDK under
+ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenSTA, OpenROAD with its stock flow under
+`$FLOW_HOME`, KLayout 0.30.3 or later, Magic, Netgen, Tcl 8.6 and the IHP SG13G2 PDK under
 `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, each row with its reason.
 
 ### Set-up
 
-ngspice 45, OpenVAF, Yosys, OpenSTA, `signoff` and the PDK are taken as installed. Every make
-target that integrators type (`make loop`, `make model`, `make logic`, `make logic-power`,
-`make test`) first runs `scripts/install.sh`, which installs the Debian packages that the target
-uses when they are missing (tcl, tcllib, make, iverilog and gnuplot-nox, by `apt-get update` and
-`apt-get install`) and then checks the target's other tools and the PDK. It must run as root, or
-as a user whom sudo admits without a password, and otherwise stops and prints the apt command
-to run as root. It is a shell script because it may have to install Tcl itself. `.ci/run` uses
-the same script, so a new user needs one command, for example `make loop CORNER=tt`. A new
+ngspice 45, OpenVAF, Yosys, OpenSTA, OpenROAD and its flow, KLayout, Magic, Netgen, `signoff`
+and the PDK are taken as installed (Debian's KLayout is older than the kit's DRC deck needs).
+Every make target that integrators type first runs `scripts/install.sh`, which installs the
+Debian packages that the target uses when they are missing (tcl, tcllib, make, iverilog,
+gnuplot-nox, python3 and python3-numpy, by `apt-get update` and `apt-get install`) and then
+checks the target's other tools and the PDK. A tool that is installed but crashes when tried is
+reported as a crash. It must run as root, or as a user whom sudo admits without a password, and
+otherwise stops and prints the apt command to run as root. It is a shell script because it may
+have to install Tcl itself. The Makefile gives every target a fresh HOME when HOME is empty or
+not writable, as `.ci/run` does, because gnuplot's png terminal crashes without one. `.ci/run`
+uses the same script, so a new user needs one command, for example `make loop CORNER=tt`. A new
 set-up can be tried on four reference cycles, which run the same path and draw the same plot in
 about 15 CPU minutes:
 
 ```
 make loop CORNER=tt LOOP_CYCLES=4
 ```
+
+This command was run once with HOME empty in a fresh clone of commit 2b62518 on a machine
+without gnuplot: it installed gnuplot-nox, ran the four cycles with no count error and drew the
+plot.
 
 ## Departures from the plan
 
