@@ -227,104 +227,4 @@ xmcv_o cv_out cv_mirror vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=0
 xcv_1 cv_one cv_out vdd12 vss sg13g2_inv_1
 xcv_2 cv_two cv_one vdd12 vss sg13g2_inv_1
 xcv_3 pout cv_two vdd12 vss sg13g2_inv_4 $ drives divctl and the first 2/3 cell
-
-* wire loads
-cw_mirror mirror vss 2f
-cw_bias bias vss 10f
-cw_bias_e bias_e vss 1f
-cw_lm_s lm_s vss 1f
-cw_lm_d lm_d vss 1f
-cw_lm_h lm_h vss 1f
-cw_pre_p pre_p vss 3f
-cw_pre_n pre_n vss 3f
-cw_ls_s ls_s vss 1f
-cw_ls_d ls_d vss 1f
-cw_ls_h ls_h vss 1f
-cw_half_p half_p vss 3f
-cw_half_n half_n vss 3f
-cw_half_lo_p half_lo_p vss 3f
-cw_half_lo_n half_lo_n vss 3f
-cw_qm_s qm_s vss 1f
-cw_qm_d qm_d vss 1f
-cw_qm_h qm_h vss 1f
-cw_qb_p qb_p vss 3f
-cw_qb_n qb_n vss 3f
-cw_qs_s qs_s vss 1f
-cw_qs_d qs_d vss 1f
-cw_qs_h qs_h vss 1f
-cw_i_p i_p vss 3f
-cw_i_n i_n vss 3f
-cw_sa_s sa_s vss 1f
-cw_sa_d sa_d vss 1f
-cw_sa_h sa_h vss 1f
-cw_sel_a_p sel_a_p vss 3f
-cw_sel_a_n sel_a_n vss 3f
-cw_sb_s sb_s vss 1f
-cw_sb_d sb_d vss 1f
-cw_sb_h sb_h vss 1f
-cw_sel_b_p sel_b_p vss 3f
-cw_sel_b_n sel_b_n vss 3f
-cw_sel_a_lo_p sel_a_lo_p vss 3f
-cw_sel_a_lo_n sel_a_lo_n vss 3f
-cw_sel_b_lo_p sel_b_lo_p vss 3f
-cw_sel_b_lo_n sel_b_lo_n vss 3f
-cw_pick_i pick_i vss 2f
-cw_pick_q pick_q vss 2f
-cw_pick_ib pick_ib vss 2f
-cw_pick_qb pick_qb vss 2f
-cw_mux_s mux_s vss 1f
-cw_mux_i mux_i vss 1f
-cw_mux_q mux_q vss 1f
-cw_mux_ib mux_ib vss 1f
-cw_mux_qb mux_qb vss 1f
-cw_mux_p mux_p vss 4f
-cw_mux_n mux_n vss 4f
-cw_mux_lo_p mux_lo_p vss 3f
-cw_mux_lo_n mux_lo_n vss 3f
-cw_step_buf step_buf vss 1f
-cw_step_inv step_inv vss 1f
-cw_req_s req_s vss 1f
-cw_req_p req_p vss 2f
-cw_req_n req_n vss 2f
-cw_st_s st_s vss 1f
-cw_st_d st_d vss 1f
-cw_st_h st_h vss 1f
-cw_held_p held_p vss 3f
-cw_held_n held_n vss 3f
-cw_held_lo_p held_lo_p vss 3f
-cw_held_lo_n held_lo_n vss 3f
-cw_and_s and_s vss 1f
-cw_and_x and_x vss 1f
-cw_and_y and_y vss 1f
-cw_gate_p gate_p vss 2f
-cw_gate_n gate_n vss 2f
-cw_gate_lo_p gate_lo_p vss 3f
-cw_gate_lo_n gate_lo_n vss 3f
-cw_tam_s tam_s vss 1f
-cw_tam_d tam_d vss 1f
-cw_tam_h tam_h vss 1f
-cw_pend_a_p pend_a_p vss 3f
-cw_pend_a_n pend_a_n vss 3f
-cw_tas_s tas_s vss 1f
-cw_tas_d tas_d vss 1f
-cw_tas_h tas_h vss 1f
-cw_next_a_p next_a_p vss 3f
-cw_next_a_n next_a_n vss 3f
-cw_tbm_s tbm_s vss 1f
-cw_tbm_d tbm_d vss 1f
-cw_tbm_h tbm_h vss 1f
-cw_pend_b_p pend_b_p vss 3f
-cw_pend_b_n pend_b_n vss 3f
-cw_tbs_s tbs_s vss 1f
-cw_tbs_d tbs_d vss 1f
-cw_tbs_h tbs_h vss 1f
-cw_next_b_p next_b_p vss 3f
-cw_next_b_n next_b_n vss 3f
-cw_cv_gp cv_gp vss 2f
-cw_cv_gn cv_gn vss 2f
-cw_cv_s cv_s vss 1f
-cw_cv_mirror cv_mirror vss 2f
-cw_cv_out cv_out vss 2f
-cw_cv_one cv_one vss 1f
-cw_cv_two cv_two vss 1f
 .ends

@@ -1,0 +1,755 @@
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/prescaler_layout.tcl
+# The devices, their sizes and their nets come from analog/prescaler.sp.
+
+set root [pwd]
+set schematic [file join $root analog prescaler.sp]
+set build [file join $root build gds]
+set kit $env(PDK_ROOT)/ihp-sg13g2
+set primitives $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set standard_gds $kit/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+set standard_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+file mkdir $build
+
+# rows of groups, bottom first; a group that no row names goes into the last one
+set rows {
+    {mb b lm ls fh}
+    {qm qs sa sb fa fb}
+    {pick mx fm st fs ag fg}
+    {tam tas tbm tbs mst rq step sp sn cv mcv}
+}
+set supplies {vdd27 vdd12 vss}
+
+# wiring: risers on metal2, tracks on metal3, spines on metal4
+set riser_width 0.2
+set track_width 0.3
+set supply_width 1.2
+set track_space 0.4
+set spine_width 0.3
+set spine_pitch 0.8
+set supply_spine_width 2.0
+set device_gap 1.2
+set mos_gap 2.5
+set npn_pitch 7.2
+set row_gap 3.0
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc um {value} {
+    return "[format %.3f [snap $value]]um"
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# schematic
+
+proc number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)} $text -> mantissa suffix]} {
+        error "cannot read the number '$text'"
+    }
+    set factor [expr {$suffix eq {} ? 1.0 : [dict get $scale [string tolower $suffix]]}]
+    return [expr {$mantissa * $factor}]
+}
+
+proc read_schematic {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line $] 0]]
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne {} && ![string match {\**} $line]} {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set ports {}
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq "prescaler"} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $first]} {
+            set nodes {}
+            set params {}
+            set model {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] > 0} {
+                    lassign [split $word =] key value
+                    dict set params [string tolower $key] $value
+                } else {
+                    lappend nodes $word
+                }
+            }
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+            lappend devices [dict create name [lindex $words 0] model $model nodes $nodes params $params]
+        } elseif {$inside && ![string match c* $first]} {
+            error "prescaler layout: no drawing for '$line'"
+        }
+    }
+    if {![llength $ports]} {
+        error "no .subckt prescaler in $path"
+    }
+    return [list $ports $devices]
+}
+
+# group key and role: xqlm_dp is group lm, role dp; a MOS keeps its m (xmst_p is mst)
+proc group_of {name} {
+    set name [string tolower [string range $name 1 end]]
+    if {[regexp {^(step|cv)_(.*)$} $name -> group role]} {
+        return [list $group $role]
+    }
+    if {[regexp {^m([a-z0-9]+)_(.*)$} $name -> group role]} {
+        return [list m$group $role]
+    }
+    if {[regexp {^[qrc]([a-z0-9]+)_(.*)$} $name -> group role]} {
+        return [list $group $role]
+    }
+    error "prescaler layout: cannot group '$name'"
+}
+
+# standard cells: size and one metal1 rectangle of each pin, from the kit's LEF
+
+proc read_lef {path cells} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found [dict create]
+    set cell {}
+    foreach line $lines {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            MACRO {
+                set cell [expr {[lindex $words 1] in $cells ? [lindex $words 1] : {}}]
+                set pin {}
+                set port 0
+            }
+            SIZE {
+                if {$cell ne {}} {
+                    dict set found $cell width [lindex $words 1]
+                    dict set found $cell height [lindex $words 3]
+                }
+            }
+            PIN { set pin [lindex $words 1] }
+            PORT { set port 1 }
+            END {
+                if {[lindex $words 1] eq {} && $port} {
+                    set port 0
+                    set pin {}
+                }
+            }
+            RECT {
+                if {$cell ne {} && $pin ne {} && $port} {
+                    lassign [lrange $words 1 4] x1 y1 x2 y2
+                    set size [expr {min($x2 - $x1, $y2 - $y1)}]
+                    if {![dict exists $found $cell best $pin] || $size > [dict get $found $cell best $pin]} {
+                        dict set found $cell best $pin $size
+                        dict set found $cell pins $pin [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+                    }
+                }
+            }
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $found $cell pins]} {
+            error "no macro $cell in $path"
+        }
+    }
+    return $found
+}
+
+proc standard_ports {cell} {
+    global kit
+    set channel [open $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} {
+        error "no $cell in the kit's standard cell netlist"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# EXTBlock markers. Magic leaves 111/0 out of the GDS that it writes for rppd, so each size gets
+# a small GDS cell of its own, read back with 'gds readonly true', which keeps the layer.
+
+proc gds_record {type datatype {payload {}}} {
+    return [binary format SSa* [expr {4 + [string length $payload]}] [expr {($type << 8) | $datatype}] $payload]
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} {
+        append text \0
+    }
+    return $text
+}
+
+proc write_cells {path cells} {
+    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    # user unit 1e-3, database unit 1e-9 m, as 8-byte GDS reals
+    set units [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A51]
+    set data [gds_record 0x00 0x02 [binary format S 600]]
+    append data [gds_record 0x01 0x02 $stamp]
+    append data [gds_record 0x02 0x06 [gds_string prescaler_parts]]
+    append data [gds_record 0x03 0x05 $units]
+    dict for {name shapes} $cells {
+        append data [gds_record 0x05 0x02 $stamp]
+        append data [gds_record 0x06 0x06 [gds_string $name]]
+        foreach shape $shapes {
+            lassign $shape layer datatype x1 y1 x2 y2
+            set points {}
+            foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+                lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+            }
+            append data [gds_record 0x08 0x00]
+            append data [gds_record 0x0D 0x02 [binary format S $layer]]
+            append data [gds_record 0x0E 0x02 [binary format S $datatype]]
+            append data [gds_record 0x10 0x03 [binary format I* $points]]
+            append data [gds_record 0x11 0x00]
+        }
+        append data [gds_record 0x07 0x00]
+    }
+    append data [gds_record 0x04 0x00]
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+    gds readonly true
+    gds read $path
+}
+
+proc square {layer half} {
+    return [list {*}$layer -$half -$half $half $half]
+}
+
+# Vias are cells of their own. Magic puts the cuts of a painted via on a fixed grid, which
+# leaves a single via off that grid with no cut at all.
+proc write_vias {path} {
+    set cells [dict create \
+        via1 [list [square {8 0} 0.15] [square {19 0} 0.095] [square {10 0} 0.15]] \
+        via2 [list {10 0 -0.1 -0.15 0.1 0.15} [square {29 0} 0.095] [square {30 0} 0.15]] \
+        via3 [list [square {30 0} 0.15] [square {49 0} 0.095] [square {50 0} 0.15]] \
+        via4 [list [square {50 0} 0.15] [square {66 0} 0.095] [square {67 0} 0.15]] \
+        via5 [list [square {67 0} 0.35] [square {125 0} 0.21] [square {126 0} 0.85]]]
+    write_cells $path $cells
+}
+
+proc cut {via x y} {
+    getcell $via child 0 0 parent [um $x] [um $y]
+}
+
+# devices: each becomes a slot with its cell, its bounds and its pins; a pin is
+# {net x y layer riser_x} in the slot's own coordinates, reached on metal2
+
+set cell_bounds [dict create]
+
+proc measure {cell} {
+    global cell_bounds
+    if {![dict exists $cell_bounds $cell]} {
+        load measure_scratch -silent
+        getcell $cell child 0 0 parent 0 0
+        dict set cell_bounds $cell [box values]
+    }
+    return [dict get $cell_bounds $cell]
+}
+
+proc label_place {cell label} {
+    load $cell -silent
+    box 0 0 0 0
+    if {[catch {findlabel $label} message]} { error "$cell: $message" }
+    puts "LABEL $cell $label [box values]"
+    set place [box values]
+    return [list [expr {([lindex $place 0] + [lindex $place 2]) / 2}] [expr {([lindex $place 1] + [lindex $place 3]) / 2}]]
+}
+
+set generated [dict create]
+
+proc generate {generator args} {
+    global generated
+    set key [list $generator {*}$args]
+    if {![dict exists $generated $key]} {
+        load generate_scratch -silent
+        box 0 0 0 0
+        set before [cellname list children generate_scratch]
+        magic::gencell sg13g2::$generator generated[dict size $generated] {*}$args
+        set made [lmap child [cellname list children generate_scratch] {expr {$child in $before ? [continue] : $child}}]
+        if {[llength $made] != 1} {
+            error "prescaler layout: the generator $generator made '$made'"
+        }
+        dict set generated $key $made
+    }
+    return [dict get $generated $key]
+}
+
+proc microns {text} {
+    return [format %.3f [expr {[number $text] * 1e6}]]
+}
+
+set marker_cells [dict create]
+
+proc extblock_cell {width length} {
+    global marker_cells build
+    set name [string map {. p} "extblock_rppd_${width}_${length}"]
+    if {![dict exists $marker_cells $name]} {
+        set half_width [expr {$width / 2 + 0.2}]
+        set half_length [expr {$length / 2 + 0.61}]
+        write_cells [file join $build $name.gds] [dict create $name [list [list 111 0 -$half_width -$half_length $half_width $half_length]]]
+        dict set marker_cells $name 1
+    }
+    return $name
+}
+
+proc npn_slots {device} {
+    global npn_pitch
+    lassign [dict get $device nodes] collector base emitter
+    set count [expr {int([dict get [dict merge {nx 1} [dict get $device params]] nx])}]
+    set slots {}
+    for {set n 0} {$n < $count} {incr n} {
+        set pins [list \
+            [list $base -1.45 -1.14 m1 -1.45] \
+            [list $emitter 0 0 m2 0] \
+            [list $collector 1.45 1.13 m1 1.45]]
+        set extra {
+            {metal1 -1.6 -1.26 -0.8 -1.02}
+            {metal1 0.8 1.01 1.6 1.25}
+        }
+        lappend slots [dict create name [dict get $device name] cell npn13G2 pins $pins extra $extra \
+            bounds [list [expr {-$npn_pitch / 2}] -3.33 [expr {$npn_pitch / 2}] 3.78] gap 0]
+    }
+    return $slots
+}
+
+proc resistor_slot {device} {
+    global supplies device_gap
+    set model [string tolower [dict get $device model]]
+    set params [dict get $device params]
+    set width [microns [dict get $params w]]
+    set length [microns [dict get $params l]]
+    set cell [generate $model w $width l $length bar 0 guard 0]
+    lassign [measure $cell] x1 y1 x2 y2
+    lassign [label_place $cell R1] top_x top_y
+    lassign [label_place $cell R2] bottom_x bottom_y
+    lassign [dict get $device nodes] first second
+    # the supply end goes to the bottom, so that its long riser is the one on a quiet net
+    if {$first in $supplies && $second ni $supplies} {
+        lassign [list $second $first] first second
+    }
+    set side [expr {$x2 + 0.45}]
+    set pins [list [list $first $top_x $top_y m2 $top_x] [list $second $bottom_x $bottom_y m2 $side]]
+    set slot [dict create name [dict get $device name] cell $cell pins $pins extra {} \
+        bounds [list $x1 $y1 [expr {$side + 0.3}] $y2] gap $device_gap]
+    if {$model eq "rppd"} {
+        dict set slot marker [extblock_cell $width $length]
+    } elseif {$model ne "rsil"} {
+        error "prescaler layout: no drawing for the resistor model $model"
+    }
+    return $slot
+}
+
+proc mos_slots {device} {
+    global mos_gap
+    set model [string tolower [dict get $device model]]
+    set params [dict merge {ng 1} [dict get $device params]]
+    set fingers [expr {int([dict get $params ng])}]
+    set width [expr {[microns [dict get $params w]] / $fingers}]
+    set length [microns [dict get $params l]]
+    set pmos [string match *pmos $model]
+    # one device for each finger: LVS adds parallel widths, and no finger wiring is needed
+    set cell [generate $model w [format %.3f $width] l $length nf 1 guard $pmos]
+    lassign [measure $cell] x1 y1 x2 y2
+    lassign [dict get $device nodes] drain gate source body
+    lassign [label_place $cell D] drain_x
+    lassign [label_place $cell S] source_x
+    lassign [label_place $cell G] gate_x gate_y
+    set left [expr {$x1 - 0.4}]
+    set right [expr {$x2 + 0.4}]
+    set pins [list [list $drain $drain_x 0 m2 $left] [list $gate $gate_x $gate_y m2 $gate_x] [list $source $source_x 0 m2 $right]]
+    set extra {}
+    if {$pmos} {
+        # the well ring's bottom side is tapped below the device, clear of the gate contact
+        lassign [label_place $cell B] ring_x ring_y
+        set tap_y [expr {$ring_y - 0.45}]
+        lappend extra [list metal1 [expr {$ring_x - 0.15}] [expr {$tap_y - 0.15}] [expr {$ring_x + 0.15}] $ring_y]
+        lappend pins [list $body $ring_x $tap_y m1 [expr {$left - 0.6}]]
+        set left [expr {$left - 0.6}]
+        set y1 [expr {min($y1, $tap_y - 0.2)}]
+    }
+    set slots {}
+    for {set n 0} {$n < $fingers} {incr n} {
+        lappend slots [dict create name [dict get $device name] cell $cell pins $pins extra $extra \
+            bounds [list [expr {$left - 0.3}] $y1 [expr {$right + 0.3}] $y2] gap $mos_gap]
+    }
+    return $slots
+}
+
+proc cap_slot {device} {
+    global device_gap
+    set params [dict get $device params]
+    set cell [generate cap_cmim w [microns [dict get $params w]] l [microns [dict get $params l]]]
+    lassign [measure $cell] x1 y1 x2 y2
+    lassign [dict get $device nodes] plus minus
+    # top plate: topmetal1 out to an island of metal5, then down to metal2
+    set top_x [expr {$x2 + 2.1}]
+    set extra [list \
+        [list metal6 [expr {$x2 - 1.6}] -0.85 [expr {$top_x + 0.85}] 0.85] \
+        [list metal5 [expr {$top_x - 0.6}] -0.6 [expr {$top_x + 0.6}] 0.6] \
+        [list via5 $top_x 0]]
+    # bottom plate: metal5 out beyond the MIM, then down to metal2
+    set bottom_x [expr {$x1 + 1.3}]
+    set bottom_y [expr {$y2 + 0.6}]
+    lappend extra [list metal5 $x1 [expr {$y2 - 0.5}] [expr {$x1 + 2.6}] [expr {$y2 + 1.2}]]
+    set pins [list [list $plus $top_x 0 m5 $top_x] [list $minus $bottom_x $bottom_y m5 $bottom_x]]
+    return [dict create name [dict get $device name] cell $cell pins $pins extra $extra \
+        bounds [list $x1 $y1 [expr {$top_x + 1.0}] [expr {$y2 + 1.2}]] gap $device_gap blocks_m4 1]
+}
+
+# standard cells of one group abut in a strip; the rails run out at the ends to their vias
+proc standard_slot {name devices lef} {
+    global mos_gap
+    set x 0
+    set pins {}
+    set places {}
+    set power {}
+    set ground {}
+    foreach device $devices {
+        set cell [dict get $device model]
+        set view [dict get $lef $cell]
+        foreach port [standard_ports $cell] node [dict get $device nodes] {
+            if {$port eq "VDD"} {
+                lappend power $node
+            } elseif {$port eq "VSS"} {
+                lappend ground $node
+            } else {
+                lassign [dict get $view pins $port] px py
+                lappend pins [list $node [expr {$x + $px}] $py m1 [expr {$x + $px}]]
+            }
+        }
+        lappend places [list $cell $x]
+        set x [expr {$x + [dict get $view width]}]
+    }
+    if {[llength [lsort -unique $power]] != 1 || [llength [lsort -unique $ground]] != 1} {
+        error "prescaler layout: the standard cells of $name have more than one supply"
+    }
+    set height [dict get $view height]
+    set extra [list \
+        [list metal1 -1.4 -0.22 0 0.22] \
+        [list metal1 $x [expr {$height - 0.22}] [expr {$x + 1.4}] [expr {$height + 0.22}]]]
+    lappend pins [list [lindex $ground 0] -0.9 0 m1 -0.9] [list [lindex $power 0] [expr {$x + 0.9}] $height m1 [expr {$x + 0.9}]]
+    return [dict create name $name cell {} places $places pins $pins extra $extra \
+        bounds [list -1.7 -0.5 [expr {$x + 1.7}] [expr {$height + 0.5}]] gap $mos_gap]
+}
+
+proc tie_slot {} {
+    global device_gap
+    return [dict create name tie cell ptap1 pins {{vss 0.39 0.39 m1 0.39}} extra {} bounds {-0.3 -0.3 1.1 1.1} gap $device_gap]
+}
+
+# placement order inside a group: p side, centre, n side mirrored, so that each pair and
+# its load sit symmetric about the tail
+proc ordered {devices} {
+    set left {}
+    set centre {}
+    set right {}
+    set rank {ct 0 t 1 e 2 ch 3}
+    set index 0
+    foreach device $devices {
+        lassign [group_of [dict get $device name]] group role
+        set resistor [string match -nocase r* [dict get $device model]]
+        set key [format %d%04d [expr {$resistor ? 0 : 1}] [incr index]]
+        if {[string match *p $role]} {
+            lappend left [list $key $device]
+        } elseif {[string match *n $role]} {
+            lappend right [list $key $device]
+        } else {
+            set order [expr {[dict exists $rank $role] ? [dict get $rank $role] : 1.5}]
+            lappend centre [list $order $device]
+        }
+    }
+    set result {}
+    foreach item [lsort -index 0 $left] {
+        lappend result [lindex $item 1]
+    }
+    foreach item [lsort -real -index 0 $centre] {
+        lappend result [lindex $item 1]
+    }
+    foreach item [lreverse [lsort -index 0 $right]] {
+        lappend result [lindex $item 1]
+    }
+    return $result
+}
+
+# build
+
+lassign [read_schematic $schematic] ports devices
+gds readonly true
+gds read $primitives
+write_vias [file join $build prescaler_vias.gds]
+set standard_cells [lsort -unique [lmap device $devices {
+    expr {[string match sg13g2_* [dict get $device model]] ? [dict get $device model] : [continue]}
+}]]
+set lef [read_lef $standard_lef $standard_cells]
+if {[llength $standard_cells]} {
+    gds read $standard_gds
+}
+
+set grouped [dict create]
+foreach device $devices {
+    lassign [group_of [dict get $device name]] group
+    dict lappend grouped $group $device
+}
+set named [concat {*}$rows]
+foreach group [dict keys $grouped] {
+    if {$group ni $named} {
+        lset rows end [concat [lindex $rows end] $group]
+    }
+}
+
+set row_slots {}
+foreach row $rows {
+    set slots {}
+    foreach group $row {
+        if {![dict exists $grouped $group]} {
+            continue
+        }
+        lappend slots [tie_slot]
+        set cells {}
+        foreach device [ordered [dict get $grouped $group]] {
+            set model [string tolower [dict get $device model]]
+            switch -glob -- $model {
+                npn13g2 { lappend slots {*}[npn_slots $device] }
+                rsil - rppd { lappend slots [resistor_slot $device] }
+                sg13_*mos { lappend slots {*}[mos_slots $device] }
+                cap_cmim { lappend slots [cap_slot $device] }
+                sg13g2_* { lappend cells $device }
+                default { error "prescaler layout: no drawing for $model ([dict get $device name])" }
+            }
+        }
+        if {[llength $cells]} {
+            lappend slots [standard_slot $group $cells $lef]
+        }
+    }
+    lappend row_slots $slots
+}
+
+load prescaler -silent
+select top cell
+erase *
+
+# rows: each slot hangs from its row's top, the channel above it
+set pins_in_row {}
+set blocked {}
+set row_bottom 0
+set row_tops {}
+set width 0
+foreach slots $row_slots {
+    set height 0
+    foreach slot $slots {
+        lassign [dict get $slot bounds] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    set top [expr {$row_bottom + $height}]
+    set x 0
+    set pins {}
+    set previous_gap 0
+    foreach slot $slots {
+        lassign [dict get $slot bounds] x1 y1 x2 y2
+        set x [expr {$x + max($previous_gap, [dict get $slot gap])}]
+        set previous_gap [dict get $slot gap]
+        set origin_x [snap [expr {$x - $x1}]]
+        set origin_y [snap [expr {$top - $y2}]]
+        if {[dict get $slot cell] ne {}} {
+            getcell [dict get $slot cell] child 0 0 parent [um $origin_x] [um $origin_y]
+        }
+        if {[dict exists $slot places]} {
+            foreach place [dict get $slot places] {
+                lassign $place cell offset
+                getcell $cell child 0 0 parent [um [expr {$origin_x + $offset}]] [um $origin_y]
+            }
+        }
+        if {[dict exists $slot marker]} {
+            getcell [dict get $slot marker] child 0 0 parent [um $origin_x] [um $origin_y]
+        }
+        foreach shape [dict get $slot extra] {
+            lassign $shape layer a b c d
+            if {[string match via* $layer]} {
+                cut $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}]
+                continue
+            }
+            paint_box $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]
+        }
+        if {[dict exists $slot blocks_m4]} {
+            lappend blocked [list [expr {$origin_x + $x1 - 1}] [expr {$origin_x + $x2 + 1}]]
+        }
+        foreach pin [dict get $slot pins] {
+            lassign $pin net px py layer rx
+            set px [expr {$origin_x + $px}]
+            set py [expr {$origin_y + $py}]
+            set rx [expr {$origin_x + $rx}]
+            switch $layer {
+                m1 {
+                    paint_box metal1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+                    paint_box metal2 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+                    cut via1 $px $py
+                }
+                m5 {
+                    foreach {metal via} {metal5 via4 metal4 via3 metal3 via2} {
+                        paint_box $metal [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+                    }
+                    paint_box metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+                    foreach via {via4 via3 via2} {
+                        cut $via $px $py
+                    }
+                }
+            }
+            if {abs($rx - $px) > 0.001} {
+                paint_box metal2 $px [expr {$py - $riser_width / 2}] $rx [expr {$py + $riser_width / 2}]
+            }
+            lappend pins [list $net $rx $py]
+        }
+        set x [expr {$x + $x2 - $x1}]
+    }
+    set width [expr {max($width, $x)}]
+
+    # channel: one metal3 track for each net of the row
+    set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+    set nets [concat [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}] [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}]]
+    set y [expr {$top + 1.0}]
+    set tracks [dict create]
+    foreach net $nets {
+        set thickness [expr {$net in $supplies ? $supply_width : $track_width}]
+        dict set tracks $net [list [expr {$y + $thickness / 2}] $thickness]
+        set y [expr {$y + $thickness + $track_space}]
+    }
+    foreach pin $pins {
+        lassign $pin net rx py
+        lassign [dict get $tracks $net] track_y
+        paint_box metal2 [expr {$rx - $riser_width / 2}] [expr {$py - 0.15}] [expr {$rx + $riser_width / 2}] [expr {$track_y + 0.15}]
+        cut via2 $rx $track_y
+    }
+    lappend pins_in_row [list $pins $tracks]
+    lappend row_tops $top
+    set row_bottom [expr {$y + $row_gap}]
+}
+
+# spines: a net in more than one row, or a port, gets a metal4 spine near its pins
+set rows_of [dict create]
+set index 0
+foreach entry $pins_in_row {
+    lassign $entry pins tracks
+    foreach pin $pins {
+        lassign $pin net rx
+        dict lappend rows_of $net [list $index $rx]
+    }
+    incr index
+}
+
+set spines [dict create]
+set taken {}
+set supply_x -3.0
+foreach net [lsort [dict keys $rows_of]] {
+    set places [dict get $rows_of $net]
+    set used_rows [lsort -unique -integer [lmap place $places {lindex $place 0}]]
+    if {[llength $used_rows] < 2 && $net ni $ports} {
+        continue
+    }
+    set low [lindex $used_rows 0]
+    set high [lindex $used_rows end]
+    if {$net in $supplies} {
+        set supply_x [expr {$supply_x - $supply_spine_width - 1.0}]
+        dict set spines $net [list $supply_x $low $high $supply_spine_width]
+        continue
+    }
+    set mean [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 1}]] / [llength $places]}]
+    for {set step 0} {1} {incr step} {
+        set candidate [snap [expr {round($mean / $spine_pitch + (($step % 2) ? ($step + 1) / 2 : -$step / 2)) * $spine_pitch}]]
+        set free [expr {$candidate > 0}]
+        foreach range $blocked {
+            if {$candidate > [lindex $range 0] && $candidate < [lindex $range 1]} {
+                set free 0
+            }
+        }
+        foreach other $taken {
+            lassign $other other_x other_low other_high
+            if {abs($other_x - $candidate) < $spine_pitch - 0.001 && !($high < $other_low || $low > $other_high)} {
+                set free 0
+            }
+        }
+        if {$free} {
+            break
+        }
+    }
+    lappend taken [list $candidate $low $high]
+    dict set spines $net [list $candidate $low $high $spine_width]
+}
+
+# tracks, run out to their spines
+set index 0
+foreach entry $pins_in_row {
+    lassign $entry pins tracks
+    dict for {net track} $tracks {
+        lassign $track track_y thickness
+        set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
+        if {[dict exists $spines $net]} {
+            lappend xs [lindex [dict get $spines $net] 0]
+        }
+        set left [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 1.0)}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        paint_box metal3 $left [expr {$track_y - $thickness / 2}] $right [expr {$track_y + $thickness / 2}]
+    }
+    incr index
+}
+
+dict for {net spine} $spines {
+    lassign $spine spine_x low high thickness
+    set bottom {}
+    set top {}
+    set index 0
+    foreach entry $pins_in_row {
+        lassign $entry pins tracks
+        if {[dict exists $tracks $net]} {
+            lassign [dict get $tracks $net] track_y track_thickness
+            if {$thickness > 1} {
+                paint_box metal3 [expr {$spine_x - $thickness / 2}] [expr {$track_y - $track_thickness / 2}] [expr {$spine_x + $thickness / 2}] [expr {$track_y + $track_thickness / 2}]
+                for {set offset [expr {-$thickness / 2 + 0.3}]} {$offset < $thickness / 2 - 0.25} {set offset [expr {$offset + 0.5}]} {
+                    cut via3 [expr {$spine_x + $offset}] $track_y
+                }
+            } else {
+                cut via3 $spine_x $track_y
+            }
+            if {$bottom eq {}} {
+                set bottom [expr {$track_y - $track_thickness / 2}]
+            }
+            set top [expr {$track_y + $track_thickness / 2}]
+        }
+        incr index
+    }
+    paint_box metal4 [expr {$spine_x - $thickness / 2}] [expr {$bottom - 0.1}] [expr {$spine_x + $thickness / 2}] [expr {$top + 0.1}]
+    dict set spines $net [list $spine_x $bottom $top $thickness]
+}
+
+# port labels on metal, in the top cell
+foreach port $ports {
+    if {[dict exists $spines $port]} {
+        lassign [dict get $spines $port] spine_x bottom top
+        box [um $spine_x] [um [expr {$bottom - 0.05}]] [um $spine_x] [um [expr {$bottom - 0.05}]]
+        label $port c metal4
+    } else {
+        error "prescaler layout: the port $port has no spine"
+    }
+}
+
+select top cell
+puts "prescaler layout: [llength $devices] schematic devices, [format %.1f [expr {[lindex [box values] 2] - [lindex [box values] 0]}]] x [format %.1f [expr {[lindex [box values] 3] - [lindex [box values] 1]}]] um"
+gds write [file join $build prescaler.gds]
+quit -noprompt
