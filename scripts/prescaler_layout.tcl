@@ -237,7 +237,7 @@ proc square {layer half} {
 # leaves a single via off that grid with no cut at all.
 proc write_vias {path} {
     set cells [dict create \
-        via1 [list [square {8 0} 0.15] [square {19 0} 0.095] [square {10 0} 0.15]] \
+        via1 [list [square {8 0} 0.15] [square {19 0} 0.095] {10 0 -0.1 -0.15 0.1 0.15}] \
         via2 [list {10 0 -0.1 -0.15 0.1 0.15} [square {29 0} 0.095] [square {30 0} 0.15]] \
         via3 [list [square {30 0} 0.15] [square {49 0} 0.095] [square {50 0} 0.15]] \
         via4 [list [square {50 0} 0.15] [square {66 0} 0.095] [square {67 0} 0.15]] \
@@ -375,11 +375,12 @@ proc mos_slots {device} {
     set left [expr {$x1 - 0.4}]
     set right [expr {$x2 + 0.4}]
     set pins [list [list $drain $drain_x 0 m2 $left] [list $gate $gate_x $gate_y m2 $gate_x] [list $source $source_x 0 m2 $right]]
-    set extra {}
+    # the unused lower gate contact is widened to metal2's minimum area
+    set extra [list [list metal2 [expr {$gate_x - 0.115}] [expr {-$gate_y - 0.5}] [expr {$gate_x + 0.115}] [expr {-$gate_y + 0.145}]]]
     if {$pmos} {
         # the well ring's bottom side is tapped below the device, clear of the gate contact
         lassign [label_place $cell B] ring_x ring_y
-        set tap_y [expr {$ring_y - 0.45}]
+        set tap_y [expr {$ring_y - 0.75}]
         lappend extra [list metal1 [expr {$ring_x - 0.15}] [expr {$tap_y - 0.15}] [expr {$ring_x + 0.15}] $ring_y]
         lappend pins [list $body $ring_x $tap_y m1 [expr {$left - 0.6}]]
         set left [expr {$left - 0.6}]
@@ -529,7 +530,18 @@ foreach row $rows {
             switch -glob -- $model {
                 npn13g2 { lappend slots {*}[npn_slots $device] }
                 rsil - rppd { lappend slots [resistor_slot $device] }
-                sg13_*mos { lappend slots {*}[mos_slots $device] }
+                sg13_*mos {
+                    # a substrate tie every third finger keeps each nmos within the latch-up distance
+                    set count 0
+                    foreach slot [mos_slots $device] {
+                        if {$count && $count % 3 == 0} {
+                            lappend slots [tie_slot]
+                        }
+                        lappend slots $slot
+                        incr count
+                    }
+                    lappend slots [tie_slot]
+                }
                 cap_cmim { lappend slots [cap_slot $device] }
                 sg13g2_* { lappend cells $device }
                 default { error "prescaler layout: no drawing for $model ([dict get $device name])" }
@@ -593,13 +605,12 @@ foreach slots $row_slots {
         }
         foreach pin [dict get $slot pins] {
             lassign $pin net px py layer rx
-            set px [expr {$origin_x + $px}]
-            set py [expr {$origin_y + $py}]
-            set rx [expr {$origin_x + $rx}]
+            set px [snap [expr {$origin_x + $px}]]
+            set py [snap [expr {$origin_y + $py}]]
+            set rx [snap [expr {$origin_x + $rx}]]
             switch $layer {
                 m1 {
                     paint_box metal1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
-                    paint_box metal2 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
                     cut via1 $px $py
                 }
                 m5 {
