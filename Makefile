@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-gds prescaler-layout prescaler-layout-tools clean
 
 all: rtl
 
@@ -60,7 +60,29 @@ logic-power: logic-power-tools
 logic-power-tools:
 	@$(INSTALL) logic-power
 
-budget datasheet sweep-frac prescaler-layout:
+# the prescaler drawn from analog/prescaler.sp by Magic, then judged by signoff
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+prescaler-gds:
+	mkdir -p build/gds
+	$(MAGIC) scripts/prescaler_layout.tcl </dev/null >build/gds/prescaler_layout.log 2>&1 || { tail -5 build/gds/prescaler_layout.log >&2; exit 1; }
+	@grep '^prescaler layout:' build/gds/prescaler_layout.log
+
+prescaler-layout: prescaler-layout-tools prescaler-gds
+	@status=0; \
+	signoff run signoff/prescaler.toml --only drc,lvs,pex || status=1; \
+	signoff extract signoff/prescaler.toml prescaler || status=1; \
+	if [ $$status -eq 0 ]; then \
+		echo "make prescaler-layout: build/gds/prescaler.gds passes drc, lvs and pex; build/extracted/prescaler.spice written"; \
+	else \
+		echo "make prescaler-layout: failed, see the checks above and build/signoff/prescaler" >&2; \
+	fi; \
+	exit $$status
+
+prescaler-layout-tools:
+	@$(INSTALL) prescaler-layout
+
+budget datasheet sweep-frac:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # The Debian packages of a make target or of CI are installed when missing. Tools that no Debian
-# package here provides (ngspice 45, OpenVAF, Yosys, OpenSTA, signoff) and the PDK are only checked.
+# package here provides (ngspice 45, OpenVAF, Yosys, OpenSTA, Magic, netgen, KLayout, signoff) and
+# the PDK are only checked.
 set -euo pipefail
 
-usage="usage: scripts/install.sh loop|model|logic|logic-power|test|ci"
+usage="usage: scripts/install.sh loop|model|logic|logic-power|prescaler-layout|test|ci"
 [ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
 target=$1
 
@@ -12,7 +13,8 @@ case "$target" in
     model) tools="tclsh iverilog vvp ngspice openvaf signoff" ;;
     logic) tools="tclsh iverilog vvp ngspice openvaf" ;;
     logic-power) tools="tclsh yosys sta" ;;
-    test|ci) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys sta signoff" ;;
+    prescaler-layout) tools="magic netgen klayout signoff" ;;
+    test|ci) tools="tclsh tcltest make iverilog vvp ngspice openvaf yosys sta magic netgen klayout signoff" ;;
     *) echo "$usage" >&2; exit 2 ;;
 esac
 
@@ -90,4 +92,14 @@ if [ ! -d "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/ngspice" ]; then
     echo "install: PDK_ROOT ('${PDK_ROOT:-}') does not hold the IHP SG13G2 PDK" >&2
     failed=1
 fi
+case "$target" in
+    prescaler-layout|test|ci)
+        for part in libs.tech/magic/ihp-sg13g2.magicrc libs.ref/sg13g2_pr/gds/sg13g2_pr.gds \
+            libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef; do
+            if [ ! -f "${PDK_ROOT:-}/ihp-sg13g2/$part" ]; then
+                echo "install: the PDK has no $part, which the prescaler layout uses" >&2
+                failed=1
+            fi
+        done ;;
+esac
 exit $failed

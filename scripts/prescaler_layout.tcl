@@ -490,277 +490,284 @@ proc ordered {devices} {
     return $result
 }
 
-# build
+# build; any error leaves no GDS and a non-zero exit
 
-lassign [read_schematic $schematic] ports devices
-gds readonly true
-gds read $primitives
-write_vias [file join $build prescaler_vias.gds]
-set standard_cells [lsort -unique [lmap device $devices {
-    expr {[string match sg13g2_* [dict get $device model]] ? [dict get $device model] : [continue]}
-}]]
-set lef [read_lef $standard_lef $standard_cells]
-if {[llength $standard_cells]} {
-    gds read $standard_gds
-}
+file delete [file join $build prescaler.gds]
+if {[catch {
 
-set grouped [dict create]
-foreach device $devices {
-    lassign [group_of [dict get $device name]] group
-    dict lappend grouped $group $device
-}
-set named [concat {*}$rows]
-foreach group [dict keys $grouped] {
-    if {$group ni $named} {
-        lset rows end [concat [lindex $rows end] $group]
+    lassign [read_schematic $schematic] ports devices
+    gds readonly true
+    gds read $primitives
+    write_vias [file join $build prescaler_vias.gds]
+    set standard_cells [lsort -unique [lmap device $devices {
+        expr {[string match sg13g2_* [dict get $device model]] ? [dict get $device model] : [continue]}
+    }]]
+    set lef [read_lef $standard_lef $standard_cells]
+    if {[llength $standard_cells]} {
+        gds read $standard_gds
     }
-}
 
-set row_slots {}
-foreach row $rows {
-    set slots {}
-    foreach group $row {
-        if {![dict exists $grouped $group]} {
-            continue
-        }
-        lappend slots [tie_slot]
-        set cells {}
-        foreach device [ordered [dict get $grouped $group]] {
-            set model [string tolower [dict get $device model]]
-            switch -glob -- $model {
-                npn13g2 { lappend slots {*}[npn_slots $device] }
-                rsil - rppd { lappend slots [resistor_slot $device] }
-                sg13_*mos {
-                    # a substrate tie every third finger keeps each nmos within the latch-up distance
-                    set count 0
-                    foreach slot [mos_slots $device] {
-                        if {$count && $count % 3 == 0} {
-                            lappend slots [tie_slot]
-                        }
-                        lappend slots $slot
-                        incr count
-                    }
-                    lappend slots [tie_slot]
-                }
-                cap_cmim { lappend slots [cap_slot $device] }
-                sg13g2_* { lappend cells $device }
-                default { error "prescaler layout: no drawing for $model ([dict get $device name])" }
-            }
-        }
-        if {[llength $cells]} {
-            lappend slots [standard_slot $group $cells $lef]
+    set grouped [dict create]
+    foreach device $devices {
+        lassign [group_of [dict get $device name]] group
+        dict lappend grouped $group $device
+    }
+    set named [concat {*}$rows]
+    foreach group [dict keys $grouped] {
+        if {$group ni $named} {
+            lset rows end [concat [lindex $rows end] $group]
         }
     }
-    lappend row_slots $slots
-}
 
-load prescaler -silent
-select top cell
-erase *
-
-# rows: each slot hangs from its row's top, the channel above it
-set pins_in_row {}
-set blocked {}
-set row_bottom 0
-set row_tops {}
-set width 0
-foreach slots $row_slots {
-    set height 0
-    foreach slot $slots {
-        lassign [dict get $slot bounds] x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
-    }
-    set top [expr {$row_bottom + $height}]
-    set x 0
-    set pins {}
-    set previous_gap 0
-    foreach slot $slots {
-        lassign [dict get $slot bounds] x1 y1 x2 y2
-        set x [expr {$x + max($previous_gap, [dict get $slot gap])}]
-        set previous_gap [dict get $slot gap]
-        set origin_x [snap [expr {$x - $x1}]]
-        set origin_y [snap [expr {$top - $y2}]]
-        if {[dict get $slot cell] ne {}} {
-            getcell [dict get $slot cell] child 0 0 parent [um $origin_x] [um $origin_y]
-        }
-        if {[dict exists $slot places]} {
-            foreach place [dict get $slot places] {
-                lassign $place cell offset
-                getcell $cell child 0 0 parent [um [expr {$origin_x + $offset}]] [um $origin_y]
-            }
-        }
-        if {[dict exists $slot marker]} {
-            getcell [dict get $slot marker] child 0 0 parent [um $origin_x] [um $origin_y]
-        }
-        foreach shape [dict get $slot extra] {
-            lassign $shape layer a b c d
-            if {[string match via* $layer]} {
-                cut $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}]
+    set row_slots {}
+    foreach row $rows {
+        set slots {}
+        foreach group $row {
+            if {![dict exists $grouped $group]} {
                 continue
             }
-            paint_box $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]
-        }
-        if {[dict exists $slot blocks_m4]} {
-            lappend blocked [list [expr {$origin_x + $x1 - 1}] [expr {$origin_x + $x2 + 1}]]
-        }
-        foreach pin [dict get $slot pins] {
-            lassign $pin net px py layer rx
-            set px [snap [expr {$origin_x + $px}]]
-            set py [snap [expr {$origin_y + $py}]]
-            set rx [snap [expr {$origin_x + $rx}]]
-            switch $layer {
-                m1 {
-                    paint_box metal1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
-                    cut via1 $px $py
-                }
-                m5 {
-                    foreach {metal via} {metal5 via4 metal4 via3 metal3 via2} {
-                        paint_box $metal [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+            lappend slots [tie_slot]
+            set cells {}
+            foreach device [ordered [dict get $grouped $group]] {
+                set model [string tolower [dict get $device model]]
+                switch -glob -- $model {
+                    npn13g2 { lappend slots {*}[npn_slots $device] }
+                    rsil - rppd { lappend slots [resistor_slot $device] }
+                    sg13_*mos {
+                        # a substrate tie every third finger keeps each nmos within the latch-up distance
+                        set count 0
+                        foreach slot [mos_slots $device] {
+                            if {$count && $count % 3 == 0} {
+                                lappend slots [tie_slot]
+                            }
+                            lappend slots $slot
+                            incr count
+                        }
+                        lappend slots [tie_slot]
                     }
-                    paint_box metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
-                    foreach via {via4 via3 via2} {
-                        cut $via $px $py
-                    }
+                    cap_cmim { lappend slots [cap_slot $device] }
+                    sg13g2_* { lappend cells $device }
+                    default { error "prescaler layout: no drawing for $model ([dict get $device name])" }
                 }
             }
-            if {abs($rx - $px) > 0.001} {
-                paint_box metal2 $px [expr {$py - $riser_width / 2}] $rx [expr {$py + $riser_width / 2}]
-            }
-            lappend pins [list $net $rx $py]
-        }
-        set x [expr {$x + $x2 - $x1}]
-    }
-    set width [expr {max($width, $x)}]
-
-    # channel: one metal3 track for each net of the row
-    set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-    set nets [concat [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}] [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}]]
-    set y [expr {$top + 1.0}]
-    set tracks [dict create]
-    foreach net $nets {
-        set thickness [expr {$net in $supplies ? $supply_width : $track_width}]
-        dict set tracks $net [list [expr {$y + $thickness / 2}] $thickness]
-        set y [expr {$y + $thickness + $track_space}]
-    }
-    foreach pin $pins {
-        lassign $pin net rx py
-        lassign [dict get $tracks $net] track_y
-        paint_box metal2 [expr {$rx - $riser_width / 2}] [expr {$py - 0.15}] [expr {$rx + $riser_width / 2}] [expr {$track_y + 0.15}]
-        cut via2 $rx $track_y
-    }
-    lappend pins_in_row [list $pins $tracks]
-    lappend row_tops $top
-    set row_bottom [expr {$y + $row_gap}]
-}
-
-# spines: a net in more than one row, or a port, gets a metal4 spine near its pins
-set rows_of [dict create]
-set index 0
-foreach entry $pins_in_row {
-    lassign $entry pins tracks
-    foreach pin $pins {
-        lassign $pin net rx
-        dict lappend rows_of $net [list $index $rx]
-    }
-    incr index
-}
-
-set spines [dict create]
-set taken {}
-set supply_x -3.0
-foreach net [lsort [dict keys $rows_of]] {
-    set places [dict get $rows_of $net]
-    set used_rows [lsort -unique -integer [lmap place $places {lindex $place 0}]]
-    if {[llength $used_rows] < 2 && $net ni $ports} {
-        continue
-    }
-    set low [lindex $used_rows 0]
-    set high [lindex $used_rows end]
-    if {$net in $supplies} {
-        set supply_x [expr {$supply_x - $supply_spine_width - 1.0}]
-        dict set spines $net [list $supply_x $low $high $supply_spine_width]
-        continue
-    }
-    set mean [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 1}]] / [llength $places]}]
-    for {set step 0} {1} {incr step} {
-        set candidate [snap [expr {round($mean / $spine_pitch + (($step % 2) ? ($step + 1) / 2 : -$step / 2)) * $spine_pitch}]]
-        set free [expr {$candidate > 0}]
-        foreach range $blocked {
-            if {$candidate > [lindex $range 0] && $candidate < [lindex $range 1]} {
-                set free 0
+            if {[llength $cells]} {
+                lappend slots [standard_slot $group $cells $lef]
             }
         }
-        foreach other $taken {
-            lassign $other other_x other_low other_high
-            if {abs($other_x - $candidate) < $spine_pitch - 0.001 && !($high < $other_low || $low > $other_high)} {
-                set free 0
+        lappend row_slots $slots
+    }
+
+    load prescaler -silent
+    select top cell
+    erase *
+
+    # rows: each slot hangs from its row's top, the channel above it
+    set pins_in_row {}
+    set blocked {}
+    set row_bottom 0
+    set row_tops {}
+    set width 0
+    foreach slots $row_slots {
+        set height 0
+        foreach slot $slots {
+            lassign [dict get $slot bounds] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set top [expr {$row_bottom + $height}]
+        set x 0
+        set pins {}
+        set previous_gap 0
+        foreach slot $slots {
+            lassign [dict get $slot bounds] x1 y1 x2 y2
+            set x [expr {$x + max($previous_gap, [dict get $slot gap])}]
+            set previous_gap [dict get $slot gap]
+            set origin_x [snap [expr {$x - $x1}]]
+            set origin_y [snap [expr {$top - $y2}]]
+            if {[dict get $slot cell] ne {}} {
+                getcell [dict get $slot cell] child 0 0 parent [um $origin_x] [um $origin_y]
             }
+            if {[dict exists $slot places]} {
+                foreach place [dict get $slot places] {
+                    lassign $place cell offset
+                    getcell $cell child 0 0 parent [um [expr {$origin_x + $offset}]] [um $origin_y]
+                }
+            }
+            if {[dict exists $slot marker]} {
+                getcell [dict get $slot marker] child 0 0 parent [um $origin_x] [um $origin_y]
+            }
+            foreach shape [dict get $slot extra] {
+                lassign $shape layer a b c d
+                if {[string match via* $layer]} {
+                    cut $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}]
+                    continue
+                }
+                paint_box $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]
+            }
+            if {[dict exists $slot blocks_m4]} {
+                lappend blocked [list [expr {$origin_x + $x1 - 1}] [expr {$origin_x + $x2 + 1}]]
+            }
+            foreach pin [dict get $slot pins] {
+                lassign $pin net px py layer rx
+                set px [snap [expr {$origin_x + $px}]]
+                set py [snap [expr {$origin_y + $py}]]
+                set rx [snap [expr {$origin_x + $rx}]]
+                switch $layer {
+                    m1 {
+                        paint_box metal1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+                        cut via1 $px $py
+                    }
+                    m5 {
+                        foreach {metal via} {metal5 via4 metal4 via3 metal3 via2} {
+                            paint_box $metal [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+                        }
+                        paint_box metal2 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+                        foreach via {via4 via3 via2} {
+                            cut $via $px $py
+                        }
+                    }
+                }
+                if {abs($rx - $px) > 0.001} {
+                    paint_box metal2 $px [expr {$py - $riser_width / 2}] $rx [expr {$py + $riser_width / 2}]
+                }
+                lappend pins [list $net $rx $py]
+            }
+            set x [expr {$x + $x2 - $x1}]
         }
-        if {$free} {
-            break
-        }
-    }
-    lappend taken [list $candidate $low $high]
-    dict set spines $net [list $candidate $low $high $spine_width]
-}
+        set width [expr {max($width, $x)}]
 
-# tracks, run out to their spines
-set index 0
-foreach entry $pins_in_row {
-    lassign $entry pins tracks
-    dict for {net track} $tracks {
-        lassign $track track_y thickness
-        set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
-        if {[dict exists $spines $net]} {
-            lappend xs [lindex [dict get $spines $net] 0]
+        # channel: one metal3 track for each net of the row
+        set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
+        set nets [concat [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}] [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}]]
+        set y [expr {$top + 1.0}]
+        set tracks [dict create]
+        foreach net $nets {
+            set thickness [expr {$net in $supplies ? $supply_width : $track_width}]
+            dict set tracks $net [list [expr {$y + $thickness / 2}] $thickness]
+            set y [expr {$y + $thickness + $track_space}]
         }
-        set left [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 1.0)}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-        paint_box metal3 $left [expr {$track_y - $thickness / 2}] $right [expr {$track_y + $thickness / 2}]
+        foreach pin $pins {
+            lassign $pin net rx py
+            lassign [dict get $tracks $net] track_y
+            paint_box metal2 [expr {$rx - $riser_width / 2}] [expr {$py - 0.15}] [expr {$rx + $riser_width / 2}] [expr {$track_y + 0.15}]
+            cut via2 $rx $track_y
+        }
+        lappend pins_in_row [list $pins $tracks]
+        lappend row_tops $top
+        set row_bottom [expr {$y + $row_gap}]
     }
-    incr index
-}
 
-dict for {net spine} $spines {
-    lassign $spine spine_x low high thickness
-    set bottom {}
-    set top {}
+    # spines: a net in more than one row, or a port, gets a metal4 spine near its pins
+    set rows_of [dict create]
     set index 0
     foreach entry $pins_in_row {
         lassign $entry pins tracks
-        if {[dict exists $tracks $net]} {
-            lassign [dict get $tracks $net] track_y track_thickness
-            if {$thickness > 1} {
-                paint_box metal3 [expr {$spine_x - $thickness / 2}] [expr {$track_y - $track_thickness / 2}] [expr {$spine_x + $thickness / 2}] [expr {$track_y + $track_thickness / 2}]
-                for {set offset [expr {-$thickness / 2 + 0.3}]} {$offset < $thickness / 2 - 0.25} {set offset [expr {$offset + 0.5}]} {
-                    cut via3 [expr {$spine_x + $offset}] $track_y
-                }
-            } else {
-                cut via3 $spine_x $track_y
-            }
-            if {$bottom eq {}} {
-                set bottom [expr {$track_y - $track_thickness / 2}]
-            }
-            set top [expr {$track_y + $track_thickness / 2}]
+        foreach pin $pins {
+            lassign $pin net rx
+            dict lappend rows_of $net [list $index $rx]
         }
         incr index
     }
-    paint_box metal4 [expr {$spine_x - $thickness / 2}] [expr {$bottom - 0.1}] [expr {$spine_x + $thickness / 2}] [expr {$top + 0.1}]
-    dict set spines $net [list $spine_x $bottom $top $thickness]
-}
 
-# port labels on metal, in the top cell
-foreach port $ports {
-    if {[dict exists $spines $port]} {
-        lassign [dict get $spines $port] spine_x bottom top
-        box [um $spine_x] [um [expr {$bottom - 0.05}]] [um $spine_x] [um [expr {$bottom - 0.05}]]
-        label $port c metal4
-    } else {
-        error "prescaler layout: the port $port has no spine"
+    set spines [dict create]
+    set taken {}
+    set supply_x -3.0
+    foreach net [lsort [dict keys $rows_of]] {
+        set places [dict get $rows_of $net]
+        set used_rows [lsort -unique -integer [lmap place $places {lindex $place 0}]]
+        if {[llength $used_rows] < 2 && $net ni $ports} {
+            continue
+        }
+        set low [lindex $used_rows 0]
+        set high [lindex $used_rows end]
+        if {$net in $supplies} {
+            set supply_x [expr {$supply_x - $supply_spine_width - 1.0}]
+            dict set spines $net [list $supply_x $low $high $supply_spine_width]
+            continue
+        }
+        set mean [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 1}]] / [llength $places]}]
+        for {set step 0} {1} {incr step} {
+            set candidate [snap [expr {round($mean / $spine_pitch + (($step % 2) ? ($step + 1) / 2 : -$step / 2)) * $spine_pitch}]]
+            set free [expr {$candidate > 0}]
+            foreach range $blocked {
+                if {$candidate > [lindex $range 0] && $candidate < [lindex $range 1]} {
+                    set free 0
+                }
+            }
+            foreach other $taken {
+                lassign $other other_x other_low other_high
+                if {abs($other_x - $candidate) < $spine_pitch - 0.001 && !($high < $other_low || $low > $other_high)} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        lappend taken [list $candidate $low $high]
+        dict set spines $net [list $candidate $low $high $spine_width]
     }
-}
 
-select top cell
-puts "prescaler layout: [llength $devices] schematic devices, [format %.1f [expr {[lindex [box values] 2] - [lindex [box values] 0]}]] x [format %.1f [expr {[lindex [box values] 3] - [lindex [box values] 1]}]] um"
-gds write [file join $build prescaler.gds]
-quit -noprompt
+    # tracks, run out to their spines
+    set index 0
+    foreach entry $pins_in_row {
+        lassign $entry pins tracks
+        dict for {net track} $tracks {
+            lassign $track track_y thickness
+            set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
+            if {[dict exists $spines $net]} {
+                lappend xs [lindex [dict get $spines $net] 0]
+            }
+            set left [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 1.0)}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            paint_box metal3 $left [expr {$track_y - $thickness / 2}] $right [expr {$track_y + $thickness / 2}]
+        }
+        incr index
+    }
+
+    dict for {net spine} $spines {
+        lassign $spine spine_x low high thickness
+        set bottom {}
+        set top {}
+        set index 0
+        foreach entry $pins_in_row {
+            lassign $entry pins tracks
+            if {[dict exists $tracks $net]} {
+                lassign [dict get $tracks $net] track_y track_thickness
+                if {$thickness > 1} {
+                    paint_box metal3 [expr {$spine_x - $thickness / 2}] [expr {$track_y - $track_thickness / 2}] [expr {$spine_x + $thickness / 2}] [expr {$track_y + $track_thickness / 2}]
+                    for {set offset [expr {-$thickness / 2 + 0.3}]} {$offset < $thickness / 2 - 0.25} {set offset [expr {$offset + 0.5}]} {
+                        cut via3 [expr {$spine_x + $offset}] $track_y
+                    }
+                } else {
+                    cut via3 $spine_x $track_y
+                }
+                if {$bottom eq {}} {
+                    set bottom [expr {$track_y - $track_thickness / 2}]
+                }
+                set top [expr {$track_y + $track_thickness / 2}]
+            }
+            incr index
+        }
+        paint_box metal4 [expr {$spine_x - $thickness / 2}] [expr {$bottom - 0.1}] [expr {$spine_x + $thickness / 2}] [expr {$top + 0.1}]
+        dict set spines $net [list $spine_x $bottom $top $thickness]
+    }
+
+    # port labels on metal, in the top cell
+    foreach port $ports {
+        if {[dict exists $spines $port]} {
+            lassign [dict get $spines $port] spine_x bottom top
+            box [um $spine_x] [um [expr {$bottom - 0.05}]] [um $spine_x] [um [expr {$bottom - 0.05}]]
+            label $port c metal4
+        } else {
+            error "prescaler layout: the port $port has no spine"
+        }
+    }
+
+    select top cell
+    puts "prescaler layout: [llength $devices] schematic devices, [format %.1f [expr {[lindex [box values] 2] - [lindex [box values] 0]}]] x [format %.1f [expr {[lindex [box values] 3] - [lindex [box values] 1]}]] um"
+    gds write [file join $build prescaler.gds]
+} message]} {
+    puts stderr "prescaler layout: $message"
+    exit 1
+}
+exit 0

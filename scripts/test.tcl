@@ -24,6 +24,11 @@ proc run {args} {
     }
 }
 
+# the prescaler's GDS, drawn from its schematic, since both configurations read it
+step "prescaler layout" {
+    run make prescaler-gds
+}
+
 # sign-off on every configuration
 foreach config [lsort [glob -nocomplain signoff/*.toml]] {
     if {[string match *.limits.toml $config]} {
