@@ -24,9 +24,11 @@ set supplies {vdd27 vdd12 vss}
 set riser_width 0.2
 set track_width 0.3
 set supply_width 1.2
-set track_space 0.4
+set track_space 1.0
+set supply_space 0.4
 set spine_width 0.3
 set spine_pitch 0.8
+set spine_space 2.0
 set supply_spine_width 2.0
 set device_gap 1.2
 set mos_gap 2.5
@@ -636,14 +638,29 @@ if {[catch {
         set width [expr {max($width, $x)}]
 
         # channel: one metal3 track for each net of the row
+        # Pairs are interleaved two at a time (a_p b_p a_n b_n), so that no track lies beside
+        # its own pair's other side, which would couple twice its capacitance into the swing,
+        # and both sides of a pair sit at about the same height.
         set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-        set nets [concat [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}] [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}]]
+        set pairs [lmap net $nets {expr {[string match *_p $net] && "[string range $net 0 end-2]_n" in $nets ? [string range $net 0 end-2] : [continue]}}]
+        set paired [concat [lmap pair $pairs {list ${pair}_p ${pair}_n}]]
+        set other [lmap net $nets {expr {$net in [concat {*}$paired] || $net in $supplies ? [continue] : $net}}]
+        set order {}
+        foreach {first second} $pairs {
+            if {$second eq {}} {
+                lappend order ${first}_p {*}[lrange $other 0 0] ${first}_n
+                set other [lrange $other 1 end]
+            } else {
+                lappend order ${first}_p ${second}_p ${first}_n ${second}_n
+            }
+        }
+        set nets [concat $order $other [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}]]
         set y [expr {$top + 1.0}]
         set tracks [dict create]
         foreach net $nets {
             set thickness [expr {$net in $supplies ? $supply_width : $track_width}]
             dict set tracks $net [list [expr {$y + $thickness / 2}] $thickness]
-            set y [expr {$y + $thickness + $track_space}]
+            set y [expr {$y + $thickness + ($net in $supplies ? $supply_space : $track_space)}]
         }
         foreach pin $pins {
             lassign $pin net rx py
@@ -695,7 +712,7 @@ if {[catch {
             }
             foreach other $taken {
                 lassign $other other_x other_low other_high
-                if {abs($other_x - $candidate) < $spine_pitch - 0.001 && !($high < $other_low || $low > $other_high)} {
+                if {abs($other_x - $candidate) < $spine_space - 0.001 && !($high < $other_low || $low > $other_high)} {
                     set free 0
                 }
             }
