@@ -11,12 +11,15 @@ set standard_gds $kit/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 set standard_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 file mkdir $build
 
-# rows of groups, bottom first; a group that no row names goes into the last one
+# Rows of groups, bottom first; a group that no row names goes into the last one. The CML to
+# CMOS stage has a row of its own, because its 5.6 kOhm level shift and lv pair could not
+# follow 1.125 GHz through the tall channel of the target code's row.
 set rows {
     {mb b lm ls fh}
     {qm qs sa sb fa fb}
     {pick mx fm st fs ag fg}
-    {tam tas tbm tbs mst rq step sp sn cv mcv}
+    {tam tas tbm tbs mst rq step}
+    {sp sn mcv cv}
 }
 set supplies {vdd27 vdd12 vss}
 
@@ -333,7 +336,7 @@ proc npn_slots {device} {
 }
 
 proc resistor_slot {device} {
-    global supplies device_gap
+    global supplies device_gap connections
     set model [string tolower [dict get $device model]]
     set params [dict get $device params]
     set width [microns [dict get $params w]]
@@ -343,8 +346,10 @@ proc resistor_slot {device} {
     lassign [label_place $cell R1] top_x top_y
     lassign [label_place $cell R2] bottom_x bottom_y
     lassign [dict get $device nodes] first second
-    # the supply end goes to the bottom, so that its long riser is the one on a quiet net
-    if {$first in $supplies && $second ni $supplies} {
+    # The bottom end has the long riser. It goes to a supply, or else to the net with more
+    # connections, which is the lower impedance (a follower's output rather than a pick node).
+    if {$first in $supplies && $second ni $supplies
+            || $first ni $supplies && $second ni $supplies && [dict get $connections $first] > [dict get $connections $second]} {
         lassign [list $second $first] first second
     }
     set side [expr {$x2 + 0.45}]
@@ -509,6 +514,12 @@ if {[catch {
         gds read $standard_gds
     }
 
+    set connections [dict create]
+    foreach device $devices {
+        foreach node [dict get $device nodes] {
+            dict incr connections $node
+        }
+    }
     set grouped [dict create]
     foreach device $devices {
         lassign [group_of [dict get $device name]] group
