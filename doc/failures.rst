@@ -161,6 +161,37 @@ Prescaler
        follower's HBT at 10 ps steps.
      - The HBT model's step control near the 40 ps source edges.
      - A run that stalls with a step too small is run once more at 5 ps. Any other error stands.
+   * - Layout: LVS found the gates and wells of some MOS fingers open.
+     - Magic puts the cuts of a painted via on a fixed grid, and a single via off that grid was
+       written with no cut.
+     - Every via is a small GDS cell of the layout script's own, read with ``gds readonly true``.
+   * - Layout: DRC found the unused lower gate contact of each lv MOS under metal2's minimum
+       area, and leaving it out broke the pSD enclosure of the pmos gates.
+     - The generator's contact pad is 0.2 x 0.29 um.
+     - The contact stays, with its metal2 run 0.5 um down to the minimum area.
+   * - Layout: DRC found hv nmos fingers of the bias mirror more than 20 um from a substrate tie
+       (LU.b), and vias on neighbouring standard-cell pins 0.205 um apart.
+     - Ten fingers in a row with one tie at the group's start, and 0.3 um metal2 pads.
+     - A tie after every third finger, and via pads 0.2 um wide on metal2.
+   * - Extracted, commit d289a70: at 4.5 GHz the first pout edge came 27 input periods after
+       start-up, so the counting bench read 7 cycles of 8 and stopped. At tt and 3.1 GHz a
+       stepped cycle was 3.93 periods, and the shortest pulse 1.447 periods.
+     - Tracks 0.4 um apart in alphabetical order, so each pair's two sides ran side by side
+       (``half_lo_n`` to ``half_lo_p`` 40 fF), and 3.1 pF of wiring in all.
+     - Tracks 1.0 um apart with pairs interleaved (commit 1ab155f).
+   * - Extracted, commit 1ab155f: at tt the shortest pulse fell to 0.85 periods with 5 count
+       errors at 3.1 GHz, and at 4.5 GHz pout gave one edge and stopped.
+     - The CML to CMOS stage shared row 4's 36-track channel (``cv_out`` 25 fF, ``cv_gp``
+       17 fF). With the wiring capacitance of the ``cv`` nets alone removed from the 4.5 GHz
+       deck, the count was right again.
+     - The stage has a row of its own (``cv_out`` 16 fF, ``cv_gp`` 13 fF), and each resistor's
+       long riser is on its lower-impedance end (commit 454e03c).
+   * - Extracted, commit 454e03c: at tt and 3.1 GHz the first stepped cycle after start-up is
+       3.82 periods, not 5, so ``prescaler.count_errors`` reads 1. Every later cycle counts
+       right, and the shortest pulse is 1.214 periods.
+     - The target code and phase select latches have no reset, and their power-up state and
+       first step now follow the layout's wiring capacitance as well as the 1 % long loads.
+     - Not fixed (signoff/pending).
 
 Divider
 -------

@@ -13,12 +13,13 @@ file mkdir $build
 
 # Rows of groups, bottom first; a group that no row names goes into the last one. The CML to
 # CMOS stage has a row of its own, because its 5.6 kOhm level shift and lv pair could not
-# follow 1.125 GHz through the tall channel of the target code's row.
+# follow 1.125 GHz through the tall channel of the target code's row. The step input sits
+# beside the clock gate's latch, because its 2.8 kOhm loads were late at ss through a spine.
 set rows {
     {mb b lm ls fh}
     {qm qs sa sb fa fb}
-    {pick mx fm st fs ag fg}
-    {tam tas tbm tbs mst rq step}
+    {pick mx fm step mst rq st fs ag fg}
+    {tam tas tbm tbs}
     {sp sn mcv cv}
 }
 set supplies {vdd27 vdd12 vss}
@@ -681,6 +682,8 @@ if {[catch {
         }
         lappend pins_in_row [list $pins $tracks]
         lappend row_tops $top
+        puts [format "prescaler layout: row %d (%s), devices %.1f to %.1f um, %d tracks to %.1f um, %.1f um wide" \
+            [llength $row_tops] [lindex $rows [llength $row_tops]-1] $row_bottom $top [dict size $tracks] $y $x]
         set row_bottom [expr {$y + $row_gap}]
     }
 
