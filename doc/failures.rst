@@ -186,12 +186,17 @@ Prescaler
        deck, the count was right again.
      - The stage has a row of its own (``cv_out`` 16 fF, ``cv_gp`` 13 fF), and each resistor's
        long riser is on its lower-impedance end (commit 454e03c).
-   * - Extracted, commit 454e03c: at tt and 3.1 GHz the first stepped cycle after start-up is
-       3.82 periods, not 5, so ``prescaler.count_errors`` reads 1. Every later cycle counts
-       right, and the shortest pulse is 1.214 periods.
-     - The target code and phase select latches have no reset, and their power-up state and
-       first step now follow the layout's wiring capacitance as well as the 1 % long loads.
-     - Not fixed (signoff/pending).
+   * - Extracted, commit 454e03c: at ss and 3.1 GHz four stepped cycles counted 4 periods and
+       one unstepped cycle 5 (5 count errors), with a shortest pulse of 1.776 periods. At tt the
+       first stepped cycle after start-up was 3.82 periods (1 count error).
+     - ``req_p`` and ``req_n``, on 2.8 kOhm loads, carried 27 and 25 fF through a spine from
+       row 4 to the clock gate's latch in row 3. With the wiring capacitance of the ``req`` and
+       ``step`` nets alone removed from the ss deck, no count was wrong.
+     - Not fixed (signoff/pending). Moving the step input beside the clock gate's latch
+       (commit a5fc2b3) cut ``req_p`` and ``req_n`` to 14 and 20 fF but raised ``req_s``,
+       ``step_buf`` and ``step_inv`` to 30 fF or more, and gave 8 count errors at ss and the
+       same one at tt, so the rows of 454e03c came back. The wiring capacitance of the
+       ``held``, ``and``, ``gate`` and ``st`` nets, removed from the same deck, changed nothing.
 
 Divider
 -------

@@ -13,13 +13,12 @@ file mkdir $build
 
 # Rows of groups, bottom first; a group that no row names goes into the last one. The CML to
 # CMOS stage has a row of its own, because its 5.6 kOhm level shift and lv pair could not
-# follow 1.125 GHz through the tall channel of the target code's row. The step input sits
-# beside the clock gate's latch, because its 2.8 kOhm loads were late at ss through a spine.
+# follow 1.125 GHz through the tall channel of the target code's row.
 set rows {
     {mb b lm ls fh}
     {qm qs sa sb fa fb}
-    {pick mx fm step mst rq st fs ag fg}
-    {tam tas tbm tbs}
+    {pick mx fm st fs ag fg}
+    {tam tas tbm tbs mst rq step}
     {sp sn mcv cv}
 }
 set supplies {vdd27 vdd12 vss}
