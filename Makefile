@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-gds prescaler-layout prescaler-layout-tools clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools model model-tools budget datasheet sweep-frac prescaler-gds prescaler-layout prescaler-layout-tools prescaler-plot clean
 
 all: rtl
 
@@ -82,6 +82,10 @@ prescaler-layout: prescaler-layout-tools prescaler-gds
 
 prescaler-layout-tools:
 	@$(INSTALL) prescaler-layout
+
+# the committed picture of the layout, rendered by Magic from the GDS
+prescaler-plot: prescaler-layout-tools prescaler-gds
+	$(TCLSH) scripts/plot_layout.tcl build/gds/prescaler.gds doc/plots/prescaler_layout.png
 
 budget datasheet sweep-frac:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

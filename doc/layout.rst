@@ -188,5 +188,10 @@ the benches of ``signoff/ortus.toml``, which give the prescaler cell its layout.
      - FF_DIVCOUNT
      - 0 / 0 / 0
 
+The picture below is drawn from the GDS by ``scripts/plot_layout.tcl`` (``make
+prescaler-plot``), each shape as its bounding box: active green, poly red, resistors brown,
+metal1 blue, metal2 violet, metal3 teal, metal4 orange and the MIM dark grey. Magic's own plot
+comes out blank in batch, where it loads no colours.
+
 .. image:: plots/prescaler_layout.png
-   :alt: The prescaler's GDS as drawn by Magic
+   :alt: The prescaler's five rows, each below its channel of metal3 tracks

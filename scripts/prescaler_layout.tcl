@@ -17,9 +17,9 @@ file mkdir $build
 set rows {
     {mb b lm ls fh}
     {qm qs sa sb fa fb}
-    {pick mx fm ag fg}
-    {tam tas tbm tbs}
-    {step mst rq st fs sp sn mcv cv}
+    {pick mx fm st fs ag fg}
+    {tam tas tbm tbs mst rq step}
+    {sp sn mcv cv}
 }
 set supplies {vdd27 vdd12 vss}
 
