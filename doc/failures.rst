@@ -196,7 +196,11 @@ Prescaler
        (commit a5fc2b3) cut ``req_p`` and ``req_n`` to 14 and 20 fF but raised ``req_s``,
        ``step_buf`` and ``step_inv`` to 30 fF or more, and gave 8 count errors at ss and the
        same one at tt, so the rows of 454e03c came back. The wiring capacitance of the
-       ``held``, ``and``, ``gate`` and ``st`` nets, removed from the same deck, changed nothing.
+       ``held``, ``and``, ``gate`` and ``st`` nets, removed from the same deck, changed nothing,
+       and that of the ``req`` nets alone or of ``step_buf`` and ``step_inv`` alone left one
+       error each. The step input, the clock gate's latch and its followers in the CML to CMOS
+       row (commit 49ae4cf) cut ``req_p`` to 8 fF but raised ``cv_out`` to 21 fF: 3 cycles of
+       8 at 4.5 GHz at tt, and at ss a shortest pulse of 0.80 periods with 6 count errors.
 
 Divider
 -------
