@@ -201,6 +201,12 @@ Prescaler
        error each. The step input, the clock gate's latch and its followers in the CML to CMOS
        row (commit 49ae4cf) cut ``req_p`` to 8 fF but raised ``cv_out`` to 21 fF: 3 cycles of
        8 at 4.5 GHz at tt, and at ss a shortest pulse of 0.80 periods with 6 count errors.
+   * - Extracted, commit 454e03c: at ss and 4.5 GHz the first pout cycle after start-up was 29
+       input periods, so the counting bench read 6 cycles of 8 and stopped. Every later cycle
+       was 4 periods.
+     - Not found. The first divide by two starts late at ss, 125 C and 9.2 uA of bias; its nets
+       carry 10 to 25 fF of wiring against 1 to 3 fF estimated.
+     - Not fixed (signoff/pending).
 
 Divider
 -------
