@@ -156,7 +156,9 @@ here.
      - ``pick_*`` 22 to 23 fF, against the 2 fF that the schematic estimated
 
 The extracted prescaler is simulated by bench ``prescaler`` in ``signoff/prescaler.toml`` and by
-the benches of ``signoff/ortus.toml``, which give the prescaler cell its layout.
+the benches of ``signoff/ortus.toml``, which give the prescaler cell its layout. The divider and
+the bandgap are their schematics. Each figure below is from one ``signoff sim`` run at its
+corner, on the layout of commit 454e03c.
 
 .. list-table::
    :header-rows: 1
@@ -168,25 +170,30 @@ the benches of ``signoff/ortus.toml``, which give the prescaler cell its layout.
      - ff
      - schematic, tt / ss / ff
    * - ``prescaler.min_pulse_ratio`` (periods)
-     - TT_PULSE
-     - SS_PULSE
-     - FF_PULSE
+     - 1.214
+     - 1.776
+     - 1.588
      - 1.851 / 1.870 / 1.784
    * - ``prescaler.count_errors``
-     - TT_COUNT
-     - SS_COUNT
-     - FF_COUNT
+     - 1
+     - 5
+     - 0
      - 0 / 0 / 0
    * - ``prescaler.vce_max_v`` (V)
-     - TT_VCE
-     - SS_VCE
-     - FF_VCE
+     - 1.129
+     - 1.135
+     - 1.082
      - 1.099 / 1.121 / 1.094
    * - ``prescaler_count.count_errors``
      - 0
-     - SS_DIVCOUNT
-     - FF_DIVCOUNT
+     - no figure
+     - 0
      - 0 / 0 / 0
+
+The locked row ``prescaler_pulse`` holds at every corner. The counts do not. At tt the first
+stepped cycle after start-up is 3.82 periods, at ss four stepped cycles at 3.1 GHz count 4
+periods and one unstepped cycle 5, and at ss and 4.5 GHz the first output cycle takes 29 input
+periods, so the counting bench stops with 6 cycles of 8 (Design failures, Prescaler).
 
 The picture below is drawn from the GDS by ``scripts/plot_layout.tcl`` (``make
 prescaler-plot``), each shape as its bounding box: active green, poly red, resistors brown,
