@@ -73,7 +73,7 @@ prescaler-layout: prescaler-layout-tools prescaler-gds
 	signoff run signoff/prescaler.toml --only drc,lvs,pex || status=1; \
 	signoff extract signoff/prescaler.toml prescaler || status=1; \
 	if [ $$status -eq 0 ]; then \
-		wiring=$$(grep -o '"prescaler.wiring_fF": *[0-9.e+-]*' build/signoff/prescaler/report.json | head -1 | sed 's/.*: *//'); \
+		wiring=$$(grep -o '"prescaler.wiring_fF": *[0-9.e+-]*' build/signoff/prescaler/report.json | head -1 | sed 's/.*: *//' | awk '{printf "%.0f", $$1}'); \
 		echo "make prescaler-layout: build/gds/prescaler.gds passes drc, lvs and pex ($$wiring fF of wiring); build/extracted/prescaler.spice written"; \
 	else \
 		echo "make prescaler-layout: failed, see the checks above and build/signoff/prescaler" >&2; \

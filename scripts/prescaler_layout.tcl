@@ -111,7 +111,7 @@ proc read_schematic {path} {
     return [list $ports $devices]
 }
 
-# group key and role: xqlm_dp is group lm, role dp; a MOS keeps its m (xmst_p is mst)
+# group and role of a device, so xqlm_dp is role dp of group lm (a MOS keeps its m, as in mst)
 proc group_of {name} {
     set name [string tolower [string range $name 1 end]]
     if {[regexp {^(step|cv)_(.*)$} $name -> group role]} {
@@ -579,7 +579,6 @@ if {[catch {
     set blocked {}
     set row_bottom 0
     set row_tops {}
-    set width 0
     foreach slots $row_slots {
         set height 0
         foreach slot $slots {
@@ -646,7 +645,6 @@ if {[catch {
             }
             set x [expr {$x + $x2 - $x1}]
         }
-        set width [expr {max($width, $x)}]
 
         # channel: one metal3 track for each net of the row
         # Pairs are interleaved two at a time (a_p b_p a_n b_n), so that no track lies beside
@@ -738,7 +736,6 @@ if {[catch {
     }
 
     # tracks, run out to their spines
-    set index 0
     foreach entry $pins_in_row {
         lassign $entry pins tracks
         dict for {net track} $tracks {
@@ -751,14 +748,12 @@ if {[catch {
             set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
             paint_box metal3 $left [expr {$track_y - $thickness / 2}] $right [expr {$track_y + $thickness / 2}]
         }
-        incr index
     }
 
     dict for {net spine} $spines {
         lassign $spine spine_x low high thickness
         set bottom {}
         set top {}
-        set index 0
         foreach entry $pins_in_row {
             lassign $entry pins tracks
             if {[dict exists $tracks $net]} {
@@ -776,7 +771,6 @@ if {[catch {
                 }
                 set top [expr {$track_y + $track_thickness / 2}]
             }
-            incr index
         }
         paint_box metal4 [expr {$spine_x - $thickness / 2}] [expr {$bottom - 0.1}] [expr {$spine_x + $thickness / 2}] [expr {$top + 0.1}]
         dict set spines $net [list $spine_x $bottom $top $thickness]
