@@ -18,16 +18,17 @@ resistors are straight (``bar 0``, no guard ring), and each MOS finger is a devi
 which LVS adds back to the schematic's width. The pmos sit in their own well rings, tied to their
 bodies. The logic cells are the kit's standard cells, abutted in one strip for each group.
 
-Magic leaves two things out of its GDS, so the script draws them as small cells of its own,
-written in GDS and read back read-only: the EXTBlock layer (111/0) over each rppd, and every
-via. A via painted in Magic has its cut on a fixed grid, and a single via off that grid is
-written with no cut.
+Two kinds of shape are small cells of the script's own, written in GDS and read back read-only.
+One is the EXTBlock layer (111/0) over each rppd, which Magic leaves out of its GDS. The other is
+every via, since Magic puts the cut of a painted via on a fixed grid and writes a single via off
+that grid with no cut.
 
 Floorplan
 ---------
 
 The devices stand in five rows, each hanging from a routing channel above it. A group is one
-latch, follower pair or stage, and its nets stay within its own stretch of the channel.
+latch, follower pair or stage, and its devices stand together, so that a net's track runs only
+between its own pins or out to its spine.
 
 .. list-table::
    :header-rows: 1
