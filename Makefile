@@ -7,7 +7,7 @@ ifneq ($(shell [ -n "$(HOME)" ] && [ -w "$(HOME)" ] && echo writable),writable)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools flow flow-tools model model-tools sweep-frac sweep-frac-tools budget budget-tools datasheet datasheet-tools prescaler-layout clean
+.PHONY: all loop loop-tools test test-tools rtl logic logic-tools logic-power logic-power-tools flow flow-tools model model-tools sweep-frac sweep-frac-tools budget budget-tools datasheet datasheet-tools prescaler-gds prescaler-layout prescaler-layout-tools prescaler-plot clean
 
 all: rtl
 
@@ -97,7 +97,36 @@ budget: budget-tools
 budget-tools:
 	@$(INSTALL) budget
 
-prescaler-layout:
+# the prescaler drawn from analog/prescaler.sp by Magic, then judged by signoff against the same
+# netlist without its estimated wire loads, which LVS would read as ideal capacitors; the loop's
+# benches keep the schematic with its loads until the extracted prescaler holds their rows
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+prescaler-gds:
+	mkdir -p build/gds
+	$(MAGIC) scripts/prescaler_layout.tcl </dev/null >build/gds/prescaler_layout.log 2>&1 || { tail -5 build/gds/prescaler_layout.log >&2; exit 1; }
+	@grep '^prescaler layout:' build/gds/prescaler_layout.log
+	sed '/^\* wire loads$$/d; /^cw_/d' analog/prescaler.sp > build/gds/prescaler.sp
+
+prescaler-layout: prescaler-layout-tools prescaler-gds
+	@status=0; \
+	signoff run signoff/prescaler.toml --only drc,lvs,pex || status=1; \
+	signoff extract signoff/prescaler.toml prescaler || status=1; \
+	if [ $$status -eq 0 ]; then \
+		wiring=$$(grep -o '"prescaler.wiring_fF": *[0-9.e+-]*' build/signoff/prescaler/report.json | head -1 | sed 's/.*: *//' | awk '{printf "%.0f", $$1}'); \
+		echo "make prescaler-layout: build/gds/prescaler.gds passes drc, lvs and pex ($$wiring fF of wiring); build/extracted/prescaler.spice written"; \
+	else \
+		echo "make prescaler-layout: failed, see the checks above and build/signoff/prescaler" >&2; \
+	fi; \
+	exit $$status
+
+prescaler-layout-tools:
+	@$(INSTALL) prescaler-layout
+
+# the committed picture of the layout, rendered by Magic from the GDS
+prescaler-plot: prescaler-layout-tools prescaler-gds
+	$(TCLSH) scripts/plot_layout.tcl build/gds/prescaler.gds doc/plots/prescaler_layout.png
+
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -194,6 +194,52 @@ Prescaler
      - The rest run ramps its own vdd27 from zero, its inputs held at the ring's drops under its
        rail, and a deck without an operating point runs again with other gmin steps, then on
        KLU.
+   * - Layout: LVS found the gates and wells of some MOS fingers open.
+     - Magic puts the cuts of a painted via on a fixed grid, and a single via off that grid was
+       written with no cut.
+     - Every via is a small GDS cell of the layout script's own, read with ``gds readonly true``.
+   * - Layout: DRC found the unused lower gate contact of each lv MOS under metal2's minimum
+       area, and leaving it out broke the pSD enclosure of the pmos gates.
+     - The generator's contact pad is 0.2 x 0.29 um.
+     - The contact stays, with its metal2 run 0.5 um down to the minimum area.
+   * - Layout: DRC found hv nmos fingers of the bias mirror more than 20 um from a substrate tie
+       (LU.b), and vias on neighbouring standard-cell pins 0.205 um apart.
+     - Ten fingers in a row with one tie at the group's start, and 0.3 um metal2 pads.
+     - A tie after every third finger, and via pads 0.2 um wide on metal2.
+   * - Extracted, commit d289a70: at 4.5 GHz the first pout edge came 27 input periods after
+       start-up, so the counting bench read 7 cycles of 8 and stopped. At tt and 3.1 GHz a
+       stepped cycle was 3.93 periods, and the shortest pulse 1.447 periods.
+     - Tracks 0.4 um apart in alphabetical order, so each pair's two sides ran side by side
+       (``half_lo_n`` to ``half_lo_p`` 40 fF), and 3.1 pF of wiring in all.
+     - Tracks 1.0 um apart with pairs interleaved (commit 1ab155f).
+   * - Extracted, commit 1ab155f: at tt the shortest pulse fell to 0.85 periods with 5 count
+       errors at 3.1 GHz, and at 4.5 GHz pout gave one edge and stopped.
+     - The CML to CMOS stage shared row 4's 36-track channel (``cv_out`` 25 fF, ``cv_gp``
+       17 fF). With the wiring capacitance of the ``cv`` nets alone removed from the 4.5 GHz
+       deck, the count was right again.
+     - The stage has a row of its own (``cv_out`` 16 fF, ``cv_gp`` 13 fF), and each resistor's
+       long riser is on its lower-impedance end (commit 454e03c).
+   * - Extracted, commit 454e03c: at ss and 3.1 GHz four stepped cycles counted 4 periods and
+       one unstepped cycle 5 (5 count errors), with a shortest pulse of 1.776 periods. At tt the
+       first stepped cycle after start-up was 3.82 periods (1 count error).
+     - ``req_p`` and ``req_n``, on 2.8 kOhm loads, carried 27 and 25 fF through a spine from
+       row 4 to the clock gate's latch in row 3. With the wiring capacitance of the ``req`` and
+       ``step`` nets alone removed from the ss deck, no count was wrong.
+     - Not fixed (signoff/pending). Moving the step input beside the clock gate's latch
+       (commit a5fc2b3) cut ``req_p`` and ``req_n`` to 14 and 20 fF but raised ``req_s``,
+       ``step_buf`` and ``step_inv`` to 30 fF or more, and gave 8 count errors at ss and the
+       same one at tt, so the rows of 454e03c came back. The wiring capacitance of the
+       ``held``, ``and``, ``gate`` and ``st`` nets, removed from the same deck, changed nothing,
+       and that of the ``req`` nets alone or of ``step_buf`` and ``step_inv`` alone left one
+       error each. The step input, the clock gate's latch and its followers in the CML to CMOS
+       row (commit 49ae4cf) cut ``req_p`` to 8 fF but raised ``cv_out`` to 21 fF: 3 cycles of
+       8 at 4.5 GHz at tt, and at ss a shortest pulse of 0.80 periods with 6 count errors.
+   * - Extracted, commit 454e03c: at ss and 4.5 GHz the first pout cycle after start-up was 29
+       input periods, so the counting bench read 6 cycles of 8 and stopped. Every later cycle
+       was 4 periods.
+     - Not found. The first divide by two starts late at ss, 125 C and 9.2 uA of bias; its nets
+       carry 10 to 25 fF of wiring against 1 to 3 fF estimated.
+     - Not fixed (signoff/pending).
 
 Divider
 -------

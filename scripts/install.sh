@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # The Debian packages of a make target or of CI are installed when missing. Tools that no Debian
-# package here provides (ngspice 45, OpenVAF, Yosys, OpenROAD, OpenSTA, signoff), KLayout (Debian's
-# is older than the 0.30.3 that the kit's DRC deck needs), the stock OpenROAD flow and the PDK are
-# only checked.
+# package here provides (ngspice 45, OpenVAF, Yosys, OpenROAD, OpenSTA, Magic, netgen, signoff),
+# KLayout (Debian's is older than the 0.30.3 that the kit's DRC deck needs), the stock OpenROAD
+# flow and the PDK are only checked.
 set -euo pipefail
 
-usage="usage: scripts/install.sh loop|model|sweep-frac|budget|logic|logic-power|flow|datasheet|test|ci"
+usage="usage: scripts/install.sh loop|model|sweep-frac|budget|logic|logic-power|flow|prescaler-layout|datasheet|test|ci"
 [ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
 target=$1
 
@@ -16,8 +16,9 @@ case "$target" in
     logic) tools="tclsh iverilog vvp ngspice openvaf" ;;
     logic-power) tools="tclsh yosys sta" ;;
     flow) tools="tclsh make yosys openroad sta klayout" ;;
-    datasheet) tools="tclsh tcltest make python3 numpy iverilog vvp ngspice openvaf yosys openroad sta klayout signoff gnuplot" ;;
-    test|ci) tools="tclsh tcltest make python3 numpy iverilog vvp ngspice openvaf yosys openroad sta klayout signoff" ;;
+    prescaler-layout) tools="magic netgen klayout signoff" ;;
+    datasheet) tools="tclsh tcltest make python3 numpy iverilog vvp ngspice openvaf yosys openroad sta magic netgen klayout signoff gnuplot" ;;
+    test|ci) tools="tclsh tcltest make python3 numpy iverilog vvp ngspice openvaf yosys openroad sta magic netgen klayout signoff" ;;
     *) echo "$usage" >&2; exit 2 ;;
 esac
 
@@ -114,4 +115,14 @@ if [ ! -d "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/ngspice" ]; then
     echo "install: PDK_ROOT ('${PDK_ROOT:-}') does not hold the IHP SG13G2 PDK" >&2
     failed=1
 fi
+case "$target" in
+    prescaler-layout|datasheet|test|ci)
+        for part in libs.tech/magic/ihp-sg13g2.magicrc libs.ref/sg13g2_pr/gds/sg13g2_pr.gds \
+            libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef; do
+            if [ ! -f "${PDK_ROOT:-}/ihp-sg13g2/$part" ]; then
+                echo "install: the PDK has no $part, which the prescaler layout uses" >&2
+                failed=1
+            fi
+        done ;;
+esac
 exit $failed
