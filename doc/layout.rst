@@ -156,10 +156,13 @@ here.
    * - Select levels
      - ``pick_*`` 22 to 23 fF, against the 2 fF that the schematic estimated
 
-The extracted prescaler is simulated by bench ``prescaler`` in ``signoff/prescaler.toml`` and by
-the benches of ``signoff/ortus.toml``, which give the prescaler cell its layout. The divider and
-the bandgap are their schematics. Each figure below is from one ``signoff sim`` run at its
-corner, on the layout of commit 454e03c.
+The extracted prescaler is simulated by bench ``prescaler`` in ``signoff/prescaler.toml``,
+driven by the ring and biased from the bandgap as in the product, and loaded by the divider.
+The ring, its bias and the divider are their schematics, so signoff does not yet count the
+row as judged on a layout. The benches of ``signoff/ortus.toml`` still simulate the prescaler's
+schematic with its estimated wire loads, because the extracted prescaler misses step counts
+that the schematic meets. The figures below are from one ``signoff run
+signoff/prescaler.toml`` on commit 4cc2f65.
 
 .. list-table::
    :header-rows: 1
@@ -171,30 +174,21 @@ corner, on the layout of commit 454e03c.
      - ff
      - schematic, tt / ss / ff
    * - ``prescaler.min_pulse_ratio`` (periods)
-     - 1.214
-     - 1.776
-     - 1.588
-     - 1.851 / 1.870 / 1.784
+     - 1.730
+     - 1.786
+     - 1.586
+     - 1.852 / 1.871 / 1.782
    * - ``prescaler.count_errors``
-     - 1
-     - 5
      - 0
-     - 0 / 0 / 0
-   * - ``prescaler.vce_max_v`` (V)
-     - 1.129
-     - 1.135
-     - 1.082
-     - 1.099 / 1.121 / 1.094
-   * - ``prescaler_count.count_errors``
-     - 0
-     - no figure
+     - 6
      - 0
      - 0 / 0 / 0
 
-The locked row ``prescaler_pulse`` holds at every corner. The counts do not. At tt the first
-stepped cycle after start-up is 3.82 periods, at ss four stepped cycles at 3.1 GHz count 4
-periods and one unstepped cycle 5, and at ss and 4.5 GHz the first output cycle takes 29 input
-periods, so the counting bench stops with 6 cycles of 8 (Design failures, Prescaler).
+The locked row ``prescaler_pulse`` holds at every corner. The step counts do not hold at ss.
+On an earlier layout (commit 454e03c), driven by the former 0.3 V source, the wiring of the
+step input's ``req`` nets (25 to 27 fF on 2.8 kOhm loads) and of ``step_buf`` and ``step_inv``
+set the misses, and two re-routes made them worse (Design failures, Prescaler). The counting
+bench has not been run on the extracted prescaler since the ring drives it.
 
 The picture below is drawn from the GDS by ``scripts/plot_layout.tcl`` (``make
 prescaler-plot``), each shape as its bounding box: active green, poly red, resistors brown,
