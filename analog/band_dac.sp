@@ -7,9 +7,15 @@
 * input, 1.1 ua a device
 xmd ib ib vss vss sg13_hv_nmos w=2u l=2u ng=1 m=9 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 2 um length, twice minimum for matching
 
+* input filter
+* the bandgap's current noise would otherwise reach the ring's tails at the loop's crossover
+* it settles at power-up, before reset, and no band step moves it
+xrf ib ibf vss rhigh w=1u l=200u ; 270 kohm, carries no dc current
+xcf ibf vss cap_cmim w=70u l=70u m=2 ; 15 pf, 40 khz corner
+
 * bit 0, times 1.1
-xm0 p1 ib vss vss sg13_hv_nmos w=2u l=2u ng=1 m=27 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 30 ua sets band 0
-xm0x s0 ib vss vss sg13_hv_nmos w=2.18u l=2u ng=1 m=3 ad=0.87p as=0.87p pd=5.16u ps=5.16u ; a tenth more
+xm0 p1 ibf vss vss sg13_hv_nmos w=2u l=2u ng=1 m=27 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 30 ua sets band 0
+xm0x s0 ibf vss vss sg13_hv_nmos w=2.18u l=2u ng=1 m=3 ad=0.87p as=0.87p pd=5.16u ps=5.16u ; a tenth more
 xs0 p1 b0 s0 vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
 xp1d p1 p1 vdd27 vdd27 sg13_hv_pmos w=10u l=0.8u ng=2 ad=2.95p as=2.95p pd=16.2u ps=16.2u
 xp1o n2 p1 vdd27 vdd27 sg13_hv_pmos w=10u l=0.8u ng=2 ad=2.95p as=2.95p pd=16.2u ps=16.2u
@@ -39,6 +45,7 @@ xp4d p4 p4 vdd27 vdd27 sg13_hv_pmos w=20u l=0.8u ng=4 ad=4.85p as=4.85p pd=26.9u
 xp4o isum p4 vdd27 vdd27 sg13_hv_pmos w=20u l=0.8u ng=4 ad=4.85p as=4.85p pd=26.9u ps=26.9u ; one to one copy
 
 * wire loads
+cw_ibf ibf vss 2f
 cw_s0 s0 vss 1f
 cw_s1 s1 vss 1f
 cw_s2 s2 vss 1f
