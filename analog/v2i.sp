@@ -2,7 +2,9 @@
 
 * bias
 xmbd ib ib vss vss sg13_hv_nmos w=2u l=2u ng=1 m=4 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 2.5 ua a device, 2 um for matching
-xmbt pt ib vss vss sg13_hv_nmos w=2u l=2u ng=1 m=28 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 70 ua for the tails and the reference
+xrf ib ibf vss rhigh w=1u l=200u ; 270 kohm filter against the bandgap's noise, settles at power-up
+xcf ibf vss cap_cmim w=70u l=70u m=2 ; 15 pf, 40 khz corner
+xmbt pt ibf vss vss sg13_hv_nmos w=2u l=2u ng=1 m=28 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 70 ua for the tails and the reference
 xmpt pt pt vdd27 vdd27 sg13_hv_pmos w=4u l=1u ng=1 m=7 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; 10 ua a device
 xmta sa pt vdd27 vdd27 sg13_hv_pmos w=4u l=1u ng=1 m=3 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; 30 ua tail
 xmtb sb pt vdd27 vdd27 sg13_hv_pmos w=4u l=1u ng=1 m=3 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; matches its partner
@@ -35,6 +37,7 @@ xmfo isum fa vdd27 vdd27 sg13_hv_pmos w=12u l=0.8u ng=2 ad=3.3p as=3.3p pd=17.6u
 xmdd fb fb vdd27 vdd27 sg13_hv_pmos w=20u l=0.8u ng=4 ad=4.85p as=4.85p pd=26.9u ps=26.9u ; same drop as its partner, keeps xqb under 1.4 v
 
 * wire loads
+cw_ibf ibf vss 2f
 cw_pt pt vss 2f
 cw_sa sa vss 2f
 cw_sb sb vss 2f
