@@ -607,18 +607,123 @@ Noise budget
        NaN in the hbt self-heating.
      - The supply and bias were at their levels from time zero.
      - The held nodes rise from zero over 0.5 ns, and the transient starts the ring.
-   * - The budget estimates 85.96 ps at tt (commit baf265c) against the specification's
-       15 ps.
-     - The bandgap's current reaches the ring's tails through the band DAC and the tail mirror
-       without a filter, and the frequency follows the tail current, so the bandgap's relative
-       current noise becomes relative frequency noise (79.87 ps). It peaks near 1.1 MHz, at the
-       loop's crossover. The band DAC's mirrors add 24.17 ps.
    * - The budget's probe gave a supply pushing of -0.45 GHz/V with sensitivities to ``vgp``
        and ``vdd27`` taken apart, and a transient gave +0.20 GHz/V.
      - The replica moves ``vgp`` with ``vdd27``, and the two sensitivities cancel to within a
        few % of each.
      - The sensitivity is taken to the loads' drive (``vdd27`` less ``vgp``), and the regulator's
        noise goes through the larger of the probe's and the transient's pushing.
-     - Not fixed. A low-pass filter on the band DAC's input and a damped bandgap loop are the
-       first candidates. The DAC is static, but the V-to-I's tuning path through ``vtb`` must
-       keep its bandwidth for the loop.
+   * - The budget estimates 85.96 ps at tt (commit baf265c) against the specification's
+       15 ps.
+     - The bandgap's current reaches the ring's tails through the band DAC and the tail mirror
+       without a filter, and the frequency follows the tail current, so the bandgap's relative
+       current noise becomes relative frequency noise (79.87 ps). It peaks near 1.1 MHz, at the
+       loop's crossover. The band DAC's mirrors add 24.17 ps.
+     - Not met. Three attempts below bring the estimate to 24.30 ps. The bandgap's term falls
+       to 4.10 ps, and the white noise of the band DAC's mirrors and of the tail diode is left.
+
+Attempts on the jitter row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt adds to the one before, and each was judged by bench ``budget`` at tt
+(``signoff sim signoff/ortus.toml budget --corner tt``, schematic). The filters sit on bias
+nodes that settle at power-up, while the bandgap runs before reset, so neither the band
+search nor the loop waits for them. The band step, the DAC's output node and ``vtb`` were left
+as they were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 10 10
+
+   * - Attempt
+     - Change
+     - Commit
+     - Jitter (ps rms)
+   * - 1
+     - A 270 kOhm rhigh between the band DAC's input diode and its mirror gates, with 15 pF of
+       cap_cmim from the gates to vss (40 kHz).
+     - f4717c3
+     - 30.18
+   * - 2
+     - The same filter between the V-to-I's bias diode and its mirror gate.
+     - e0b9217
+     - 29.25
+   * - 3
+     - Every band DAC leg after the input doubled, the tail diode given two emitters and the
+       V-to-I's return to it doubled, so each tail carries the same current from a diode of
+       twice the current. The input diode is 2.05 um wide, because the tails' base current
+       then takes half its old share of the diode's current, which had raised ``vtb`` by
+       0.66 mV.
+     - ca7faaf
+     - 24.30
+
+The sources of each run, in ps rms:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - Source
+     - baf265c
+     - 1
+     - 2
+     - 3
+   * - bandgap
+     - 79.87
+     - 8.02
+     - 4.05
+     - 4.10
+   * - band DAC
+     - 24.17
+     - 20.51
+     - 20.51
+     - 14.87
+   * - replica
+     - 14.79
+     - 14.79
+     - 14.79
+     - 12.47
+   * - ring, white
+     - 10.09
+     - 10.09
+     - 10.09
+     - 10.08
+   * - V-to-I
+     - 8.50
+     - 8.50
+     - 8.08
+     - 8.00
+   * - modulator (MASH 1-1)
+     - 4.97
+     - 4.97
+     - 4.97
+     - 5.07
+   * - ring through vtb
+     - 1.69
+     - 1.69
+     - 1.69
+     - 0.86
+   * - ring, flicker
+     - 1.52
+     - 1.52
+     - 1.52
+     - 1.51
+   * - regulator
+     - 1.15
+     - 1.15
+     - 1.15
+     - 1.14
+   * - pump
+     - 1.13
+     - 1.13
+     - 1.13
+     - 1.13
+   * - total
+     - 85.96
+     - 30.18
+     - 29.25
+     - 24.30
+
+The bench took 315, 355 and 295 CPU s. After attempt 3 the budget's loop had K_vco 910.5
+MHz/V at band 7 and vc 0.6492 V (894.2 MHz/V at 0.6506 V before) and crossed over at
+1.518 MHz with 61.1 degrees of margin.
