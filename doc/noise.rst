@@ -132,15 +132,15 @@ Assumptions
 Results
 -------
 
-The figures below are from the run of commit ca7faaf by ``signoff sim signoff/ortus.toml
-budget --corner tt``, on the schematic, with 294.8 CPU s in the bench. The loop it built had
-K_vco 910.5 MHz/V at band 7 and vc 0.6492 V, Icp 103.03 uA, R 2624 ohm, C1 173.95 pF and
-C2 9.954 pF, which cross over at 1.518 MHz with 61.1 degrees of margin. The ring's sensitivity
-reads 1.744e13 rad/C rms and 4.15e12 rad/C mean at 2.4453 GHz (the kicked runs at 200 steps a
-cycle), and the free-running ring alone gives -80.6 dBc/Hz at 1 MHz. The probe gives a tuning
-gain of 823.9 MHz/V against 910.5 MHz/V from the transients, so the terms that reach the ring
-through ``vtb`` may read about 10 % low. The supply pushing reads +0.197 GHz/V in the
-transient and -0.003 GHz/V through the probe.
+The figures below are from the run of commit baf265c by ``make budget``
+(``signoff sim signoff/ortus.toml budget --corner tt``), on the schematic, with 359.1 CPU s in
+the bench. The loop it built had K_vco 894.2 MHz/V at band 7 and vc 0.6506 V, Icp 103.02 uA,
+R 2624 ohm, C1 173.95 pF and C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of
+margin. The ring's sensitivity reads 1.742e13 rad/C rms and 3.95e12 rad/C mean at 2.4446 GHz
+(the kicked runs at 200 steps a cycle), and the free-running ring alone gives -80.7 dBc/Hz at
+1 MHz. The probe gives a tuning gain of 800.9 MHz/V against 894.2 MHz/V from the transients,
+so the terms that reach the ring through ``vtb`` may read about 10 % low. The supply pushing
+reads +0.196 GHz/V in the transient and -0.009 GHz/V through the probe.
 
 .. list-table::
    :header-rows: 1
@@ -149,59 +149,58 @@ transient and -0.003 GHz/V through the probe.
    * - Source
      - Jitter (ps rms)
      - Share of the variance (%)
-   * - band DAC
-     - 14.87
-     - 37.43
-   * - replica
-     - 12.47
-     - 26.33
-   * - ring, white
-     - 10.08
-     - 17.22
-   * - V-to-I
-     - 8.00
-     - 10.83
-   * - modulator (MASH 1-1)
-     - 5.07
-     - 4.35
    * - bandgap
-     - 4.10
-     - 2.84
+     - 79.87
+     - 86.33
+   * - band DAC
+     - 24.17
+     - 7.91
+   * - replica
+     - 14.79
+     - 2.96
+   * - ring, white
+     - 10.09
+     - 1.38
+   * - V-to-I
+     - 8.50
+     - 0.98
+   * - modulator (MASH 1-1)
+     - 4.97
+     - 0.33
+   * - ring through vtb
+     - 1.69
+     - 0.04
    * - ring, flicker
-     - 1.51
-     - 0.39
+     - 1.52
+     - 0.03
    * - regulator
-     - 1.14
-     - 0.22
+     - 1.15
+     - 0.02
    * - pump
      - 1.13
-     - 0.22
-   * - ring through vtb
-     - 0.86
-     - 0.13
-   * - pump bend on the modulator
-     - 0.41
-     - 0.03
+     - 0.02
    * - filter resistor
-     - 0.40
-     - 0.03
+     - 0.39
+     - 0.00
+   * - pump bend on the modulator
+     - 0.39
+     - 0.00
    * - oscillator loads and bench
-     - 0.18
-     - 0.01
+     - 0.22
+     - 0.00
    * - reference (assumed)
      - 0.08
      - 0.00
    * - total
-     - 24.30
+     - 85.96
      - 100
 
-The estimate misses the specification's 15 ps by a factor of 1.6. The bandgap's current noise
-reached the ring's tails through the band DAC and the tail mirror, and gave 79.87 ps of the
-86 ps that the first design read. The band DAC's input and the V-to-I's bias now pass an RC
-filter at 40 kHz, which settles at power-up, and that term is down to 4.10 ps. What is left is
-mostly the white noise of the band DAC's mirrors, whose first legs carry tens of microamperes,
-and the shot noise of the tail diode. It peaks at the loop's crossover, where the loop does not
-suppress the oscillator's phase. The attempts and their figures are in Design
-failures (section Noise budget). The modulator's 5.07 ps matches the plan's 4.9 ps.
+The estimate misses the specification's 15 ps by a factor of almost six. The bandgap's output
+current reaches the ring's tails through the band DAC and the tail mirror without a filter,
+and the ring's frequency follows its tail current, so the bandgap's relative current noise
+becomes relative frequency noise. That noise peaks near 1.1 MHz, at the loop's crossover,
+where the loop does not suppress the oscillator's phase. The band DAC's own mirrors add the
+second term. The modulator's 4.97 ps matches the plan's 4.9 ps, and the white closed form gives
+the same 4.973 ps.
 
 .. image:: plots/phase_noise_tt.png
