@@ -1,7 +1,7 @@
 .subckt replica vdd27 vss vtb vgp
 
 * tail mirror input
-xqd vtb vtb vss vss npn13G2 Nx=2 ; two emitters, a quarter of a ring tail, at twice the current halve the variance of its shot noise in the tails
+xqd vtb vtb vss vss npn13G2 Nx=1 ; one emitter, an eighth of a ring tail
 xcb vtb vss cap_cmim w=57.7u l=57.7u ; 5 pf, holds the tails while the ring starts, which would otherwise ring the load loop for 10 ns
 
 * replica half stage at half the ring current

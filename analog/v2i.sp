@@ -29,11 +29,11 @@ xnob eb db vss vss sg13_hv_nmos w=4u l=2u ng=1 m=4 ad=1.6p as=1.6p pd=8.8u ps=8.
 xrt vdd27 top vss rppd w=1u l=22u ; 5.7 kohm, 0.35 v at 60 ua keeps xqa out of saturation at the top band
 xqda top top ea vss npn13G2 Nx=1
 xqdb top top eb vss npn13G2 Nx=1
-xqc e isum vss vss npn13G2 Nx=1 ; copies one emitter of the tail mirror diode
+xqc e isum vss vss npn13G2 Nx=1 ; copies the tail mirror diode
 xqa fa ea e vss npn13G2 Nx=1 ; carries the share of db, which rises with vc
 xqb fb eb e vss npn13G2 Nx=1 ; carries the rest
 xmfd fa fa vdd27 vdd27 sg13_hv_pmos w=20u l=0.8u ng=4 ad=4.85p as=4.85p pd=26.9u ps=26.9u ; 0.8 um, twice minimum, feeds the tails
-xmfo isum fa vdd27 vdd27 sg13_hv_pmos w=12u l=0.8u ng=2 m=2 ad=3.3p as=3.3p pd=17.6u ps=17.6u ; returns 1.2 times the share, because the tail diode has two emitters
+xmfo isum fa vdd27 vdd27 sg13_hv_pmos w=12u l=0.8u ng=2 ad=3.3p as=3.3p pd=17.6u ps=17.6u ; returns 0.6 of the share to the tail diode
 xmdd fb fb vdd27 vdd27 sg13_hv_pmos w=20u l=0.8u ng=4 ad=4.85p as=4.85p pd=26.9u ps=26.9u ; same drop as its partner, keeps xqb under 1.4 v
 
 * wire loads
