@@ -757,6 +757,14 @@ as they were.
      - ca7faaf
      - 24.30
 
+Attempt 3 was taken out again (its revert follows it on main). It moved ``vtb`` and the tails'
+base-current share, and ``bands`` at tt on commit ca7faaf read ``temp_hold`` -0.305 % (band 10
+going down, searched at -40 C and run at 125 C, vdd12 1.14 V), against 1.147 % on the circuits
+before it. The product keeps attempts 1 and 2, which leave every DC point as it was. The
+remaining terms would have to fall from about 21 to under 10 ps rss for 15 ps, which needs a band
+DAC with fewer or degenerated mirror stages, more replica current, and a filter at the tails
+with a bypass during the search.
+
 The sources of each run, in ps rms:
 
 .. list-table::

@@ -132,7 +132,9 @@ Assumptions
 Results
 -------
 
-The figures below are from the run of commit baf265c by ``make budget``
+The band DAC and the V-to-I have since taken an RC filter between their bias diodes and their
+mirror gates (Design failures, Noise budget), with which bench ``budget`` at tt gave 29.25 ps
+(commit e0b9217, schematic, an estimate). The figures below are from the run of commit baf265c by ``make budget``
 (``signoff sim signoff/ortus.toml budget --corner tt``), on the schematic, with 359.1 CPU s in
 the bench. The loop it built had K_vco 894.2 MHz/V at band 7 and vc 0.6506 V, Icp 103.02 uA,
 R 2624 ohm, C1 173.95 pF and C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of
