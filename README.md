@@ -27,64 +27,72 @@ oscillator when the reference is lost, and holds the registers of `doc/registers
 ## Results
 
 Every figure below is from the schematic (hand-written transistor netlists with estimated wire
-loads, nothing extracted yet) or from the behavioural model fitted to it, as the Source column
-says. The rows are judged by `signoff run signoff/ortus.toml`, which CI repeats on every landing.
-Every row that has a bench meets its limit except `temp_hold`, which misses at ss and at tt with
-vdd12 5 % low. It is listed in `signoff/pending` with its figures and the attempts made, as are
-the rows whose bench is not built yet (the logic's flow, the noise budget and the spurs).
+loads), from the extracted prescaler, from the behavioural model fitted to the schematic, or
+from the routed logic, as the Source column says. The rows are judged by `signoff run` on
+`signoff/ortus.toml` and `signoff/prescaler.toml`, which CI repeats on every landing. Rows that
+miss are listed in `signoff/pending` with their figures and the attempts made: `temp_hold` at
+ss and at ff with vdd12 at 1.14 V, `jitter`, and `prescaler_pulse` of the drawn prescaler,
+which holds but is judged with undrawn bias, drive and load blocks. The stretch rows
+`jitter_stretch` and `frac_spur_stretch` miss and gate nothing.
 
-| Row | Limit | tt | ss | ff | Run | Source |
-|---|---|---|---|---|---|---|
-| fout_low | <= 2.0 GHz | 1.4306 | 1.1333 | 1.7171 | `bands` | schematic |
-| fout_high | >= 2.8 GHz | 4.2378 | 3.1903 | 5.2652 | `bands` | schematic |
-| band_overlap | >= 25 % | 64.77 | 50.49 | 72.39 | `bands` | schematic |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | 50.91 (samples 50.91 to 71.47) | | | `bands` | schematic |
-| temp_hold (project) | >= 0 % | -0.566 (0.283 at 1.20 V) | -2.300 | 0.303 | `bands`, tables at -40 and 125 C, at tt also at vdd12 1.14 V | schematic |
-| static_phase_error | within +-200 ps | 9.246 | 15.918 | 11.211 | `pfdcp` | schematic |
-| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | 60.64 | 80.17 | 48.51 | `pfdcp` | schematic |
-| pfd_reset (project) | >= 150 ps | 299.8 | 429.4 | 212.4 | `pfdcp` | schematic |
-| pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
-| prescaler_pulse | >= 1 period | 1.851 | 1.870 | 1.784 | `prescaler` | schematic |
-| prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | schematic |
-| prescaler_vce (project) | <= 1.4 V | 1.099 | 1.121 | 1.094 | `prescaler` | schematic |
-| divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | schematic |
-| pump_model (project) | <= 10 % | 2.54 | 0.64 | 2.86 | `model`, charge trains | schematic and model |
-| phase_margin | >= 55 deg, worst word and pump code | 60.07 | 60.66 | 59.69 | `model` | model |
-| bandwidth | 1.35 to 1.65 MHz at tt | 1.501 | | | `model` | model |
-| lock_time | <= 30 us | 10.24 | 10.88 | 9.60 | `model` | model |
-| lor_flag | <= 16 periods | 7.6 | 6.8 | 7.8 | `model` | model |
-| lor_park_pulse | >= 150 ps | 204.8 | 202.6 | 181.2 | `model` | model |
-| loop_lock_typical, loop_lock | <= 1000 ps | 633.7 | 630.1 | 591.0 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
-| loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic |
-| loop_correction | >= 0 % | 47.5 | 28.9 | 60.9 | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | 6.93 | 10.56 | 5.01 | `loop`, ten cycles against the model | schematic and model |
-| power | <= 120 mW at tt | 55.84 | | | `loop`, W = 28.0 | schematic, logic estimated |
-| logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
-| lor_flag_logic | <= 16 periods | 13.31 | | | `logic` | RTL |
+The figures of each row, bench and run are in the design review table (doc/design_review.rst) and in the pending list; a clean-clone CI run of this round's last commit was not made in this session, so its time and table are not recorded yet.
 
-The figures come from the clean-clone CI run of commit 5b79e69, in which both planted faults
-were caught, read from the table and values that `signoff` left in `build/signoff/ortus/spec/`
-and from each run's log (`build/signoff/ortus/spec/BENCH/CORNER/command.log`). Bench `bands`
-judges `temp_hold` from band tables simulated at -40 and 125 C at the corner's process, searched
-at one temperature and run at the other, and at tt also with vdd12 at 1.14 V. Its four cases at
-tt read 0.283 and 1.720 % at 1.20 V and -0.566 and 0.601 % at 1.14 V (searched cold and run hot
-first in each pair), at ss -2.300 and -0.500 %, and at ff 0.303 and 1.668 %. A band table in
-which one point needed 1 GOhm node shunts to find its operating point is run again whole with
-them, so no table mixes the two shunts. No table of this run needed them. Before the retries
-from zero with shorter gmin steps, the tt low-supply table at 125 C ran at 1 GOhm and read
--0.767 % (Design failures, Oscillator).
+Bench `bands` judges `temp_hold` band by band. For every word from 20.0 to 28.0 it takes the
+band that the search picks from the table at the middle of vc at one of -40 and 125 C, with one
+count of slack, and the room that band leaves to its own edges at the other temperature, at the
+corner's vdd12 and, at tt and ff, also at 1.14 V. The drift of every band is printed beside it
+and no longer counted.
+
+Both prescaler benches drive the prescaler from the ring itself, biased from the bandgap,
+supplied by the regulator and loaded by `vco_buf`, tuned at the corner to within 1 % of 2.0,
+3.1, 1.2 and 4.5 GHz, and judge pulses and counts in periods of the frequency measured in the
+run. Where the ring can't reach a count frequency at a corner, a sine at the levels of its last
+stage at the nearer end drives the ring's own output followers. With the ring's drive at band 0
+the first divide-by-two miscounted, so its hold-side clock devices have two emitters (Design
+failures, Prescaler).
 
 `lock_time` follows the specification's rule (the later of `locked` rising and the end of the
 first 64-period window from which every later window lies within 100 ppm), from reset release
-with the regulator's start and the band search included. The pump's charge per cycle departs
-from a straight line by up to 11.8, 7.02 and 18.4 % of its 1 ns charge at tt, ss and ff
-(`model.pump_linearity_pct`, at -1.5 ns, where the servo's added down current has built up),
-for the noise budget and the spur sweep to use. The servo's lag in the model is fitted on the
-same trains, so `pump_model` is the fit's residual over the offsets it was fitted on, not a check
-on other offsets. The curves are drawn in
-`doc/plots/pump_charge.png` by `scripts/plot_charge.tcl`.
+with the regulator's start and the band search included. The model's oscillator takes vc
+through two poles fitted on a 50 mV step of the ring's control, because the ring's frequency
+follows vc with a mean delay of 5 to 10 ns, and the phase margin counts that delay beside the
+detector's half period. The pump model carries the servoed dummy node, the pump's output
+capacitance and the servo measured at five control voltages, and it is judged against the
+transistor pump on trains to 3.5 ns of both signs at the control voltages where 20.0, 24.37 and
+28.0 lock (`pump_model`). The curves are drawn in `doc/plots/pump_charge.png` by
+`scripts/plot_charge.tcl`.
 
 ![Net pump charge per reference cycle against offset](doc/plots/pump_charge.png)
+
+Bench `spur` forms the reference spur by narrowband FM, 20 log10(K_vco A / 2 f_ref), from the
+fundamental A of the detector and pump's lock ripple at vc mid and the oscillator's gain over
+100 mV about each word's lock vc, at the worst of 20.0, 24.37 and 28.0. Bench `fracspur` reads
+the fractional spurs from the spectrum of the output phase of the model, with the modulator
+co-simulated, and `make sweep-frac` runs the long sweep (doc/fracspur.rst). The second-order
+modulator's spurs near integer words stand about 10 dB above the stretch goal.
+
+The noise budget (doc/noise.rst) is an estimate from simulated sensitivities and device noise.
+It was dominated by the bandgap's current noise, which reached the ring's tails unfiltered
+through the band DAC and peaks near the loop's crossover. Three attempts on the bias paths brought the estimate from 85.96 to 29.25 ps at tt against 15, as the pending list records.
+
+The logic goes from its SystemVerilog to a routed GDS through the kit's stock OpenROAD flow, run
+by `scripts/flow.tcl` as bench `flow`, which repairs timing at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate and then times the routed netlist with its
+extracted parasitics in OpenSTA at each corner alone. Every clock is constrained at its fastest
+rate (`ref` 10 ns, `fdiv` 3.571 ns for 4.48 GHz over 16, `wclk` 1.786 ns, `reg_clk` 20 ns). Each
+crossing's data path is bounded by `set_max_delay` without a hold check. `logic_route` counts
+the detailed router's last pass and the markers of the kit's KLayout deck (main rules, without
+density) in the final GDS. The routed logic has 3,369 cells (720 flip-flops) in 68,479 um2 and
+draws 8.407 mW at typical Liberty with the clocks and activity of the estimate that the power
+row still adds (5.259 mW), so the power row reads about 3.1 mW low (`signoff sim` of bench
+`flow` on branch commit cdac6d7).
+
+The prescaler is drawn by script, passes the kit's DRC deck and netgen LVS in its own
+configuration, and its extracted netlist drives bench `prescaler` there (doc/layout.rst). It is
+not put back into the loop yet: extracted, it counts six stepped cycles wrong at ss, where its
+schematic counts none, so the loop's benches still simulate the schematic.
+
+The datasheet (doc/datasheet.rst) is generated from the sign-off run by `make datasheet`.
 
 ### Loop runs
 
