@@ -163,13 +163,20 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
     # A point that stops on a collapsed time step runs again alone at 1.5 and then 2 times
     # finer steps, and the points that ran keep their tables. Band 0 at ff stopped so in the
     # CI runs of commits b61e65d and 016e497 (the ring's tail HBT) and ran at 1.5, so it starts
-    # there.
+    # there. A point whose transient finds no operating point runs again alone at the same
+    # steps with the plain Newton pass before gmin stepping (without noopiter), and keeps it for
+    # any later step: at ss, band 15 at vc 0.79 V found none through gmin and source stepping
+    # once the prescaler's hold-side clock devices had two emitters, and found one so, with no
+    # warning (that point's deck run alone in ngspice). KLU found one too, but only through a
+    # singular matrix inside gmin stepping, which fails a deck of this bench.
     set head $text
     set plan {}
     set pending [lsearch -all $vcs *]
     set finer [expr {$::corner_name eq "ff" && $band == 0 ? {1.5 2.0} : {1.0 1.5 2.0}}]
-    foreach fine $finer {
-        set text $head
+    set attempts [lmap fine $finer {list $fine {}}]
+    for {set attempt 0} {$attempt < [llength $attempts]} {incr attempt} {
+        lassign [lindex $attempts $attempt] fine solver
+        set text [expr {$solver eq "newton" ? [regsub -line {^(\.options .*) noopiter} $head {\1}] : $head}]
         foreach index $pending {
             lassign [lindex $ranges $index] slowest fastest
             set step [expr {1.0 / (50 * $fine * $fastest)}]
@@ -191,22 +198,31 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
             }
         }
         append text "echo @point end\n.endc\n.end\n"
-        set deck [expr {$fine == [lindex $finer 0] ? $name : "${name}_x[string map {. p} $fine]"}]
+        set deck [expr {$attempt == 0 ? $name : "${name}_x[string map {. p} $fine][expr {$solver eq {newton} ? {_newton} : {}}]"}]
         spicerun::write_file [file join $::folder $deck.sp] $text
         if {![catch {spicerun::ngspice $::folder $deck.sp} message]} {
             break
         }
         set path [file join $::folder $deck.log]
-        if {$fine == 2.0 || ![regexp {Timestep too small} $message] || ![file exists $path]} {
+        if {$attempt == [llength $attempts] - 1 || ![regexp -nocase {timestep too small} $message] || ![file exists $path]} {
             error $message
         }
-        set stopped [tloop::stopped_points [spicerun::read_file $path] $pending]
+        set log [spicerun::read_file $path]
+        set stopped [tloop::stopped_points $log $pending]
         if {$stopped eq {}} {
             error $message
         }
         # signoff reads ngspice's own message in a bench's output as a failed run, so it is
         # left out here
-        puts "oscillator band $band: vc [join [lmap index $stopped {lindex $vcs $index}] {, }] V stopped early, so [expr {[llength $stopped] > 1 ? {they run} : {it runs}}] again at [expr {$fine == 1.0 ? 1.5 : 2}] times finer steps"
+        set points [expr {[llength $stopped] > 1 ? {they run} : {it runs}}]
+        set vcs_stopped [join [lmap index $stopped {lindex $vcs $index}] {, }]
+        if {$solver eq {} && [regexp -nocase {transient op failed} $log]} {
+            puts "oscillator band $band: vc $vcs_stopped V found no operating point, so $points again with the plain Newton pass first"
+            set attempts [concat [lrange $attempts 0 $attempt] [list [list $fine newton]] \
+                [lmap later [lrange $attempts [expr {$attempt + 1}] end] {list [lindex $later 0] newton}]]
+        } else {
+            puts "oscillator band $band: vc $vcs_stopped V stopped early, so $points again at [lindex $attempts $attempt+1 0] times finer steps"
+        }
         set pending $stopped
     }
 

@@ -109,6 +109,16 @@ Oscillator
      - A NaN in the HBT model during the transient, seen as a time step too small.
      - The point is run again at finer steps, which costs about 8 s and moved that point by
        up to 0.1 %, the trap method's step dependence.
+   * - Bench ``model`` stopped at ss: band 15 at vc 0.79 V found no operating point for its
+       transient through gmin and source stepping (``signoff sim`` at ss on commit 16c9159).
+     - The only circuit change since the last run that passed was the prescaler's hold-side
+       clock devices with two emitters (Prescaler, below). The deck skips the first Newton pass
+       (``noopiter``), and stepping from zero failed there. Finer steps do not touch the
+       operating point, so the bench's retry at finer steps could not help.
+     - A point that finds no operating point runs again alone with the plain Newton pass before
+       gmin stepping, which converges there with no warning. KLU converged too, but through a
+       singular matrix inside gmin stepping, which fails a deck of that bench. More gmin or
+       source steps still failed (that point's deck run alone in ngspice with five settings).
    * - Bench runs with the search's hold level at tap 12.5 or 13 of 24 stopped at tt.
      - Band 12 at 125 C near that vc found no operating point from zero, from the probe's
        nodesets or with 1 GOhm shunts. The cause was not found. It is the same NaN in the HBT
@@ -713,6 +723,16 @@ Noise budget
        few % of each.
      - The sensitivity is taken to the loads' drive (``vdd27`` less ``vgp``), and the regulator's
        noise goes through the larger of the probe's and the transient's pushing.
+   * - The run with negative kicks stopped 10.9 ns in on a collapsed time step at the
+       bandgap's HBT, at tt (``signoff sim`` on commit 16c9159).
+     - The only circuit change since the last run that passed was the prescaler's hold-side
+       clock devices with two emitters; the kicked runs ran on KLU with the trap method. Run
+       alone, the same deck ran through without KLU, at half the step on KLU and with gear, and
+       stopped again on KLU with a tighter tolerance. The cause inside the solver was not found.
+     - When either kicked run stops on a collapsed step, both run again without KLU, and then at
+       half the step on KLU, so that the two runs, whose difference is the kicks' shift, always
+       share one solver. At tt the runs without KLU give 29.31 ps (29.25 on KLU before the
+       prescaler changed; bench ``budget``, ``signoff sim`` at tt).
    * - The budget estimates 85.96 ps at tt (commit baf265c) against the specification's
        15 ps.
      - The bandgap's current reaches the ring's tails through the band DAC and the tail mirror
