@@ -433,7 +433,7 @@ proc measure {name points probes seeds {shunt 1e12} {seed_name {}} {method {}}} 
     lassign $outcome log failed
     set result [deck_results $log $points $failed $probes $shunt $method]
     set failed [lmap entry $failed {list {*}$entry $shunt $method}]
-    foreach fine {1.5 2.0 2.0 2.0 2.0} suffix {again third fourth fifth sixth} {
+    foreach fine {1.5 2.0 2.0 2.0 2.0 2.0 2.0} suffix {again third fourth fifth sixth seventh eighth} {
         set coarse [dict get $result coarse]
         dict set result coarse {}
         set again [bands::retry $failed [dict values $coarse] $fine]
@@ -463,7 +463,7 @@ proc measure {name points probes seeds {shunt 1e12} {seed_name {}} {method {}}} 
         }
     }
     if {$failed ne {}} {
-        error "band [lrange [lindex $failed 0 0] 0 2] failed six times ([lindex $failed 0 1])"
+        error "band [lrange [lindex $failed 0 0] 0 2] failed eight times ([lindex $failed 0 1])"
     }
     if {[dict size [dict get $result coarse]] > 0} {
         error "band [lindex [dict keys [dict get $result coarse]] 0] is still unsettled or short of 50 steps a cycle"

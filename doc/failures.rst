@@ -119,6 +119,20 @@ Oscillator
        gmin stepping, which converges there with no warning. KLU converged too, but through a
        singular matrix inside gmin stepping, which fails a deck of that bench. More gmin or
        source steps still failed (that point's deck run alone in ngspice with five settings).
+   * - At ss, mismatch sample 5 of ``bands`` found no operating point for band 4 at the low
+       end at 125 C under every retry (``signoff sim --samples 5`` on commit 8d7604b).
+     - The solver, not the circuit. Every retry ran on KLU (from zero at 20 and 15 iterations
+       a gmin step, and from the probe's nodesets with 1 TOhm and 1 GOhm shunts) and each ended
+       in the NaN in the HBT self-heating. Sparse 1.3 from zero found the operating point, with
+       or without the Newton pass, and the point's edges come 0.849 ns apart, between band 3's
+       0.901 and band 5's 0.796 ns at the same vc and temperature (the point's deck run alone
+       with eight settings). KLU from zero or from the nodesets, and Sparse 1.3 from the
+       nodesets or with 1 GOhm shunts, failed.
+     - A point that fails from the nodesets with 1 GOhm shunts steps from zero on Sparse 1.3,
+       with 1 TOhm and then 1 GOhm shunts. The five samples at ss on commit 8d7604b then ran
+       through (band 4 low found on Sparse 1.3, ``band_overlap_mismatch`` 40.32 to 47.42 %). On
+       commit 58c4ece the same seed's sample needed no such retry, but its draws differ, because
+       the bias filters and the prescaler's devices were added since.
    * - Bench runs with the search's hold level at tap 12.5 or 13 of 24 stopped at tt.
      - Band 12 at 125 C near that vc found no operating point from zero, from the probe's
        nodesets or with 1 GOhm shunts. The cause was not found. It is the same NaN in the HBT

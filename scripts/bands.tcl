@@ -393,6 +393,9 @@ proc ::bands::read_ratio {path} {
 # each. One that fails in one step from the nodesets takes the sparse solver's Newton pass from
 # them. One that fails at 15, or from the nodesets under the sparse solver, starts again from
 # the probe's nodesets under KLU, and one that fails so with 1 Tohm node shunts runs with 1 Gohm.
+# One that fails there too steps from zero under the sparse solver, first with 1 Tohm shunts:
+# at ss, mismatch sample 5 of commit 8d7604b ended every KLU retry of band 4 at the low end
+# and 125 C in that NaN, and the sparse solver from zero found its operating point.
 # Every other retry keeps its shunt and method.
 proc ::bands::retry {failed coarse fine} {
     set methods {zero_klu step20_klu step15_klu zero_sparse near_klu seeds_sparse seeds_klu}
@@ -418,6 +421,8 @@ proc ::bands::retry {failed coarse fine} {
                     lappend result [list $shunt seeds_klu [list $band $side $temperature $guess]]
                 } elseif {$shunt > 1e9} {
                     lappend result [list 1e9 $method [list $band $side $temperature $guess]]
+                } elseif {$method eq "seeds_klu"} {
+                    lappend result [list 1e12 zero_sparse [list $band $side $temperature $guess]]
                 } else {
                     error "bands: band $band $side at $temperature C finds no operating point with [format %g $shunt] ohm shunts ($method)"
                 }

@@ -393,7 +393,7 @@ test retry-op-seeds {a failed operating point after the third stepping, or from 
     list [bands::retry {{{3 lo 125 2.0e9} op 1e12 step15_klu}} {} 1.5] [bands::retry {{{3 lo 27 2.0e9} op 1e12 seeds_sparse}} {} 1.5]
 } -result {{{1e12 seeds_klu {3 lo 125 2.0e9}}} {{1e12 seeds_klu {3 lo 27 2.0e9}}}}
 
-test retry-op-chain {the retries of one operating point go from zero to two more steppings, the probe's nodesets, 1 Gohm, then an error} -body {
+test retry-op-chain {the retries of one operating point go from zero to two more steppings, the probe's nodesets, 1 Gohm, the sparse solver from zero with 1 Tohm and 1 Gohm, then an error} -body {
     set entry {{3 lo 125 2.0e9} op 1e12 zero_klu}
     set methods {}
     while {![catch {bands::retry [list $entry] {} 1.5} again]} {
@@ -401,16 +401,16 @@ test retry-op-chain {the retries of one operating point go from zero to two more
         lappend methods [list $shunt $method]
         set entry [list $point op $shunt $method]
     }
-    list $methods [string match {*finds no operating point with 1e+09 ohm shunts (seeds_klu)*} $again]
-} -result {{{1e12 step20_klu} {1e12 step15_klu} {1e12 seeds_klu} {1e9 seeds_klu}} 1}
+    list $methods [string match {*finds no operating point with 1e+09 ohm shunts (zero_sparse)*} $again]
+} -result {{{1e12 step20_klu} {1e12 step15_klu} {1e12 seeds_klu} {1e9 seeds_klu} {1e12 zero_sparse} {1e9 zero_sparse}} 1}
 
 test retry-op-shunt {an operating point failed from the probe's nodesets with 1 Tohm shunts runs with 1 Gohm} -body {
     bands::retry {{{3 lo 125 2.0e9} op 1e12 seeds_klu}} {} 1.5
 } -result {{1e9 seeds_klu {3 lo 125 2.0e9}}}
 
-test retry-op-again {an operating point failed from the probe's nodesets with 1 Gohm shunts fails} -body {
+test retry-op-again {an operating point failed from the probe's nodesets with 1 Gohm shunts steps from zero under the sparse solver with 1 Tohm} -body {
     bands::retry {{{3 lo 125 2.0e9} op 1e9 seeds_klu}} {} 1.5
-} -returnCodes error -match glob -result {*band 3 lo at 125 C finds no operating point*}
+} -result {{1e12 zero_sparse {3 lo 125 2.0e9}}}
 
 test retry-op-sparse-from-zero {a failed operating point from zero under the sparse solver fails} -body {
     bands::retry {{{0 lo 125 1.1e9} op 1e9 zero_sparse}} {} 1.5
