@@ -127,9 +127,6 @@ prescaler-layout-tools:
 prescaler-plot: prescaler-layout-tools prescaler-gds
 	$(TCLSH) scripts/plot_layout.tcl build/gds/prescaler.gds doc/plots/prescaler_layout.png
 
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
-
 # the datasheet takes the figures of the last sign-off run in build/, and makes one where there
 # is none; RUN_COMMIT names the commit of that run in the datasheet
 datasheet: datasheet-tools

@@ -215,7 +215,8 @@ already found.
 | `make logic` | runs the logic bench: the Icarus benches and the closed-loop cases on the model (`tclsh tb/logic.tcl edges` runs the Icarus benches alone) |
 | `make flow` | takes the logic through the kit's stock OpenROAD flow into `build/flow` and prints its slack, violations, cells, area and routed power (about 9 minutes on two cores; `NUM_CORES` limits the cores) |
 | `make logic-power` | estimates the logic's power from its synthesised netlist |
-| `make prescaler-layout` | PRESCALER_LAYOUT_USE |
+| `make prescaler-layout` | draws the prescaler into `build/gds/prescaler.gds` by `scripts/prescaler_layout.tcl` in Magic, runs the kit's DRC deck, netgen LVS and the capacitance extraction of `signoff/prescaler.toml` on it, and prints its wiring capacitance (`doc/layout.rst`) |
+| `make prescaler-plot` | draws `doc/plots/prescaler_layout.png` from the built GDS |
 | `make datasheet` | writes `doc/datasheet.rst` and `doc/plots/tuning_curves.png` from the last sign-off run in `build/` (running `make test` first where there is none); `RUN_COMMIT` names the commit of that run |
 
 Every target needs `signoff`, the project's sign-off command, installed on the machine beside
