@@ -441,11 +441,26 @@ proc ::tloop::simulate {corner name text} {
 
 # A deck on KLU that stops on a singular matrix runs again on Sparse 1.3, whose pivoting has a
 # floor that KLU's lacks. Returns the log; extra as for spicerun::ngspice.
+#
+# A deck that skips the plain Newton pass (noopiter) and finds no operating point by stepping
+# runs again with that pass first. At ss the band search's oscillator deck at band 11 and vc
+# 0.57 V failed so in the clean-clone CI run of commit afc402c, as did bench model's band 15
+# at vc 0.79 V, which then converged with the pass and without a warning.
 proc ::tloop::on_klu {folder name text {extra {}}} {
     spicerun::write_file [file join $folder $name.sp] $text
     set before [cpu_seconds]
     if {![catch {spicerun::ngspice $folder $name.sp $extra} log]} {
         return $log
+    }
+    set newton [newton_deck $text]
+    if {$newton ne $text && [regexp -nocase {op failed|operating point could not|gmin stepping failed|source stepping failed} $log]} {
+        puts [format "%s: %.2f cpu minutes without an operating point by stepping alone, so the deck runs again with the plain Newton pass first" \
+            $name [expr {([cpu_seconds] - $before) / 60.0}]]
+        set path [file join $folder $name.log]
+        if {[file exists $path]} {
+            file rename -force $path [file join $folder ${name}_stepping.log]
+        }
+        return [on_klu $folder $name $newton $extra]
     }
     set sparse [sparse_deck $text]
     if {![regexp -nocase {singular matrix} $log] || $sparse eq $text} {
@@ -514,6 +529,17 @@ proc ::tloop::klu_deck {text} {
     if {![regexp {\sklu\M} [lindex $lines $options]]} {
         lset lines $options "[lindex $lines $options] klu"
     }
+    return [join $lines \n]
+}
+
+# the deck with noopiter taken off its options line
+proc ::tloop::newton_deck {text} {
+    set lines [split $text \n]
+    set options [lsearch -regexp $lines {^\.options }]
+    if {$options < 0} {
+        return $text
+    }
+    lset lines $options [regsub -all {\s+noopiter\M} [lindex $lines $options] {}]
     return [join $lines \n]
 }
 

@@ -621,6 +621,33 @@ test simulate-both-singular {a deck that is singular on Sparse too fails} -body 
     tloop::simulate $fake_corner deck $klu_deck
 } -returnCodes error -match glob -result {*singular matrix*} -output {*runs again on Sparse*}
 
+test newton-deck {noopiter comes off the options line alone} -body {
+    set deck "* noopiter node\nr1 noopiter 0 1k\n.options method=trap rshunt=1e12 noopiter klu\n.end"
+    split [tloop::newton_deck $deck] \n
+} -result {{* noopiter node} {r1 noopiter 0 1k} {.options method=trap rshunt=1e12 klu} .end}
+
+test simulate-op-newton {a deck without the Newton pass that finds no operating point runs again with it} -body {
+    fake_ngspice {^\.options .*noopiter} {Error: Transient op failed, timestep too small}
+    lassign [tloop::simulate $fake_corner deck "* osc\n.options method=trap rshunt=1e12 noopiter\n.end"] table
+    list [llength $::fake_decks] [regexp {noopiter} [lindex $::fake_decks 1]] [dict get $table v(out)]
+} -result {2 0 {0 1.2}} -output {*plain Newton pass first*} -match glob
+
+test simulate-op-with-newton {a deck with the Newton pass that finds no operating point fails at once} -body {
+    fake_ngspice {^\.options} {Error: Transient op failed, timestep too small}
+    tloop::simulate $fake_corner deck "* osc\n.options method=trap rshunt=1e12\n.end"
+} -returnCodes error -match glob -result {*Transient op failed*}
+
+test simulate-op-both {a deck that finds no operating point with the Newton pass either fails} -body {
+    fake_ngspice {^\.options} {Error: Transient op failed, timestep too small}
+    list [catch {tloop::simulate $fake_corner deck "* osc\n.options method=trap rshunt=1e12 noopiter\n.end"} message] \
+        [string match {*Transient op failed*} $message] [llength $::fake_decks] [regexp {noopiter} [lindex $::fake_decks 1]]
+} -result {1 1 2 0} -output {*plain Newton pass first*} -match glob
+
+test simulate-op-other-error {a deck without the Newton pass that stops on another error fails at once} -body {
+    fake_ngspice {^\.options} {Timestep too small}
+    list [catch {tloop::simulate $fake_corner deck "* osc\n.options method=trap rshunt=1e12 noopiter\n.end"}] [llength $::fake_decks]
+} -result {1 1}
+
 # A stand-in for a whole-loop run: a log with an initial transient solution of 100 nodes and a
 # table, or message while the deck holds pattern. The forced start is stubbed to an empty .ic.
 proc fake_loop_ngspice {pattern message} {
