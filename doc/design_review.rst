@@ -310,8 +310,10 @@ Review of the model and corners
 The plan (Ortus architecture, Benches and rows) keeps CI under 200 CPU minutes, so that a
 2-core machine finishes within its 120 minutes, and the project aims at 150, to leave room for
 the layout's extracted runs, the flow, the budget and the spurs. The clean-clone run of commit
-5b79e69 on two cores of this machine took 112.2 minutes of wall time and 215.5 CPU minutes, so
-``cost`` stands in ``signoff/pending`` with the attempts made (README, Time). Open.
+5b79e69 on two cores of this machine took 112.2 minutes of wall time and 215.5 CPU minutes.
+The clean-clone run of commit 0fc461e, with the flow, budget, spur and layout benches added,
+took 28.3 minutes of wall time and 147.3 CPU minutes on eight cores (README, Time). A two-core
+run was not repeated. Met on eight cores.
 
 Review of the repairs
 ---------------------
@@ -342,8 +344,10 @@ Review of the repairs
        were doubled.
      - ``prescaler`` and ``prescaler_count`` at tt, ss, ff and ss cold on branch commits
        981f76e and 379740e (``signoff sim``): shortest pulse 1.852, 1.871, 1.782 and 1.902
-       periods, no count error, largest Vce 1.121 V. The ff hot, ss_bcs and ff_wcs crossings
-       have not been run with the ring's drive (``signoff/pending``). Met.
+       periods, no count error, largest Vce 1.121 V, and 1.852, 1.871 and 1.784 periods at tt,
+       ss and ff with no count error in the clean-clone CI run of commit 0fc461e. The ff hot,
+       ss_bcs and ff_wcs crossings have not been run with the ring's drive
+       (``signoff/pending``). Met.
    * - V2
      - At ss the hold rule took the window as if the search had run at the run temperature and
        subtracted the largest drift of any band, band 0 among them, which no word reaches
@@ -357,8 +361,10 @@ Review of the repairs
        band carrying the largest drift, known answers both ways, and missing or garbled edges
        that must fail. ``signoff sim`` of ``bands`` on branch commit 492014c gives 2.325 and
        4.769 % at tt (searched cold first), -0.015 and 1.033 % at ss, and 2.673 and 6.218 %
-       at ff, the tt and ss figures equal to the review's. Rule mended. The row misses at ss
-       and stays in ``signoff/pending``. Open.
+       at ff, the tt and ss figures equal to the review's. The clean-clone CI run of commit
+       0fc461e, with the bias filters added since, gives 2.320 and 4.773, -0.015 and 1.025,
+       and 2.675 and 6.216 %. Rule mended. The row misses at ss and stays in
+       ``signoff/pending``. Open.
    * - V3
      - Low-supply tables were run only where the process was tt, and at 0.95 of the corner's
        supply, which is 1.197 V at ff. At ff and 1.14 V the band that W = 28.0 picks cold had
@@ -369,8 +375,10 @@ Review of the repairs
        temperature's edges are run for every band that the search can pick at the other. A
        missing edge fails the bench.
      - ``temp_hold`` at tt and ff at 1.14 V, from the same runs: 1.147 and 3.556 % at tt, and
-       -0.034 and 2.680 % at ff (band 7 going down, searched cold and run hot). The figure now
-       forms at every case. ff misses at 1.14 V and stays in ``signoff/pending``. Open.
+       -0.034 and 2.680 % at ff (band 7 going down, searched cold and run hot), and 1.148 and
+       3.557 % at tt and -0.009 and 2.673 % at ff in the clean-clone CI run of commit
+       0fc461e. The figure now forms at every case. ff misses at 1.14 V and stays in
+       ``signoff/pending``. Open.
    * - V4
      - The hold level moved from 0.600 to 0.625 V passed ``make test`` with the stale 0.600 V in
        the logic sets, because the comparison took only the filter and the band frequencies and
@@ -383,7 +391,8 @@ Review of the repairs
      - ``tests/compare_sets.test``: a hold level 25 mV high and a pump current 6 % high fail,
        both in one set and in a fitted corner set read through the whole check, and 0.5 % off
        passes. The step of ``make test`` that compares the committed sets with the sets fitted
-       in the same sign-off run uses the same rule. Met.
+       in the same sign-off run uses the same rule, and passed on the sets regenerated for the
+       merged circuits in the clean-clone CI run of commit 0fc461e. Met.
    * - V5
      - On a fresh machine with HOME empty, ``make loop CORNER=tt LOOP_CYCLES=4`` installed
        gnuplot-nox, whose png terminal then crashed without a HOME, and reported gnuplot as
@@ -395,7 +404,8 @@ Review of the repairs
      - Run once outside CI on commit 2b62518 in a fresh clone, after removing gnuplot-nox:
        ``make loop CORNER=tt LOOP_CYCLES=4`` with HOME empty installed gnuplot-nox, ran the
        four cycles (0 count errors) and wrote the plot. ``bash scripts/install.sh loop`` with
-       HOME empty reports "gnuplot is installed but crashed on signal 11". Met.
+       HOME empty reports "gnuplot is installed but crashed on signal 11". The clean-clone CI
+       run of commit 0fc461e passed with HOME empty. Met.
    * - V6
      - From the 3 ns start the model corrected faster than the transistors from the third cycle
        on, and ``model_agreement`` read 6.93, 10.56 and 5.01 % at tt, ss and ff, while the
@@ -411,5 +421,7 @@ Review of the repairs
      - ``model_agreement`` reads 2.36, 2.95 and 2.21 % and ``pump_model`` 6.74, 6.57 and
        5.32 % at tt, ss and ff (branch commits 0309ea5 and 0d1e5ba, ``signoff sim``). With the
        delay counted, ``phase_margin`` falls to 55.17, 55.73 and 55.75 degrees, and the lock
-       time at ff rises from 9.60 to 17.92 us. The servo's single lag is listed in
-       ``signoff/pending``. Met.
+       time at ff rises from 9.60 to 17.92 us. The clean-clone CI run of commit 0fc461e gives
+       ``model_agreement`` 2.62, 2.95 and 2.37 %, ``pump_model`` 6.74, 6.61 and 5.37 % and
+       ``phase_margin`` 55.13, 55.72 and 55.68 degrees, with the bias filters added since. The
+       servo's single lag is listed in ``signoff/pending``. Met.

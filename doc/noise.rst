@@ -132,17 +132,16 @@ Assumptions
 Results
 -------
 
-The band DAC and the V-to-I have since taken an RC filter between their bias diodes and their
-mirror gates (Design failures, Noise budget), with which bench ``budget`` at tt gave 29.25 ps
-(commit e0b9217, schematic, an estimate). The figures below are from the run of commit baf265c by ``make budget``
-(``signoff sim signoff/ortus.toml budget --corner tt``), on the schematic, with 359.1 CPU s in
-the bench. The loop it built had K_vco 894.2 MHz/V at band 7 and vc 0.6506 V, Icp 103.02 uA,
-R 2624 ohm, C1 173.95 pF and C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of
-margin. The ring's sensitivity reads 1.742e13 rad/C rms and 3.95e12 rad/C mean at 2.4446 GHz
-(the kicked runs at 200 steps a cycle), and the free-running ring alone gives -80.7 dBc/Hz at
-1 MHz. The probe gives a tuning gain of 800.9 MHz/V against 894.2 MHz/V from the transients,
-so the terms that reach the ring through ``vtb`` may read about 10 % low. The supply pushing
-reads +0.196 GHz/V in the transient and -0.009 GHz/V through the probe.
+The figures below are from bench ``budget`` at tt in the clean-clone CI run of commit 0fc461e,
+on the schematic, with 316.2 CPU s in the bench. The kicked runs with KLU stopped on a
+collapsed time step there, and both ran again without it at 200 steps a cycle. The loop it
+built had K_vco 894.1 MHz/V at band 7 and vc 0.6508 V, Icp 103.02 uA, R 2624 ohm, C1 173.95 pF
+and C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of margin. The ring's
+sensitivity reads 1.742e13 rad/C rms and 3.947e12 rad/C mean at 2.4446 GHz, and the
+free-running ring alone gives -80.7 dBc/Hz at 1 MHz. The probe gives a tuning gain of
+802.7 MHz/V against 894.1 MHz/V from the transients, so the terms that reach the ring through
+``vtb`` may read about 10 % low. The supply pushing reads +0.197 GHz/V in the transient and
+-0.003 GHz/V through the probe.
 
 .. list-table::
    :header-rows: 1
@@ -151,58 +150,61 @@ reads +0.196 GHz/V in the transient and -0.009 GHz/V through the probe.
    * - Source
      - Jitter (ps rms)
      - Share of the variance (%)
-   * - bandgap
-     - 79.87
-     - 86.33
    * - band DAC
-     - 24.17
-     - 7.91
+     - 20.55
+     - 49.18
    * - replica
-     - 14.79
-     - 2.96
+     - 14.81
+     - 25.54
    * - ring, white
      - 10.09
-     - 1.38
+     - 11.85
    * - V-to-I
-     - 8.50
-     - 0.98
+     - 8.10
+     - 7.63
    * - modulator (MASH 1-1)
      - 4.97
-     - 0.33
+     - 2.88
+   * - bandgap
+     - 4.12
+     - 1.97
    * - ring through vtb
      - 1.69
-     - 0.04
+     - 0.33
    * - ring, flicker
      - 1.52
-     - 0.03
+     - 0.27
    * - regulator
      - 1.15
-     - 0.02
+     - 0.15
    * - pump
      - 1.13
-     - 0.02
+     - 0.15
    * - filter resistor
      - 0.39
-     - 0.00
+     - 0.02
    * - pump bend on the modulator
-     - 0.39
-     - 0.00
+     - 0.40
+     - 0.02
    * - oscillator loads and bench
-     - 0.22
+     - 0.18
      - 0.00
    * - reference (assumed)
      - 0.08
      - 0.00
    * - total
-     - 85.96
+     - 29.31
      - 100
 
-The estimate misses the specification's 15 ps by a factor of almost six. The bandgap's output
-current reaches the ring's tails through the band DAC and the tail mirror without a filter,
-and the ring's frequency follows its tail current, so the bandgap's relative current noise
-becomes relative frequency noise. That noise peaks near 1.1 MHz, at the loop's crossover,
-where the loop does not suppress the oscillator's phase. The band DAC's own mirrors add the
-second term. The modulator's 4.97 ps matches the plan's 4.9 ps, and the white closed form gives
-the same 4.973 ps.
+The estimate misses the specification's 15 ps by about a factor of two. Before the bias
+filters the bandgap's output current reached the ring's tails through the band DAC and the tail
+mirror unfiltered, and the total was 85.96 ps, 79.87 ps of it from the bandgap (run of commit
+baf265c by ``make budget``). The RC filters between the band DAC's and the V-to-I's input
+diodes and their mirror gates bring the bandgap's term to 4.12 ps. What is left is the white
+noise of the band DAC's own mirrors and of the replica, and the ring's own white noise.
+Doubling the band DAC's legs, the tail diode and the V-to-I's return brought the total to
+24.30 ps but moved ``temp_hold`` at tt, and was taken out again
+(Design failures, Noise budget). The modulator's 4.97 ps matches the plan's 4.9 ps, and the
+white closed form gives the same 4.972 ps.
 
 .. image:: plots/phase_noise_tt.png

@@ -35,7 +35,48 @@ ss and at ff with vdd12 at 1.14 V, `jitter`, and `prescaler_pulse` of the drawn 
 which holds but is judged with undrawn bias, drive and load blocks. The stretch rows
 `jitter_stretch` and `frac_spur_stretch` miss and gate nothing.
 
-The figures of each row, bench and run are in the design review table (doc/design_review.rst) and in the pending list; a clean-clone CI run of this round's last commit was not made in this session, so its time and table are not recorded yet.
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| fout_low | <= 2.0 GHz | 1.4305 | 1.1334 | 1.7174 | `bands` | schematic |
+| fout_high | >= 2.8 GHz | 4.2375 | 3.1897 | 5.2641 | `bands` | schematic |
+| band_overlap | >= 25 % | 64.80 | 50.49 | 72.40 | `bands` | schematic |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | 45.35 (samples 45.35 to 68.36) | | | `bands` | schematic |
+| temp_hold (project) | >= 0 % | 1.148 (2.320 at 1.20 V) | -0.015 | -0.009 (2.675 at 1.26 V) | `bands`, tables at -40 and 125 C, at tt and ff also at vdd12 1.14 V | schematic |
+| static_phase_error | within +-200 ps | 9.246 | 15.918 | 11.211 | `pfdcp` | schematic |
+| static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | -41.45 to 60.64 | -44.69 to 80.17 | -21.02 to 48.51 | `pfdcp` | schematic |
+| pfd_reset (project) | >= 150 ps | 299.8 | 429.4 | 212.4 | `pfdcp` | schematic |
+| pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
+| ref_spur | <= -35 dBc | -85.93 | -89.07 | -87.33 | `spur` | schematic |
+| prescaler_pulse | >= 1 period | 1.852 | 1.871 | 1.784 | `prescaler` | schematic |
+| prescaler_pulse, `signoff/prescaler.toml` | >= 1 period | 1.728 | 1.786 | 1.586 | `prescaler` | extracted prescaler, other blocks schematic |
+| prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | schematic |
+| prescaler_vce (project) | <= 1.4 V | 1.099 | 1.121 | 1.103 | `prescaler` | schematic |
+| divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | schematic |
+| pump_model (project) | <= 10 % | 6.74 | 6.61 | 5.37 | `model`, charge trains | schematic and model |
+| phase_margin | >= 55 deg, worst word and pump code | 55.13 | 55.72 | 55.68 | `model` | model |
+| bandwidth | 1.35 to 1.65 MHz at tt | 1.501 | | | `model` | model |
+| lock_time | <= 30 us | 10.24 | 10.88 | 17.92 | `model` | model |
+| lor_flag | <= 16 periods | 7.4 | 6.6 | 7.6 | `model` | model |
+| lor_park_pulse | >= 150 ps | 205.0 | 202.7 | 181.2 | `model` | model |
+| frac_spur_stretch | <= -40 dBc at tt (stretch) | -29.75 | | | `fracspur` | model |
+| jitter | <= 15 ps at tt | 29.31 | | | `budget` | schematic, an estimate |
+| jitter_stretch | <= 10 ps at tt (stretch) | 29.31 | | | `budget` | schematic, an estimate |
+| loop_lock_typical, loop_lock | <= 1000 ps | 669.7 | 757.9 | 595.1 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic |
+| loop_correction | >= 0 % | 48.9 | 30.4 | 61.7 | `loop`, ten cycles | schematic |
+| model_agreement | <= 20 % | 2.62 | 2.95 | 2.37 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | 55.84 | | | `loop`, W = 28.0 | schematic, logic estimated |
+| logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
+| lor_flag_logic | <= 16 periods | 13.08 | | | `logic` | RTL |
+| logic_setup | >= 0 ns, slow and fast Liberty | 0.1354 | | | `flow` | routed logic |
+| logic_hold | >= 0 ns, slow and fast Liberty | 0.0947 | | | `flow` | routed logic |
+| logic_route | 0 violations | 0 | | | `flow` | routed logic |
+
+The figures come from the clean-clone CI run of commit 0fc461e (SIGNOFF OPEN on both
+configurations, the four planted faults caught), read from the table and values that `signoff`
+left in `build/signoff/ortus/spec/` and `build/signoff/prescaler/spec/` and from each run's log.
+In that run `signoff` gives the drawn prescaler an area of 2.492e5 um2 and 3,096 fF of
+extracted wiring capacitance.
 
 Bench `bands` judges `temp_hold` band by band. For every word from 20.0 to 28.0 it takes the
 band that the search picks from the table at the middle of vc at one of -40 and 125 C, with one
@@ -73,7 +114,10 @@ modulator's spurs near integer words stand about 10 dB above the stretch goal.
 
 The noise budget (doc/noise.rst) is an estimate from simulated sensitivities and device noise.
 It was dominated by the bandgap's current noise, which reached the ring's tails unfiltered
-through the band DAC and peaks near the loop's crossover. Three attempts on the bias paths brought the estimate from 85.96 to 29.25 ps at tt against 15, as the pending list records.
+through the band DAC and peaks near the loop's crossover. RC filters on the band DAC's and the
+V-to-I's bias brought the estimate from 85.96 to 29.31 ps at tt against 15, and the band DAC's
+own mirrors and the replica now lead. A third attempt reached 24.30 ps but moved `temp_hold`
+and was taken out, as the pending list records.
 
 The logic goes from its SystemVerilog to a routed GDS through the kit's stock OpenROAD flow, run
 by `scripts/flow.tcl` as bench `flow`, which repairs timing at the slow (1.08 V, 125 C) and fast
@@ -92,7 +136,8 @@ configuration, and its extracted netlist drives bench `prescaler` there (doc/lay
 not put back into the loop yet: extracted, it counts six stepped cycles wrong at ss, where its
 schematic counts none, so the loop's benches still simulate the schematic.
 
-The datasheet (doc/datasheet.rst) is generated from the sign-off run by `make datasheet`.
+`make datasheet` writes a datasheet (`doc/datasheet.rst`) from the last sign-off run. It has no
+pin or register table yet, and none is committed (`signoff/pending`).
 
 ### Loop runs
 
@@ -151,17 +196,21 @@ routed flow gives one.
 
 ### Time
 
-The clean-clone CI run of commit 5b79e69 was made on two cores of this machine (`taskset -c
-0,1`, so that `signoff` ran two jobs at a time) with nothing else running. It took 112.2 minutes
-of wall time and 215.5 CPU minutes (212.8 user and 2.8 system, `time bash .ci/run`). Its `spec`
-check took 104.0 minutes and its two planted faults 7.8. It fits the 120 minutes that a 2-core
-machine has, but not the aim of 150 CPU minutes nor the 200 that leave that time some margin,
-so `cost` stands in `signoff/pending`. The run of commit 016e497 before this round's changes
-took 301.2 CPU minutes on all eight cores, where each ngspice runs slower (bench `loop`'s
-ten-cycle deck, which this round leaves unchanged, took 0.77 to 0.81 of its time in that run in
-`signoff sim` runs at tt, ss and ff on branch cmodel, with at most two other runs beside it), so the two figures are not a like-for-like measure of
-the changes. Side by side under the same load a `bands` mismatch sample took 4 % less CPU
-and the transistor pump trains 31 % less; the `bands` corners were not run side by side.
+The clean-clone CI run of commit 0fc461e was made on all eight cores of this machine with
+nothing else running, and with HOME empty (`env -i`, keeping only PATH and the kit's and flow's
+variables). It took 28.3 minutes of wall time and 147.3 CPU minutes (144.9 user and 2.5
+system, `time bash .ci/run`). The `spec` check of `signoff/ortus.toml` took 1147 s and its
+three planted faults 247 s, and the `spec` check of `signoff/prescaler.toml` took 282 s. That
+is within the plan's 30 minutes on eight cores and its 200 CPU minutes, and within the
+project's aim of 150. No run on two cores was made this round. The last one, of commit
+5b79e69 before the flow, budget, spur and layout benches, took 112.2 minutes of wall time and
+215.5 CPU minutes on two cores (212.8 user and 2.8 system, `taskset -c 0,1`, so that `signoff`
+ran two jobs at a time), and the CPU seconds below are from that run. The 8-core run of commit
+016e497 before that round's cuts took 301.2 CPU minutes, where each ngspice ran slower on a
+full machine (bench `loop`'s ten-cycle deck took 0.77 to 0.81 of its time in `signoff sim`
+runs at tt, ss and ff on branch cmodel with at most two other runs beside it), so the figures
+of different runs are not a like-for-like measure of the changes. Side by side under the same
+load a `bands` mismatch sample took 4 % less CPU and the transistor pump trains 31 % less.
 
 | Bench | tt | ss | ff | Samples | Source |
 |---|---|---|---|---|---|
@@ -175,12 +224,12 @@ and the transistor pump trains 31 % less; the `bands` corners were not run side 
 
 The figures are CPU seconds, all from that run. With two jobs on two cores each run had a core
 of its own, so a run's file times stand close to its CPU time. The planted faults run bench
-`model` at tt (462 CPU s in this run) and the logic bench's Icarus cases on a clean and on a
+`model` at tt (462 CPU s in that run) and the logic bench's Icarus cases on a clean and on a
 patched copy (about 20 s each). The mismatch samples
 of `bands` and `pfdcp` take about 50 CPU minutes together, and bench `loop` at three corners
 about 59.
 
-This round's cuts, each measured against runs of the code before it, with every printed
+The cuts of the round of commit 5b79e69, each measured against runs of the code before it, with every printed
 figure within its numerical noise:
 
 - `bands`: a hot operating point that fails steps gmin from zero again with at most 20 and then
