@@ -478,6 +478,14 @@ Closed loop
      - The first Newton step from the initial guess overshot, and gmin and source stepping
        started from that state.
      - The loop decks go straight to gmin stepping (``noopiter``).
+   * - Bench ``loop`` stopped at ss: the band search's oscillator deck at band 11 and vc
+       0.57 V found no operating point for its transient (clean-clone CI run of commit
+       afc402c).
+     - The same failure as bench ``model``'s band 15 at ss (Oscillator, above): the oscillator
+       decks skip the Newton pass, and stepping from zero failed there.
+     - The loop library runs a deck that skips the Newton pass and finds no operating point by
+       stepping again with the pass first. That deck then converged, and the CI run of commit
+       0fc461e gave ``loop_lock`` 757.9 ps and ``model_agreement`` 2.95 % at ss.
    * - The operating point failed once the ring was kicked.
      - The initial condition put the first stage 300 mV apart, beyond its swing.
      - The kick is 80 mV about the stage's own level.
