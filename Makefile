@@ -98,8 +98,7 @@ budget-tools:
 	@$(INSTALL) budget
 
 # the prescaler drawn from analog/prescaler.sp by Magic, then judged by signoff against the same
-# netlist without its estimated wire loads, which LVS would read as ideal capacitors; the loop's
-# benches keep the schematic with its loads until the extracted prescaler holds their rows
+# netlist without its estimated wire loads, which LVS would read as ideal capacitors
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 prescaler-gds:

@@ -127,14 +127,16 @@ xrfm_p mux_lo_p vss vss rppd w=0.5u l=21u
 xrfm_n mux_lo_n vss vss rppd w=0.5u l=21u
 
 * step into cml
-xstep_buf step_buf step vdd12 vss sg13g2_buf_1
-xstep_inv step_inv step_buf vdd12 vss sg13g2_inv_1
-xmst_p req_n step_buf req_s vss sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.8p as=0.8p pd=8.8u ps=8.8u
-xmst_n req_p step_inv req_s vss sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.8p as=0.8p pd=8.8u ps=8.8u
+* Drawn, the step arrived a cycle late at ss and 3.1 GHz, so the buffers are x4 and the pair
+* runs at twice the current into half the load.
+xstep_buf step_buf step vdd12 vss sg13g2_buf_4
+xstep_inv step_inv step_buf vdd12 vss sg13g2_inv_4
+xmst_p req_n step_buf req_s vss sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.6p as=1.6p pd=17.6u ps=17.6u
+xmst_n req_p step_inv req_s vss sg13_hv_nmos w=8u l=0.45u ng=4 ad=1.6p as=1.6p pd=17.6u ps=17.6u
 * a resistor tail, because an npn tail would saturate under the 1.2 V gates
-xrrq_s req_s vss vss rppd w=0.5u l=9.5u $ 5 kohm, about 100 uA
-xrrq_p vdd27 req_p vss rppd w=0.5u l=5.3u $ 2.8 kohm, 0.28 V swing
-xrrq_n vdd27 req_n vss rppd w=0.5u l=5.3u
+xrrq_s req_s vss vss rppd w=0.5u l=4.75u $ 2.5 kohm, about 200 uA
+xrrq_p vdd27 req_p vss rppd w=0.5u l=2.65u $ 1.4 kohm, 0.28 V swing
+xrrq_n vdd27 req_n vss rppd w=0.5u l=2.65u
 
 * clock gate for the target code
 * step is held while the mux output is high, so the gate only opens on a whole cycle
