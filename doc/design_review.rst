@@ -312,8 +312,9 @@ The plan (Ortus architecture, Benches and rows) keeps CI under 200 CPU minutes, 
 the layout's extracted runs, the flow, the budget and the spurs. The clean-clone run of commit
 5b79e69 on two cores of this machine took 112.2 minutes of wall time and 215.5 CPU minutes.
 The clean-clone run of commit 0fc461e, with the flow, budget, spur and layout benches added,
-took 28.3 minutes of wall time and 147.3 CPU minutes on eight cores (README, Time). A two-core
-run was not repeated. Met on eight cores.
+took 28.3 minutes of wall time and 147.3 CPU minutes on eight cores, and that of commit
+956fb22, whose benches simulate the extracted prescaler, 34.3 minutes and 181.1 CPU minutes
+(README, Time). A two-core run was not repeated. ``cost`` stands in ``signoff/pending``. Open.
 
 Review of the repairs
 ---------------------

@@ -258,6 +258,16 @@ Prescaler
        error each. The step input, the clock gate's latch and its followers in the CML to CMOS
        row (commit 49ae4cf) cut ``req_p`` to 8 fF but raised ``cv_out`` to 21 fF: 3 cycles of
        8 at 4.5 GHz at tt, and at ss a shortest pulse of 0.80 periods with 6 count errors.
+   * - Extracted and driven by the ring, commit 4cc2f65: at ss and 3.1 GHz six cycles missed
+       their count, each step taken a cycle late (a stepped cycle of 4.02 periods, then an
+       unstepped one of 4.98), with none at tt and ff.
+     - The step reached the clock gate's latch after it had closed. Its path runs through x1
+       buffers into ``step_buf`` and ``step_inv`` and a pair on 2.8 kOhm loads into ``req_p``
+       and ``req_n``, and the layout put 14 to 27 fF of wiring on each of those nets.
+     - The pair runs at 200 uA into 1.4 kOhm, which alone left the same six misses, and the
+       buffers are x4. ``signoff run signoff/prescaler.toml`` then counted every cycle at tt,
+       ss and ff, with shortest pulses of 1.730, 1.778 and 1.588 periods, and the extracted
+       prescaler went into ``signoff/ortus.toml`` (commit 956fb22).
    * - Extracted, commit 454e03c: at ss and 4.5 GHz the first pout cycle after start-up was 29
        input periods, so the counting bench read 6 cycles of 8 and stopped. Every later cycle
        was 4 periods.

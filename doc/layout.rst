@@ -125,8 +125,8 @@ Every port is labelled on its metal4 spine in the top cell.
 Results
 -------
 
-The figures below are from the layout that commit 454e03c draws, which is the one described
-here.
+The figures below are from the clean-clone CI run of commit 956fb22, which draws the layout
+described here.
 
 .. list-table::
    :header-rows: 1
@@ -135,22 +135,22 @@ here.
    * - Item
      - Result
    * - Size
-     - 443.2 x 544.6 um, 0.241 mm2 (``prescaler.area_um2``)
+     - 457.6 x 544.4 um, 0.249 mm2 (``prescaler.area_um2``)
    * - drc
      - clean in the kit's KLayout deck (antenna rules are not run)
    * - lvs
-     - matches ``analog/prescaler.sp``
+     - matches ``analog/prescaler.sp`` without its estimated wire loads
    * - Wiring capacitance
-     - 3076 fF in all (``prescaler.wiring_fF``): 1692 fF from signal nets to the supplies,
-       771 fF between signal nets and 614 fF between the supplies
+     - 3133 fF in all (``prescaler.wiring_fF``): 1720 fF from signal nets to the supplies,
+       789 fF between signal nets and 624 fF between the supplies
    * - First divider
-     - pre 16 to 21 fF, half 17 to 25 fF, tails (``lm_s``, ``ls_s``) 22 to 25 fF, ``ip`` and
-       ``in`` 9 and 14 fF
+     - pre 17 to 22 fF, half 18 to 27 fF, tails (``lm_s``, ``ls_s``) 26 and 29 fF, ``ip`` and
+       ``in`` 11 and 17 fF
    * - Clock lines
-     - ``half_lo`` 43 and 53 fF, ``gate_lo`` 44 and 51 fF, ``mux_lo`` 32 and 31 fF
+     - ``half_lo`` 44 and 54 fF, ``gate_lo`` 44 and 51 fF, ``mux_lo`` 32 and 31 fF
    * - Step input
-     - ``req_p`` 27 fF, ``req_n`` 25 fF, ``req_s`` 14 fF, ``step_buf`` and ``step_inv`` 16
-       and 14 fF
+     - ``req_p`` 34 fF, ``req_n`` 32 fF, ``req_s`` 26 fF, ``step_buf`` and ``step_inv`` 24
+       and 20 fF
    * - CML to CMOS
      - ``cv_gp`` 13 fF, ``cv_gn`` 11 fF, ``cv_out`` 16 fF
    * - Select levels
@@ -159,10 +159,8 @@ here.
 The extracted prescaler is simulated by bench ``prescaler`` in ``signoff/prescaler.toml``,
 driven by the ring and biased from the bandgap as in the product, and loaded by the divider.
 The ring, its bias and the divider are their schematics, so signoff does not yet count the
-row as judged on a layout. The benches of ``signoff/ortus.toml`` still simulate the prescaler's
-schematic with its estimated wire loads, because the extracted prescaler misses step counts
-that the schematic meets. The figures below are from one ``signoff run
-signoff/prescaler.toml`` on commit 4cc2f65.
+row as judged on a layout there. Every bench of ``signoff/ortus.toml`` that holds the prescaler
+simulates the same extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -175,20 +173,27 @@ signoff/prescaler.toml`` on commit 4cc2f65.
      - schematic, tt / ss / ff
    * - ``prescaler.min_pulse_ratio`` (periods)
      - 1.730
-     - 1.786
-     - 1.586
-     - 1.852 / 1.871 / 1.782
+     - 1.778
+     - 1.588
+     - 1.852 / 1.871 / 1.784
    * - ``prescaler.count_errors``
      - 0
-     - 6
+     - 0
+     - 0
+     - 0 / 0 / 0
+   * - ``prescaler_count.count_errors``
+     - 0
+     - 0
      - 0
      - 0 / 0 / 0
 
-The locked row ``prescaler_pulse`` holds at every corner. The step counts do not hold at ss.
-On an earlier layout (commit 454e03c), driven by the former 0.3 V source, the wiring of the
-step input's ``req`` nets (25 to 27 fF on 2.8 kOhm loads) and of ``step_buf`` and ``step_inv``
-set the misses, and two re-routes made them worse (Design failures, Prescaler). The counting
-bench has not been run on the extracted prescaler since the ring drives it.
+The schematic column is from the clean-clone CI run of commit 0fc461e, before the step input
+was resized. The locked row ``prescaler_pulse`` holds at every corner, and every count holds.
+The first drawn prescaler driven by the ring (commit 4cc2f65) took six steps a cycle late at
+ss. On an earlier layout (commit 454e03c), driven by the former 0.3 V source, the wiring of the
+step input's nets alone had set such misses, and two re-routes made them worse. The step input
+now has x4 buffers and a pair at twice the current into half the load (Design failures,
+Prescaler).
 
 The picture below is drawn from the GDS by ``scripts/plot_layout.tcl`` (``make
 prescaler-plot``), each shape as its bounding box: active green, poly red, resistors brown,

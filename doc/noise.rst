@@ -132,16 +132,14 @@ Assumptions
 Results
 -------
 
-The figures below are from bench ``budget`` at tt in the clean-clone CI run of commit 0fc461e,
-on the schematic, with 316.2 CPU s in the bench. The kicked runs with KLU stopped on a
-collapsed time step there, and both ran again without it at 200 steps a cycle. The loop it
-built had K_vco 894.1 MHz/V at band 7 and vc 0.6508 V, Icp 103.02 uA, R 2624 ohm, C1 173.95 pF
-and C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of margin. The ring's
-sensitivity reads 1.742e13 rad/C rms and 3.947e12 rad/C mean at 2.4446 GHz, and the
-free-running ring alone gives -80.7 dBc/Hz at 1 MHz. The probe gives a tuning gain of
-802.7 MHz/V against 894.1 MHz/V from the transients, so the terms that reach the ring through
-``vtb`` may read about 10 % low. The supply pushing reads +0.197 GHz/V in the transient and
--0.003 GHz/V through the probe.
+The figures below are from bench ``budget`` at tt in the clean-clone CI run of commit 956fb22,
+on the schematic with the extracted prescaler, with 312.8 CPU s in the bench. The loop it built
+had K_vco 894.3 MHz/V at band 7 and vc 0.6515 V, Icp 103.02 uA, R 2624 ohm, C1 173.95 pF and
+C2 9.954 pF, which cross over at 1.494 MHz with 61.1 degrees of margin. The ring's sensitivity
+reads 1.740e13 rad/C rms and 3.962e12 rad/C mean at 2.4447 GHz, and the free-running ring alone
+gives -80.7 dBc/Hz at 1 MHz. The probe gives a tuning gain of 803.2 MHz/V against 894.3 MHz/V
+from the transients, so the terms that reach the ring through ``vtb`` may read about 10 % low.
+The supply pushing reads +0.195 GHz/V in the transient and -0.002 GHz/V through the probe.
 
 .. list-table::
    :header-rows: 1
@@ -151,23 +149,23 @@ free-running ring alone gives -80.7 dBc/Hz at 1 MHz. The probe gives a tuning ga
      - Jitter (ps rms)
      - Share of the variance (%)
    * - band DAC
-     - 20.55
+     - 20.56
      - 49.18
    * - replica
-     - 14.81
-     - 25.54
+     - 14.82
+     - 25.55
    * - ring, white
-     - 10.09
-     - 11.85
+     - 10.08
+     - 11.83
    * - V-to-I
      - 8.10
-     - 7.63
+     - 7.64
    * - modulator (MASH 1-1)
      - 4.97
      - 2.88
    * - bandgap
-     - 4.12
-     - 1.97
+     - 4.13
+     - 1.99
    * - ring through vtb
      - 1.69
      - 0.33
@@ -175,7 +173,7 @@ free-running ring alone gives -80.7 dBc/Hz at 1 MHz. The probe gives a tuning ga
      - 1.52
      - 0.27
    * - regulator
-     - 1.15
+     - 1.14
      - 0.15
    * - pump
      - 1.13
@@ -184,8 +182,8 @@ free-running ring alone gives -80.7 dBc/Hz at 1 MHz. The probe gives a tuning ga
      - 0.39
      - 0.02
    * - pump bend on the modulator
-     - 0.40
-     - 0.02
+     - 0.35
+     - 0.01
    * - oscillator loads and bench
      - 0.18
      - 0.00
@@ -200,11 +198,11 @@ The estimate misses the specification's 15 ps by about a factor of two. Before t
 filters the bandgap's output current reached the ring's tails through the band DAC and the tail
 mirror unfiltered, and the total was 85.96 ps, 79.87 ps of it from the bandgap (run of commit
 baf265c by ``make budget``). The RC filters between the band DAC's and the V-to-I's input
-diodes and their mirror gates bring the bandgap's term to 4.12 ps. What is left is the white
+diodes and their mirror gates bring the bandgap's term to 4.13 ps. What is left is the white
 noise of the band DAC's own mirrors and of the replica, and the ring's own white noise.
 Doubling the band DAC's legs, the tail diode and the V-to-I's return brought the total to
 24.30 ps but moved ``temp_hold`` at tt, and was taken out again
 (Design failures, Noise budget). The modulator's 4.97 ps matches the plan's 4.9 ps, and the
-white closed form gives the same 4.972 ps.
+white closed form gives 4.973 ps.
 
 .. image:: plots/phase_noise_tt.png

@@ -37,46 +37,48 @@ which holds but is judged with undrawn bias, drive and load blocks. The stretch 
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| fout_low | <= 2.0 GHz | 1.4305 | 1.1334 | 1.7174 | `bands` | schematic |
-| fout_high | >= 2.8 GHz | 4.2375 | 3.1897 | 5.2641 | `bands` | schematic |
-| band_overlap | >= 25 % | 64.80 | 50.49 | 72.40 | `bands` | schematic |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | 45.35 (samples 45.35 to 68.36) | | | `bands` | schematic |
-| temp_hold (project) | >= 0 % | 1.148 (2.320 at 1.20 V) | -0.015 | -0.009 (2.675 at 1.26 V) | `bands`, tables at -40 and 125 C, at tt and ff also at vdd12 1.14 V | schematic |
+| fout_low | <= 2.0 GHz | 1.4301 | 1.1331 | 1.7170 | `bands` | schematic, prescaler extracted |
+| fout_high | >= 2.8 GHz | 4.2373 | 3.1896 | 5.2639 | `bands` | schematic, prescaler extracted |
+| band_overlap | >= 25 % | 64.76 | 50.55 | 72.41 | `bands` | schematic, prescaler extracted |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | 45.34 (samples 45.34 to 68.45) | | | `bands` | schematic, prescaler extracted |
+| temp_hold (project) | >= 0 % | 1.141 (2.313 at 1.20 V) | -0.010 | -0.015 (2.670 at 1.26 V) | `bands`, tables at -40 and 125 C, at tt and ff also at vdd12 1.14 V | schematic, prescaler extracted |
 | static_phase_error | within +-200 ps | 9.246 | 15.918 | 11.211 | `pfdcp` | schematic |
 | static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | -41.45 to 60.64 | -44.69 to 80.17 | -21.02 to 48.51 | `pfdcp` | schematic |
 | pfd_reset (project) | >= 150 ps | 299.8 | 429.4 | 212.4 | `pfdcp` | schematic |
 | pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
-| ref_spur | <= -35 dBc | -85.93 | -89.07 | -87.33 | `spur` | schematic |
-| prescaler_pulse | >= 1 period | 1.852 | 1.871 | 1.784 | `prescaler` | schematic |
-| prescaler_pulse, `signoff/prescaler.toml` | >= 1 period | 1.728 | 1.786 | 1.586 | `prescaler` | extracted prescaler, other blocks schematic |
-| prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | schematic |
-| prescaler_vce (project) | <= 1.4 V | 1.099 | 1.121 | 1.103 | `prescaler` | schematic |
-| divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | schematic |
-| pump_model (project) | <= 10 % | 6.74 | 6.61 | 5.37 | `model`, charge trains | schematic and model |
-| phase_margin | >= 55 deg, worst word and pump code | 55.13 | 55.72 | 55.68 | `model` | model |
-| bandwidth | 1.35 to 1.65 MHz at tt | 1.501 | | | `model` | model |
+| ref_spur | <= -35 dBc | -85.93 | -89.09 | -87.33 | `spur` | schematic, prescaler extracted |
+| prescaler_pulse | >= 1 period | 1.730 | 1.778 | 1.588 | `prescaler` | prescaler extracted, other blocks schematic |
+| prescaler_pulse, `signoff/prescaler.toml` | >= 1 period | 1.730 | 1.778 | 1.588 | `prescaler` | prescaler extracted, other blocks schematic |
+| prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | prescaler extracted |
+| prescaler_vce (project) | <= 1.4 V | 1.129 | 1.135 | 1.087 | `prescaler` | prescaler extracted |
+| divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | prescaler extracted |
+| pump_model (project) | <= 10 % | 6.67 | 3.46 | 5.33 | `model`, charge trains | schematic and model |
+| phase_margin | >= 55 deg, worst word and pump code | 55.15 | 55.73 | 55.68 | `model` | model |
+| bandwidth | 1.35 to 1.65 MHz at tt | 1.502 | | | `model` | model |
 | lock_time | <= 30 us | 10.24 | 10.88 | 17.92 | `model` | model |
 | lor_flag | <= 16 periods | 7.4 | 6.6 | 7.6 | `model` | model |
-| lor_park_pulse | >= 150 ps | 205.0 | 202.7 | 181.2 | `model` | model |
-| frac_spur_stretch | <= -40 dBc at tt (stretch) | -29.75 | | | `fracspur` | model |
-| jitter | <= 15 ps at tt | 29.31 | | | `budget` | schematic, an estimate |
-| jitter_stretch | <= 10 ps at tt (stretch) | 29.31 | | | `budget` | schematic, an estimate |
-| loop_lock_typical, loop_lock | <= 1000 ps | 669.7 | 757.9 | 595.1 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
-| loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic |
-| loop_correction | >= 0 % | 48.9 | 30.4 | 61.7 | `loop`, ten cycles | schematic |
-| model_agreement | <= 20 % | 2.62 | 2.95 | 2.37 | `loop`, ten cycles against the model | schematic and model |
-| power | <= 120 mW at tt | 55.84 | | | `loop`, W = 28.0 | schematic, logic estimated |
+| lor_park_pulse | >= 150 ps | 204.9 | 202.6 | 181.2 | `model` | model |
+| frac_spur_stretch | <= -40 dBc at tt (stretch) | -29.74 | | | `fracspur` | model |
+| jitter | <= 15 ps at tt | 29.31 | | | `budget` | schematic, prescaler extracted, an estimate |
+| jitter_stretch | <= 10 ps at tt (stretch) | 29.31 | | | `budget` | schematic, prescaler extracted, an estimate |
+| loop_lock_typical, loop_lock | <= 1000 ps | 669.7 | 758.0 | 595.3 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic, prescaler extracted |
+| loop_correction | >= 0 % | 48.8 | 30.2 | 61.6 | `loop`, ten cycles | schematic, prescaler extracted |
+| model_agreement | <= 20 % | 2.36 | 2.94 | 2.10 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | 56.05 | | | `loop`, W = 28.0 | schematic, prescaler extracted, logic estimated |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
-| lor_flag_logic | <= 16 periods | 13.08 | | | `logic` | RTL |
+| lor_flag_logic | <= 16 periods | 12.69 | | | `logic` | RTL |
 | logic_setup | >= 0 ns, slow and fast Liberty | 0.1354 | | | `flow` | routed logic |
 | logic_hold | >= 0 ns, slow and fast Liberty | 0.0947 | | | `flow` | routed logic |
 | logic_route | 0 violations | 0 | | | `flow` | routed logic |
 
-The figures come from the clean-clone CI run of commit 0fc461e (SIGNOFF OPEN on both
+The figures come from the clean-clone CI run of commit 956fb22 (SIGNOFF OPEN on both
 configurations, the four planted faults caught), read from the table and values that `signoff`
 left in `build/signoff/ortus/spec/` and `build/signoff/prescaler/spec/` and from each run's log.
-In that run `signoff` gives the drawn prescaler an area of 2.492e5 um2 and 3,096 fF of
-extracted wiring capacitance.
+In that run `signoff` gives the drawn prescaler an area of 2.492e5 um2 and 3,133 fF of
+extracted wiring capacitance. The rows that the specification judges on the drawn prescaler
+(`fout_low`, `fout_high`, `band_overlap`, `band_overlap_mismatch` and `prescaler_pulse`) are
+simulated with its extracted netlist and the other blocks as schematics.
 
 Bench `bands` judges `temp_hold` band by band. For every word from 20.0 to 28.0 it takes the
 band that the search picks from the table at the middle of vc at one of -40 and 125 C, with one
@@ -131,10 +133,12 @@ draws 8.407 mW at typical Liberty with the clocks and activity of the estimate t
 row still adds (5.259 mW), so the power row reads about 3.1 mW low (`signoff sim` of bench
 `flow` on branch commit cdac6d7).
 
-The prescaler is drawn by script, passes the kit's DRC deck and netgen LVS in its own
-configuration, and its extracted netlist drives bench `prescaler` there (doc/layout.rst). It is
-not put back into the loop yet: extracted, it counts six stepped cycles wrong at ss, where its
-schematic counts none, so the loop's benches still simulate the schematic.
+The prescaler is drawn by script and passes the kit's DRC deck and netgen LVS in its own
+configuration (doc/layout.rst). Every bench of `signoff/ortus.toml` that holds the prescaler
+(`bands`, `prescaler`, `prescaler_count`, `model`, `loop`, `spur`, `fracspur` and `budget`)
+simulates its extracted netlist, with the other blocks as schematics. Drawn, it first counted six
+stepped cycles wrong at ss, each step a cycle late, so its step input took x4 buffers and a pair
+at twice the current into half the load (Design failures, Prescaler).
 
 `make datasheet` writes a datasheet (`doc/datasheet.rst`) from the last sign-off run. It has no
 pin or register table yet, and none is committed (`signoff/pending`).
@@ -196,13 +200,15 @@ routed flow gives one.
 
 ### Time
 
-The clean-clone CI run of commit 0fc461e was made on all eight cores of this machine with
+The clean-clone CI run of commit 956fb22 was made on all eight cores of this machine with
 nothing else running, and with HOME empty (`env -i`, keeping only PATH and the kit's and flow's
-variables). It took 28.3 minutes of wall time and 147.3 CPU minutes (144.9 user and 2.5
-system, `time bash .ci/run`). The `spec` check of `signoff/ortus.toml` took 1147 s and its
-three planted faults 247 s, and the `spec` check of `signoff/prescaler.toml` took 282 s. That
-is within the plan's 30 minutes on eight cores and its 200 CPU minutes, and within the
-project's aim of 150. No run on two cores was made this round. The last one, of commit
+variables). It took 34.3 minutes of wall time and 181.1 CPU minutes (178.3 user and 2.8
+system, `time bash .ci/run`). The `spec` check of `signoff/ortus.toml` took 1417 s and its
+three planted faults 305 s, and the `spec` check of `signoff/prescaler.toml` took 308 s. That is
+within the 70 minutes wanted on eight cores and the plan's 200 CPU minutes, but above the
+plan's aim of 30 minutes and the project's aim of 150 CPU minutes (`signoff/pending`). The run
+of commit 0fc461e, whose benches simulated the prescaler's schematic, took 28.3 minutes and
+147.3 CPU minutes the same way. No run on two cores was made this round. The last one, of commit
 5b79e69 before the flow, budget, spur and layout benches, took 112.2 minutes of wall time and
 215.5 CPU minutes on two cores (212.8 user and 2.8 system, `taskset -c 0,1`, so that `signoff`
 ran two jobs at a time), and the CPU seconds below are from that run. The 8-core run of commit
@@ -251,6 +257,21 @@ with `signoff`'s environment, old and new code side by side, branch cbands).
 Earlier rounds put KLU on the whole-loop, divider and zero-start `bands` decks, and started the
 detector and pump runs, the later loop decks and the `bands` points from operating points
 already found.
+
+## Prescaler layout
+
+The prescaler is drawn by `scripts/prescaler_layout.tcl` in Magic from the kit's npn13G2 cells,
+rsil, rppd and MIM devices and standard cells (doc/layout.rst, `doc/plots/prescaler_layout.png`).
+Its devices stand in five rows, each below a channel of metal3 tracks, in 457.6 x 544.4 um
+(0.249 mm2). The rows hold, from the bottom, the bias and the first divide by two, the second
+divide by two and the phase select, the select levels, the phase mux and the clock gate, the
+target code and the step input, and the CML to CMOS stage. Each latch is a mirrored group, with
+its loads at the outsides, its data and hold pairs next, and its clock pair and tail emitters in
+the middle. Followers and their pull-downs are mirrored pairs too. The two sides of a pair run
+on interleaved tracks, but their lengths are not matched, nor are those of the four phases to
+the mux (`signoff/pending`).
+
+![Prescaler layout](doc/plots/prescaler_layout.png)
 
 ## Use
 
