@@ -65,6 +65,8 @@ First review
      - The dividers count from 1.2 to 4.5 GHz, and the search divides with no phase steps.
      - ``prescaler_count`` (row ``divider_count``) counts at 1.2 and 4.5 GHz, and the divider
        bench at 700 and 1125 MHz of ``pout``: no error at tt, ss, ff and the four crossings.
+       With the drawn prescaler extracted, ``prescaler_count`` counts every cycle at tt, ss
+       and ff in the clean-clone CI run of commit 956fb22, where the crossings were not run.
        Met.
    * - R6
      - With the reference stopped, ``locked`` stayed high and the status could not be read.
