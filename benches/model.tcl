@@ -176,7 +176,7 @@ ikick xvco.xring.o1a 0 pulse(0 0.5m 0.1n 20p 20p 100p)
     set attempts [lmap fine $finer {list $fine {}}]
     for {set attempt 0} {$attempt < [llength $attempts]} {incr attempt} {
         lassign [lindex $attempts $attempt] fine solver
-        set text [expr {$solver eq "newton" ? [regsub -line {^(\.options .*) noopiter} $head {\1}] : $head}]
+        set text [expr {$solver eq "newton" ? [tloop::newton_deck $head] : $head}]
         foreach index $pending {
             lassign [lindex $ranges $index] slowest fastest
             set step [expr {1.0 / (50 * $fine * $fastest)}]

@@ -532,26 +532,25 @@ proc ::tloop::klu_deck {text} {
     return [join $lines \n]
 }
 
-# the deck with noopiter taken off its options line
-proc ::tloop::newton_deck {text} {
+# the deck with one word taken off its options line, or as it was without one
+proc ::tloop::without_option {text word} {
     set lines [split $text \n]
     set options [lsearch -regexp $lines {^\.options }]
     if {$options < 0} {
         return $text
     }
-    lset lines $options [regsub -all {\s+noopiter\M} [lindex $lines $options] {}]
+    lset lines $options [regsub -all "\\s+$word\\M" [lindex $lines $options] {}]
     return [join $lines \n]
+}
+
+# the deck with noopiter taken off its options line
+proc ::tloop::newton_deck {text} {
+    return [without_option $text noopiter]
 }
 
 # the deck with KLU taken off its options line
 proc ::tloop::sparse_deck {text} {
-    set lines [split $text \n]
-    set options [lsearch -regexp $lines {^\.options }]
-    if {$options < 0} {
-        return $text
-    }
-    lset lines $options [regsub -all {\s+klu\M} [lindex $lines $options] {}]
-    return [join $lines \n]
+    return [without_option $text klu]
 }
 
 proc ::tloop::label {value} {

@@ -263,7 +263,7 @@ already found.
 The prescaler is drawn by `scripts/prescaler_layout.tcl` in Magic from the kit's npn13G2 cells,
 rsil, rppd and MIM devices and standard cells (doc/layout.rst, `doc/plots/prescaler_layout.png`).
 Its devices stand in five rows, each below a channel of metal3 tracks, in 457.6 x 544.4 um
-(0.249 mm2). The rows hold, from the bottom, the bias and the first divide by two, the second
+(0.249 mm2, as drawn and checked in the clean-clone CI run of commit 956fb22). The rows hold, from the bottom, the bias and the first divide by two, the second
 divide by two and the phase select, the select levels, the phase mux and the clock gate, the
 target code and the step input, and the CML to CMOS stage. Each latch is a mirrored group, with
 its loads at the outsides, its data and hold pairs next, and its clock pair and tail emitters in
