@@ -76,7 +76,7 @@ logic-power-tools:
 
 # the logic through the stock OpenROAD flow into build/flow, timed at slow and fast Liberty
 flow: flow-tools
-	$(TCLSH) scripts/flow.tcl
+	$(TCLSH) scripts/flow.tcl -update
 
 flow-tools:
 	@$(INSTALL) flow

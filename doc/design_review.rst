@@ -164,10 +164,9 @@ Second review
      - Power measured at 24.37 leaves out the logic and the ring's extra current at 2.8 GHz.
      - medium
      - Measure power in a locked run at 28.0 and add the routed logic's power.
-     - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the logic's power,
-       estimated from its synthesised netlist (row ``power``). The routed logic of bench
-       ``flow`` draws 8.407 mW against that estimate's 5.259 mW, so the row reads about
-       3.1 mW low (``signoff/pending``). Met.
+     - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the routed logic's
+       8.407 mW, which ``make flow`` writes to ``rtl/routed_power.txt`` and bench ``flow``
+       checks against its own run (row ``power``). Met.
 
 Review of the first transistor loop
 -----------------------------------

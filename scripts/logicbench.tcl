@@ -92,6 +92,30 @@ proc logicbench::power_total_mw {report} {
     return [expr {$total * 1e3}]
 }
 
+# the routed logic's power that bench flow last wrote, in mW
+proc logicbench::read_routed_power {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^routed_power_mw\s*=\s*(\S+)$} $line -> value] || ![string is double -strict $value] || $value <= 0} {
+            error "$path: unparsed line '$line'"
+        }
+        lappend figures $value
+    }
+    if {[llength $figures] != 1} {
+        error "$path holds [llength $figures] routed_power_mw lines, not one"
+    }
+    return [lindex $figures 0]
+}
+
 # first crossing of a saved logic level upwards after a time, or {} if none
 proc logicbench::first_rise {table name after} {
     set times [waveform::column $table time]

@@ -34,6 +34,7 @@ namespace eval ::tloop {
 
 source [file join $::tloop::root scripts waveform.tcl]
 source [file join $::tloop::root scripts spicerun.tcl]
+source [file join $::tloop::root scripts logicbench.tcl]
 
 # cpu seconds of this process and of every child it has waited for
 proc ::tloop::cpu_seconds {} {
@@ -860,10 +861,11 @@ proc ::tloop::with_steps {count body} {
 }
 
 # power locked at 28.0 on transistors, three reference edges from a zero start averaged over the
-# second whole cycle, plus the logic's power estimate. Without the estimate no total is printed.
+# second whole cycle, plus the routed logic's power that bench flow checks
 proc ::tloop::power {corner} {
     variable root
     variable power_steps
+    set logic [logicbench::read_routed_power [file join $root rtl routed_power.txt]]
     set word 28.0
     with_steps $power_steps {
         set start [start $corner $word -check 0]
@@ -878,19 +880,8 @@ proc ::tloop::power {corner} {
     puts [format "power run took %.1f cpu minutes, %.1f of them in the start" \
         [expr {[dict get $start cpu_minutes] + [dict get $result cpu_minutes]}] [dict get $start cpu_minutes]]
 
-    set script [file join $root scripts logic_power.tcl]
-    if {![file exists $script]} {
-        puts "no power_mw: the logic's power estimate is not built, so only the transistors' share is printed"
-        return $result
-    }
-    set output [exec tclsh $script 2>@1]
-    set lines [regexp -all -inline -line {^logic_power_mw\s*=.*$} $output]
-    if {[llength $lines] != 1 || ![regexp {^logic_power_mw\s*=\s*(\S+)\s*$} [lindex $lines 0] -> logic]
-        || ![string is double -strict $logic] || $logic < 0} {
-        error "tloop: the logic's power estimate printed no single logic_power_mw:\n$output"
-    }
     puts [format "power_logic_mw = %.3f" $logic]
-    puts [format "power: %.2f mW from both supplies in the transistor run at %s and W = 28.0 (schematic), %.3f mW of logic estimated from its synthesised netlist" \
+    puts [format "power: %.2f mW from both supplies in the transistor run at %s and W = 28.0 (schematic, prescaler extracted), %.3f mW of routed logic at typical Liberty (bench flow)" \
         $analog [dict get $corner corner] $logic]
     puts [format "power_mw = %.2f" [expr {$analog + $logic}]]
     dict set result logic_mw $logic

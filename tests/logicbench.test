@@ -92,6 +92,22 @@ test power-parts {a total twice its parts fails} -body {
     logicbench::power_total_mw [case power_parts.log]
 } -returnCodes error -match glob -result {total 9.88e-03 W does not add up*}
 
+test routed-power {the routed power that bench flow wrote} -body {
+    logicbench::read_routed_power [file join $here cases routed_power.txt]
+} -result 8.407
+
+test routed-power-unit {a figure with its unit fails} -body {
+    logicbench::read_routed_power [file join $here cases routed_power_unit.txt]
+} -returnCodes error -match glob -result {*unparsed line 'routed_power_mw = 8.407 mW'}
+
+test routed-power-twice {two figures fail} -body {
+    logicbench::read_routed_power [file join $here cases routed_power_twice.txt]
+} -returnCodes error -match glob -result {*holds 2 routed_power_mw lines, not one}
+
+test routed-power-missing {no file fails} -body {
+    logicbench::read_routed_power [file join $here cases no_routed_power.txt]
+} -returnCodes error -match glob -result {cannot read *}
+
 test first-rise {the first rise after a time} -body {
     set table [logic_table {v(locked) {3e-9 1 5e-9 0 7e-9 1}}]
     lmap time [list [logicbench::first_rise $table v(locked) 0] [logicbench::first_rise $table v(locked) 4e-9] \

@@ -129,9 +129,9 @@ rate (`ref` 10 ns, `fdiv` 3.571 ns for 4.48 GHz over 16, `wclk` 1.786 ns, `reg_c
 crossing's data path is bounded by `set_max_delay` without a hold check. `logic_route` counts
 the detailed router's last pass and the markers of the kit's KLayout deck (main rules, without
 density) in the final GDS. The routed logic has 3,369 cells (720 flip-flops) in 68,479 um2 and
-draws 8.407 mW at typical Liberty with the clocks and activity of the estimate that the power
-row still adds (5.259 mW), so the power row reads about 3.1 mW low (`signoff sim` of bench
-`flow` on branch commit cdac6d7).
+draws 8.407 mW at typical Liberty with the clocks and activity that the power row uses
+(`make flow` on commit 80ff362, which gives the same figures as bench `flow` on branch commit
+cdac6d7).
 
 The prescaler is drawn by script and passes the kit's DRC deck and netgen LVS in its own
 configuration (doc/layout.rst). Every bench of `signoff/ortus.toml` that holds the prescaler
@@ -194,9 +194,11 @@ on band 1 in 8.96 us. The margin at the lowest pump code and W = 28.0 is part of
 
 The power row adds two parts. The transistor part is the mean power from both supplies,
 regulator loss included, over whole reference cycles of the locked run at W = 28.0. The logic's
-part is an estimate from its synthesised netlist at typical Liberty with the clocks at their
-rates (`make logic-power`, 2496 cells, 717 flip-flops, 53,617 um2), without wires, until the
-routed flow gives one.
+part is the routed logic's power at typical Liberty with its clocks at their rates, which
+`make flow` writes to `rtl/routed_power.txt`. Bench `loop` reads it from there, because a bench
+can't read another's results, and bench `flow` fails when its own run gives another figure.
+The synthesised netlist without wires (`make logic-power`, 2496 cells, 717 flip-flops,
+53,617 um2) gives 5.259 mW, which the row added before the flow was routed.
 
 ### Time
 
@@ -283,7 +285,7 @@ the mux (`signoff/pending`).
 | `make budget` | runs bench `budget` at tt, draws `doc/plots/phase_noise_tt.png` and prints the noise budget (`doc/noise.rst`); about 6 CPU minutes |
 | `make sweep-frac` | runs the long fractional spur sweep on the model at tt, 22 words over 2048 reference cycles, and writes its table to `build/fracspur/sweep.rst` (`doc/fracspur.rst`); about 25 CPU minutes |
 | `make logic` | runs the logic bench: the Icarus benches and the closed-loop cases on the model (`tclsh tb/logic.tcl edges` runs the Icarus benches alone) |
-| `make flow` | takes the logic through the kit's stock OpenROAD flow into `build/flow` and prints its slack, violations, cells, area and routed power (about 9 minutes on two cores; `NUM_CORES` limits the cores) |
+| `make flow` | takes the logic through the kit's stock OpenROAD flow into `build/flow` and prints its slack, violations, cells, area and routed power, which it writes to `rtl/routed_power.txt` for the power row (about 7 minutes on two cores; `NUM_CORES` limits the cores) |
 | `make logic-power` | estimates the logic's power from its synthesised netlist |
 | `make prescaler-layout` | draws the prescaler into `build/gds/prescaler.gds` by `scripts/prescaler_layout.tcl` in Magic, runs the kit's DRC deck, netgen LVS and the capacitance extraction of `signoff/prescaler.toml` on it, and prints its wiring capacitance (`doc/layout.rst`) |
 | `make prescaler-plot` | draws `doc/plots/prescaler_layout.png` from the built GDS |
