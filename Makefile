@@ -127,10 +127,12 @@ prescaler-plot: prescaler-layout-tools prescaler-gds
 	$(TCLSH) scripts/plot_layout.tcl build/gds/prescaler.gds doc/plots/prescaler_layout.png
 
 # the datasheet takes the figures of the last sign-off run in build/, and makes one where there
-# is none; RUN_COMMIT names the commit of that run in the datasheet
+# is none; DATASHEET_RUN names another run folder, and RUN_COMMIT the commit of the run
+DATASHEET_RUN = build/signoff
+
 datasheet: datasheet-tools
-	@[ -f build/signoff/ortus/spec/values.csv ] || $(MAKE) test
-	$(TCLSH) scripts/datasheet.tcl build/signoff doc/datasheet.rst $(RUN_COMMIT)
+	@[ -f $(DATASHEET_RUN)/ortus/spec/values.csv ] || [ "$(DATASHEET_RUN)" != build/signoff ] || $(MAKE) test
+	$(TCLSH) scripts/datasheet.tcl $(DATASHEET_RUN) doc/datasheet.rst $(RUN_COMMIT)
 
 datasheet-tools:
 	@$(INSTALL) datasheet

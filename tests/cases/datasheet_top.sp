@@ -1,0 +1,4 @@
+.subckt top vdd vss ref
++ en out
+xbuf vdd vss ref out buf
+.ends

@@ -140,8 +140,13 @@ simulates its extracted netlist, with the other blocks as schematics. Drawn, it 
 stepped cycles wrong at ss, each step a cycle late, so its step input took x4 buffers and a pair
 at twice the current into half the load (Design failures, Prescaler).
 
-`make datasheet` writes a datasheet (`doc/datasheet.rst`) from the last sign-off run. It has no
-pin or register table yet, and none is committed (`signoff/pending`).
+`make datasheet` writes a datasheet (`doc/datasheet.rst`) from the last sign-off run: every row
+with its min, typ and max over the corners and samples, its run and its source, the pins of the
+analog top and the logic, the register table, the tuning curves, the committed plots and the open
+items. The port lists are read from `analog/ortus.sp` and `rtl/ortus_logic.sv`, and every port
+must have its description in `doc/pins.csv`, and every description its port. The register table
+is taken from the register manual (Registers, Register table) and checked against the read port
+of `rtl/regs.sv`. None is committed yet (`signoff/pending`).
 
 ### Loop runs
 
@@ -289,7 +294,7 @@ the mux (`signoff/pending`).
 | `make logic-power` | estimates the logic's power from its synthesised netlist |
 | `make prescaler-layout` | draws the prescaler into `build/gds/prescaler.gds` by `scripts/prescaler_layout.tcl` in Magic, runs the kit's DRC deck, netgen LVS and the capacitance extraction of `signoff/prescaler.toml` on it, and prints its wiring capacitance (`doc/layout.rst`) |
 | `make prescaler-plot` | draws `doc/plots/prescaler_layout.png` from the built GDS |
-| `make datasheet` | writes `doc/datasheet.rst` and `doc/plots/tuning_curves.png` from the last sign-off run in `build/` (running `make test` first where there is none); `RUN_COMMIT` names the commit of that run |
+| `make datasheet` | writes `doc/datasheet.rst` and `doc/plots/tuning_curves.png` from the last sign-off run in `build/` (running `make test` first where there is none); `DATASHEET_RUN` names another run folder, and `RUN_COMMIT` the commit of the run |
 
 Every target needs `signoff`, the project's sign-off command, installed on the machine beside
 ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenSTA, OpenROAD with its stock flow under
