@@ -178,4 +178,6 @@ test solve-no-bracket {a target outside the bracket fails} -body {
     charge::solve square 0.1 1 4 1.01
 } -returnCodes error -match glob -result {*no solution*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -145,4 +145,6 @@ test no-fitted-folder {no build folder at all fails} -body {
     compare_sets::check $cases [file join [temporaryDirectory] no_such_folder]
 } -returnCodes error -match glob -result {*cannot read*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -169,4 +169,6 @@ test swing-empty {a window without samples fails} -body {
     drive::peak_to_peak {0 1 2} {0 1 2} 5 6
 } -returnCodes error -match glob -result {*no sample*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

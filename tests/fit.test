@@ -174,4 +174,6 @@ test step-delay-garbled {an edge that is no number fails} -body {
     fit::step_delay $edges 10e-9 56e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -55,4 +55,6 @@ test garbled-gain {a gain that is no number fails} -body {
     loopgain::margin $loop
 } -returnCodes error -match glob -result {*not a number*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

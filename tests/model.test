@@ -172,4 +172,6 @@ test read-servo-row-missing {a set without one row of the servo's tables fails} 
     model::read_parameters [makeFile $text model_servo_row.txt]
 } -returnCodes error -match glob -result {*has no cp_servo_v07_00*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -94,4 +94,6 @@ test shortest-half-stopped {an output that stops fails} -body {
     settling::shortest_half {0 1e-9 2e-9} {0 2.5 2.5} 0 2e-9 0.5 0.0
 } -returnCodes error -match glob -result {*stops*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -219,4 +219,6 @@ test sweep-empty {a log without a word fails} -body {
     spur::sweep_rows "spectrum of the output phase\n"
 } -returnCodes error -match glob -result {*no word*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
