@@ -23,16 +23,30 @@ set rows {
 }
 set supplies {vdd27 vdd12 vss}
 
+# pairs whose names do not end in _p and _n, and the four phases into the mux, which are drawn
+# to one length because a skew between them is a fractional spur
+set more_pairs {ip in cv_gp cv_gn}
+set phases {i_p qb_p i_n qb_n}
+
 # wiring: risers on metal2, tracks on metal3, spines on metal4
 set riser_width 0.2
 set track_width 0.3
-set supply_width 1.2
 set track_space 1.0
 set supply_space 0.4
 set spine_width 0.3
 set spine_pitch 0.8
 set spine_space 2.0
-set supply_spine_width 2.0
+set riser_weight 1.0
+
+# supplies for electromigration at 125 C
+# The kit's process specification (section 2.15) allows 2 mA/um on Metal2 to Metal5 and 0.4 mA
+# a via for 11 years at 105 C. Both are halved here for 125 C (Black's law with n = 2 and
+# Ea = 0.9 eV gives 0.5), so 1 mA/um and 0.2 mA a cut. vdd27 draws about 7 mA in all and at most
+# 2.3 mA in one row (the mux row), and vdd12 0.2 mA.
+set supply_widths {vdd27 3.0 vdd12 1.2 vss 3.0}
+set supply_spine_widths {vdd27 10.0 vdd12 2.0 vss 10.0}
+set supply_riser_width 0.5
+set supply_cuts 3
 set device_gap 1.2
 set mos_gap 2.5
 set npn_pitch 7.2
@@ -315,6 +329,31 @@ proc extblock_cell {width length} {
     return $name
 }
 
+# Substrate ring of an npn13G2. The kit's cell draws its p+ ring without contacts, so this cell
+# contacts the same ring and covers it with metal1, which the slot joins to its neighbours.
+proc write_npn_ring {path} {
+    set shapes {}
+    foreach {layer datatype half} {1 0 0.25 14 0 0.45 8 0 0.2} {
+        lappend shapes [list $layer $datatype -3.15 [expr {-2.88 - $half}] 3.15 [expr {-2.88 + $half}]]
+        lappend shapes [list $layer $datatype -3.15 [expr {3.33 - $half}] 3.15 [expr {3.33 + $half}]]
+        lappend shapes [list $layer $datatype [expr {-2.9 - $half}] -3.13 [expr {-2.9 + $half}] 3.58]
+        lappend shapes [list $layer $datatype [expr {2.9 - $half}] -3.13 [expr {2.9 + $half}] 3.58]
+    }
+    set points {}
+    for {set n 0} {$n <= 11} {incr n} {
+        set x [snap [expr {-2.9 + $n * 5.8 / 11}]]
+        lappend points $x -2.88 $x 3.33
+    }
+    for {set n 1} {$n < 12} {incr n} {
+        set y [snap [expr {-2.88 + $n * 6.21 / 12}]]
+        lappend points -2.9 $y 2.9 $y
+    }
+    foreach {x y} $points {
+        lappend shapes [list 6 0 [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]]
+    }
+    write_cells $path [dict create npn_ring $shapes]
+}
+
 proc npn_slots {device} {
     global npn_pitch
     lassign [dict get $device nodes] collector base emitter
@@ -325,11 +364,12 @@ proc npn_slots {device} {
             [list $base -1.45 -1.14 m1 -1.45] \
             [list $emitter 0 0 m2 0] \
             [list $collector 1.45 1.13 m1 1.45]]
-        set extra {
-            {metal1 -1.6 -1.26 -0.8 -1.02}
-            {metal1 0.8 1.01 1.6 1.25}
-        }
-        lappend slots [dict create name [dict get $device name] cell npn13G2 pins $pins extra $extra \
+        set extra [list \
+            {metal1 -1.6 -1.26 -0.8 -1.02} \
+            {metal1 0.8 1.01 1.6 1.25} \
+            [list metal1 [expr {-$npn_pitch / 2}] -3.08 -3.1 -2.68] \
+            [list metal1 3.1 -3.08 [expr {$npn_pitch / 2}] -2.68]]
+        lappend slots [dict create name [dict get $device name] cell npn13G2 ring npn_ring pins $pins extra $extra \
             bounds [list [expr {-$npn_pitch / 2}] -3.33 [expr {$npn_pitch / 2}] 3.78] gap 0]
     }
     return $slots
@@ -389,8 +429,8 @@ proc mos_slots {device} {
         lassign [label_place $cell B] ring_x ring_y
         set tap_y [expr {$ring_y - 0.75}]
         lappend extra [list metal1 [expr {$ring_x - 0.15}] [expr {$tap_y - 0.15}] [expr {$ring_x + 0.15}] $ring_y]
-        lappend pins [list $body $ring_x $tap_y m1 [expr {$left - 0.6}]]
-        set left [expr {$left - 0.6}]
+        lappend pins [list $body $ring_x $tap_y m1 [expr {$left - 1.0}]]
+        set left [expr {$left - 1.0}]
         set y1 [expr {min($y1, $tap_y - 0.2)}]
     }
     set slots {}
@@ -463,6 +503,17 @@ proc tie_slot {} {
     return [dict create name tie cell ptap1 pins {{vss 0.39 0.39 m1 0.39}} extra {} bounds {-0.3 -0.3 1.1 1.1} gap $device_gap]
 }
 
+proc n_side {net} {
+    global more_pairs
+    if {[dict exists $more_pairs $net]} {
+        return [dict get $more_pairs $net]
+    }
+    if {[string match *_p $net]} {
+        return [string range $net 0 end-2]_n
+    }
+    return {}
+}
+
 # placement order inside a group: p side, centre, n side mirrored, so that each pair and
 # its load sit symmetric about the tail
 proc ordered {devices} {
@@ -506,6 +557,7 @@ if {[catch {
     gds readonly true
     gds read $primitives
     write_vias [file join $build prescaler_vias.gds]
+    write_npn_ring [file join $build prescaler_npn_ring.gds]
     set standard_cells [lsort -unique [lmap device $devices {
         expr {[string match sg13g2_* [dict get $device model]] ? [dict get $device model] : [continue]}
     }]]
@@ -567,6 +619,17 @@ if {[catch {
                 lappend slots [standard_slot $group $cells $lef]
             }
         }
+
+        # the joined rings of each run of npn take vss at the run's first device
+        set previous {}
+        foreach index [lsearch -all -exact [lmap slot $slots {dict get $slot cell}] npn13G2] {
+            if {$previous eq {} || $index != $previous + 1} {
+                set slot [lindex $slots $index]
+                dict lappend slot pins {vss -2.9 3.33 m1 -2.9}
+                lset slots $index $slot
+            }
+            set previous $index
+        }
         lappend row_slots $slots
     }
 
@@ -604,8 +667,10 @@ if {[catch {
                     getcell $cell child 0 0 parent [um [expr {$origin_x + $offset}]] [um $origin_y]
                 }
             }
-            if {[dict exists $slot marker]} {
-                getcell [dict get $slot marker] child 0 0 parent [um $origin_x] [um $origin_y]
+            foreach key {marker ring} {
+                if {[dict exists $slot $key]} {
+                    getcell [dict get $slot $key] child 0 0 parent [um $origin_x] [um $origin_y]
+                }
             }
             foreach shape [dict get $slot extra] {
                 lassign $shape layer a b c d
@@ -623,6 +688,10 @@ if {[catch {
                 set px [snap [expr {$origin_x + $px}]]
                 set py [snap [expr {$origin_y + $py}]]
                 set rx [snap [expr {$origin_x + $rx}]]
+                if {$net in $supplies} {
+                    # a supply riser widens away from the device's own metal2
+                    set rx [snap [expr {$rx + ($supply_riser_width - $riser_width) / 2}]]
+                }
                 switch $layer {
                     m1 {
                         paint_box metal1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
@@ -639,7 +708,8 @@ if {[catch {
                     }
                 }
                 if {abs($rx - $px) > 0.001} {
-                    paint_box metal2 $px [expr {$py - $riser_width / 2}] $rx [expr {$py + $riser_width / 2}]
+                    set width [expr {$net in $supplies ? $supply_riser_width : $riser_width}]
+                    paint_box metal2 $px [expr {$py - $width / 2}] $rx [expr {$py + $width / 2}]
                 }
                 lappend pins [list $net $rx $py]
             }
@@ -650,34 +720,55 @@ if {[catch {
         # Pairs are interleaved two at a time (a_p b_p a_n b_n), so that no track lies beside
         # its own pair's other side, which would couple twice its capacitance into the swing,
         # and both sides of a pair sit at about the same height.
+        # The four phases take one block of their own in every channel, each between two vss
+        # shields, so that each sees the same neighbours and crossings.
         set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-        set pairs [lmap net $nets {expr {[string match *_p $net] && "[string range $net 0 end-2]_n" in $nets ? [string range $net 0 end-2] : [continue]}}]
-        set paired [concat [lmap pair $pairs {list ${pair}_p ${pair}_n}]]
-        set other [lmap net $nets {expr {$net in [concat {*}$paired] || $net in $supplies ? [continue] : $net}}]
+        set pairs [lmap net $nets {expr {[n_side $net] in $nets ? [list $net [n_side $net]] : [continue]}}]
         set order {}
+        if {[llength [lmap net $phases {expr {$net in $nets ? $net : [continue]}}]] == 4} {
+            set order [list shield0 i_p shield1 qb_p shield2 i_n shield3 qb_n shield4]
+            set pairs [lmap pair $pairs {expr {[lindex $pair 0] in $phases ? [continue] : $pair}}]
+        }
+        set other [lmap net $nets {expr {$net in [concat {*}$pairs] || $net in $order || $net in $supplies ? [continue] : $net}}]
         foreach {first second} $pairs {
             if {$second eq {}} {
-                lappend order ${first}_p {*}[lrange $other 0 0] ${first}_n
+                lappend order [lindex $first 0] {*}[lrange $other 0 0] [lindex $first 1]
                 set other [lrange $other 1 end]
             } else {
-                lappend order ${first}_p ${second}_p ${first}_n ${second}_n
+                lappend order [lindex $first 0] [lindex $second 0] [lindex $first 1] [lindex $second 1]
             }
         }
         set nets [concat $order $other [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}]]
         set y [expr {$top + 1.0}]
         set tracks [dict create]
         foreach net $nets {
-            set thickness [expr {$net in $supplies ? $supply_width : $track_width}]
+            set thickness [expr {$net in $supplies ? [dict get $supply_widths $net] : $track_width}]
             dict set tracks $net [list [expr {$y + $thickness / 2}] $thickness]
             set y [expr {$y + $thickness + ($net in $supplies ? $supply_space : $track_space)}]
         }
+
+        # supply risers carry their device's current, so they are wider and take several cuts
+        set risers [dict create]
         foreach pin $pins {
             lassign $pin net rx py
-            lassign [dict get $tracks $net] track_y
-            paint_box metal2 [expr {$rx - $riser_width / 2}] [expr {$py - 0.15}] [expr {$rx + $riser_width / 2}] [expr {$track_y + 0.15}]
-            cut via2 $rx $track_y
+            lassign [dict get $tracks $net] track_y thickness
+            if {![dict exists $risers $net]} {
+                dict set risers $net 0
+            }
+            dict set risers $net [expr {[dict get $risers $net] + $track_y - $py}]
+            if {$net in $supplies} {
+                set cuts [expr {min($supply_cuts, int(($thickness - 0.1) / 0.5))}]
+                set first [expr {$track_y - ($cuts - 1) * 0.25}]
+                paint_box metal2 [expr {$rx - $supply_riser_width / 2}] [expr {$py - $supply_riser_width / 2}] [expr {$rx + $supply_riser_width / 2}] [expr {$first + ($cuts - 1) * 0.5 + 0.15}]
+                for {set n 0} {$n < $cuts} {incr n} {
+                    cut via2 $rx [expr {$first + $n * 0.5}]
+                }
+            } else {
+                paint_box metal2 [expr {$rx - $riser_width / 2}] [expr {$py - 0.15}] [expr {$rx + $riser_width / 2}] [expr {$track_y + 0.15}]
+                cut via2 $rx $track_y
+            }
         }
-        lappend pins_in_row [list $pins $tracks]
+        lappend pins_in_row [list $pins $tracks $risers]
         lappend row_tops $top
         puts [format "prescaler layout: row %d (%s), devices %.1f to %.1f um, %d tracks to %.1f um, %.1f um wide" \
             [llength $row_tops] [lindex $rows [llength $row_tops]-1] $row_bottom $top [dict size $tracks] $y $x]
@@ -696,20 +787,46 @@ if {[catch {
         incr index
     }
 
+    # Matched nets: each pair, and the four phases. A group's tracks in a row run over the same
+    # span and its spines over the same rows and height, the shorter ones with dummy ends.
+    set groups [list $phases]
+    foreach net [lsort [dict keys $rows_of]] {
+        set other [n_side $net]
+        if {$other ne {} && [dict exists $rows_of $other] && $net ni $phases} {
+            lappend groups [list $net $other]
+        }
+    }
+    set group_of [dict create]
+    foreach group $groups {
+        foreach net $group {
+            dict set group_of $net $group
+        }
+    }
+    set used_rows [dict create]
+    dict for {net places} $rows_of {
+        dict set used_rows $net [lsort -unique -integer [lmap place $places {lindex $place 0}]]
+    }
+    proc group_rows {net} {
+        upvar used_rows used_rows group_of group_of
+        set members [expr {[dict exists $group_of $net] ? [dict get $group_of $net] : [list $net]}]
+        return [lsort -unique -integer [concat {*}[lmap member $members {dict get $used_rows $member}]]]
+    }
+
     set spines [dict create]
     set taken {}
-    set supply_x -3.0
+    set supply_edge -2.0
     foreach net [lsort [dict keys $rows_of]] {
         set places [dict get $rows_of $net]
-        set used_rows [lsort -unique -integer [lmap place $places {lindex $place 0}]]
-        if {[llength $used_rows] < 2 && $net ni $ports} {
+        if {[llength [dict get $used_rows $net]] < 2 && $net ni $ports} {
             continue
         }
-        set low [lindex $used_rows 0]
-        set high [lindex $used_rows end]
+        set low [lindex [group_rows $net] 0]
+        set high [lindex [group_rows $net] end]
         if {$net in $supplies} {
-            set supply_x [expr {$supply_x - $supply_spine_width - 1.0}]
-            dict set spines $net [list $supply_x $low $high $supply_spine_width]
+            set width [dict get $supply_spine_widths $net]
+            set supply_x [expr {$supply_edge - 1.0 - $width / 2}]
+            set supply_edge [expr {$supply_x - $width / 2}]
+            dict set spines $net [list $supply_x $low $high $width]
             continue
         }
         set mean [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 1}]] / [llength $places]}]
@@ -736,20 +853,64 @@ if {[catch {
     }
 
     # tracks, run out to their spines
+    set spans [dict create]
+    set index 0
     foreach entry $pins_in_row {
         lassign $entry pins tracks
-        dict for {net track} $tracks {
-            lassign $track track_y thickness
+        foreach net [dict keys $tracks] {
+            if {[string match shield* $net]} {
+                continue
+            }
             set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
             if {[dict exists $spines $net]} {
                 lappend xs [lindex [dict get $spines $net] 0]
             }
             set left [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 1.0)}]
             set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-            paint_box metal3 $left [expr {$track_y - $thickness / 2}] $right [expr {$track_y + $thickness / 2}]
+            dict set spans $index $net [list $left $right]
+        }
+        incr index
+    }
+    # A track higher in the channel has longer risers, so each track of a group runs on past
+    # the group's span by the riser length that it lacks against the group's longest.
+    dict for {index row_spans} $spans {
+        set risers [lindex $pins_in_row $index 2]
+        foreach group $groups {
+            set members [lmap net $group {expr {[dict exists $row_spans $net] ? $net : [continue]}}]
+            if {[llength $members] < 2} {
+                continue
+            }
+            set left [tcl::mathfunc::min {*}[lmap net $members {lindex [dict get $row_spans $net] 0}]]
+            set right [tcl::mathfunc::max {*}[lmap net $members {lindex [dict get $row_spans $net] 1}]]
+            set longest [tcl::mathfunc::max {*}[lmap net $members {dict get $risers $net}]]
+            foreach net $members {
+                dict set spans $index $net [list $left [expr {$right + $riser_weight * ($longest - [dict get $risers $net])}]]
+            }
         }
     }
+    set index 0
+    foreach entry $pins_in_row {
+        lassign $entry pins tracks
+        dict for {net track} $tracks {
+            lassign $track track_y thickness
+            if {[string match shield* $net]} {
+                # a shield runs from the vss spine to the phases' far end
+                lassign [dict get $spines vss] vss_x low high vss_width
+                set right [tcl::mathfunc::max {*}[lmap phase $phases {lindex [dict get $spans $index $phase] 1}]]
+                paint_box metal3 [expr {$vss_x - $vss_width / 2}] [expr {$track_y - $thickness / 2}] $right [expr {$track_y + $thickness / 2}]
+                for {set offset [expr {-$vss_width / 2 + 0.3}]} {$offset < $vss_width / 2 - 0.25} {set offset [expr {$offset + 0.5}]} {
+                    cut via3 [expr {$vss_x + $offset}] $track_y
+                }
+                continue
+            }
+            lassign [dict get $spans $index $net] left right
+            paint_box metal3 $left [expr {$track_y - $thickness / 2}] $right [expr {$track_y + $thickness / 2}]
+        }
+        incr index
+    }
 
+    # spines, with an array of cuts onto each supply track
+    set heights [dict create]
     dict for {net spine} $spines {
         lassign $spine spine_x low high thickness
         set bottom {}
@@ -761,7 +922,9 @@ if {[catch {
                 if {$thickness > 1} {
                     paint_box metal3 [expr {$spine_x - $thickness / 2}] [expr {$track_y - $track_thickness / 2}] [expr {$spine_x + $thickness / 2}] [expr {$track_y + $track_thickness / 2}]
                     for {set offset [expr {-$thickness / 2 + 0.3}]} {$offset < $thickness / 2 - 0.25} {set offset [expr {$offset + 0.5}]} {
-                        cut via3 [expr {$spine_x + $offset}] $track_y
+                        for {set rise [expr {-$track_thickness / 2 + 0.3}]} {$rise < $track_thickness / 2 - 0.25} {set rise [expr {$rise + 0.5}]} {
+                            cut via3 [expr {$spine_x + $offset}] [expr {$track_y + $rise}]
+                        }
                     }
                 } else {
                     cut via3 $spine_x $track_y
@@ -772,6 +935,22 @@ if {[catch {
                 set top [expr {$track_y + $track_thickness / 2}]
             }
         }
+        dict set heights $net [list $bottom $top]
+    }
+    foreach group $groups {
+        set members [lmap net $group {expr {[dict exists $heights $net] ? $net : [continue]}}]
+        if {[llength $members] < 2} {
+            continue
+        }
+        set bottom [tcl::mathfunc::min {*}[lmap net $members {lindex [dict get $heights $net] 0}]]
+        set top [tcl::mathfunc::max {*}[lmap net $members {lindex [dict get $heights $net] 1}]]
+        foreach net $members {
+            dict set heights $net [list $bottom $top]
+        }
+    }
+    dict for {net spine} $spines {
+        lassign $spine spine_x low high thickness
+        lassign [dict get $heights $net] bottom top
         paint_box metal4 [expr {$spine_x - $thickness / 2}] [expr {$bottom - 0.1}] [expr {$spine_x + $thickness / 2}] [expr {$top + 0.1}]
         dict set spines $net [list $spine_x $bottom $top $thickness]
     }
