@@ -724,6 +724,14 @@ if {[catch {
         # shields, so that each sees the same neighbours and crossings.
         set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
         set pairs [lmap net $nets {expr {[n_side $net] in $nets ? [list $net [n_side $net]] : [continue]}}]
+        # pairs of like span share a block, so that both sides of a pair have neighbours of
+        # about the same length
+        set keyed {}
+        foreach pair $pairs {
+            set xs [lmap pin $pins {expr {[lindex $pin 0] in $pair ? [lindex $pin 1] : [continue]}}]
+            lappend keyed [list [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}] $pair]
+        }
+        set pairs [lmap item [lsort -real -index 0 $keyed] {lindex $item 1}]
         set order {}
         if {[llength [lmap net $phases {expr {$net in $nets ? $net : [continue]}}]] == 4} {
             set order [list shield0 i_p shield1 qb_p shield2 i_n shield3 qb_n shield4]
