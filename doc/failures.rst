@@ -274,6 +274,25 @@ Prescaler
      - Not found. The first divide by two starts late at ss, 125 C and 9.2 uA of bias; its nets
        carry 10 to 25 fF of wiring against 1 to 3 fF estimated.
      - Not fixed (signoff/pending).
+   * - Layout: the quadrature phases reached the mux with 34.0 to 42.4 fF of wiring, and
+       the two sides of most pairs differed by 5 to 47 % (commit 80ff362).
+     - Each track ran only between its own pins, so the two sides of a pair, and the four
+       phases, ran over different spans, and the n side's risers were two tracks longer.
+     - Each pair's tracks and spines run over one span and height, with the riser shortfall
+       added as a dummy track end, and the phases have a shielded block in each channel: 51.6
+       to 52.6 fF (commit e6d0b6a).
+   * - Layout: with the spans matched, ``pend_a`` still read 11.6 % apart and five other pairs
+       over 5 %.
+     - Pairs were set two to a block in alphabetical order, so the outer track of a block lay
+       beside a neighbour much longer or shorter than the inner one's.
+     - Pairs of like span share a block (commit 7402acd). Four pairs and ``cv_gp`` and
+       ``cv_gn`` remain over 5 %, the worst 10.1 % (signoff/pending).
+   * - Layout: DRC found 11 metal2 spaces under 0.21 um once the supply risers were 0.5 um wide,
+       then 97 metal2 widths under 0.2 um and 14 spaces.
+     - A wide riser centred on its old place met a MOS source column and a pmos drain riser
+       0.6 um away, and the narrow via pad left a sliver below the wide jog.
+     - A supply riser widens away from its device and starts a half width below its pin, and the
+       pmos body riser stands 1.0 um outside the drain riser.
 
 Divider
 -------

@@ -269,14 +269,16 @@ already found.
 
 The prescaler is drawn by `scripts/prescaler_layout.tcl` in Magic from the kit's npn13G2 cells,
 rsil, rppd and MIM devices and standard cells (doc/layout.rst, `doc/plots/prescaler_layout.png`).
-Its devices stand in five rows, each below a channel of metal3 tracks, in 457.6 x 544.4 um
-(0.249 mm2, as drawn and checked in the clean-clone CI run of commit 956fb22). The rows hold, from the bottom, the bias and the first divide by two, the second
-divide by two and the phase select, the select levels, the phase mux and the clock gate, the
-target code and the step input, and the CML to CMOS stage. Each latch is a mirrored group, with
-its loads at the outsides, its data and hold pairs next, and its clock pair and tail emitters in
-the middle. Followers and their pull-downs are mirrored pairs too. The two sides of a pair run
-on interleaved tracks, but their lengths are not matched, nor are those of the four phases to
-the mux (`signoff/pending`).
+Its devices stand in five rows, each below a channel of metal3 tracks, in 484.0 x 573.8 um
+(0.278 mm2, as drawn and extracted on commit 7402acd). The rows hold, from the bottom, the
+bias and the first divide by two, the second divide by two and the phase select, the select
+levels, the phase mux and the clock gate, the target code and the step input, and the CML to
+CMOS stage. Each latch is a mirrored group, with its loads at the outsides, its data and hold
+pairs next, and its clock pair and tail emitters in the middle. Followers and their pull-downs
+are mirrored pairs too. The two sides of each pair run over tracks of one span, and the four
+phases reach the mux at one length between vss shields (51.6 to 52.6 fF). The supplies are
+sized for their current at 125 C, and every HBT's substrate ring is tied to vss. Four pairs
+and the lv pair's gates are still more than 5 % apart (`signoff/pending`).
 
 ![Prescaler layout](doc/plots/prescaler_layout.png)
 
