@@ -275,3 +275,71 @@ The ring gives 103 to 196 mV at ``ip`` here, against about 300 mV from the earli
 At 4.5 GHz the count is driven by the sine, which the ring can't reach at ss. The CPU times are
 user times on a machine shared with other runs.
 
+
+Drawn prescaler
+---------------
+
+Bench ``prescaler`` was run again at the four crossings on the drawn prescaler of commit
+7402acd, through ``signoff sim benches/crossings.toml prescaler --corner NAME --samples 0``.
+The configuration includes ``signoff/ortus.toml``, whose prescaler cell has its layout, so each
+run simulates the netlist extracted from that commit's layout, with the ring's own drive and the
+resized step input. The ring, the bandgap and the divider are their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - ss cold
+     - ff hot, low supply
+     - ss_bcs
+     - ff_wcs
+   * - shortest pout pulse (periods)
+     - 1.908
+     - 1.727
+     - 1.839
+     - 1.674
+   * - count errors with phase steps
+     - 0
+     - 0
+     - 0
+     - 0
+   * - largest npn13G2 Vce in DC (V)
+     - 1.100
+     - 1.137
+     - 1.119
+     - 1.158
+   * - largest vdd27 current (mA)
+     - 5.768
+     - 8.264
+     - 7.630
+     - 6.851
+   * - largest vdd12 current (mA)
+     - 0.173
+     - 0.194
+     - 0.172
+     - 0.183
+   * - smallest bias (uA)
+     - 9.562
+     - 11.171
+     - 11.599
+     - 9.357
+   * - CPU time (min)
+     - 4.7
+     - 3.7
+     - 3.8
+     - 4.0
+
+Every crossing meets ``prescaler_pulse``, ``prescaler_step_count`` and ``prescaler_vce``. At
+ff_wcs the ring ran at 1.9928 GHz (band 5) and 3.0849 GHz (band 12), with 151.5 and 190.0 mV
+at ``ip``, and the shortest pulses were 1.784 and 1.674 periods. ff hot at low supply draws the
+most from vdd27, 8.264 mA at 125 C, which the supplies' sizing takes (doc/layout.rst, Wiring).
+
+Bench ``prescaler_count`` was run the same way on the same commit. It counted every cycle at
+ff hot, ss_bcs and ff_wcs at 1.2 and 4.5 GHz (0 errors, 2.0 to 2.6 CPU minutes each). At ss
+cold the 1.2 GHz run (ring at 1.1940 GHz, 105.7 mV at ``ip``) counted 10 cycles with no error,
+but at 4.5 GHz, driven by a sine of 191.7 mV at ``ip`` because the ring reaches only 3.29 GHz
+there, pout gave no cycle at all, so the bench stopped with no figure. The layout of commit
+80ff362, before the wiring was matched, gave the same (no cycle, 192.4 mV at ``ip``), while the
+schematic counted this run without error (commit 379740e, above). The miss is recorded in
+doc/failures.rst and signoff/pending.

@@ -293,6 +293,12 @@ Prescaler
        0.6 um away, and the narrow via pad left a sliver below the wide jog.
      - A supply riser widens away from its device and starts a half width below its pin, and the
        pmos body riser stands 1.0 um outside the drain riser.
+   * - Extracted, commits 80ff362 and 7402acd, at the ss cold crossing: the 4.5 GHz count,
+       driven by a sine of 192 mV at ``ip``, gave no pout cycle, so ``prescaler_count`` stopped
+       with no figure. The 1.2 GHz count and every other crossing counted without error.
+     - Not found. The schematic counted the same run, so the drawn wiring is the suspect, most
+       likely on the first divide by two at -40 C with wcs passives.
+     - Not fixed (signoff/pending).
 
 Divider
 -------

@@ -108,8 +108,9 @@ The supplies are sized for electromigration at 125 C. The kit's process specific
 2.15) allows 2 mA/um on Metal2 to Metal5 and 0.4 mA a via for 11 years at 105 C. It gives no
 figure for 125 C, so both are halved here (Black's law with a current exponent of 2 and 0.9 eV
 gives a factor of 0.5), which leaves 1 mA/um and 0.2 mA a cut. The currents are from bench
-``prescaler`` (largest of the rest states and the stepping runs) and, for one row, from the tail
-and follower currents of the schematic.
+``prescaler`` (largest of the rest states and the stepping runs, at the sign-off corners and
+the crossings of doc/crossings.rst) and, for one row, from the share of the tail and follower
+currents of the schematic that the row holds.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +122,8 @@ and follower currents of the schematic.
      - Spine (metal4)
      - Cuts, track to spine
    * - ``vdd27``
-     - 7.44 mA at ff (-40 C), 7.22 mA at tt, 6.40 mA at ss (125 C), and about 2.5 mA in
-       row 3 alone
+     - 8.26 mA at the ff hot crossing (125 C, 1.14 V), 7.44 mA at ff, 7.22 mA at tt and
+       6.40 mA at ss, and about 2.7 mA in row 3 alone
      - 3.0 um
      - 10 um
      - 95 via3

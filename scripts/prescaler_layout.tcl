@@ -41,8 +41,8 @@ set riser_weight 1.0
 # supplies for electromigration at 125 C
 # The kit's process specification (section 2.15) allows 2 mA/um on Metal2 to Metal5 and 0.4 mA
 # a via for 11 years at 105 C. Both are halved here for 125 C (Black's law with n = 2 and
-# Ea = 0.9 eV gives 0.5), so 1 mA/um and 0.2 mA a cut. vdd27 draws at most 7.4 mA in all (bench
-# prescaler at ff) and about 2.5 mA in the mux row alone, and vdd12 0.23 mA.
+# Ea = 0.9 eV gives 0.5), so 1 mA/um and 0.2 mA a cut. vdd27 draws at most 8.3 mA in all (bench
+# prescaler, ff at 125 C and 1.14 V) and about 2.7 mA in the mux row alone, and vdd12 0.23 mA.
 set supply_widths {vdd27 3.0 vdd12 1.2 vss 3.0}
 set supply_spine_widths {vdd27 10.0 vdd12 2.0 vss 10.0}
 set supply_riser_width 0.5
