@@ -23,6 +23,8 @@ set swing_floor 0.06
 set gain_floor 2.0
 set pulse_limit 3.4e9
 set reference 100e6
+# one count of the band search, which counts 8 W fdiv edges in 8 N_s reference periods
+set count_step [expr {$reference / 8}]
 set words {20.0 24.37 28.0}
 set word_low 20.0
 set word_high 28.0
@@ -852,10 +854,10 @@ proc mid_table {temperature {suffix {}}} {
 
 # bands that the search can pick at a temperature
 proc reached_bands {temperature {suffix {}}} {
-    global word_low word_high reference
+    global word_low word_high reference count_step
     set mid [mid_table $temperature $suffix]
     if {[catch {bands::picked $mid [expr {$word_low * $reference}] [expr {$word_high * $reference}] \
-            [expr {$reference / 4}]} reach]} {
+            $count_step} reach]} {
         error "middle$suffix at $temperature C: $reach"
     }
     return [dict keys $reach]
@@ -1059,7 +1061,7 @@ if {$sweep} {
                 lo [side_table lo$suffix $other] hi [side_table hi$suffix $other]]
         }
         set found [bands::temp_hold $tables [expr {$word_low * $reference}] [expr {$word_high * $reference}] \
-            [expr {$reference / 4}]]
+            $count_step]
         set supply [dict get $supply_of mid$suffix]
         foreach case $found {
             lassign $case search run room room_band room_side

@@ -165,7 +165,7 @@ Second review
      - medium
      - Measure power in a locked run at 28.0 and add the routed logic's power.
      - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the routed logic's
-       8.407 mW, which ``make flow`` writes to ``rtl/routed_power.txt`` and bench ``flow``
+       power, which ``make flow`` writes to ``rtl/routed_power.txt`` and bench ``flow``
        checks against its own run (row ``power``). Met.
 
 Review of the first transistor loop

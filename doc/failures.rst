@@ -164,6 +164,17 @@ Oscillator
        at the other. A picked band without its edges fails the bench. ff then reads -0.034 %
        (band 7 going down, searched at -40 C and run at 125 C at 1.14 V), a real miss (bench
        ``bands``, schematic, commit 492014c).
+   * - With the prescaler extracted, ``temp_hold`` still read -0.010 % at ss (band 8 going up,
+       searched at -40 C and run at 125 C) and -0.015 % at ff with vdd12 at 1.14 V (band 7
+       going down, searched cold and run hot) in the clean-clone CI run of commit 956fb22.
+     - The search counted 4 W fdiv edges in 4 N_s reference periods, so one count was 25 MHz of
+       output. A word up to 25 MHz past the midpoint between two bands could take the further
+       band, and that band's edge at the far temperature then lay short of the word.
+     - The search window is 8 N_s reference periods and one count 12.5 MHz. With that slack
+       the bench reads 0.586 % at ss and 0.439 % at ff at 1.14 V (``signoff sim`` of bench
+       ``bands`` at ss and ff with the bench's count alone changed, on commit 480831c). The
+       search takes up to 5.6 us longer, and ``lock_time`` at ff reads 21.76 against 17.92 us
+       (bench ``model`` at ff, model). The 1 % of room wanted at every corner is not reached.
 
 Prescaler
 ---------
@@ -754,6 +765,15 @@ Logic
        the layers again, and the extra rules ran for 18 minutes beside them on one core.
      - The flow script runs the main rules in one process (2.6 minutes). The extra rules,
        which the kit keeps apart as untested, were run once outside CI and found nothing.
+   * - With the search's count at 12.5 MHz, the logic bench's fast case at 20.0 took band 1
+       where the check expected band 0.
+     - Bands 0 and 1 lie 59.8 and 61.3 MHz from the word at the middle hold level, 1.5 MHz
+       apart, far inside one count, so the pick rests on where the window's edges fall. The
+       check asked for the nearest band exactly, which no count can promise, and had passed on
+       the 25 MHz count by where its edges fell.
+     - The check accepts a band no more than one count (12.5 MHz) further from the word than
+       the nearest, which is the slack that bench ``bands`` gives the search, and prints both
+       distances.
 
 Noise budget
 ------------

@@ -174,7 +174,7 @@ as 1 is cleared). Bits not listed read as 0.
      - 9:0
      - 0
      - RO
-     - fdiv edges counted in the last search window of 4 N_s reference periods.
+     - fdiv edges counted in the last search window of 8 N_s reference periods.
    * - 7
      - none
      -
@@ -250,7 +250,7 @@ Calibration failure
 ``cal_fail`` is raised in two cases. In the first, the search ends on band 0 with the output too
 fast, or on band 15 with the output too slow, with vc held at the middle. That band is counted
 again with vc held at its end of the range, and ``cal_fail`` is raised if the count still misses
-4 W by more than one count (the window's edge quantisation). In the second, vc sits at a rail
+8 W by more than one count (the window's edge quantisation). In the second, vc sits at a rail
 after the loop has closed. vc is not measured. A loop held at a rail keeps slipping cycles, so
 lock comes and goes. The logic counts windows of 64 reference periods and raises ``cal_fail``
 after 16 windows without lock, unless the loop had stayed locked for 64 windows in a row in

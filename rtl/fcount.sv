@@ -34,15 +34,15 @@ module fcount
 
   logic [1:0] phase;
   logic [2:0] step;
-  logic [6:0] timer;
-  logic [6:0] window;
+  logic [7:0] timer;
+  logic [7:0] window;
   logic [CountBits-1:0] count, window_start, measured;
   logic [CountBits-1:0] low_count, high_count;
   logic [3:0] result;
   logic [ScaledBits-1:0] target, scaled, low_scaled, high_scaled;
   logic at_or_below;
   logic [3:0] kept;
-  logic [6:0] settle_periods;
+  logic [7:0] settle_periods;
 
   gray_sample sample (
     .clk(ref_clk),
@@ -51,11 +51,13 @@ module fcount
     .count(count)
   );
 
-  // 4 N_s periods with N_s = 16 + 4 floor((W - 16) / 4) from the integer part
-  assign window = {1'b1, word[23:22], 4'b0000};
+  // 8 N_s periods with N_s = 16 + 4 floor((W - 16) / 4) from the integer part. A count is
+  // 12.5 MHz of output, because a 25 MHz count left the band picked at -40 C short of its
+  // own edge at 125 C at ss.
+  assign window = {1'b1, word[23:22], 5'b00000};
 
-  // 4 W against the count, both in units of 2^-20
-  assign target = ScaledBits'({word, 2'b00});
+  // 8 W against the count, both in units of 2^-20
+  assign target = ScaledBits'({word, 3'b000});
   assign measured = count - window_start;
   assign scaled = ScaledBits'(measured) << 20;
   assign at_or_below = scaled <= target;
@@ -67,7 +69,7 @@ module fcount
 
   // vc needs a microsecond after a change of hold, a band far less
   assign settle_periods = (step == StepEnd || long_settle && step == 3'd3)
-                          ? 7'(HoldSettle) : 7'(BandSettle);
+                          ? 8'(HoldSettle) : 8'(BandSettle);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

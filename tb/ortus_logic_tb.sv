@@ -473,22 +473,27 @@ module ortus_logic_tb;
     check(ok, "reset mid-run: locked again at 24.0");
   endtask
 
-  // the band whose frequency at the middle hold level is nearest the word, as the search picks it
+  // distance in MHz from the word to a band's frequency at the middle hold level
+  function automatic real band_distance(input logic [3:0] b);
+    real error;
+    error = env.frequency(b, env.hold_level(HoldMiddle)) - env.word / 10.0;
+    return 1.0e3 * (error < 0.0 ? -error : error);
+  endfunction
+
+  // the band whose frequency at the middle hold level is nearest the word
   function automatic logic [3:0] nearest_band();
     logic [3:0] best;
-    real error, best_error;
     best = 4'd0;
-    best_error = 1.0e9;
-    for (int b = 0; b < 16; b++) begin
-      error = env.frequency(b[3:0], env.hold_level(HoldMiddle)) - env.word / 10.0;
-      if (error < 0.0)
-        error = -error;
-      if (error < best_error) begin
-        best_error = error;
+    for (int b = 1; b < 16; b++)
+      if (band_distance(b[3:0]) < band_distance(best))
         best = b[3:0];
-      end
-    end
     return best;
+  endfunction
+
+  // The search counts 8 W against one count of 12.5 MHz, so a band no more than one count
+  // further from the word than the nearest is as good a pick.
+  function automatic bit near_enough(input logic [3:0] b);
+    return band_distance(b) <= band_distance(nearest_band()) + 12.5;
   endfunction
 
   // a band next to the searched one that still reaches the word 50 mV inside the control range
@@ -556,9 +561,11 @@ module ortus_logic_tb;
     reg_period = 21.37;
 
     start_up("fast", 20.0, "fast bands, 20.0");
-    check(band == nearest_band(), $sformatf("fast bands, 20.0: band %0d, %0d expected", band, nearest_band()));
+    check(near_enough(band), $sformatf("fast bands, 20.0: band %0d at %.1f MHz from the word, band %0d nearest at %.1f MHz",
+                               band, band_distance(band), nearest_band(), band_distance(nearest_band())));
     start_up("slow", 28.0, "slow bands, 28.0");
-    check(band == nearest_band(), $sformatf("slow bands, 28.0: band %0d, %0d expected", band, nearest_band()));
+    check(near_enough(band), $sformatf("slow bands, 28.0: band %0d at %.1f MHz from the word, band %0d nearest at %.1f MHz",
+                               band, band_distance(band), nearest_band(), band_distance(nearest_band())));
 
     // R3: an end band more than a count off the word at mid vc, which reaches it at its end
     low_recounts = 0;
