@@ -166,7 +166,8 @@ Second review
      - Measure power in a locked run at 28.0 and add the routed logic's power.
      - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the routed logic's
        power, which ``make flow`` writes to ``rtl/routed_power.txt`` and bench ``flow``
-       checks against its own run (row ``power``). Met.
+       checks against its own run (row ``power``, 59.82 mW with 9.028 mW of logic in the
+       clean-clone CI run of commit 6aedf4a). Met.
 
 Review of the first transistor loop
 -----------------------------------
@@ -283,7 +284,9 @@ Review of the model and corners
        attempts on the bias at ss and five bench runs at tt for the low supply. The attempt that holds ss breaks ff, so the drift must come to
        depend on process, or the window at the low end of vc must grow when hot. At tt a
        search hold level half a tap above the middle with a count twice as fine gives
-       +0.070 % in the bench alone. Open.
+       +0.070 % in the bench alone. With the search's count at 12.5 MHz the clean-clone CI
+       run of commit 6aedf4a reads 1.580 % at tt at 1.14 V, 0.610 % at ss and 0.420 % at ff
+       at 1.14 V. Met, with less than the 1 % of room wanted (``signoff/pending``).
    * - U3
      - The logic bench's parameter sets were written by hand for an oscillator and filter that
        had since changed.
@@ -314,8 +317,8 @@ the layout's extracted runs, the flow, the budget and the spurs. The clean-clone
 5b79e69 on two cores of this machine took 112.2 minutes of wall time and 215.5 CPU minutes.
 The clean-clone run of commit 0fc461e, with the flow, budget, spur and layout benches added,
 took 28.3 minutes of wall time and 147.3 CPU minutes on eight cores, and that of commit
-956fb22, whose benches simulate the extracted prescaler, 34.3 minutes and 181.1 CPU minutes
-(README, Time). A two-core run was not repeated. ``cost`` stands in ``signoff/pending``. Open.
+956fb22, whose benches simulate the extracted prescaler, 34.3 minutes and 181.1 CPU minutes,
+and that of commit 6aedf4a 33.2 minutes and 169.0 CPU minutes (README, Time). A two-core run was not repeated. ``cost`` stands in ``signoff/pending``. Open.
 
 Review of the repairs
 ---------------------
@@ -365,8 +368,9 @@ Review of the repairs
        4.769 % at tt (searched cold first), -0.015 and 1.033 % at ss, and 2.673 and 6.218 %
        at ff, the tt and ss figures equal to the review's. The clean-clone CI run of commit
        0fc461e, with the bias filters added since, gives 2.320 and 4.773, -0.015 and 1.025,
-       and 2.675 and 6.216 %. Rule mended. The row misses at ss and stays in
-       ``signoff/pending``. Open.
+       and 2.675 and 6.216 %. Rule mended. The row missed at ss (-0.010 % in the run of
+       commit 956fb22) until the band search's count was made twice as fine. The clean-clone
+       CI run of commit 6aedf4a reads 0.610 and 1.663 % at ss. Met.
    * - V3
      - Low-supply tables were run only where the process was tt, and at 0.95 of the corner's
        supply, which is 1.197 V at ff. At ff and 1.14 V the band that W = 28.0 picks cold had
@@ -379,8 +383,9 @@ Review of the repairs
      - ``temp_hold`` at tt and ff at 1.14 V, from the same runs: 1.147 and 3.556 % at tt, and
        -0.034 and 2.680 % at ff (band 7 going down, searched cold and run hot), and 1.148 and
        3.557 % at tt and -0.009 and 2.673 % at ff in the clean-clone CI run of commit
-       0fc461e. The figure now forms at every case. ff misses at 1.14 V and stays in
-       ``signoff/pending``. Open.
+       0fc461e. The figure now forms at every case. With the search's count at 12.5 MHz the
+       clean-clone CI run of commit 6aedf4a reads 1.580 and 3.996 % at tt and 0.420 and
+       3.122 % at ff at 1.14 V. Met.
    * - V4
      - The hold level moved from 0.600 to 0.625 V passed ``make test`` with the stale 0.600 V in
        the logic sets, because the comparison took only the filter and the band frequencies and

@@ -184,11 +184,13 @@ proc ::datasheet::source {row netlist held} {
             break
         }
     }
-    if {$words eq "schematic" && $netlist ne "schematic" && $held ne {}} {
+    # signoff marks a figure schematic while any block of its bench is undrawn, so the drawn
+    # cells that the bench holds are named from the configuration
+    if {$words eq "schematic" && $held ne {}} {
         append words ", [join $held { and }] extracted"
     }
     if {[string match "*plus the logic's power*" $about]} {
-        append words ", logic estimated"
+        append words ", routed logic"
     }
     if {[string match {*(model estimate*} $about]} {
         append words ", an estimate"

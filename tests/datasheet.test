@@ -67,7 +67,7 @@ test tables-missing {a missing configuration fails} -body {
     datasheet::read_tables [file join $cases no_such_config.toml]
 } -returnCodes error -match glob -result {*cannot read*}
 
-test source-words {sources from the row's description, the netlist and the drawn cells that its bench holds} -body {
+test source-words {sources from the row's description and the drawn cells that its bench holds, which signoff's netlist column does not show} -body {
     list [datasheet::source [row about "Lock time (model)"] configured prescaler] \
         [datasheet::source [row about "Jitter (model estimate from simulated sensitivities and device noise)"] configured prescaler] \
         [datasheet::source [row about "Band 15 (transistors, prescaler extracted once drawn)"] configured prescaler] \
@@ -76,7 +76,7 @@ test source-words {sources from the row's description, the netlist and the drawn
         [datasheet::source [row about "Band 15 (transistors, prescaler extracted once drawn)"] schematic prescaler] \
         [datasheet::source [row about "Phase error (transistor loop, or the settling run in its place)"] configured prescaler] \
         [datasheet::source [row about "Power at W = 28.0 (transistors), plus the logic's power at its clock rates"] configured prescaler]
-} -result {model {schematic, prescaler extracted, an estimate} {schematic, prescaler extracted} {schematic, prescaler extracted} schematic schematic {model oscillator and dividers, other blocks schematic} {schematic, prescaler extracted, logic estimated}}
+} -result {model {schematic, prescaler extracted, an estimate} {schematic, prescaler extracted} {schematic, prescaler extracted} schematic {schematic, prescaler extracted} {model oscillator and dividers, other blocks schematic} {schematic, prescaler extracted, routed logic}}
 
 test bench-name {a row's bench is the first word of its figure, and a row without one fails} -body {
     list [datasheet::bench [row figure bands.fmax_ghz]] [catch {datasheet::bench [row]} message] $message

@@ -30,53 +30,57 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 loads), from the extracted prescaler, from the behavioural model fitted to the schematic, or
 from the routed logic, as the Source column says. The rows are judged by `signoff run` on
 `signoff/ortus.toml` and `signoff/prescaler.toml`, which CI repeats on every landing. Rows that
-miss are listed in `signoff/pending` with their figures and the attempts made: `temp_hold` at
-ss and at ff with vdd12 at 1.14 V, `jitter`, and `prescaler_pulse` of the drawn prescaler,
-which holds but is judged with undrawn bias, drive and load blocks. The stretch rows
+miss are listed in `signoff/pending` with their figures and the attempts made: `jitter`, and
+`prescaler_pulse` of the drawn prescaler, which holds but is judged with undrawn bias, drive and
+load blocks. `temp_hold` holds at every corner and supply, with less than the 1 % of room
+wanted at ss and at ff on low supply (`signoff/pending`). The stretch rows
 `jitter_stretch` and `frac_spur_stretch` miss and gate nothing.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| fout_low | <= 2.0 GHz | 1.4301 | 1.1331 | 1.7170 | `bands` | schematic, prescaler extracted |
-| fout_high | >= 2.8 GHz | 4.2373 | 3.1896 | 5.2639 | `bands` | schematic, prescaler extracted |
-| band_overlap | >= 25 % | 64.76 | 50.55 | 72.41 | `bands` | schematic, prescaler extracted |
-| band_overlap_mismatch | >= 25 %, 10 samples at tt | 45.34 (samples 45.34 to 68.45) | | | `bands` | schematic, prescaler extracted |
-| temp_hold (project) | >= 0 % | 1.141 (2.313 at 1.20 V) | -0.010 | -0.015 (2.670 at 1.26 V) | `bands`, tables at -40 and 125 C, at tt and ff also at vdd12 1.14 V | schematic, prescaler extracted |
+| fout_low | <= 2.0 GHz | 1.4291 | 1.1321 | 1.7160 | `bands` | schematic, prescaler extracted |
+| fout_high | >= 2.8 GHz | 4.2408 | 3.1925 | 5.2676 | `bands` | schematic, prescaler extracted |
+| band_overlap | >= 25 % | 64.78 | 50.49 | 72.43 | `bands` | schematic, prescaler extracted |
+| band_overlap_mismatch | >= 25 %, 10 samples at tt | 45.29 (samples 45.29 to 68.45) | | | `bands` | schematic, prescaler extracted |
+| temp_hold (project) | >= 0 % | 1.580 (2.742 at 1.20 V) | 0.610 | 0.420 (3.109 at 1.26 V) | `bands`, tables at -40 and 125 C, at tt and ff also at vdd12 1.14 V | schematic, prescaler extracted |
 | static_phase_error | within +-200 ps | 9.246 | 15.918 | 11.211 | `pfdcp` | schematic |
 | static_phase_error_mismatch | within +-200 ps, mean and 3 sigma of 20 | -41.45 to 60.64 | -44.69 to 80.17 | -21.02 to 48.51 | `pfdcp` | schematic |
 | pfd_reset (project) | >= 150 ps | 299.8 | 429.4 | 212.4 | `pfdcp` | schematic |
 | pump_hold (project) | <= 15 mV | 6.11 | 8.14 | 5.02 | `pfdcp` | schematic |
-| ref_spur | <= -35 dBc | -85.93 | -89.09 | -87.33 | `spur` | schematic, prescaler extracted |
-| prescaler_pulse | >= 1 period | 1.730 | 1.778 | 1.588 | `prescaler` | prescaler extracted, other blocks schematic |
-| prescaler_pulse, `signoff/prescaler.toml` | >= 1 period | 1.730 | 1.778 | 1.588 | `prescaler` | prescaler extracted, other blocks schematic |
+| ref_spur | <= -35 dBc | -85.92 | -89.10 | -87.32 | `spur` | schematic, prescaler extracted |
+| prescaler_pulse | >= 1 period | 1.749 | 1.794 | 1.602 | `prescaler` | prescaler extracted, other blocks schematic |
+| prescaler_pulse, `signoff/prescaler.toml` | >= 1 period | 1.749 | 1.794 | 1.602 | `prescaler` | prescaler extracted, other blocks schematic |
 | prescaler_step_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler` | prescaler extracted |
-| prescaler_vce (project) | <= 1.4 V | 1.129 | 1.135 | 1.087 | `prescaler` | prescaler extracted |
+| prescaler_vce (project) | <= 1.4 V | 1.140 | 1.146 | 1.091 | `prescaler` | prescaler extracted |
 | divider_count (project) | 0 cycles | 0 | 0 | 0 | `prescaler_count` | prescaler extracted |
-| pump_model (project) | <= 10 % | 6.67 | 3.46 | 5.33 | `model`, charge trains | schematic and model |
-| phase_margin | >= 55 deg, worst word and pump code | 55.15 | 55.73 | 55.68 | `model` | model |
+| pump_model (project) | <= 10 % | 6.67 | 3.46 | 5.35 | `model`, charge trains | schematic and model |
+| phase_margin | >= 55 deg, worst word and pump code | 55.22 | 55.75 | 55.64 | `model` | model |
 | bandwidth | 1.35 to 1.65 MHz at tt | 1.502 | | | `model` | model |
-| lock_time | <= 30 us | 10.24 | 10.88 | 17.92 | `model` | model |
-| lor_flag | <= 16 periods | 7.4 | 6.6 | 7.6 | `model` | model |
-| lor_park_pulse | >= 150 ps | 204.9 | 202.6 | 181.2 | `model` | model |
-| frac_spur_stretch | <= -40 dBc at tt (stretch) | -29.74 | | | `fracspur` | model |
-| jitter | <= 15 ps at tt | 29.31 | | | `budget` | schematic, prescaler extracted, an estimate |
-| jitter_stretch | <= 10 ps at tt (stretch) | 29.31 | | | `budget` | schematic, prescaler extracted, an estimate |
-| loop_lock_typical, loop_lock | <= 1000 ps | 669.7 | 758.0 | 595.3 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
+| lock_time | <= 30 us | 14.08 | 14.72 | 21.76 | `model` | model |
+| lor_flag | <= 16 periods | 7.0 | 6.8 | 7.2 | `model` | model |
+| lor_park_pulse | >= 150 ps | 204.8 | 202.7 | 181.3 | `model` | model |
+| frac_spur_stretch | <= -40 dBc at tt (stretch) | -29.75 | | | `fracspur` | model |
+| jitter | <= 15 ps at tt | 29.32 | | | `budget` | schematic, prescaler extracted, an estimate |
+| jitter_stretch | <= 10 ps at tt (stretch) | 29.32 | | | `budget` | schematic, prescaler extracted, an estimate |
+| loop_lock_typical, loop_lock | <= 1000 ps | 670.1 | 757.1 | 595.3 | `loop`, settling run | model oscillator and dividers, other blocks schematic |
 | loop_count | 0 cycles | 0 | 0 | 0 | `loop`, ten cycles | schematic, prescaler extracted |
-| loop_correction | >= 0 % | 48.8 | 30.2 | 61.6 | `loop`, ten cycles | schematic, prescaler extracted |
-| model_agreement | <= 20 % | 2.36 | 2.94 | 2.10 | `loop`, ten cycles against the model | schematic and model |
-| power | <= 120 mW at tt | 56.05 | | | `loop`, W = 28.0 | schematic, prescaler extracted, logic estimated |
+| loop_correction | >= 0 % | 48.8 | 30.2 | 61.5 | `loop`, ten cycles | schematic, prescaler extracted |
+| model_agreement | <= 20 % | 2.41 | 2.94 | 2.08 | `loop`, ten cycles against the model | schematic and model |
+| power | <= 120 mW at tt | 59.82 | | | `loop`, W = 28.0 | schematic, prescaler extracted, routed logic |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
-| lor_flag_logic | <= 16 periods | 12.69 | | | `logic` | RTL |
-| logic_setup | >= 0 ns, slow and fast Liberty | 0.1354 | | | `flow` | routed logic |
-| logic_hold | >= 0 ns, slow and fast Liberty | 0.0947 | | | `flow` | routed logic |
+| lor_flag_logic | <= 16 periods | 13.35 | | | `logic` | RTL |
+| logic_setup | >= 0 ns, slow and fast Liberty | 0.1062 | | | `flow` | routed logic |
+| logic_hold | >= 0 ns, slow and fast Liberty | 0.0948 | | | `flow` | routed logic |
 | logic_route | 0 violations | 0 | | | `flow` | routed logic |
 
-The figures come from the clean-clone CI run of commit 956fb22 (SIGNOFF OPEN on both
+The figures come from the clean-clone CI run of commit 6aedf4a (SIGNOFF OPEN on both
 configurations, the four planted faults caught), read from the table and values that `signoff`
 left in `build/signoff/ortus/spec/` and `build/signoff/prescaler/spec/` and from each run's log.
-In that run `signoff` gives the drawn prescaler an area of 2.492e5 um2 and 3,133 fF of
-extracted wiring capacitance. The rows that the specification judges on the drawn prescaler
+That run failed its last step, the comparison of the logic bench sets with bench `model`, by
+`osc_duty_slope` at ff (5.1 % against 5 %), because the matched layout loads the ring a little
+differently. The sets were fitted again on that run's model, and the clean-clone CI run of the
+commit that holds them is recorded under Time. In that run `signoff` gives the drawn prescaler
+an area of 2.777e5 um2 and 3,720 fF of extracted wiring capacitance. The rows that the specification judges on the drawn prescaler
 (`fout_low`, `fout_high`, `band_overlap`, `band_overlap_mismatch` and `prescaler_pulse`) are
 simulated with its extracted netlist and the other blocks as schematics.
 
@@ -84,7 +88,10 @@ Bench `bands` judges `temp_hold` band by band. For every word from 20.0 to 28.0 
 band that the search picks from the table at the middle of vc at one of -40 and 125 C, with one
 count of slack, and the room that band leaves to its own edges at the other temperature, at the
 corner's vdd12 and, at tt and ff, also at 1.14 V. The drift of every band is printed beside it
-and no longer counted.
+and no longer counted. The search counts 8 W fdiv edges in 8 N_s reference periods, so one
+count is 12.5 MHz. With the former 25 MHz count the hold read -0.010 % at ss and -0.015 % at ff
+on low supply (Design failures, Oscillator), and the finer count costs up to 5.6 us of search,
+which brings `lock_time` at ff from 17.92 to 21.76 us.
 
 Both prescaler benches drive the prescaler from the ring itself, biased from the bandgap,
 supplied by the regulator and loaded by `vco_buf`, tuned at the corner to within 1 % of 2.0,
@@ -128,10 +135,9 @@ extracted parasitics in OpenSTA at each corner alone. Every clock is constrained
 rate (`ref` 10 ns, `fdiv` 3.571 ns for 4.48 GHz over 16, `wclk` 1.786 ns, `reg_clk` 20 ns). Each
 crossing's data path is bounded by `set_max_delay` without a hold check. `logic_route` counts
 the detailed router's last pass and the markers of the kit's KLayout deck (main rules, without
-density) in the final GDS. The routed logic has 3,369 cells (720 flip-flops) in 68,479 um2 and
-draws 8.407 mW at typical Liberty with the clocks and activity that the power row uses
-(`make flow` on commit 80ff362, which gives the same figures as bench `flow` on branch commit
-cdac6d7).
+density) in the final GDS. The routed logic has 3,381 cells in 69,277 um2 and
+draws 9.028 mW at typical Liberty with the clocks and activity that the power row uses
+(bench `flow` in the clean-clone CI run of commit 6aedf4a, equal to what `make flow` wrote).
 
 The prescaler is drawn by script and passes the kit's DRC deck and netgen LVS in its own
 configuration (doc/layout.rst). Every bench of `signoff/ortus.toml` that holds the prescaler
