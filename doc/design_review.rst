@@ -167,7 +167,7 @@ Second review
      - Bench ``loop`` at tt: a locked run at 28.0 on transistors plus the routed logic's
        power, which ``make flow`` writes to ``rtl/routed_power.txt`` and bench ``flow``
        checks against its own run (row ``power``, 59.82 mW with 9.028 mW of logic in the
-       clean-clone CI run of commit 6aedf4a). Met.
+       clean-clone CI run of commit 7ea6541). Met.
 
 Review of the first transistor loop
 -----------------------------------
@@ -285,7 +285,7 @@ Review of the model and corners
        depend on process, or the window at the low end of vc must grow when hot. At tt a
        search hold level half a tap above the middle with a count twice as fine gives
        +0.070 % in the bench alone. With the search's count at 12.5 MHz the clean-clone CI
-       run of commit 6aedf4a reads 1.580 % at tt at 1.14 V, 0.610 % at ss and 0.420 % at ff
+       run of commit 7ea6541 reads 1.580 % at tt at 1.14 V, 0.610 % at ss and 0.420 % at ff
        at 1.14 V. Met, with less than the 1 % of room wanted (``signoff/pending``).
    * - U3
      - The logic bench's parameter sets were written by hand for an oscillator and filter that
@@ -318,7 +318,7 @@ the layout's extracted runs, the flow, the budget and the spurs. The clean-clone
 The clean-clone run of commit 0fc461e, with the flow, budget, spur and layout benches added,
 took 28.3 minutes of wall time and 147.3 CPU minutes on eight cores, and that of commit
 956fb22, whose benches simulate the extracted prescaler, 34.3 minutes and 181.1 CPU minutes,
-and that of commit 6aedf4a 33.2 minutes and 169.0 CPU minutes (README, Time). A two-core run was not repeated. ``cost`` stands in ``signoff/pending``. Open.
+and that of commit 7ea6541 32.0 minutes and 170.6 CPU minutes (README, Time). A two-core run was not repeated. ``cost`` stands in ``signoff/pending``. Open.
 
 Review of the repairs
 ---------------------
@@ -370,7 +370,7 @@ Review of the repairs
        0fc461e, with the bias filters added since, gives 2.320 and 4.773, -0.015 and 1.025,
        and 2.675 and 6.216 %. Rule mended. The row missed at ss (-0.010 % in the run of
        commit 956fb22) until the band search's count was made twice as fine. The clean-clone
-       CI run of commit 6aedf4a reads 0.610 and 1.663 % at ss. Met.
+       CI run of commit 7ea6541 reads 0.610 and 1.663 % at ss. Met.
    * - V3
      - Low-supply tables were run only where the process was tt, and at 0.95 of the corner's
        supply, which is 1.197 V at ff. At ff and 1.14 V the band that W = 28.0 picks cold had
@@ -384,7 +384,7 @@ Review of the repairs
        -0.034 and 2.680 % at ff (band 7 going down, searched cold and run hot), and 1.148 and
        3.557 % at tt and -0.009 and 2.673 % at ff in the clean-clone CI run of commit
        0fc461e. The figure now forms at every case. With the search's count at 12.5 MHz the
-       clean-clone CI run of commit 6aedf4a reads 1.580 and 3.996 % at tt and 0.420 and
+       clean-clone CI run of commit 7ea6541 reads 1.580 and 3.996 % at tt and 0.420 and
        3.122 % at ff at 1.14 V. Met.
    * - V4
      - The hold level moved from 0.600 to 0.625 V passed ``make test`` with the stale 0.600 V in

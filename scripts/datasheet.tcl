@@ -15,7 +15,7 @@ namespace eval ::datasheet {
         phase_noise_tt.png
         {Phase noise at the output by source at tt, an estimate from simulated sensitivities and device noise on the schematic with the prescaler extracted. It is drawn by ``make budget`` (``scripts/plot_noise.tcl``) from bench ``budget`` of the CI run of commit 956fb22.}
         prescaler_layout.png
-        {Prescaler layout, 457.6 by 544.4 um. It is drawn by ``make prescaler-plot`` (``scripts/plot_layout.tcl``) from the GDS of commit 956fb22, which passed DRC and LVS in the CI run of that commit.}
+        {Prescaler layout, 484.0 by 573.8 um. It is drawn by ``make prescaler-plot`` (``scripts/plot_layout.tcl``) from the GDS of commit 7402acd, whose layout passed DRC and LVS in the clean-clone CI run of commit 7ea6541.}
     }
 }
 

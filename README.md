@@ -68,19 +68,19 @@ wanted at ss and at ff on low supply (`signoff/pending`). The stretch rows
 | model_agreement | <= 20 % | 2.41 | 2.94 | 2.08 | `loop`, ten cycles against the model | schematic and model |
 | power | <= 120 mW at tt | 59.82 | | | `loop`, W = 28.0 | schematic, prescaler extracted, routed logic |
 | logic_bench | 0 failed checks | 0 | | | `logic` | RTL and model |
-| lor_flag_logic | <= 16 periods | 13.35 | | | `logic` | RTL |
+| lor_flag_logic | <= 16 periods | 13.0 | | | `logic` | RTL |
 | logic_setup | >= 0 ns, slow and fast Liberty | 0.1062 | | | `flow` | routed logic |
 | logic_hold | >= 0 ns, slow and fast Liberty | 0.0948 | | | `flow` | routed logic |
 | logic_route | 0 violations | 0 | | | `flow` | routed logic |
 
-The figures come from the clean-clone CI run of commit 6aedf4a (SIGNOFF OPEN on both
+The figures come from the clean-clone CI run of commit 7ea6541 (SIGNOFF OPEN on both
 configurations, the four planted faults caught), read from the table and values that `signoff`
 left in `build/signoff/ortus/spec/` and `build/signoff/prescaler/spec/` and from each run's log.
-That run failed its last step, the comparison of the logic bench sets with bench `model`, by
-`osc_duty_slope` at ff (5.1 % against 5 %), because the matched layout loads the ring a little
-differently. The sets were fitted again on that run's model, and the clean-clone CI run of the
-commit that holds them is recorded under Time. In that run `signoff` gives the drawn prescaler
-an area of 2.777e5 um2 and 3,720 fF of extracted wiring capacitance. The rows that the specification judges on the drawn prescaler
+The run of commit 6aedf4a before it gave the same figures, but for `lor_flag_logic` (13.35
+periods), and failed its last step, the comparison of the logic bench sets with bench `model`,
+by `osc_duty_slope` at ff (5.1 % against 5 %), because the matched layout loads the ring a
+little differently. Commit 7ea6541 holds the sets fitted again on that run's model. In the run
+of commit 7ea6541 `signoff` gives the drawn prescaler an area of 2.777e5 um2 and 3,720 fF of extracted wiring capacitance. The rows that the specification judges on the drawn prescaler
 (`fout_low`, `fout_high`, `band_overlap`, `band_overlap_mismatch` and `prescaler_pulse`) are
 simulated with its extracted netlist and the other blocks as schematics.
 
@@ -137,7 +137,7 @@ crossing's data path is bounded by `set_max_delay` without a hold check. `logic_
 the detailed router's last pass and the markers of the kit's KLayout deck (main rules, without
 density) in the final GDS. The routed logic has 3,381 cells in 69,277 um2 and
 draws 9.028 mW at typical Liberty with the clocks and activity that the power row uses
-(bench `flow` in the clean-clone CI run of commit 6aedf4a, equal to what `make flow` wrote).
+(bench `flow` in the clean-clone CI run of commit 7ea6541, equal to what `make flow` wrote).
 
 The prescaler is drawn by script and passes the kit's DRC deck and netgen LVS in its own
 configuration (doc/layout.rst). Every bench of `signoff/ortus.toml` that holds the prescaler
@@ -213,13 +213,15 @@ The synthesised netlist without wires (`make logic-power`, 2496 cells, 717 flip-
 
 ### Time
 
-The clean-clone CI run of commit 956fb22 was made on all eight cores of this machine with
+The clean-clone CI run of commit 7ea6541 was made on all eight cores of this machine with
 nothing else running, and with HOME empty (`env -i`, keeping only PATH and the kit's and flow's
-variables). It took 34.3 minutes of wall time and 181.1 CPU minutes (178.3 user and 2.8
-system, `time bash .ci/run`). The `spec` check of `signoff/ortus.toml` took 1417 s and its
-three planted faults 305 s, and the `spec` check of `signoff/prescaler.toml` took 308 s. That is
+variables). It took 32.0 minutes of wall time and 170.6 CPU minutes (168.0 user and 2.7
+system, `time bash .ci/run`). The `spec` check of `signoff/ortus.toml` took 1357 s and its
+three planted faults 272 s, and the `spec` check of `signoff/prescaler.toml` took 268 s. That is
 within the 70 minutes wanted on eight cores and the plan's 200 CPU minutes, but above the
 plan's aim of 30 minutes and the project's aim of 150 CPU minutes (`signoff/pending`). The run
+of commit 956fb22, before the matched layout and the finer band search, took 34.3 minutes and
+181.1 CPU minutes the same way. The run
 of commit 0fc461e, whose benches simulated the prescaler's schematic, took 28.3 minutes and
 147.3 CPU minutes the same way. No run on two cores was made this round. The last one, of commit
 5b79e69 before the flow, budget, spur and layout benches, took 112.2 minutes of wall time and
