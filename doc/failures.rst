@@ -174,7 +174,8 @@ Oscillator
        the bench reads 0.586 % at ss and 0.439 % at ff at 1.14 V (``signoff sim`` of bench
        ``bands`` at ss and ff with the bench's count alone changed, on commit 480831c). The
        search takes up to 5.6 us longer, and ``lock_time`` at ff reads 21.76 against 17.92 us
-       (bench ``model`` at ff, model). The 1 % of room wanted at every corner is not reached.
+       (bench ``model`` at ff, model, clean-clone CI runs of commits 7ea6541 and 956fb22). The
+       1 % of room wanted at every corner is not reached.
 
 Prescaler
 ---------

@@ -91,7 +91,8 @@ corner's vdd12 and, at tt and ff, also at 1.14 V. The drift of every band is pri
 and no longer counted. The search counts 8 W fdiv edges in 8 N_s reference periods, so one
 count is 12.5 MHz. With the former 25 MHz count the hold read -0.010 % at ss and -0.015 % at ff
 on low supply (Design failures, Oscillator), and the finer count costs up to 5.6 us of search,
-which brings `lock_time` at ff from 17.92 to 21.76 us.
+which brings `lock_time` at ff from 17.92 to 21.76 us (bench `model`, model, in the clean-clone
+CI runs of commits 956fb22 and 7ea6541).
 
 Both prescaler benches drive the prescaler from the ring itself, biased from the bandgap,
 supplied by the regulator and loaded by `vco_buf`, tuned at the corner to within 1 % of 2.0,
@@ -209,7 +210,8 @@ part is the routed logic's power at typical Liberty with its clocks at their rat
 `make flow` writes to `rtl/routed_power.txt`. Bench `loop` reads it from there, because a bench
 can't read another's results, and bench `flow` fails when its own run gives another figure.
 The synthesised netlist without wires (`make logic-power`, 2496 cells, 717 flip-flops,
-53,617 um2) gives 5.259 mW, which the row added before the flow was routed.
+53,617 um2) gives 5.259 mW (bench `loop` in the clean-clone CI run of commit 956fb22), which
+the row added before the flow was routed.
 
 ### Time
 
