@@ -9,7 +9,7 @@ xmd ib ib vss vss sg13_hv_nmos w=2u l=2u ng=1 m=9 ad=0.8p as=0.8p pd=4.8u ps=4.8
 
 * input filter
 * the bandgap's current noise would otherwise reach the ring's tails at the loop's crossover
-* it settles at power-up, before reset, and no band step moves it
+* it settles from vdd33 before reset, and no band step moves it
 xrf ib ibf vss rhigh w=1u l=200u ; 270 kohm, carries no dc current
 xcf ibf vss cap_cmim w=70u l=70u m=2 ; 15 pf, 40 khz corner
 

@@ -2,7 +2,7 @@
 
 * bias
 xmbd ib ib vss vss sg13_hv_nmos w=2u l=2u ng=1 m=4 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 2.5 ua a device, 2 um for matching
-xrf ib ibf vss rhigh w=1u l=200u ; 270 kohm filter against the bandgap's noise, settles at power-up
+xrf ib ibf vss rhigh w=1u l=200u ; 270 kohm filter against the bandgap's noise
 xcf ibf vss cap_cmim w=70u l=70u m=2 ; 15 pf, 40 khz corner
 xmbt pt ibf vss vss sg13_hv_nmos w=2u l=2u ng=1 m=28 ad=0.8p as=0.8p pd=4.8u ps=4.8u ; 70 ua for the tails and the reference
 xmpt pt pt vdd27 vdd27 sg13_hv_pmos w=4u l=1u ng=1 m=7 ad=1.6p as=1.6p pd=8.8u ps=8.8u ; 10 ua a device

@@ -432,3 +432,9 @@ Review of the repairs
        ``model_agreement`` 2.62, 2.95 and 2.37 %, ``pump_model`` 6.74, 6.61 and 5.37 % and
        ``phase_margin`` 55.13, 55.72 and 55.68 degrees, with the bias filters added since. The
        servo's single lag is listed in ``signoff/pending``. Met.
+   * - V7
+     - A 1 us supply ramp with ``rst_n`` at its end leaves the band DAC's current 87 to 100 %
+       short at the first search window.
+     - high
+     - ``rst_n`` stays low until vdd33 has been up 60 us (datasheet, Pins).
+     - ``bias_start``, outside CI. Open.

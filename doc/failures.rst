@@ -825,9 +825,9 @@ Attempts on the jitter row
 
 Each attempt adds to the one before, and each was judged by bench ``budget`` at tt
 (``signoff sim signoff/ortus.toml budget --corner tt``, schematic). The filters sit on bias
-nodes that settle at power-up, while the bandgap runs before reset, so neither the band
-search nor the loop waits for them. The band step, the DAC's output node and ``vtb`` were left
-as they were.
+nodes that settle from vdd33 before reset is released (Ortus datasheet, Pins, ``rst_n``), so
+neither the band search nor the loop waits for them. The band step, the DAC's output node and
+``vtb`` were left as they were.
 
 .. list-table::
    :header-rows: 1

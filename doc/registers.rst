@@ -198,7 +198,11 @@ Sequencer states
      - The regulator is starting. The pump holds vc at the middle of its range.
    * - 1
      - bias
-     - 100 reference periods for the bias to settle.
+     - Waits 100 reference periods after pg while the regulator's output ends its start. The
+       band DAC's and the V-to-I's filtered bias is not waited for. It settles from vdd33,
+       which must be up for the time that the datasheet gives at ``rst_n`` (Pins) before reset
+       is released. The regulator's start still moves the band DAC's current by up to 2.2 %
+       and the V-to-I's by up to 1.1 % at the first search window (README, Bias start-up).
    * - 2
      - wait_clock
      - Waits until ``lor`` clears, that is until ``wclk`` runs and the reference has shown 4 edges.

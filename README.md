@@ -213,6 +213,36 @@ The synthesised netlist without wires (`make logic-power`, 2496 cells, 717 flip-
 53,617 um2) gives 5.259 mW (bench `loop` in the clean-clone CI run of commit 956fb22), which
 the row added before the flow was routed.
 
+### Bias start-up
+
+The band DAC's and the V-to-I's mirror gates take their bias through 270 kOhm and 15 pF, which
+the bandgap charges from vdd33 whether or not the regulator is enabled. Bench `bias_start` of
+`benches/design.toml` ramps both supplies from 0 V to the corner's values in 1 us and measures
+both output currents against their final values, with the regulator carrying the oscillator's
+current, band 8 and vc held at 0.6 V. It runs twice, with `rst_n` (and with it `ldo_en`)
+rising at the end of the ramp and 60 us later. The first search window is taken to open 1.5 us
+after pg. The prescaler's current is not on the regulator in this run, and 10 ohm across the
+ring's first stage keeps the ring from starting, so that it draws its tail current at a long
+time step. The bench prints its figures and judges none. They are from the schematic, run by
+`signoff sim benches/design.toml bias_start --corner C` at tt, ss and ff and by
+`signoff sim benches/crossings.toml bias_start --corner C` at the two crossings of temperature,
+on commit 907b93b.
+
+| Corner | `rst_n` at the ramp's end: within 0.5 % after the ramp, band DAC, V-to-I | error at the first search window, band DAC, V-to-I | `rst_n` 60 us later: within 0.5 % after `rst_n`, band DAC, V-to-I | error at the first search window, band DAC, V-to-I | vdd27 at that window |
+|---|---|---|---|---|---|
+| tt | 33.9 us, 22.8 us | -99.99 %, -100.00 % | 10.7 us, 4.6 us | +1.63 %, -0.66 % | -18.5 mV |
+| ss (125 C) | 36.0 us, 23.7 us | -98.66 %, -100.00 % | 9.7 us, 4.6 us | +1.09 %, -0.54 % | -22.2 mV |
+| ff (-40 C) | 27.3 us, 16.5 us | -100.00 %, -100.00 % | 9.5 us, 4.5 us | +2.19 %, -0.66 % | -11.3 mV |
+| ss at -40 C (ss cold) | 55.9 us, 29.5 us | -99.99 %, -100.00 % | 16.5 us, 7.1 us | +1.42 %, -1.10 % | -35.2 mV |
+| ff at 125 C, low supply (ff hot) | 17.7 us, 13.3 us | -86.75 %, -51.21 % | 5.6 us, 2.7 us | +1.26 %, -0.33 % | -4.8 mV |
+
+With `rst_n` at the end of the ramp the search would count on an oscillator without most of its
+tail current, which is why the datasheet asks for `rst_n` to stay low until vdd33 has been
+within its range for 60 us, the 55.9 us of ss cold rounded up. Held that long, the bias has
+settled from vdd33, but the regulator's own start still moves the band DAC's current up by 1.1
+to 2.2 % at the first search window, and the band search's first windows count on that bias
+(`signoff/pending`).
+
 ### Time
 
 The clean-clone CI run of commit 7ea6541 was made on all eight cores of this machine with
@@ -369,7 +399,7 @@ between (`doc/registers.rst`, Calibration failure).
 | `tb/` | logic testbenches |
 | `model/` | the behavioural model: OpenVAF oscillator, XSPICE divider and detector, pump, filter and regulator, and the deck builder |
 | `benches/` | ngspice decks and Tcl command benches that `signoff` runs |
-| `benches/design.toml` | the configuration of the benches that run outside CI: the 40-cycle loop and the design benches `ldo`, `vco_buf` and `divider` |
+| `benches/design.toml` | the configuration of the benches that run outside CI: the 40-cycle loop and the design benches `ldo`, `vco_buf`, `divider` and `bias_start` |
 | `benches/crossings.toml` | the crossing corners, run once outside CI (`doc/crossings.rst`) |
 | `scripts/` | measurement code, the test runner, the loop library and plot scripts |
 | `signoff/` | the locked limits, the configuration and the pending list |
