@@ -318,7 +318,7 @@ the layout's extracted runs, the flow, the budget and the spurs. The clean-clone
 The clean-clone run of commit 0fc461e, with the flow, budget, spur and layout benches added,
 took 28.3 minutes of wall time and 147.3 CPU minutes on eight cores, and that of commit
 956fb22, whose benches simulate the extracted prescaler, 34.3 minutes and 181.1 CPU minutes,
-and that of commit 7ea6541 32.0 minutes and 170.6 CPU minutes (README, Time). A two-core run was not repeated. ``cost`` stands in ``signoff/pending``. Open.
+that of commit 7ea6541 32.0 minutes and 170.6 CPU minutes, and that of commit 165a77e, with the same benches in CI, 37.5 minutes and 197.5 CPU minutes (README, Time). A two-core run was not repeated. ``cost`` stands in ``signoff/pending``. Open.
 
 Review of the repairs
 ---------------------

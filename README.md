@@ -76,6 +76,7 @@ wanted at ss and at ff on low supply (`signoff/pending`). The stretch rows
 The figures come from the clean-clone CI run of commit 7ea6541 (SIGNOFF OPEN on both
 configurations, the four planted faults caught), read from the table and values that `signoff`
 left in `build/signoff/ortus/spec/` and `build/signoff/prescaler/spec/` and from each run's log.
+The clean-clone CI run of commit 165a77e, which changed no circuit, gave the same table.
 The run of commit 6aedf4a before it gave the same figures, but for `lor_flag_logic` (13.35
 periods), and failed its last step, the comparison of the logic bench sets with bench `model`,
 by `osc_duty_slope` at ff (5.1 % against 5 %), because the matched layout loads the ring a
@@ -245,13 +246,15 @@ to 2.2 % at the first search window, and the band search's first windows count o
 
 ### Time
 
-The clean-clone CI run of commit 7ea6541 was made on all eight cores of this machine with
+The clean-clone CI run of commit 165a77e was made on all eight cores of this machine with
 nothing else running, and with HOME empty (`env -i`, keeping only PATH and the kit's and flow's
-variables). It took 32.0 minutes of wall time and 170.6 CPU minutes (168.0 user and 2.7
-system, `time bash .ci/run`). The `spec` check of `signoff/ortus.toml` took 1357 s and its
-three planted faults 272 s, and the `spec` check of `signoff/prescaler.toml` took 268 s. That is
+variables). It took 37.5 minutes of wall time and 197.5 CPU minutes (195.8 user and 1.7
+system, `time bash .ci/run`). The `spec` check of `signoff/ortus.toml` took 1646 s and its
+three planted faults 262 s, and the `spec` check of `signoff/prescaler.toml` took 318 s. That is
 within the 70 minutes wanted on eight cores and the plan's 200 CPU minutes, but above the
 plan's aim of 30 minutes and the project's aim of 150 CPU minutes (`signoff/pending`). The run
+of commit 7ea6541, whose CI simulates the same decks, took 32.0 minutes and 170.6 CPU minutes
+the same way. The cause of the difference was not traced. The run
 of commit 956fb22, before the matched layout and the finer band search, took 34.3 minutes and
 181.1 CPU minutes the same way. The run
 of commit 0fc461e, whose benches simulated the prescaler's schematic, took 28.3 minutes and
