@@ -122,6 +122,7 @@ echo "iv2i_ua = $&iv2i_ua"
 echo "ring_imbalance_mv = $&imbalance_mv"
 
 * rst_n 60 us after the end of the ramp
+* every vector takes a new name here, so that a measure that fails can't read the first run's
 set core = "$&vdd12_end"
 alter @vrst[pwl] = [ 0 0 61u 0 61.04u $core ]
 tran 1n 260u 0 20n

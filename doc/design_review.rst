@@ -433,8 +433,8 @@ Review of the repairs
        ``phase_margin`` 55.13, 55.72 and 55.68 degrees, with the bias filters added since. The
        servo's single lag is listed in ``signoff/pending``. Met.
    * - V7
-     - A 1 us supply ramp with ``rst_n`` at its end leaves the band DAC's current 87 to 100 %
-       short at the first search window.
+     - A 1 us supply ramp with ``rst_n`` at its end leaves the band DAC 87 to 100 % short at
+       the first search window.
      - high
-     - ``rst_n`` stays low until vdd33 has been up 60 us (datasheet, Pins).
-     - ``bias_start``, outside CI. Open.
+     - ``rst_n`` stays low until vdd33 has been up 60 us.
+     - ``bias_start``, schematic. Open.
